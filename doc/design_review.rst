@@ -1,0 +1,79 @@
+Design review table
+===================
+
+The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ``.nodeset`` on Q and Q_N alone does not reach the storage loop of sg13g2_dfrbp_1, so half of the held states came out wrong.
+     - High
+     - The cell description names the storage-loop nodes (net5, net2, net6, net4) and each held state sets all of them. The DC start that uses them comes with the thresholds and is not built yet.
+     - Not built yet (``part/thresholds``). The description is read by ``cell::tests::embedded_description_reads``.
+   * - R2
+     - RESET_B with Q = 0 and D = 0 sensitises none of Db, net2 and net6, and a failed crossing measurement failed the whole run.
+     - High
+     - A deck may declare optional measurements. Their failure is recorded as not reached, and any undeclared failure still fails the run.
+     - ``spice_output::tests::optional_crossing_not_reached`` and ``failed_crossing_not_optional``. The threshold deck itself is not built yet.
+   * - R3
+     - Pins held at one level only, and GATE of sg13g2_lgcp_1, never got both VIL and VIH.
+     - High
+     - A sweep that cannot flip the state gives both crossings, and a missing VIL or VIH is an error.
+     - Not built yet (``part/thresholds``).
+   * - R4
+     - The width-times-1000 fault makes verification simulate microseconds at a 20 ps step, and a time-out is no catch.
+     - High
+     - The deck generator refuses a transient of more than 200,000 maximum steps. The manifest check of written widths comes with the immunity tables.
+     - ``deck::tests::step_guard_just_past_the_limit``. The manifest check is not built yet (``part/immunity``).
+   * - R5
+     - The highest VIH named burn-in as the worst high-side corner, although its margin is the largest.
+     - Medium
+     - The report ranks the high side by the supply less VIH, in volts and as a fraction of the supply.
+     - Not built yet (``part/report-noise``).
+   * - R6
+     - Immunity verification asked for a flip at the supply below the knee, where none can happen, and dropped every table that flips.
+     - High
+     - A knee search at full height, and single no-flip runs for intervals with a flagged end.
+     - Not built yet (``part/immunity``).
+   * - R7
+     - The CI sample was undercounted and could run past an hour.
+     - High
+     - One deck for each slew and load runs the whole edge sequence, edges that are not measured use the middle slew, and only the axis that bends is refined. CI prints the time of each stage.
+     - The benchmark in ``doc/benchmark.rst`` and the stage times in the CI log.
+   * - R8
+     - The XN0 fault misses the cache for every deck of sg13g2_dfrbp_1 and adds half an hour to CI.
+     - Medium
+     - Each fault's build reruns only the stage it touches, at the nominal corner.
+     - Not built yet (``fault/*``).
+   * - R9
+     - The whole library runs past one session.
+     - Medium
+     - The library runs cell by cell, with the cache carried over.
+     - Not built yet (``cell/*``).
+   * - R10
+     - A threshold reference ramp over 2 us costs about 40 s for each ramp.
+     - Medium
+     - The ramp crosses the supply in 200 ns.
+     - Not built yet (``part/thresholds``).
+   * - S1
+     - A latch's D pin is only simulated with the latch closed, so its immunity table holds the supply and Liberty calls D immune, while an open latch passes the glitch and may store it.
+     - High
+     - No immunity is written for a data pin from closed states. It is left out of Liberty until it is measured with the latch open and closing on the glitch, or for a flip-flop across the capturing clock edge.
+     - Not built yet (``case/data-pin-immunity``).
+   * - S2
+     - CI signs off only the sample cell, so another cell could ship with a failing model.
+     - High
+     - CI characterises every embedded cell at every corner and signs off all of them. A test fails when ``signoff/occn.toml`` leaves an embedded cell out.
+     - ``signoff_config::signoff_lists_every_embedded_cell``.
+   * - S3
+     - Leaving out one state's table raises the immunity that Liberty gives for the pin, and leaving out one delay table leaves an arc with one edge only.
+     - High
+     - When one delay or transition table of an arc misses, the whole arc is left out and listed. For noise data, all of a pin's data of that kind is left out when one state's table misses.
+     - ``liberty::tests::one_missing_table_drops_the_whole_arc``. The noise part is not built yet (``case/noise-envelope``).

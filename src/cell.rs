@@ -1,0 +1,520 @@
+// Cell descriptions
+use std::collections::{BTreeMap, BTreeSet};
+
+use serde::Deserialize;
+
+use crate::error::{Error, Result};
+use crate::fail;
+use crate::kit::Subckt;
+use crate::logic;
+
+pub const EMBEDDED: &[(&str, &str)] = &[("sg13g2_dfrbp_1", include_str!("../cells/sg13g2_dfrbp_1.toml"))];
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlipFlop {
+    pub state: [String; 2],
+    pub clocked_on: String,
+    pub next_state: String,
+    #[serde(default)]
+    pub clear: Option<String>,
+    #[serde(default)]
+    pub preset: Option<String>,
+}
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinInfo {
+    #[serde(default)]
+    pub clock: bool,
+    #[serde(default)]
+    pub nextstate_type: Option<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct HeldState {
+    pub name: String,
+    pub pins: BTreeMap<String, u8>,
+    pub stored: u8,
+    pub nodes: BTreeMap<String, u8>,
+    #[serde(default)]
+    pub master_follows: Option<String>,
+    pub setup: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Step {
+    pub pin: String,
+    pub to: u8,
+    #[serde(default)]
+    pub related: bool,
+    #[serde(default)]
+    pub capacitance: bool,
+    #[serde(default)]
+    pub arc: Option<String>,
+    #[serde(default)]
+    pub side: Option<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TimingSequence {
+    pub start: BTreeMap<String, u8>,
+    pub sequence: Vec<Step>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcSpec {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub outputs: Vec<String>,
+    /// Output edges the arc holds; both when absent
+    #[serde(default)]
+    pub edges: Option<Vec<String>>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Description {
+    pub name: String,
+    pub storage: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub observed: String,
+    pub power: String,
+    pub ground: String,
+    pub storage_nodes: Vec<String>,
+    pub ff: Option<FlipFlop>,
+    pub functions: BTreeMap<String, String>,
+    #[serde(default)]
+    pub pins: BTreeMap<String, PinInfo>,
+    #[serde(default)]
+    pub held_state: Vec<HeldState>,
+    pub timing: TimingSequence,
+    #[serde(default)]
+    pub arc: Vec<ArcSpec>,
+}
+
+/// One level change of the timing sequence with the state it leaves.
+#[derive(Debug, Clone)]
+pub struct Event {
+    pub index: usize,
+    pub step: Step,
+    pub before: BTreeMap<String, bool>,
+    pub after: BTreeMap<String, bool>,
+}
+
+impl Event {
+    pub fn output_edge(&self, output: &str) -> Option<&'static str> {
+        match (self.before.get(output), self.after.get(output)) {
+            (Some(false), Some(true)) => Some("rise"),
+            (Some(true), Some(false)) => Some("fall"),
+            _ => None,
+        }
+    }
+}
+
+impl Description {
+    pub fn parse(text: &str, source: &str) -> Result<Description> {
+        let d: Description = toml::from_str(text).map_err(|e| Error(format!("{source}: {e}")))?;
+        d.validate(source)?;
+        Ok(d)
+    }
+
+    pub fn embedded(name: &str) -> Result<Description> {
+        let (_, text) =
+            EMBEDDED.iter().find(|(n, _)| *n == name).ok_or_else(|| Error(format!("no embedded description for cell {name}")))?;
+        Description::parse(text, &format!("cells/{name}.toml"))
+    }
+
+    fn validate(&self, source: &str) -> Result<()> {
+        if self.storage != "ff" {
+            fail!("{source}: storage {} is not built yet (only ff)", self.storage);
+        }
+        let ff = self.ff.as_ref().ok_or_else(|| Error(format!("{source}: storage ff needs an [ff] group")))?;
+        for text in [Some(&ff.next_state), ff.clear.as_ref(), ff.preset.as_ref()].into_iter().flatten() {
+            let expr = logic::parse(text).map_err(|e| Error(format!("{source}: {e}")))?;
+            let mut vars = Vec::new();
+            expr.variables(&mut vars);
+            for v in vars {
+                if !self.inputs.contains(&v) {
+                    fail!("{source}: function \"{text}\" names {v}, which is not an input");
+                }
+            }
+        }
+        if !self.inputs.contains(&ff.clocked_on) {
+            fail!("{source}: clocked_on {} is not an input", ff.clocked_on);
+        }
+        for output in &self.outputs {
+            let f = self.functions.get(output).ok_or_else(|| Error(format!("{source}: output {output} has no function")))?;
+            if !ff.state.contains(f) {
+                fail!("{source}: output {output} has function {f}, which is not a state variable");
+            }
+        }
+        if !self.outputs.contains(&self.observed) {
+            fail!("{source}: observed output {} is not an output", self.observed);
+        }
+        if self.storage_nodes.is_empty() {
+            fail!("{source}: no storage_nodes");
+        }
+        for pin in self.pins.keys() {
+            if !self.inputs.contains(pin) {
+                fail!("{source}: [pins] names {pin}, which is not an input");
+            }
+        }
+        for state in &self.held_state {
+            for (pin, level) in &state.pins {
+                if !self.inputs.contains(pin) || *level > 1 {
+                    fail!("{source}: held state {} sets {pin}={level}", state.name);
+                }
+            }
+            for node in state.nodes.keys() {
+                if !self.storage_nodes.contains(node) {
+                    fail!("{source}: held state {} sets node {node}, which is not a storage node", state.name);
+                }
+            }
+            for step in &state.setup {
+                parse_level(step).map_err(|e| Error(format!("{source}: held state {}: {e}", state.name)))?;
+            }
+        }
+        for pin in self.inputs.iter() {
+            if !self.timing.start.contains_key(pin) {
+                fail!("{source}: [timing] start does not set {pin}");
+            }
+        }
+        for step in &self.timing.sequence {
+            if !self.inputs.contains(&step.pin) || step.to > 1 {
+                fail!("{source}: timing step sets {}={}", step.pin, step.to);
+            }
+            if let Some(arc) = &step.arc {
+                if arc != &step.pin || !step.related {
+                    fail!("{source}: timing step on {} is marked for arc {arc} but is not its related edge", step.pin);
+                }
+            }
+        }
+        for arc in &self.arc {
+            if !self.inputs.contains(&arc.related_pin) {
+                fail!("{source}: arc related_pin {} is not an input", arc.related_pin);
+            }
+            for o in &arc.outputs {
+                if !self.outputs.contains(o) {
+                    fail!("{source}: arc output {o} is not an output");
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Pins in the order of the subcircuit's ports, checked against the kit's netlist.
+    pub fn check_against(&self, subckt: &Subckt) -> Result<()> {
+        let mut ours: BTreeSet<&String> = self.inputs.iter().chain(self.outputs.iter()).collect();
+        ours.insert(&self.power);
+        ours.insert(&self.ground);
+        let theirs: BTreeSet<&String> = subckt.ports.iter().collect();
+        if ours != theirs {
+            fail!(
+                "cells/{}.toml: pins {:?} differ from the ports of {} in {} ({:?})",
+                self.name,
+                ours,
+                subckt.name,
+                subckt.file.display(),
+                subckt.ports
+            );
+        }
+        let nets: BTreeSet<&String> = subckt.devices.iter().flat_map(|d| [&d.drain, &d.gate, &d.source]).collect();
+        for node in &self.storage_nodes {
+            if !nets.contains(node) {
+                fail!("cells/{}.toml: storage node {node} is not a net of {}", self.name, subckt.name);
+            }
+        }
+        Ok(())
+    }
+
+    fn next_state(&self, levels: &BTreeMap<String, bool>, state: bool, clock_rose: bool) -> Result<bool> {
+        let ff = self.ff.as_ref().expect("validated");
+        let clear = match &ff.clear {
+            Some(f) => logic::parse(f)?.eval(levels)?,
+            None => false,
+        };
+        let preset = match &ff.preset {
+            Some(f) => logic::parse(f)?.eval(levels)?,
+            None => false,
+        };
+        if clear && preset {
+            fail!("cell {}: clear and preset both asserted", self.name);
+        }
+        if clear {
+            return Ok(false);
+        }
+        if preset {
+            return Ok(true);
+        }
+        if clock_rose {
+            return logic::parse(&ff.next_state)?.eval(levels);
+        }
+        Ok(state)
+    }
+
+    /// Walk the timing sequence through the ff function, returning each step with the levels
+    /// of every pin and output before and after it.
+    pub fn timing_events(&self) -> Result<Vec<Event>> {
+        let ff = self.ff.as_ref().expect("validated");
+        let mut levels: BTreeMap<String, bool> = self.timing.start.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
+
+        // Start state comes from an asserted clear or preset
+        let clear_asserted = match &ff.clear {
+            Some(f) => logic::parse(f)?.eval(&levels)?,
+            None => false,
+        };
+        let preset_asserted = match &ff.preset {
+            Some(f) => logic::parse(f)?.eval(&levels)?,
+            None => false,
+        };
+        let mut state = match (clear_asserted, preset_asserted) {
+            (true, false) => false,
+            (false, true) => true,
+            _ => fail!("cell {}: the timing sequence must start with clear or preset asserted alone", self.name),
+        };
+        let outputs = |levels: &BTreeMap<String, bool>, state: bool| -> BTreeMap<String, bool> {
+            let mut all = levels.clone();
+            for output in &self.outputs {
+                let value = if self.functions[output] == ff.state[0] { state } else { !state };
+                all.insert(output.clone(), value);
+            }
+            all
+        };
+
+        let mut events = Vec::new();
+        for (index, step) in self.timing.sequence.iter().enumerate() {
+            let before = outputs(&levels, state);
+            let previous = levels[&step.pin];
+            let to = step.to == 1;
+            if previous == to {
+                fail!("cell {}: timing step {} sets {} to the level it already has", self.name, index + 1, step.pin);
+            }
+            levels.insert(step.pin.clone(), to);
+            let clock_rose = step.pin == ff.clocked_on && to;
+            state = self.next_state(&levels, state, clock_rose)?;
+            let after = outputs(&levels, state);
+            if let Some(arc) = &step.arc {
+                let changed = self.outputs.iter().any(|o| before[o] != after[o]);
+                if !changed {
+                    fail!("cell {}: timing step {} is marked for arc {arc} but no output changes", self.name, index + 1);
+                }
+            }
+            events.push(Event { index, step: step.clone(), before, after });
+        }
+        Ok(events)
+    }
+}
+
+pub fn parse_level(text: &str) -> Result<(String, bool)> {
+    let (pin, level) = text.split_once('=').ok_or_else(|| Error(format!("step \"{text}\" is not PIN=0 or PIN=1")))?;
+    let level = match level.trim() {
+        "0" => false,
+        "1" => true,
+        other => fail!("step \"{text}\" has level {other}"),
+    };
+    Ok((pin.trim().to_string(), level))
+}
+
+/// First-stage nodes of an input pin: from each device gated by the pin, follow the channel
+/// through stack nodes to the first net with a gate or port, or with three or more channel
+/// connections. Supply nets end a path and are not reported.
+pub fn first_stage_nodes(subckt: &Subckt, pin: &str, power: &str, ground: &str) -> Result<Vec<String>> {
+    let mut channel: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    let mut gated: BTreeSet<&str> = BTreeSet::new();
+    for (i, d) in subckt.devices.iter().enumerate() {
+        channel.entry(d.drain.as_str()).or_default().push(i);
+        channel.entry(d.source.as_str()).or_default().push(i);
+        gated.insert(d.gate.as_str());
+    }
+    let ports: BTreeSet<&str> = subckt.ports.iter().map(|s| s.as_str()).collect();
+    if !ports.contains(pin) {
+        fail!("{}: {pin} is not a port of {}", subckt.file.display(), subckt.name);
+    }
+    if channel.contains_key(pin) {
+        fail!("{}: pin {pin} of {} reaches a channel directly", subckt.file.display(), subckt.name);
+    }
+
+    let is_stack = |net: &str| -> bool { channel.get(net).map(|c| c.len()) == Some(2) && !gated.contains(net) && !ports.contains(net) };
+
+    let mut nodes: Vec<String> = Vec::new();
+    let gates: Vec<usize> = subckt.devices.iter().enumerate().filter(|(_, d)| d.gate == pin).map(|(i, _)| i).collect();
+    if gates.is_empty() {
+        fail!("{}: pin {pin} of {} gates no device", subckt.file.display(), subckt.name);
+    }
+    for start in gates {
+        let device = &subckt.devices[start];
+        for first in [&device.drain, &device.source] {
+            let mut net = first.as_str();
+            let mut through = start;
+            let mut hops = 0;
+            while is_stack(net) {
+                let next_device = channel[net].iter().copied().find(|&i| i != through).expect("two connections");
+                let d = &subckt.devices[next_device];
+                net = if d.drain == net { d.source.as_str() } else { d.drain.as_str() };
+                through = next_device;
+                hops += 1;
+                if hops > subckt.devices.len() {
+                    fail!("{}: stack walk from {pin} does not end", subckt.file.display());
+                }
+            }
+            if net != power && net != ground && !nodes.iter().any(|n| n == net) {
+                nodes.push(net.to_string());
+            }
+        }
+    }
+    nodes.sort();
+    Ok(nodes)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Device;
+
+    fn device(name: &str, d: &str, g: &str, s: &str, b: &str) -> Device {
+        Device {
+            name: name.into(),
+            drain: d.into(),
+            gate: g.into(),
+            source: s.into(),
+            bulk: b.into(),
+            model: if b == "VSS" { "sg13_lv_nmos" } else { "sg13_lv_pmos" }.into(),
+            w_um: 0.42,
+            l_um: 0.13,
+            multiplier: None,
+            fingers: None,
+            line: 0,
+        }
+    }
+
+    #[test]
+    fn embedded_description_reads() {
+        eprintln!("cell: embedded sg13g2_dfrbp_1 description parses and validates");
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        assert_eq!(d.storage_nodes, ["net5", "net2", "net6", "net4"]);
+        assert_eq!(d.held_state.len(), 5);
+    }
+
+    #[test]
+    fn timing_sequence_gives_every_arc_edge() {
+        eprintln!("cell: the edge sequence of sg13g2_dfrbp_1 moves Q both ways on CLK and down on RESET_B");
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let events = d.timing_events().unwrap();
+        let mut seen = BTreeSet::new();
+        for e in &events {
+            if let Some(arc) = &e.step.arc {
+                for o in &d.outputs {
+                    if let Some(edge) = e.output_edge(o) {
+                        seen.insert(format!("{arc}->{o}:{edge}"));
+                    }
+                }
+            }
+        }
+        for want in ["CLK->Q:rise", "CLK->Q:fall", "CLK->Q_N:rise", "CLK->Q_N:fall", "RESET_B->Q:fall", "RESET_B->Q_N:rise"] {
+            assert!(seen.contains(want), "missing {want}: {seen:?}");
+        }
+        assert!(!seen.contains("RESET_B->Q:rise"));
+    }
+
+    #[test]
+    fn sequence_that_does_not_move_the_output_fails() {
+        eprintln!("cell: an arc step that changes no output is refused");
+        let text = include_str!("../cells/sg13g2_dfrbp_1.toml").replace(
+            "{ pin = \"CLK\", to = 1, related = true, arc = \"CLK\", side = \"D=0\" },",
+            "{ pin = \"CLK\", to = 1, related = true, arc = \"CLK\", side = \"D=0\" },\n  { pin = \"CLK\", to = 0, related = true },\n  { pin = \"CLK\", to = 1, related = true, arc = \"CLK\", side = \"D=0 again\" },",
+        );
+        let d = Description::parse(&text, "t").unwrap();
+        let err = d.timing_events().unwrap_err();
+        assert!(err.0.contains("no output changes"), "{err}");
+    }
+
+    #[test]
+    fn garbled_descriptions_fail() {
+        eprintln!("cell: garbled descriptions fail");
+        let good = include_str!("../cells/sg13g2_dfrbp_1.toml");
+        for (from, to) in [
+            ("next_state = \"D\"", "next_state = \"E\""),
+            ("clear = \"!RESET_B\"", "clear = \"!RESET_B +\""),
+            ("observed = \"Q\"", "observed = \"QQ\""),
+            ("nodes = { net5 = 0, net2 = 1 }", "nodes = { net55 = 0, net2 = 1 }"),
+            ("storage = \"ff\"", "storage = \"flop\""),
+            ("start = { CLK = 0, D = 1, RESET_B = 0 }", "start = { CLK = 0, D = 1 }"),
+        ] {
+            let text = good.replacen(from, to, 1);
+            assert_ne!(text, good, "pattern {from} not found");
+            assert!(Description::parse(&text, "t").is_err(), "accepted {to}");
+        }
+    }
+
+    fn dfrbp_like() -> Subckt {
+        // Input stage and reset stacks of sg13g2_dfrbp_1, as in the kit's netlist
+        let devices = vec![
+            device("N0", "Db", "D", "net10", "VSS"),
+            device("N1", "net10", "RESET_B", "VSS", "VSS"),
+            device("P0", "Db", "RESET_B", "VDD", "VDD"),
+            device("P1", "Db", "D", "VDD", "VDD"),
+            device("N4", "Db", "clkneg", "net6", "VSS"),
+            device("P4", "Db", "clkpos", "net6", "VDD"),
+            device("N2", "clkneg", "CLK", "VSS", "VSS"),
+            device("P2", "clkneg", "CLK", "VDD", "VDD"),
+            device("N3", "clkpos", "clkneg", "VSS", "VSS"),
+            device("P3", "clkpos", "clkneg", "VDD", "VDD"),
+            device("N5", "net6", "clkpos", "net9", "VSS"),
+            device("N6", "net9", "net4", "net8", "VSS"),
+            device("N7", "net8", "RESET_B", "VSS", "VSS"),
+            device("P7", "net6", "RESET_B", "VDD", "VDD"),
+            device("N8", "net4", "net6", "VSS", "VSS"),
+            device("N12", "net2", "net5", "net11", "VSS"),
+            device("N13", "net11", "RESET_B", "VSS", "VSS"),
+            device("P13", "net2", "RESET_B", "VDD", "VDD"),
+            device("N11", "net12", "net2", "VSS", "VSS"),
+            device("N10", "net5", "clkneg", "net12", "VSS"),
+        ];
+        Subckt {
+            name: "t".into(),
+            ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
+            devices,
+            text: String::new(),
+            file: "t.sp".into(),
+            line: 1,
+            pininfo: None,
+        }
+    }
+
+    #[test]
+    fn first_stage_nodes_follow_stacks() {
+        eprintln!("cell: first-stage nodes of D, CLK and RESET_B through stack nodes");
+        let s = dfrbp_like();
+        assert_eq!(first_stage_nodes(&s, "D", "VDD", "VSS").unwrap(), ["Db"]);
+        assert_eq!(first_stage_nodes(&s, "CLK", "VDD", "VSS").unwrap(), ["clkneg"]);
+        assert_eq!(first_stage_nodes(&s, "RESET_B", "VDD", "VSS").unwrap(), ["Db", "net2", "net6"]);
+    }
+
+    #[test]
+    fn first_stage_nodes_of_the_kit_netlist() {
+        eprintln!("cell: first-stage nodes of sg13g2_dfrbp_1 from the kit's own netlist");
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set");
+        let kit = crate::kit::Kit::open(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
+        let (s, _, _) = kit.cell("sg13g2_dfrbp_1").unwrap();
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        d.check_against(&s).unwrap();
+        assert_eq!(first_stage_nodes(&s, "D", "VDD", "VSS").unwrap(), ["Db"]);
+        assert_eq!(first_stage_nodes(&s, "CLK", "VDD", "VSS").unwrap(), ["clkneg"]);
+        assert_eq!(first_stage_nodes(&s, "RESET_B", "VDD", "VSS").unwrap(), ["Db", "net2", "net6"]);
+    }
+
+    #[test]
+    fn pin_on_a_channel_is_an_error() {
+        eprintln!("cell: a pin that reaches a channel directly fails");
+        let mut s = dfrbp_like();
+        s.devices.push(device("NX", "D", "clkneg", "net6", "VSS"));
+        assert!(first_stage_nodes(&s, "D", "VDD", "VSS").is_err());
+    }
+}

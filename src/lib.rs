@@ -1,0 +1,13 @@
+// OcCornerNoise library
+pub mod cache;
+pub mod cell;
+pub mod corner;
+pub mod deck;
+pub mod error;
+pub mod kit;
+pub mod liberty;
+pub mod logic;
+pub mod pool;
+pub mod report;
+pub mod spice_output;
+pub mod timing;

@@ -1,0 +1,348 @@
+// Liberty writer
+use std::fmt::Write as _;
+
+use crate::cell::Description;
+use crate::corner::Corner;
+use crate::kit::LibertyHeader;
+use crate::timing::{TableKey, Tables};
+
+/// One characterised cell ready for writing
+pub struct CellModel<'a> {
+    pub description: &'a Description,
+    pub area: f64,
+    pub tables: &'a Tables,
+}
+
+/// An arc left out of the library, with the reason
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeftOut {
+    pub cell: String,
+    pub corner: String,
+    pub arc: String,
+    pub reason: String,
+}
+
+fn number(value: f64) -> String {
+    let text = format!("{value:.6}");
+    let text = text.trim_end_matches('0');
+    let text = text.strip_suffix('.').unwrap_or(text);
+    if text == "-0" { "0".into() } else { text.into() }
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", ")
+}
+
+pub fn library_name(corner: &Corner) -> String {
+    format!("occn_{}", corner.name)
+}
+
+fn template_name(tables: &Tables) -> String {
+    format!("occn_delay_{}x{}", tables.slews.len(), tables.loads.len())
+}
+
+/// Arcs of a cell whose every table passed refinement; the rest are returned as left out.
+pub fn arcs_to_write(model: &CellModel, corner: &Corner) -> (Vec<(String, String, Vec<TableKey>)>, Vec<LeftOut>) {
+    let mut written = Vec::new();
+    let mut left_out = Vec::new();
+    for arc in &model.description.arc {
+        for output in &arc.outputs {
+            let edges: Vec<String> = arc.edges.clone().unwrap_or_else(|| vec!["rise".into(), "fall".into()]);
+            let mut keys = Vec::new();
+            for edge in &edges {
+                for kind in ["delay", "transition"] {
+                    keys.push(TableKey { related: arc.related_pin.clone(), output: output.clone(), edge: edge.clone(), kind: kind.into() });
+                }
+            }
+            let name = format!("{}->{} {}", arc.related_pin, output, arc.timing_type);
+            let missing: Vec<String> = keys.iter().filter(|k| !model.tables.values.contains_key(k)).map(|k| k.liberty_name()).collect();
+            let missed: Vec<String> = keys
+                .iter()
+                .filter_map(|k| {
+                    model
+                        .tables
+                        .misses
+                        .get(k)
+                        .map(|(ns, pct)| format!("{} misses interpolation by {:.2} ps ({pct:.1} %)", k.liberty_name(), ns * 1e3))
+                })
+                .collect();
+            if !missing.is_empty() {
+                left_out.push(LeftOut {
+                    cell: model.description.name.clone(),
+                    corner: corner.name.clone(),
+                    arc: name,
+                    reason: format!("no measurement for {}", missing.join(", ")),
+                });
+            } else if !missed.is_empty() {
+                left_out.push(LeftOut {
+                    cell: model.description.name.clone(),
+                    corner: corner.name.clone(),
+                    arc: name,
+                    reason: missed.join("; "),
+                });
+            } else {
+                written.push((arc.related_pin.clone(), output.clone(), keys));
+            }
+        }
+    }
+    (written, left_out)
+}
+
+/// Write one corner's library. Returns the text and the arcs left out.
+pub fn write(header: &LibertyHeader, corner: &Corner, cells: &[CellModel], provenance: &str) -> (String, Vec<LeftOut>) {
+    let mut out = String::new();
+    let mut left_out = Vec::new();
+    let name = library_name(corner);
+    let _ = writeln!(out, "/* {name}: written by occornernoise from its own ngspice runs of the IHP SG13G2 kit netlists.");
+    let _ = writeln!(
+        out,
+        "   Corner {}: process section {}, {} V ({} x nominal), {} C.{}",
+        corner.name,
+        corner.section,
+        number(corner.vdd),
+        number(corner.supply_ratio),
+        number(corner.temperature),
+        if corner.extrapolated { " The supply is above the model card's maximum drain-source voltage." } else { "" }
+    );
+    let _ = writeln!(out, "   {provenance} */");
+    let _ = writeln!(out, "library ({name}) {{");
+    let _ = writeln!(out, "  delay_model : table_lookup;");
+    let _ = writeln!(out, "  time_unit : \"{}\";", header.time_unit);
+    let _ = writeln!(out, "  voltage_unit : \"{}\";", header.voltage_unit);
+    let _ = writeln!(out, "  current_unit : \"{}\";", header.current_unit);
+    let _ = writeln!(out, "  leakage_power_unit : \"{}\";", header.leakage_power_unit);
+    let _ = writeln!(out, "  pulling_resistance_unit : \"{}\";", header.pulling_resistance_unit);
+    let _ = writeln!(out, "  capacitive_load_unit ({},{});", number(header.capacitive_load_unit.0), header.capacitive_load_unit.1);
+    for (attribute, value) in [
+        ("input_threshold_pct_rise", header.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", header.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", header.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", header.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise),
+        ("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall),
+        ("slew_derate_from_library", header.slew_derate_from_library),
+    ] {
+        let _ = writeln!(out, "  {attribute} : {};", number(value));
+    }
+    let _ = writeln!(out, "  nom_process : 1;");
+    let _ = writeln!(out, "  nom_temperature : {};", number(corner.temperature));
+    let _ = writeln!(out, "  nom_voltage : {};", number(corner.vdd));
+    let _ = writeln!(out, "  voltage_map (VDD, {});", number(corner.vdd));
+    let _ = writeln!(out, "  voltage_map (VSS, 0);");
+    let _ = writeln!(out, "  operating_conditions ({}) {{", corner.name);
+    let _ = writeln!(out, "    process : 1;");
+    let _ = writeln!(out, "    temperature : {};", number(corner.temperature));
+    let _ = writeln!(out, "    voltage : {};", number(corner.vdd));
+    let _ = writeln!(out, "  }}");
+    let _ = writeln!(out, "  default_operating_conditions : {};", corner.name);
+
+    // Templates
+    let mut templates: Vec<(String, &Tables)> = Vec::new();
+    for model in cells {
+        let name = template_name(model.tables);
+        if !templates.iter().any(|(n, t)| n == &name && t.slews == model.tables.slews && t.loads == model.tables.loads) {
+            let name = if templates.iter().any(|(n, _)| n == &name) { format!("{name}_{}", model.description.name) } else { name };
+            templates.push((name, model.tables));
+        }
+    }
+    for (name, tables) in &templates {
+        let _ = writeln!(out, "  lu_table_template ({name}) {{");
+        let _ = writeln!(out, "    variable_1 : input_net_transition;");
+        let _ = writeln!(out, "    variable_2 : total_output_net_capacitance;");
+        let _ = writeln!(out, "    index_1 (\"{}\");", list(&tables.slews));
+        let _ = writeln!(out, "    index_2 (\"{}\");", list(&tables.loads));
+        let _ = writeln!(out, "  }}");
+    }
+
+    for model in cells {
+        let template = templates
+            .iter()
+            .find(|(_, t)| t.slews == model.tables.slews && t.loads == model.tables.loads)
+            .map(|(n, _)| n.clone())
+            .expect("template written");
+        let (arcs, mut dropped) = arcs_to_write(model, corner);
+        left_out.append(&mut dropped);
+        write_cell(&mut out, model, &template, &arcs);
+    }
+    let _ = writeln!(out, "}}");
+    (out, left_out)
+}
+
+fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[(String, String, Vec<TableKey>)]) {
+    let d = model.description;
+    let tables = model.tables;
+    let _ = writeln!(out, "  cell ({}) {{", d.name);
+    let _ = writeln!(out, "    area : {};", number(model.area));
+    let _ = writeln!(out, "    pg_pin ({}) {{", d.power);
+    let _ = writeln!(out, "      pg_type : primary_power;");
+    let _ = writeln!(out, "      voltage_name : VDD;");
+    let _ = writeln!(out, "    }}");
+    let _ = writeln!(out, "    pg_pin ({}) {{", d.ground);
+    let _ = writeln!(out, "      pg_type : primary_ground;");
+    let _ = writeln!(out, "      voltage_name : VSS;");
+    let _ = writeln!(out, "    }}");
+    if let Some(ff) = &d.ff {
+        let _ = writeln!(out, "    ff ({}, {}) {{", ff.state[0], ff.state[1]);
+        let _ = writeln!(out, "      clocked_on : \"{}\";", ff.clocked_on);
+        let _ = writeln!(out, "      next_state : \"{}\";", ff.next_state);
+        if let Some(clear) = &ff.clear {
+            let _ = writeln!(out, "      clear : \"{clear}\";");
+        }
+        if let Some(preset) = &ff.preset {
+            let _ = writeln!(out, "      preset : \"{preset}\";");
+        }
+        let _ = writeln!(out, "    }}");
+    }
+    let max_slew = tables.slews.last().copied().unwrap_or(0.0);
+    let max_load = tables.loads.last().copied().unwrap_or(0.0);
+    for output in &d.outputs {
+        let _ = writeln!(out, "    pin ({output}) {{");
+        let _ = writeln!(out, "      direction : output;");
+        let _ = writeln!(out, "      function : \"{}\";", d.functions[output]);
+        let _ = writeln!(out, "      related_power_pin : {};", d.power);
+        let _ = writeln!(out, "      related_ground_pin : {};", d.ground);
+        let _ = writeln!(out, "      max_capacitance : {};", number(max_load));
+        for (related, arc_output, keys) in arcs {
+            if arc_output != output {
+                continue;
+            }
+            let spec = d.arc.iter().find(|a| &a.related_pin == related && a.outputs.contains(output)).expect("arc spec");
+            let _ = writeln!(out, "      timing () {{");
+            let _ = writeln!(out, "        related_pin : \"{related}\";");
+            let _ = writeln!(out, "        timing_type : {};", spec.timing_type);
+            let _ = writeln!(out, "        timing_sense : {};", spec.timing_sense);
+            for edge in ["rise", "fall"] {
+                for kind in ["delay", "transition"] {
+                    let Some(key) = keys.iter().find(|k| k.edge == edge && k.kind == kind) else { continue };
+                    let values = &tables.values[key];
+                    let _ = writeln!(out, "        {} ({template}) {{", key.liberty_name());
+                    let _ = writeln!(out, "          index_1 (\"{}\");", list(&tables.slews));
+                    let _ = writeln!(out, "          index_2 (\"{}\");", list(&tables.loads));
+                    let _ = writeln!(out, "          values ( \\");
+                    for (i, row) in values.iter().enumerate() {
+                        let end = if i + 1 == values.len() { " \\" } else { ", \\" };
+                        let _ = writeln!(out, "            \"{}\"{end}", list(row));
+                    }
+                    let _ = writeln!(out, "          );");
+                    let _ = writeln!(out, "        }}");
+                }
+            }
+            let _ = writeln!(out, "      }}");
+        }
+        let _ = writeln!(out, "    }}");
+    }
+    for input in &d.inputs {
+        let info = d.pins.get(input).cloned().unwrap_or_default();
+        let (rise, fall) = tables.capacitance[input];
+        let _ = writeln!(out, "    pin ({input}) {{");
+        let _ = writeln!(out, "      direction : input;");
+        if info.clock {
+            let _ = writeln!(out, "      clock : true;");
+        }
+        if let Some(kind) = &info.nextstate_type {
+            let _ = writeln!(out, "      nextstate_type : {kind};");
+        }
+        let _ = writeln!(out, "      related_power_pin : {};", d.power);
+        let _ = writeln!(out, "      related_ground_pin : {};", d.ground);
+        let _ = writeln!(out, "      capacitance : {};", number((rise + fall) / 2.0));
+        let _ = writeln!(out, "      rise_capacitance : {};", number(rise));
+        let _ = writeln!(out, "      fall_capacitance : {};", number(fall));
+        let _ = writeln!(out, "      max_transition : {};", number(max_slew));
+        let _ = writeln!(out, "    }}");
+    }
+    let _ = writeln!(out, "  }}");
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::BTreeMap;
+
+    fn tables(missing: Option<TableKey>) -> Tables {
+        let mut values = BTreeMap::new();
+        for (related, outputs, edges) in
+            [("CLK", vec!["Q", "Q_N"], vec!["rise", "fall"]), ("RESET_B", vec!["Q"], vec!["fall"]), ("RESET_B", vec!["Q_N"], vec!["rise"])]
+        {
+            for output in outputs {
+                for edge in &edges {
+                    for kind in ["delay", "transition"] {
+                        let key = TableKey { related: related.into(), output: output.into(), edge: edge.to_string(), kind: kind.into() };
+                        values.insert(key, vec![vec![0.1, 0.2], vec![0.3, 0.4]]);
+                    }
+                }
+            }
+        }
+        let mut misses = BTreeMap::new();
+        if let Some(key) = missing {
+            misses.insert(key, (0.004, 3.0));
+        }
+        let mut capacitance = BTreeMap::new();
+        for pin in ["CLK", "D", "RESET_B"] {
+            capacitance.insert(pin.to_string(), (0.002, 0.003));
+        }
+        Tables {
+            slews: vec![0.1, 1.0],
+            loads: vec![0.01, 0.1],
+            values,
+            misses,
+            capacitance,
+            points_simulated: 4,
+            centres_checked: 1,
+            rounds: 1,
+        }
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "nominal".into(), section: "mos_tt".into(), supply_ratio: 1.0, vdd: 1.2, temperature: 25.0, extrapolated: false }
+    }
+
+    #[test]
+    fn one_missing_table_drops_the_whole_arc() {
+        eprintln!("liberty: a cell_fall that misses takes its whole arc out and lists it");
+        let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let missed = TableKey { related: "CLK".into(), output: "Q".into(), edge: "fall".into(), kind: "delay".into() };
+        let tables = tables(Some(missed));
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables };
+        let header = crate::timing::tests::test_header();
+        let (text, left_out) = write(&header, &corner(), &[model], "test");
+        assert_eq!(left_out.len(), 1);
+        assert_eq!(left_out[0].arc, "CLK->Q rising_edge");
+        assert!(left_out[0].reason.contains("cell_fall misses interpolation by 4.00 ps"), "{}", left_out[0].reason);
+
+        // Q keeps only its clear arc, Q_N keeps both
+        let q = &text[text.find("pin (Q) {").unwrap()..text.find("pin (Q_N) {").unwrap()];
+        assert!(!q.contains("related_pin : \"CLK\""));
+        assert!(q.contains("related_pin : \"RESET_B\""));
+        let q_n = &text[text.find("pin (Q_N) {").unwrap()..text.find("pin (CLK) {").unwrap()];
+        assert_eq!(q_n.matches("timing ()").count(), 2);
+    }
+
+    #[test]
+    fn complete_tables_write_every_arc_with_the_corner_header() {
+        eprintln!("liberty: every arc written, header from the corner");
+        let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let tables = tables(None);
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables };
+        let header = crate::timing::tests::test_header();
+        let (text, left_out) = write(&header, &corner(), &[model], "test");
+        assert!(left_out.is_empty());
+        assert_eq!(text.matches("timing ()").count(), 4);
+        assert!(text.contains("nom_voltage : 1.2;"));
+        assert!(text.contains("voltage_map (VDD, 1.2);"));
+        assert!(text.contains("timing_type : clear;"));
+        assert!(text.contains("timing_type : preset;"));
+        assert!(text.contains("capacitance : 0.0025;"));
+        assert_eq!(text.matches('{').count(), text.matches('}').count());
+    }
+
+    #[test]
+    fn numbers_print_without_trailing_zeros() {
+        eprintln!("liberty: number format");
+        assert_eq!(number(52.6176), "52.6176");
+        assert_eq!(number(1.0), "1");
+        assert_eq!(number(0.0012345678), "0.001235");
+        assert_eq!(number(-0.0000001), "0");
+    }
+}

@@ -1,0 +1,873 @@
+// Timing characterisation
+use std::collections::{BTreeMap, BTreeSet};
+
+use nom::bytes::complete::{tag, take_until};
+use nom::character::complete::{char, multispace0};
+use nom::sequence::delimited;
+use nom::{IResult, Parser};
+
+use crate::cell::{Description, Event};
+use crate::corner::Corner;
+use crate::deck::{self, Deck};
+use crate::error::{Error, Result};
+use crate::fail;
+use crate::kit::{LibertyHeader, Subckt};
+use crate::pool::Runner;
+use crate::spice_output::SpiceOutput;
+
+/// Refinement bounds: a midpoint joins the table where bilinear interpolation misses it by more
+/// than the larger of these.
+pub const REFINE_PERCENT: f64 = 2.0;
+pub const REFINE_PS: f64 = 1.0;
+pub const MAX_POINTS_AXIS: usize = 12;
+pub const MAX_ROUNDS: usize = 8;
+
+/// Lookup-table template of the kit whose index starts the grid
+pub const KIT_TEMPLATE: &str = "TIMING_DELAY_7x7ds1";
+
+/// Settling after an edge that moves an output: a fixed part and a part for the load (ns, ns/pF)
+const SETTLE_NS: f64 = 0.6;
+const SETTLE_NS_PER_PF: f64 = 13.0;
+/// Settling after an edge that moves only internal nodes (ns)
+const QUIET_NS: f64 = 0.5;
+/// Level check: the observed output must sit within this share of the supply from its rail
+const LEVEL_SHARE: f64 = 0.1;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Index {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+fn quoted_numbers(input: &str) -> IResult<&str, Vec<f64>> {
+    let (rest, body) =
+        delimited((char('('), multispace0, char('"')), take_until("\""), (char('"'), multispace0, char(')'))).parse(input)?;
+    let numbers: std::result::Result<Vec<f64>, _> = body.split(',').map(|s| s.trim().parse::<f64>()).collect();
+    match numbers {
+        Ok(n) if !n.is_empty() => Ok((rest, n)),
+        _ => Err(nom::Err::Failure(nom::error::Error::new(input, nom::error::ErrorKind::Float))),
+    }
+}
+
+fn index_line<'a>(name: &'static str) -> impl Parser<&'a str, Output = Vec<f64>, Error = nom::error::Error<&'a str>> {
+    move |input: &'a str| {
+        let (rest, _) = (take_until(name), tag(name), multispace0).parse(input)?;
+        quoted_numbers(rest)
+    }
+}
+
+/// Read index_1 and index_2 of a lookup-table template from a Liberty file's text.
+pub fn read_template_index(text: &str, template: &str, source: &str) -> Result<Index> {
+    let head = format!("lu_table_template ({template})");
+    let start = text.find(&head).ok_or_else(|| Error(format!("{source}: no {head}")))?;
+    let line = text[..start].lines().count() + 1;
+    let body = &text[start..];
+    let end = body.find('}').ok_or_else(|| Error(format!("{source}:{line}: {head} is not closed")))?;
+    let body = &body[..end];
+    if !body.contains("variable_1 : input_net_transition;") || !body.contains("variable_2 : total_output_net_capacitance;") {
+        fail!("{source}:{line}: {head} is not indexed by input_net_transition and total_output_net_capacitance");
+    }
+    let (_, slews) = index_line("index_1").parse(body).map_err(|_| Error(format!("{source}:{line}: {head} has no readable index_1")))?;
+    let (_, loads) = index_line("index_2").parse(body).map_err(|_| Error(format!("{source}:{line}: {head} has no readable index_2")))?;
+    for axis in [&slews, &loads] {
+        if axis.windows(2).any(|w| w[1] <= w[0]) || axis[0] <= 0.0 {
+            fail!("{source}:{line}: {head} has an index that is not positive and increasing");
+        }
+    }
+    Ok(Index { slews, loads })
+}
+
+/// Bilinear interpolation on a table indexed by rows (x) and columns (y); extrapolates linearly
+/// from the end intervals.
+pub fn bilinear(xs: &[f64], ys: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> f64 {
+    let locate = |axis: &[f64], v: f64| -> (usize, f64) {
+        let mut i = 0;
+        while i + 2 < axis.len() && v > axis[i + 1] {
+            i += 1;
+        }
+        (i, (v - axis[i]) / (axis[i + 1] - axis[i]))
+    };
+    let (i, u) = locate(xs, x);
+    let (j, w) = locate(ys, y);
+    let v00 = values[i][j];
+    let v01 = values[i][j + 1];
+    let v10 = values[i + 1][j];
+    let v11 = values[i + 1][j + 1];
+    v00 * (1.0 - u) * (1.0 - w) + v01 * (1.0 - u) * w + v10 * u * (1.0 - w) + v11 * u * w
+}
+
+/// True where an interpolated value misses the simulated one by more than the refinement bounds.
+pub fn misses(interpolated_ns: f64, simulated_ns: f64) -> bool {
+    let error_ns = (interpolated_ns - simulated_ns).abs();
+    let allowed = (simulated_ns.abs() * REFINE_PERCENT / 100.0).max(REFINE_PS * 1e-3);
+    error_ns > allowed
+}
+
+/// Edges of one input ramp: 20-80 % time is the slew, so the full ramp lasts slew / 0.6.
+pub fn full_ramp(slew_ns: f64, header: &LibertyHeader, rising: bool) -> f64 {
+    let (lower, upper) = if rising {
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    } else {
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    };
+    slew_ns / ((upper - lower) / 100.0) * header.slew_derate_from_library
+}
+
+/// Key of one table value: related pin, output, output edge ("rise" or "fall"), kind ("delay" or "transition")
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct TableKey {
+    pub related: String,
+    pub output: String,
+    pub edge: String,
+    pub kind: String,
+}
+
+impl TableKey {
+    pub fn liberty_name(&self) -> String {
+        match self.kind.as_str() {
+            "delay" => format!("cell_{}", self.edge),
+            _ => format!("{}_transition", self.edge),
+        }
+    }
+}
+
+/// Results at one slew and load: table values (ns) and pin capacitances (pF)
+#[derive(Debug, Clone, Default)]
+pub struct PointResult {
+    pub values: BTreeMap<TableKey, f64>,
+    pub charge_capacitance: BTreeMap<(String, String), f64>,
+}
+
+/// One scheduled step of the edge sequence
+#[derive(Debug, Clone)]
+struct Scheduled {
+    event: Event,
+    start: f64,
+    ramp: f64,
+}
+
+struct Schedule {
+    steps: Vec<Scheduled>,
+    stop: f64,
+    sources: BTreeMap<String, Vec<(f64, f64)>>,
+}
+
+fn settle(load_pf: f64) -> f64 {
+    SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+}
+
+fn schedule(
+    description: &Description,
+    events: &[Event],
+    slew: f64,
+    mid_slew: f64,
+    load: f64,
+    vdd: f64,
+    header: &LibertyHeader,
+) -> Schedule {
+    let mut t = QUIET_NS;
+    let mut sources: BTreeMap<String, Vec<(f64, f64)>> = BTreeMap::new();
+    for (pin, level) in &description.timing.start {
+        sources.insert(pin.clone(), vec![(0.0, *level as f64 * vdd)]);
+    }
+    let mut steps = Vec::new();
+    for event in events {
+        let rising = event.step.to == 1;
+        let ramp = full_ramp(if event.step.related { slew } else { mid_slew }, header, rising);
+        let points = sources.get_mut(&event.step.pin).expect("validated pin");
+        let from = points.last().expect("start level").1;
+        points.push((t, from));
+        points.push((t + ramp, event.step.to as f64 * vdd));
+        steps.push(Scheduled { event: event.clone(), start: t, ramp });
+        let moves_output = description.outputs.iter().any(|o| event.output_edge(o).is_some());
+        t += ramp + if moves_output { settle(load) } else { QUIET_NS };
+    }
+    Schedule { steps, stop: t, sources }
+}
+
+/// Maximum transient step for a load, in ns: an eighth of a rough output transition, because the
+/// measurements interpolate linearly between time points. Input ramps need no bound of their own,
+/// as ngspice cuts its step at every ramp corner.
+pub fn max_step(load: f64) -> f64 {
+    let output_estimate = 0.016 + 4.0 * load;
+    (output_estimate / 8.0).clamp(0.001, 0.05)
+}
+
+fn node(pin: &str) -> String {
+    pin.to_lowercase()
+}
+
+fn output_node(pin: &str, instance: usize) -> String {
+    format!("{}_{instance}", pin.to_lowercase())
+}
+
+/// Build the deck for one slew and load: one instance for each output, loaded alone.
+#[allow(clippy::too_many_arguments)]
+pub fn point_deck(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    header: &LibertyHeader,
+    slew: f64,
+    mid_slew: f64,
+    load: f64,
+    with_capacitance: bool,
+) -> Result<(Deck, PointPlan)> {
+    let events = description.timing_events()?;
+    let vdd = corner.vdd;
+    let plan = schedule(description, &events, slew, mid_slew, load, vdd, header);
+
+    // Sources
+    let mut sources = String::new();
+    for (pin, points) in &plan.sources {
+        let mut points = points.clone();
+        points.push((plan.stop, points.last().unwrap().1));
+        let seconds: Vec<(f64, f64)> = points.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
+        sources.push_str(&deck::pwl(&node(pin), &node(pin), &seconds));
+        sources.push('\n');
+    }
+
+    // Instances
+    let mut instances = String::new();
+    for (i, loaded) in description.outputs.iter().enumerate() {
+        let nodes: Vec<String> = subckt
+            .ports
+            .iter()
+            .map(|p| {
+                if description.outputs.contains(p) {
+                    output_node(p, i)
+                } else if p == &description.power {
+                    "vdd".into()
+                } else if p == &description.ground {
+                    "vss".into()
+                } else {
+                    node(p)
+                }
+            })
+            .collect();
+        instances.push_str(&format!("x{i} {} {}\n", nodes.join(" "), subckt.name));
+        instances.push_str(&format!("cload{i} {} 0 {}p\n", output_node(loaded, i), deck::num(load)));
+    }
+
+    // Measurements
+    let mut measures = String::new();
+    let mut required = Vec::new();
+    let mut plan_items = Vec::new();
+    let in_rise = header.input_threshold_pct_rise / 100.0;
+    let in_fall = header.input_threshold_pct_fall / 100.0;
+    for step in &plan.steps {
+        let k = step.event.index;
+        let pin = &step.event.step.pin;
+        let pin_edge = if step.event.step.to == 1 { "rise" } else { "fall" };
+        let td = deck::num(step.start * 1e-9);
+        for (i, loaded) in description.outputs.iter().enumerate() {
+            let out = output_node(loaded, i);
+
+            // Check the level before the edge
+            let level_name = format!("lvl_{k}_{i}");
+            measures.push_str(&format!(".meas tran {level_name} find v({out}) at={td}\n"));
+            required.push(level_name.clone());
+            plan_items.push(PlanItem::Level { name: level_name, output: loaded.clone(), expect_high: step.event.before[loaded], step: k });
+
+            let (Some(arc), Some(edge)) = (&step.event.step.arc, step.event.output_edge(loaded)) else { continue };
+            let threshold_in = if pin_edge == "rise" { in_rise } else { in_fall };
+            let (threshold_out, lower, upper) = if edge == "rise" {
+                (header.output_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+            } else {
+                (header.output_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+            };
+            let delay = format!("dly_{k}_{i}");
+            measures.push_str(&deck::wrap(&format!(
+                ".meas tran {delay} trig v({}) val={} {pin_edge}=1 td={td} targ v({out}) val={} {edge}=1 td={td}",
+                node(pin),
+                deck::num(threshold_in * vdd),
+                deck::num(threshold_out / 100.0 * vdd)
+            )));
+            measures.push('\n');
+            let (first, second) = if edge == "rise" { (lower, upper) } else { (upper, lower) };
+            let transition = format!("slw_{k}_{i}");
+            measures.push_str(&deck::wrap(&format!(
+                ".meas tran {transition} trig v({out}) val={} {edge}=1 td={td} targ v({out}) val={} {edge}=1 td={td}",
+                deck::num(first / 100.0 * vdd),
+                deck::num(second / 100.0 * vdd)
+            )));
+            measures.push('\n');
+            required.push(delay.clone());
+            required.push(transition.clone());
+            plan_items.push(PlanItem::Arc {
+                delay,
+                transition,
+                key_delay: TableKey { related: arc.clone(), output: loaded.clone(), edge: edge.into(), kind: "delay".into() },
+                side: step.event.step.side.clone().unwrap_or_default(),
+                slew_scale: 1.0 / ((upper - lower) / 100.0),
+            });
+        }
+
+        // Charge over one input ramp
+        if with_capacitance && step.event.step.capacitance {
+            let name = format!("chg_{k}");
+            measures.push_str(&format!(
+                ".meas tran {name} integ i(v{}) from={td} to={}\n",
+                node(pin),
+                deck::num((step.start + step.ramp) * 1e-9)
+            ));
+            required.push(name.clone());
+            plan_items.push(PlanItem::Charge { name, pin: pin.clone(), edge: pin_edge.into() });
+        }
+    }
+
+    let step_ns = max_step(load);
+    deck::check_transient(plan.stop * 1e-9, step_ns * 1e-9)?;
+    let title = format!("{} timing at {}: slew {slew} ns, load {load} pF", description.name, corner.name);
+    let mut values = BTreeMap::new();
+    values.insert("title", title.clone());
+    values.insert("section", corner.section.clone());
+    values.insert("netlist", "cell.sp".to_string());
+    values.insert("temperature", format!("{}", corner.temperature));
+    values.insert("vdd", format!("{}", corner.vdd));
+    values.insert("sources", sources.trim_end().to_string());
+    values.insert("instances", instances.trim_end().to_string());
+    values.insert("step", deck::num(step_ns * 1e-9));
+    values.insert("stop", deck::num(plan.stop * 1e-9));
+    values.insert("measures", measures.trim_end().to_string());
+    let text = deck::render(deck::TIMING_TEMPLATE, &values)?;
+    let name = format!("{}/{}/timing/s{slew}_c{load}", description.name, corner.name);
+    Ok((
+        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], required, optional: vec![] },
+        PointPlan { items: plan_items, vdd },
+    ))
+}
+
+#[derive(Debug, Clone)]
+pub enum PlanItem {
+    Level { name: String, output: String, expect_high: bool, step: usize },
+    Arc { delay: String, transition: String, key_delay: TableKey, side: String, slew_scale: f64 },
+    Charge { name: String, pin: String, edge: String },
+}
+
+#[derive(Debug, Clone)]
+pub struct PointPlan {
+    pub items: Vec<PlanItem>,
+    pub vdd: f64,
+}
+
+fn value(output: &SpiceOutput, name: &str, deck: &str) -> Result<f64> {
+    output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}")))
+}
+
+/// Turn one deck's measurements into table values. Where an arc edge is measured in several side
+/// states, the slowest delay is kept together with its transition.
+pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<PointResult> {
+    let mut result = PointResult::default();
+    let mut slowest: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
+    for item in &plan.items {
+        match item {
+            PlanItem::Level { name, output: pin, expect_high, step } => {
+                let v = value(output, name, deck)?;
+                let target = if *expect_high { plan.vdd } else { 0.0 };
+                if (v - target).abs() > LEVEL_SHARE * plan.vdd {
+                    fail!(
+                        "deck {deck}: {pin} is at {v:.3} V before step {} where the sequence expects {}; the cell is in the wrong state",
+                        step + 1,
+                        if *expect_high { "1" } else { "0" }
+                    );
+                }
+            }
+            PlanItem::Arc { delay, transition, key_delay, .. } => {
+                let d = value(output, delay, deck)? * 1e9;
+                let t = value(output, transition, deck)? * 1e9;
+                if !(d > 0.0 && t > 0.0) {
+                    fail!("deck {deck}: {delay} = {d} ns and {transition} = {t} ns must be positive");
+                }
+                let entry = slowest.entry(key_delay.clone()).or_insert((d, t));
+                if d > entry.0 {
+                    *entry = (d, t);
+                }
+            }
+            PlanItem::Charge { name, pin, edge } => {
+                let q = value(output, name, deck)?;
+                result.charge_capacitance.insert((pin.clone(), edge.clone()), q.abs() / plan.vdd * 1e12);
+            }
+        }
+    }
+    for (key, (d, t)) in slowest {
+        let mut transition_key = key.clone();
+        transition_key.kind = "transition".into();
+        result.values.insert(key, d);
+        result.values.insert(transition_key, t);
+    }
+    Ok(result)
+}
+
+/// Grid and values of all tables of one cell at one corner
+#[derive(Debug, Clone)]
+pub struct Tables {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub values: BTreeMap<TableKey, Vec<Vec<f64>>>,
+    /// Tables whose interpolation still misses after refinement, with the worst miss (ns, percent)
+    pub misses: BTreeMap<TableKey, (f64, f64)>,
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    pub points_simulated: usize,
+    pub centres_checked: usize,
+    pub rounds: usize,
+}
+
+fn midpoint(a: f64, b: f64) -> f64 {
+    // Round to 0.1 ps or 0.01 fF so the written index stays readable
+    ((a + b) / 2.0 * 1e4).round() / 1e4
+}
+
+pub struct Characteriser<'a> {
+    pub description: &'a Description,
+    pub subckt: &'a Subckt,
+    pub header: &'a LibertyHeader,
+    pub corner: &'a Corner,
+    pub runner: &'a Runner,
+    pub mid_slew: f64,
+}
+
+impl Characteriser<'_> {
+    fn simulate(&self, points: &[(f64, f64)], capacitance_at: Option<(f64, f64)>) -> Result<Vec<PointResult>> {
+        let mut decks = Vec::new();
+        let mut plans = Vec::new();
+        for &(slew, load) in points {
+            let with_capacitance = capacitance_at == Some((slew, load));
+            let (deck, plan) =
+                point_deck(self.description, self.subckt, self.corner, self.header, slew, self.mid_slew, load, with_capacitance)?;
+            decks.push(deck);
+            plans.push(plan);
+        }
+        let outputs = self.runner.run_all(&decks);
+        let mut results = Vec::new();
+        let mut errors = Vec::new();
+        for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
+            match output.and_then(|o| read_point(plan, &o, &deck.name)) {
+                Ok(r) => results.push(r),
+                Err(e) => errors.push(e.0),
+            }
+        }
+        if !errors.is_empty() {
+            fail!("{} of {} timing runs failed:\n{}", errors.len(), decks.len(), errors.join("\n"));
+        }
+        Ok(results)
+    }
+
+    /// Simulate the index, then refine it where bilinear interpolation misses cell centres.
+    pub fn run(&self, start: &Index) -> Result<Tables> {
+        let capacitance_point = (self.mid_slew, start.loads[0]);
+        let mut simulate = |points: &[(f64, f64)]| {
+            let at = points.contains(&capacitance_point).then_some(capacitance_point);
+            self.simulate(points, at)
+        };
+        let (grid, worst, rounds, centres_checked) = refine(start, &mut simulate)?;
+
+        // Collect the final tables
+        let keys = grid.keys();
+        let mut values = BTreeMap::new();
+        for key in &keys {
+            values.insert(key.clone(), grid.table(key));
+        }
+        let charge = &grid.known[&bits(capacitance_point)].charge_capacitance;
+        let mut capacitance = BTreeMap::new();
+        for pin in &self.description.inputs {
+            let rise = charge.get(&(pin.clone(), "rise".to_string()));
+            let fall = charge.get(&(pin.clone(), "fall".to_string()));
+            match (rise, fall) {
+                (Some(r), Some(f)) => {
+                    capacitance.insert(pin.clone(), (*r, *f));
+                }
+                _ => fail!("{}: no charge measured for {pin} on both edges", self.description.name),
+            }
+        }
+        Ok(Tables {
+            slews: grid.slews,
+            loads: grid.loads,
+            values,
+            misses: worst,
+            capacitance,
+            points_simulated: grid.known.len(),
+            centres_checked,
+            rounds,
+        })
+    }
+}
+
+type Simulate<'a> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<PointResult>> + 'a;
+
+fn simulate_into(grid: &mut Grid, points: &[(f64, f64)], simulate: &mut Simulate) -> Result<()> {
+    let results = simulate(points)?;
+    if results.len() != points.len() {
+        fail!("{} results for {} points", results.len(), points.len());
+    }
+    for (p, r) in points.iter().zip(results) {
+        grid.known.insert(bits(*p), r);
+    }
+    Ok(())
+}
+
+/// Simulate the index, check every cell centre against bilinear interpolation, and split the
+/// axis that bends where a centre misses. Returns the grid, the worst miss of each table still
+/// missing, the rounds and the centres checked.
+#[allow(clippy::type_complexity)]
+pub fn refine(start: &Index, simulate: &mut Simulate) -> Result<(Grid, BTreeMap<TableKey, (f64, f64)>, usize, usize)> {
+    let mut grid = Grid { slews: start.slews.clone(), loads: start.loads.clone(), known: BTreeMap::new() };
+    let mut checked: BTreeSet<(u64, u64)> = BTreeSet::new();
+    let mut rounds = 0;
+    let worst = loop {
+        rounds += 1;
+
+        // Fill the grid and check every cell centre
+        let missing = grid.missing_grid_points();
+        simulate_into(&mut grid, &missing, simulate)?;
+        let centres: Vec<(f64, f64)> = grid.cells().iter().map(|&(i, j)| grid.centre(i, j)).collect();
+        let unknown: Vec<(f64, f64)> = centres.iter().copied().filter(|p| !grid.known.contains_key(&bits(*p))).collect();
+        simulate_into(&mut grid, &unknown, simulate)?;
+        checked.extend(centres.iter().map(|p| bits(*p)));
+        let missed = grid.missed_cells();
+        if missed.is_empty() {
+            break BTreeMap::new();
+        }
+        if rounds >= MAX_ROUNDS {
+            break grid.worst(&missed);
+        }
+
+        // Probe the two edge midpoints of each missed cell to find the axis that bends
+        let mut probes = Vec::new();
+        for (i, j) in missed.keys() {
+            let (s, c) = grid.centre(*i, *j);
+            for p in [(s, grid.loads[*j]), (grid.slews[*i], c)] {
+                if !grid.known.contains_key(&bits(p)) && !probes.contains(&p) {
+                    probes.push(p);
+                }
+            }
+        }
+        simulate_into(&mut grid, &probes, simulate)?;
+        let mut split_slews = BTreeSet::new();
+        let mut split_loads = BTreeSet::new();
+        for (i, j) in missed.keys() {
+            let slew_bends = grid.edge_misses(*i, *j, true);
+            let load_bends = grid.edge_misses(*i, *j, false);
+            if slew_bends || !load_bends {
+                split_slews.insert(*i);
+            }
+            if load_bends || !slew_bends {
+                split_loads.insert(*j);
+            }
+        }
+
+        // Add midpoints where room is left
+        let new_slews: Vec<f64> = split_slews.iter().map(|&i| midpoint(grid.slews[i], grid.slews[i + 1])).collect();
+        let new_loads: Vec<f64> = split_loads.iter().map(|&j| midpoint(grid.loads[j], grid.loads[j + 1])).collect();
+        let mut added = false;
+        for s in new_slews {
+            if grid.slews.len() < MAX_POINTS_AXIS {
+                grid.slews.push(s);
+                added = true;
+            }
+        }
+        for c in new_loads {
+            if grid.loads.len() < MAX_POINTS_AXIS {
+                grid.loads.push(c);
+                added = true;
+            }
+        }
+        if !added {
+            break grid.worst(&missed);
+        }
+        grid.slews.sort_by(|a, b| a.total_cmp(b));
+        grid.loads.sort_by(|a, b| a.total_cmp(b));
+    };
+    Ok((grid, worst, rounds, checked.len()))
+}
+
+fn bits(point: (f64, f64)) -> (u64, u64) {
+    (point.0.to_bits(), point.1.to_bits())
+}
+
+/// Index and every simulated point, on the grid or between
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub known: BTreeMap<(u64, u64), PointResult>,
+}
+
+impl Grid {
+    fn missing_grid_points(&self) -> Vec<(f64, f64)> {
+        self.slews.iter().flat_map(|&s| self.loads.iter().map(move |&c| (s, c))).filter(|p| !self.known.contains_key(&bits(*p))).collect()
+    }
+
+    fn cells(&self) -> Vec<(usize, usize)> {
+        (0..self.slews.len() - 1).flat_map(|i| (0..self.loads.len() - 1).map(move |j| (i, j))).collect()
+    }
+
+    fn centre(&self, i: usize, j: usize) -> (f64, f64) {
+        (midpoint(self.slews[i], self.slews[i + 1]), midpoint(self.loads[j], self.loads[j + 1]))
+    }
+
+    fn at(&self, point: (f64, f64), key: &TableKey) -> f64 {
+        self.known[&bits(point)].values[key]
+    }
+
+    pub fn keys(&self) -> Vec<TableKey> {
+        let mut keys = BTreeSet::new();
+        for r in self.known.values() {
+            keys.extend(r.values.keys().cloned());
+        }
+        keys.into_iter().collect()
+    }
+
+    pub fn table(&self, key: &TableKey) -> Vec<Vec<f64>> {
+        self.slews.iter().map(|&s| self.loads.iter().map(|&c| self.at((s, c), key)).collect()).collect()
+    }
+
+    /// Cells whose centre misses bilinear interpolation, with every missing table and its error (ns)
+    fn missed_cells(&self) -> BTreeMap<(usize, usize), Vec<(TableKey, f64, f64)>> {
+        let mut missed: BTreeMap<(usize, usize), Vec<(TableKey, f64, f64)>> = BTreeMap::new();
+        for key in self.keys() {
+            let table = self.table(&key);
+            for (i, j) in self.cells() {
+                let centre = self.centre(i, j);
+                let simulated = self.at(centre, &key);
+                let interpolated = bilinear(&self.slews, &self.loads, &table, centre.0, centre.1);
+                if misses(interpolated, simulated) {
+                    missed.entry((i, j)).or_default().push((key.clone(), (interpolated - simulated).abs(), simulated));
+                }
+            }
+        }
+        missed
+    }
+
+    /// True where the midpoint of a cell's lower edge along one axis misses linear interpolation
+    fn edge_misses(&self, i: usize, j: usize, along_slew: bool) -> bool {
+        let (s, c) = self.centre(i, j);
+        let (a, b, probe, u) = if along_slew {
+            let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i + 1], self.loads[j]));
+            (a, b, (s, self.loads[j]), (s - a.0) / (b.0 - a.0))
+        } else {
+            let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i], self.loads[j + 1]));
+            (a, b, (self.slews[i], c), (c - a.1) / (b.1 - a.1))
+        };
+        self.keys().iter().any(|key| {
+            let interpolated = self.at(a, key) * (1.0 - u) + self.at(b, key) * u;
+            misses(interpolated, self.at(probe, key))
+        })
+    }
+
+    fn worst(&self, missed: &BTreeMap<(usize, usize), Vec<(TableKey, f64, f64)>>) -> BTreeMap<TableKey, (f64, f64)> {
+        let mut worst: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
+        for entries in missed.values() {
+            for (key, error, simulated) in entries {
+                let entry = worst.entry(key.clone()).or_insert((0.0, 0.0));
+                if *error > entry.0 {
+                    *entry = (*error, error / simulated.abs() * 100.0);
+                }
+            }
+        }
+        worst
+    }
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+
+    #[test]
+    fn bilinear_off_grid_and_in_the_last_interval() {
+        eprintln!("timing: bilinear interpolation off the grid in both axes and in the last interval");
+        let xs = [1.0, 2.0, 4.0];
+        let ys = [10.0, 20.0, 40.0];
+        // Every corner differs; f = 3x + 0.5y + 0.1xy is bilinear, so interpolation is exact
+        let f = |x: f64, y: f64| 3.0 * x + 0.5 * y + 0.1 * x * y;
+        let values: Vec<Vec<f64>> = xs.iter().map(|&x| ys.iter().map(|&y| f(x, y)).collect()).collect();
+        for (x, y) in [(1.5, 15.0), (3.0, 30.0), (3.9, 39.0), (1.2, 35.0), (2.0, 20.0), (4.0, 40.0)] {
+            let got = bilinear(&xs, &ys, &values, x, y);
+            assert!((got - f(x, y)).abs() < 1e-9, "at ({x}, {y}) got {got}, want {}", f(x, y));
+        }
+        // Hand value in the last interval: corners 7.2+... at (3, 30)
+        let hand = 0.25 * (3.0 * 2.0 + 0.5 * 20.0 + 0.1 * 40.0)
+            + 0.25 * (3.0 * 2.0 + 0.5 * 40.0 + 0.1 * 80.0)
+            + 0.25 * (3.0 * 4.0 + 0.5 * 20.0 + 0.1 * 80.0)
+            + 0.25 * (3.0 * 4.0 + 0.5 * 40.0 + 0.1 * 160.0);
+        assert!((bilinear(&xs, &ys, &values, 3.0, 30.0) - hand).abs() < 1e-9);
+        // A curved table is not reproduced between points
+        let curved: Vec<Vec<f64>> = xs.iter().map(|&x| ys.iter().map(|&y| x * x + y).collect()).collect();
+        assert!((bilinear(&xs, &ys, &curved, 3.0, 10.0) - 19.0).abs() > 0.5);
+    }
+
+    #[test]
+    fn refinement_bounds_just_past_each_limit() {
+        eprintln!("timing: 2 % and 1 ps refinement bounds");
+        // 100 ps: 2 % is 2 ps and rules
+        assert!(!misses(0.10199, 0.100));
+        assert!(misses(0.10201, 0.100));
+        assert!(misses(0.09799, 0.100));
+        // 20 ps: 2 % is 0.4 ps, so 1 ps rules
+        assert!(!misses(0.02099, 0.020));
+        assert!(misses(0.02101, 0.020));
+        assert!(misses(0.01899, 0.020));
+    }
+
+    #[test]
+    fn reads_the_kit_template_index() {
+        eprintln!("timing: index of a template, and garbled templates fail");
+        let text = "lu_table_template (T) {\n variable_1 : input_net_transition;\n variable_2 : total_output_net_capacitance;\n index_1 (\"0.1, 0.2\");\n index_2 (\"0.001, 0.01, 0.1\");\n}\n";
+        let index = read_template_index(text, "T", "t.lib").unwrap();
+        assert_eq!(index.slews, [0.1, 0.2]);
+        assert_eq!(index.loads, [0.001, 0.01, 0.1]);
+        assert!(read_template_index(text, "U", "t.lib").is_err());
+        assert!(read_template_index(&text.replace("0.2\"", "x\""), "T", "t.lib").is_err());
+        assert!(read_template_index(&text.replace("0.2\"", "0.05\""), "T", "t.lib").is_err());
+        assert!(read_template_index(&text.replace("input_net_transition", "total_output_net_capacitance"), "T", "t.lib").is_err());
+    }
+
+    #[test]
+    fn full_ramp_is_slew_over_the_threshold_span() {
+        eprintln!("timing: a 0.3294 ns slew with 20-80 % thresholds ramps in 0.549 ns");
+        let header = test_header();
+        assert!((full_ramp(0.3294, &header, true) - 0.549).abs() < 1e-12);
+    }
+
+    fn synthetic(f: impl Fn(f64, f64) -> f64) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<PointResult>> {
+        move |points: &[(f64, f64)]| {
+            Ok(points
+                .iter()
+                .map(|&(s, c)| {
+                    let mut r = PointResult::default();
+                    r.values
+                        .insert(TableKey { related: "CLK".into(), output: "Q".into(), edge: "rise".into(), kind: "delay".into() }, f(s, c));
+                    r
+                })
+                .collect())
+        }
+    }
+
+    fn kit_index() -> Index {
+        Index {
+            slews: vec![0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074],
+            loads: vec![0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3],
+        }
+    }
+
+    #[test]
+    fn refinement_keeps_a_bilinear_table() {
+        eprintln!("timing: a bilinear table needs no refinement");
+        let mut sim = synthetic(|s, c| 0.2 + 0.1 * s + 3.0 * c + 0.5 * s * c);
+        let (grid, worst, rounds, checked) = refine(&kit_index(), &mut sim).unwrap();
+        assert_eq!((grid.slews.len(), grid.loads.len(), rounds, checked), (7, 7, 1, 36));
+        assert!(worst.is_empty());
+    }
+
+    #[test]
+    fn refinement_splits_only_the_bending_axis() {
+        eprintln!("timing: a table curved along the load axis near zero gains load points only");
+        // Curvature only in load below 0.02 pF
+        let mut sim = synthetic(|s, c| 0.2 + 0.1 * s + 3.0 * c + 0.04 * (1.0 - (-c / 0.005).exp()));
+        let (grid, worst, _, _) = refine(&kit_index(), &mut sim).unwrap();
+        assert_eq!(grid.slews.len(), 7, "slews {:?}", grid.slews);
+        assert!(grid.loads.len() > 7, "loads {:?}", grid.loads);
+        assert!(grid.loads.contains(&0.0122));
+        assert!(worst.is_empty(), "{worst:?}");
+    }
+
+    #[test]
+    fn refinement_stops_at_the_axis_cap_and_reports_the_miss() {
+        eprintln!("timing: a table that cannot be met within 12 points an axis is reported with its worst miss");
+        let mut sim = synthetic(|s, c| 0.2 + 0.05 * (s * 40.0).sin() + c);
+        let (grid, worst, _, _) = refine(&kit_index(), &mut sim).unwrap();
+        assert!(grid.slews.len() <= MAX_POINTS_AXIS && grid.loads.len() <= MAX_POINTS_AXIS);
+        assert!(!worst.is_empty());
+        let (error, percent) = worst.values().next().unwrap();
+        assert!(*error > 0.001 && *percent > 0.0);
+    }
+
+    #[test]
+    fn worst_miss_is_the_greatest_in_either_order() {
+        eprintln!("timing: the worst miss of a table is the greatest whatever the order of the cells");
+        let key = TableKey { related: "CLK".into(), output: "Q".into(), edge: "rise".into(), kind: "delay".into() };
+        let grid = Grid { slews: vec![], loads: vec![], known: BTreeMap::new() };
+        for (first, second) in [(0.003, 0.005), (0.005, 0.003)] {
+            let mut missed = BTreeMap::new();
+            missed.insert((0, 0), vec![(key.clone(), first, 0.1)]);
+            missed.insert((0, 1), vec![(key.clone(), second, 0.1)]);
+            let worst = grid.worst(&missed);
+            assert!((worst[&key].0 - 0.005).abs() < 1e-12);
+            assert!((worst[&key].1 - 5.0).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn slowest_side_state_wins_in_either_order() {
+        eprintln!("timing: the slowest side state's delay and its own transition are kept, in either order");
+        let key = TableKey { related: "RESET_B".into(), output: "Q".into(), edge: "fall".into(), kind: "delay".into() };
+        for (a, b) in [((2.3e-10, 1.1e-10), (2.4e-10, 1.5e-10)), ((2.4e-10, 1.5e-10), (2.3e-10, 1.1e-10))] {
+            let plan = PointPlan {
+                items: vec![
+                    PlanItem::Arc {
+                        delay: "d1".into(),
+                        transition: "t1".into(),
+                        key_delay: key.clone(),
+                        side: "CLK=1".into(),
+                        slew_scale: 1.0,
+                    },
+                    PlanItem::Arc {
+                        delay: "d2".into(),
+                        transition: "t2".into(),
+                        key_delay: key.clone(),
+                        side: "CLK=0".into(),
+                        slew_scale: 1.0,
+                    },
+                ],
+                vdd: 1.2,
+            };
+            let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+            output.values.insert("d1".into(), a.0);
+            output.values.insert("t1".into(), a.1);
+            output.values.insert("d2".into(), b.0);
+            output.values.insert("t2".into(), b.1);
+            let r = read_point(&plan, &output, "t").unwrap();
+            assert!((r.values[&key] - 0.24).abs() < 1e-9);
+            let mut transition = key.clone();
+            transition.kind = "transition".into();
+            assert!((r.values[&transition] - 0.15).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn wrong_state_and_missing_values_fail() {
+        eprintln!("timing: an output at the wrong rail before an edge, or a missing measurement, fails");
+        let plan =
+            PointPlan { items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high: true, step: 3 }], vdd: 1.2 };
+        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+        assert!(read_point(&plan, &output, "t").is_err());
+        output.values.insert("l".into(), 1.2 * 0.89);
+        let err = read_point(&plan, &output, "t").unwrap_err();
+        assert!(err.0.contains("wrong state"), "{err}");
+        output.values.insert("l".into(), 1.2 * 0.91);
+        assert!(read_point(&plan, &output, "t").is_ok());
+    }
+
+    pub(crate) fn test_header() -> LibertyHeader {
+        LibertyHeader {
+            library_name: "t".into(),
+            nom_voltage: 1.2,
+            nom_temperature: 25.0,
+            nom_process: 1.0,
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1uA".into(),
+            leakage_power_unit: "1pW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+        }
+    }
+}

@@ -1,0 +1,8 @@
+* Low Voltage (lv) MOS Transistors
+*
+* Nom. Temperature  (TNOM):             27 grd C
+* Valid range for model:                L = (0.13 - 10)um
+*                                       W = (0.15 - 10)um
+*
+.LIB mos_tt
+.ENDL mos_tt

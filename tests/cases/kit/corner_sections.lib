@@ -1,0 +1,16 @@
+* Made-up corner library with two sections
+*
+* Low Voltage (lv) MOS Transistors
+*
+* Maximum drain-source voltage:         1.5
+* Nom. Temperature  (TNOM):             27 grd C
+* Valid range for model:                L = (0.13 - 10)um
+*                                       W = (0.15 - 10)um
+*
+.LIB mos_tt
+  .param occn_scale = 1.0
+.ENDL mos_tt
+
+.LIB mos_ss
+  .param occn_scale = 1.1
+.ENDL mos_ss
