@@ -75,6 +75,9 @@ pub struct ArcSpec {
     /// Output edges the arc holds; both when absent
     #[serde(default)]
     pub edges: Option<Vec<String>>,
+    /// Side-state conditions: one timing group for each, so that each table holds one state
+    #[serde(default)]
+    pub when: Vec<String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -203,6 +206,14 @@ impl Description {
             for o in &arc.outputs {
                 if !self.outputs.contains(o) {
                     fail!("{source}: arc output {o} is not an output");
+                }
+            }
+            for condition in &arc.when {
+                let expr = logic::parse(condition).map_err(|e| Error(format!("{source}: {e}")))?;
+                let mut vars = Vec::new();
+                expr.variables(&mut vars);
+                if let Some(v) = vars.iter().find(|v| !self.inputs.contains(v) || *v == &arc.related_pin) {
+                    fail!("{source}: arc condition \"{condition}\" names {v}, which is not a side input");
                 }
             }
         }

@@ -42,50 +42,70 @@ fn template_name(tables: &Tables) -> String {
 }
 
 /// Arcs of a cell whose every table passed refinement; the rest are returned as left out.
-pub fn arcs_to_write(model: &CellModel, corner: &Corner) -> (Vec<(String, String, Vec<TableKey>)>, Vec<LeftOut>) {
+pub fn arcs_to_write(model: &CellModel, corner: &Corner) -> (Vec<WrittenArc>, Vec<LeftOut>) {
     let mut written = Vec::new();
     let mut left_out = Vec::new();
-    for arc in &model.description.arc {
+    for (spec_index, arc) in model.description.arc.iter().enumerate() {
+        let conditions: Vec<String> = if arc.when.is_empty() { vec![String::new()] } else { arc.when.clone() };
         for output in &arc.outputs {
-            let edges: Vec<String> = arc.edges.clone().unwrap_or_else(|| vec!["rise".into(), "fall".into()]);
-            let mut keys = Vec::new();
-            for edge in &edges {
-                for kind in ["delay", "transition"] {
-                    keys.push(TableKey { related: arc.related_pin.clone(), output: output.clone(), edge: edge.clone(), kind: kind.into() });
+            for when in &conditions {
+                let edges: Vec<String> = arc.edges.clone().unwrap_or_else(|| vec!["rise".into(), "fall".into()]);
+                let mut keys = Vec::new();
+                for edge in &edges {
+                    for kind in ["delay", "transition"] {
+                        keys.push(TableKey {
+                            related: arc.related_pin.clone(),
+                            output: output.clone(),
+                            when: when.clone(),
+                            edge: edge.clone(),
+                            kind: kind.into(),
+                        });
+                    }
                 }
-            }
-            let name = format!("{}->{} {}", arc.related_pin, output, arc.timing_type);
-            let missing: Vec<String> = keys.iter().filter(|k| !model.tables.values.contains_key(k)).map(|k| k.liberty_name()).collect();
-            let missed: Vec<String> = keys
-                .iter()
-                .filter_map(|k| {
-                    model
-                        .tables
-                        .misses
-                        .get(k)
-                        .map(|(ns, pct)| format!("{} misses interpolation by {:.2} ps ({pct:.1} %)", k.liberty_name(), ns * 1e3))
-                })
-                .collect();
-            if !missing.is_empty() {
-                left_out.push(LeftOut {
-                    cell: model.description.name.clone(),
-                    corner: corner.name.clone(),
-                    arc: name,
-                    reason: format!("no measurement for {}", missing.join(", ")),
-                });
-            } else if !missed.is_empty() {
-                left_out.push(LeftOut {
-                    cell: model.description.name.clone(),
-                    corner: corner.name.clone(),
-                    arc: name,
-                    reason: missed.join("; "),
-                });
-            } else {
-                written.push((arc.related_pin.clone(), output.clone(), keys));
+                let mut name = format!("{}->{} {}", arc.related_pin, output, arc.timing_type);
+                if !when.is_empty() {
+                    name.push_str(&format!(" when {when}"));
+                }
+                let missing: Vec<String> = keys.iter().filter(|k| !model.tables.values.contains_key(k)).map(|k| k.liberty_name()).collect();
+                let missed: Vec<String> = keys
+                    .iter()
+                    .filter_map(|k| {
+                        model
+                            .tables
+                            .misses
+                            .get(k)
+                            .map(|(ns, pct)| format!("{} misses interpolation by {:.2} ps ({pct:.1} %)", k.liberty_name(), ns * 1e3))
+                    })
+                    .collect();
+                if !missing.is_empty() {
+                    left_out.push(LeftOut {
+                        cell: model.description.name.clone(),
+                        corner: corner.name.clone(),
+                        arc: name,
+                        reason: format!("no measurement for {}", missing.join(", ")),
+                    });
+                } else if !missed.is_empty() {
+                    left_out.push(LeftOut {
+                        cell: model.description.name.clone(),
+                        corner: corner.name.clone(),
+                        arc: name,
+                        reason: missed.join("; "),
+                    });
+                } else {
+                    written.push(WrittenArc { spec: spec_index, output: output.clone(), when: when.clone(), keys });
+                }
             }
         }
     }
     (written, left_out)
+}
+
+/// A timing group to write: its arc description, output, condition and tables
+pub struct WrittenArc {
+    pub spec: usize,
+    pub output: String,
+    pub when: String,
+    pub keys: Vec<TableKey>,
 }
 
 /// Write one corner's library. Returns the text and the arcs left out.
@@ -170,7 +190,7 @@ pub fn write(header: &LibertyHeader, corner: &Corner, cells: &[CellModel], prove
     (out, left_out)
 }
 
-fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[(String, String, Vec<TableKey>)]) {
+fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[WrittenArc]) {
     let d = model.description;
     let tables = model.tables;
     let _ = writeln!(out, "  cell ({}) {{", d.name);
@@ -204,15 +224,16 @@ fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[(Stri
         let _ = writeln!(out, "      related_power_pin : {};", d.power);
         let _ = writeln!(out, "      related_ground_pin : {};", d.ground);
         let _ = writeln!(out, "      max_capacitance : {};", number(max_load));
-        for (related, arc_output, keys) in arcs {
-            if arc_output != output {
-                continue;
-            }
-            let spec = d.arc.iter().find(|a| &a.related_pin == related && a.outputs.contains(output)).expect("arc spec");
+        for arc in arcs.iter().filter(|a| &a.output == output) {
+            let spec = &d.arc[arc.spec];
+            let keys = &arc.keys;
             let _ = writeln!(out, "      timing () {{");
-            let _ = writeln!(out, "        related_pin : \"{related}\";");
+            let _ = writeln!(out, "        related_pin : \"{}\";", spec.related_pin);
             let _ = writeln!(out, "        timing_type : {};", spec.timing_type);
             let _ = writeln!(out, "        timing_sense : {};", spec.timing_sense);
+            if !arc.when.is_empty() {
+                let _ = writeln!(out, "        when : \"{}\";", arc.when);
+            }
             for edge in ["rise", "fall"] {
                 for kind in ["delay", "transition"] {
                     let Some(key) = keys.iter().find(|k| k.edge == edge && k.kind == kind) else { continue };
@@ -262,14 +283,24 @@ mod tests {
 
     fn tables(missing: Option<TableKey>) -> Tables {
         let mut values = BTreeMap::new();
-        for (related, outputs, edges) in
-            [("CLK", vec!["Q", "Q_N"], vec!["rise", "fall"]), ("RESET_B", vec!["Q"], vec!["fall"]), ("RESET_B", vec!["Q_N"], vec!["rise"])]
-        {
+        for (related, outputs, edges, whens) in [
+            ("CLK", vec!["Q", "Q_N"], vec!["rise", "fall"], vec![""]),
+            ("RESET_B", vec!["Q"], vec!["fall"], vec!["CLK", "!CLK"]),
+            ("RESET_B", vec!["Q_N"], vec!["rise"], vec!["CLK", "!CLK"]),
+        ] {
             for output in outputs {
                 for edge in &edges {
-                    for kind in ["delay", "transition"] {
-                        let key = TableKey { related: related.into(), output: output.into(), edge: edge.to_string(), kind: kind.into() };
-                        values.insert(key, vec![vec![0.1, 0.2], vec![0.3, 0.4]]);
+                    for when in &whens {
+                        for kind in ["delay", "transition"] {
+                            let key = TableKey {
+                                related: related.into(),
+                                output: output.into(),
+                                when: when.to_string(),
+                                edge: edge.to_string(),
+                                kind: kind.into(),
+                            };
+                            values.insert(key, vec![vec![0.1, 0.2], vec![0.3, 0.4]]);
+                        }
                     }
                 }
             }
@@ -302,7 +333,7 @@ mod tests {
     fn one_missing_table_drops_the_whole_arc() {
         eprintln!("liberty: a cell_fall that misses takes its whole arc out and lists it");
         let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
-        let missed = TableKey { related: "CLK".into(), output: "Q".into(), edge: "fall".into(), kind: "delay".into() };
+        let missed = TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: "fall".into(), kind: "delay".into() };
         let tables = tables(Some(missed));
         let model = CellModel { description: &description, area: 52.6176, tables: &tables };
         let header = crate::timing::tests::test_header();
@@ -316,7 +347,7 @@ mod tests {
         assert!(!q.contains("related_pin : \"CLK\""));
         assert!(q.contains("related_pin : \"RESET_B\""));
         let q_n = &text[text.find("pin (Q_N) {").unwrap()..text.find("pin (CLK) {").unwrap()];
-        assert_eq!(q_n.matches("timing ()").count(), 2);
+        assert_eq!(q_n.matches("timing ()").count(), 3);
     }
 
     #[test]
@@ -328,7 +359,8 @@ mod tests {
         let header = crate::timing::tests::test_header();
         let (text, left_out) = write(&header, &corner(), &[model], "test");
         assert!(left_out.is_empty());
-        assert_eq!(text.matches("timing ()").count(), 4);
+        assert_eq!(text.matches("timing ()").count(), 6);
+        assert_eq!(text.matches("when : \"!CLK\";").count(), 2);
         assert!(text.contains("nom_voltage : 1.2;"));
         assert!(text.contains("voltage_map (VDD, 1.2);"));
         assert!(text.contains("timing_type : clear;"));

@@ -12,6 +12,7 @@ use crate::deck::{self, Deck};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::{LibertyHeader, Subckt};
+use crate::logic;
 use crate::pool::Runner;
 use crate::spice_output::SpiceOutput;
 
@@ -118,6 +119,8 @@ pub fn full_ramp(slew_ns: f64, header: &LibertyHeader, rising: bool) -> f64 {
 pub struct TableKey {
     pub related: String,
     pub output: String,
+    /// Side-state condition of a conditional arc, empty for none
+    pub when: String,
     pub edge: String,
     pub kind: String,
 }
@@ -294,13 +297,11 @@ pub fn point_deck(
             measures.push('\n');
             required.push(delay.clone());
             required.push(transition.clone());
-            plan_items.push(PlanItem::Arc {
-                delay,
-                transition,
-                key_delay: TableKey { related: arc.clone(), output: loaded.clone(), edge: edge.into(), kind: "delay".into() },
-                side: step.event.step.side.clone().unwrap_or_default(),
-                slew_scale: 1.0 / ((upper - lower) / 100.0),
-            });
+            let keys = arc_keys(description, arc, loaded, edge, &step.event.before)?;
+            if keys.is_empty() {
+                fail!("{}: timing step {} ({arc} to {loaded} {edge}) feeds no arc of the description", description.name, k + 1);
+            }
+            plan_items.push(PlanItem::Arc { delay, transition, keys });
         }
 
         // Charge over one input ramp
@@ -338,10 +339,36 @@ pub fn point_deck(
     ))
 }
 
+/// Delay tables that one measured edge feeds: every arc of the related pin and output that holds
+/// the edge, once for each of its side-state conditions that the levels before the edge meet.
+fn arc_keys(description: &Description, related: &str, output: &str, edge: &str, before: &BTreeMap<String, bool>) -> Result<Vec<TableKey>> {
+    let mut keys = Vec::new();
+    for spec in description.arc.iter().filter(|a| a.related_pin == related && a.outputs.iter().any(|o| o == output)) {
+        if let Some(edges) = &spec.edges {
+            if !edges.iter().any(|e| e == edge) {
+                continue;
+            }
+        }
+        let conditions: Vec<String> = if spec.when.is_empty() { vec![String::new()] } else { spec.when.clone() };
+        for condition in conditions {
+            if condition.is_empty() || logic::parse(&condition)?.eval(before)? {
+                keys.push(TableKey {
+                    related: related.into(),
+                    output: output.into(),
+                    when: condition,
+                    edge: edge.into(),
+                    kind: "delay".into(),
+                });
+            }
+        }
+    }
+    Ok(keys)
+}
+
 #[derive(Debug, Clone)]
 pub enum PlanItem {
     Level { name: String, output: String, expect_high: bool, step: usize },
-    Arc { delay: String, transition: String, key_delay: TableKey, side: String, slew_scale: f64 },
+    Arc { delay: String, transition: String, keys: Vec<TableKey> },
     Charge { name: String, pin: String, edge: String },
 }
 
@@ -373,15 +400,17 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
                     );
                 }
             }
-            PlanItem::Arc { delay, transition, key_delay, .. } => {
+            PlanItem::Arc { delay, transition, keys } => {
                 let d = value(output, delay, deck)? * 1e9;
                 let t = value(output, transition, deck)? * 1e9;
                 if !(d > 0.0 && t > 0.0) {
                     fail!("deck {deck}: {delay} = {d} ns and {transition} = {t} ns must be positive");
                 }
-                let entry = slowest.entry(key_delay.clone()).or_insert((d, t));
-                if d > entry.0 {
-                    *entry = (d, t);
+                for key in keys {
+                    let entry = slowest.entry(key.clone()).or_insert((d, t));
+                    if d > entry.0 {
+                        *entry = (d, t);
+                    }
                 }
             }
             PlanItem::Charge { name, pin, edge } => {
@@ -734,8 +763,16 @@ pub(crate) mod tests {
                 .iter()
                 .map(|&(s, c)| {
                     let mut r = PointResult::default();
-                    r.values
-                        .insert(TableKey { related: "CLK".into(), output: "Q".into(), edge: "rise".into(), kind: "delay".into() }, f(s, c));
+                    r.values.insert(
+                        TableKey {
+                            related: "CLK".into(),
+                            output: "Q".into(),
+                            when: String::new(),
+                            edge: "rise".into(),
+                            kind: "delay".into(),
+                        },
+                        f(s, c),
+                    );
                     r
                 })
                 .collect())
@@ -784,7 +821,7 @@ pub(crate) mod tests {
     #[test]
     fn worst_miss_is_the_greatest_in_either_order() {
         eprintln!("timing: the worst miss of a table is the greatest whatever the order of the cells");
-        let key = TableKey { related: "CLK".into(), output: "Q".into(), edge: "rise".into(), kind: "delay".into() };
+        let key = TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: "rise".into(), kind: "delay".into() };
         let grid = Grid { slews: vec![], loads: vec![], known: BTreeMap::new() };
         for (first, second) in [(0.003, 0.005), (0.005, 0.003)] {
             let mut missed = BTreeMap::new();
@@ -799,24 +836,13 @@ pub(crate) mod tests {
     #[test]
     fn slowest_side_state_wins_in_either_order() {
         eprintln!("timing: the slowest side state's delay and its own transition are kept, in either order");
-        let key = TableKey { related: "RESET_B".into(), output: "Q".into(), edge: "fall".into(), kind: "delay".into() };
+        let key =
+            TableKey { related: "RESET_B".into(), output: "Q".into(), when: String::new(), edge: "fall".into(), kind: "delay".into() };
         for (a, b) in [((2.3e-10, 1.1e-10), (2.4e-10, 1.5e-10)), ((2.4e-10, 1.5e-10), (2.3e-10, 1.1e-10))] {
             let plan = PointPlan {
                 items: vec![
-                    PlanItem::Arc {
-                        delay: "d1".into(),
-                        transition: "t1".into(),
-                        key_delay: key.clone(),
-                        side: "CLK=1".into(),
-                        slew_scale: 1.0,
-                    },
-                    PlanItem::Arc {
-                        delay: "d2".into(),
-                        transition: "t2".into(),
-                        key_delay: key.clone(),
-                        side: "CLK=0".into(),
-                        slew_scale: 1.0,
-                    },
+                    PlanItem::Arc { delay: "d1".into(), transition: "t1".into(), keys: vec![key.clone()] },
+                    PlanItem::Arc { delay: "d2".into(), transition: "t2".into(), keys: vec![key.clone()] },
                 ],
                 vdd: 1.2,
             };

@@ -33,7 +33,7 @@ fn every_corner_library_reads_back() {
             assert!(c > 0.0005 && c < 0.02, "{corner} {input} capacitance {c} pF");
             assert_eq!(pin.related_power_pin, "VDD");
         }
-        for (output, arcs) in [("Q", 2), ("Q_N", 2)] {
+        for (output, arcs) in [("Q", 3), ("Q_N", 3)] {
             let pin = cell.pin.get(&PinId::from(output)).unwrap_or_else(|| panic!("{corner}: no pin {output}"));
             assert_eq!(pin.timing.len(), arcs, "{corner} {output} timing groups");
             for timing in pin.timing.iter() {
