@@ -97,11 +97,15 @@ pub fn bilinear(xs: &[f64], ys: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> 
     v00 * (1.0 - u) * (1.0 - w) + v01 * (1.0 - u) * w + v10 * u * (1.0 - w) + v11 * u * w
 }
 
+/// Error of an interpolated value as a share of the refinement bound, the larger of 2 % and 1 ps.
+pub fn share_of_bound(interpolated_ns: f64, simulated_ns: f64) -> f64 {
+    let allowed = (simulated_ns.abs() * REFINE_PERCENT / 100.0).max(REFINE_PS * 1e-3);
+    (interpolated_ns - simulated_ns).abs() / allowed
+}
+
 /// True where an interpolated value misses the simulated one by more than the refinement bounds.
 pub fn misses(interpolated_ns: f64, simulated_ns: f64) -> bool {
-    let error_ns = (interpolated_ns - simulated_ns).abs();
-    let allowed = (simulated_ns.abs() * REFINE_PERCENT / 100.0).max(REFINE_PS * 1e-3);
-    error_ns > allowed
+    share_of_bound(interpolated_ns, simulated_ns) > 1.0
 }
 
 /// Edges of one input ramp: 20-80 % time is the slew, so the full ramp lasts slew / 0.6.
@@ -489,7 +493,8 @@ impl Characteriser<'_> {
             let at = points.contains(&capacitance_point).then_some(capacitance_point);
             self.simulate(points, at)
         };
-        let (grid, worst, rounds, centres_checked) = refine(start, &mut simulate)?;
+        let label = format!("{} at {}", self.description.name, self.corner.name);
+        let (grid, worst, rounds, centres_checked) = refine(start, &mut simulate, &label)?;
 
         // Collect the final tables
         let keys = grid.keys();
@@ -539,7 +544,7 @@ fn simulate_into(grid: &mut Grid, points: &[(f64, f64)], simulate: &mut Simulate
 /// axis that bends where a centre misses. Returns the grid, the worst miss of each table still
 /// missing, the rounds and the centres checked.
 #[allow(clippy::type_complexity)]
-pub fn refine(start: &Index, simulate: &mut Simulate) -> Result<(Grid, BTreeMap<TableKey, (f64, f64)>, usize, usize)> {
+pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Grid, BTreeMap<TableKey, (f64, f64)>, usize, usize)> {
     let mut grid = Grid { slews: start.slews.clone(), loads: start.loads.clone(), known: BTreeMap::new() };
     let mut checked: BTreeSet<(u64, u64)> = BTreeSet::new();
     let mut rounds = 0;
@@ -575,15 +580,25 @@ pub fn refine(start: &Index, simulate: &mut Simulate) -> Result<(Grid, BTreeMap<
         let mut split_slews = BTreeSet::new();
         let mut split_loads = BTreeSet::new();
         for (i, j) in missed.keys() {
-            let slew_bends = grid.edge_misses(*i, *j, true);
-            let load_bends = grid.edge_misses(*i, *j, false);
-            if slew_bends || !load_bends {
+            let slew_error = grid.edge_error(*i, *j, true);
+            let load_error = grid.edge_error(*i, *j, false);
+            if slew_error >= 1.0 && load_error >= 1.0 {
                 split_slews.insert(*i);
-            }
-            if load_bends || !slew_bends {
+                split_loads.insert(*j);
+            } else if slew_error >= load_error {
+                split_slews.insert(*i);
+            } else {
                 split_loads.insert(*j);
             }
         }
+
+        eprintln!(
+            "occornernoise: {label}: round {rounds}, {} of {} cell centres miss; splitting slew cells {:?} and load cells {:?}",
+            missed.len(),
+            grid.cells().len(),
+            split_slews,
+            split_loads
+        );
 
         // Add midpoints where room is left
         let new_slews: Vec<f64> = split_slews.iter().map(|&i| midpoint(grid.slews[i], grid.slews[i + 1])).collect();
@@ -667,8 +682,9 @@ impl Grid {
         missed
     }
 
-    /// True where the midpoint of a cell's lower edge along one axis misses linear interpolation
-    fn edge_misses(&self, i: usize, j: usize, along_slew: bool) -> bool {
+    /// Largest miss of linear interpolation at the midpoint of a cell's lower edge along one axis,
+    /// as a share of the refinement bound (1 is just at the bound)
+    fn edge_error(&self, i: usize, j: usize, along_slew: bool) -> f64 {
         let (s, c) = self.centre(i, j);
         let (a, b, probe, u) = if along_slew {
             let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i + 1], self.loads[j]));
@@ -677,10 +693,13 @@ impl Grid {
             let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i], self.loads[j + 1]));
             (a, b, (self.slews[i], c), (c - a.1) / (b.1 - a.1))
         };
-        self.keys().iter().any(|key| {
-            let interpolated = self.at(a, key) * (1.0 - u) + self.at(b, key) * u;
-            misses(interpolated, self.at(probe, key))
-        })
+        self.keys()
+            .iter()
+            .map(|key| {
+                let interpolated = self.at(a, key) * (1.0 - u) + self.at(b, key) * u;
+                share_of_bound(interpolated, self.at(probe, key))
+            })
+            .fold(0.0, f64::max)
     }
 
     fn worst(&self, missed: &BTreeMap<(usize, usize), Vec<(TableKey, f64, f64)>>) -> BTreeMap<TableKey, (f64, f64)> {
@@ -790,7 +809,7 @@ pub(crate) mod tests {
     fn refinement_keeps_a_bilinear_table() {
         eprintln!("timing: a bilinear table needs no refinement");
         let mut sim = synthetic(|s, c| 0.2 + 0.1 * s + 3.0 * c + 0.5 * s * c);
-        let (grid, worst, rounds, checked) = refine(&kit_index(), &mut sim).unwrap();
+        let (grid, worst, rounds, checked) = refine(&kit_index(), &mut sim, "test").unwrap();
         assert_eq!((grid.slews.len(), grid.loads.len(), rounds, checked), (7, 7, 1, 36));
         assert!(worst.is_empty());
     }
@@ -800,7 +819,7 @@ pub(crate) mod tests {
         eprintln!("timing: a table curved along the load axis near zero gains load points only");
         // Curvature only in load below 0.02 pF
         let mut sim = synthetic(|s, c| 0.2 + 0.1 * s + 3.0 * c + 0.04 * (1.0 - (-c / 0.005).exp()));
-        let (grid, worst, _, _) = refine(&kit_index(), &mut sim).unwrap();
+        let (grid, worst, _, _) = refine(&kit_index(), &mut sim, "test").unwrap();
         assert_eq!(grid.slews.len(), 7, "slews {:?}", grid.slews);
         assert!(grid.loads.len() > 7, "loads {:?}", grid.loads);
         assert!(grid.loads.contains(&0.0122));
@@ -811,7 +830,7 @@ pub(crate) mod tests {
     fn refinement_stops_at_the_axis_cap_and_reports_the_miss() {
         eprintln!("timing: a table that cannot be met within 12 points an axis is reported with its worst miss");
         let mut sim = synthetic(|s, c| 0.2 + 0.05 * (s * 40.0).sin() + c);
-        let (grid, worst, _, _) = refine(&kit_index(), &mut sim).unwrap();
+        let (grid, worst, _, _) = refine(&kit_index(), &mut sim, "test").unwrap();
         assert!(grid.slews.len() <= MAX_POINTS_AXIS && grid.loads.len() <= MAX_POINTS_AXIS);
         assert!(!worst.is_empty());
         let (error, percent) = worst.values().next().unwrap();
