@@ -27,8 +27,8 @@ pub const MAX_ROUNDS: usize = 8;
 pub const KIT_TEMPLATE: &str = "TIMING_DELAY_7x7ds1";
 
 /// Settling after an edge that moves an output: a fixed part and a part for the load (ns, ns/pF)
-const SETTLE_NS: f64 = 0.6;
-const SETTLE_NS_PER_PF: f64 = 13.0;
+const SETTLE_NS: f64 = 0.8;
+const SETTLE_NS_PER_PF: f64 = 20.0;
 /// Settling after an edge that moves only internal nodes (ns)
 const QUIET_NS: f64 = 0.5;
 /// Level check: the observed output must sit within this share of the supply from its rail
@@ -193,11 +193,12 @@ fn schedule(
 }
 
 /// Maximum transient step for a load, in ns: an eighth of a rough output transition, because the
-/// measurements interpolate linearly between time points. Input ramps need no bound of their own,
-/// as ngspice cuts its step at every ramp corner.
+/// measurements interpolate linearly between time points, and never over 20 ps, which moved a
+/// 973 ps delay at 0.3 pF by 0.1 % where 50 ps moved it by 1.3 %. Input ramps need no bound of
+/// their own, as ngspice cuts its step at every ramp corner.
 pub fn max_step(load: f64) -> f64 {
     let output_estimate = 0.016 + 4.0 * load;
-    (output_estimate / 8.0).clamp(0.001, 0.05)
+    (output_estimate / 8.0).clamp(0.001, 0.02)
 }
 
 fn node(pin: &str) -> String {
@@ -339,7 +340,7 @@ pub fn point_deck(
     let name = format!("{}/{}/timing/s{slew}_c{load}", description.name, corner.name);
     Ok((
         Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], required, optional: vec![] },
-        PointPlan { items: plan_items, vdd },
+        PointPlan { items: plan_items, vdd, instances: description.outputs.len() },
     ))
 }
 
@@ -380,6 +381,8 @@ pub enum PlanItem {
 pub struct PointPlan {
     pub items: Vec<PlanItem>,
     pub vdd: f64,
+    /// Cell instances that share every input source
+    pub instances: usize,
 }
 
 fn value(output: &SpiceOutput, name: &str, deck: &str) -> Result<f64> {
@@ -419,7 +422,8 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
             }
             PlanItem::Charge { name, pin, edge } => {
                 let q = value(output, name, deck)?;
-                result.charge_capacitance.insert((pin.clone(), edge.clone()), q.abs() / plan.vdd * 1e12);
+                // Every instance draws from the same source
+                result.charge_capacitance.insert((pin.clone(), edge.clone()), q.abs() / plan.vdd / plan.instances as f64 * 1e12);
             }
         }
     }
@@ -864,6 +868,7 @@ pub(crate) mod tests {
                     PlanItem::Arc { delay: "d2".into(), transition: "t2".into(), keys: vec![key.clone()] },
                 ],
                 vdd: 1.2,
+                instances: 2,
             };
             let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
             output.values.insert("d1".into(), a.0);
@@ -879,10 +884,20 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn charge_over_swing_counts_every_instance() {
+        eprintln!("timing: 4.8 fC drawn by two instances over 1.2 V is 2 fF each");
+        let plan = PointPlan { items: vec![PlanItem::Charge { name: "q".into(), pin: "D".into(), edge: "rise".into() }], vdd: 1.2, instances: 2 };
+        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+        output.values.insert("q".into(), -4.8e-15);
+        let r = read_point(&plan, &output, "t").unwrap();
+        assert!((r.charge_capacitance[&("D".to_string(), "rise".to_string())] - 0.002).abs() < 1e-12);
+    }
+
+    #[test]
     fn wrong_state_and_missing_values_fail() {
         eprintln!("timing: an output at the wrong rail before an edge, or a missing measurement, fails");
         let plan =
-            PointPlan { items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high: true, step: 3 }], vdd: 1.2 };
+            PointPlan { items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high: true, step: 3 }], vdd: 1.2, instances: 2 };
         let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
         assert!(read_point(&plan, &output, "t").is_err());
         output.values.insert("l".into(), 1.2 * 0.89);
