@@ -320,6 +320,7 @@ mod tests {
             misses,
             capacitance,
             points_simulated: 4,
+            analysis_seconds: 0.0,
             centres_checked: 1,
             rounds: 1,
         }

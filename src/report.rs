@@ -79,7 +79,7 @@ pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], le
     for t in timing {
         let _ = writeln!(
             out,
-            "| {} | {} | {} x {} | {} | {} | {} | {} | {:.0} |",
+            "| {} | {} | {} x {} | {} | {} | {} | {} | {:.0} | {:.0} |",
             t.cell,
             t.corner.name,
             t.tables.slews.len(),
@@ -88,6 +88,7 @@ pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], le
             t.tables.centres_checked,
             t.tables.rounds,
             t.tables.misses.len(),
+            t.tables.analysis_seconds,
             t.seconds
         );
     }

@@ -143,6 +143,8 @@ impl TableKey {
 pub struct PointResult {
     pub values: BTreeMap<TableKey, f64>,
     pub charge_capacitance: BTreeMap<(String, String), f64>,
+    /// ngspice's analysis time for the deck, s
+    pub analysis_seconds: f64,
 }
 
 /// One scheduled step of the edge sequence
@@ -446,6 +448,8 @@ pub struct Tables {
     pub misses: BTreeMap<TableKey, (f64, f64)>,
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub points_simulated: usize,
+    /// ngspice analysis time of every deck behind the tables, s
+    pub analysis_seconds: f64,
     pub centres_checked: usize,
     pub rounds: usize,
 }
@@ -479,8 +483,11 @@ impl Characteriser<'_> {
         let mut results = Vec::new();
         let mut errors = Vec::new();
         for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
-            match output.and_then(|o| read_point(plan, &o, &deck.name)) {
-                Ok(r) => results.push(r),
+            match output.and_then(|o| read_point(plan, &o, &deck.name).map(|r| (r, o.analysis_seconds))) {
+                Ok((mut r, seconds)) => {
+                    r.analysis_seconds = seconds.unwrap_or(0.0);
+                    results.push(r)
+                }
                 Err(e) => errors.push(e.0),
             }
         }
@@ -525,6 +532,7 @@ impl Characteriser<'_> {
             misses: worst,
             capacitance,
             points_simulated: grid.known.len(),
+            analysis_seconds: grid.known.values().map(|r| r.analysis_seconds).sum(),
             centres_checked,
             rounds,
         })
@@ -831,6 +839,17 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn refinement_splits_the_slew_axis_when_it_bends() {
+        eprintln!("timing: a table curved along the slew axis at small slews gains slew points only");
+        let mut sim = synthetic(|s, c| 0.2 + 3.0 * c + 0.1 * s + 0.05 * (1.0 - (-s / 0.02).exp()));
+        let (grid, worst, _, _) = refine(&kit_index(), &mut sim, "test").unwrap();
+        assert_eq!(grid.loads.len(), 7, "loads {:?}", grid.loads);
+        assert!(grid.slews.len() > 7, "slews {:?}", grid.slews);
+        assert!(grid.slews.contains(&0.0576));
+        assert!(worst.is_empty(), "{worst:?}");
+    }
+
+    #[test]
     fn refinement_stops_at_the_axis_cap_and_reports_the_miss() {
         eprintln!("timing: a table that cannot be met within 12 points an axis is reported with its worst miss");
         let mut sim = synthetic(|s, c| 0.2 + 0.05 * (s * 40.0).sin() + c);
@@ -886,7 +905,8 @@ pub(crate) mod tests {
     #[test]
     fn charge_over_swing_counts_every_instance() {
         eprintln!("timing: 4.8 fC drawn by two instances over 1.2 V is 2 fF each");
-        let plan = PointPlan { items: vec![PlanItem::Charge { name: "q".into(), pin: "D".into(), edge: "rise".into() }], vdd: 1.2, instances: 2 };
+        let plan =
+            PointPlan { items: vec![PlanItem::Charge { name: "q".into(), pin: "D".into(), edge: "rise".into() }], vdd: 1.2, instances: 2 };
         let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
         output.values.insert("q".into(), -4.8e-15);
         let r = read_point(&plan, &output, "t").unwrap();
@@ -896,8 +916,11 @@ pub(crate) mod tests {
     #[test]
     fn wrong_state_and_missing_values_fail() {
         eprintln!("timing: an output at the wrong rail before an edge, or a missing measurement, fails");
-        let plan =
-            PointPlan { items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high: true, step: 3 }], vdd: 1.2, instances: 2 };
+        let plan = PointPlan {
+            items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high: true, step: 3 }],
+            vdd: 1.2,
+            instances: 2,
+        };
         let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
         assert!(read_point(&plan, &output, "t").is_err());
         output.values.insert("l".into(), 1.2 * 0.89);
