@@ -194,13 +194,13 @@ fn schedule(
     Schedule { steps, stop: t, sources }
 }
 
-/// Maximum transient step for a load, in ns: an eighth of a rough output transition, because the
+/// Maximum transient step for a load, in ns: a sixth of a rough output transition, because the
 /// measurements interpolate linearly between time points, and never over 20 ps, which moved a
 /// 973 ps delay at 0.3 pF by 0.1 % where 50 ps moved it by 1.3 %. Input ramps need no bound of
 /// their own, as ngspice cuts its step at every ramp corner.
 pub fn max_step(load: f64) -> f64 {
     let output_estimate = 0.016 + 4.0 * load;
-    (output_estimate / 8.0).clamp(0.001, 0.02)
+    (output_estimate / 6.0).clamp(0.001, 0.02)
 }
 
 fn node(pin: &str) -> String {
@@ -578,29 +578,25 @@ pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Gr
             break grid.worst(&missed);
         }
 
-        // Probe the two edge midpoints of each missed cell to find the axis that bends
+        // Probe the midpoint of each missed cell's lower load edge. Where the load axis bends
+        // there, it is split and the probe becomes a grid point; otherwise the slew axis is.
         let mut probes = Vec::new();
         for (i, j) in missed.keys() {
-            let (s, c) = grid.centre(*i, *j);
-            for p in [(s, grid.loads[*j]), (grid.slews[*i], c)] {
-                if !grid.known.contains_key(&bits(p)) && !probes.contains(&p) {
-                    probes.push(p);
-                }
+            let p = (grid.slews[*i], grid.centre(*i, *j).1);
+            if !grid.known.contains_key(&bits(p)) && !probes.contains(&p) {
+                probes.push(p);
             }
         }
         simulate_into(&mut grid, &probes, simulate)?;
         let mut split_slews = BTreeSet::new();
         let mut split_loads = BTreeSet::new();
         for (i, j) in missed.keys() {
-            let slew_error = grid.edge_error(*i, *j, true);
-            let load_error = grid.edge_error(*i, *j, false);
-            if slew_error >= 1.0 && load_error >= 1.0 {
-                split_slews.insert(*i);
+            let load_error = grid.load_edge_error(*i, *j);
+            if load_error >= 0.5 {
                 split_loads.insert(*j);
-            } else if slew_error >= load_error {
+            }
+            if load_error < 1.0 {
                 split_slews.insert(*i);
-            } else {
-                split_loads.insert(*j);
             }
         }
 
@@ -694,23 +690,15 @@ impl Grid {
         missed
     }
 
-    /// Largest miss of linear interpolation at the midpoint of a cell's lower edge along one axis,
-    /// as a share of the refinement bound (1 is just at the bound)
-    fn edge_error(&self, i: usize, j: usize, along_slew: bool) -> f64 {
-        let (s, c) = self.centre(i, j);
-        let (a, b, probe, u) = if along_slew {
-            let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i + 1], self.loads[j]));
-            (a, b, (s, self.loads[j]), (s - a.0) / (b.0 - a.0))
-        } else {
-            let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i], self.loads[j + 1]));
-            (a, b, (self.slews[i], c), (c - a.1) / (b.1 - a.1))
-        };
+    /// Largest miss of linear interpolation at the midpoint of a cell's lower load edge, as a
+    /// share of the refinement bound (1 is just at the bound)
+    fn load_edge_error(&self, i: usize, j: usize) -> f64 {
+        let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i], self.loads[j + 1]));
+        let probe = (self.slews[i], self.centre(i, j).1);
+        let u = (probe.1 - a.1) / (b.1 - a.1);
         self.keys()
             .iter()
-            .map(|key| {
-                let interpolated = self.at(a, key) * (1.0 - u) + self.at(b, key) * u;
-                share_of_bound(interpolated, self.at(probe, key))
-            })
+            .map(|key| share_of_bound(self.at(a, key) * (1.0 - u) + self.at(b, key) * u, self.at(probe, key)))
             .fold(0.0, f64::max)
     }
 
