@@ -55,6 +55,13 @@ enum Command {
     Corners,
     /// Print the first-stage nodes of every input pin
     FirstStage,
+    /// Print the timing deck of one cell at one corner, slew (ns) and load (pF)
+    Deck {
+        #[arg(long)]
+        slew: f64,
+        #[arg(long)]
+        load: f64,
+    },
 }
 
 fn pdk_root(cli: &Cli) -> Result<PathBuf> {
@@ -236,12 +243,30 @@ fn print_first_stage(cli: &Cli) -> Result<()> {
     Ok(())
 }
 
+fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
+    let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
+    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
+    let selected = corner::select(&corners, &cli.corners)?;
+    let kit_liberty = fs::read_to_string(&kit.paths.typical_liberty)?;
+    let index = timing::read_template_index(&kit_liberty, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
+    let mid_slew = index.slews[index.slews.len() / 2];
+    for d in descriptions(cli)? {
+        let (subckt, _, _) = kit.cell(&d.name)?;
+        for corner in &selected {
+            let (deck, _) = timing::point_deck(&d, &subckt, corner, &kit.header, slew, mid_slew, load, true)?;
+            print!("{}", deck.text);
+        }
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         None | Some(Command::Characterise) => characterise(&cli),
         Some(Command::Corners) => print_corners(&cli),
         Some(Command::FirstStage) => print_first_stage(&cli),
+        Some(Command::Deck { slew, load }) => print_deck(&cli, slew, load),
     };
     if let Err(e) = result {
         eprintln!("occornernoise: error: {e}");
