@@ -73,9 +73,9 @@ pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], le
     let _ = writeln!(out, "## Timing\n");
     let _ = writeln!(
         out,
-        "| Cell | Corner | Slews x loads | Points simulated | Centres checked | Rounds | Tables missing interpolation | Time (s) |"
+        "| Cell | Corner | Slews x loads | Decks | Centres checked | Rounds | Tables missing interpolation | ngspice analysis (s) | Wall time (s) |"
     );
-    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
     for t in timing {
         let _ = writeln!(
             out,
@@ -120,4 +120,51 @@ pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], le
 /// One line a left-out arc, keyed as in signoff/pending
 pub fn misses_list(left_out: &[LeftOut]) -> String {
     left_out.iter().map(|l| format!("{}/{}/{}  {}\n", l.cell, l.corner, l.arc.replace(' ', "/"), l.reason)).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn timing_table_rows_match_the_header() {
+        eprintln!("report: every timing row has as many cells as the header");
+        let corner = Corner {
+            name: "nominal".into(),
+            section: "mos_tt".into(),
+            supply_ratio: 1.0,
+            vdd: 1.2,
+            temperature: 25.0,
+            extrapolated: false,
+        };
+        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
+        let tables = Tables {
+            slews: vec![0.1, 1.0],
+            loads: vec![0.01, 0.1],
+            values: Default::default(),
+            misses: Default::default(),
+            capacitance: Default::default(),
+            points_simulated: 4,
+            analysis_seconds: 12.0,
+            centres_checked: 1,
+            rounds: 1,
+        };
+        let rows = [CornerTiming { corner: &corner, cell: "c", tables: &tables, seconds: 7.0 }];
+        let provenance = Provenance { run: "r".into(), ngspice: "n".into(), decks_run: 4, cache_hits: 0 };
+        let text = write(&[&corner], &card, &rows, &[], &provenance);
+        let section = &text[text.find("## Timing").unwrap()..text.find("Pin capacitance").unwrap()];
+        let cells: Vec<usize> = section.lines().filter(|l| l.starts_with('|')).map(|l| l.matches('|').count()).collect();
+        assert_eq!(cells.len(), 3);
+        assert!(cells.iter().all(|&c| c == cells[0]), "{section}");
+    }
+
+    #[test]
+    fn burn_in_note_names_the_overdrive() {
+        eprintln!("report: the extrapolation note gives the supply and its excess over the card");
+        let corner =
+            Corner { name: "burnin".into(), section: "mos_ff".into(), supply_ratio: 1.5, vdd: 1.8, temperature: 110.0, extrapolated: true };
+        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
+        let note = extrapolation_note(&corner, &card).unwrap();
+        assert!(note.contains("1.80 V, 0.30 V over"), "{note}");
+    }
 }

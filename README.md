@@ -13,7 +13,17 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib` and `build/report/report.md`. On two ngspice workers it takes about 25 minutes from an empty cache. The tests read what it wrote, so run it first.
+The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, `build/report/report.md` and `build/report/misses.txt`. Its run time from an empty cache is given in the benchmark (`doc/benchmark.rst`). The tests read what it wrote, so run it first. Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and the ngspice version, so a second run only simulates what changed.
+
+Other subcommands help you look inside:
+
+| Command | Prints |
+|---|---|
+| `occornernoise corners` | the corner table derived from the kit |
+| `occornernoise first-stage` | the first-stage nodes of every input pin |
+| `occornernoise deck --corner nominal --slew 0.3294 --load 0.039` | the timing deck of one slew and load |
+
+`--cell`, `--corner`, `--build` and `--workers` (1 or 2) narrow or move a run.
 
 ## Corners
 
