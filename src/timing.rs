@@ -194,13 +194,13 @@ fn schedule(
     Schedule { steps, stop: t, sources }
 }
 
-/// Maximum transient step for a load, in ns: a sixth of a rough output transition, because the
+/// Maximum transient step for a load, in ns: an eighth of a rough output transition, because the
 /// measurements interpolate linearly between time points, and never over 20 ps, which moved a
 /// 973 ps delay at 0.3 pF by 0.1 % where 50 ps moved it by 1.3 %. Input ramps need no bound of
 /// their own, as ngspice cuts its step at every ramp corner.
 pub fn max_step(load: f64) -> f64 {
     let output_estimate = 0.016 + 4.0 * load;
-    (output_estimate / 6.0).clamp(0.001, 0.02)
+    (output_estimate / 8.0).clamp(0.001, 0.02)
 }
 
 fn node(pin: &str) -> String {
@@ -591,11 +591,9 @@ pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Gr
         let mut split_slews = BTreeSet::new();
         let mut split_loads = BTreeSet::new();
         for (i, j) in missed.keys() {
-            let load_error = grid.load_edge_error(*i, *j);
-            if load_error >= 0.5 {
+            if grid.load_edge_error(*i, *j) >= 0.5 {
                 split_loads.insert(*j);
-            }
-            if load_error < 1.0 {
+            } else {
                 split_slews.insert(*i);
             }
         }
