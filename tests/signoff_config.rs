@@ -25,11 +25,8 @@ fn is_accuracy_row(key: &str, reason: &str) -> bool {
     let parts: Vec<&str> = key.split(':').collect();
     let signoff_accuracy = parts.len() >= 2 && matches!(parts[1], "arcs" | "reference");
     let words = format!("{key} {}", reason.to_lowercase());
-    signoff_accuracy
-        || key.contains("accuracy")
-        || key.contains("unseen")
-        || key.contains("timed-path-error")
-        || words.contains("kit median")
+    let timed_path = key.replace(['-', '_', ' '], "").contains("timedpath");
+    signoff_accuracy || key.contains("accuracy") || key.contains("unseen") || timed_path || words.contains("kit median")
 }
 
 #[test]
@@ -62,6 +59,8 @@ fn accuracy_rows_are_recognised() {
     assert!(is_accuracy_row("occn:arcs:sg13g2_dfrbp_1", "5 % over"));
     assert!(is_accuracy_row("occn:reference", "median 30 %"));
     assert!(is_accuracy_row("part/x", "the kit median is 30 %"));
+    assert!(is_accuracy_row("part/timed-paths", "not built yet"));
+    assert!(is_accuracy_row("occn:timed_path_error", "12 % over"));
     assert!(!is_accuracy_row("part/thresholds", "not built yet"));
     assert!(!is_accuracy_row("occn:liberty:sg13g2_dfrbp_1/slow/present", "left out"));
 }
