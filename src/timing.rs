@@ -455,8 +455,9 @@ pub struct Tables {
 }
 
 fn midpoint(a: f64, b: f64) -> f64 {
-    // Round to 0.1 ps or 0.01 fF so the written index stays readable
-    ((a + b) / 2.0 * 1e4).round() / 1e4
+    // Round to 0.1 ps or 0.1 fF so the written index stays readable, unless that lands on an end
+    let rounded = ((a + b) / 2.0 * 1e4).round() / 1e4;
+    if rounded > a && rounded < b { rounded } else { (a + b) / 2.0 }
 }
 
 pub struct Characteriser<'a> {
@@ -833,6 +834,19 @@ pub(crate) mod tests {
         assert!(grid.slews.len() > 7, "slews {:?}", grid.slews);
         assert!(grid.slews.contains(&0.0576));
         assert!(worst.is_empty(), "{worst:?}");
+    }
+
+    #[test]
+    fn refinement_never_repeats_an_index_value() {
+        eprintln!("timing: a step in the load axis is split past the rounding of the index, up to the cap, and reported");
+        let start = Index { slews: vec![0.1, 1.0], loads: vec![0.001, 0.0012, 0.3] };
+        let mut sim = synthetic(|s, c| 0.2 + s + if c > 0.00104 { 0.05 } else { 0.0 });
+        let (grid, worst, _, _) = refine(&start, &mut sim, "test").unwrap();
+        let near = |v: f64| grid.loads.iter().any(|c| (c - v).abs() < 1e-12);
+        assert!(near(0.0011) && near(0.00105), "loads {:?}", grid.loads);
+        assert!(grid.loads.windows(2).all(|w| w[1] > w[0]), "loads {:?}", grid.loads);
+        assert!(grid.slews.windows(2).all(|w| w[1] > w[0]), "slews {:?}", grid.slews);
+        assert!(!worst.is_empty());
     }
 
     #[test]
