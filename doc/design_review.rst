@@ -66,7 +66,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - A latch's D pin is only simulated with the latch closed, so its immunity table holds the supply and Liberty calls D immune, while an open latch passes the glitch and may store it.
      - High
      - No immunity is written for a data pin from closed states. It is left out of Liberty until it is measured with the latch open and closing on the glitch, or for a flip-flop across the capturing clock edge.
-     - Not built yet (``case/data-pin-immunity``).
+     - The study in ``studies/latch-d-glitch`` (a 1.0 V, 1 ns glitch on D of sg13g2_dlhq_1 at nominal reaches Q at 1.30 V with the latch open, and moves it by 20 uV with it closed). The rule is not built yet (``case/data-pin-immunity``).
    * - S2
      - CI signs off only the sample cell, so another cell could ship with a failing model.
      - High
