@@ -80,6 +80,18 @@ pub struct ArcSpec {
     pub when: Vec<String>,
 }
 
+impl ArcSpec {
+    /// Output edges the arc holds
+    pub fn output_edges(&self) -> Vec<String> {
+        self.edges.clone().unwrap_or_else(|| vec!["rise".into(), "fall".into()])
+    }
+
+    /// One condition for each timing group; an empty condition stands for an unconditional arc
+    pub fn conditions(&self) -> Vec<String> {
+        if self.when.is_empty() { vec![String::new()] } else { self.when.clone() }
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Description {

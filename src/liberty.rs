@@ -46,10 +46,10 @@ pub fn arcs_to_write(model: &CellModel, corner: &Corner) -> (Vec<WrittenArc>, Ve
     let mut written = Vec::new();
     let mut left_out = Vec::new();
     for (spec_index, arc) in model.description.arc.iter().enumerate() {
-        let conditions: Vec<String> = if arc.when.is_empty() { vec![String::new()] } else { arc.when.clone() };
+        let conditions = arc.conditions();
         for output in &arc.outputs {
             for when in &conditions {
-                let edges: Vec<String> = arc.edges.clone().unwrap_or_else(|| vec!["rise".into(), "fall".into()]);
+                let edges = arc.output_edges();
                 let mut keys = Vec::new();
                 for edge in &edges {
                     for kind in ["delay", "transition"] {

@@ -110,6 +110,14 @@ fn run_label() -> String {
     format!("commit {commit}, {date}")
 }
 
+/// The kit's starting index and its middle slew, at which capacitance is measured
+fn kit_index(kit: &Kit) -> Result<(timing::Index, f64)> {
+    let text = fs::read_to_string(&kit.paths.typical_liberty)?;
+    let index = timing::read_template_index(&text, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
+    let mid_slew = index.slews[index.slews.len() / 2];
+    Ok((index, mid_slew))
+}
+
 fn characterise(cli: &Cli) -> Result<()> {
     let started = Instant::now();
     let root = pdk_root(cli)?;
@@ -117,9 +125,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let all_corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
     let corners = corner::select(&all_corners, &cli.corners)?;
     let cells = descriptions(cli)?;
-    let kit_liberty = fs::read_to_string(&kit.paths.typical_liberty)?;
-    let index = timing::read_template_index(&kit_liberty, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
-    let mid_slew = index.slews[index.slews.len() / 2];
+    let (index, mid_slew) = kit_index(&kit)?;
 
     // Confirm every cell against the kit
     let mut netlists = Vec::new();
@@ -247,9 +253,7 @@ fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
     let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
     let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
     let selected = corner::select(&corners, &cli.corners)?;
-    let kit_liberty = fs::read_to_string(&kit.paths.typical_liberty)?;
-    let index = timing::read_template_index(&kit_liberty, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
-    let mid_slew = index.slews[index.slews.len() / 2];
+    let (_, mid_slew) = kit_index(&kit)?;
     for d in descriptions(cli)? {
         let (subckt, _, _) = kit.cell(&d.name)?;
         for corner in &selected {

@@ -351,13 +351,10 @@ pub fn point_deck(
 fn arc_keys(description: &Description, related: &str, output: &str, edge: &str, before: &BTreeMap<String, bool>) -> Result<Vec<TableKey>> {
     let mut keys = Vec::new();
     for spec in description.arc.iter().filter(|a| a.related_pin == related && a.outputs.iter().any(|o| o == output)) {
-        if let Some(edges) = &spec.edges {
-            if !edges.iter().any(|e| e == edge) {
-                continue;
-            }
+        if !spec.output_edges().iter().any(|e| e == edge) {
+            continue;
         }
-        let conditions: Vec<String> = if spec.when.is_empty() { vec![String::new()] } else { spec.when.clone() };
-        for condition in conditions {
+        for condition in spec.conditions() {
             if condition.is_empty() || logic::parse(&condition)?.eval(before)? {
                 keys.push(TableKey {
                     related: related.into(),
@@ -485,10 +482,11 @@ impl Characteriser<'_> {
         let mut errors = Vec::new();
         for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
             match output.and_then(|o| read_point(plan, &o, &deck.name).map(|r| (r, o.analysis_seconds))) {
-                Ok((mut r, seconds)) => {
-                    r.analysis_seconds = seconds.unwrap_or(0.0);
+                Ok((mut r, Some(seconds))) => {
+                    r.analysis_seconds = seconds;
                     results.push(r)
                 }
+                Ok((_, None)) => errors.push(format!("deck {}: no analysis time in its output", deck.name)),
                 Err(e) => errors.push(e.0),
             }
         }
