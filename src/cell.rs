@@ -38,8 +38,9 @@ pub struct HeldState {
     pub pins: BTreeMap<String, u8>,
     pub stored: u8,
     pub nodes: BTreeMap<String, u8>,
+    /// Storage nodes of a transparent latch, as functions of the inputs
     #[serde(default)]
-    pub master_follows: Option<String>,
+    pub follows: BTreeMap<String, String>,
     pub setup: Vec<String>,
 }
 
@@ -133,6 +134,34 @@ impl Event {
     }
 }
 
+/// One held state seen from one input pin: every input's level, the pin's own level being the
+/// one it is held at, and the levels of every storage node.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Case {
+    pub pin: String,
+    pub state: String,
+    pub stored: bool,
+    pub levels: BTreeMap<String, bool>,
+    pub nodes: BTreeMap<String, bool>,
+}
+
+impl Case {
+    /// Level the pin is held at before it moves
+    pub fn held(&self) -> bool {
+        self.levels[&self.pin]
+    }
+
+    /// Input levels as "CLK=0 D=1 RESET_B=1"
+    pub fn levels_text(&self) -> String {
+        self.levels.iter().map(|(k, v)| format!("{k}={}", *v as u8)).collect::<Vec<_>>().join(" ")
+    }
+
+    /// Short name, such as "D clk0_q1 CLK=0 D=0 RESET_B=1"
+    pub fn label(&self) -> String {
+        format!("{} {} {}", self.pin, self.state, self.levels_text())
+    }
+}
+
 impl Description {
     pub fn parse(text: &str, source: &str) -> Result<Description> {
         let d: Description = toml::from_str(text).map_err(|e| Error(format!("{source}: {e}")))?;
@@ -182,19 +211,7 @@ impl Description {
             }
         }
         for state in &self.held_state {
-            for (pin, level) in &state.pins {
-                if !self.inputs.contains(pin) || *level > 1 {
-                    fail!("{source}: held state {} sets {pin}={level}", state.name);
-                }
-            }
-            for node in state.nodes.keys() {
-                if !self.storage_nodes.contains(node) {
-                    fail!("{source}: held state {} sets node {node}, which is not a storage node", state.name);
-                }
-            }
-            for step in &state.setup {
-                parse_level(step).map_err(|e| Error(format!("{source}: held state {}: {e}", state.name)))?;
-            }
+            self.validate_held_state(state).map_err(|e| Error(format!("{source}: held state {}: {e}", state.name)))?;
         }
         for pin in self.inputs.iter() {
             if !self.timing.start.contains_key(pin) {
@@ -230,6 +247,168 @@ impl Description {
             }
         }
         Ok(())
+    }
+
+    /// True for an input that the storage function takes as data
+    pub fn is_data(&self, pin: &str) -> bool {
+        self.pins.get(pin).and_then(|p| p.nextstate_type.as_deref()) == Some("data")
+    }
+
+    /// Clear or preset functions that hold under these levels, with the pins they name
+    fn asserted_controls(&self, levels: &BTreeMap<String, bool>) -> Result<Vec<Vec<String>>> {
+        let ff = self.ff.as_ref().expect("validated");
+        let mut asserted = Vec::new();
+        for text in [ff.clear.as_ref(), ff.preset.as_ref()].into_iter().flatten() {
+            let expr = logic::parse(text)?;
+            if expr.eval(levels)? {
+                let mut vars = Vec::new();
+                expr.variables(&mut vars);
+                asserted.push(vars);
+            }
+        }
+        Ok(asserted)
+    }
+
+    fn validate_held_state(&self, state: &HeldState) -> Result<()> {
+        for (pin, level) in &state.pins {
+            if !self.inputs.contains(pin) || *level > 1 {
+                fail!("sets {pin}={level}");
+            }
+        }
+        if state.stored > 1 {
+            fail!("stores {}", state.stored);
+        }
+
+        // Every non-data input is pinned, so that each case has one level for it
+        for pin in self.inputs.iter().filter(|p| !self.is_data(p)) {
+            if !state.pins.contains_key(pin) {
+                fail!("leaves {pin} without a level");
+            }
+        }
+
+        // Every storage node is set once, directly or as a function of unpinned inputs
+        for node in state.nodes.keys().chain(state.follows.keys()) {
+            if !self.storage_nodes.contains(node) {
+                fail!("sets node {node}, which is not a storage node");
+            }
+        }
+        for node in &self.storage_nodes {
+            match (state.nodes.get(node), state.follows.get(node)) {
+                (Some(level), None) if *level <= 1 => {}
+                (None, Some(function)) => {
+                    let mut vars = Vec::new();
+                    logic::parse(function)?.variables(&mut vars);
+                    if let Some(v) = vars.iter().find(|v| !self.inputs.contains(v) || state.pins.contains_key(*v)) {
+                        fail!("node {node} follows \"{function}\", which names {v}, not an unpinned input");
+                    }
+                }
+                (None, None) => fail!("does not set storage node {node}"),
+                _ => fail!("sets storage node {node} twice or to a level other than 0 or 1"),
+            }
+        }
+
+        // The set-up sequence must end in the state's pin levels with its stored value
+        let (levels, stored) = self.run_setup(&state.setup)?;
+        for (pin, level) in &state.pins {
+            if levels[pin] != (*level == 1) {
+                fail!("set-up sequence leaves {pin} at {}, not {level}", levels[pin] as u8);
+            }
+        }
+        if stored != (state.stored == 1) {
+            fail!("set-up sequence stores {}, not {}", stored as u8, state.stored);
+        }
+        Ok(())
+    }
+
+    /// Levels and stored value after a set-up sequence, from every input at 0
+    pub fn run_setup(&self, setup: &[String]) -> Result<(BTreeMap<String, bool>, bool)> {
+        let ff = self.ff.as_ref().expect("validated");
+        let mut levels: BTreeMap<String, bool> = self.inputs.iter().map(|p| (p.clone(), false)).collect();
+
+        // The stored value is known once a control forces it or a clock edge captures
+        let mut state = None;
+        if !self.asserted_controls(&levels)?.is_empty() {
+            state = Some(self.next_state(&levels, false, false)?);
+        }
+        for step in setup {
+            let (pin, to) = parse_level(step)?;
+            let Some(previous) = levels.get(&pin).copied() else { fail!("step \"{step}\" names {pin}, which is not an input") };
+            if previous == to {
+                fail!("step \"{step}\" sets {pin} to the level it already has");
+            }
+            levels.insert(pin.clone(), to);
+            let clock_rose = pin == ff.clocked_on && to;
+            let asserted = !self.asserted_controls(&levels)?.is_empty();
+            state = match state {
+                Some(s) => Some(self.next_state(&levels, s, clock_rose)?),
+                None if asserted || clock_rose => Some(self.next_state(&levels, false, clock_rose)?),
+                None => None,
+            };
+        }
+        let Some(stored) = state else { fail!("set-up sequence leaves the stored value unknown") };
+        Ok((levels, stored))
+    }
+
+    /// Noise and threshold cases of one input pin. A data pin is taken at both levels in every
+    /// held state where no clear or preset is asserted. Any other pin is taken at its held level,
+    /// in the states that pin it, except where a clear or preset that does not name the pin is
+    /// asserted. Data inputs that are not the case's own pin sit at the complement of the stored
+    /// value, the level that a capture would store as a change.
+    pub fn cases(&self, pin: &str) -> Result<Vec<Case>> {
+        if !self.inputs.iter().any(|p| p == pin) {
+            fail!("cell {}: {pin} is not an input", self.name);
+        }
+        let mut cases = Vec::new();
+        for state in &self.held_state {
+            let pinned: BTreeMap<String, bool> = state.pins.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
+            let asserted = self.asserted_controls(&pinned)?;
+            let held_levels: Vec<bool> = if self.is_data(pin) {
+                if !asserted.is_empty() {
+                    continue;
+                }
+                vec![false, true]
+            } else {
+                let Some(level) = pinned.get(pin) else { continue };
+                if asserted.iter().any(|names| !names.iter().any(|n| n == pin)) {
+                    continue;
+                }
+                vec![*level]
+            };
+            for held in held_levels {
+                let mut levels = pinned.clone();
+                for data in self.inputs.iter().filter(|p| self.is_data(p) && *p != pin) {
+                    levels.insert(data.clone(), state.stored == 0);
+                }
+                levels.insert(pin.to_string(), held);
+                let mut nodes: BTreeMap<String, bool> = state.nodes.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
+                for (node, function) in &state.follows {
+                    nodes.insert(node.clone(), logic::parse(function)?.eval(&levels)?);
+                }
+                cases.push(Case { pin: pin.to_string(), state: state.name.clone(), stored: state.stored == 1, levels, nodes });
+            }
+        }
+        Ok(cases)
+    }
+
+    /// One case of a pin in a held state, optionally with other inputs moved off the case rule
+    /// (for decks made to look at one situation). The loop nodes follow the new levels.
+    pub fn case_with(&self, pin: &str, state: &str, held: Option<bool>, levels: &[(String, bool)]) -> Result<Case> {
+        let mut case = self
+            .cases(pin)?
+            .into_iter()
+            .find(|c| c.state == state && held.is_none_or(|h| c.held() == h))
+            .ok_or_else(|| Error(format!("cell {}: pin {pin} has no case in held state {state}", self.name)))?;
+        let held_state = self.held_state.iter().find(|s| s.name == state).expect("case of a listed state");
+        for (input, level) in levels {
+            if input == pin || held_state.pins.contains_key(input) || !self.inputs.contains(input) {
+                fail!("cell {}: {input} is not a free input of case {}", self.name, case.label());
+            }
+            case.levels.insert(input.clone(), *level);
+        }
+        for (node, function) in &held_state.follows {
+            case.nodes.insert(node.clone(), logic::parse(function)?.eval(&case.levels)?);
+        }
+        Ok(case)
     }
 
     /// Pins in the order of the subcircuit's ports, checked against the kit's netlist.
@@ -539,5 +718,60 @@ mod tests {
         let mut s = dfrbp_like();
         s.devices.push(device("NX", "D", "clkneg", "net6", "VSS"));
         assert!(first_stage_nodes(&s, "D", "VDD", "VSS").is_err());
+    }
+}
+
+#[cfg(test)]
+mod case_tests {
+    use super::*;
+
+    #[test]
+    fn dfrbp_cases_follow_the_case_rule() {
+        eprintln!("cell: D in 8 cases, CLK in 4 and RESET_B in 5, data at the complement of Q off the data pin");
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let data = d.cases("D").unwrap();
+        assert_eq!(data.len(), 8);
+        assert!(data.iter().all(|c| c.state != "reset"));
+        let clock = d.cases("CLK").unwrap();
+        assert_eq!(clock.len(), 4);
+        for c in clock.iter().chain(&d.cases("RESET_B").unwrap()) {
+            assert_eq!(c.levels["D"], !c.stored, "{}", c.label());
+        }
+        let reset = d.cases("RESET_B").unwrap();
+        assert_eq!(reset.len(), 5);
+        let asserted = reset.iter().find(|c| c.state == "reset").unwrap();
+        assert!(!asserted.held());
+        assert!(d.cases("QQ").is_err());
+    }
+
+    #[test]
+    fn master_nodes_follow_d_while_clk_is_low() {
+        eprintln!("cell: a clock-low case sets the master pair from D and every loop node is set");
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        for c in d.cases("D").unwrap() {
+            assert_eq!(c.nodes.len(), 4, "{}", c.label());
+            if c.state.starts_with("clk0") {
+                assert_eq!(c.nodes["net4"], c.levels["D"], "{}", c.label());
+                assert_eq!(c.nodes["net6"], !c.levels["D"], "{}", c.label());
+            }
+        }
+    }
+
+    #[test]
+    fn held_states_must_set_every_node_and_reach_their_value() {
+        eprintln!("cell: a state that leaves a loop node unset, or whose set-up stores the other value, is refused");
+        let good = include_str!("../cells/sg13g2_dfrbp_1.toml");
+        for (from, to, says) in [
+            ("follows = { net6 = \"!D\", net4 = \"D\" }\nsetup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\"]", "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\"]", "does not set storage node"),
+            ("setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\"]\n", "setup = [\"RESET_B=1\", \"CLK=1\"]\n", "stores 0, not 1"),
+            ("pins = { CLK = 1, RESET_B = 1 }\nstored = 1", "pins = { RESET_B = 1 }\nstored = 1", "leaves CLK without a level"),
+            ("follows = { net6 = \"!D\", net4 = \"D\" }", "follows = { net6 = \"!CLK\", net4 = \"D\" }", "not an unpinned input"),
+            ("setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\", \"RESET_B=0\"]", "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\", \"CLK=0\"]", "already has"),
+        ] {
+            let text = good.replacen(from, to, 1);
+            assert_ne!(text, good, "pattern not found: {from}");
+            let err = Description::parse(&text, "t").unwrap_err();
+            assert!(err.0.contains(says), "{err}");
+        }
     }
 }

@@ -17,6 +17,8 @@ pub struct Deck {
     pub text: String,
     /// Files written beside the deck: (file name, contents)
     pub files: Vec<(String, String)>,
+    /// Files the deck includes where they lie; their bytes are part of the cache key
+    pub includes: Vec<PathBuf>,
     pub required: Vec<String>,
     pub optional: Vec<String>,
 }

@@ -269,6 +269,54 @@ pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
     })
 }
 
+/// Simple attributes of one named group of a Liberty file, such as `input_voltage (NAME) { vil : 0.5; }`,
+/// as (value text, line). The group must appear once and hold simple attributes only, each once.
+pub fn read_simple_group(text: &str, source: &str, group: &str, name: &str) -> Result<HashMap<String, (String, usize)>> {
+    let head = format!("{group} ({name})");
+    let starts: Vec<usize> = text.match_indices(&head).map(|(i, _)| i).collect();
+    let start = match starts.as_slice() {
+        [one] => *one,
+        [] => crate::fail!("{source}: no {head} group"),
+        [_, second, ..] => crate::fail!("{source}:{}: {head} appears again", line_at(text, &text[*second..])),
+    };
+    let mut rest = skip_gap(&text[start + head.len()..]);
+    let Some(after) = rest.strip_prefix('{') else {
+        crate::fail!("{source}:{}: {head} does not open a group", line_at(text, rest));
+    };
+    rest = after;
+    let mut found = HashMap::new();
+    loop {
+        rest = skip_gap(rest);
+        let line = line_at(text, rest);
+        if rest.is_empty() {
+            crate::fail!("{source}:{line}: file ends inside {head}");
+        }
+        if let Some(after) = rest.strip_prefix('}') {
+            let _ = after;
+            break;
+        }
+        let (after, (attribute, statement)) = liberty_statement(rest)
+            .map_err(|_| Error(format!("{source}:{line}: garbled attribute `{}` in {head}", rest.lines().next().unwrap_or("").trim())))?;
+        let Statement::Simple(value) = statement else {
+            crate::fail!("{source}:{line}: `{attribute}` in {head} is not a simple attribute");
+        };
+        if let Some((_, first)) = found.get(attribute) {
+            crate::fail!("{source}:{line}: `{attribute}` repeats the attribute from line {first} in {head}");
+        }
+        found.insert(attribute.to_string(), (value, line));
+        rest = after;
+    }
+    Ok(found)
+}
+
+/// A simple attribute of a group read by read_simple_group, as a number
+pub fn group_number(found: &HashMap<String, (String, usize)>, source: &str, head: &str, attribute: &str) -> Result<f64> {
+    match found.get(attribute) {
+        Some((text, line)) => parse_number(text).ok_or_else(|| Error(format!("{source}:{line}: `{attribute}` of {head} is not a number (`{text}`)"))),
+        None => crate::fail!("{source}: {head} has no `{attribute}`"),
+    }
+}
+
 // Corner library
 
 fn spice_word(input: &str) -> IResult<&str, &str> {

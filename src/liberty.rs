@@ -1,4 +1,5 @@
 // Liberty writer
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
 use crate::cell::Description;
@@ -11,6 +12,13 @@ pub struct CellModel<'a> {
     pub description: &'a Description,
     pub area: f64,
     pub tables: &'a Tables,
+    /// VIL and VIH of each input pin to write; a pin left out has no entry
+    pub input_voltage: BTreeMap<String, (f64, f64)>,
+}
+
+/// Name of the library-level input_voltage group of one cell pin
+pub fn input_voltage_name(cell: &str, pin: &str) -> String {
+    format!("{cell}_{pin}")
 }
 
 /// An arc left out of the library, with the reason
@@ -158,6 +166,18 @@ pub fn write(header: &LibertyHeader, corner: &Corner, cells: &[CellModel], prove
     let _ = writeln!(out, "  }}");
     let _ = writeln!(out, "  default_operating_conditions : {};", corner.name);
 
+    // Input thresholds, the envelope over held states
+    for model in cells {
+        for (pin, (vil, vih)) in &model.input_voltage {
+            let _ = writeln!(out, "  input_voltage ({}) {{", input_voltage_name(&model.description.name, pin));
+            let _ = writeln!(out, "    vil : {};", number(*vil));
+            let _ = writeln!(out, "    vih : {};", number(*vih));
+            let _ = writeln!(out, "    vimin : 0;");
+            let _ = writeln!(out, "    vimax : {};", number(corner.vdd));
+            let _ = writeln!(out, "  }}");
+        }
+    }
+
     // Templates
     let mut templates: Vec<(String, &Tables)> = Vec::new();
     for model in cells {
@@ -267,6 +287,9 @@ fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[Writt
         }
         let _ = writeln!(out, "      related_power_pin : {};", d.power);
         let _ = writeln!(out, "      related_ground_pin : {};", d.ground);
+        if model.input_voltage.contains_key(input) {
+            let _ = writeln!(out, "      input_voltage : {};", input_voltage_name(&d.name, input));
+        }
         let _ = writeln!(out, "      capacitance : {};", number((rise + fall) / 2.0));
         let _ = writeln!(out, "      rise_capacitance : {};", number(rise));
         let _ = writeln!(out, "      fall_capacitance : {};", number(fall));
@@ -279,7 +302,6 @@ fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[Writt
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::collections::BTreeMap;
 
     fn tables(missing: Option<TableKey>) -> Tables {
         let mut values = BTreeMap::new();
@@ -336,7 +358,7 @@ mod tests {
         let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
         let missed = TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: "fall".into(), kind: "delay".into() };
         let tables = tables(Some(missed));
-        let model = CellModel { description: &description, area: 52.6176, tables: &tables };
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new() };
         let header = crate::timing::tests::test_header();
         let (text, left_out) = write(&header, &corner(), &[model], "test");
         assert_eq!(left_out.len(), 1);
@@ -356,7 +378,7 @@ mod tests {
         eprintln!("liberty: every arc written, header from the corner");
         let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
         let tables = tables(None);
-        let model = CellModel { description: &description, area: 52.6176, tables: &tables };
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new() };
         let header = crate::timing::tests::test_header();
         let (text, left_out) = write(&header, &corner(), &[model], "test");
         assert!(left_out.is_empty());
@@ -368,6 +390,26 @@ mod tests {
         assert!(text.contains("timing_type : preset;"));
         assert!(text.contains("capacitance : 0.0025;"));
         assert_eq!(text.matches('{').count(), text.matches('}').count());
+    }
+
+    #[test]
+    fn input_voltage_groups_for_written_pins_only() {
+        eprintln!("liberty: each written pin names its library-level input_voltage group, a left-out pin has neither");
+        let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let tables = tables(None);
+        let mut input_voltage = BTreeMap::new();
+        input_voltage.insert("D".to_string(), (0.514696, 0.658535));
+        input_voltage.insert("CLK".to_string(), (0.5, 0.7));
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage };
+        let header = crate::timing::tests::test_header();
+        let (text, _) = write(&header, &corner(), &[model], "test");
+        assert!(text.contains("  input_voltage (sg13g2_dfrbp_1_D) {\n    vil : 0.514696;\n    vih : 0.658535;\n    vimin : 0;\n    vimax : 1.2;\n  }"), "{text}");
+        let d = &text[text.find("pin (D) {").unwrap()..text.find("pin (RESET_B) {").unwrap()];
+        assert!(d.contains("input_voltage : sg13g2_dfrbp_1_D;"));
+        let reset = &text[text.find("pin (RESET_B) {").unwrap()..];
+        assert!(!reset.contains("input_voltage"));
+        assert!(!text.contains("sg13g2_dfrbp_1_RESET_B"));
+        assert_eq!(text.matches("input_voltage (").count(), 2);
     }
 
     #[test]

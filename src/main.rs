@@ -1,4 +1,5 @@
 // occornernoise command line
+use std::collections::BTreeSet;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::Ordering;
@@ -10,11 +11,15 @@ use rayon::prelude::*;
 use occornernoise::cell::{self, Description};
 use occornernoise::corner::{self, Corner};
 use occornernoise::error::{Error, Result};
-use occornernoise::kit::Kit;
+use occornernoise::kit::{Kit, Subckt};
 use occornernoise::liberty::{self, CellModel, LeftOut};
+use occornernoise::noise_table;
 use occornernoise::pool::Runner;
-use occornernoise::report::{self, CornerTiming, Provenance};
+use occornernoise::report::{self, CornerThresholds, CornerTiming, Provenance};
+use occornernoise::threshold::{self, Thresholds};
 use occornernoise::timing::{self, Characteriser, Tables};
+use occornernoise::verify::{self, PinCheck};
+use occornernoise::fail;
 
 #[derive(Parser)]
 #[command(
@@ -55,6 +60,24 @@ enum Command {
     Corners,
     /// Print the first-stage nodes of every input pin
     FirstStage,
+    /// Verify what an earlier run wrote, and fail on any miss
+    Verify {
+        #[command(subcommand)]
+        what: VerifyWhat,
+    },
+    /// Print the threshold sweep deck of one pin in one held state
+    ThresholdDeck {
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        state: String,
+        /// Held level of a data pin (0 or 1)
+        #[arg(long)]
+        held: Option<u8>,
+        /// Another free input moved off the case rule, as PIN=0 or PIN=1
+        #[arg(long = "level")]
+        levels: Vec<String>,
+    },
     /// Print the timing deck of one cell at one corner, slew (ns) and load (pF)
     Deck {
         #[arg(long)]
@@ -62,6 +85,12 @@ enum Command {
         #[arg(long)]
         load: f64,
     },
+}
+
+#[derive(Subcommand)]
+enum VerifyWhat {
+    /// Unity-slope VIL and VIH against a transient ramp of the kit's netlist, within 10 mV
+    Thresholds,
 }
 
 fn pdk_root(cli: &Cli) -> Result<PathBuf> {
@@ -118,105 +147,233 @@ fn kit_index(kit: &Kit) -> Result<(timing::Index, f64)> {
     Ok((index, mid_slew))
 }
 
-fn characterise(cli: &Cli) -> Result<()> {
-    let started = Instant::now();
-    let root = pdk_root(cli)?;
-    let kit = Kit::open(&root, &cli.kit)?;
-    let all_corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
-    let corners = corner::select(&all_corners, &cli.corners)?;
-    let cells = descriptions(cli)?;
-    let (index, mid_slew) = kit_index(&kit)?;
+/// Kit, corners, cells and the ngspice pool of one run
+struct Session {
+    kit: Kit,
+    corners: Vec<Corner>,
+    cells: Vec<Description>,
+    /// Kit netlist and area of each cell
+    netlists: Vec<(Subckt, f64)>,
+    runner: Runner,
+}
 
-    // Confirm every cell against the kit
-    let mut netlists = Vec::new();
-    for d in &cells {
-        let (subckt, area, _) = kit.cell(&d.name)?;
-        d.check_against(&subckt)?;
-        netlists.push((subckt, area));
+impl Session {
+    fn open(cli: &Cli) -> Result<Session> {
+        let root = pdk_root(cli)?;
+        let kit = Kit::open(&root, &cli.kit)?;
+        let all_corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
+        let corners: Vec<Corner> = corner::select(&all_corners, &cli.corners)?.into_iter().cloned().collect();
+        let cells = descriptions(cli)?;
+
+        // Confirm every cell against the kit
+        let mut netlists = Vec::new();
+        for d in &cells {
+            let (subckt, area, _) = kit.cell(&d.name)?;
+            d.check_against(&subckt)?;
+            netlists.push((subckt, area));
+        }
+
+        let models_hash = occornernoise::kit::content_hash(&kit.paths.models_dir)?;
+        let ngspice = find_ngspice(&cli.ngspice)?;
+        let runner = Runner::new(&ngspice, &root, &kit.paths.spiceinit, models_hash, &cli.build, cli.workers)?;
+        Ok(Session { kit, corners, cells, netlists, runner })
     }
 
-    let models_hash = occornernoise::kit::content_hash(&kit.paths.models_dir)?;
-    let ngspice = find_ngspice(&cli.ngspice)?;
-    let runner = Runner::new(&ngspice, &root, &kit.paths.spiceinit, models_hash, &cli.build, cli.workers)?;
+    fn library_path(&self, cli: &Cli, corner: &Corner) -> PathBuf {
+        cli.build.join("lib").join(format!("{}.lib", liberty::library_name(corner)))
+    }
+
+    fn noise_path(&self, cli: &Cli, corner: &Corner) -> PathBuf {
+        cli.build.join("noise").join(format!("{}.csv", corner.name))
+    }
+
+    /// Verify the written thresholds of every cell at every corner
+    fn verify_thresholds(&self, cli: &Cli) -> Result<Vec<PinCheck>> {
+        let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
+        let results: Vec<Result<Vec<PinCheck>>> = self.runner.pool.install(|| {
+            jobs.par_iter()
+                .map(|(corner, i)| {
+                    verify::verify(
+                        &self.cells[*i],
+                        &self.netlists[*i].0,
+                        &self.kit.paths.spice,
+                        corner,
+                        &self.runner,
+                        &self.library_path(cli, corner),
+                        &self.noise_path(cli, corner),
+                    )
+                    .map_err(|e| Error(format!("threshold verification of {} at {}: {e}", self.cells[*i].name, corner.name)))
+                })
+                .collect()
+        });
+        let mut checks = Vec::new();
+        let mut errors = Vec::new();
+        for r in results {
+            match r {
+                Ok(mut c) => checks.append(&mut c),
+                Err(e) => errors.push(e.0),
+            }
+        }
+        if !errors.is_empty() {
+            return Err(Error(errors.join("\n")));
+        }
+        Ok(checks)
+    }
+}
+
+/// Simulated results of one cell at one corner
+struct CellResult {
+    corner: usize,
+    cell: usize,
+    tables: Tables,
+    thresholds: Thresholds,
+    seconds: f64,
+}
+
+/// Write one corner's Liberty file and noise table through temporary files, leaving out the
+/// input_voltage groups and noise rows of the pins named in `left_out`.
+fn write_corner(
+    cli: &Cli,
+    session: &Session,
+    corner_index: usize,
+    results: &[CellResult],
+    left_out: &BTreeSet<(String, String)>,
+    provenance: &str,
+) -> Result<Vec<LeftOut>> {
+    let corner = &session.corners[corner_index];
+    let mut models = Vec::new();
+    let mut rows = Vec::new();
+    for r in results.iter().filter(|r| r.corner == corner_index) {
+        let cell = &session.cells[r.cell];
+        let kept = |pin: &str| !left_out.contains(&(cell.name.clone(), pin.to_string()));
+        let input_voltage = r.thresholds.pins.iter().filter(|(p, _)| kept(p)).map(|(p, v)| (p.clone(), *v)).collect();
+        rows.extend(r.thresholds.rows.iter().filter(|row| kept(&row.pin)).cloned());
+        models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage });
+    }
+    let (text, dropped) = liberty::write(&session.kit.header, corner, &models, &provenance.replace("{corner}", &corner.name));
+    write_through_temporary(&session.library_path(cli, corner), &text)?;
+    write_through_temporary(&session.noise_path(cli, corner), &noise_table::write(&rows))?;
+    Ok(dropped)
+}
+
+fn write_through_temporary(path: &Path, text: &str) -> Result<()> {
+    let folder = path.parent().ok_or_else(|| Error(format!("{}: no folder", path.display())))?;
+    fs::create_dir_all(folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
+    let temporary = path.with_extension("tmp");
+    fs::write(&temporary, text).map_err(|e| Error(format!("{}: {e}", temporary.display())))?;
+    fs::rename(&temporary, path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    Ok(())
+}
+
+fn characterise(cli: &Cli) -> Result<()> {
+    let started = Instant::now();
+    let session = Session::open(cli)?;
+    let (index, mid_slew) = kit_index(&session.kit)?;
+    let runner = &session.runner;
     eprintln!(
         "occornernoise: {} cells at {} corners, {} ngspice workers ({})",
-        cells.len(),
-        corners.len(),
+        session.cells.len(),
+        session.corners.len(),
         cli.workers,
         runner.ngspice_version
     );
 
     // Characterise every corner; corners share the pool
-    let jobs: Vec<(&Corner, usize)> = corners.iter().flat_map(|c| (0..cells.len()).map(move |i| (*c, i))).collect();
-    let results: Vec<Result<(Tables, f64)>> = runner.pool.install(|| {
+    let jobs: Vec<(usize, usize)> = (0..session.corners.len()).flat_map(|c| (0..session.cells.len()).map(move |i| (c, i))).collect();
+    let outcomes: Vec<Result<CellResult>> = runner.pool.install(|| {
         jobs.par_iter()
-            .map(|(corner, i)| {
+            .map(|&(c, i)| {
                 let t0 = Instant::now();
-                let characteriser = Characteriser {
-                    description: &cells[*i],
-                    subckt: &netlists[*i].0,
-                    header: &kit.header,
-                    corner,
-                    runner: &runner,
-                    mid_slew,
-                };
+                let corner = &session.corners[c];
+                let description = &session.cells[i];
+                let subckt = &session.netlists[i].0;
+                let characteriser = Characteriser { description, subckt, header: &session.kit.header, corner, runner, mid_slew };
                 let tables = characteriser.run(&index)?;
-                let seconds = t0.elapsed().as_secs_f64();
                 eprintln!(
                     "occornernoise: {} at {}: {} x {} grid, {} points, {} rounds, {:.0} s",
-                    cells[*i].name,
+                    description.name,
                     corner.name,
                     tables.slews.len(),
                     tables.loads.len(),
                     tables.points_simulated,
                     tables.rounds,
-                    seconds
+                    t0.elapsed().as_secs_f64()
                 );
-                Ok((tables, seconds))
+                let thresholds = threshold::characterise(description, subckt, corner, runner)?;
+                for (pin, (vil, vih)) in &thresholds.pins {
+                    eprintln!(
+                        "occornernoise: {} at {}: {pin} VIL {:.1} mV, VIH {:.1} mV ({} sweeps in all)",
+                        description.name,
+                        corner.name,
+                        vil * 1e3,
+                        vih * 1e3,
+                        thresholds.sweeps
+                    );
+                }
+                Ok(CellResult { corner: c, cell: i, tables, thresholds, seconds: t0.elapsed().as_secs_f64() })
             })
             .collect()
     });
-    let mut tables = Vec::new();
+    let mut results = Vec::new();
     let mut errors = Vec::new();
-    for (result, (corner, i)) in results.into_iter().zip(&jobs) {
-        match result {
-            Ok(t) => tables.push((*corner, *i, t)),
-            Err(e) => errors.push(format!("{} at {}: {e}", cells[*i].name, corner.name)),
+    for (outcome, (c, i)) in outcomes.into_iter().zip(&jobs) {
+        match outcome {
+            Ok(r) => results.push(r),
+            Err(e) => errors.push(format!("{} at {}: {e}", session.cells[*i].name, session.corners[*c].name)),
         }
     }
     if !errors.is_empty() {
         return Err(Error(errors.join("\n")));
     }
 
-    // Write the libraries
-    let lib_dir = cli.build.join("lib");
-    let report_dir = cli.build.join("report");
-    fs::create_dir_all(&lib_dir)?;
-    fs::create_dir_all(&report_dir)?;
-    let mut left_out: Vec<LeftOut> = Vec::new();
+    // Write every library and noise table, verify what was written, and write again without the
+    // pins whose thresholds missed
     let provenance_line = format!("Regenerate with: occornernoise --corner {{corner}}. Simulator: {}.", runner.ngspice_version);
-    for corner in &corners {
-        let models: Vec<CellModel> = tables
-            .iter()
-            .filter(|(c, _, _)| c.name == corner.name)
-            .map(|(_, i, (t, _))| CellModel { description: &cells[*i], area: netlists[*i].1, tables: t })
-            .collect();
-        let (text, mut dropped) = liberty::write(&kit.header, corner, &models, &provenance_line.replace("{corner}", &corner.name));
-        left_out.append(&mut dropped);
-        let path = lib_dir.join(format!("{}.lib", liberty::library_name(corner)));
-        fs::write(&path, text)?;
-        eprintln!("occornernoise: wrote {}", path.display());
+    let nothing = BTreeSet::new();
+    for c in 0..session.corners.len() {
+        write_corner(cli, &session, c, &results, &nothing, &provenance_line)?;
+    }
+    let checks = session.verify_thresholds(cli)?;
+    let mut left_out: Vec<LeftOut> = Vec::new();
+    for c in 0..session.corners.len() {
+        let corner = &session.corners[c];
+        let missed: BTreeSet<(String, String)> =
+            checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect();
+        left_out.extend(write_corner(cli, &session, c, &results, &missed, &provenance_line)?);
+        for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
+            left_out.push(LeftOut {
+                cell: check.cell.clone(),
+                corner: check.corner.clone(),
+                arc: format!("{} input_voltage", check.pin),
+                reason: check.reason(),
+            });
+        }
+        eprintln!("occornernoise: wrote {} and {}", session.library_path(cli, corner).display(), session.noise_path(cli, corner).display());
+    }
+    for check in &checks {
+        print_check(check);
     }
 
-    let timing_rows: Vec<CornerTiming> =
-        tables.iter().map(|(c, i, (t, s))| CornerTiming { corner: c, cell: &cells[*i].name, tables: t, seconds: *s }).collect();
+    // Report
+    let report_dir = cli.build.join("report");
+    fs::create_dir_all(&report_dir)?;
+    let timing_rows: Vec<CornerTiming> = results
+        .iter()
+        .map(|r| CornerTiming { corner: &session.corners[r.corner], cell: &session.cells[r.cell].name, tables: &r.tables, seconds: r.seconds })
+        .collect();
+    let threshold_rows: Vec<CornerThresholds> = results
+        .iter()
+        .map(|r| CornerThresholds { corner: &session.corners[r.corner], cell: &session.cells[r.cell].name, thresholds: &r.thresholds })
+        .collect();
     let provenance = Provenance {
         run: run_label(),
         ngspice: runner.ngspice_version.clone(),
         decks_run: runner.ran.load(Ordering::Relaxed),
         cache_hits: runner.hits.load(Ordering::Relaxed),
     };
-    fs::write(report_dir.join("report.md"), report::write(&corners, &kit.card, &timing_rows, &left_out, &provenance))?;
+    let corner_refs: Vec<&Corner> = session.corners.iter().collect();
+    let text = report::write(&corner_refs, &session.kit.card, &timing_rows, &threshold_rows, &checks, &left_out, &provenance);
+    fs::write(report_dir.join("report.md"), text)?;
     fs::write(report_dir.join("misses.txt"), report::misses_list(&left_out))?;
     for l in &left_out {
         eprintln!("occornernoise: left out {} at {}: {} ({})", l.cell, l.corner, l.arc, l.reason);
@@ -227,6 +384,42 @@ fn characterise(cli: &Cli) -> Result<()> {
         provenance.decks_run,
         provenance.cache_hits
     );
+    Ok(())
+}
+
+fn print_check(check: &PinCheck) {
+    let (written_vil, written_vih) = check.written.map_or(("none".to_string(), "none".to_string()), |(l, h)| (format!("{:.1}", l * 1e3), format!("{:.1}", h * 1e3)));
+    let worst = check.worst().map_or("no figure compared".to_string(), |w| format!("worst error {:+.1} mV ({})", w.error() * 1e3, w.what));
+    println!(
+        "threshold check {} {} {}: VIL {written_vil} mV, VIH {written_vih} mV, {} figures, {worst}: {}",
+        check.cell,
+        check.corner,
+        check.pin,
+        check.compared.len(),
+        if check.passes() { "pass".to_string() } else { format!("MISS: {}", check.reason()) }
+    );
+}
+
+/// Verify the thresholds already written under --build, and fail on any miss
+fn verify_written(cli: &Cli) -> Result<()> {
+    let session = Session::open(cli)?;
+    let misses = fs::read_to_string(cli.build.join("report/misses.txt")).unwrap_or_default();
+    let checks = session.verify_thresholds(cli)?;
+    let mut failed = 0;
+    for check in &checks {
+        print_check(check);
+        if !check.passes() {
+            failed += 1;
+            let key = format!("{}/{}/{}/input_voltage", check.cell, check.corner, check.pin);
+            if let Some(line) = misses.lines().find(|l| l.split_whitespace().next() == Some(key.as_str())) {
+                println!("  left out by the run that wrote it: {}", line.trim_start_matches(&key).trim());
+            }
+        }
+    }
+    if failed > 0 {
+        fail!("threshold verification failed for {failed} of {} pins", checks.len());
+    }
+    println!("threshold verification passed for {} pins", checks.len());
     Ok(())
 }
 
@@ -264,13 +457,38 @@ fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
     Ok(())
 }
 
+fn print_threshold_deck(cli: &Cli, pin: &str, state: &str, held: Option<u8>, levels: &[String]) -> Result<()> {
+    let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
+    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
+    let selected = corner::select(&corners, &cli.corners)?;
+    let held = match held {
+        None => None,
+        Some(0) => Some(false),
+        Some(1) => Some(true),
+        Some(other) => fail!("--held {other} is not 0 or 1"),
+    };
+    let levels: Vec<(String, bool)> = levels.iter().map(|l| cell::parse_level(l)).collect::<Result<_>>()?;
+    for d in descriptions(cli)? {
+        let (subckt, _, _) = kit.cell(&d.name)?;
+        let case = d.case_with(pin, state, held, &levels)?;
+        let nodes = cell::first_stage_nodes(&subckt, pin, &d.power, &d.ground)?;
+        for corner in &selected {
+            let (deck, _) = threshold::sweep_deck(&d, &subckt, corner, &case, &nodes)?;
+            print!("{}", deck.text);
+        }
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         None | Some(Command::Characterise) => characterise(&cli),
         Some(Command::Corners) => print_corners(&cli),
         Some(Command::FirstStage) => print_first_stage(&cli),
+        Some(Command::Verify { what: VerifyWhat::Thresholds }) => verify_written(&cli),
         Some(Command::Deck { slew, load }) => print_deck(&cli, slew, load),
+        Some(Command::ThresholdDeck { ref pin, ref state, held, ref levels }) => print_threshold_deck(&cli, pin, state, held, levels),
     };
     if let Err(e) = result {
         eprintln!("occornernoise: error: {e}");

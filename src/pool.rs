@@ -65,9 +65,15 @@ impl Runner {
         })
     }
 
-    pub fn key(&self, deck: &Deck) -> String {
+    /// Cache key of a deck. A deck that includes a file that cannot be read gets no key.
+    pub fn key(&self, deck: &Deck) -> Result<String> {
         let inputs = KeyInputs { spiceinit: &self.spiceinit, models_hash: &self.models_hash, ngspice_version: &self.ngspice_version };
-        cache::key(&deck.text, &deck.files, &inputs)
+        let mut files = deck.files.clone();
+        for path in &deck.includes {
+            let text = fs::read_to_string(path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, path.display())))?;
+            files.push((path.display().to_string(), text));
+        }
+        Ok(cache::key(&deck.text, &files, &inputs))
     }
 
     /// Run every deck, at most `workers` at once, and return the results in order.
@@ -76,7 +82,7 @@ impl Runner {
     }
 
     pub fn run(&self, deck: &Deck) -> Result<SpiceOutput> {
-        let key = self.key(deck);
+        let key = self.key(deck)?;
         if let Some(hit) = self.cache.get(&key)? {
             self.hits.fetch_add(1, Ordering::Relaxed);
             return Ok(hit);
@@ -149,7 +155,7 @@ mod tests {
     }
 
     fn deck() -> Deck {
-        Deck { name: "t".into(), text: "* t\n.end\n".into(), files: vec![], required: vec!["d".into()], optional: vec![] }
+        Deck { name: "t".into(), text: "* t\n.end\n".into(), files: vec![], includes: vec![], required: vec!["d".into()], optional: vec![] }
     }
 
     #[test]
@@ -160,7 +166,7 @@ mod tests {
         let r = runner(dir.path(), &ngspice);
         let err = r.run(&deck()).unwrap_err();
         assert!(err.0.contains("ngspice ended with"), "{err}");
-        let key = r.key(&deck());
+        let key = r.key(&deck()).unwrap();
         assert!(r.cache.get(&key).unwrap().is_none());
         let entries: Vec<_> = fs::read_dir(&r.cache.dir).unwrap().collect();
         assert!(entries.is_empty(), "cache holds {entries:?}");

@@ -4,13 +4,66 @@ use std::fmt::Write as _;
 use crate::corner::Corner;
 use crate::kit::CardLimits;
 use crate::liberty::LeftOut;
+use crate::threshold::Thresholds;
 use crate::timing::Tables;
+use crate::verify::{LIMIT_V, PinCheck};
 
 pub struct CornerTiming<'a> {
     pub corner: &'a Corner,
     pub cell: &'a str,
     pub tables: &'a Tables,
     pub seconds: f64,
+}
+
+pub struct CornerThresholds<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a str,
+    pub thresholds: &'a Thresholds,
+}
+
+/// Written VIL and VIH of one pin at one corner
+#[derive(Debug, Clone, Copy)]
+pub struct Margin<'a> {
+    pub corner: &'a Corner,
+    pub vil: f64,
+    pub vih: f64,
+}
+
+impl Margin<'_> {
+    /// Low-side margin: VIL above VSS
+    pub fn low(&self) -> f64 {
+        self.vil
+    }
+
+    /// High-side margin: the corner's supply less VIH
+    pub fn high(&self) -> f64 {
+        self.corner.vdd - self.vih
+    }
+}
+
+/// Corner with the smallest low-side margin; the first listed wins a tie
+pub fn worst_low<'a, 'b>(margins: &'b [Margin<'a>]) -> Option<&'b Margin<'a>> {
+    margins.iter().fold(None, |worst: Option<&Margin>, m| match worst {
+        Some(w) if w.low() <= m.low() => Some(w),
+        _ => Some(m),
+    })
+}
+
+/// Corner with the smallest high-side margin, ranked by the supply less VIH because the corners'
+/// supplies differ; the first listed wins a tie
+pub fn worst_high<'a, 'b>(margins: &'b [Margin<'a>]) -> Option<&'b Margin<'a>> {
+    margins.iter().fold(None, |worst: Option<&Margin>, m| match worst {
+        Some(w) if w.high() <= m.high() => Some(w),
+        _ => Some(m),
+    })
+}
+
+fn volts_and_share(volts: f64, corner: &Corner) -> String {
+    format!("{volts:.3} V ({:.1} % of {:.2} V)", volts / corner.vdd * 100.0, corner.vdd)
+}
+
+fn corner_mark(corner: &Corner) -> &'static str {
+    if corner.extrapolated { ", extrapolated" } else { "" }
 }
 
 pub struct Provenance {
@@ -34,7 +87,15 @@ pub fn extrapolation_note(corner: &Corner, card: &CardLimits) -> Option<String> 
     ))
 }
 
-pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], left_out: &[LeftOut], provenance: &Provenance) -> String {
+pub fn write(
+    corners: &[&Corner],
+    card: &CardLimits,
+    timing: &[CornerTiming],
+    thresholds: &[CornerThresholds],
+    checks: &[PinCheck],
+    left_out: &[LeftOut],
+    provenance: &Provenance,
+) -> String {
     let mut out = String::new();
     let _ = writeln!(out, "# OcCornerNoise report\n");
     let _ = writeln!(
@@ -104,6 +165,8 @@ pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], le
         }
     }
 
+    write_thresholds(&mut out, corners, thresholds, checks);
+
     let _ = writeln!(out, "\n## Left out of the libraries\n");
     if left_out.is_empty() {
         let _ = writeln!(out, "Nothing was left out.");
@@ -115,6 +178,67 @@ pub fn write(corners: &[&Corner], card: &CardLimits, timing: &[CornerTiming], le
         }
     }
     out
+}
+
+fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerThresholds], checks: &[PinCheck]) {
+    let _ = writeln!(out, "\n## Unity-slope thresholds\n");
+    let _ = writeln!(
+        out,
+        "VIL and VIH are the unity-gain points of each input's first-stage nodes in a DC sweep, the lowest VIL and the highest VIH over the held states. \
+         Each written figure was compared with a transient ramp of the kit's netlist across the supply in 200 ns (limit {:.0} mV). \
+         A pin that misses is left out of the Liberty file and the noise table.\n",
+        LIMIT_V * 1e3
+    );
+    let _ = writeln!(out, "| Cell | Pin | Corner | VIL (mV) | VIH (mV) | Sweeps | Figures compared | Worst reference error (mV) | Written |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+    for t in thresholds {
+        for (pin, (vil, vih)) in &t.thresholds.pins {
+            let mut sweeps: Vec<(&str, &str, &str)> =
+                t.thresholds.rows.iter().filter(|r| &r.pin == pin).map(|r| (r.state.as_str(), r.levels.as_str(), r.sweep.as_str())).collect();
+            sweeps.sort();
+            sweeps.dedup();
+            let check = checks.iter().find(|k| k.cell == t.cell && k.corner == t.corner.name && &k.pin == pin);
+            let (compared, worst, written) = match check {
+                Some(k) => (
+                    k.compared.len().to_string(),
+                    k.worst().map_or("none".into(), |w| format!("{:+.1}", w.error() * 1e3)),
+                    if k.passes() { "yes" } else { "no, left out" },
+                ),
+                None => ("0".into(), "not verified".into(), "no, not verified"),
+            };
+            let _ = writeln!(
+                out,
+                "| {} | {pin} | {}{} | {:.1} | {:.1} | {} | {compared} | {worst} | {written} |",
+                t.cell,
+                t.corner.name,
+                corner_mark(t.corner),
+                vil * 1e3,
+                vih * 1e3,
+                sweeps.len()
+            );
+        }
+    }
+
+    let _ = writeln!(out, "\nWorst corners by margin. The low side is ranked by VIL, the high side by the corner's supply less VIH.\n");
+    let _ = writeln!(out, "| Cell | Pin | Smallest low-side margin | Smallest high-side margin |");
+    let _ = writeln!(out, "|---|---|---|---|");
+    let mut pins: Vec<(&str, &String)> = thresholds.iter().flat_map(|t| t.thresholds.pins.keys().map(move |p| (t.cell, p))).collect();
+    pins.sort();
+    pins.dedup();
+    for (cell, pin) in pins {
+        let margins: Vec<Margin> = corners
+            .iter()
+            .filter_map(|c| {
+                let t = thresholds.iter().find(|t| t.cell == cell && t.corner.name == c.name)?;
+                let passed = checks.iter().any(|k| k.cell == cell && k.corner == c.name && &k.pin == pin && k.passes());
+                let (vil, vih) = t.thresholds.pins.get(pin)?;
+                passed.then_some(Margin { corner: c, vil: *vil, vih: *vih })
+            })
+            .collect();
+        let low = worst_low(&margins).map_or("none written".into(), |m| format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.low(), m.corner)));
+        let high = worst_high(&margins).map_or("none written".into(), |m| format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.high(), m.corner)));
+        let _ = writeln!(out, "| {cell} | {pin} | {low} | {high} |");
+    }
 }
 
 /// One line a left-out arc, keyed as in signoff/pending
@@ -151,11 +275,51 @@ mod tests {
         };
         let rows = [CornerTiming { corner: &corner, cell: "c", tables: &tables, seconds: 7.0 }];
         let provenance = Provenance { run: "r".into(), ngspice: "n".into(), decks_run: 4, cache_hits: 0 };
-        let text = write(&[&corner], &card, &rows, &[], &provenance);
+        let text = write(&[&corner], &card, &rows, &[], &[], &[], &provenance);
         let section = &text[text.find("## Timing").unwrap()..text.find("Pin capacitance").unwrap()];
         let cells: Vec<usize> = section.lines().filter(|l| l.starts_with('|')).map(|l| l.matches('|').count()).collect();
         assert_eq!(cells.len(), 3);
         assert!(cells.iter().all(|&c| c == cells[0]), "{section}");
+    }
+
+    fn corner(name: &str, vdd: f64, extrapolated: bool) -> Corner {
+        Corner { name: name.into(), section: "mos_tt".into(), supply_ratio: vdd / 1.2, vdd, temperature: 25.0, extrapolated }
+    }
+
+    #[test]
+    fn high_side_is_ranked_by_margin_not_by_vih() {
+        eprintln!("report: with unequal supplies the highest VIH is not the smallest high-side margin, in either order");
+        // D pin figures of the design review: burn-in VIH 1039 mV at 1.80 V, typical 604 mV at 1.08 V
+        let burnin = corner("burnin", 1.8, true);
+        let typical = corner("typical", 1.08, false);
+        let mut margins = vec![Margin { corner: &burnin, vil: 0.705, vih: 1.039 }, Margin { corner: &typical, vil: 0.458, vih: 0.604 }];
+        for _ in 0..2 {
+            let high = worst_high(&margins).unwrap();
+            assert_eq!(high.corner.name, "typical");
+            assert!((high.high() - 0.476).abs() < 1e-9, "1.08 V less 604 mV by hand is 476 mV");
+            let low = worst_low(&margins).unwrap();
+            assert_eq!(low.corner.name, "typical");
+            margins.reverse();
+        }
+
+        // The low side goes to the corner with the lower VIL even where its supply is higher
+        let nominal = corner("nominal", 1.2, false);
+        let mut margins = vec![Margin { corner: &nominal, vil: 0.450, vih: 0.750 }, Margin { corner: &typical, vil: 0.458, vih: 0.604 }];
+        for _ in 0..2 {
+            assert_eq!(worst_low(&margins).unwrap().corner.name, "nominal");
+            assert_eq!(worst_high(&margins).unwrap().corner.name, "nominal", "1.2 - 0.750 = 0.450 V against 0.476 V");
+            margins.reverse();
+        }
+        assert!(worst_low(&[]).is_none());
+    }
+
+    #[test]
+    fn margins_print_in_volts_and_as_a_share_of_the_supply() {
+        eprintln!("report: 0.476 V of 1.08 V prints as 44.1 %, and burn-in is marked as extrapolated");
+        let typical = corner("typical", 1.08, false);
+        assert_eq!(volts_and_share(0.476, &typical), "0.476 V (44.1 % of 1.08 V)");
+        assert_eq!(corner_mark(&corner("burnin", 1.8, true)), ", extrapolated");
+        assert_eq!(corner_mark(&typical), "");
     }
 
     #[test]

@@ -336,13 +336,16 @@ fn is_plain(line: &str) -> bool {
         space1,
         alt((tag("MB."), tag("bytes."))),
     );
-    let progress = many1((tag(" Reference value :"), space1, number, char('\r')));
+    let progress = || many1((tag(" Reference value :"), space1, number, char('\r')));
+    // A DC sweep that steps gmin at a flip prints the note on the progress line
+    let progress_then_note = (progress(), verify(rest, |note: &str| FIXED_LINES.contains(&note)));
     whole(line, circuit)
         || whole(line, temperature)
         || whole(line, rows)
         || whole(line, elapsed)
         || whole(line, memory)
-        || whole(line, progress)
+        || whole(line, progress())
+        || whole(line, progress_then_note)
 }
 
 // Lines that name the measurement they fail.
@@ -514,6 +517,21 @@ mod tests {
                      Note: Transient op started\nNote: Transient op finished successfully";
         let (text, _) = insert_before(&case("tran_clean.out"), "Note: No compatibility", notes);
         parse_tran(&text, &[]).unwrap();
+    }
+
+    #[test]
+    fn stepping_note_on_a_progress_line() {
+        eprintln!("gmin stepping note after the progress of a DC sweep, and a failure in the same place");
+        let note = " Reference value :  1.80000e+00\r Reference value :  8.62000e-01\rNote: Starting dynamic gmin stepping";
+        let (text, _) = insert_before(&case("dc_sweep.out"), "No. of Data Rows", note);
+        parse_dc(&text, &["vq_sw"]).unwrap();
+
+        let bad = " Reference value :  8.62000e-01\rWarning: dynamic gmin stepping failed";
+        let (text, number) = insert_before(&case("dc_sweep.out"), "No. of Data Rows", bad);
+        expect_line_error(parse_dc(&text, &["vq_sw"]), "dc_sweep", number, "gmin stepping failed");
+        let bad = " Reference value :  8.62000e-01\rNote: Starting dynamic gmin stepping and more";
+        let (text, number) = insert_before(&case("dc_sweep.out"), "No. of Data Rows", bad);
+        expect_line_error(parse_dc(&text, &["vq_sw"]), "dc_sweep", number, "and more");
     }
 
     #[test]

@@ -341,7 +341,7 @@ pub fn point_deck(
     let text = deck::render(deck::TIMING_TEMPLATE, &values)?;
     let name = format!("{}/{}/timing/s{slew}_c{load}", description.name, corner.name);
     Ok((
-        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], required, optional: vec![] },
+        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required, optional: vec![] },
         PointPlan { items: plan_items, vdd, instances: description.outputs.len() },
     ))
 }
