@@ -52,3 +52,8 @@ Budget for CI
 -------------
 
 Five corners cost about five times this run, so with two workers the characterisation of sg13g2_dfrbp_1 takes about 35 minutes, and CI, with the build, the tests and signoff, about 40. CI characterises the whole of sg13g2_dfrbp_1 at all five corners and leaves nothing to a fuller run. The CI log prints the time of every stage of each run.
+
+Thresholds
+----------
+
+The unity-slope thresholds add 17 DC sweeps of two instances at each corner for sg13g2_dfrbp_1, and their verification 17 transient ramps of one instance. Summed over the five corners, the sweeps take 122 s of ngspice analysis and the ramps 134 s, about 2 minutes of wall time with two workers and 5 % of the timing characterisation. The figures for each corner stand in the threshold section of ``build/report/report.md``. These were read from the run of ``occornernoise`` on 2026-12-21 at 00:20 UTC on the development machine, with the tree later committed with the thresholds, whose decks were all in the cache by then, so that each figure is the analysis time that ngspice printed when the deck first ran.

@@ -15,18 +15,18 @@ The design review of the architecture found the cases below. Each row gives the 
    * - R1
      - A ``.nodeset`` on Q and Q_N alone does not reach the storage loop of sg13g2_dfrbp_1, so half of the held states came out wrong.
      - High
-     - The cell description names the storage-loop nodes (net5, net2, net6, net4) and each held state sets all of them. The DC start that uses them comes with the thresholds and is not built yet.
-     - Not built yet (``part/thresholds``). The description is read by ``cell::tests::embedded_description_reads``.
+     - The cell description names the storage-loop nodes (net5, net2, net6, net4). Each held state sets every one of them, either as a level or, for the master pair while CLK is low, as a function of D (net4 follows D and net6 its complement). Description validation refuses a state that leaves a loop node unset, and the threshold decks put ``.nodeset`` on all four nodes of both instances and check Q in the first sweep step.
+     - ``cell::case_tests::master_nodes_follow_d_while_clk_is_low`` and ``held_states_must_set_every_node_and_reach_their_value``, ``held_states::nodeset_for_the_other_value_is_an_error`` (one ngspice run with every loop node inverted, refused as a state not reached), and ``thresholds::every_pin_has_vil_and_vih_at_every_corner``, which finds rows from every held state at every corner.
    * - R2
      - RESET_B with Q = 0 and D = 0 sensitises none of Db, net2 and net6, and a failed crossing measurement failed the whole run.
      - High
      - A deck may declare optional measurements. Their failure is recorded as not reached, and any undeclared failure still fails the run.
-     - ``spice_output::tests::optional_crossing_not_reached`` and ``failed_crossing_not_optional``. The threshold deck itself is not built yet.
+     - ``spice_output::tests::optional_crossing_not_reached`` and ``failed_crossing_not_optional``, and ``threshold::tests::reset_b_sweep_with_no_node_sensitised`` on the committed ngspice output of that very deck (``tests/cases/threshold``): the three nodes are recorded as not sensitised with no error, and the same output fails once one crossing is left undeclared.
    * - R3
      - Pins held at one level only, and GATE of sg13g2_lgcp_1, never got both VIL and VIH.
      - High
-     - A sweep that cannot flip the state gives both crossings, and a missing VIL or VIH is an error.
-     - Not built yet (``part/thresholds``).
+     - A sweep that leaves the stored value unchanged gives both crossings, and a missing VIL or VIH is an error. The pins of sg13g2_dfrbp_1 are each held at both levels, so the pins held at one level only come with their cells.
+     - ``threshold::tests::a_pin_without_vil_or_vih_fails`` and ``held_sweep_gives_both_sides_and_a_flip_only_the_near_one``, and ``thresholds::every_pin_has_vil_and_vih_at_every_corner`` over the written noise tables.
    * - R4
      - The width-times-1000 fault makes verification simulate microseconds at a 20 ps step, and a time-out is no catch.
      - High
@@ -36,7 +36,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - The highest VIH named burn-in as the worst high-side corner, although its margin is the largest.
      - Medium
      - The report ranks the high side by the supply less VIH, in volts and as a fraction of the supply.
-     - Not built yet (``part/report-noise``).
+     - ``report::tests::high_side_is_ranked_by_margin_not_by_vih`` (the review's D-pin figures, both orders) and the threshold section of ``build/report/report.md``, which names typical as the worst corner on both sides for every pin of sg13g2_dfrbp_1.
    * - R6
      - Immunity verification asked for a flip at the supply below the knee, where none can happen, and dropped every table that flips.
      - High
@@ -50,8 +50,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - R8
      - The XN0 fault misses the cache for every deck of sg13g2_dfrbp_1 and adds half an hour to CI.
      - Medium
-     - Each fault's build reruns only the stage it touches, at the nominal corner.
-     - Not built yet (``fault/*``).
+     - Each fault's build reruns sg13g2_dfrbp_1 at the nominal corner from the cache that signoff copies with the project, so only the stage the patch touches simulates again.
+     - The ``vil_vih_swapped`` and ``xn0_length_doubled`` entries of ``signoff/occn.toml``. In the run of signoff's faults check on 2026-12-21 both were caught in 81 s for the two, the XN0 build simulating 17 sweeps and the swap build none. The immunity faults are not built yet.
    * - R9
      - The whole library runs past one session.
      - Medium
@@ -60,8 +60,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - R10
      - A threshold reference ramp over 2 us costs about 40 s for each ramp.
      - Medium
-     - The ramp crosses the supply in 200 ns.
-     - Not built yet (``part/thresholds``).
+     - The ramp crosses the supply in 200 ns, after a 20 ns wait, with the first-stage nodes printed at every 2 mV of the ramp.
+     - ``occornernoise verify thresholds`` and the same check inside every run. In the run named in the closing note of the thresholds issue, every written VIL and VIH of sg13g2_dfrbp_1 agreed with its ramp within 2.3 mV at all five corners (limit 10 mV).
    * - S1
      - A latch's D pin is only simulated with the latch closed, so its immunity table holds the supply and Liberty calls D immune, while an open latch passes the glitch and may store it.
      - High

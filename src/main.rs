@@ -18,7 +18,7 @@ use occornernoise::pool::Runner;
 use occornernoise::report::{self, CornerThresholds, CornerTiming, Provenance};
 use occornernoise::threshold::{self, Thresholds};
 use occornernoise::timing::{self, Characteriser, Tables};
-use occornernoise::verify::{self, PinCheck};
+use occornernoise::verify::{self, PinCheck, Verified};
 use occornernoise::fail;
 
 #[derive(Parser)]
@@ -188,9 +188,9 @@ impl Session {
     }
 
     /// Verify the written thresholds of every cell at every corner
-    fn verify_thresholds(&self, cli: &Cli) -> Result<Vec<PinCheck>> {
+    fn verify_thresholds(&self, cli: &Cli) -> Result<Vec<Verified>> {
         let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
-        let results: Vec<Result<Vec<PinCheck>>> = self.runner.pool.install(|| {
+        let results: Vec<Result<Verified>> = self.runner.pool.install(|| {
             jobs.par_iter()
                 .map(|(corner, i)| {
                     verify::verify(
@@ -206,18 +206,18 @@ impl Session {
                 })
                 .collect()
         });
-        let mut checks = Vec::new();
+        let mut verified = Vec::new();
         let mut errors = Vec::new();
         for r in results {
             match r {
-                Ok(mut c) => checks.append(&mut c),
+                Ok(v) => verified.push(v),
                 Err(e) => errors.push(e.0),
             }
         }
         if !errors.is_empty() {
             return Err(Error(errors.join("\n")));
         }
-        Ok(checks)
+        Ok(verified)
     }
 }
 
@@ -333,7 +333,8 @@ fn characterise(cli: &Cli) -> Result<()> {
     for c in 0..session.corners.len() {
         write_corner(cli, &session, c, &results, &nothing, &provenance_line)?;
     }
-    let checks = session.verify_thresholds(cli)?;
+    let verified = session.verify_thresholds(cli)?;
+    let checks: Vec<PinCheck> = verified.iter().flat_map(|v| v.checks.iter().cloned()).collect();
     let mut left_out: Vec<LeftOut> = Vec::new();
     for c in 0..session.corners.len() {
         let corner = &session.corners[c];
@@ -361,10 +362,12 @@ fn characterise(cli: &Cli) -> Result<()> {
         .iter()
         .map(|r| CornerTiming { corner: &session.corners[r.corner], cell: &session.cells[r.cell].name, tables: &r.tables, seconds: r.seconds })
         .collect();
-    let threshold_rows: Vec<CornerThresholds> = results
-        .iter()
-        .map(|r| CornerThresholds { corner: &session.corners[r.corner], cell: &session.cells[r.cell].name, thresholds: &r.thresholds })
-        .collect();
+    let mut threshold_rows: Vec<CornerThresholds> = Vec::new();
+    for r in &results {
+        let (corner, cell) = (&session.corners[r.corner], &session.cells[r.cell].name);
+        let v = verified.iter().find(|v| &v.cell == cell && v.corner == corner.name).ok_or_else(|| Error(format!("{cell} at {}: not verified", corner.name)))?;
+        threshold_rows.push(CornerThresholds { corner, cell, thresholds: &r.thresholds, ramps: v.ramps, ramp_seconds: v.analysis_seconds });
+    }
     let provenance = Provenance {
         run: run_label(),
         ngspice: runner.ngspice_version.clone(),
@@ -404,7 +407,7 @@ fn print_check(check: &PinCheck) {
 fn verify_written(cli: &Cli) -> Result<()> {
     let session = Session::open(cli)?;
     let misses = fs::read_to_string(cli.build.join("report/misses.txt")).unwrap_or_default();
-    let checks = session.verify_thresholds(cli)?;
+    let checks: Vec<PinCheck> = session.verify_thresholds(cli)?.into_iter().flat_map(|v| v.checks).collect();
     let mut failed = 0;
     for check in &checks {
         print_check(check);

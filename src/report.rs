@@ -19,6 +19,9 @@ pub struct CornerThresholds<'a> {
     pub corner: &'a Corner,
     pub cell: &'a str,
     pub thresholds: &'a Thresholds,
+    /// Reference ramps of the verification and their ngspice analysis time (s)
+    pub ramps: usize,
+    pub ramp_seconds: f64,
 }
 
 /// Written VIL and VIH of one pin at one corner
@@ -217,6 +220,16 @@ fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerT
                 sweeps.len()
             );
         }
+    }
+
+    let _ = writeln!(out, "\n| Cell | Corner | Sweeps | Sweep analysis (s) | Reference ramps | Ramp analysis (s) |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    for t in thresholds {
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {:.0} | {} | {:.0} |",
+            t.cell, t.corner.name, t.thresholds.sweeps, t.thresholds.analysis_seconds, t.ramps, t.ramp_seconds
+        );
     }
 
     let _ = writeln!(out, "\nWorst corners by margin. The low side is ranked by VIL, the high side by the corner's supply less VIH.\n");

@@ -311,24 +311,30 @@ impl PinCheck {
         self.problems.is_empty() && self.compared.iter().all(|c| within_limit(c.error()))
     }
 
-    /// One line: the worst error, or the first problem
+    /// One line: each Liberty figure that misses, the worst noise-table figure that misses with
+    /// a count of the others, and the first problem with a count of the others
     pub fn reason(&self) -> String {
-        let mut parts: Vec<String> = self
-            .compared
-            .iter()
-            .filter(|c| !within_limit(c.error()))
-            .map(|c| {
-                format!(
-                    "{} is {:.1} mV where the reference gives {:.1} mV, {:.1} mV apart, over the {:.0} mV limit",
-                    c.what,
-                    c.written * 1e3,
-                    c.reference * 1e3,
-                    c.error().abs() * 1e3,
-                    LIMIT_V * 1e3
-                )
-            })
-            .collect();
-        parts.extend(self.problems.iter().cloned());
+        let describe = |c: &Compared| {
+            format!(
+                "{} is {:.1} mV where the reference gives {:.1} mV, {:.1} mV apart, over the {:.0} mV limit",
+                c.what,
+                c.written * 1e3,
+                c.reference * 1e3,
+                c.error().abs() * 1e3,
+                LIMIT_V * 1e3
+            )
+        };
+        let (liberty, rows): (Vec<&Compared>, Vec<&Compared>) = self.compared.iter().partition(|c| c.what.starts_with("Liberty"));
+        let mut parts: Vec<String> = liberty.iter().filter(|c| !within_limit(c.error())).map(|c| describe(c)).collect();
+        let row_misses: Vec<&&Compared> = rows.iter().filter(|c| !within_limit(c.error())).collect();
+        if let Some(worst) = row_misses.iter().max_by(|a, b| a.error().abs().total_cmp(&b.error().abs())) {
+            parts.push(format!("{} of {} noise-table figures miss, the worst: {}", row_misses.len(), rows.len(), describe(worst)));
+        }
+        match self.problems.as_slice() {
+            [] => {}
+            [one] => parts.push(one.clone()),
+            [first, others @ ..] => parts.push(format!("{first} (and {} more problems)", others.len())),
+        }
         parts.join("; ")
     }
 }
@@ -410,6 +416,16 @@ pub fn compare(
     checks
 }
 
+/// Pin verdicts of one cell at one corner, with the cost of the reference ramps
+#[derive(Debug, Clone)]
+pub struct Verified {
+    pub cell: String,
+    pub corner: String,
+    pub checks: Vec<PinCheck>,
+    pub ramps: usize,
+    pub analysis_seconds: f64,
+}
+
 /// Verify the written thresholds of one cell at one corner: one reference ramp for every case.
 #[allow(clippy::too_many_arguments)]
 pub fn verify(
@@ -420,7 +436,7 @@ pub fn verify(
     runner: &Runner,
     liberty_path: &Path,
     noise_path: &Path,
-) -> Result<Vec<PinCheck>> {
+) -> Result<Verified> {
     let text = std::fs::read_to_string(liberty_path).map_err(|e| Error(format!("{}: {e}", liberty_path.display())))?;
     let written = read_liberty(&text, &liberty_path.display().to_string(), description)?;
     let rows = crate::noise_table::read_file(noise_path)?;
@@ -438,16 +454,27 @@ pub fn verify(
     let outputs = runner.run_all(&decks);
     let mut references = Vec::new();
     let mut errors = Vec::new();
+    let mut seconds = 0.0;
     for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
-        match output.and_then(|o| read_ramp(plan, &o, &deck.name)) {
-            Ok(r) => references.push(r),
+        match output.and_then(|o| read_ramp(plan, &o, &deck.name).map(|r| (r, o.analysis_seconds))) {
+            Ok((r, Some(analysis))) => {
+                seconds += analysis;
+                references.push(r);
+            }
+            Ok((_, None)) => errors.push(format!("deck {}: no analysis time in its output", deck.name)),
             Err(e) => errors.push(e.0),
         }
     }
     if !errors.is_empty() {
         fail!("{} of {} threshold reference runs failed:\n{}", errors.len(), decks.len(), errors.join("\n"));
     }
-    Ok(compare(description, &corner.name, &written, &rows, &references))
+    Ok(Verified {
+        cell: description.name.clone(),
+        corner: corner.name.clone(),
+        checks: compare(description, &corner.name, &written, &rows, &references),
+        ramps: decks.len(),
+        analysis_seconds: seconds,
+    })
 }
 
 #[cfg(test)]
@@ -582,9 +609,11 @@ mod tests {
         let checks = compare(&dfrbp(), "nominal", &liberty_of(&[("CLK", 0.52, 0.66)]), &swapped, std::slice::from_ref(&flips));
         let clk = checks.iter().find(|c| c.pin == "CLK").unwrap();
         assert!(!clk.passes());
-        assert!(clk.reason().contains("reference finds no such crossing"), "{}", clk.reason());
+        let problems = clk.problems.join("\n");
+        assert!(problems.contains("vih of clkneg in clk0_q0 CLK=0 D=1 RESET_B=1 (rise sweep) is written but the reference finds no such crossing"), "{problems}");
         // The flip leaves no VIH in the reference, so the Liberty vih has nothing to agree with
-        assert!(clk.reason().contains("Liberty vih is written but the reference finds no crossing"), "{}", clk.reason());
+        assert!(problems.contains("Liberty vih is written but the reference finds no crossing"), "{problems}");
+        assert!(clk.reason().ends_with("(and 1 more problems)"), "{}", clk.reason());
     }
 
     #[test]
@@ -606,6 +635,17 @@ mod tests {
         check.compared.reverse();
         assert_eq!(check.worst().unwrap().what, "b");
         assert!(check.passes());
+
+        // Two noise-table misses are counted and the larger is named
+        check.compared.push(Compared { what: "c".into(), written: 0.700, reference: 0.689 });
+        check.compared.push(Compared { what: "d".into(), written: 0.400, reference: 0.420 });
+        check.problems.push("p1".into());
+        check.problems.push("p2".into());
+        assert!(!check.passes());
+        assert_eq!(
+            check.reason(),
+            "2 of 4 noise-table figures miss, the worst: d is 400.0 mV where the reference gives 420.0 mV, 20.0 mV apart, over the 10 mV limit; p1 (and 1 more problems)"
+        );
     }
 
     const LIBRARY: &str = "library (t) {

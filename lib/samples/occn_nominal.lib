@@ -29,6 +29,24 @@ library (occn_nominal) {
     voltage : 1.2;
   }
   default_operating_conditions : nominal;
+  input_voltage (sg13g2_dfrbp_1_CLK) {
+    vil : 0.529465;
+    vih : 0.67768;
+    vimin : 0;
+    vimax : 1.2;
+  }
+  input_voltage (sg13g2_dfrbp_1_D) {
+    vil : 0.514696;
+    vih : 0.658536;
+    vimin : 0;
+    vimax : 1.2;
+  }
+  input_voltage (sg13g2_dfrbp_1_RESET_B) {
+    vil : 0.524754;
+    vih : 0.695347;
+    vimin : 0;
+    vimax : 1.2;
+  }
   lu_table_template (occn_delay_7x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -311,6 +329,7 @@ library (occn_nominal) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      input_voltage : sg13g2_dfrbp_1_CLK;
       capacitance : 0.003745;
       rise_capacitance : 0.00374;
       fall_capacitance : 0.003749;
@@ -321,6 +340,7 @@ library (occn_nominal) {
       nextstate_type : data;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      input_voltage : sg13g2_dfrbp_1_D;
       capacitance : 0.001648;
       rise_capacitance : 0.001643;
       fall_capacitance : 0.001654;
@@ -330,6 +350,7 @@ library (occn_nominal) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      input_voltage : sg13g2_dfrbp_1_RESET_B;
       capacitance : 0.004256;
       rise_capacitance : 0.004418;
       fall_capacitance : 0.004093;

@@ -2,7 +2,7 @@
 
 OcCornerNoise characterises the storage cells of the IHP SG13G2 standard-cell library with ngspice, at the same PVT corners for timing and for static noise analysis. For each corner it writes one Liberty file in which the cells' CK-to-Q timing tables stand next to their noise data, so that a noise analysis never reads its aggressor slews and drive strengths from another PVT than its thresholds. The corners follow Table 1 of the single-PVT static noise analysis paper, with the kit's own typical PVT added.
 
-This release characterises the timing of sg13g2_dfrbp_1 at the five corners. The noise data (unity-slope VIL and VIH, noise-immunity tables) and the other storage cells are not built yet. `signoff/pending` lists every part that is still open.
+This release characterises sg13g2_dfrbp_1 at the five corners: its timing, and the unity-slope VIL and VIH of every input, held to a second simulation. The noise-immunity tables and the other storage cells are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, `build/report/report.md` and `build/report/misses.txt`. Its run time from an empty cache is given in the benchmark (`doc/benchmark.rst`). The tests read what it wrote, so run it first. Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and the ngspice version, so a second run only simulates what changed.
+The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv`, `build/report/report.md` and `build/report/misses.txt`. Its run time from an empty cache is given in the benchmark (`doc/benchmark.rst`). The tests read what it wrote, so run it first. Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and the ngspice version, so a second run only simulates what changed.
 
 Other subcommands help you look inside:
 
@@ -22,6 +22,8 @@ Other subcommands help you look inside:
 | `occornernoise corners` | the corner table derived from the kit |
 | `occornernoise first-stage` | the first-stage nodes of every input pin |
 | `occornernoise deck --corner nominal --slew 0.3294 --load 0.039` | the timing deck of one slew and load |
+| `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
+| `occornernoise verify thresholds` | verifies the thresholds already written under `build/` again, and fails on any miss |
 
 `--cell`, `--corner`, `--build` and `--workers` (1 or 2) narrow or move a run.
 
@@ -47,16 +49,33 @@ The grid starts from the kit's 7 x 7 index. The centre of every cell is simulate
 
 Pin capacitance is the charge drawn over one input ramp at the middle slew index, divided by the swing.
 
+## How the thresholds are made
+
+A held state of a cell description gives the levels of the cell's control pins, the stored value, and the level of every storage-loop node. While sg13g2_dfrbp_1 has CLK low, its master latch is transparent, so the description gives the master pair as functions of D. Each input pin is taken in a set of cases:
+
+| Pin | Cases |
+|---|---|
+| data pin (D) | every held state in which no clear or preset is asserted, with D held at 0 and at 1 |
+| any other pin (CLK, RESET_B) | every held state that pins it, except where a clear or preset that does not name the pin is asserted |
+
+Data inputs other than the case's own pin sit at the complement of the stored value, the level that a capture would store as a change. sg13g2_dfrbp_1 has 17 cases at each corner: 8 for D, 4 for CLK and 5 for RESET_B.
+
+Each case is one DC sweep of the pin from its held level to the other rail in 1 mV steps. Two instances of the kit's subcircuit see the pin 0.5 mV below and above the sweep value, start from `.nodeset` on every loop node, and a B source gives the gain of each first-stage node. A sweep from low gives VIL at the first crossing of gain -1, and a sweep from high gives VIH. Where the observed output ends the sweep at its stored value, the last crossing gives the other threshold too. A node whose gain never reaches -1 is recorded as not sensitised. Q of both instances is checked in the first sweep step, and a state that is not reached is an error. Liberty receives the lowest VIL and the highest VIH of each pin over its cases and nodes, in a library-level `input_voltage` group named `<cell>_<pin>` with `vimin` at VSS and `vimax` at the corner's supply. Every per-case figure is written to `build/noise/<corner>.csv` with its state, input levels, sweep direction, node, crossing, least gain and the cache key of the run that made it.
+
+Every written figure is then verified. The verification reads the written Liberty file and noise table back, builds its own decks that include the kit's SPICE file itself, brings the cell into each held state through the set-up sequence of its description, and ramps the pin across the supply in 200 ns. The gain is taken from differences of the first-stage nodes printed at every 2 mV of the ramp. Each written VIL and VIH must lie within 10 mV of the ramp's figure for the same case and node, and the Liberty figures within 10 mV of the ramps' lowest VIL and highest VIH. A pin that misses is left out of the Liberty file and the noise table at that corner and listed in `build/report/misses.txt` with its measured error. The report gives each pin's worst corner for the low-side margin (VIL) and the high-side margin (the corner's supply less VIH), in volts and as a share of the supply.
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `liberty`, `report` |
-| `templates/timing.sp` | the timing deck template |
+| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `threshold`, `verify`, `liberty`, `noise_table`, `report` |
+| `templates/` | the timing, threshold sweep and threshold verification deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |
 | `lib/samples/occn_nominal.lib` | the nominal library, committed as written by `cargo run --release` |
 | `tests/cases/`, `tests/fixtures/` | test inputs written for the project, and files taken from elsewhere |
+| `tests/faults/` | planted faults, applied by signoff's `faults` check to a copy of the project |
+| `studies/` | studies with their decks and short reports |
 | `doc/design_review.rst` | the project's review table |
 
 ## Sign-off
@@ -69,9 +88,11 @@ signoff run signoff/occn.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason. CI runs `signoff run` whole on what it has just built.
 
+signoff does not simulate the noise data. The project's own threshold verification stands for it, and two planted faults in `tests/faults/` show that it catches what it should: VIL and VIH exchanged in the writers, and XN0 of sg13g2_dfrbp_1 (the D-gated NMOS of its input stage) at twice its length in the netlist extract of the threshold decks. signoff's `faults` check applies each patch to a copy of the project, reruns sg13g2_dfrbp_1 at the nominal corner from the copied cache, and expects `occornernoise verify thresholds` to fail. The study in `studies/xn0-length` shows that the longer XN0 moves both D thresholds by more than 10 mV at every corner.
+
 ## CI
 
-`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners), runs `cargo test --release`, and then `signoff run signoff/occn.toml`. It prints the time of each stage and fails unless signoff ends in PASS or OPEN.
+`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners, with the threshold verification), runs `cargo test --release`, and then `signoff run signoff/occn.toml`. A threshold miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage and fails unless signoff ends in PASS or OPEN.
 
 ## Crates
 
@@ -80,7 +101,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | clap | the command line |
 | nom | every parser the project writes: the kit's Liberty header, netlists, LEF, `cornerMOSlv.lib`, ngspice output, Liberty functions |
 | rayon | the job pool, at most two ngspice processes at once |
-| liberty-db | reading the written libraries back in tests |
+| liberty-db | reading the written libraries back, in the threshold verification and in tests |
 | sha2, serde, toml | the cache key, the cell and corner descriptions |
 
-liberty-db fills missing thresholds such as `slew_lower_threshold_pct_rise` with defaults, so the kit reader reads the header with its own nom parser, which fails on a missing attribute. The Liberty writer emits its text from its own code.
+liberty-db fills missing thresholds such as `slew_lower_threshold_pct_rise` with defaults, so the kit reader reads the header with its own nom parser, which fails on a missing attribute. For the same reason (a missing `vil` reads as 0), the verification takes the figures of each `input_voltage` group from that parser and uses liberty-db only for the structure of the file. The Liberty writer emits its text from its own code.
