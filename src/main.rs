@@ -333,7 +333,17 @@ fn characterise(cli: &Cli) -> Result<()> {
     for c in 0..session.corners.len() {
         write_corner(cli, &session, c, &results, &nothing, &provenance_line)?;
     }
-    let verified = session.verify_thresholds(cli)?;
+    // A verification that cannot run leaves no unverified library behind
+    let verified = match session.verify_thresholds(cli) {
+        Ok(v) => v,
+        Err(e) => {
+            for corner in &session.corners {
+                let _ = fs::remove_file(session.library_path(cli, corner));
+                let _ = fs::remove_file(session.noise_path(cli, corner));
+            }
+            return Err(Error(format!("{e}\nthe libraries and noise tables of this run were removed, as their thresholds could not be verified")));
+        }
+    };
     let checks: Vec<PinCheck> = verified.iter().flat_map(|v| v.checks.iter().cloned()).collect();
     let mut left_out: Vec<LeftOut> = Vec::new();
     for c in 0..session.corners.len() {

@@ -157,5 +157,9 @@ mod tests {
         }
         let short = good.replacen(",0123456789ab", "", 1);
         assert!(read(&short, "t").is_err());
+
+        let missing = std::env::temp_dir().join("occn-no-such-noise-table.csv");
+        let err = read_file(&missing).unwrap_err();
+        assert!(err.0.contains("occn-no-such-noise-table.csv"), "{err}");
     }
 }

@@ -309,7 +309,7 @@ mod tests {
         for _ in 0..2 {
             let high = worst_high(&margins).unwrap();
             assert_eq!(high.corner.name, "typical");
-            assert!((high.high() - 0.476).abs() < 1e-9, "1.08 V less 604 mV by hand is 476 mV");
+            assert!((high.high() - 0.476).abs() < 1e-9, "1.08 V less 604 mV is 476 mV");
             let low = worst_low(&margins).unwrap();
             assert_eq!(low.corner.name, "typical");
             margins.reverse();

@@ -497,6 +497,13 @@ mod tests {
         let mut extra = values.clone();
         extra.push(("first1", 0.4));
         assert!(read_sweep(&p, &output(&extra), "t", "run").unwrap_err().0.contains("least gain"));
+        // Just above unity gain with no crossing is a node left below it
+        let mut marginal = values.clone();
+        marginal.retain(|(k, _)| !["gmin2", "first2", "last2"].contains(k));
+        marginal.push(("gmin2", -0.999));
+        let sweep = read_sweep(&p, &output(&marginal), "t", "run").unwrap();
+        assert_eq!(rows_of(&sweep, "c", "nominal").iter().filter(|r| r.figure.is_none()).count(), 2);
+
         let mut no_gain = values.clone();
         no_gain.retain(|(k, _)| *k != "gmin1");
         assert!(read_sweep(&p, &output(&no_gain), "t", "run").is_err());

@@ -23,7 +23,7 @@ Other subcommands help you look inside:
 | `occornernoise first-stage` | the first-stage nodes of every input pin |
 | `occornernoise deck --corner nominal --slew 0.3294 --load 0.039` | the timing deck of one slew and load |
 | `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
-| `occornernoise verify thresholds` | verifies the thresholds already written under `build/` again, and fails on any miss |
+| `occornernoise verify thresholds` | each pin's written thresholds under `build/` against new reference ramps, and fails on any miss |
 
 `--cell`, `--corner`, `--build` and `--workers` (1 or 2) narrow or move a run.
 
