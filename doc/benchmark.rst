@@ -56,4 +56,4 @@ Five corners cost about five times this run, so with two workers the characteris
 Thresholds
 ----------
 
-The unity-slope thresholds add 17 DC sweeps of two instances at each corner for sg13g2_dfrbp_1, and their verification 17 transient ramps of one instance. Summed over the five corners, the sweeps take 122 s of ngspice analysis and the ramps 134 s, about 2 minutes of wall time with two workers and 5 % of the timing characterisation. The figures for each corner stand in the threshold section of ``build/report/report.md``. These were read from the run of ``occornernoise`` on 2026-12-21 at 00:20 UTC on the development machine, with the tree later committed with the thresholds, whose decks were all in the cache by then, so that each figure is the analysis time that ngspice printed when the deck first ran.
+The unity-slope thresholds add 17 DC sweeps of two instances at each corner for sg13g2_dfrbp_1, and their verification 17 transient ramps of one instance. In the clean-clone CI run of commit 2b4745b on 2026-12-21, from an empty cache, the sweeps took 177 s of ngspice analysis over the five corners and the ramps 155 s. That is under 3 minutes of wall time with two workers, and 7 % of the characterise stage, which took 2642 s in all. Each corner's figures stand in the threshold section of ``build/report/report.md``. signoff's faults check, which rebuilds the project twice for the two threshold faults, took 126 s of the same run.

@@ -16,7 +16,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - A ``.nodeset`` on Q and Q_N alone does not reach the storage loop of sg13g2_dfrbp_1, so half of the held states came out wrong.
      - High
      - The cell description names the storage-loop nodes (net5, net2, net6, net4). Each held state sets every one of them, either as a level or, for the master pair while CLK is low, as a function of D (net4 follows D and net6 its complement). Description validation refuses a state that leaves a loop node unset, and the threshold decks put ``.nodeset`` on all four nodes of both instances and check Q in the first sweep step.
-     - ``cell::case_tests::master_nodes_follow_d_while_clk_is_low`` and ``held_states_must_set_every_node_and_reach_their_value``, ``held_states::nodeset_for_the_other_value_is_an_error`` (one ngspice run with every loop node inverted, refused as a state not reached), and ``thresholds::every_pin_has_vil_and_vih_at_every_corner``, which finds rows from every held state at every corner.
+     - ``cell::case_tests::master_nodes_follow_d_while_clk_is_low`` and ``held_states_must_set_every_node_and_reach_their_value``, ``thresholds::nodeset_for_the_other_value_is_an_error`` (one ngspice run with every loop node inverted, refused as a state not reached), and ``thresholds::every_pin_has_vil_and_vih_at_every_corner``, which finds rows from every held state at every corner.
    * - R2
      - RESET_B with Q = 0 and D = 0 sensitises none of Db, net2 and net6, and a failed crossing measurement failed the whole run.
      - High
@@ -36,7 +36,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - The highest VIH named burn-in as the worst high-side corner, although its margin is the largest.
      - Medium
      - The report ranks the high side by the supply less VIH, in volts and as a fraction of the supply.
-     - ``report::tests::high_side_is_ranked_by_margin_not_by_vih`` (the review's D-pin figures, both orders) and the threshold section of ``build/report/report.md``, which names typical as the worst corner on both sides for every pin of sg13g2_dfrbp_1.
+     - ``report::tests::high_side_is_ranked_by_margin_not_by_vih`` (the review's D-pin figures, both orders) and the threshold section of ``build/report/report.md``, which in the clean-clone CI run of commit 2b4745b named typical as the worst corner on both sides for every pin of sg13g2_dfrbp_1.
    * - R6
      - Immunity verification asked for a flip at the supply below the knee, where none can happen, and dropped every table that flips.
      - High
@@ -51,7 +51,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - The XN0 fault misses the cache for every deck of sg13g2_dfrbp_1 and adds half an hour to CI.
      - Medium
      - Each fault's build reruns sg13g2_dfrbp_1 at the nominal corner from the cache that signoff copies with the project, so only the stage the patch touches simulates again.
-     - The ``vil_vih_swapped`` and ``xn0_length_doubled`` entries of ``signoff/occn.toml``. In the run of signoff's faults check on 2026-12-21 both were caught in 81 s for the two, the XN0 build simulating 17 sweeps and the swap build none. The immunity faults are not built yet.
+     - The ``vil_vih_swapped`` and ``xn0_length_doubled`` entries of ``signoff/occn.toml``. In the clean-clone CI run of commit 2b4745b on 2026-12-21, signoff's faults check caught both in 126 s for the two, the XN0 build simulating 17 sweeps and the swap build none. The immunity faults are not built yet.
    * - R9
      - The whole library runs past one session.
      - Medium
@@ -61,7 +61,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - A threshold reference ramp over 2 us costs about 40 s for each ramp.
      - Medium
      - The ramp crosses the supply in 200 ns, after a 20 ns wait, with the first-stage nodes printed at every 2 mV of the ramp.
-     - ``occornernoise verify thresholds`` and the same check inside every run. In the run named in the closing note of the thresholds issue, every written VIL and VIH of sg13g2_dfrbp_1 agreed with its ramp within 2.3 mV at all five corners (limit 10 mV).
+     - ``occornernoise verify thresholds`` and the same check inside every run. In the clean-clone CI run of commit 2b4745b on 2026-12-21, every written VIL and VIH of sg13g2_dfrbp_1 agreed with its ramp within 2.3 mV at all five corners (limit 10 mV).
    * - S1
      - A latch's D pin is only simulated with the latch closed, so its immunity table holds the supply and Liberty calls D immune, while an open latch passes the glitch and may store it.
      - High
