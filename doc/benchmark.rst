@@ -51,9 +51,9 @@ The fast corner, run at the same time, also ended on a 7 x 10 grid of 142 decks,
 Budget for CI
 -------------
 
-Five corners cost about five times this run, so with two workers the characterisation of sg13g2_dfrbp_1 takes about 35 minutes, and CI, with the build, the tests and signoff, about 40. CI characterises the whole of sg13g2_dfrbp_1 at all five corners and leaves nothing to a fuller run. The CI log prints the time of every stage of each run.
+Five corners cost about five times this run, so with two workers the timing of sg13g2_dfrbp_1 takes about 35 minutes. With the thresholds, the build, the tests and signoff, the clean-clone CI run of commit 2b4745b took 3145 s (52 minutes) on the development machine: build 133 s, characterise 2642 s, tests 205 s and signoff 165 s. That leaves 8 minutes of CI's hour, so the timing decks must become cheaper before the immunity tables can join. CI characterises the whole of sg13g2_dfrbp_1 at all five corners and leaves nothing to a fuller run. The CI log prints the time of every stage of each run.
 
 Thresholds
 ----------
 
-The unity-slope thresholds add 17 DC sweeps of two instances at each corner for sg13g2_dfrbp_1, and their verification 17 transient ramps of one instance. In the clean-clone CI run of commit 2b4745b on 2026-12-21, from an empty cache, the sweeps took 177 s of ngspice analysis over the five corners and the ramps 155 s. That is under 3 minutes of wall time with two workers, and 7 % of the characterise stage, which took 2642 s in all. Each corner's figures stand in the threshold section of ``build/report/report.md``. signoff's faults check, which rebuilds the project twice for the two threshold faults, took 126 s of the same run.
+The unity-slope thresholds add 17 DC sweeps of two instances at each corner for sg13g2_dfrbp_1, and their verification 17 transient ramps of one instance. In the clean-clone CI run of commit 2b4745b on 2026-12-21, from an empty cache, the sweeps took 177 s of ngspice analysis over the five corners and the ramps 155 s. That is under 3 minutes of wall time with two workers, and about 6 % of the characterise stage, which took 2642 s in all. Each corner's figures stand in the threshold section of ``build/report/report.md``. signoff's faults check, which rebuilds the project twice for the two threshold faults, took 126 s of the same run.
