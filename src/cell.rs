@@ -762,11 +762,19 @@ mod case_tests {
         eprintln!("cell: a state that leaves a loop node unset, or whose set-up stores the other value, is refused");
         let good = include_str!("../cells/sg13g2_dfrbp_1.toml");
         for (from, to, says) in [
-            ("follows = { net6 = \"!D\", net4 = \"D\" }\nsetup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\"]", "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\"]", "does not set storage node"),
+            (
+                "follows = { net6 = \"!D\", net4 = \"D\" }\nsetup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\"]",
+                "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\"]",
+                "does not set storage node",
+            ),
             ("setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\"]\n", "setup = [\"RESET_B=1\", \"CLK=1\"]\n", "stores 0, not 1"),
             ("pins = { CLK = 1, RESET_B = 1 }\nstored = 1", "pins = { RESET_B = 1 }\nstored = 1", "leaves CLK without a level"),
             ("follows = { net6 = \"!D\", net4 = \"D\" }", "follows = { net6 = \"!CLK\", net4 = \"D\" }", "not an unpinned input"),
-            ("setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\", \"RESET_B=0\"]", "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\", \"CLK=0\"]", "already has"),
+            (
+                "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\", \"RESET_B=0\"]",
+                "setup = [\"D=1\", \"RESET_B=1\", \"CLK=1\", \"CLK=0\", \"CLK=0\"]",
+                "already has",
+            ),
         ] {
             let text = good.replacen(from, to, 1);
             assert_ne!(text, good, "pattern not found: {from}");

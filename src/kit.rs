@@ -312,7 +312,9 @@ pub fn read_simple_group(text: &str, source: &str, group: &str, name: &str) -> R
 /// A simple attribute of a group read by read_simple_group, as a number
 pub fn group_number(found: &HashMap<String, (String, usize)>, source: &str, head: &str, attribute: &str) -> Result<f64> {
     match found.get(attribute) {
-        Some((text, line)) => parse_number(text).ok_or_else(|| Error(format!("{source}:{line}: `{attribute}` of {head} is not a number (`{text}`)"))),
+        Some((text, line)) => {
+            parse_number(text).ok_or_else(|| Error(format!("{source}:{line}: `{attribute}` of {head} is not a number (`{text}`)")))
+        }
         None => crate::fail!("{source}: {head} has no `{attribute}`"),
     }
 }

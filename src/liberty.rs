@@ -403,7 +403,12 @@ mod tests {
         let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage };
         let header = crate::timing::tests::test_header();
         let (text, _) = write(&header, &corner(), &[model], "test");
-        assert!(text.contains("  input_voltage (sg13g2_dfrbp_1_D) {\n    vil : 0.514696;\n    vih : 0.658535;\n    vimin : 0;\n    vimax : 1.2;\n  }"), "{text}");
+        assert!(
+            text.contains(
+                "  input_voltage (sg13g2_dfrbp_1_D) {\n    vil : 0.514696;\n    vih : 0.658535;\n    vimin : 0;\n    vimax : 1.2;\n  }"
+            ),
+            "{text}"
+        );
         let d = &text[text.find("pin (D) {").unwrap()..text.find("pin (RESET_B) {").unwrap()];
         assert!(d.contains("input_voltage : sg13g2_dfrbp_1_D;"));
         let reset = &text[text.find("pin (RESET_B) {").unwrap()..];

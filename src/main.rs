@@ -11,6 +11,7 @@ use rayon::prelude::*;
 use occornernoise::cell::{self, Description};
 use occornernoise::corner::{self, Corner};
 use occornernoise::error::{Error, Result};
+use occornernoise::fail;
 use occornernoise::kit::{Kit, Subckt};
 use occornernoise::liberty::{self, CellModel, LeftOut};
 use occornernoise::noise_table;
@@ -19,7 +20,6 @@ use occornernoise::report::{self, CornerThresholds, CornerTiming, Provenance};
 use occornernoise::threshold::{self, Thresholds};
 use occornernoise::timing::{self, Characteriser, Tables};
 use occornernoise::verify::{self, PinCheck, Verified};
-use occornernoise::fail;
 
 #[derive(Parser)]
 #[command(
@@ -341,7 +341,9 @@ fn characterise(cli: &Cli) -> Result<()> {
                 let _ = fs::remove_file(session.library_path(cli, corner));
                 let _ = fs::remove_file(session.noise_path(cli, corner));
             }
-            return Err(Error(format!("{e}\nthe libraries and noise tables of this run were removed, as their thresholds could not be verified")));
+            return Err(Error(format!(
+                "{e}\nthe libraries and noise tables of this run were removed, as their thresholds could not be verified"
+            )));
         }
     };
     let checks: Vec<PinCheck> = verified.iter().flat_map(|v| v.checks.iter().cloned()).collect();
@@ -370,12 +372,20 @@ fn characterise(cli: &Cli) -> Result<()> {
     fs::create_dir_all(&report_dir)?;
     let timing_rows: Vec<CornerTiming> = results
         .iter()
-        .map(|r| CornerTiming { corner: &session.corners[r.corner], cell: &session.cells[r.cell].name, tables: &r.tables, seconds: r.seconds })
+        .map(|r| CornerTiming {
+            corner: &session.corners[r.corner],
+            cell: &session.cells[r.cell].name,
+            tables: &r.tables,
+            seconds: r.seconds,
+        })
         .collect();
     let mut threshold_rows: Vec<CornerThresholds> = Vec::new();
     for r in &results {
         let (corner, cell) = (&session.corners[r.corner], &session.cells[r.cell].name);
-        let v = verified.iter().find(|v| &v.cell == cell && v.corner == corner.name).ok_or_else(|| Error(format!("{cell} at {}: not verified", corner.name)))?;
+        let v = verified
+            .iter()
+            .find(|v| &v.cell == cell && v.corner == corner.name)
+            .ok_or_else(|| Error(format!("{cell} at {}: not verified", corner.name)))?;
         threshold_rows.push(CornerThresholds { corner, cell, thresholds: &r.thresholds, ramps: v.ramps, ramp_seconds: v.analysis_seconds });
     }
     let provenance = Provenance {
@@ -401,7 +411,8 @@ fn characterise(cli: &Cli) -> Result<()> {
 }
 
 fn print_check(check: &PinCheck) {
-    let (written_vil, written_vih) = check.written.map_or(("none".to_string(), "none".to_string()), |(l, h)| (format!("{:.1}", l * 1e3), format!("{:.1}", h * 1e3)));
+    let (written_vil, written_vih) =
+        check.written.map_or(("none".to_string(), "none".to_string()), |(l, h)| (format!("{:.1}", l * 1e3), format!("{:.1}", h * 1e3)));
     let worst = check.worst().map_or("no figure compared".to_string(), |w| format!("worst error {:+.1} mV ({})", w.error() * 1e3, w.what));
     println!(
         "threshold check {} {} {}: VIL {written_vil} mV, VIH {written_vih} mV, {} figures, {worst}: {}",

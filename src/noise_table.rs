@@ -148,7 +148,8 @@ mod tests {
         assert!(read("", "t").is_err());
         assert!(read("cell,corner\n", "t").is_err());
         assert!(read(&good[..good.len() - 1], "t").is_err());
-        for (from, to) in [(",vih,", ",vxh,"), ("0.658535", "0.65x"), (",rise,", ",up,"), (",first,", ",none,"), ("-18.130", "NaN"), (",Db,", ",,")]
+        for (from, to) in
+            [(",vih,", ",vxh,"), ("0.658535", "0.65x"), (",rise,", ",up,"), (",first,", ",none,"), ("-18.130", "NaN"), (",Db,", ",,")]
         {
             let text = good.replacen(from, to, 1);
             assert_ne!(text, good, "{from} not found");

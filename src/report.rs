@@ -192,12 +192,18 @@ fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerT
          A pin that misses is left out of the Liberty file and the noise table.\n",
         LIMIT_V * 1e3
     );
-    let _ = writeln!(out, "| Cell | Pin | Corner | VIL (mV) | VIH (mV) | Sweeps | Figures compared | Worst reference error (mV) | Written |");
+    let _ =
+        writeln!(out, "| Cell | Pin | Corner | VIL (mV) | VIH (mV) | Sweeps | Figures compared | Worst reference error (mV) | Written |");
     let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
     for t in thresholds {
         for (pin, (vil, vih)) in &t.thresholds.pins {
-            let mut sweeps: Vec<(&str, &str, &str)> =
-                t.thresholds.rows.iter().filter(|r| &r.pin == pin).map(|r| (r.state.as_str(), r.levels.as_str(), r.sweep.as_str())).collect();
+            let mut sweeps: Vec<(&str, &str, &str)> = t
+                .thresholds
+                .rows
+                .iter()
+                .filter(|r| &r.pin == pin)
+                .map(|r| (r.state.as_str(), r.levels.as_str(), r.sweep.as_str()))
+                .collect();
             sweeps.sort();
             sweeps.dedup();
             let check = checks.iter().find(|k| k.cell == t.cell && k.corner == t.corner.name && &k.pin == pin);
@@ -248,8 +254,12 @@ fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerT
                 passed.then_some(Margin { corner: c, vil: *vil, vih: *vih })
             })
             .collect();
-        let low = worst_low(&margins).map_or("none written".into(), |m| format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.low(), m.corner)));
-        let high = worst_high(&margins).map_or("none written".into(), |m| format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.high(), m.corner)));
+        let low = worst_low(&margins).map_or("none written".into(), |m| {
+            format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.low(), m.corner))
+        });
+        let high = worst_high(&margins).map_or("none written".into(), |m| {
+            format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.high(), m.corner))
+        });
         let _ = writeln!(out, "| {cell} | {pin} | {low} | {high} |");
     }
 }

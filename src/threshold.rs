@@ -159,11 +159,8 @@ pub fn sweep_deck(description: &Description, subckt: &Subckt, corner: &Corner, c
             })
             .collect();
         instances.push_str(&format!("x{i} {} {}\n", ports.join(" "), subckt.name));
-        let levels: Vec<String> = case
-            .nodes
-            .iter()
-            .map(|(node, high)| format!("v(x{i}.{})={}", spice_node(node), if *high { vdd } else { 0.0 }))
-            .collect();
+        let levels: Vec<String> =
+            case.nodes.iter().map(|(node, high)| format!("v(x{i}.{})={}", spice_node(node), if *high { vdd } else { 0.0 })).collect();
         nodeset.push_str(&deck::wrap(&format!(".nodeset {}", levels.join(" "))));
         nodeset.push('\n');
     }
@@ -216,7 +213,8 @@ pub fn sweep_deck(description: &Description, subckt: &Subckt, corner: &Corner, c
     values.insert("gains", gains.trim_end().to_string());
     values.insert("measures", measures.trim_end().to_string());
     let text = deck::render(TEMPLATE, &values)?;
-    let name = format!("{}/{}/threshold/{}/{}/{}", description.name, corner.name, case.pin, case.state, case.levels_text().replace(' ', ","));
+    let name =
+        format!("{}/{}/threshold/{}/{}/{}", description.name, corner.name, case.pin, case.state, case.levels_text().replace(' ', ","));
     Ok((
         Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required, optional },
         SweepPlan { case: case.clone(), nodes: nodes.to_vec(), observed: description.observed.clone(), vdd, rising },
@@ -331,7 +329,8 @@ pub fn complete(rows: &[Row], inputs: &[String], cell: &str, corner: &str) -> Re
                 done.insert(pin.clone(), (*vil, *vih));
             }
             Some((vil, vih)) => {
-                let lacks: Vec<&str> = [(vil.is_none(), "VIL"), (vih.is_none(), "VIH")].into_iter().filter(|(l, _)| *l).map(|(_, n)| n).collect();
+                let lacks: Vec<&str> =
+                    [(vil.is_none(), "VIL"), (vih.is_none(), "VIH")].into_iter().filter(|(l, _)| *l).map(|(_, n)| n).collect();
                 missing.push(format!("{pin} has no {}", lacks.join(" and no ")));
             }
             None => missing.push(format!("{pin} has no sweep")),
@@ -452,7 +451,8 @@ mod tests {
     fn falling_sweep_takes_vih_first() {
         eprintln!("threshold: a sweep from the supply gives VIH at its first crossing");
         let p = plan(case("D", "clk1_q1", &[("D", true)]), &["Db"]);
-        let values = [("start0", 1.2), ("start1", 1.2), ("end0", 1.2), ("end1", 1.2), ("gmin0", -18.1), ("first0", 0.6585), ("last0", 0.5147)];
+        let values =
+            [("start0", 1.2), ("start1", 1.2), ("end0", 1.2), ("end1", 1.2), ("gmin0", -18.1), ("first0", 0.6585), ("last0", 0.5147)];
         let rows = rows_of(&read_sweep(&p, &output(&values), "t", "run").unwrap(), "c", "nominal");
         assert_eq!(rows[0].figure, Some(Figure::Vih));
         assert_eq!(rows[0].volts, Some(0.6585));
@@ -486,7 +486,15 @@ mod tests {
         eprintln!("threshold: a node below unity gain without a crossing, or above it with one, fails");
         let p = plan(case("RESET_B", "clk1_q0", &[]), &["Db", "net2", "net6"]);
         let mut values = vec![("start0", 0.0), ("start1", 0.0), ("end0", 0.0), ("end1", 0.0)];
-        values.extend([("gmin0", -4.0), ("first0", 0.6), ("last0", 0.5), ("gmin1", -0.2), ("gmin2", -1.0), ("first2", 0.55), ("last2", 0.55)]);
+        values.extend([
+            ("gmin0", -4.0),
+            ("first0", 0.6),
+            ("last0", 0.5),
+            ("gmin1", -0.2),
+            ("gmin2", -1.0),
+            ("first2", 0.55),
+            ("last2", 0.55),
+        ]);
         let sweep = read_sweep(&p, &output(&values), "t", "run").unwrap();
         let rows = rows_of(&sweep, "c", "nominal");
         assert_eq!(rows.iter().filter(|r| r.figure.is_none()).count(), 1, "net2 is not sensitised");
@@ -529,7 +537,8 @@ mod tests {
     #[test]
     fn envelope_takes_the_lowest_vil_and_highest_vih_in_either_order() {
         eprintln!("threshold: the envelope picks the lowest VIL and the highest VIH whatever the row order");
-        let mut rows = vec![row("D", Figure::Vil, 0.52), row("D", Figure::Vil, 0.51), row("D", Figure::Vih, 0.65), row("D", Figure::Vih, 0.66)];
+        let mut rows =
+            vec![row("D", Figure::Vil, 0.52), row("D", Figure::Vil, 0.51), row("D", Figure::Vih, 0.65), row("D", Figure::Vih, 0.66)];
         for _ in 0..2 {
             let pins = complete(&rows, &["D".to_string()], "c", "nominal").unwrap();
             assert_eq!(pins["D"], (0.51, 0.66));
@@ -585,7 +594,14 @@ mod tests {
             line: 1,
             pininfo: None,
         };
-        let corner = Corner { name: "nominal".into(), section: "mos_tt".into(), supply_ratio: 1.0, vdd: 1.2, temperature: 25.0, extrapolated: false };
+        let corner = Corner {
+            name: "nominal".into(),
+            section: "mos_tt".into(),
+            supply_ratio: 1.0,
+            vdd: 1.2,
+            temperature: 25.0,
+            extrapolated: false,
+        };
         let c = case("CLK", "clk1_q1", &[]);
         let (deck, plan) = sweep_deck(&description, &subckt, &corner, &c, &["clkneg".to_string()]).unwrap();
         assert!(!plan.rising);
@@ -596,7 +612,11 @@ mod tests {
         for node in ["net5)=1.2", "net2)=0", "net6)=0", "net4)=1.2"] {
             assert_eq!(deck.text.matches(node).count(), 2, "{node}: {}", deck.text);
         }
-        assert!(deck.text.contains("start0 find v(q_0) at=1.199500e0") && deck.text.contains("end1 find v(q_1) at=5.000000e-4"), "{}", deck.text);
+        assert!(
+            deck.text.contains("start0 find v(q_0) at=1.199500e0") && deck.text.contains("end1 find v(q_1) at=5.000000e-4"),
+            "{}",
+            deck.text
+        );
         assert_eq!(deck.optional, ["first0", "last0"]);
     }
 }

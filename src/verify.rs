@@ -85,7 +85,14 @@ fn net(name: &str) -> String {
 /// Ramp deck of one case: the kit's netlist, the set-up sequence of the held state, the case's
 /// levels, then the pin ramped across the supply in RAMP_NS with the first-stage nodes printed
 /// at every SAMPLE_V.
-pub fn ramp_deck(description: &Description, ports: &[String], kit_netlist: &Path, corner: &Corner, case: &Case, nodes: &[String]) -> Result<(Deck, RampPlan)> {
+pub fn ramp_deck(
+    description: &Description,
+    ports: &[String],
+    kit_netlist: &Path,
+    corner: &Corner,
+    case: &Case,
+    nodes: &[String],
+) -> Result<(Deck, RampPlan)> {
     let vdd = corner.vdd;
     let state = description
         .held_state
@@ -136,7 +143,15 @@ pub fn ramp_deck(description: &Description, ports: &[String], kit_netlist: &Path
     // Cell ports in the subcircuit's order
     let port_nets: Vec<String> = ports
         .iter()
-        .map(|p| if p == &description.power { "vdd".into() } else if p == &description.ground { "vss".into() } else { net(p) })
+        .map(|p| {
+            if p == &description.power {
+                "vdd".into()
+            } else if p == &description.ground {
+                "vss".into()
+            } else {
+                net(p)
+            }
+        })
         .collect();
 
     // Observed output before the ramp and after it, then the samples
@@ -160,7 +175,10 @@ pub fn ramp_deck(description: &Description, ports: &[String], kit_netlist: &Path
     let max_step = sample_ns / 2.0;
     deck::check_transient(stop * 1e-9, max_step * 1e-9)?;
     let mut values = BTreeMap::new();
-    values.insert("title", format!("{} threshold reference at {}: {} ramped from {}", description.name, corner.name, case.label(), !rising as u8));
+    values.insert(
+        "title",
+        format!("{} threshold reference at {}: {} ramped from {}", description.name, corner.name, case.label(), !rising as u8),
+    );
     values.insert("section", corner.section.clone());
     values.insert("kit_netlist", kit_netlist.display().to_string());
     values.insert("temperature", format!("{}", corner.temperature));
@@ -173,7 +191,14 @@ pub fn ramp_deck(description: &Description, ports: &[String], kit_netlist: &Path
     values.insert("max_step", deck::num(max_step * 1e-9));
     values.insert("measures", measures.trim_end().to_string());
     let text = deck::render(TEMPLATE, &values)?;
-    let name = format!("{}/{}/verify-threshold/{}/{}/{}", description.name, corner.name, case.pin, case.state, case.levels_text().replace(' ', ","));
+    let name = format!(
+        "{}/{}/verify-threshold/{}/{}/{}",
+        description.name,
+        corner.name,
+        case.pin,
+        case.state,
+        case.levels_text().replace(' ', ",")
+    );
     Ok((
         Deck { name, text, files: vec![], includes: vec![kit_netlist.to_path_buf()], required, optional: vec![] },
         RampPlan { case: case.clone(), nodes: nodes.to_vec(), samples, vdd, rising },
@@ -209,7 +234,8 @@ pub fn crossings(pin: &[f64], node: &[f64]) -> Result<(f64, Vec<f64>)> {
 
 /// Read one ramp: the held state before it, whether it held after it, and each node's figures.
 pub fn read_ramp(plan: &RampPlan, output: &SpiceOutput, deck: &str) -> Result<Reference> {
-    let get = |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}"))) };
+    let get =
+        |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}"))) };
     let rail = |v: f64, high: bool| (v - if high { plan.vdd } else { 0.0 }).abs() <= RAIL_SHARE * plan.vdd;
     let stored = plan.case.stored;
     let before = get("before")?;
@@ -247,7 +273,10 @@ pub fn read_liberty(text: &str, source: &str, description: &Description) -> Resu
     let cell = library.cell.get(description.name.as_str()).ok_or_else(|| Error(format!("{source}: no cell {}", description.name)))?;
     let mut pins = BTreeMap::new();
     for input in &description.inputs {
-        let pin = cell.pin.get(&PinId::from(input.as_str())).ok_or_else(|| Error(format!("{source}: {} has no pin {input}", description.name)))?;
+        let pin = cell
+            .pin
+            .get(&PinId::from(input.as_str()))
+            .ok_or_else(|| Error(format!("{source}: {} has no pin {input}", description.name)))?;
         let Some(name) = &pin.input_voltage else {
             pins.insert(input.clone(), None);
             continue;
@@ -537,12 +566,7 @@ mod tests {
     fn reference(pin: &str, state: &str, rising: bool, unchanged: bool, nodes: &[(&str, Option<f64>, Option<f64>)]) -> Reference {
         let d = dfrbp();
         let case = d.cases(pin).unwrap().into_iter().find(|c| c.state == state && c.held() != rising).unwrap();
-        Reference {
-            case,
-            rising,
-            unchanged,
-            nodes: nodes.iter().map(|(n, first, last)| (n.to_string(), -5.0, *first, *last)).collect(),
-        }
+        Reference { case, rising, unchanged, nodes: nodes.iter().map(|(n, first, last)| (n.to_string(), -5.0, *first, *last)).collect() }
     }
 
     fn row_for(r: &Reference, node: &str, figure: Figure, crossing: Crossing, volts: f64) -> Row {
@@ -610,7 +634,11 @@ mod tests {
         let clk = checks.iter().find(|c| c.pin == "CLK").unwrap();
         assert!(!clk.passes());
         let problems = clk.problems.join("\n");
-        assert!(problems.contains("vih of clkneg in clk0_q0 CLK=0 D=1 RESET_B=1 (rise sweep) is written but the reference finds no such crossing"), "{problems}");
+        assert!(
+            problems
+                .contains("vih of clkneg in clk0_q0 CLK=0 D=1 RESET_B=1 (rise sweep) is written but the reference finds no such crossing"),
+            "{problems}"
+        );
         // The flip leaves no VIH in the reference, so the Liberty vih has nothing to agree with
         assert!(problems.contains("Liberty vih is written but the reference finds no crossing"), "{problems}");
         assert!(clk.reason().ends_with("(and 1 more problems)"), "{}", clk.reason());

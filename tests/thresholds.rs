@@ -68,11 +68,15 @@ fn liberty_figures_are_the_envelope_of_the_rows() {
             for (pin, figures) in written {
                 let pin_rows: Vec<_> = rows.iter().filter(|r| &r.cell == name && r.pin == pin).collect();
                 let Some((vil, vih)) = figures else {
-                    assert!(pin_rows.is_empty(), "{name} {pin} at {corner}: rows stand in the noise table for a pin left out of the Liberty");
+                    assert!(
+                        pin_rows.is_empty(),
+                        "{name} {pin} at {corner}: rows stand in the noise table for a pin left out of the Liberty"
+                    );
                     continue;
                 };
                 let low = pin_rows.iter().filter(|r| r.figure == Some(Figure::Vil)).filter_map(|r| r.volts).fold(f64::INFINITY, f64::min);
-                let high = pin_rows.iter().filter(|r| r.figure == Some(Figure::Vih)).filter_map(|r| r.volts).fold(f64::NEG_INFINITY, f64::max);
+                let high =
+                    pin_rows.iter().filter(|r| r.figure == Some(Figure::Vih)).filter_map(|r| r.volts).fold(f64::NEG_INFINITY, f64::max);
                 assert!((vil - low).abs() < 2e-6, "{name} {pin} at {corner}: Liberty vil {vil}, lowest row {low}");
                 assert!((vih - high).abs() < 2e-6, "{name} {pin} at {corner}: Liberty vih {vih}, highest row {high}");
             }
