@@ -13,7 +13,7 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv`, `build/report/report.md` and `build/report/misses.txt`. Its run time from an empty cache is given in the benchmark (`doc/benchmark.rst`). The tests read what it wrote, so run it first. Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and the ngspice version, so a second run only simulates what changed.
+The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv`, `build/report/report.md` and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and the ngspice version, so a second run only simulates what changed.
 
 Other subcommands help you look inside:
 
@@ -43,9 +43,9 @@ The lv MOS model card states a maximum drain-source voltage of 1.5 V. The burn-i
 
 ## How the timing is made
 
-Each cell description in `cells/` names the cell's pins, its storage function, its storage-loop nodes, its held states with their set-up sequences, and one edge sequence for timing. For every slew and load, one deck runs that sequence on two instances of the kit's own subcircuit, one with Q loaded and one with Q_N loaded. The measured edges use a straight ramp whose 20 % to 80 % time is the slew index; the other edges use the middle slew index. Delays run between the 50 % points, and transitions between 20 % and 80 %, as the kit's header gives them. Where an arc is measured in several side states (the clear arc with CLK low and with CLK high), the slowest delay is written with its own transition. Every edge starts with a check that the loaded output sits at the rail the sequence expects.
+Each cell description in `cells/` names the cell's pins, its storage function, its storage-loop nodes, its held states with their set-up sequences, and one edge sequence for timing. For every slew and load, one deck runs that sequence on two instances of the kit's own subcircuit, one with Q loaded and one with Q_N loaded. The measured edges use a straight ramp whose 20 % to 80 % time is the slew index; the other edges use the middle slew index. Delays run between the 50 % points, and transitions between 20 % and 80 %, as the kit's header gives them. An arc with several side-state conditions gets one timing group for each `when` (the clear arc with CLK high and with CLK low), and each group's tables come from the one edge of the sequence that is measured in that state. Where several measured edges would fill the same table, the slowest delay is kept with its own transition. Every edge starts with a check that the loaded output sits at the rail the sequence expects.
 
-The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the midpoints of the cell's edges are simulated to find the axis that bends, and that axis gains the midpoint, up to 12 points an axis. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
+The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the midpoint of the cell's lower load edge is simulated. If linear interpolation along that edge misses the probe by half the bound or more, the load axis gains the midpoint; otherwise the slew axis does. Each axis stops at 12 points. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
 
 Pin capacitance is the charge drawn over one input ramp at the middle slew index, divided by the swing.
 
