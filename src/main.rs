@@ -3,7 +3,7 @@ use std::collections::BTreeSet;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::Ordering;
-use std::time::Instant;
+use std::time::{Instant, SystemTime, UNIX_EPOCH};
 
 use clap::{Parser, Subcommand};
 use rayon::prelude::*;
@@ -26,28 +26,28 @@ use occornernoise::verify::{self, PinCheck, Verified};
     name = "occornernoise",
     about = "Characterises the IHP SG13G2 storage cells for timing and static noise analysis at each PVT corner"
 )]
-struct Cli {
+struct Arguments {
     /// Process design kit root (default: $PDK_ROOT)
     #[arg(long, global = true)]
     pdk_root: Option<PathBuf>,
-    /// Kit name
-    #[arg(long, global = true, default_value = "ihp-sg13g2")]
-    kit: String,
-    /// Output folder
-    #[arg(long, global = true, default_value = "build")]
-    build: PathBuf,
+    /// Kit name (default: ihp-sg13g2)
+    #[arg(long, global = true)]
+    kit: Option<String>,
+    /// Output folder (default: build)
+    #[arg(long, global = true)]
+    build: Option<PathBuf>,
     /// Cells to characterise (default: every embedded description)
     #[arg(long = "cell", global = true)]
     cells: Vec<String>,
     /// Corners to characterise (default: all)
     #[arg(long = "corner", global = true)]
     corners: Vec<String>,
-    /// ngspice processes at once (1 or 2)
-    #[arg(long, global = true, default_value_t = 2)]
-    workers: usize,
-    /// ngspice command
-    #[arg(long, global = true, default_value = "ngspice")]
-    ngspice: PathBuf,
+    /// ngspice processes at once, 1 or 2 (default: 2)
+    #[arg(long, global = true)]
+    workers: Option<usize>,
+    /// ngspice command (default: ngspice, found on PATH)
+    #[arg(long, global = true)]
+    ngspice: Option<PathBuf>,
     #[command(subcommand)]
     command: Option<Command>,
 }
@@ -93,13 +93,98 @@ enum VerifyWhat {
     Thresholds,
 }
 
-fn pdk_root(cli: &Cli) -> Result<PathBuf> {
-    match &cli.pdk_root {
-        Some(p) => Ok(p.clone()),
-        None => {
-            std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or_else(|| Error("PDK_ROOT is not set and --pdk-root is not given".into()))
+impl Command {
+    fn name(&self) -> &'static str {
+        match self {
+            Command::Characterise => "characterise",
+            Command::Corners => "corners",
+            Command::FirstStage => "first-stage",
+            Command::Verify { what: VerifyWhat::Thresholds } => "verify thresholds",
+            Command::ThresholdDeck { .. } => "threshold-deck",
+            Command::Deck { .. } => "deck",
         }
     }
+
+    /// Options besides --kit and --pdk-root that the subcommand reads
+    fn options(&self) -> &'static [&'static str] {
+        match self {
+            Command::Characterise | Command::Verify { .. } => &["cell", "corner", "build", "workers", "ngspice"],
+            Command::Deck { .. } | Command::ThresholdDeck { .. } => &["cell", "corner"],
+            Command::FirstStage => &["cell"],
+            Command::Corners => &[],
+        }
+    }
+}
+
+/// Settled options of one run, with the defaults applied
+struct Cli {
+    pdk_root: PathBuf,
+    kit: String,
+    build: PathBuf,
+    cells: Vec<String>,
+    corners: Vec<String>,
+    workers: usize,
+    ngspice: PathBuf,
+}
+
+impl Cli {
+    fn settle(arguments: &Arguments, command: &Command) -> Result<Cli> {
+        refuse_repeats("corner", &arguments.corners)?;
+        refuse_repeats("cell", &arguments.cells)?;
+
+        // Refuse options the subcommand would ignore
+        let given = [
+            ("cell", !arguments.cells.is_empty()),
+            ("corner", !arguments.corners.is_empty()),
+            ("build", arguments.build.is_some()),
+            ("workers", arguments.workers.is_some()),
+            ("ngspice", arguments.ngspice.is_some()),
+        ];
+        if let Some((option, _)) = given.iter().find(|(option, given)| *given && !command.options().contains(option)) {
+            let reads: Vec<String> = ["kit", "pdk-root"].iter().chain(command.options()).map(|o| format!("--{o}")).collect();
+            fail!("occornernoise {} does not use --{option} (it reads only {})", command.name(), reads.join(", "));
+        }
+
+        // Apply the defaults
+        Ok(Cli {
+            pdk_root: pdk_root(arguments.pdk_root.as_deref())?,
+            kit: arguments.kit.clone().unwrap_or_else(|| "ihp-sg13g2".into()),
+            build: arguments.build.clone().unwrap_or_else(|| PathBuf::from("build")),
+            cells: arguments.cells.clone(),
+            corners: arguments.corners.clone(),
+            workers: arguments.workers.unwrap_or(2),
+            ngspice: arguments.ngspice.clone().unwrap_or_else(|| PathBuf::from("ngspice")),
+        })
+    }
+}
+
+fn refuse_repeats(option: &str, values: &[String]) -> Result<()> {
+    let mut seen = BTreeSet::new();
+    for value in values {
+        if !seen.insert(value) {
+            fail!("--{option} {value} is given twice");
+        }
+    }
+    Ok(())
+}
+
+/// The kit root as an absolute path, because ngspice runs in its own folder under the build folder
+fn pdk_root(given: Option<&Path>) -> Result<PathBuf> {
+    let (root, source) = match given {
+        Some(path) => (path.to_path_buf(), "--pdk-root"),
+        None => match std::env::var_os("PDK_ROOT") {
+            Some(path) => (PathBuf::from(path), "PDK_ROOT"),
+            None => fail!("PDK_ROOT is not set and --pdk-root is not given"),
+        },
+    };
+    if root.as_os_str().is_empty() {
+        fail!("{source} is empty");
+    }
+    let absolute = std::path::absolute(&root).map_err(|e| Error(format!("{source} {}: {e}", root.display())))?;
+    if !absolute.is_dir() {
+        fail!("{source} {}: no such folder ({})", root.display(), absolute.display());
+    }
+    Ok(absolute)
 }
 
 fn descriptions(cli: &Cli) -> Result<Vec<Description>> {
@@ -108,40 +193,44 @@ fn descriptions(cli: &Cli) -> Result<Vec<Description>> {
     names.iter().map(|n| Description::embedded(n)).collect()
 }
 
-fn find_ngspice(name: &Path) -> Result<PathBuf> {
-    if name.components().count() > 1 {
-        return Ok(name.to_path_buf());
-    }
-    let path = std::env::var_os("PATH").unwrap_or_default();
-    for dir in std::env::split_paths(&path) {
-        let candidate = dir.join(name);
-        if candidate.is_file() {
-            return Ok(candidate);
-        }
-    }
-    Err(Error(format!("{} is not on PATH", name.display())))
+fn selected_corners(kit: &Kit, cli: &Cli) -> Result<Vec<Corner>> {
+    let corners = corner::load(kit, corner::EMBEDDED, "corners.toml")?;
+    Ok(corner::select(&corners, &cli.corners)?.into_iter().cloned().collect())
 }
 
-fn run_label() -> String {
-    let commit = std::process::Command::new("git")
-        .args(["rev-parse", "--short", "HEAD"])
-        .output()
-        .ok()
-        .filter(|o| o.status.success())
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_else(|| "no git".into());
-    let date = std::process::Command::new("date")
-        .args(["-u", "+%Y-%m-%d %H:%M UTC"])
-        .output()
-        .ok()
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_default();
-    format!("commit {commit}, {date}")
+/// The ngspice command as an absolute path, because each deck runs in its own folder
+fn find_ngspice(name: &Path) -> Result<PathBuf> {
+    let found = if name.components().count() > 1 {
+        name.to_path_buf()
+    } else {
+        let path = std::env::var_os("PATH").unwrap_or_default();
+        std::env::split_paths(&path)
+            .map(|dir| dir.join(name))
+            .find(|candidate| candidate.is_file())
+            .ok_or_else(|| Error(format!("{} is not on PATH", name.display())))?
+    };
+    if !found.is_file() {
+        fail!("{}: no such file", found.display());
+    }
+    std::path::absolute(&found).map_err(|e| Error(format!("{}: {e}", found.display())))
+}
+
+/// Commit of the tree this binary was built from, and the time of the run
+fn run_label() -> Result<String> {
+    let tree = env!("CARGO_MANIFEST_DIR");
+    let git = |arguments: &[&str]| {
+        std::process::Command::new("git").arg("-C").arg(tree).args(arguments).stdin(std::process::Stdio::null()).output()
+    };
+    let commit = report::commit_name(git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain"]))
+        .map_err(|e| Error(format!("{tree}: {e}")))?;
+    let now = SystemTime::now().duration_since(UNIX_EPOCH).map_err(|e| Error(format!("system clock: {e}")))?;
+    Ok(format!("commit {commit}, {}", report::utc_minute(now.as_secs())))
 }
 
 /// The kit's starting index and its middle slew, at which capacitance is measured
 fn kit_index(kit: &Kit) -> Result<(timing::Index, f64)> {
-    let text = fs::read_to_string(&kit.paths.typical_liberty)?;
+    let text =
+        fs::read_to_string(&kit.paths.typical_liberty).map_err(|e| Error(format!("{}: {e}", kit.paths.typical_liberty.display())))?;
     let index = timing::read_template_index(&text, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
     let mid_slew = index.slews[index.slews.len() / 2];
     Ok((index, mid_slew))
@@ -158,11 +247,8 @@ struct Session {
 }
 
 impl Session {
-    fn open(cli: &Cli) -> Result<Session> {
-        let root = pdk_root(cli)?;
-        let kit = Kit::open(&root, &cli.kit)?;
-        let all_corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
-        let corners: Vec<Corner> = corner::select(&all_corners, &cli.corners)?.into_iter().cloned().collect();
+    fn open(cli: &Cli, kit: Kit, corners: Vec<Corner>) -> Result<Session> {
+        let root = cli.pdk_root.clone();
         let cells = descriptions(cli)?;
 
         // Confirm every cell against the kit
@@ -179,14 +265,6 @@ impl Session {
         Ok(Session { kit, corners, cells, netlists, runner })
     }
 
-    fn library_path(&self, cli: &Cli, corner: &Corner) -> PathBuf {
-        cli.build.join("lib").join(format!("{}.lib", liberty::library_name(corner)))
-    }
-
-    fn noise_path(&self, cli: &Cli, corner: &Corner) -> PathBuf {
-        cli.build.join("noise").join(format!("{}.csv", corner.name))
-    }
-
     /// Verify the written thresholds of every cell at every corner
     fn verify_thresholds(&self, cli: &Cli) -> Result<Vec<Verified>> {
         let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
@@ -199,8 +277,8 @@ impl Session {
                         &self.kit.paths.spice,
                         corner,
                         &self.runner,
-                        &self.library_path(cli, corner),
-                        &self.noise_path(cli, corner),
+                        &library_path(cli, corner),
+                        &noise_path(cli, corner),
                     )
                     .map_err(|e| Error(format!("threshold verification of {} at {}: {e}", self.cells[*i].name, corner.name)))
                 })
@@ -219,6 +297,45 @@ impl Session {
         }
         Ok(verified)
     }
+}
+
+fn library_path(cli: &Cli, corner: &Corner) -> PathBuf {
+    cli.build.join("lib").join(format!("{}.lib", liberty::library_name(corner)))
+}
+
+fn noise_path(cli: &Cli, corner: &Corner) -> PathBuf {
+    cli.build.join("noise").join(format!("{}.csv", corner.name))
+}
+
+fn report_paths(cli: &Cli) -> [PathBuf; 2] {
+    let folder = cli.build.join("report");
+    [folder.join("report.md"), folder.join("misses.txt")]
+}
+
+/// Create the build folder and confirm that files can be written in it
+fn prepare_folder(folder: &Path) -> Result<()> {
+    fs::create_dir_all(folder).map_err(|e| Error(format!("build folder {}: {e}", folder.display())))?;
+    let probe = folder.join(".occn-write-check");
+    fs::write(&probe, "").map_err(|e| Error(format!("build folder {}: cannot write {}: {e}", folder.display(), probe.display())))?;
+    fs::remove_file(&probe).map_err(|e| Error(format!("{}: {e}", probe.display())))?;
+    Ok(())
+}
+
+/// Remove files and their leftover temporaries, and return those that were there
+fn remove_files(paths: &[PathBuf]) -> Result<Vec<PathBuf>> {
+    let mut removed = Vec::new();
+    for path in paths.iter().flat_map(|p| [p.clone(), p.with_extension("tmp")]) {
+        match fs::remove_file(&path) {
+            Ok(()) => removed.push(path),
+            Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
+            Err(e) => fail!("cannot remove {}: {e}", path.display()),
+        }
+    }
+    Ok(removed)
+}
+
+fn corner_outputs(cli: &Cli, corners: &[Corner]) -> Vec<PathBuf> {
+    corners.iter().flat_map(|c| [library_path(cli, c), noise_path(cli, c)]).collect()
 }
 
 /// Simulated results of one cell at one corner
@@ -251,8 +368,8 @@ fn write_corner(
         models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage });
     }
     let (text, dropped) = liberty::write(&session.kit.header, corner, &models, &provenance.replace("{corner}", &corner.name));
-    write_through_temporary(&session.library_path(cli, corner), &text)?;
-    write_through_temporary(&session.noise_path(cli, corner), &noise_table::write(&rows))?;
+    write_through_temporary(&library_path(cli, corner), &text)?;
+    write_through_temporary(&noise_path(cli, corner), &noise_table::write(&rows))?;
     Ok(dropped)
 }
 
@@ -267,7 +384,21 @@ fn write_through_temporary(path: &Path, text: &str) -> Result<()> {
 
 fn characterise(cli: &Cli) -> Result<()> {
     let started = Instant::now();
-    let session = Session::open(cli)?;
+    let label = run_label()?;
+
+    // Clear this run's outputs before simulating
+    for folder in ["lib", "noise", "report"] {
+        prepare_folder(&cli.build.join(folder))?;
+    }
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let corners = selected_corners(&kit, cli)?;
+    let mut stale = corner_outputs(cli, &corners);
+    stale.extend(report_paths(cli));
+    for path in remove_files(&stale)? {
+        eprintln!("occornernoise: removed {} of an earlier run", path.display());
+    }
+
+    let session = Session::open(cli, kit, corners)?;
     let (index, mid_slew) = kit_index(&session.kit)?;
     let runner = &session.runner;
     eprintln!(
@@ -328,7 +459,8 @@ fn characterise(cli: &Cli) -> Result<()> {
 
     // Write every library and noise table, verify what was written, and write again without the
     // pins whose thresholds missed
-    let provenance_line = format!("Regenerate with: occornernoise --corner {{corner}}. Simulator: {}.", runner.ngspice_version);
+    let provenance_line =
+        format!("Regenerate with: occornernoise --corner {{corner}}. Run: {label}. Simulator: {}.", runner.ngspice_version);
     let nothing = BTreeSet::new();
     for c in 0..session.corners.len() {
         write_corner(cli, &session, c, &results, &nothing, &provenance_line)?;
@@ -337,10 +469,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let verified = match session.verify_thresholds(cli) {
         Ok(v) => v,
         Err(e) => {
-            for corner in &session.corners {
-                let _ = fs::remove_file(session.library_path(cli, corner));
-                let _ = fs::remove_file(session.noise_path(cli, corner));
-            }
+            remove_files(&corner_outputs(cli, &session.corners))?;
             return Err(Error(format!(
                 "{e}\nthe libraries and noise tables of this run were removed, as their thresholds could not be verified"
             )));
@@ -361,15 +490,13 @@ fn characterise(cli: &Cli) -> Result<()> {
                 reason: check.reason(),
             });
         }
-        eprintln!("occornernoise: wrote {} and {}", session.library_path(cli, corner).display(), session.noise_path(cli, corner).display());
+        eprintln!("occornernoise: wrote {} and {}", library_path(cli, corner).display(), noise_path(cli, corner).display());
     }
     for check in &checks {
         print_check(check);
     }
 
     // Report
-    let report_dir = cli.build.join("report");
-    fs::create_dir_all(&report_dir)?;
     let timing_rows: Vec<CornerTiming> = results
         .iter()
         .map(|r| CornerTiming {
@@ -389,15 +516,16 @@ fn characterise(cli: &Cli) -> Result<()> {
         threshold_rows.push(CornerThresholds { corner, cell, thresholds: &r.thresholds, ramps: v.ramps, ramp_seconds: v.analysis_seconds });
     }
     let provenance = Provenance {
-        run: run_label(),
+        run: label,
         ngspice: runner.ngspice_version.clone(),
         decks_run: runner.ran.load(Ordering::Relaxed),
         cache_hits: runner.hits.load(Ordering::Relaxed),
     };
     let corner_refs: Vec<&Corner> = session.corners.iter().collect();
     let text = report::write(&corner_refs, &session.kit.card, &timing_rows, &threshold_rows, &checks, &left_out, &provenance);
-    fs::write(report_dir.join("report.md"), text)?;
-    fs::write(report_dir.join("misses.txt"), report::misses_list(&left_out))?;
+    let [report_path, misses_path] = report_paths(cli);
+    write_through_temporary(&report_path, &text)?;
+    write_through_temporary(&misses_path, &report::misses_list(&left_out))?;
     for l in &left_out {
         eprintln!("occornernoise: left out {} at {}: {} ({})", l.cell, l.corner, l.arc, l.reason);
     }
@@ -426,8 +554,12 @@ fn print_check(check: &PinCheck) {
 
 /// Verify the thresholds already written under --build, and fail on any miss
 fn verify_written(cli: &Cli) -> Result<()> {
-    let session = Session::open(cli)?;
-    let misses = fs::read_to_string(cli.build.join("report/misses.txt")).unwrap_or_default();
+    prepare_folder(&cli.build)?;
+    let [_, misses_path] = report_paths(cli);
+    let misses = fs::read_to_string(&misses_path).map_err(|e| Error(format!("{}: {e}", misses_path.display())))?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let corners = selected_corners(&kit, cli)?;
+    let session = Session::open(cli, kit, corners)?;
     let checks: Vec<PinCheck> = session.verify_thresholds(cli)?.into_iter().flat_map(|v| v.checks).collect();
     let mut failed = 0;
     for check in &checks {
@@ -448,7 +580,7 @@ fn verify_written(cli: &Cli) -> Result<()> {
 }
 
 fn print_corners(cli: &Cli) -> Result<()> {
-    let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     for c in corner::load(&kit, corner::EMBEDDED, "corners.toml")? {
         println!("{} {} {:.3} V {} C{}", c.name, c.section, c.vdd, c.temperature, if c.extrapolated { " extrapolated" } else { "" });
     }
@@ -456,7 +588,7 @@ fn print_corners(cli: &Cli) -> Result<()> {
 }
 
 fn print_first_stage(cli: &Cli) -> Result<()> {
-    let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     for d in descriptions(cli)? {
         let (subckt, _, _) = kit.cell(&d.name)?;
         for pin in &d.inputs {
@@ -467,9 +599,8 @@ fn print_first_stage(cli: &Cli) -> Result<()> {
 }
 
 fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
-    let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
-    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
-    let selected = corner::select(&corners, &cli.corners)?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let selected = selected_corners(&kit, cli)?;
     let (_, mid_slew) = kit_index(&kit)?;
     for d in descriptions(cli)? {
         let (subckt, _, _) = kit.cell(&d.name)?;
@@ -482,9 +613,8 @@ fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
 }
 
 fn print_threshold_deck(cli: &Cli, pin: &str, state: &str, held: Option<u8>, levels: &[String]) -> Result<()> {
-    let kit = Kit::open(&pdk_root(cli)?, &cli.kit)?;
-    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
-    let selected = corner::select(&corners, &cli.corners)?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let selected = selected_corners(&kit, cli)?;
     let held = match held {
         None => None,
         Some(0) => Some(false),
@@ -504,17 +634,21 @@ fn print_threshold_deck(cli: &Cli, pin: &str, state: &str, held: Option<u8>, lev
     Ok(())
 }
 
+fn run(arguments: Arguments) -> Result<()> {
+    let command = arguments.command.as_ref().unwrap_or(&Command::Characterise);
+    let cli = Cli::settle(&arguments, command)?;
+    match command {
+        Command::Characterise => characterise(&cli),
+        Command::Corners => print_corners(&cli),
+        Command::FirstStage => print_first_stage(&cli),
+        Command::Verify { what: VerifyWhat::Thresholds } => verify_written(&cli),
+        Command::Deck { slew, load } => print_deck(&cli, *slew, *load),
+        Command::ThresholdDeck { pin, state, held, levels } => print_threshold_deck(&cli, pin, state, *held, levels),
+    }
+}
+
 fn main() {
-    let cli = Cli::parse();
-    let result = match cli.command {
-        None | Some(Command::Characterise) => characterise(&cli),
-        Some(Command::Corners) => print_corners(&cli),
-        Some(Command::FirstStage) => print_first_stage(&cli),
-        Some(Command::Verify { what: VerifyWhat::Thresholds }) => verify_written(&cli),
-        Some(Command::Deck { slew, load }) => print_deck(&cli, slew, load),
-        Some(Command::ThresholdDeck { ref pin, ref state, held, ref levels }) => print_threshold_deck(&cli, pin, state, held, levels),
-    };
-    if let Err(e) = result {
+    if let Err(e) = run(Arguments::parse()) {
         eprintln!("occornernoise: error: {e}");
         std::process::exit(1);
     }

@@ -1,7 +1,10 @@
 // Report
 use std::fmt::Write as _;
+use std::process::Output;
 
 use crate::corner::Corner;
+use crate::error::{Error, Result};
+use crate::fail;
 use crate::kit::CardLimits;
 use crate::liberty::LeftOut;
 use crate::threshold::Thresholds;
@@ -67,6 +70,45 @@ fn volts_and_share(volts: f64, corner: &Corner) -> String {
 
 fn corner_mark(corner: &Corner) -> &'static str {
     if corner.extrapolated { ", extrapolated" } else { "" }
+}
+
+/// Date and time to the minute in UTC of a count of seconds since 1970
+pub fn utc_minute(seconds: u64) -> String {
+    // Civil date from a day count (days_from_civil inverted, as in H. Hinnant's date algorithms)
+    let days = seconds / 86_400;
+    let of_day = seconds % 86_400;
+    let shifted = days + 719_468;
+    let era = shifted / 146_097;
+    let day_of_era = shifted % 146_097;
+    let year_of_era = (day_of_era - day_of_era / 1460 + day_of_era / 36_524 - day_of_era / 146_096) / 365;
+    let day_of_year = day_of_era - (365 * year_of_era + year_of_era / 4 - year_of_era / 100);
+    let month_from_march = (5 * day_of_year + 2) / 153;
+    let day = day_of_year - (153 * month_from_march + 2) / 5 + 1;
+    let month = if month_from_march < 10 { month_from_march + 3 } else { month_from_march - 9 };
+    let year = era * 400 + year_of_era + u64::from(month <= 2);
+    format!("{year:04}-{month:02}-{day:02} {:02}:{:02} UTC", of_day / 3600, of_day % 3600 / 60)
+}
+
+/// Short commit of a work tree from the output of `git rev-parse --short HEAD` and `git status
+/// --porcelain`, marked when the tree holds uncommitted changes
+pub fn commit_name(head: std::io::Result<Output>, status: std::io::Result<Output>) -> Result<String> {
+    let commit = git_output("git rev-parse --short HEAD", head)?;
+    let commit = commit.trim();
+    if !(4..=64).contains(&commit.len()) || !commit.bytes().all(|b| b.is_ascii_hexdigit()) {
+        fail!("git rev-parse --short HEAD printed `{commit}`, not a commit hash; {WHY_COMMIT}");
+    }
+    let changes = git_output("git status --porcelain", status)?;
+    Ok(if changes.trim().is_empty() { commit.to_string() } else { format!("{commit} with uncommitted changes") })
+}
+
+const WHY_COMMIT: &str = "the report and the Liberty headers must name the commit that wrote them";
+
+fn git_output(command: &str, output: std::io::Result<Output>) -> Result<String> {
+    let output = output.map_err(|e| Error(format!("cannot run {command}: {e}; {WHY_COMMIT}")))?;
+    if !output.status.success() {
+        fail!("{command} failed ({}): {}; {WHY_COMMIT}", output.status, String::from_utf8_lossy(&output.stderr).trim());
+    }
+    String::from_utf8(output.stdout).map_err(|_| Error(format!("{command} printed text that is not UTF-8; {WHY_COMMIT}")))
 }
 
 pub struct Provenance {
@@ -343,6 +385,60 @@ mod tests {
         assert_eq!(volts_and_share(0.476, &typical), "0.476 V (44.1 % of 1.08 V)");
         assert_eq!(corner_mark(&corner("burnin", 1.8, true)), ", extrapolated");
         assert_eq!(corner_mark(&typical), "");
+    }
+
+    #[test]
+    fn seconds_convert_to_the_utc_minute() {
+        eprintln!("report: seconds since 1970 print as the UTC date and minute, on each side of a day, month and leap-day change");
+        for (seconds, expected) in [
+            (0, "1970-01-01 00:00 UTC"),
+            (1_797_811_200, "2026-12-21 00:00 UTC"),
+            (1_797_811_199, "2026-12-20 23:59 UTC"),
+            (1_798_243_200, "2026-12-26 00:00 UTC"),
+            (1_709_210_040, "2024-02-29 12:34 UTC"),
+            (951_868_799, "2000-02-29 23:59 UTC"),
+            (951_868_800, "2000-03-01 00:00 UTC"),
+            (4_107_542_399, "2100-02-28 23:59 UTC"),
+            (4_107_542_400, "2100-03-01 00:00 UTC"),
+        ] {
+            assert_eq!(utc_minute(seconds), expected, "{seconds} s");
+        }
+    }
+
+    fn output(code: i32, stdout: &str, stderr: &str) -> std::io::Result<Output> {
+        use std::os::unix::process::ExitStatusExt;
+        Ok(Output { status: std::process::ExitStatus::from_raw(code << 8), stdout: stdout.into(), stderr: stderr.into() })
+    }
+
+    #[test]
+    fn commit_name_marks_uncommitted_changes() {
+        eprintln!("report: a clean tree gives the short hash, a changed one is marked");
+        assert_eq!(commit_name(output(0, "6a2126c\n", ""), output(0, "", "")).unwrap(), "6a2126c");
+        assert_eq!(commit_name(output(0, "6a21\n", ""), output(0, "", "")).unwrap(), "6a21");
+        let full = "f".repeat(64);
+        assert_eq!(commit_name(output(0, &full, ""), output(0, "", "")).unwrap(), full);
+        assert_eq!(commit_name(output(0, "6a2126c\n", ""), output(0, " M src/main.rs\n", "")).unwrap(), "6a2126c with uncommitted changes");
+    }
+
+    #[test]
+    fn commit_name_fails_without_git() {
+        eprintln!("report: a failed, missing or garbled git answer is an error, never a placeholder");
+        let missing = || Err(std::io::Error::new(std::io::ErrorKind::NotFound, "No such file or directory"));
+        let cases = [
+            (missing(), output(0, "", ""), "cannot run git rev-parse"),
+            (output(128, "", "fatal: not a git repository"), output(0, "", ""), "not a git repository"),
+            (output(0, "", ""), output(0, "", ""), "not a commit hash"),
+            (output(0, "fatal\n", ""), output(0, "", ""), "not a commit hash"),
+            (output(0, "6a2\n", ""), output(0, "", ""), "not a commit hash"),
+            (output(0, &"f".repeat(65), ""), output(0, "", ""), "not a commit hash"),
+            (output(0, "6a2126c\n", ""), missing(), "cannot run git status"),
+            (output(0, "6a2126c\n", ""), output(128, "", "fatal: index file corrupt"), "index file corrupt"),
+        ];
+        for (head, status, says) in cases {
+            let err = commit_name(head, status).unwrap_err();
+            assert!(err.0.contains(says), "{err}");
+            assert!(err.0.contains("must name the commit"), "{err}");
+        }
     }
 
     #[test]
