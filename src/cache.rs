@@ -1,13 +1,17 @@
 // Deck-hash cache
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
+use std::io;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use sha2::{Digest, Sha256};
 
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::spice_output::SpiceOutput;
+use crate::spice_output::{Parsed, SpiceOutput};
+
+const ENTRY_HEADER: &str = "occn-cache 2";
 
 pub struct Cache {
     pub dir: PathBuf,
@@ -17,7 +21,10 @@ pub struct Cache {
 pub struct KeyInputs<'a> {
     pub spiceinit: &'a [u8],
     pub models_hash: &'a str,
+    pub osdi_hash: &'a str,
     pub ngspice_version: &'a str,
+    pub ngspice_hash: &'a str,
+    pub parser_version: u32,
 }
 
 pub fn key(deck_text: &str, files: &[(String, String)], inputs: &KeyInputs) -> String {
@@ -33,55 +40,80 @@ pub fn key(deck_text: &str, files: &[(String, String)], inputs: &KeyInputs) -> S
     }
     field("spiceinit", inputs.spiceinit);
     field("models", inputs.models_hash.as_bytes());
+    field("osdi", inputs.osdi_hash.as_bytes());
     field("ngspice", inputs.ngspice_version.as_bytes());
+    field("ngspice binary", inputs.ngspice_hash.as_bytes());
+    field("parser", &inputs.parser_version.to_le_bytes());
     hasher.finalize().iter().map(|b| format!("{b:02x}")).collect()
 }
 
+/// Attach the path to a file system error.
+pub fn at<T>(path: &Path, result: io::Result<T>) -> Result<T> {
+    result.map_err(|e| Error(format!("{}: {e}", path.display())))
+}
+
+// Temporary folders of one process are told apart by this count, so that two workers writing
+// the same key never share one.
+static TEMPORARY: AtomicUsize = AtomicUsize::new(0);
+
 impl Cache {
     pub fn new(dir: &Path) -> Result<Cache> {
-        fs::create_dir_all(dir)?;
+        at(dir, fs::create_dir_all(dir))?;
         Ok(Cache { dir: dir.to_path_buf() })
     }
 
-    fn entry(&self, key: &str) -> PathBuf {
+    pub fn entry(&self, key: &str) -> PathBuf {
         self.dir.join(key)
     }
 
-    pub fn get(&self, key: &str) -> Result<Option<SpiceOutput>> {
+    pub fn get(&self, key: &str) -> Result<Option<Parsed>> {
         let path = self.entry(key).join("result.txt");
         if !path.exists() {
             return Ok(None);
         }
-        let text = fs::read_to_string(&path)?;
+        let text = at(&path, fs::read_to_string(&path))?;
         read_entry(&text).map(Some).map_err(|e| Error(format!("{}: {e}", path.display())))
     }
 
     /// Write the entry into a temporary folder and rename it into place, so that an interrupted
     /// run leaves no partial entry under the key.
-    pub fn put(&self, key: &str, output: &SpiceOutput) -> Result<()> {
+    pub fn put(&self, key: &str, parsed: &Parsed) -> Result<()> {
+        check_finite(&parsed.output).map_err(|e| Error(format!("cache entry {key} not written: {e}")))?;
         let final_dir = self.entry(key);
         if final_dir.exists() {
             return Ok(());
         }
-        let temporary = self.dir.join(format!(".tmp-{key}-{}", std::process::id()));
+        let count = TEMPORARY.fetch_add(1, Ordering::Relaxed);
+        let temporary = self.dir.join(format!(".tmp-{key}-{}-{count}", std::process::id()));
         if temporary.exists() {
-            fs::remove_dir_all(&temporary)?;
+            at(&temporary, fs::remove_dir_all(&temporary))?;
         }
-        fs::create_dir_all(&temporary)?;
-        fs::write(temporary.join("result.txt"), write_entry(output))?;
+        at(&temporary, fs::create_dir_all(&temporary))?;
+        let result = temporary.join("result.txt");
+        at(&result, fs::write(&result, write_entry(parsed)))?;
         match fs::rename(&temporary, &final_dir) {
             Ok(()) => Ok(()),
-            Err(_) if final_dir.exists() => {
-                fs::remove_dir_all(&temporary)?;
-                Ok(())
-            }
-            Err(e) => Err(e.into()),
+            Err(_) if final_dir.exists() => at(&temporary, fs::remove_dir_all(&temporary)),
+            Err(e) => Err(Error(format!("{} to {}: {e}", temporary.display(), final_dir.display()))),
         }
     }
 }
 
-fn write_entry(output: &SpiceOutput) -> String {
-    let mut text = String::from("occn-cache 1\n");
+fn check_finite(output: &SpiceOutput) -> Result<()> {
+    for (name, value) in &output.values {
+        if !value.is_finite() {
+            fail!("{name} is {value}");
+        }
+    }
+    if let Some(seconds) = output.analysis_seconds.filter(|s| !s.is_finite()) {
+        fail!("analysis time is {seconds}");
+    }
+    Ok(())
+}
+
+fn write_entry(parsed: &Parsed) -> String {
+    let output = &parsed.output;
+    let mut text = format!("{ENTRY_HEADER}\ncircuit {}\n", parsed.circuit);
     for (name, value) in &output.values {
         text.push_str(&format!("value {name} {value:e}\n"));
     }
@@ -95,11 +127,14 @@ fn write_entry(output: &SpiceOutput) -> String {
     text
 }
 
-fn read_entry(text: &str) -> Result<SpiceOutput> {
+fn read_entry(text: &str) -> Result<Parsed> {
     let mut lines = text.lines();
-    if lines.next() != Some("occn-cache 1") {
+    if lines.next() != Some(ENTRY_HEADER) {
         fail!("not a cache entry");
     }
+    let Some(circuit) = lines.next().and_then(|line| line.strip_prefix("circuit ")) else {
+        fail!("entry has no circuit line");
+    };
     let mut values = BTreeMap::new();
     let mut not_reached = BTreeSet::new();
     let mut analysis_seconds = None;
@@ -124,25 +159,39 @@ fn read_entry(text: &str) -> Result<SpiceOutput> {
     if !ended {
         fail!("entry has no end line");
     }
-    Ok(SpiceOutput { values, not_reached, analysis_seconds })
+    let output = SpiceOutput { values, not_reached, analysis_seconds };
+    check_finite(&output)?;
+    Ok(Parsed { circuit: circuit.to_string(), output })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn sample() -> SpiceOutput {
+    fn sample() -> Parsed {
         let mut values = BTreeMap::new();
         values.insert("d_rise".to_string(), 3.904001e-10);
         values.insert("q_clk".to_string(), -4.48955e-15);
         let mut not_reached = BTreeSet::new();
         not_reached.insert("x_first".to_string());
-        SpiceOutput { values, not_reached, analysis_seconds: Some(1.2) }
+        let output = SpiceOutput { values, not_reached, analysis_seconds: Some(1.2) };
+        Parsed { circuit: "* sg13g2_dfrbp_1 timing at nominal: slew 0.0183 ns, load 0.0005 pf".into(), output }
+    }
+
+    fn expect_error<T: std::fmt::Debug>(result: Result<T>, pieces: &[&str]) {
+        let message = match result {
+            Ok(value) => panic!("accepted: {value:?}"),
+            Err(error) => error.0,
+        };
+        eprintln!("  rejected: {message}");
+        for piece in pieces {
+            assert!(message.contains(piece), "{piece:?} missing from: {message}");
+        }
     }
 
     #[test]
     fn entry_round_trips() {
-        eprintln!("cache: an entry reads back equal");
+        eprintln!("cache: an entry reads back equal, circuit line included");
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::new(dir.path()).unwrap();
         assert!(cache.get("k").unwrap().is_none());
@@ -173,16 +222,94 @@ mod tests {
     }
 
     #[test]
+    fn entry_without_circuit_fails() {
+        eprintln!("cache: an entry of the earlier format, with no circuit line, is an error");
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::new(dir.path()).unwrap();
+        fs::create_dir_all(dir.path().join("k")).unwrap();
+        let text = write_entry(&sample());
+        let without: String = text.lines().filter(|line| !line.starts_with("circuit ")).map(|line| format!("{line}\n")).collect();
+        fs::write(dir.path().join("k/result.txt"), without).unwrap();
+        expect_error(cache.get("k"), &["k/result.txt", "no circuit line"]);
+        fs::write(dir.path().join("k/result.txt"), text.replace(ENTRY_HEADER, "occn-cache 1")).unwrap();
+        expect_error(cache.get("k"), &["not a cache entry"]);
+    }
+
+    #[test]
+    fn non_finite_values_are_not_written() {
+        eprintln!("cache: NaN and infinite values or analysis times are refused when an entry is written");
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::new(dir.path()).unwrap();
+        for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+            let mut parsed = sample();
+            parsed.output.values.insert("q_clk".into(), bad);
+            expect_error(cache.put("k", &parsed), &["q_clk", "not written"]);
+            let mut parsed = sample();
+            parsed.output.analysis_seconds = Some(bad);
+            expect_error(cache.put("k", &parsed), &["analysis time"]);
+        }
+        assert!(cache.get("k").unwrap().is_none());
+        assert_eq!(fs::read_dir(dir.path()).unwrap().count(), 0);
+    }
+
+    #[test]
+    fn non_finite_values_are_not_read() {
+        eprintln!("cache: an entry holding NaN or inf fails when it is read");
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::new(dir.path()).unwrap();
+        fs::create_dir_all(dir.path().join("k")).unwrap();
+        let text = write_entry(&sample());
+        for bad in ["NaN", "inf", "-inf", "infinity"] {
+            let edited = text.replace("value q_clk -4.48955e-15", &format!("value q_clk {bad}"));
+            assert_ne!(edited, text);
+            fs::write(dir.path().join("k/result.txt"), edited).unwrap();
+            expect_error(cache.get("k"), &["q_clk"]);
+            let edited = text.replace("analysis_seconds 1.2e0", &format!("analysis_seconds {bad}"));
+            assert_ne!(edited, text);
+            fs::write(dir.path().join("k/result.txt"), edited).unwrap();
+            expect_error(cache.get("k"), &["analysis time"]);
+        }
+    }
+
+    #[test]
+    fn file_errors_name_their_path() {
+        eprintln!("cache: folders under a regular file, and an unreadable entry, fail naming the path");
+        let dir = tempfile::tempdir().unwrap();
+        let blocker = dir.path().join("plain-file");
+        fs::write(&blocker, "x").unwrap();
+        let under = blocker.join("cache");
+        expect_error(Cache::new(&under).map(|_| ()), &[&under.display().to_string()]);
+
+        let cache = Cache { dir: blocker.clone() };
+        expect_error(cache.put("k", &sample()), &[&blocker.join(".tmp-k-").display().to_string()]);
+
+        let cache = Cache::new(&dir.path().join("cache")).unwrap();
+        let entry = cache.entry("k").join("result.txt");
+        fs::create_dir_all(&entry).unwrap();
+        expect_error(cache.get("k"), &[&entry.display().to_string()]);
+    }
+
+    #[test]
     fn key_follows_every_input() {
-        eprintln!("cache: the key changes with the deck, an included file, .spiceinit, models and ngspice");
-        let inputs = KeyInputs { spiceinit: b"a", models_hash: "m", ngspice_version: "ngspice-45" };
+        eprintln!("cache: the key changes with the deck, an included file, .spiceinit, models, osdi, ngspice and the parser");
+        let inputs = KeyInputs {
+            spiceinit: b"a",
+            models_hash: "m",
+            osdi_hash: "o",
+            ngspice_version: "ngspice-45",
+            ngspice_hash: "b",
+            parser_version: 2,
+        };
         let files = vec![("cell.sp".to_string(), "x".to_string())];
         let base = key("deck", &files, &inputs);
         assert_ne!(base, key("deck2", &files, &inputs));
         assert_ne!(base, key("deck", &[("cell.sp".to_string(), "y".to_string())], &inputs));
         assert_ne!(base, key("deck", &files, &KeyInputs { spiceinit: b"b", ..inputs }));
         assert_ne!(base, key("deck", &files, &KeyInputs { models_hash: "n", ..inputs }));
+        assert_ne!(base, key("deck", &files, &KeyInputs { osdi_hash: "p", ..inputs }));
         assert_ne!(base, key("deck", &files, &KeyInputs { ngspice_version: "ngspice-44", ..inputs }));
+        assert_ne!(base, key("deck", &files, &KeyInputs { ngspice_hash: "c", ..inputs }));
+        assert_ne!(base, key("deck", &files, &KeyInputs { parser_version: 3, ..inputs }));
         assert_eq!(base, key("deck", &files, &inputs));
     }
 }

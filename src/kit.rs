@@ -29,6 +29,12 @@ pub struct KitPaths {
     pub lef: PathBuf,
     pub spiceinit: PathBuf,
     pub models_dir: PathBuf,
+    pub osdi_dir: PathBuf,
+}
+
+/// Folder of the compiled device models that the kit's .spiceinit loads
+pub fn osdi_dir(pdk_root: &Path) -> PathBuf {
+    pdk_root.join(KIT_NAME).join("libs.tech/ngspice/osdi")
 }
 
 impl KitPaths {
@@ -51,6 +57,7 @@ impl KitPaths {
             lef: stdcell.join("lef/sg13g2_stdcell.lef"),
             spiceinit: ngspice.join(".spiceinit"),
             models_dir: ngspice.join("models"),
+            osdi_dir: osdi_dir(pdk_root),
             root,
         };
 
@@ -60,8 +67,10 @@ impl KitPaths {
                 crate::fail!("{}: file missing from the kit", file.display());
             }
         }
-        if !paths.models_dir.is_dir() {
-            crate::fail!("{}: model directory missing from the kit", paths.models_dir.display());
+        for folder in [&paths.models_dir, &paths.osdi_dir] {
+            if !folder.is_dir() {
+                crate::fail!("{}: model directory missing from the kit", folder.display());
+            }
         }
         Ok(paths)
     }
@@ -1091,6 +1100,30 @@ mod tests {
         assert_eq!(first.len(), 64);
         assert!(first.bytes().all(|byte| byte.is_ascii_hexdigit()));
         assert_eq!(first, content_hash(&paths.models_dir).unwrap());
+    }
+
+    #[test]
+    fn real_kit_osdi_folder_is_hashed() {
+        let paths = KitPaths::locate(&pdk_root(), KIT_NAME).unwrap_or_else(|error| panic!("{error}"));
+        eprintln!("hashing {}", paths.osdi_dir.display());
+        assert_eq!(paths.osdi_dir, osdi_dir(&pdk_root()));
+        assert!(paths.osdi_dir.join("psp103.osdi").is_file());
+        let osdi = content_hash(&paths.osdi_dir).unwrap();
+        assert_eq!(osdi.len(), 64);
+        assert_ne!(osdi, content_hash(&paths.models_dir).unwrap());
+    }
+
+    #[test]
+    fn emptied_model_file_changes_the_hash() {
+        eprintln!("hashing a scratch osdi folder before and after psp103.osdi is emptied, and an empty folder");
+        let folder = tempfile::tempdir().unwrap();
+        fs::write(folder.path().join("psp103.osdi"), "compiled").unwrap();
+        let original = content_hash(folder.path()).unwrap();
+        fs::write(folder.path().join("psp103.osdi"), "").unwrap();
+        assert_ne!(original, content_hash(folder.path()).unwrap());
+        fs::remove_file(folder.path().join("psp103.osdi")).unwrap();
+        expect_error(content_hash(folder.path()), &["no model files"]);
+        expect_error(content_hash(&folder.path().join("missing")), &["missing"]);
     }
 
     #[test]

@@ -1,32 +1,40 @@
 // Job pool
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 use rayon::prelude::*;
+use sha2::{Digest, Sha256};
 
-use crate::cache::{self, Cache, KeyInputs};
+use crate::cache::{self, Cache, KeyInputs, at};
 use crate::deck::Deck;
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::spice_output::{self, Expect, SpiceOutput};
+use crate::kit;
+use crate::spice_output::{self, Expect, Parsed, SpiceOutput};
 
 /// Most ngspice processes at once
 pub const MAX_WORKERS: usize = 2;
 
 pub struct Runner {
+    /// The ngspice binary as found on PATH, whose bytes are hashed into every key
     pub ngspice: PathBuf,
     pub pdk_root: PathBuf,
     pub spiceinit: Vec<u8>,
     pub models_hash: String,
+    pub osdi_hash: String,
     pub ngspice_version: String,
+    pub ngspice_hash: String,
     pub runs_dir: PathBuf,
     pub cache: Cache,
     pub workers: usize,
     pub pool: rayon::ThreadPool,
     pub ran: AtomicUsize,
     pub hits: AtomicUsize,
+    folders: Mutex<BTreeMap<String, usize>>,
 }
 
 /// The version line that ngspice prints, part of every cache key.
@@ -43,31 +51,99 @@ pub fn ngspice_version(ngspice: &Path) -> Result<String> {
     }
 }
 
+/// The file that a command name runs: a path as given, a bare name searched on PATH
+pub fn resolve(ngspice: &Path) -> Result<PathBuf> {
+    if ngspice.components().count() > 1 {
+        return Ok(ngspice.to_path_buf());
+    }
+    let path = std::env::var_os("PATH").unwrap_or_default();
+    for dir in std::env::split_paths(&path) {
+        let candidate = dir.join(ngspice);
+        if candidate.is_file() {
+            return Ok(candidate);
+        }
+    }
+    fail!("{} is not on PATH", ngspice.display())
+}
+
+fn file_hash(path: &Path) -> Result<String> {
+    let bytes = at(path, fs::read(path))?;
+    Ok(Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// Title line of a deck, which ngspice prints in lower case on its `Circuit:` line
+fn title(deck: &Deck) -> Result<&str> {
+    match deck.text.lines().next() {
+        Some(line) if !line.trim().is_empty() => Ok(line),
+        _ => fail!("deck {}: no title line", deck.name),
+    }
+}
+
+fn check_circuit(deck: &Deck, circuit: &str) -> Result<()> {
+    let title = title(deck)?;
+    if !circuit.eq_ignore_ascii_case(title) {
+        fail!("deck {}: the output is of circuit `{circuit}`, not of this deck, whose title is `{title}`", deck.name);
+    }
+    Ok(())
+}
+
+/// Refuse a batch in which two different decks share a title, since their outputs could then be
+/// exchanged unnoticed.
+pub fn check_titles(decks: &[Deck]) -> Result<()> {
+    let mut seen: BTreeMap<String, &Deck> = BTreeMap::new();
+    for deck in decks {
+        let lower = title(deck)?.to_ascii_lowercase();
+        match seen.get(&lower) {
+            Some(first) if first.text != deck.text => {
+                fail!("decks {} and {} share the title `{}`", first.name, deck.name, title(deck)?);
+            }
+            Some(_) => {}
+            None => {
+                seen.insert(lower, deck);
+            }
+        }
+    }
+    Ok(())
+}
+
 impl Runner {
     pub fn new(ngspice: &Path, pdk_root: &Path, spiceinit: &Path, models_hash: String, build: &Path, workers: usize) -> Result<Runner> {
         if workers == 0 || workers > MAX_WORKERS {
             fail!("workers must be 1 to {MAX_WORKERS}, not {workers}");
         }
-        let spiceinit = fs::read(spiceinit).map_err(|e| Error(format!("{}: {e}", spiceinit.display())))?;
-        let version = ngspice_version(ngspice)?;
+        let spiceinit = at(spiceinit, fs::read(spiceinit))?;
+        let ngspice = resolve(ngspice)?;
+        let ngspice_hash = file_hash(&ngspice)?;
+        let version = ngspice_version(&ngspice)?;
+        let osdi_hash = kit::content_hash(&kit::osdi_dir(pdk_root))?;
         Ok(Runner {
-            ngspice: ngspice.to_path_buf(),
+            ngspice,
             pdk_root: pdk_root.to_path_buf(),
             spiceinit,
             models_hash,
+            osdi_hash,
             ngspice_version: version,
+            ngspice_hash,
             runs_dir: build.join("runs"),
             cache: Cache::new(&build.join("cache"))?,
             workers,
             pool: rayon::ThreadPoolBuilder::new().num_threads(workers).build().map_err(|e| Error(format!("thread pool: {e}")))?,
             ran: AtomicUsize::new(0),
             hits: AtomicUsize::new(0),
+            folders: Mutex::new(BTreeMap::new()),
         })
     }
 
     /// Cache key of a deck. A deck that includes a file that cannot be read gets no key.
     pub fn key(&self, deck: &Deck) -> Result<String> {
-        let inputs = KeyInputs { spiceinit: &self.spiceinit, models_hash: &self.models_hash, ngspice_version: &self.ngspice_version };
+        let inputs = KeyInputs {
+            spiceinit: &self.spiceinit,
+            models_hash: &self.models_hash,
+            osdi_hash: &self.osdi_hash,
+            ngspice_version: &self.ngspice_version,
+            ngspice_hash: &self.ngspice_hash,
+            parser_version: spice_output::PARSER_VERSION,
+        };
         let mut files = deck.files.clone();
         for path in &deck.includes {
             let text = fs::read_to_string(path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, path.display())))?;
@@ -76,47 +152,96 @@ impl Runner {
         Ok(cache::key(&deck.text, &files, &inputs))
     }
 
-    /// Run every deck, at most `workers` at once, and return the results in order.
+    /// Run every deck and return its output, in order.
     pub fn run_all(&self, decks: &[Deck]) -> Vec<Result<SpiceOutput>> {
-        self.pool.install(|| decks.par_iter().with_max_len(1).map(|d| self.run(d)).collect())
+        self.run_all_read(decks, |_, output| Ok(output.clone()))
+    }
+
+    /// Run every deck, at most `workers` at once, and read each output with `read`, which gets
+    /// the deck's index. A result is cached only once `read` has accepted it.
+    pub fn run_all_read<T, F>(&self, decks: &[Deck], read: F) -> Vec<Result<T>>
+    where
+        T: Send,
+        F: Fn(usize, &SpiceOutput) -> Result<T> + Sync,
+    {
+        if let Err(e) = check_titles(decks) {
+            return decks.iter().map(|_| Err(e.clone())).collect();
+        }
+        self.pool.install(|| {
+            decks.par_iter().enumerate().with_max_len(1).map(|(index, deck)| self.run_read(deck, |output| read(index, output))).collect()
+        })
     }
 
     pub fn run(&self, deck: &Deck) -> Result<SpiceOutput> {
+        self.run_read(deck, |output| Ok(output.clone()))
+    }
+
+    fn run_read<T>(&self, deck: &Deck, read: impl Fn(&SpiceOutput) -> Result<T>) -> Result<T> {
         let key = self.key(deck)?;
         if let Some(hit) = self.cache.get(&key)? {
+            let entry = self.cache.entry(&key);
+            check_circuit(deck, &hit.circuit).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
+            let value = read(&hit.output).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
             self.hits.fetch_add(1, Ordering::Relaxed);
-            return Ok(hit);
+            return Ok(value);
         }
 
-        // Lay out the run folder
-        let folder = self.runs_dir.join(&key);
+        let folder = self.claim_folder(&key)?;
+        let parsed = self.simulate(deck, &folder)?;
+        check_circuit(deck, &parsed.circuit).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
+        let value = read(&parsed.output).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
+        self.cache.put(&key, &parsed)?;
+        Ok(value)
+    }
+
+    /// A fresh run folder: the key itself, or the key with a count when the same deck runs again
+    /// in this process.
+    fn claim_folder(&self, key: &str) -> Result<PathBuf> {
+        let count = {
+            let mut folders = self.folders.lock().map_err(|_| Error("run folder list poisoned".into()))?;
+            let count = folders.entry(key.to_string()).or_insert(0);
+            *count += 1;
+            *count
+        };
+        let folder = if count == 1 { self.runs_dir.join(key) } else { self.runs_dir.join(format!("{key}-{count}")) };
         if folder.exists() {
-            fs::remove_dir_all(&folder)?;
+            at(&folder, fs::remove_dir_all(&folder))?;
         }
-        fs::create_dir_all(&folder)?;
-        fs::write(folder.join("deck.sp"), &deck.text)?;
-        fs::write(folder.join(".spiceinit"), &self.spiceinit)?;
+        at(&folder, fs::create_dir_all(&folder))?;
+        Ok(folder)
+    }
+
+    fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Parsed> {
+        // Lay out the run folder
+        let write = |name: &str, bytes: &[u8]| {
+            let path = folder.join(name);
+            at(&path, fs::write(&path, bytes))
+        };
+        write("deck.sp", deck.text.as_bytes())?;
+        write(".spiceinit", &self.spiceinit)?;
         for (name, contents) in &deck.files {
-            fs::write(folder.join(name), contents)?;
+            write(name, contents.as_bytes())?;
         }
 
         // Run ngspice with stdout and stderr in one file
-        let log = fs::File::create(folder.join("output.txt"))?;
-        let status = Command::new(&self.ngspice)
+        let log_path = folder.join("output.txt");
+        let log = at(&log_path, fs::File::create(&log_path))?;
+        let log_copy = at(&log_path, log.try_clone())?;
+        let mut command = Command::new(&self.ngspice);
+        command
             .arg("-b")
             .arg("deck.sp")
-            .current_dir(&folder)
+            .current_dir(folder)
             .env("PDK_ROOT", &self.pdk_root)
             .env("PDK", "ihp-sg13g2")
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
-            .stdout(log.try_clone()?)
-            .stderr(log)
-            .status()
-            .map_err(|e| Error(format!("deck {}: cannot start {}: {e}", deck.name, self.ngspice.display())))?;
+            .stdout(log_copy)
+            .stderr(log);
+        die_with_parent(&mut command);
+        let status = command.status().map_err(|e| Error(format!("deck {}: cannot start {}: {e}", deck.name, self.ngspice.display())))?;
         self.ran.fetch_add(1, Ordering::Relaxed);
-        let text =
-            fs::read_to_string(folder.join("output.txt")).map_err(|e| Error(format!("deck {}: cannot read its output: {e}", deck.name)))?;
+        let text = fs::read_to_string(&log_path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, log_path.display())))?;
         if !status.success() {
             let tail: Vec<&str> = text.lines().rev().take(8).collect();
             fail!(
@@ -127,35 +252,104 @@ impl Runner {
             );
         }
         let expect = Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
-        let parsed = spice_output::parse(&text, &expect).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
-        self.cache.put(&key, &parsed)?;
-        Ok(parsed)
+        spice_output::parse_run(&text, &expect).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))
     }
 }
+
+/// Have the kernel kill the child when the thread that started it ends, so that no ngspice
+/// outlives the tool. The signal follows the thread, not the process: the pool's worker threads
+/// start every ngspice and live as long as the pool, which lives as long as the run.
+#[cfg(target_os = "linux")]
+fn die_with_parent(command: &mut Command) {
+    use std::os::unix::process::CommandExt;
+
+    let parent = std::process::id() as libc::pid_t;
+    // SAFETY: the hook runs in the child between fork and exec, calls only prctl and getppid, and
+    // allocates nothing.
+    unsafe {
+        command.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL as libc::c_ulong, 0, 0, 0) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            // The tool may have ended before prctl took effect, and then no signal will ever come.
+            if libc::getppid() != parent {
+                return Err(std::io::Error::from_raw_os_error(libc::ESRCH));
+            }
+            Ok(())
+        });
+    }
+}
+
+#[cfg(not(target_os = "linux"))]
+fn die_with_parent(_command: &mut Command) {}
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use std::os::unix::fs::PermissionsExt;
 
+    // Prints an output that the parser accepts, for the circuit named in $title.
+    const ANSWER: &str = "answer() {\n  echo \"Circuit: $1\"\n  echo '  Measurements for Transient Analysis'\n  \
+                          echo 'd                   =  1.000000e-10'\n  echo 'Total analysis time (seconds) = 0.1'\n}\n\
+                          title=$(head -n 1 deck.sp | tr A-Z a-z)";
+
     fn fake_ngspice(dir: &Path, body: &str) -> PathBuf {
         let path = dir.join("ngspice");
         fs::write(
             &path,
-            format!("#!/bin/sh\nif [ \"$1\" = -v ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\n{body}\n"),
+            format!(
+                "#!/bin/sh\nif [ \"$1\" = -v ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\n{ANSWER}\n{body}\n"
+            ),
         )
         .unwrap();
         fs::set_permissions(&path, fs::Permissions::from_mode(0o755)).unwrap();
         path
     }
 
-    fn runner(dir: &Path, ngspice: &Path) -> Runner {
+    fn fake_kit(dir: &Path) {
+        let osdi = kit::osdi_dir(dir);
+        fs::create_dir_all(&osdi).unwrap();
+        fs::write(osdi.join("psp103.osdi"), "compiled model").unwrap();
         fs::write(dir.join("spiceinit"), "* init\n").unwrap();
-        Runner::new(ngspice, dir, &dir.join("spiceinit"), "models".into(), &dir.join("build"), 1).unwrap()
+    }
+
+    fn runner_with(dir: &Path, ngspice: &Path, workers: usize) -> Result<Runner> {
+        fake_kit(dir);
+        Runner::new(ngspice, dir, &dir.join("spiceinit"), "models".into(), &dir.join("build"), workers)
+    }
+
+    fn runner(dir: &Path, ngspice: &Path) -> Runner {
+        runner_with(dir, ngspice, 1).unwrap()
+    }
+
+    fn named(name: &str, title: &str) -> Deck {
+        Deck {
+            name: name.into(),
+            text: format!("{title}\n.end\n"),
+            files: vec![],
+            includes: vec![],
+            required: vec!["d".into()],
+            optional: vec![],
+        }
     }
 
     fn deck() -> Deck {
-        Deck { name: "t".into(), text: "* t\n.end\n".into(), files: vec![], includes: vec![], required: vec!["d".into()], optional: vec![] }
+        named("t", "* t")
+    }
+
+    fn expect_error<T: std::fmt::Debug>(result: &Result<T>, pieces: &[&str]) {
+        let message = match result {
+            Ok(value) => panic!("accepted: {value:?}"),
+            Err(error) => &error.0,
+        };
+        eprintln!("  rejected: {message}");
+        for piece in pieces {
+            assert!(message.contains(piece), "{piece:?} missing from: {message}");
+        }
+    }
+
+    fn runs(count_file: &Path) -> usize {
+        fs::read_to_string(count_file).map(|text| text.lines().count()).unwrap_or(0)
     }
 
     #[test]
@@ -176,17 +370,218 @@ mod tests {
     fn missing_ngspice_fails() {
         eprintln!("pool: a missing ngspice is an error");
         let dir = tempfile::tempdir().unwrap();
-        fs::write(dir.path().join("spiceinit"), "* init\n").unwrap();
+        fake_kit(dir.path());
         let missing = dir.path().join("no-ngspice");
         assert!(Runner::new(&missing, dir.path(), &dir.path().join("spiceinit"), "m".into(), dir.path(), 1).is_err());
     }
 
     #[test]
     fn worker_count_is_bounded() {
-        eprintln!("pool: three workers are refused");
+        eprintln!("pool: zero and three workers are refused, one and two accepted");
         let dir = tempfile::tempdir().unwrap();
         let ngspice = fake_ngspice(dir.path(), "exit 0");
-        fs::write(dir.path().join("spiceinit"), "* init\n").unwrap();
-        assert!(Runner::new(&ngspice, dir.path(), &dir.path().join("spiceinit"), "m".into(), dir.path(), 3).is_err());
+        for (workers, accepted) in [(0, false), (1, true), (2, true), (3, false)] {
+            eprintln!("  {workers} workers");
+            let result = runner_with(dir.path(), &ngspice, workers);
+            assert_eq!(result.is_ok(), accepted, "{workers} workers");
+            if !accepted {
+                expect_error(&result.map(|_| ()), &[&format!("not {workers}")]);
+            }
+        }
+    }
+
+    #[test]
+    fn clean_run_is_cached_and_read_back() {
+        eprintln!("pool: an accepted output is simulated once and then taken from the cache");
+        let dir = tempfile::tempdir().unwrap();
+        let count = dir.path().join("count");
+        let ngspice = fake_ngspice(dir.path(), &format!("echo run >> {}\nanswer \"$title\"", count.display()));
+        let r = runner(dir.path(), &ngspice);
+        for _ in 0..2 {
+            let output = r.run(&deck()).unwrap();
+            assert_eq!(output.values["d"], 1e-10);
+        }
+        assert_eq!(runs(&count), 1);
+        assert_eq!(r.hits.load(Ordering::Relaxed), 1);
+    }
+
+    #[test]
+    fn one_output_for_two_decks_fails() {
+        eprintln!("pool: the output of deck a served to deck b is refused, naming b and the title found");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer '* deck a'");
+        let r = runner(dir.path(), &ngspice);
+        let outputs = r.run_all(&[named("a", "* Deck A"), named("b", "* Deck B")]);
+        assert!(outputs[0].is_ok(), "{:?}", outputs[0]);
+        expect_error(&outputs[1], &["deck b", "circuit `* deck a`", "`* Deck B`"]);
+        assert!(r.cache.get(&r.key(&named("b", "* Deck B")).unwrap()).unwrap().is_none());
+    }
+
+    #[test]
+    fn swapped_outputs_fail() {
+        eprintln!("pool: two decks given each other's output both fail");
+        let dir = tempfile::tempdir().unwrap();
+        let body = "if [ \"$title\" = '* deck a' ]; then answer '* deck b'; else answer '* deck a'; fi";
+        let ngspice = fake_ngspice(dir.path(), body);
+        let r = runner(dir.path(), &ngspice);
+        let outputs = r.run_all(&[named("a", "* deck a"), named("b", "* deck b")]);
+        expect_error(&outputs[0], &["deck a", "`* deck b`"]);
+        expect_error(&outputs[1], &["deck b", "`* deck a`"]);
+    }
+
+    #[test]
+    fn output_without_circuit_line_fails() {
+        eprintln!("pool: an output with no Circuit: line is refused");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer \"$title\" | grep -v '^Circuit:'");
+        let r = runner(dir.path(), &ngspice);
+        expect_error(&r.run(&deck()), &["Circuit:"]);
+    }
+
+    #[test]
+    fn cache_entry_of_another_deck_fails() {
+        eprintln!("pool: a cache entry whose circuit is another deck's is refused on a hit");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer \"$title\"");
+        let r = runner(dir.path(), &ngspice);
+        let (a, b) = (named("a", "* deck a"), named("b", "* deck b"));
+        r.run(&a).unwrap();
+        let entry = r.cache.entry(&r.key(&a).unwrap()).join("result.txt");
+        let target = r.cache.entry(&r.key(&b).unwrap());
+        fs::create_dir_all(&target).unwrap();
+        fs::copy(entry, target.join("result.txt")).unwrap();
+        expect_error(&r.run(&b), &["deck b", "`* deck a`", "cache entry"]);
+    }
+
+    #[test]
+    fn shared_titles_are_refused() {
+        eprintln!("pool: two different decks with one title, also in another case, are refused before any run");
+        let dir = tempfile::tempdir().unwrap();
+        let count = dir.path().join("count");
+        let ngspice = fake_ngspice(dir.path(), &format!("echo run >> {}\nanswer \"$title\"", count.display()));
+        let r = runner(dir.path(), &ngspice);
+        let mut second = named("b", "* Deck A");
+        second.text.push_str("* other\n");
+        let outputs = r.run_all(&[named("a", "* deck a"), second]);
+        for output in &outputs {
+            expect_error(output, &["decks a and b share the title"]);
+        }
+        assert_eq!(runs(&count), 0);
+        assert!(check_titles(&[named("a", "* deck a"), named("b", "* deck b")]).is_ok());
+        assert!(check_titles(&[named("a", "\n* deck a")]).is_err());
+    }
+
+    #[test]
+    fn refused_output_is_not_cached() {
+        eprintln!("pool: an output the reader refuses leaves no entry and is simulated again; a hit goes through the reader");
+        let dir = tempfile::tempdir().unwrap();
+        let count = dir.path().join("count");
+        let ngspice = fake_ngspice(dir.path(), &format!("echo run >> {}\nanswer \"$title\"", count.display()));
+        let r = runner(dir.path(), &ngspice);
+        let decks = [deck()];
+        let key = r.key(&decks[0]).unwrap();
+        let refuse = |_: usize, _: &SpiceOutput| -> Result<f64> { fail!("reader refuses") };
+        let accept = |_: usize, output: &SpiceOutput| -> Result<f64> { Ok(output.values["d"]) };
+
+        for attempt in 1..=2 {
+            let outputs = r.run_all_read(&decks, refuse);
+            expect_error(&outputs[0], &["reader refuses", "run folder"]);
+            assert!(r.cache.get(&key).unwrap().is_none());
+            assert_eq!(runs(&count), attempt);
+        }
+
+        assert_eq!(r.run_all_read(&decks, accept)[0], Ok(1e-10));
+        assert_eq!(runs(&count), 3);
+        assert!(r.cache.get(&key).unwrap().is_some());
+        let outputs = r.run_all_read(&decks, refuse);
+        expect_error(&outputs[0], &["reader refuses", "cache entry"]);
+        assert_eq!(r.run_all_read(&decks, accept)[0], Ok(1e-10));
+        assert_eq!(runs(&count), 3);
+    }
+
+    #[test]
+    fn repeated_deck_runs_in_own_folders() {
+        eprintln!("pool: two copies of one deck on two workers both succeed, each in its own run folder");
+        let dir = tempfile::tempdir().unwrap();
+        let log = dir.path().join("folders");
+        // Each copy waits a bounded number of rounds for the other, so that both run at once.
+        let body = format!(
+            "pwd >> {log}\nfor round in $(seq 50); do [ $(wc -l < {log}) -ge 2 ] && break; sleep 0.1; done\nanswer \"$title\"",
+            log = log.display()
+        );
+        let ngspice = fake_ngspice(dir.path(), &body);
+        let r = runner_with(dir.path(), &ngspice, 2).unwrap();
+        let outputs = r.run_all(&[deck(), deck()]);
+        for output in &outputs {
+            assert!(output.is_ok(), "{output:?}");
+        }
+        let text = fs::read_to_string(&log).unwrap();
+        let folders: Vec<&str> = text.lines().collect();
+        eprintln!("  folders: {folders:?}");
+        assert_eq!(folders.len(), 2);
+        assert_ne!(folders[0], folders[1]);
+        for folder in folders {
+            assert!(Path::new(folder).join("output.txt").is_file(), "{folder}");
+        }
+    }
+
+    #[test]
+    fn key_follows_osdi_and_binary() {
+        eprintln!("pool: an emptied psp103.osdi, and another binary with the same version line, change the key");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer \"$title\"");
+        let base = runner(dir.path(), &ngspice).key(&deck()).unwrap();
+        assert_eq!(base, runner(dir.path(), &ngspice).key(&deck()).unwrap());
+
+        let other = dir.path().join("other");
+        fs::create_dir_all(&other).unwrap();
+        let copy = fake_ngspice(&other, "answer \"$title\"\n# another build");
+        let r = runner(dir.path(), &copy);
+        assert_eq!(r.ngspice_version, "ngspice-45 : Circuit level simulation program");
+        assert_ne!(base, r.key(&deck()).unwrap());
+
+        let r = runner(dir.path(), &ngspice);
+        fs::write(kit::osdi_dir(dir.path()).join("psp103.osdi"), "").unwrap();
+        let emptied = Runner::new(&ngspice, dir.path(), &dir.path().join("spiceinit"), "models".into(), &dir.path().join("build"), 1);
+        assert_ne!(r.key(&deck()).unwrap(), emptied.unwrap().key(&deck()).unwrap());
+
+        fs::remove_dir_all(kit::osdi_dir(dir.path())).unwrap();
+        let missing = Runner::new(&ngspice, dir.path(), &dir.path().join("spiceinit"), "models".into(), &dir.path().join("build"), 1);
+        expect_error(&missing.map(|_| ()), &["osdi"]);
+    }
+
+    #[test]
+    fn ngspice_on_path_is_resolved() {
+        eprintln!("pool: a bare name is found on PATH and a missing one is an error");
+        let found = resolve(Path::new("sh")).unwrap();
+        assert!(found.is_absolute() && found.is_file(), "{}", found.display());
+        expect_error(&resolve(Path::new("no-such-ngspice-here")), &["no-such-ngspice-here", "PATH"]);
+    }
+
+    #[test]
+    fn file_errors_name_their_path() {
+        eprintln!("pool: a build, run or cache folder under a regular file fails naming the path");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer \"$title\"");
+        fake_kit(dir.path());
+        let blocker = dir.path().join("plain-file");
+        fs::write(&blocker, "x").unwrap();
+        let build = blocker.join("build");
+        let result = Runner::new(&ngspice, dir.path(), &dir.path().join("spiceinit"), "m".into(), &build, 1);
+        expect_error(&result.map(|_| ()), &[&build.join("cache").display().to_string()]);
+
+        let missing = dir.path().join("no-spiceinit");
+        let result = Runner::new(&ngspice, dir.path(), &missing, "m".into(), &dir.path().join("build"), 1);
+        expect_error(&result.map(|_| ()), &[&missing.display().to_string()]);
+
+        let r = runner(dir.path(), &ngspice);
+        fs::write(&r.runs_dir, "x").unwrap();
+        let key = r.key(&deck()).unwrap();
+        expect_error(&r.run(&deck()), &[&r.runs_dir.join(&key).display().to_string()]);
+
+        fs::remove_file(&r.runs_dir).unwrap();
+        fs::remove_dir_all(&r.cache.dir).unwrap();
+        fs::write(&r.cache.dir, "x").unwrap();
+        expect_error(&r.run(&deck()), &[&r.cache.dir.display().to_string()]);
     }
 }

@@ -11,6 +11,15 @@ use nom::{IResult, Parser};
 
 use crate::error::{Error, Result};
 
+/// Version of this parser, part of every cache key. Bump it with every change to what is accepted
+/// or read.
+pub const PARSER_VERSION: u32 = 2;
+
+/// Greatest difference between a printed delay and its printed targ less trig, relative to the
+/// larger of targ and trig. Each of the three is printed to seven significant digits, so their
+/// roundings add up to at most 2e-6 of the larger.
+pub const DELAY_TOLERANCE: f64 = 3e-6;
+
 pub struct Expect<'a> {
     pub deck: &'a str,
     pub required: &'a [String],
@@ -24,12 +33,20 @@ pub struct SpiceOutput {
     pub analysis_seconds: Option<f64>,
 }
 
+/// One parsed output with the title that ngspice printed on its `Circuit:` line
+#[derive(Debug, Clone, PartialEq)]
+pub struct Parsed {
+    pub circuit: String,
+    pub output: SpiceOutput,
+}
+
 type Res<'a, T> = IResult<&'a str, T>;
 
 #[derive(Debug, Clone, PartialEq)]
 enum Kind<'a> {
     Blank,
     Plain,
+    Circuit(&'a str),
     TableTitle,
     TitleRule,
     TableHead,
@@ -95,6 +112,10 @@ const FAILURE_WORDS: &[&str] = &[
 ];
 
 pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
+    parse_run(text, expect).map(|parsed| parsed.output)
+}
+
+pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
     let deck = expect.deck;
     if text.trim().is_empty() {
         crate::fail!("{deck}: ngspice output is empty");
@@ -117,6 +138,7 @@ pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
     let mut failed_lines: BTreeMap<String, usize> = BTreeMap::new();
     let mut table = Table::Outside;
     let mut measuring = false;
+    let mut circuit: Option<&str> = None;
 
     // walk the lines in order
     let mut index = 0;
@@ -140,6 +162,12 @@ pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
 
         match &kinds[index] {
             Kind::Blank | Kind::Plain | Kind::TableTitle | Kind::TitleRule | Kind::TableHead | Kind::HeadRule | Kind::NodeRow => {}
+            Kind::Circuit(title) => {
+                if circuit.is_some() || measuring {
+                    return Err(unexpected());
+                }
+                circuit = Some(title);
+            }
             Kind::MeasureHeader => measuring = true,
             Kind::AnalysisTime(seconds) => {
                 if output.analysis_seconds.is_some() {
@@ -159,6 +187,7 @@ pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
                         return Err(line_error(deck, number, &reason, line));
                     }
                 }
+                check_difference(extras, reading).map_err(|reason| line_error(deck, number, &format!("{name} {reason}"), line))?;
                 if let Some(first) = value_lines.get(&name) {
                     let reason = format!("{name} is printed again (first on line {first})");
                     return Err(line_error(deck, number, &reason, line));
@@ -212,6 +241,9 @@ pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
     }
 
     // check the run reached its end
+    let Some(circuit) = circuit else {
+        crate::fail!("{deck}: output has no \"Circuit:\" line, so it cannot be tied to its deck");
+    };
     if output.analysis_seconds.is_none() {
         crate::fail!("{deck}: output ends before \"Total analysis time\", so the run did not finish");
     }
@@ -230,7 +262,21 @@ pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
         crate::fail!("{deck}: optional measurement neither printed a value nor failed: {}", silent.join(", "));
     }
 
-    Ok(output)
+    Ok(Parsed { circuit: circuit.to_string(), output })
+}
+
+// A delay must equal its own targ less trig, so that a value that lost digits is caught.
+fn check_difference(extras: &[(&str, &str)], value: f64) -> std::result::Result<(), String> {
+    let find = |key: &str| extras.iter().find(|(k, _)| *k == key).and_then(|(_, v)| finite(v));
+    let (Some(targ), Some(trig)) = (find("targ"), find("trig")) else {
+        return Ok(());
+    };
+    let difference = value - (targ - trig);
+    let limit = DELAY_TOLERANCE * targ.abs().max(trig.abs());
+    if difference.abs() > limit {
+        return Err(format!("is {value:e}, but targ less trig is {:e}", targ - trig));
+    }
+    Ok(())
 }
 
 fn lower_all(names: &[String]) -> BTreeSet<String> {
@@ -263,6 +309,9 @@ fn classify(line: &str) -> Kind<'_> {
     let trimmed = line.trim_end_matches(' ');
     if trimmed.is_empty() {
         return Kind::Blank;
+    }
+    if let Some(title) = line.strip_prefix("Circuit: ") {
+        return Kind::Circuit(title);
     }
     // header, progress and summary lines
     if FIXED_LINES.contains(&trimmed) || is_plain(trimmed) {
@@ -324,7 +373,6 @@ fn number(input: &str) -> Res<'_, f64> {
 }
 
 fn is_plain(line: &str) -> bool {
-    let circuit = (tag("Circuit:"), rest);
     let temperature = (tag("Doing analysis at TEMP ="), space1, number, tag(" and TNOM ="), space1, number);
     let rows = (tag("No. of Data Rows :"), space1, digit1);
     let elapsed = (tag("Total elapsed time (seconds) ="), space1, number);
@@ -339,8 +387,7 @@ fn is_plain(line: &str) -> bool {
     let progress = || many1((tag(" Reference value :"), space1, number, char('\r')));
     // A DC sweep that steps gmin at a flip prints the note on the progress line
     let progress_then_note = (progress(), verify(rest, |note: &str| FIXED_LINES.contains(&note)));
-    whole(line, circuit)
-        || whole(line, temperature)
+    whole(line, temperature)
         || whole(line, rows)
         || whole(line, elapsed)
         || whole(line, memory)
@@ -477,6 +524,74 @@ mod tests {
         assert_eq!(output.values["drps"], 193.198);
         assert!(output.not_reached.is_empty());
         assert_eq!(output.analysis_seconds, Some(0.518581));
+    }
+
+    #[test]
+    fn circuit_line_is_recorded() {
+        eprintln!("the Circuit: line is kept as ngspice printed it");
+        let required = names(TRAN_MEASURES);
+        let parsed = parse_run(&case("tran_clean.out"), &Expect { deck: "tran_clean", required: &required, optional: &[] }).unwrap();
+        assert_eq!(parsed.circuit, "* sg13g2_dfrbp_1 clock to q, tt corner");
+        let required = names(DC_MEASURES);
+        let optional = names(&["vq_sw"]);
+        let parsed = parse_run(&case("dc_sweep.out"), &Expect { deck: "dc_sweep", required: &required, optional: &optional }).unwrap();
+        assert_eq!(parsed.circuit, "* sg13g2_dfrbp_1 d input transfer, tt corner");
+    }
+
+    #[test]
+    fn missing_circuit_line() {
+        eprintln!("output without its Circuit: line");
+        let text = case("tran_clean.out");
+        let number = line_of(&text, "Circuit:");
+        let text: String = text.split_inclusive('\n').enumerate().filter(|(index, _)| index + 1 != number).map(|(_, line)| line).collect();
+        expect_error(parse_tran(&text, &[]), "tran_clean", &["no \"Circuit:\" line"]);
+    }
+
+    #[test]
+    fn circuit_line_twice_or_late() {
+        eprintln!("a second Circuit: line, and one among the measurements");
+        let again = "Circuit: * sg13g2_dfrbp_1 clock to q, ff corner";
+        let (text, number) = insert_before(&case("tran_clean.out"), "Doing analysis", again);
+        expect_line_error(parse_tran(&text, &[]), "tran_clean", number, again);
+
+        let text = case("tran_clean.out");
+        let first = line_of(&text, "Circuit:");
+        let moved: String = text.split_inclusive('\n').enumerate().filter(|(index, _)| index + 1 != first).map(|(_, line)| line).collect();
+        let (moved, number) = insert_before(&moved, "qnfall", "Circuit: * sg13g2_dfrbp_1 clock to q, tt corner");
+        expect_line_error(parse_tran(&moved, &[]), "tran_clean", number, "Circuit:");
+    }
+
+    #[test]
+    fn delay_against_targ_less_trig() {
+        eprintln!("delay 2.9e-6 of the larger of targ and trig off passes, 3.1e-6 off fails, either side, either order");
+        // targ less trig is 1e-9 and the larger end is 2e-9, so the limit is 6e-15 s
+        for (targ, trig, delay) in [("2.000000e-09", "1.000000e-09", 1e-9), ("1.000000e-09", "2.000000e-09", -1e-9)] {
+            for sign in [1.0, -1.0] {
+                for (off, accepted) in [(5.8e-15, true), (6.2e-15, false)] {
+                    let value = delay + sign * off;
+                    let line = format!("dr                  =  {value:.8e} targ=  {targ} trig=  {trig}");
+                    let (text, number) = replace_line(&case("tran_clean.out"), "dr   ", &line);
+                    let result = parse_tran(&text, &[]);
+                    if accepted {
+                        assert_eq!(result.unwrap().values["dr"], value, "{line}");
+                    } else {
+                        expect_line_error(result, "tran_clean", number, &line);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn delay_that_lost_digits() {
+        eprintln!("delay printed as 3.905000e-01 where targ less trig is 3.905e-10");
+        let bad = "dr                  =  3.905000e-01 targ=  2.415500e-09 trig=  2.025000e-09";
+        let (text, number) = replace_line(&case("tran_clean.out"), "dr   ", bad);
+        expect_line_error(parse_tran(&text, &[]), "tran_clean", number, "targ less trig is 3.905");
+
+        let good = "dr                  =  3.905000e-10 targ=  2.415500e-09 trig=  2.025000e-09";
+        let (text, _) = replace_line(&case("tran_clean.out"), "dr   ", good);
+        assert_eq!(parse_tran(&text, &[]).unwrap().values["dr"], 3.905e-10);
     }
 
     #[test]

@@ -193,7 +193,16 @@ pub fn sweep_deck(description: &Description, subckt: &Subckt, corner: &Corner, c
         required.push(format!("end{i}"));
     }
 
-    let title = format!("{} threshold at {}: {} swept from {}", description.name, corner.name, case.label(), case.held() as u8);
+    // Name the loop levels in the title, because two decks of one case can differ only in them
+    let loop_levels: Vec<String> = case.nodes.iter().map(|(node, high)| format!("{node}={}", *high as u8)).collect();
+    let title = format!(
+        "{} threshold at {}: {} swept from {}, loop {}",
+        description.name,
+        corner.name,
+        case.label(),
+        case.held() as u8,
+        loop_levels.join(" ")
+    );
     let mut values = BTreeMap::new();
     values.insert("title", title);
     values.insert("section", corner.section.clone());
@@ -363,18 +372,23 @@ pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner,
             plans.push(plan);
         }
     }
-    let outputs = runner.run_all(&decks);
+    let keys = decks.iter().map(|deck| runner.key(deck)).collect::<Result<Vec<_>>>()?;
+    let outputs = runner.run_all_read(&decks, |index, output| {
+        let deck = &decks[index];
+        let Some(analysis) = output.analysis_seconds else {
+            fail!("deck {}: no analysis time in its output", deck.name);
+        };
+        Ok((read_sweep(&plans[index], output, &deck.name, &keys[index][..12])?, analysis))
+    });
     let mut rows = Vec::new();
     let mut errors = Vec::new();
     let mut seconds = 0.0;
-    for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
-        let run = runner.key(deck)?;
-        match output.and_then(|o| read_sweep(plan, &o, &deck.name, &run[..12]).map(|s| (s, o.analysis_seconds))) {
-            Ok((sweep, Some(analysis))) => {
+    for output in outputs {
+        match output {
+            Ok((sweep, analysis)) => {
                 seconds += analysis;
                 rows.extend(rows_of(&sweep, &description.name, &corner.name));
             }
-            Ok((_, None)) => errors.push(format!("deck {}: no analysis time in its output", deck.name)),
             Err(e) => errors.push(e.0),
         }
     }
@@ -618,5 +632,39 @@ mod tests {
             deck.text
         );
         assert_eq!(deck.optional, ["first0", "last0"]);
+    }
+
+    #[test]
+    fn sweep_title_carries_the_loop_levels() {
+        eprintln!("threshold: one case swept from its own loop levels and from inverted ones gets two titles");
+        let subckt = Subckt {
+            name: "sg13g2_dfrbp_1".into(),
+            ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
+            devices: vec![],
+            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
+            file: "t.sp".into(),
+            line: 1,
+            pininfo: None,
+        };
+        let corner = Corner {
+            name: "nominal".into(),
+            section: "mos_tt".into(),
+            supply_ratio: 1.0,
+            vdd: 1.2,
+            temperature: 25.0,
+            extrapolated: false,
+        };
+        let good = case("CLK", "clk1_q1", &[]);
+        let mut wrong = good.clone();
+        for level in wrong.nodes.values_mut() {
+            *level = !*level;
+        }
+        let nodes = ["clkneg".to_string()];
+        let decks: Vec<Deck> = [&good, &wrong].iter().map(|c| sweep_deck(&dfrbp(), &subckt, &corner, c, &nodes).unwrap().0).collect();
+        let titles: Vec<&str> = decks.iter().map(|d| d.text.lines().next().unwrap()).collect();
+        eprintln!("threshold: {titles:?}");
+        assert!(titles[0].starts_with("* sg13g2_dfrbp_1 threshold at nominal: CLK clk1_q1 CLK=1 D=0 RESET_B=1 swept from 1, loop "));
+        assert!(titles[0].contains("net2=0") && titles[1].contains("net2=1"), "{titles:?}");
+        crate::pool::check_titles(&decks).unwrap();
     }
 }

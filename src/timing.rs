@@ -477,16 +477,20 @@ impl Characteriser<'_> {
             decks.push(deck);
             plans.push(plan);
         }
-        let outputs = self.runner.run_all(&decks);
+        let outputs = self.runner.run_all_read(&decks, |index, output| {
+            let deck = &decks[index];
+            let Some(seconds) = output.analysis_seconds else {
+                fail!("deck {}: no analysis time in its output", deck.name);
+            };
+            let mut result = read_point(&plans[index], output, &deck.name)?;
+            result.analysis_seconds = seconds;
+            Ok(result)
+        });
         let mut results = Vec::new();
         let mut errors = Vec::new();
-        for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
-            match output.and_then(|o| read_point(plan, &o, &deck.name).map(|r| (r, o.analysis_seconds))) {
-                Ok((mut r, Some(seconds))) => {
-                    r.analysis_seconds = seconds;
-                    results.push(r)
-                }
-                Ok((_, None)) => errors.push(format!("deck {}: no analysis time in its output", deck.name)),
+        for output in outputs {
+            match output {
+                Ok(result) => results.push(result),
                 Err(e) => errors.push(e.0),
             }
         }

@@ -480,17 +480,22 @@ pub fn verify(
             plans.push(plan);
         }
     }
-    let outputs = runner.run_all(&decks);
+    let outputs = runner.run_all_read(&decks, |index, output| {
+        let deck = &decks[index];
+        let Some(analysis) = output.analysis_seconds else {
+            fail!("deck {}: no analysis time in its output", deck.name);
+        };
+        Ok((read_ramp(&plans[index], output, &deck.name)?, analysis))
+    });
     let mut references = Vec::new();
     let mut errors = Vec::new();
     let mut seconds = 0.0;
-    for ((deck, plan), output) in decks.iter().zip(&plans).zip(outputs) {
-        match output.and_then(|o| read_ramp(plan, &o, &deck.name).map(|r| (r, o.analysis_seconds))) {
-            Ok((r, Some(analysis))) => {
+    for output in outputs {
+        match output {
+            Ok((reference, analysis)) => {
                 seconds += analysis;
-                references.push(r);
+                references.push(reference);
             }
-            Ok((_, None)) => errors.push(format!("deck {}: no analysis time in its output", deck.name)),
             Err(e) => errors.push(e.0),
         }
     }
@@ -721,5 +726,41 @@ mod tests {
             }
         }
         assert!(read_liberty("library (t) {", "t", &dfrbp()).is_err());
+    }
+
+    #[test]
+    fn deck_titles_tell_every_deck_apart() {
+        eprintln!("verify: threshold and reference titles of every case at two corners differ, also ignoring case");
+        let description = dfrbp();
+        let ports: Vec<String> = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        let subckt = Subckt {
+            name: "sg13g2_dfrbp_1".into(),
+            ports: ports.clone(),
+            devices: vec![],
+            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
+            file: "t.sp".into(),
+            line: 1,
+            pininfo: None,
+        };
+        let nodes = vec!["net2".to_string()];
+        let mut decks = Vec::new();
+        for (name, section, vdd) in [("nominal", "mos_tt", 1.2), ("fast", "mos_ff", 1.32)] {
+            let corner =
+                Corner { name: name.into(), section: section.into(), supply_ratio: vdd / 1.2, vdd, temperature: 25.0, extrapolated: false };
+            for pin in &description.inputs {
+                for case in description.cases(pin).unwrap() {
+                    decks.push(crate::threshold::sweep_deck(&description, &subckt, &corner, &case, &nodes).unwrap().0);
+                    decks.push(ramp_deck(&description, &ports, Path::new("cell.sp"), &corner, &case, &nodes).unwrap().0);
+                }
+            }
+        }
+        let mut titles = std::collections::BTreeSet::new();
+        for deck in &decks {
+            let title = deck.text.lines().next().unwrap();
+            assert!(titles.insert(title.to_ascii_lowercase()), "{} repeats the title {title}", deck.name);
+        }
+        eprintln!("verify: {} titles, such as `{}`", titles.len(), decks[1].text.lines().next().unwrap());
+        assert!(decks.len() > 4);
+        crate::pool::check_titles(&decks).unwrap();
     }
 }
