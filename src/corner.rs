@@ -160,6 +160,34 @@ mod tests {
         assert!(err.0.contains("mos_xx"), "{err}");
     }
 
+    fn entry(supply_ratio: &str, temperature: &str) -> String {
+        format!("[[corner]]\nname = \"x\"\nsection = \"mos_tt\"\nsupply_ratio = {supply_ratio}\ntemperature = {temperature}\n")
+    }
+
+    #[test]
+    fn supply_ratio_just_inside_and_outside_its_range() {
+        eprintln!("corner: supply ratios just inside (0, 3) pass, at or past either end or NaN fail");
+        for ratio in ["0.001", "2.999"] {
+            assert!(parse_corners(&entry(ratio, "25"), "t").is_ok(), "refused {ratio}");
+        }
+        for ratio in ["0.0", "-0.001", "3.0", "3.001", "nan", "inf"] {
+            let err = parse_corners(&entry(ratio, "25"), "t").unwrap_err();
+            assert!(err.0.contains("supply_ratio"), "{ratio}: {err}");
+        }
+    }
+
+    #[test]
+    fn temperature_just_inside_and_outside_its_range() {
+        eprintln!("corner: temperatures at -55 C and 175 C pass, 0.1 C past either end or NaN fail");
+        for temperature in ["-55", "-54.9", "175", "174.9"] {
+            assert!(parse_corners(&entry("1.0", temperature), "t").is_ok(), "refused {temperature}");
+        }
+        for temperature in ["-55.1", "175.1", "nan", "-inf"] {
+            let err = parse_corners(&entry("1.0", temperature), "t").unwrap_err();
+            assert!(err.0.contains("temperature"), "{temperature}: {err}");
+        }
+    }
+
     #[test]
     fn garbled_corner_files_fail() {
         eprintln!("corner: garbled or incomplete corner files fail");

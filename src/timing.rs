@@ -16,12 +16,14 @@ use crate::logic;
 use crate::pool::Runner;
 use crate::spice_output::SpiceOutput;
 
-/// Refinement bounds: a midpoint joins the table where bilinear interpolation misses it by more
+/// Refinement bounds: a cell is split where bilinear interpolation misses its centre by more
 /// than the larger of these.
 pub const REFINE_PERCENT: f64 = 2.0;
 pub const REFINE_PS: f64 = 1.0;
 pub const MAX_POINTS_AXIS: usize = 12;
 pub const MAX_ROUNDS: usize = 8;
+/// Share of the refinement bound, missed at a cell's lower load edge, that splits the load axis
+const LOAD_SPLIT_SHARE: f64 = 0.5;
 
 /// Lookup-table template of the kit whose index starts the grid
 pub const KIT_TEMPLATE: &str = "TIMING_DELAY_7x7ds1";
@@ -71,7 +73,7 @@ pub fn read_template_index(text: &str, template: &str, source: &str) -> Result<I
     let (_, slews) = index_line("index_1").parse(body).map_err(|_| Error(format!("{source}:{line}: {head} has no readable index_1")))?;
     let (_, loads) = index_line("index_2").parse(body).map_err(|_| Error(format!("{source}:{line}: {head} has no readable index_2")))?;
     for axis in [&slews, &loads] {
-        if axis.windows(2).any(|w| w[1] <= w[0]) || axis[0] <= 0.0 {
+        if axis.iter().any(|v| !v.is_finite()) || axis[0] <= 0.0 || axis.windows(2).any(|w| w[1] <= w[0]) {
             fail!("{source}:{line}: {head} has an index that is not positive and increasing");
         }
     }
@@ -223,6 +225,11 @@ pub fn point_deck(
     load: f64,
     with_capacitance: bool,
 ) -> Result<(Deck, PointPlan)> {
+    for (name, value, unit) in [("slew", slew, "ns"), ("load", load, "pF")] {
+        if !(value.is_finite() && value > 0.0) {
+            fail!("{} at {}: {name} {value} {unit} must be finite and positive", description.name, corner.name);
+        }
+    }
     let events = description.timing_events()?;
     let vdd = corner.vdd;
     let plan = schedule(description, &events, slew, mid_slew, load, vdd, header);
@@ -388,8 +395,50 @@ fn value(output: &SpiceOutput, name: &str, deck: &str) -> Result<f64> {
     output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}")))
 }
 
-/// Turn one deck's measurements into table values. Where an arc edge is measured in several side
-/// states, the slowest delay is kept together with its transition.
+/// Keep the slower of two measured edges that feed one table, with its own transition.
+fn keep_slowest(slowest: &mut BTreeMap<TableKey, (f64, f64)>, key: &TableKey, delay: f64, transition: f64, deck: &str) -> Result<()> {
+    if !(delay.is_finite() && transition.is_finite()) {
+        fail!(
+            "deck {deck}: {} to {} {} delay {delay} ns and transition {transition} ns cannot be compared",
+            key.related,
+            key.output,
+            key.edge
+        );
+    }
+    match slowest.get(key) {
+        Some(&(kept, _)) if kept >= delay => {}
+        _ => {
+            slowest.insert(key.clone(), (delay, transition));
+        }
+    }
+    Ok(())
+}
+
+/// Capacitance of an input from the charge its source delivers over one ramp, in pF. ngspice
+/// counts a source's current positive into its + terminal, so a rising ramp that charges the pin
+/// gives a negative integral and a falling ramp a positive one.
+pub fn charge_capacitance(charge: f64, edge: &str, vdd: f64, instances: usize) -> Result<f64> {
+    let drawn = match edge {
+        "rise" => -charge,
+        "fall" => charge,
+        _ => fail!("charge edge {edge} is not rise or fall"),
+    };
+    if !(drawn.is_finite() && drawn > 0.0) {
+        fail!("charge {charge:e} C on a {edge} ramp has the wrong sign or is zero, so the pin would give charge back");
+    }
+    if !(vdd > 0.0 && instances > 0) {
+        fail!("charge over {vdd} V and {instances} instances gives no capacitance");
+    }
+
+    // Every instance draws from the same source
+    Ok(drawn / vdd / instances as f64 * 1e12)
+}
+
+/// Turn one deck's measurements into table values. Every output is checked at its rail before
+/// each step. Each measured edge feeds every table key that `arc_keys` gives it. A key carries
+/// its `when` condition, so the clear arc with CLK high and with CLK low fill tables of their own,
+/// each from its own edge. Where several measured edges feed one key, the slowest delay is kept
+/// with its own transition.
 pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<PointResult> {
     let mut result = PointResult::default();
     let mut slowest: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
@@ -398,7 +447,7 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
             PlanItem::Level { name, output: pin, expect_high, step } => {
                 let v = value(output, name, deck)?;
                 let target = if *expect_high { plan.vdd } else { 0.0 };
-                if (v - target).abs() > LEVEL_SHARE * plan.vdd {
+                if !((v - target).abs() <= LEVEL_SHARE * plan.vdd) {
                     fail!(
                         "deck {deck}: {pin} is at {v:.3} V before step {} where the sequence expects {}; the cell is in the wrong state",
                         step + 1,
@@ -409,20 +458,20 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
             PlanItem::Arc { delay, transition, keys } => {
                 let d = value(output, delay, deck)? * 1e9;
                 let t = value(output, transition, deck)? * 1e9;
-                if !(d > 0.0 && t > 0.0) {
-                    fail!("deck {deck}: {delay} = {d} ns and {transition} = {t} ns must be positive");
+                for (name, v) in [(delay, d), (transition, t)] {
+                    if !(v.is_finite() && v > 0.0) {
+                        fail!("deck {deck}: {name} = {v} ns must be finite and positive");
+                    }
                 }
                 for key in keys {
-                    let entry = slowest.entry(key.clone()).or_insert((d, t));
-                    if d > entry.0 {
-                        *entry = (d, t);
-                    }
+                    keep_slowest(&mut slowest, key, d, t, deck)?;
                 }
             }
             PlanItem::Charge { name, pin, edge } => {
                 let q = value(output, name, deck)?;
-                // Every instance draws from the same source
-                result.charge_capacitance.insert((pin.clone(), edge.clone()), q.abs() / plan.vdd / plan.instances as f64 * 1e12);
+                let c = charge_capacitance(q, edge, plan.vdd, plan.instances)
+                    .map_err(|e| Error(format!("deck {deck}: {name} of {pin}: {e}")))?;
+                result.charge_capacitance.insert((pin.clone(), edge.clone()), c);
             }
         }
     }
@@ -551,8 +600,8 @@ fn simulate_into(grid: &mut Grid, points: &[(f64, f64)], simulate: &mut Simulate
     Ok(())
 }
 
-/// Simulate the index, check every cell centre against bilinear interpolation, and split the
-/// axis that bends where a centre misses. Returns the grid, the worst miss of each table still
+/// Simulate the index, check every cell centre against bilinear interpolation, and split each
+/// missed cell along one axis, chosen from a probe on its lower load edge. Returns the grid, the worst miss of each table still
 /// missing, the rounds and the centres checked.
 #[allow(clippy::type_complexity)]
 pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Grid, BTreeMap<TableKey, (f64, f64)>, usize, usize)> {
@@ -577,8 +626,10 @@ pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Gr
             break grid.worst(&missed);
         }
 
-        // Probe the midpoint of each missed cell's lower load edge. Where the load axis bends
-        // there, it is split and the probe becomes a grid point; otherwise the slew axis is.
+        // Probe only the midpoint of each missed cell's lower load edge. Where linear
+        // interpolation along that edge misses by half the bound or more, the load interval is
+        // split and the probe becomes a grid point. Otherwise the slew interval is split, even
+        // where the bend lies along the upper load edge.
         let mut probes = Vec::new();
         for (i, j) in missed.keys() {
             let p = (grid.slews[*i], grid.centre(*i, *j).1);
@@ -590,7 +641,7 @@ pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Gr
         let mut split_slews = BTreeSet::new();
         let mut split_loads = BTreeSet::new();
         for (i, j) in missed.keys() {
-            if grid.load_edge_error(*i, *j) >= 0.5 {
+            if grid.splits_load(*i, *j)? {
                 split_loads.insert(*j);
             } else {
                 split_slews.insert(*i);
@@ -689,14 +740,32 @@ impl Grid {
 
     /// Largest miss of linear interpolation at the midpoint of a cell's lower load edge, as a
     /// share of the refinement bound (1 is just at the bound)
-    fn load_edge_error(&self, i: usize, j: usize) -> f64 {
+    fn load_edge_error(&self, i: usize, j: usize) -> Result<f64> {
         let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i], self.loads[j + 1]));
         let probe = (self.slews[i], self.centre(i, j).1);
         let u = (probe.1 - a.1) / (b.1 - a.1);
-        self.keys()
-            .iter()
-            .map(|key| share_of_bound(self.at(a, key) * (1.0 - u) + self.at(b, key) * u, self.at(probe, key)))
-            .fold(0.0, f64::max)
+        let mut largest: f64 = 0.0;
+        for key in self.keys() {
+            let share = share_of_bound(self.at(a, &key) * (1.0 - u) + self.at(b, &key) * u, self.at(probe, &key));
+            if !share.is_finite() {
+                fail!(
+                    "{} to {} {} {} at slew {} ns and load {} pF cannot be interpolated",
+                    key.related,
+                    key.output,
+                    key.edge,
+                    key.kind,
+                    probe.0,
+                    probe.1
+                );
+            }
+            largest = largest.max(share);
+        }
+        Ok(largest)
+    }
+
+    /// True where a missed cell is split along the load axis rather than the slew axis
+    fn splits_load(&self, i: usize, j: usize) -> Result<bool> {
+        Ok(self.load_edge_error(i, j)? >= LOAD_SPLIT_SHARE)
     }
 
     fn worst(&self, missed: &BTreeMap<(usize, usize), Vec<(TableKey, f64, f64)>>) -> BTreeMap<TableKey, (f64, f64)> {
@@ -926,6 +995,239 @@ pub(crate) mod tests {
         assert!(err.0.contains("wrong state"), "{err}");
         output.values.insert("l".into(), 1.2 * 0.91);
         assert!(read_point(&plan, &output, "t").is_ok());
+    }
+
+    #[test]
+    fn bilinear_hand_values_on_a_table_that_is_not_bilinear() {
+        eprintln!("timing: bilinear interpolation of a curved table in the first and last interval of each axis");
+        let xs = [1.0, 2.0, 4.0];
+        let ys = [10.0, 20.0, 40.0];
+        let values = vec![vec![1.0, 2.0, 6.0], vec![4.0, 3.0, 9.0], vec![5.0, 11.0, 20.0]];
+
+        // First x interval (u = 0.25), first y interval (w = 0.25): corners 1, 2, 4, 3
+        let hand: f64 = 1.0 * 0.75 * 0.75 + 2.0 * 0.75 * 0.25 + 4.0 * 0.25 * 0.75 + 3.0 * 0.25 * 0.25;
+        assert!((hand - 1.875).abs() < 1e-12);
+        assert!((bilinear(&xs, &ys, &values, 1.25, 12.5) - hand).abs() < 1e-12);
+
+        // First x interval (u = 0.25), last y interval (w = 0.75): corners 2, 6, 3, 9
+        let hand: f64 = 2.0 * 0.75 * 0.25 + 6.0 * 0.75 * 0.75 + 3.0 * 0.25 * 0.25 + 9.0 * 0.25 * 0.75;
+        assert!((hand - 5.625).abs() < 1e-12);
+        assert!((bilinear(&xs, &ys, &values, 1.25, 35.0) - hand).abs() < 1e-12);
+
+        // Last x interval (u = 0.75), first y interval (w = 0.25): corners 4, 3, 5, 11
+        let hand: f64 = 4.0 * 0.25 * 0.75 + 3.0 * 0.25 * 0.25 + 5.0 * 0.75 * 0.75 + 11.0 * 0.75 * 0.25;
+        assert!((hand - 5.8125).abs() < 1e-12);
+        assert!((bilinear(&xs, &ys, &values, 3.5, 12.5) - hand).abs() < 1e-12);
+
+        // Last x interval (u = 0.75), last y interval (w = 0.75): corners 3, 9, 11, 20
+        let hand: f64 = 3.0 * 0.25 * 0.25 + 9.0 * 0.25 * 0.75 + 11.0 * 0.75 * 0.25 + 20.0 * 0.75 * 0.75;
+        assert!((hand - 15.1875).abs() < 1e-12);
+        assert!((bilinear(&xs, &ys, &values, 3.5, 35.0) - hand).abs() < 1e-12);
+
+        // Past both ends, from the end cells (u = w = 1.5 and u = w = -0.5)
+        let hand: f64 = 3.0 * -0.5 * -0.5 + 9.0 * -0.5 * 1.5 + 11.0 * 1.5 * -0.5 + 20.0 * 1.5 * 1.5;
+        assert!((hand - 30.75).abs() < 1e-12);
+        assert!((bilinear(&xs, &ys, &values, 5.0, 50.0) - hand).abs() < 1e-12);
+        let hand: f64 = 1.0 * 1.5 * 1.5 + 2.0 * 1.5 * -0.5 + 4.0 * -0.5 * 1.5 + 3.0 * -0.5 * -0.5;
+        assert!((hand - -1.5).abs() < 1e-12);
+        assert!((bilinear(&xs, &ys, &values, 0.5, 5.0) - hand).abs() < 1e-12);
+    }
+
+    fn delay_key(edge: &str) -> TableKey {
+        TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: edge.into(), kind: "delay".into() }
+    }
+
+    // Grid of one cell whose lower load edge holds, per key, the values at 0.01, 0.02 and 0.03 pF
+    fn edge_grid(tables: &[(TableKey, [f64; 3])]) -> Grid {
+        let mut known: BTreeMap<(u64, u64), PointResult> = BTreeMap::new();
+        for (key, values) in tables {
+            for (load, v) in [0.01, 0.02, 0.03].into_iter().zip(values) {
+                known.entry(bits((0.1, load))).or_default().values.insert(key.clone(), *v);
+            }
+        }
+        Grid { slews: vec![0.1, 0.2], loads: vec![0.01, 0.03], known }
+    }
+
+    #[test]
+    fn load_split_just_past_half_the_bound() {
+        eprintln!("timing: a lower load edge missed by 0.49 of the bound splits the slew axis, by 0.51 the load axis");
+        // 20 ps values, so the bound is 1 ps and 0.49 ps is 0.49 of it
+        for (probe, share, load) in [(0.02049, 0.49, false), (0.02051, 0.51, true), (0.01951, 0.49, false), (0.01949, 0.51, true)] {
+            let grid = edge_grid(&[(delay_key("rise"), [0.020, probe, 0.020])]);
+            assert_eq!(grid.centre(0, 0).1, 0.02);
+            let error = grid.load_edge_error(0, 0).unwrap();
+            assert!((error - share).abs() < 1e-6, "probe {probe}: share {error}");
+            assert_eq!(grid.splits_load(0, 0).unwrap(), load, "probe {probe}");
+        }
+    }
+
+    #[test]
+    fn load_split_takes_the_largest_miss_in_either_order() {
+        eprintln!("timing: the load split follows the table that misses most, whichever key it is");
+        for (rise, fall) in [(0.0202, 0.0207), (0.0207, 0.0202)] {
+            let grid = edge_grid(&[(delay_key("rise"), [0.020, rise, 0.020]), (delay_key("fall"), [0.020, fall, 0.020])]);
+            let error = grid.load_edge_error(0, 0).unwrap();
+            assert!((error - 0.7).abs() < 1e-6, "share {error}");
+            assert!(grid.splits_load(0, 0).unwrap());
+        }
+    }
+
+    #[test]
+    fn load_split_with_a_nan_fails() {
+        eprintln!("timing: a NaN on the lower load edge fails the split decision");
+        for values in [[0.020, f64::NAN, 0.020], [f64::NAN, 0.020, 0.020], [0.020, 0.020, f64::NAN]] {
+            let grid = edge_grid(&[(delay_key("rise"), [0.020, 0.0207, 0.020]), (delay_key("fall"), values)]);
+            assert!(grid.splits_load(0, 0).is_err(), "accepted {values:?}");
+        }
+    }
+
+    fn level_plan(expect_high: bool) -> PointPlan {
+        PointPlan { items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high, step: 3 }], vdd: 1.2, instances: 2 }
+    }
+
+    fn outputs(values: &[(&str, f64)]) -> SpiceOutput {
+        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+        for (name, v) in values {
+            output.values.insert(name.to_string(), *v);
+        }
+        output
+    }
+
+    #[test]
+    fn low_rail_level_check_just_past_the_limit() {
+        eprintln!("timing: an output expected low passes at 0.09 of the supply and fails at 0.11");
+        let plan = level_plan(false);
+        assert!(read_point(&plan, &outputs(&[("l", 1.2 * 0.09)]), "t").is_ok());
+        let err = read_point(&plan, &outputs(&[("l", 1.2 * 0.11)]), "t").unwrap_err();
+        assert!(err.0.contains("wrong state"), "{err}");
+        assert!(read_point(&plan, &outputs(&[("l", -1.2 * 0.09)]), "t").is_ok());
+        assert!(read_point(&plan, &outputs(&[("l", -1.2 * 0.11)]), "t").is_err());
+    }
+
+    #[test]
+    fn level_check_with_a_nan_fails() {
+        eprintln!("timing: a NaN level fails for an output expected high and for one expected low");
+        for expect_high in [true, false] {
+            let err = read_point(&level_plan(expect_high), &outputs(&[("l", f64::NAN)]), "t").unwrap_err();
+            assert!(err.0.contains("wrong state"), "{err}");
+        }
+    }
+
+    #[test]
+    fn delay_and_transition_must_be_positive() {
+        eprintln!("timing: a zero, negative or NaN delay or transition fails, a small positive one passes");
+        let key = delay_key("rise");
+        let plan = PointPlan {
+            items: vec![PlanItem::Arc { delay: "dly".into(), transition: "slw".into(), keys: vec![key.clone()] }],
+            vdd: 1.2,
+            instances: 2,
+        };
+        let r = read_point(&plan, &outputs(&[("dly", 1e-15), ("slw", 1e-15)]), "t").unwrap();
+        assert!((r.values[&key] - 1e-6).abs() < 1e-18);
+        for bad in [0.0, -1e-15, -2e-10, f64::NAN] {
+            let err = read_point(&plan, &outputs(&[("dly", bad), ("slw", 1e-11)]), "t").unwrap_err();
+            assert!(err.0.contains("dly = "), "delay {bad}: {err}");
+            let err = read_point(&plan, &outputs(&[("dly", 2e-10), ("slw", bad)]), "t").unwrap_err();
+            assert!(err.0.contains("slw = "), "transition {bad}: {err}");
+        }
+    }
+
+    #[test]
+    fn slowest_side_state_with_a_nan_fails() {
+        eprintln!("timing: a NaN delay or transition fails the slowest side-state choice, first or second");
+        let key = delay_key("fall");
+        for (first, second) in
+            [((f64::NAN, 0.1), (0.2, 0.1)), ((0.2, 0.1), (f64::NAN, 0.1)), ((0.2, f64::NAN), (0.1, 0.1)), ((0.1, 0.1), (0.2, f64::NAN))]
+        {
+            let mut slowest = BTreeMap::new();
+            let result = keep_slowest(&mut slowest, &key, first.0, first.1, "t")
+                .and_then(|_| keep_slowest(&mut slowest, &key, second.0, second.1, "t"));
+            assert!(result.is_err(), "accepted {first:?} then {second:?}");
+        }
+        let mut slowest = BTreeMap::new();
+        keep_slowest(&mut slowest, &key, 0.2, 0.05, "t").unwrap();
+        keep_slowest(&mut slowest, &key, 0.1, 0.15, "t").unwrap();
+        assert_eq!(slowest[&key], (0.2, 0.05));
+    }
+
+    fn charge_plan() -> PointPlan {
+        PointPlan {
+            items: vec![
+                PlanItem::Charge { name: "qr".into(), pin: "D".into(), edge: "rise".into() },
+                PlanItem::Charge { name: "qf".into(), pin: "D".into(), edge: "fall".into() },
+            ],
+            vdd: 1.2,
+            instances: 2,
+        }
+    }
+
+    #[test]
+    fn charge_sign_follows_the_edge() {
+        eprintln!("timing: -4.8 fC on a rising ramp is 2 fF and +7.2 fC on a falling ramp is 3 fF, over 1.2 V and two instances");
+        let r = read_point(&charge_plan(), &outputs(&[("qr", -4.8e-15), ("qf", 7.2e-15)]), "t").unwrap();
+        // 4.8 fC / 1.2 V / 2 = 2 fF, 7.2 fC / 1.2 V / 2 = 3 fF
+        assert!((r.charge_capacitance[&("D".to_string(), "rise".to_string())] - 0.002).abs() < 1e-12);
+        assert!((r.charge_capacitance[&("D".to_string(), "fall".to_string())] - 0.003).abs() < 1e-12);
+    }
+
+    #[test]
+    fn charge_of_the_wrong_sign_zero_or_nan_fails() {
+        eprintln!("timing: a charge given back, a zero charge or a NaN fails on each edge");
+        for (rise, fall) in
+            [(4.8e-15, 7.2e-15), (-4.8e-15, -7.2e-15), (0.0, 7.2e-15), (-4.8e-15, 0.0), (f64::NAN, 7.2e-15), (-4.8e-15, f64::NAN)]
+        {
+            let err = read_point(&charge_plan(), &outputs(&[("qr", rise), ("qf", fall)]), "t").unwrap_err();
+            assert!(err.0.contains("wrong sign"), "rise {rise}, fall {fall}: {err}");
+        }
+        assert!(charge_capacitance(-4.8e-15, "up", 1.2, 2).is_err());
+    }
+
+    #[test]
+    fn template_index_must_start_above_zero() {
+        eprintln!("timing: a first index value of 0, below 0 or NaN fails, a small positive one passes");
+        let text = "lu_table_template (T) {\n variable_1 : input_net_transition;\n variable_2 : total_output_net_capacitance;\n index_1 (\"FIRST, 0.2\");\n index_2 (\"FIRST, 0.01, 0.1\");\n}\n";
+        let index = read_template_index(&text.replace("FIRST", "0.0001"), "T", "t.lib").unwrap();
+        assert_eq!((index.slews[0], index.loads[0]), (0.0001, 0.0001));
+        for first in ["0", "-0.0001", "-0.1", "nan"] {
+            assert!(read_template_index(&text.replace("FIRST", first), "T", "t.lib").is_err(), "accepted {first} on both axes");
+            let one = text.replacen("FIRST", first, 1).replace("FIRST", "0.001");
+            assert!(read_template_index(&one, "T", "t.lib").is_err(), "accepted {first} in index_1");
+            let two = text.replacen("FIRST", "0.01", 1).replace("FIRST", first);
+            assert!(read_template_index(&two, "T", "t.lib").is_err(), "accepted {first} in index_2");
+        }
+    }
+
+    #[test]
+    fn point_deck_refuses_a_slew_or_load_that_is_not_positive() {
+        eprintln!("timing: a deck at a zero, negative or non-finite slew or load fails and names the value");
+        let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let subckt = Subckt {
+            name: "sg13g2_dfrbp_1".into(),
+            ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
+            devices: vec![],
+            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
+            file: "t.sp".into(),
+            line: 1,
+            pininfo: None,
+        };
+        let corner = Corner {
+            name: "nominal".into(),
+            section: "mos_tt".into(),
+            supply_ratio: 1.0,
+            vdd: 1.2,
+            temperature: 25.0,
+            extrapolated: false,
+        };
+        let header = test_header();
+        let deck = |slew: f64, load: f64| point_deck(&description, &subckt, &corner, &header, slew, 0.3294, load, true);
+        assert!(deck(0.0001, 0.1).is_ok());
+        assert!(deck(0.3294, 0.000001).is_ok());
+        for bad in [0.0, -0.0001, -0.3294, f64::NAN, f64::INFINITY] {
+            let err = deck(bad, 0.1).unwrap_err();
+            assert!(err.0.contains(&format!("slew {bad} ns")), "{err}");
+            let err = deck(0.3294, bad).unwrap_err();
+            assert!(err.0.contains(&format!("load {bad} pF")), "{err}");
+        }
     }
 
     pub(crate) fn test_header() -> LibertyHeader {
