@@ -33,7 +33,8 @@ const SETTLE_NS: f64 = 0.8;
 const SETTLE_NS_PER_PF: f64 = 20.0;
 /// Settling after an edge that moves only internal nodes (ns)
 const QUIET_NS: f64 = 0.5;
-/// Level check: the observed output must sit within this share of the supply from its rail
+/// Level check: every loaded output must sit within this share of the supply from its rail
+/// before each step
 const LEVEL_SHARE: f64 = 0.1;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -110,7 +111,8 @@ pub fn misses(interpolated_ns: f64, simulated_ns: f64) -> bool {
     share_of_bound(interpolated_ns, simulated_ns) > 1.0
 }
 
-/// Edges of one input ramp: 20-80 % time is the slew, so the full ramp lasts slew / 0.6.
+/// Full length of one input ramp: the slew spans the header's lower to upper threshold, so with
+/// 20-80 % thresholds the ramp lasts slew / 0.6, times the slew derate.
 pub fn full_ramp(slew_ns: f64, header: &LibertyHeader, rising: bool) -> f64 {
     let (lower, upper) = if rising {
         (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
@@ -197,9 +199,11 @@ fn schedule(
 }
 
 /// Maximum transient step for a load, in ns: an eighth of a rough output transition, because the
-/// measurements interpolate linearly between time points, and never over 20 ps, which moved a
-/// 973 ps delay at 0.3 pF by 0.1 % where 50 ps moved it by 1.3 %. Input ramps need no bound of
-/// their own, as ngspice cuts its step at every ramp corner.
+/// measurements interpolate linearly between time points, and never over 20 ps. At 0.3 pF the
+/// 20 ps cap kept every delay within 0.164 % and every transition within 0.020 % of a 1 ps step,
+/// where 50 ps moved a delay by up to 0.986 % (studies/max-step, run on beedb4f on 2026-12-21 at
+/// slews of 0.0186, 0.3294 and 2.5074 ns). Input ramps need no bound of their own, as ngspice
+/// cuts its step at every ramp corner.
 pub fn max_step(load: f64) -> f64 {
     let output_estimate = 0.016 + 4.0 * load;
     (output_estimate / 8.0).clamp(0.001, 0.02)
@@ -418,13 +422,15 @@ fn keep_slowest(slowest: &mut BTreeMap<TableKey, (f64, f64)>, key: &TableKey, de
 /// counts a source's current positive into its + terminal, so a rising ramp that charges the pin
 /// gives a negative integral and a falling ramp a positive one.
 pub fn charge_capacitance(charge: f64, edge: &str, vdd: f64, instances: usize) -> Result<f64> {
-    let drawn = match edge {
-        "rise" => -charge,
-        "fall" => charge,
+    let (drawn, expected) = match edge {
+        "rise" => (-charge, "negative"),
+        "fall" => (charge, "positive"),
         _ => fail!("charge edge {edge} is not rise or fall"),
     };
     if !(drawn.is_finite() && drawn > 0.0) {
-        fail!("charge {charge:e} C on a {edge} ramp has the wrong sign or is zero, so the pin would give charge back");
+        fail!(
+            "charge {charge:e} C over a {edge} ramp is zero, not a number or of the wrong sign (it must be {expected} for a pin that draws charge)"
+        );
     }
     if !(vdd > 0.0 && instances > 0) {
         fail!("charge over {vdd} V and {instances} instances gives no capacitance");
@@ -601,8 +607,8 @@ fn simulate_into(grid: &mut Grid, points: &[(f64, f64)], simulate: &mut Simulate
 }
 
 /// Simulate the index, check every cell centre against bilinear interpolation, and split each
-/// missed cell along one axis, chosen from a probe on its lower load edge. Returns the grid, the worst miss of each table still
-/// missing, the rounds and the centres checked.
+/// missed cell along one axis, chosen from a probe on its lower load edge. Returns the grid, the
+/// worst miss of each table still missing, the rounds and the centres checked.
 #[allow(clippy::type_complexity)]
 pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Grid, BTreeMap<TableKey, (f64, f64)>, usize, usize)> {
     let mut grid = Grid { slews: start.slews.clone(), loads: start.loads.clone(), known: BTreeMap::new() };
