@@ -193,10 +193,20 @@ impl HeaderAttributes<'_> {
         let Some(scale) = parse_number(scale).filter(|scale| *scale > 0.0) else {
             crate::fail!("{}:{line}: `{name}` scale `{scale}` is not a positive number", self.file);
         };
-        if !unit.eq_ignore_ascii_case("pf") && !unit.eq_ignore_ascii_case("ff") {
-            crate::fail!("{}:{line}: `{name}` unit `{unit}` is neither pf nor ff", self.file);
+        // Refuse other load units because the decks write every load in pF
+        if scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
+            crate::fail!("{}:{line}: `{name}` is ({},{unit}); only (1,pf) is supported", self.file, values[0]);
         }
-        Ok((scale, unit.clone()))
+        Ok((scale, "pf".to_string()))
+    }
+
+    /// A unit the decks and tables assume (1ns, 1V); any other value is refused.
+    fn fixed_unit(&self, name: &str, expected: &str) -> Result<String> {
+        let (text, line) = self.simple(name)?;
+        if text != expected {
+            crate::fail!("{}:{line}: `{name}` is \"{text}\"; only \"{expected}\" is supported", self.file);
+        }
+        Ok(text.to_string())
     }
 }
 
@@ -251,8 +261,8 @@ pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
         nom_voltage: attributes.number("nom_voltage")?,
         nom_temperature: attributes.number("nom_temperature")?,
         nom_process: attributes.number("nom_process")?,
-        time_unit: attributes.text("time_unit")?,
-        voltage_unit: attributes.text("voltage_unit")?,
+        time_unit: attributes.fixed_unit("time_unit", "1ns")?,
+        voltage_unit: attributes.fixed_unit("voltage_unit", "1V")?,
         current_unit: attributes.text("current_unit")?,
         leakage_power_unit: attributes.text("leakage_power_unit")?,
         pulling_resistance_unit: attributes.text("pulling_resistance_unit")?,
@@ -1141,6 +1151,55 @@ mod tests {
     fn liberty_header_garbled_line() {
         eprintln!("reading header_garbled.lib");
         expect_error(read_liberty_header(&case("header_garbled.lib")), &["header_garbled.lib:8:", "garbled"]);
+    }
+
+    #[test]
+    fn liberty_header_load_unit_in_ff() {
+        eprintln!("reading header_load_unit_ff.lib");
+        expect_error(
+            read_liberty_header(&case("header_load_unit_ff.lib")),
+            &["header_load_unit_ff.lib:2:", "capacitive_load_unit", "(1,ff)"],
+        );
+    }
+
+    #[test]
+    fn liberty_header_load_unit_in_1000_ff() {
+        eprintln!("reading header_load_unit_1000ff.lib");
+        expect_error(
+            read_liberty_header(&case("header_load_unit_1000ff.lib")),
+            &["header_load_unit_1000ff.lib:2:", "capacitive_load_unit", "(1000,ff)"],
+        );
+    }
+
+    #[test]
+    fn liberty_header_load_unit_in_10_pf() {
+        eprintln!("reading header_load_unit_10pf.lib");
+        expect_error(
+            read_liberty_header(&case("header_load_unit_10pf.lib")),
+            &["header_load_unit_10pf.lib:2:", "capacitive_load_unit", "(10,pf)"],
+        );
+    }
+
+    #[test]
+    fn liberty_header_time_unit_in_ps() {
+        eprintln!("reading header_time_unit_ps.lib");
+        expect_error(read_liberty_header(&case("header_time_unit_ps.lib")), &["header_time_unit_ps.lib:6:", "time_unit", "1ps"]);
+    }
+
+    #[test]
+    fn liberty_header_voltage_unit_in_mv() {
+        eprintln!("reading header_voltage_unit_mv.lib");
+        expect_error(read_liberty_header(&case("header_voltage_unit_mv.lib")), &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"]);
+    }
+
+    #[test]
+    fn real_kit_header_units() {
+        let paths = KitPaths::locate(&pdk_root(), KIT_NAME).unwrap_or_else(|error| panic!("{error}"));
+        eprintln!("reading the units of {}", paths.typical_liberty.display());
+        let header = read_liberty_header(&paths.typical_liberty).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(header.time_unit, "1ns");
+        assert_eq!(header.voltage_unit, "1V");
+        assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
     }
 
     #[test]

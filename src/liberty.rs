@@ -392,6 +392,54 @@ mod tests {
         assert_eq!(text.matches('{').count(), text.matches('}').count());
     }
 
+    fn pin_block<'a>(text: &'a str, pin: &str) -> &'a str {
+        let start = text.find(&format!("    pin ({pin}) {{\n")).unwrap_or_else(|| panic!("no pin {pin}"));
+        let block = &text[start..];
+        &block[..block.find("\n    }\n").expect("pin group closed")]
+    }
+
+    fn pin_attribute<'a>(text: &'a str, pin: &str, attribute: &str) -> &'a str {
+        let values: Vec<&str> = pin_block(text, pin)
+            .lines()
+            .filter_map(|line| line.trim().strip_prefix(&format!("{attribute} : ")))
+            .map(|value| value.strip_suffix(';').expect("attribute ends with ;"))
+            .collect();
+        assert_eq!(values.len(), 1, "pin {pin}: {attribute} written {} times", values.len());
+        values[0]
+    }
+
+    #[test]
+    fn pin_capacitances_and_limits_by_value() {
+        eprintln!("liberty: each input's capacitances and max_transition, each output's max_capacitance");
+        let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let mut tables = tables(None);
+        tables.slews = vec![0.08, 1.5];
+        tables.loads = vec![0.004, 0.25];
+        tables.capacitance.insert("CLK".into(), (0.0037, 0.0039));
+        tables.capacitance.insert("D".into(), (0.0017, 0.0016));
+        tables.capacitance.insert("RESET_B".into(), (0.0044, 0.0041));
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new() };
+        let header = crate::timing::tests::test_header();
+        let (text, _) = write(&header, &corner(), &[model], "test");
+
+        // Rise is above fall on D and below it elsewhere, and no limit equals another index end
+        for (pin, average, rise, fall) in
+            [("CLK", "0.0038", "0.0037", "0.0039"), ("D", "0.00165", "0.0017", "0.0016"), ("RESET_B", "0.00425", "0.0044", "0.0041")]
+        {
+            eprintln!("liberty: pin {pin} capacitance {average}, rise {rise}, fall {fall}, max_transition 1.5");
+            assert_eq!(pin_attribute(&text, pin, "capacitance"), average);
+            assert_eq!(pin_attribute(&text, pin, "rise_capacitance"), rise);
+            assert_eq!(pin_attribute(&text, pin, "fall_capacitance"), fall);
+            assert_eq!(pin_attribute(&text, pin, "max_transition"), "1.5");
+            assert!(!pin_block(&text, pin).contains("max_capacitance"));
+        }
+        for pin in ["Q", "Q_N"] {
+            eprintln!("liberty: pin {pin} max_capacitance 0.25");
+            assert_eq!(pin_attribute(&text, pin, "max_capacitance"), "0.25");
+            assert!(!pin_block(&text, pin).contains("max_transition"));
+        }
+    }
+
     #[test]
     fn input_voltage_groups_for_written_pins_only() {
         eprintln!("liberty: each written pin names its library-level input_voltage group, a left-out pin has neither");
