@@ -55,8 +55,8 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
 
 /// Refuse a transient whose stop time over its maximum step exceeds the limit.
 pub fn check_transient(stop: f64, step: f64) -> Result<()> {
-    if !(stop > 0.0 && step > 0.0) {
-        fail!("transient stop {stop:e} s and step {step:e} s must be positive");
+    if !(stop > 0.0 && step > 0.0 && stop.is_finite() && step.is_finite()) {
+        fail!("transient stop {stop:e} s and step {step:e} s must be finite and positive");
     }
     let steps = stop / step;
     if steps > MAX_TRANSIENT_STEPS {
@@ -113,6 +113,9 @@ mod tests {
         assert!(err.0.contains("200001 steps"), "{err}");
         assert!(check_transient(1e-9, 0.0).is_err());
         assert!(check_transient(-1e-9, 1e-12).is_err());
+        assert!(check_transient(f64::INFINITY, 1e-12).is_err());
+        assert!(check_transient(1e-9, f64::INFINITY).is_err());
+        assert!(check_transient(f64::NAN, 1e-12).is_err());
     }
 
     #[test]

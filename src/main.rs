@@ -200,15 +200,7 @@ fn selected_corners(kit: &Kit, cli: &Cli) -> Result<Vec<Corner>> {
 
 /// The ngspice command as an absolute path, because each deck runs in its own folder
 fn find_ngspice(name: &Path) -> Result<PathBuf> {
-    let found = if name.components().count() > 1 {
-        name.to_path_buf()
-    } else {
-        let path = std::env::var_os("PATH").unwrap_or_default();
-        std::env::split_paths(&path)
-            .map(|dir| dir.join(name))
-            .find(|candidate| candidate.is_file())
-            .ok_or_else(|| Error(format!("{} is not on PATH", name.display())))?
-    };
+    let found = occornernoise::pool::resolve(name)?;
     if !found.is_file() {
         fail!("{}: no such file", found.display());
     }
@@ -265,8 +257,8 @@ impl Session {
         Ok(Session { kit, corners, cells, netlists, runner })
     }
 
-    /// Verify the written thresholds of every cell at every corner
-    fn verify_thresholds(&self, cli: &Cli) -> Result<Vec<Verified>> {
+    /// Verify the thresholds written under `folder` for every cell at every corner
+    fn verify_thresholds(&self, folder: &Path) -> Result<Vec<Verified>> {
         let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
         let results: Vec<Result<Verified>> = self.runner.pool.install(|| {
             jobs.par_iter()
@@ -277,8 +269,8 @@ impl Session {
                         &self.kit.paths.spice,
                         corner,
                         &self.runner,
-                        &library_path(cli, corner),
-                        &noise_path(cli, corner),
+                        &library_path(folder, corner),
+                        &noise_path(folder, corner),
                     )
                     .map_err(|e| Error(format!("threshold verification of {} at {}: {e}", self.cells[*i].name, corner.name)))
                 })
@@ -299,12 +291,12 @@ impl Session {
     }
 }
 
-fn library_path(cli: &Cli, corner: &Corner) -> PathBuf {
-    cli.build.join("lib").join(format!("{}.lib", liberty::library_name(corner)))
+fn library_path(folder: &Path, corner: &Corner) -> PathBuf {
+    folder.join("lib").join(format!("{}.lib", liberty::library_name(corner)))
 }
 
-fn noise_path(cli: &Cli, corner: &Corner) -> PathBuf {
-    cli.build.join("noise").join(format!("{}.csv", corner.name))
+fn noise_path(folder: &Path, corner: &Corner) -> PathBuf {
+    folder.join("noise").join(format!("{}.csv", corner.name))
 }
 
 fn report_paths(cli: &Cli) -> [PathBuf; 2] {
@@ -334,8 +326,8 @@ fn remove_files(paths: &[PathBuf]) -> Result<Vec<PathBuf>> {
     Ok(removed)
 }
 
-fn corner_outputs(cli: &Cli, corners: &[Corner]) -> Vec<PathBuf> {
-    corners.iter().flat_map(|c| [library_path(cli, c), noise_path(cli, c)]).collect()
+fn corner_outputs(folder: &Path, corners: &[Corner]) -> Vec<PathBuf> {
+    corners.iter().flat_map(|c| [library_path(folder, c), noise_path(folder, c)]).collect()
 }
 
 /// Simulated results of one cell at one corner
@@ -347,10 +339,10 @@ struct CellResult {
     seconds: f64,
 }
 
-/// Write one corner's Liberty file and noise table through temporary files, leaving out the
-/// input_voltage groups and noise rows of the pins named in `left_out`.
+/// Write one corner's Liberty file and noise table under `folder` through temporary files,
+/// leaving out the input_voltage groups and noise rows of the pins named in `left_out`.
 fn write_corner(
-    cli: &Cli,
+    folder: &Path,
     session: &Session,
     corner_index: usize,
     results: &[CellResult],
@@ -368,8 +360,8 @@ fn write_corner(
         models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage });
     }
     let (text, dropped) = liberty::write(&session.kit.header, corner, &models, &provenance.replace("{corner}", &corner.name));
-    write_through_temporary(&library_path(cli, corner), &text)?;
-    write_through_temporary(&noise_path(cli, corner), &noise_table::write(&rows))?;
+    write_through_temporary(&library_path(folder, corner), &text)?;
+    write_through_temporary(&noise_path(folder, corner), &noise_table::write(&rows))?;
     Ok(dropped)
 }
 
@@ -392,7 +384,9 @@ fn characterise(cli: &Cli) -> Result<()> {
     }
     let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     let corners = selected_corners(&kit, cli)?;
-    let mut stale = corner_outputs(cli, &corners);
+    let unverified = cli.build.join("unverified");
+    let mut stale = corner_outputs(&cli.build, &corners);
+    stale.extend(corner_outputs(&unverified, &corners));
     stale.extend(report_paths(cli));
     for path in remove_files(&stale)? {
         eprintln!("occornernoise: removed {} of an earlier run", path.display());
@@ -457,19 +451,19 @@ fn characterise(cli: &Cli) -> Result<()> {
         return Err(Error(errors.join("\n")));
     }
 
-    // Write every library and noise table, verify what was written, and write again without the
-    // pins whose thresholds missed
+    // Write every library and noise table under build/unverified, verify what was written there,
+    // and write the final files without the pins whose thresholds missed. An interrupted
+    // verification then leaves nothing unverified in build/lib.
     let provenance_line =
         format!("Regenerate with: occornernoise --corner {{corner}}. Run: {label}. Simulator: {}.", runner.ngspice_version);
     let nothing = BTreeSet::new();
     for c in 0..session.corners.len() {
-        write_corner(cli, &session, c, &results, &nothing, &provenance_line)?;
+        write_corner(&unverified, &session, c, &results, &nothing, &provenance_line)?;
     }
-    // A verification that cannot run leaves no unverified library behind
-    let verified = match session.verify_thresholds(cli) {
+    let verified = match session.verify_thresholds(&unverified) {
         Ok(v) => v,
         Err(e) => {
-            remove_files(&corner_outputs(cli, &session.corners))?;
+            remove_files(&corner_outputs(&unverified, &session.corners))?;
             return Err(Error(format!(
                 "{e}\nthe libraries and noise tables of this run were removed, as their thresholds could not be verified"
             )));
@@ -481,7 +475,7 @@ fn characterise(cli: &Cli) -> Result<()> {
         let corner = &session.corners[c];
         let missed: BTreeSet<(String, String)> =
             checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect();
-        left_out.extend(write_corner(cli, &session, c, &results, &missed, &provenance_line)?);
+        left_out.extend(write_corner(&cli.build, &session, c, &results, &missed, &provenance_line)?);
         for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
             left_out.push(LeftOut {
                 cell: check.cell.clone(),
@@ -490,8 +484,9 @@ fn characterise(cli: &Cli) -> Result<()> {
                 reason: check.reason(),
             });
         }
-        eprintln!("occornernoise: wrote {} and {}", library_path(cli, corner).display(), noise_path(cli, corner).display());
+        eprintln!("occornernoise: wrote {} and {}", library_path(&cli.build, corner).display(), noise_path(&cli.build, corner).display());
     }
+    remove_files(&corner_outputs(&unverified, &session.corners))?;
     for check in &checks {
         print_check(check);
     }
@@ -560,7 +555,7 @@ fn verify_written(cli: &Cli) -> Result<()> {
     let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     let corners = selected_corners(&kit, cli)?;
     let session = Session::open(cli, kit, corners)?;
-    let checks: Vec<PinCheck> = session.verify_thresholds(cli)?.into_iter().flat_map(|v| v.checks).collect();
+    let checks: Vec<PinCheck> = session.verify_thresholds(&cli.build)?.into_iter().flat_map(|v| v.checks).collect();
     let mut failed = 0;
     for check in &checks {
         print_check(check);

@@ -107,8 +107,9 @@ pub fn share_of_bound(interpolated_ns: f64, simulated_ns: f64) -> f64 {
 }
 
 /// True where an interpolated value misses the simulated one by more than the refinement bounds.
+/// A value that is not a number counts as a miss.
 pub fn misses(interpolated_ns: f64, simulated_ns: f64) -> bool {
-    share_of_bound(interpolated_ns, simulated_ns) > 1.0
+    !(share_of_bound(interpolated_ns, simulated_ns) <= 1.0)
 }
 
 /// Full length of one input ramp: the slew spans the header's lower to upper threshold, so with
@@ -830,6 +831,10 @@ pub(crate) mod tests {
         assert!(!misses(0.02099, 0.020));
         assert!(misses(0.02101, 0.020));
         assert!(misses(0.01899, 0.020));
+        // Values that are not numbers miss
+        assert!(misses(f64::NAN, 0.020));
+        assert!(misses(0.020, f64::NAN));
+        assert!(misses(f64::INFINITY, 0.020));
     }
 
     #[test]

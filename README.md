@@ -13,7 +13,9 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv`, `build/report/report.md` and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and the ngspice version, so a second run only simulates what changed.
+The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv`, `build/report/report.md` and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
+
+Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and compiled models (`libs.tech/ngspice/osdi`), the ngspice binary and its version line, and the version of the output reader. An output is cached only after its reader accepted it, and it must name its own deck on its `Circuit:` line. A second run therefore only simulates what changed. Each ngspice run has a folder of its own under `build/runs`, and it is stopped with the tool.
 
 Other subcommands help you look inside:
 
@@ -25,7 +27,7 @@ Other subcommands help you look inside:
 | `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
 | `occornernoise verify thresholds` | each pin's written thresholds under `build/` against new reference ramps, and fails on any miss |
 
-`--cell`, `--corner`, `--build` and `--workers` (1 or 2) narrow or move a run.
+`--cell`, `--corner`, `--build`, `--workers` (1 or 2) and `--ngspice` narrow or move a run of `characterise` (the default) and of `verify thresholds`. The other subcommands refuse the options that they do not read: `deck` and `threshold-deck` take `--cell` and `--corner`, `first-stage` takes `--cell`, and `corners` takes neither. Every subcommand takes `--kit` and `--pdk-root`, and a repeated `--cell` or `--corner` is refused.
 
 ## Corners
 
