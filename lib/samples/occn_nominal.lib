@@ -1,6 +1,6 @@
 /* occn_nominal: written by occornernoise from its own ngspice runs of the IHP SG13G2 kit netlists.
    Corner nominal: process section mos_tt, 1.2 V (1 x nominal), 25 C.
-   Regenerate with: occornernoise --corner nominal. Simulator: ngspice-45 : Circuit level simulation program. */
+   Regenerate with: occornernoise --corner nominal. Run: commit fb6e992, 2026-12-21 03:46 UTC. Simulator: ngspice-45 : Circuit level simulation program. */
 library (occn_nominal) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -74,7 +74,7 @@ Every written figure is then verified. The verification reads the written Libert
 | `templates/` | the timing, threshold sweep and threshold verification deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |
-| `lib/samples/occn_nominal.lib` | the nominal library, committed as written by `cargo run --release` |
+| `lib/samples/occn_nominal.lib` | the nominal library, committed as written by the run that its header names |
 | `tests/cases/`, `tests/fixtures/` | test inputs written for the project, and files taken from elsewhere |
 | `tests/faults/` | planted faults, applied by signoff's `faults` check to a copy of the project |
 | `studies/` | studies with their decks and short reports |
