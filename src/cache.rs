@@ -1,13 +1,12 @@
 // Deck-hash cache
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
-use std::io;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 use sha2::{Digest, Sha256};
 
-use crate::error::{Error, Result};
+use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::spice_output::{Parsed, SpiceOutput};
 
@@ -45,11 +44,6 @@ pub fn key(deck_text: &str, files: &[(String, String)], inputs: &KeyInputs) -> S
     field("ngspice binary", inputs.ngspice_hash.as_bytes());
     field("parser", &inputs.parser_version.to_le_bytes());
     hasher.finalize().iter().map(|b| format!("{b:02x}")).collect()
-}
-
-/// Attach the path to a file system error.
-pub fn at<T>(path: &Path, result: io::Result<T>) -> Result<T> {
-    result.map_err(|e| Error(format!("{}: {e}", path.display())))
 }
 
 // Temporary folders of one process are told apart by this count, so that two workers writing
@@ -105,8 +99,8 @@ fn check_finite(output: &SpiceOutput) -> Result<()> {
             fail!("{name} is {value}");
         }
     }
-    if let Some(seconds) = output.analysis_seconds.filter(|s| !s.is_finite()) {
-        fail!("analysis time is {seconds}");
+    if !output.analysis_seconds.is_finite() {
+        fail!("analysis time is {}", output.analysis_seconds);
     }
     Ok(())
 }
@@ -120,9 +114,7 @@ fn write_entry(parsed: &Parsed) -> String {
     for name in &output.not_reached {
         text.push_str(&format!("not_reached {name}\n"));
     }
-    if let Some(seconds) = output.analysis_seconds {
-        text.push_str(&format!("analysis_seconds {seconds:e}\n"));
-    }
+    text.push_str(&format!("analysis_seconds {:e}\n", output.analysis_seconds));
     text.push_str("end\n");
     text
 }
@@ -149,7 +141,7 @@ fn read_entry(text: &str) -> Result<Parsed> {
             ["not_reached", name] => {
                 not_reached.insert(name.to_string());
             }
-            ["analysis_seconds", value] => {
+            ["analysis_seconds", value] if analysis_seconds.is_none() => {
                 analysis_seconds = Some(value.parse().map_err(|_| Error(format!("bad line {line}")))?);
             }
             ["end"] => ended = true,
@@ -159,6 +151,9 @@ fn read_entry(text: &str) -> Result<Parsed> {
     if !ended {
         fail!("entry has no end line");
     }
+    let Some(analysis_seconds) = analysis_seconds else {
+        fail!("entry has no analysis time");
+    };
     let output = SpiceOutput { values, not_reached, analysis_seconds };
     check_finite(&output)?;
     Ok(Parsed { circuit: circuit.to_string(), output })
@@ -174,7 +169,7 @@ mod tests {
         values.insert("q_clk".to_string(), -4.48955e-15);
         let mut not_reached = BTreeSet::new();
         not_reached.insert("x_first".to_string());
-        let output = SpiceOutput { values, not_reached, analysis_seconds: Some(1.2) };
+        let output = SpiceOutput { values, not_reached, analysis_seconds: 1.2 };
         Parsed { circuit: "* sg13g2_dfrbp_1 timing at nominal: slew 0.0183 ns, load 0.0005 pf".into(), output }
     }
 
@@ -219,6 +214,15 @@ mod tests {
         let text = write_entry(&sample());
         fs::write(dir.path().join("k/result.txt"), &text[..text.len() - 4]).unwrap();
         assert!(cache.get("k").is_err());
+
+        // An entry without its analysis time, or with two, is refused too
+        let without: String = text.lines().filter(|line| !line.starts_with("analysis_seconds ")).map(|line| format!("{line}\n")).collect();
+        fs::write(dir.path().join("k/result.txt"), without).unwrap();
+        expect_error(cache.get("k"), &["no analysis time"]);
+        let twice = text.replace("analysis_seconds 1.2e0\n", "analysis_seconds 1.2e0\nanalysis_seconds 1.3e0\n");
+        assert_ne!(twice, text);
+        fs::write(dir.path().join("k/result.txt"), twice).unwrap();
+        expect_error(cache.get("k"), &["unreadable line analysis_seconds 1.3e0"]);
     }
 
     #[test]
@@ -245,7 +249,7 @@ mod tests {
             parsed.output.values.insert("q_clk".into(), bad);
             expect_error(cache.put("k", &parsed), &["q_clk", "not written"]);
             let mut parsed = sample();
-            parsed.output.analysis_seconds = Some(bad);
+            parsed.output.analysis_seconds = bad;
             expect_error(cache.put("k", &parsed), &["analysis time"]);
         }
         assert!(cache.get("k").unwrap().is_none());

@@ -106,6 +106,12 @@ pub fn select<'a>(corners: &'a [Corner], names: &[String]) -> Result<Vec<&'a Cor
     names.iter().map(|n| corners.iter().find(|c| &c.name == n).ok_or_else(|| Error(format!("unknown corner {n}")))).collect()
 }
 
+/// The nominal corner (mos_tt, 1.2 V, 25 C) that unit tests build decks at
+#[cfg(test)]
+pub(crate) fn nominal_for_tests() -> Corner {
+    Corner { name: "nominal".into(), section: "mos_tt".into(), supply_ratio: 1.0, vdd: 1.2, temperature: 25.0, extrapolated: false }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

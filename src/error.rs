@@ -20,6 +20,11 @@ impl From<std::io::Error> for Error {
 
 pub type Result<T> = std::result::Result<T, Error>;
 
+/// Attach the path to a file system error.
+pub fn at<T>(path: &std::path::Path, result: std::io::Result<T>) -> Result<T> {
+    result.map_err(|e| Error(format!("{}: {e}", path.display())))
+}
+
 /// Build an error from format arguments.
 #[macro_export]
 macro_rules! fail {

@@ -14,7 +14,7 @@ use nom::sequence::{delimited, preceded};
 use nom::{IResult, Parser};
 use sha2::{Digest, Sha256};
 
-use crate::error::{Error, Result};
+use crate::error::{Error, Result, at};
 
 pub const KIT_NAME: &str = "ihp-sg13g2";
 pub const LV_MOS_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
@@ -77,7 +77,7 @@ impl KitPaths {
 }
 
 fn read_text(path: &Path) -> Result<String> {
-    fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))
+    at(path, fs::read_to_string(path))
 }
 
 fn line_at(text: &str, rest: &str) -> usize {
@@ -992,9 +992,9 @@ impl Kit {
 // Model hash
 
 fn collect_files(root: &Path, folder: &Path, found: &mut Vec<String>) -> Result<()> {
-    let entries = fs::read_dir(folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
+    let entries = at(folder, fs::read_dir(folder))?;
     for entry in entries {
-        let path = entry.map_err(|e| Error(format!("{}: {e}", folder.display())))?.path();
+        let path = at(folder, entry)?.path();
         if path.is_dir() {
             collect_files(root, &path, found)?;
             continue;
@@ -1021,13 +1021,27 @@ pub fn content_hash(models_dir: &Path) -> Result<String> {
     let mut hasher = Sha256::new();
     for name in &files {
         let path = models_dir.join(name);
-        let bytes = fs::read(&path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+        let bytes = at(&path, fs::read(&path))?;
         hasher.update(name.as_bytes());
         hasher.update([0u8]);
         hasher.update((bytes.len() as u64).to_le_bytes());
         hasher.update(&bytes);
     }
     Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
+}
+
+/// Ports of sg13g2_dfrbp_1 around an empty body, for unit tests that only write decks
+#[cfg(test)]
+pub(crate) fn dfrbp_ports_for_tests() -> Subckt {
+    Subckt {
+        name: "sg13g2_dfrbp_1".into(),
+        ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
+        devices: vec![],
+        text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
+        file: "t.sp".into(),
+        line: 1,
+        pininfo: None,
+    }
 }
 
 #[cfg(test)]

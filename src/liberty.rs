@@ -349,7 +349,7 @@ mod tests {
     }
 
     fn corner() -> Corner {
-        Corner { name: "nominal".into(), section: "mos_tt".into(), supply_ratio: 1.0, vdd: 1.2, temperature: 25.0, extrapolated: false }
+        crate::corner::nominal_for_tests()
     }
 
     #[test]

@@ -10,7 +10,7 @@ use rayon::prelude::*;
 
 use occornernoise::cell::{self, Description};
 use occornernoise::corner::{self, Corner};
-use occornernoise::error::{Error, Result};
+use occornernoise::error::{Error, Result, at};
 use occornernoise::fail;
 use occornernoise::kit::{Kit, Subckt};
 use occornernoise::liberty::{self, CellModel, LeftOut};
@@ -204,7 +204,7 @@ fn find_ngspice(name: &Path) -> Result<PathBuf> {
     if !found.is_file() {
         fail!("{}: no such file", found.display());
     }
-    std::path::absolute(&found).map_err(|e| Error(format!("{}: {e}", found.display())))
+    at(&found, std::path::absolute(&found))
 }
 
 /// Commit of the tree this binary was built from, and the time of the run
@@ -221,8 +221,7 @@ fn run_label() -> Result<String> {
 
 /// The kit's starting index and its middle slew, at which capacitance is measured
 fn kit_index(kit: &Kit) -> Result<(timing::Index, f64)> {
-    let text =
-        fs::read_to_string(&kit.paths.typical_liberty).map_err(|e| Error(format!("{}: {e}", kit.paths.typical_liberty.display())))?;
+    let text = at(&kit.paths.typical_liberty, fs::read_to_string(&kit.paths.typical_liberty))?;
     let index = timing::read_template_index(&text, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
     let mid_slew = index.slews[index.slews.len() / 2];
     Ok((index, mid_slew))
@@ -309,7 +308,7 @@ fn prepare_folder(folder: &Path) -> Result<()> {
     fs::create_dir_all(folder).map_err(|e| Error(format!("build folder {}: {e}", folder.display())))?;
     let probe = folder.join(".occn-write-check");
     fs::write(&probe, "").map_err(|e| Error(format!("build folder {}: cannot write {}: {e}", folder.display(), probe.display())))?;
-    fs::remove_file(&probe).map_err(|e| Error(format!("{}: {e}", probe.display())))?;
+    at(&probe, fs::remove_file(&probe))?;
     Ok(())
 }
 
@@ -367,10 +366,10 @@ fn write_corner(
 
 fn write_through_temporary(path: &Path, text: &str) -> Result<()> {
     let folder = path.parent().ok_or_else(|| Error(format!("{}: no folder", path.display())))?;
-    fs::create_dir_all(folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
+    at(folder, fs::create_dir_all(folder))?;
     let temporary = path.with_extension("tmp");
-    fs::write(&temporary, text).map_err(|e| Error(format!("{}: {e}", temporary.display())))?;
-    fs::rename(&temporary, path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    at(&temporary, fs::write(&temporary, text))?;
+    at(path, fs::rename(&temporary, path))?;
     Ok(())
 }
 
@@ -551,7 +550,7 @@ fn print_check(check: &PinCheck) {
 fn verify_written(cli: &Cli) -> Result<()> {
     prepare_folder(&cli.build)?;
     let [_, misses_path] = report_paths(cli);
-    let misses = fs::read_to_string(&misses_path).map_err(|e| Error(format!("{}: {e}", misses_path.display())))?;
+    let misses = at(&misses_path, fs::read_to_string(&misses_path))?;
     let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     let corners = selected_corners(&kit, cli)?;
     let session = Session::open(cli, kit, corners)?;

@@ -1,7 +1,7 @@
 // Noise table file
 use std::path::Path;
 
-use crate::error::{Error, Result};
+use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::threshold::{Crossing, Figure, Row};
 
@@ -109,7 +109,7 @@ pub fn read(text: &str, source: &str) -> Result<Vec<Row>> {
 
 /// Read build/noise/<corner>.csv
 pub fn read_file(path: &Path) -> Result<Vec<Row>> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    let text = at(path, std::fs::read_to_string(path))?;
     read(&text, &path.display().to_string())
 }
 

@@ -9,9 +9,9 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
-use crate::cache::{self, Cache, KeyInputs, at};
+use crate::cache::{self, Cache, KeyInputs};
 use crate::deck::Deck;
-use crate::error::{Error, Result};
+use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::kit;
 use crate::spice_output::{self, Expect, Parsed, SpiceOutput};
@@ -154,34 +154,39 @@ impl Runner {
 
     /// Run every deck and return its output, in order.
     pub fn run_all(&self, decks: &[Deck]) -> Vec<Result<SpiceOutput>> {
-        self.run_all_read(decks, |_, output| Ok(output.clone()))
+        self.run_all_read(decks, |_, _, output| Ok(output.clone()))
     }
 
     /// Run every deck, at most `workers` at once, and read each output with `read`, which gets
-    /// the deck's index. A result is cached only once `read` has accepted it.
+    /// the deck's index and its cache key. A result is cached only once `read` has accepted it.
     pub fn run_all_read<T, F>(&self, decks: &[Deck], read: F) -> Vec<Result<T>>
     where
         T: Send,
-        F: Fn(usize, &SpiceOutput) -> Result<T> + Sync,
+        F: Fn(usize, &str, &SpiceOutput) -> Result<T> + Sync,
     {
         if let Err(e) = check_titles(decks) {
             return decks.iter().map(|_| Err(e.clone())).collect();
         }
         self.pool.install(|| {
-            decks.par_iter().enumerate().with_max_len(1).map(|(index, deck)| self.run_read(deck, |output| read(index, output))).collect()
+            decks
+                .par_iter()
+                .enumerate()
+                .with_max_len(1)
+                .map(|(index, deck)| self.run_read(deck, |key, output| read(index, key, output)))
+                .collect()
         })
     }
 
     pub fn run(&self, deck: &Deck) -> Result<SpiceOutput> {
-        self.run_read(deck, |output| Ok(output.clone()))
+        self.run_read(deck, |_, output| Ok(output.clone()))
     }
 
-    fn run_read<T>(&self, deck: &Deck, read: impl Fn(&SpiceOutput) -> Result<T>) -> Result<T> {
+    fn run_read<T>(&self, deck: &Deck, read: impl Fn(&str, &SpiceOutput) -> Result<T>) -> Result<T> {
         let key = self.key(deck)?;
         if let Some(hit) = self.cache.get(&key)? {
             let entry = self.cache.entry(&key);
             check_circuit(deck, &hit.circuit).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
-            let value = read(&hit.output).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
+            let value = read(&key, &hit.output).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
             self.hits.fetch_add(1, Ordering::Relaxed);
             return Ok(value);
         }
@@ -189,7 +194,7 @@ impl Runner {
         let folder = self.claim_folder(&key)?;
         let parsed = self.simulate(deck, &folder)?;
         check_circuit(deck, &parsed.circuit).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
-        let value = read(&parsed.output).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
+        let value = read(&key, &parsed.output).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
         self.cache.put(&key, &parsed)?;
         Ok(value)
     }
@@ -480,8 +485,8 @@ mod tests {
         let r = runner(dir.path(), &ngspice);
         let decks = [deck()];
         let key = r.key(&decks[0]).unwrap();
-        let refuse = |_: usize, _: &SpiceOutput| -> Result<f64> { fail!("reader refuses") };
-        let accept = |_: usize, output: &SpiceOutput| -> Result<f64> { Ok(output.values["d"]) };
+        let refuse = |_: usize, _: &str, _: &SpiceOutput| -> Result<f64> { fail!("reader refuses") };
+        let accept = |_: usize, _: &str, output: &SpiceOutput| -> Result<f64> { Ok(output.values["d"]) };
 
         for attempt in 1..=2 {
             let outputs = r.run_all_read(&decks, refuse);

@@ -318,14 +318,7 @@ mod tests {
     #[test]
     fn timing_table_rows_match_the_header() {
         eprintln!("report: every timing row has as many cells as the header");
-        let corner = Corner {
-            name: "nominal".into(),
-            section: "mos_tt".into(),
-            supply_ratio: 1.0,
-            vdd: 1.2,
-            temperature: 25.0,
-            extrapolated: false,
-        };
+        let corner = crate::corner::nominal_for_tests();
         let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
         let tables = Tables {
             slews: vec![0.1, 1.0],

@@ -30,7 +30,8 @@ pub struct Expect<'a> {
 pub struct SpiceOutput {
     pub values: BTreeMap<String, f64>,
     pub not_reached: BTreeSet<String>,
-    pub analysis_seconds: Option<f64>,
+    /// ngspice's "Total analysis time", which every accepted output has
+    pub analysis_seconds: f64,
 }
 
 /// One parsed output with the title that ngspice printed on its `Circuit:` line
@@ -133,7 +134,8 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
     let optional = lower_all(expect.optional);
     let kinds: Vec<Kind> = lines.iter().map(|line| classify(line)).collect();
 
-    let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: None };
+    let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 0.0 };
+    let mut analysis_seconds: Option<f64> = None;
     let mut value_lines: BTreeMap<String, usize> = BTreeMap::new();
     let mut failed_lines: BTreeMap<String, usize> = BTreeMap::new();
     let mut table = Table::Outside;
@@ -170,10 +172,10 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
             }
             Kind::MeasureHeader => measuring = true,
             Kind::AnalysisTime(seconds) => {
-                if output.analysis_seconds.is_some() {
+                if analysis_seconds.is_some() {
                     return Err(unexpected());
                 }
-                output.analysis_seconds = Some(*seconds);
+                analysis_seconds = Some(*seconds);
             }
             Kind::Value { name, value, extras } => {
                 if !measuring {
@@ -244,9 +246,10 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
     let Some(circuit) = circuit else {
         crate::fail!("{deck}: output has no \"Circuit:\" line, so it cannot be tied to its deck");
     };
-    if output.analysis_seconds.is_none() {
+    let Some(analysis_seconds) = analysis_seconds else {
         crate::fail!("{deck}: output ends before \"Total analysis time\", so the run did not finish");
-    }
+    };
+    output.analysis_seconds = analysis_seconds;
 
     // check the expected measurements
     let missing: Vec<&str> = required.iter().filter(|name| !output.values.contains_key(*name)).map(String::as_str).collect();
@@ -523,7 +526,7 @@ mod tests {
         assert_eq!(output.values["tmax"], 2.565e-09);
         assert_eq!(output.values["drps"], 193.198);
         assert!(output.not_reached.is_empty());
-        assert_eq!(output.analysis_seconds, Some(0.518581));
+        assert_eq!(output.analysis_seconds, 0.518581);
     }
 
     #[test]

@@ -372,13 +372,8 @@ pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner,
             plans.push(plan);
         }
     }
-    let keys = decks.iter().map(|deck| runner.key(deck)).collect::<Result<Vec<_>>>()?;
-    let outputs = runner.run_all_read(&decks, |index, output| {
-        let deck = &decks[index];
-        let Some(analysis) = output.analysis_seconds else {
-            fail!("deck {}: no analysis time in its output", deck.name);
-        };
-        Ok((read_sweep(&plans[index], output, &deck.name, &keys[index][..12])?, analysis))
+    let outputs = runner.run_all_read(&decks, |index, key, output| {
+        Ok((read_sweep(&plans[index], output, &decks[index].name, &key[..12])?, output.analysis_seconds))
     });
     let mut rows = Vec::new();
     let mut errors = Vec::new();
@@ -427,7 +422,7 @@ mod tests {
         SpiceOutput {
             values: values.iter().map(|(k, v)| (k.to_string(), *v)).collect(),
             not_reached: BTreeSet::new(),
-            analysis_seconds: Some(1.0),
+            analysis_seconds: 1.0,
         }
     }
 
@@ -599,23 +594,8 @@ mod tests {
     fn sweep_deck_holds_both_instances_and_every_node() {
         eprintln!("threshold: the deck sweeps from the held level with two instances and sets every loop node");
         let description = dfrbp();
-        let subckt = Subckt {
-            name: "sg13g2_dfrbp_1".into(),
-            ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
-            devices: vec![],
-            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
-            file: "t.sp".into(),
-            line: 1,
-            pininfo: None,
-        };
-        let corner = Corner {
-            name: "nominal".into(),
-            section: "mos_tt".into(),
-            supply_ratio: 1.0,
-            vdd: 1.2,
-            temperature: 25.0,
-            extrapolated: false,
-        };
+        let subckt = crate::kit::dfrbp_ports_for_tests();
+        let corner = crate::corner::nominal_for_tests();
         let c = case("CLK", "clk1_q1", &[]);
         let (deck, plan) = sweep_deck(&description, &subckt, &corner, &c, &["clkneg".to_string()]).unwrap();
         assert!(!plan.rising);
@@ -637,23 +617,8 @@ mod tests {
     #[test]
     fn sweep_title_carries_the_loop_levels() {
         eprintln!("threshold: one case swept from its own loop levels and from inverted ones gets two titles");
-        let subckt = Subckt {
-            name: "sg13g2_dfrbp_1".into(),
-            ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
-            devices: vec![],
-            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
-            file: "t.sp".into(),
-            line: 1,
-            pininfo: None,
-        };
-        let corner = Corner {
-            name: "nominal".into(),
-            section: "mos_tt".into(),
-            supply_ratio: 1.0,
-            vdd: 1.2,
-            temperature: 25.0,
-            extrapolated: false,
-        };
+        let subckt = crate::kit::dfrbp_ports_for_tests();
+        let corner = crate::corner::nominal_for_tests();
         let good = case("CLK", "clk1_q1", &[]);
         let mut wrong = good.clone();
         for level in wrong.nodes.values_mut() {

@@ -533,13 +533,9 @@ impl Characteriser<'_> {
             decks.push(deck);
             plans.push(plan);
         }
-        let outputs = self.runner.run_all_read(&decks, |index, output| {
-            let deck = &decks[index];
-            let Some(seconds) = output.analysis_seconds else {
-                fail!("deck {}: no analysis time in its output", deck.name);
-            };
-            let mut result = read_point(&plans[index], output, &deck.name)?;
-            result.analysis_seconds = seconds;
+        let outputs = self.runner.run_all_read(&decks, |index, _, output| {
+            let mut result = read_point(&plans[index], output, &decks[index].name)?;
+            result.analysis_seconds = output.analysis_seconds;
             Ok(result)
         });
         let mut results = Vec::new();
@@ -971,7 +967,7 @@ pub(crate) mod tests {
                 vdd: 1.2,
                 instances: 2,
             };
-            let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+            let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 1.0 };
             output.values.insert("d1".into(), a.0);
             output.values.insert("t1".into(), a.1);
             output.values.insert("d2".into(), b.0);
@@ -989,7 +985,7 @@ pub(crate) mod tests {
         eprintln!("timing: 4.8 fC drawn by two instances over 1.2 V is 2 fF each");
         let plan =
             PointPlan { items: vec![PlanItem::Charge { name: "q".into(), pin: "D".into(), edge: "rise".into() }], vdd: 1.2, instances: 2 };
-        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 1.0 };
         output.values.insert("q".into(), -4.8e-15);
         let r = read_point(&plan, &output, "t").unwrap();
         assert!((r.charge_capacitance[&("D".to_string(), "rise".to_string())] - 0.002).abs() < 1e-12);
@@ -1003,7 +999,7 @@ pub(crate) mod tests {
             vdd: 1.2,
             instances: 2,
         };
-        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 1.0 };
         assert!(read_point(&plan, &output, "t").is_err());
         output.values.insert("l".into(), 1.2 * 0.89);
         let err = read_point(&plan, &output, "t").unwrap_err();
@@ -1101,7 +1097,7 @@ pub(crate) mod tests {
     }
 
     fn outputs(values: &[(&str, f64)]) -> SpiceOutput {
-        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: Some(1.0) };
+        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 1.0 };
         for (name, v) in values {
             output.values.insert(name.to_string(), *v);
         }
@@ -1216,23 +1212,8 @@ pub(crate) mod tests {
     fn point_deck_refuses_a_slew_or_load_that_is_not_positive() {
         eprintln!("timing: a deck at a zero, negative or non-finite slew or load fails and names the value");
         let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
-        let subckt = Subckt {
-            name: "sg13g2_dfrbp_1".into(),
-            ports: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect(),
-            devices: vec![],
-            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
-            file: "t.sp".into(),
-            line: 1,
-            pininfo: None,
-        };
-        let corner = Corner {
-            name: "nominal".into(),
-            section: "mos_tt".into(),
-            supply_ratio: 1.0,
-            vdd: 1.2,
-            temperature: 25.0,
-            extrapolated: false,
-        };
+        let subckt = crate::kit::dfrbp_ports_for_tests();
+        let corner = crate::corner::nominal_for_tests();
         let header = test_header();
         let deck = |slew: f64, load: f64| point_deck(&description, &subckt, &corner, &header, slew, 0.3294, load, true);
         assert!(deck(0.0001, 0.1).is_ok());

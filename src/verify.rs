@@ -7,7 +7,7 @@ use liberty_db::{DefaultCtx, Library, PinId};
 use crate::cell::{self, Case, Description};
 use crate::corner::Corner;
 use crate::deck::{self, Deck};
-use crate::error::{Error, Result};
+use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::kit::{self, Subckt};
 use crate::liberty;
@@ -466,7 +466,7 @@ pub fn verify(
     liberty_path: &Path,
     noise_path: &Path,
 ) -> Result<Verified> {
-    let text = std::fs::read_to_string(liberty_path).map_err(|e| Error(format!("{}: {e}", liberty_path.display())))?;
+    let text = at(liberty_path, std::fs::read_to_string(liberty_path))?;
     let written = read_liberty(&text, &liberty_path.display().to_string(), description)?;
     let rows = crate::noise_table::read_file(noise_path)?;
 
@@ -480,13 +480,8 @@ pub fn verify(
             plans.push(plan);
         }
     }
-    let outputs = runner.run_all_read(&decks, |index, output| {
-        let deck = &decks[index];
-        let Some(analysis) = output.analysis_seconds else {
-            fail!("deck {}: no analysis time in its output", deck.name);
-        };
-        Ok((read_ramp(&plans[index], output, &deck.name)?, analysis))
-    });
+    let outputs = runner
+        .run_all_read(&decks, |index, _, output| Ok((read_ramp(&plans[index], output, &decks[index].name)?, output.analysis_seconds)));
     let mut references = Vec::new();
     let mut errors = Vec::new();
     let mut seconds = 0.0;
@@ -733,15 +728,7 @@ mod tests {
         eprintln!("verify: threshold and reference titles of every case at two corners differ, also ignoring case");
         let description = dfrbp();
         let ports: Vec<String> = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
-        let subckt = Subckt {
-            name: "sg13g2_dfrbp_1".into(),
-            ports: ports.clone(),
-            devices: vec![],
-            text: ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n".into(),
-            file: "t.sp".into(),
-            line: 1,
-            pininfo: None,
-        };
+        let subckt = crate::kit::dfrbp_ports_for_tests();
         let nodes = vec!["net2".to_string()];
         let mut decks = Vec::new();
         for (name, section, vdd) in [("nominal", "mos_tt", 1.2), ("fast", "mos_ff", 1.32)] {
