@@ -153,7 +153,7 @@ impl Case {
 
     /// Input levels as "CLK=0 D=1 RESET_B=1"
     pub fn levels_text(&self) -> String {
-        self.levels.iter().map(|(k, v)| format!("{k}={}", *v as u8)).collect::<Vec<_>>().join(" ")
+        text_of(&self.levels)
     }
 
     /// Short name, such as "D clk0_q1 CLK=0 D=0 RESET_B=1"
@@ -411,6 +411,33 @@ impl Description {
         Ok(case)
     }
 
+    /// Levels of every storage node in the held state that these input levels and this stored
+    /// value make: the state's own node levels, and the nodes that follow the inputs evaluated
+    /// on them. Exactly one held state must match.
+    pub fn loop_levels(&self, levels: &BTreeMap<String, bool>, stored: bool) -> Result<BTreeMap<String, bool>> {
+        let matching: Vec<&HeldState> = self
+            .held_state
+            .iter()
+            .filter(|s| (s.stored == 1) == stored && s.pins.iter().all(|(pin, level)| levels.get(pin) == Some(&(*level == 1))))
+            .collect();
+        let state = match matching.as_slice() {
+            [one] => *one,
+            [] => fail!("cell {}: no held state has {} with {} stored", self.name, text_of(levels), stored as u8),
+            many => fail!(
+                "cell {}: held states {} all match {} with {} stored",
+                self.name,
+                many.iter().map(|s| s.name.as_str()).collect::<Vec<_>>().join(", "),
+                text_of(levels),
+                stored as u8
+            ),
+        };
+        let mut nodes: BTreeMap<String, bool> = state.nodes.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
+        for (node, function) in &state.follows {
+            nodes.insert(node.clone(), logic::parse(function)?.eval(levels)?);
+        }
+        Ok(nodes)
+    }
+
     /// Pins in the order of the subcircuit's ports, checked against the kit's netlist.
     pub fn check_against(&self, subckt: &Subckt) -> Result<()> {
         let mut ours: BTreeSet<&String> = self.inputs.iter().chain(self.outputs.iter()).collect();
@@ -512,6 +539,11 @@ impl Description {
         }
         Ok(events)
     }
+}
+
+/// Levels as "CLK=0 D=1 RESET_B=1"
+fn text_of(levels: &BTreeMap<String, bool>) -> String {
+    levels.iter().map(|(k, v)| format!("{k}={}", *v as u8)).collect::<Vec<_>>().join(" ")
 }
 
 pub fn parse_level(text: &str) -> Result<(String, bool)> {

@@ -65,6 +65,57 @@ pub fn check_transient(stop: f64, step: f64) -> Result<()> {
     Ok(())
 }
 
+/// A SPICE number with an optional scale suffix (f, p, n, u, m, k, meg, g, t); units after the
+/// suffix are not accepted.
+pub fn parse_number(text: &str) -> Result<f64> {
+    let lower = text.to_ascii_lowercase();
+    let (digits, scale) =
+        [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)]
+            .iter()
+            .find_map(|(suffix, scale)| lower.strip_suffix(suffix).map(|d| (d.to_string(), *scale)))
+            .unwrap_or((lower.clone(), 1.0));
+    match digits.parse::<f64>() {
+        Ok(v) if v.is_finite() => Ok(v * scale),
+        _ => fail!("\"{text}\" is not a SPICE number"),
+    }
+}
+
+/// Refuse a transient deck with a `.measure` whose window (its `at`, `from`, `to` or `td` time)
+/// lies past the transient's stop time: ngspice then measures up to the stop and prints a
+/// plausible value. The deck must have exactly one `.tran` line, and every window time must parse.
+pub fn check_windows(text: &str) -> Result<()> {
+    // Join continuation lines
+    let mut lines: Vec<String> = Vec::new();
+    for line in text.lines() {
+        match (line.strip_prefix('+'), lines.last_mut()) {
+            (Some(rest), Some(last)) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => lines.push(line.to_string()),
+        }
+    }
+    let trans: Vec<&String> = lines.iter().filter(|l| l.trim_start().to_ascii_lowercase().starts_with(".tran")).collect();
+    let [tran] = trans.as_slice() else { fail!("deck has {} .tran lines, where one is needed", trans.len()) };
+    let fields: Vec<&str> = tran.split_whitespace().collect();
+    let Some(stop_text) = fields.get(2) else { fail!("\"{tran}\" has no stop time") };
+    let stop = parse_number(stop_text).map_err(|e| Error(format!("\"{tran}\": {e}")))?;
+    for line in lines.iter().filter(|l| l.trim_start().to_ascii_lowercase().starts_with(".meas")) {
+        let name = line.split_whitespace().nth(2).unwrap_or("?");
+        for word in line.split_whitespace() {
+            let Some((key, value)) = word.split_once('=') else { continue };
+            if !["at", "from", "to", "td"].contains(&key.to_ascii_lowercase().as_str()) {
+                continue;
+            }
+            let time = parse_number(value).map_err(|e| Error(format!("measure {name}: {key}: {e}")))?;
+            if time > stop {
+                fail!("measure {name}: window {key}={value} ends after the transient's stop time {stop_text}");
+            }
+        }
+    }
+    Ok(())
+}
+
 /// SPICE number with enough digits for a time or a voltage.
 pub fn num(value: f64) -> String {
     format!("{value:.6e}")
@@ -116,6 +167,39 @@ mod tests {
         assert!(check_transient(f64::INFINITY, 1e-12).is_err());
         assert!(check_transient(1e-9, f64::INFINITY).is_err());
         assert!(check_transient(f64::NAN, 1e-12).is_err());
+    }
+
+    fn windowed(at: &str) -> String {
+        format!(
+            "* t\nv1 a 0 1\n.tran 1.000000e-12 2.000000e-9 0 5.000000e-11\n.meas tran lvl find v(a) at={at}\n.meas tran q integ i(v1)\n+ from=0 to={at}\n.end\n"
+        )
+    }
+
+    #[test]
+    fn measure_window_just_past_the_stop_time_is_refused() {
+        eprintln!("deck: a .measure window at the stop time passes, one 1 fs past it fails for at and for a continued to");
+        assert!(check_windows(&windowed("2.000000e-9")).is_ok());
+        assert!(check_windows(&windowed("2n")).is_ok());
+        let err = check_windows(&windowed("2.000001e-9")).unwrap_err();
+        assert!(err.0.contains("measure lvl: window at=2.000001e-9 ends after"), "{err}");
+        let text = windowed("2.000000e-9").replace("to=2.000000e-9", "to=2.000001e-9");
+        let err = check_windows(&text).unwrap_err();
+        assert!(err.0.contains("measure q: window to="), "{err}");
+        let text = windowed("1e-9").replace("at=1e-9", "td=2.1n");
+        assert!(check_windows(&text).is_err());
+    }
+
+    #[test]
+    fn measure_window_check_needs_a_readable_deck() {
+        eprintln!("deck: no .tran, two .tran lines, a garbled stop or a garbled window time fails");
+        let good = windowed("1e-9");
+        assert!(check_windows(&good.replace(".tran 1.000000e-12 2.000000e-9 0 5.000000e-11\n", "")).is_err());
+        assert!(check_windows(&good.replace(".end", ".tran 1p 3n\n.end")).is_err());
+        assert!(check_windows(&good.replace("2.000000e-9 0", "2x 0")).is_err());
+        assert!(check_windows(&good.replace("at=1e-9", "at=soon")).is_err());
+        assert!(check_windows(&good.replace("at=1e-9", "at=1ns")).is_err());
+        assert_eq!(parse_number("1.5meg").unwrap(), 1.5e6);
+        assert!((parse_number("20p").unwrap() - 2e-11).abs() < 1e-24);
     }
 
     #[test]

@@ -343,6 +343,8 @@ mod tests {
             capacitance,
             points_simulated: 4,
             analysis_seconds: 0.0,
+            capacitance_decks: 6,
+            capacitance_seconds: 3.0,
             centres_checked: 1,
             rounds: 1,
         }

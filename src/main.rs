@@ -595,12 +595,12 @@ fn print_first_stage(cli: &Cli) -> Result<()> {
 fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
     let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     let selected = selected_corners(&kit, cli)?;
-    let (_, mid_slew) = kit_index(&kit)?;
     for d in descriptions(cli)? {
         let (subckt, _, _) = kit.cell(&d.name)?;
         for corner in &selected {
-            let (deck, _) = timing::point_deck(&d, &subckt, corner, &kit.header, slew, mid_slew, load, true)?;
-            print!("{}", deck.text);
+            for (deck, _) in timing::point_decks(&d, &subckt, corner, &kit.header, slew, load)? {
+                print!("{}", deck.text);
+            }
         }
     }
     Ok(())

@@ -328,6 +328,8 @@ mod tests {
             capacitance: Default::default(),
             points_simulated: 4,
             analysis_seconds: 12.0,
+            capacitance_decks: 6,
+            capacitance_seconds: 3.0,
             centres_checked: 1,
             rounds: 1,
         };

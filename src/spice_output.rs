@@ -13,7 +13,7 @@ use crate::error::{Error, Result};
 
 /// Version of this parser, part of every cache key. Bump it with every change to what is accepted
 /// or read.
-pub const PARSER_VERSION: u32 = 2;
+pub const PARSER_VERSION: u32 = 3;
 
 /// Greatest difference between a printed delay and its printed targ less trig, relative to the
 /// larger of targ and trig. Each of the three is printed to seven significant digits, so their
@@ -379,6 +379,7 @@ fn is_plain(line: &str) -> bool {
     let temperature = (tag("Doing analysis at TEMP ="), space1, number, tag(" and TNOM ="), space1, number);
     let rows = (tag("No. of Data Rows :"), space1, digit1);
     let elapsed = (tag("Total elapsed time (seconds) ="), space1, number);
+    let autostop = (tag("Note: Autostop after "), number, tag(" s, all measurement conditions are fulfilled."));
     let memory = (
         verify(take_while1(|c: char| c != '='), |label: &str| MEMORY_LABELS.contains(&label.trim_end())),
         tag("="),
@@ -393,6 +394,7 @@ fn is_plain(line: &str) -> bool {
     whole(line, temperature)
         || whole(line, rows)
         || whole(line, elapsed)
+        || whole(line, autostop)
         || whole(line, memory)
         || whole(line, progress())
         || whole(line, progress_then_note)
@@ -635,6 +637,21 @@ mod tests {
                      Note: Transient op started\nNote: Transient op finished successfully";
         let (text, _) = insert_before(&case("tran_clean.out"), "Note: No compatibility", notes);
         parse_tran(&text, &[]).unwrap();
+    }
+
+    #[test]
+    fn autostop_note_accepted_and_a_garbled_one_refused() {
+        eprintln!("the note of a run ended by autostop, and the same note garbled");
+        let note = "Note: Autostop after 4.374197e-09 s, all measurement conditions are fulfilled.";
+        let (text, _) = insert_before(&case("tran_clean.out"), "Total analysis time", note);
+        parse_tran(&text, &[]).unwrap();
+        for bad in [
+            "Note: Autostop after soon s, all measurement conditions are fulfilled.",
+            "Note: Autostop after 4.374197e-09 s, some measurement conditions are fulfilled.",
+        ] {
+            let (text, number) = insert_before(&case("tran_clean.out"), "Total analysis time", bad);
+            expect_line_error(parse_tran(&text, &[]), "tran_clean", number, "unexpected line");
+        }
     }
 
     #[test]

@@ -28,15 +28,6 @@ const LOAD_SPLIT_SHARE: f64 = 0.5;
 /// Lookup-table template of the kit whose index starts the grid
 pub const KIT_TEMPLATE: &str = "TIMING_DELAY_7x7ds1";
 
-/// Settling after an edge that moves an output: a fixed part and a part for the load (ns, ns/pF)
-const SETTLE_NS: f64 = 0.8;
-const SETTLE_NS_PER_PF: f64 = 20.0;
-/// Settling after an edge that moves only internal nodes (ns)
-const QUIET_NS: f64 = 0.5;
-/// Level check: every loaded output must sit within this share of the supply from its rail
-/// before each step
-const LEVEL_SHARE: f64 = 0.1;
-
 #[derive(Debug, Clone, PartialEq)]
 pub struct Index {
     pub slews: Vec<f64>,
@@ -152,210 +143,312 @@ pub struct PointResult {
     pub analysis_seconds: f64,
 }
 
-/// One scheduled step of the edge sequence
-#[derive(Debug, Clone)]
-struct Scheduled {
-    event: Event,
-    start: f64,
-    ramp: f64,
-}
-
-struct Schedule {
-    steps: Vec<Scheduled>,
-    stop: f64,
-    sources: BTreeMap<String, Vec<(f64, f64)>>,
-}
+/// Settling after the measured edge's ramp: a fixed part and a part for the load (ns, ns/pF)
+const SETTLE_NS: f64 = 0.5;
+const SETTLE_NS_PER_PF: f64 = 10.0;
+/// Time from the start of the run to the measured edge, ns. The held state set at the operating
+/// point is checked here, so that a state that does not hold once `.ic` releases it is seen.
+pub const HOLD_NS: f64 = 0.2;
+/// Largest time step, ns. The local truncation error sets the step (see the template); this cap
+/// only bounds the quiet stretches before and after the edge.
+pub const MAX_STEP_NS: f64 = 0.05;
+/// First time step and print step of the transient, ns
+const FIRST_STEP_NS: f64 = 0.001;
+/// Level check: every output and storage node must sit within this share of the supply from its
+/// rail before the measured edge
+const LEVEL_SHARE: f64 = 0.1;
 
 fn settle(load_pf: f64) -> f64 {
     SETTLE_NS + SETTLE_NS_PER_PF * load_pf
 }
 
-fn schedule(
-    description: &Description,
-    events: &[Event],
-    slew: f64,
-    mid_slew: f64,
-    load: f64,
-    vdd: f64,
-    header: &LibertyHeader,
-) -> Schedule {
-    let mut t = QUIET_NS;
-    let mut sources: BTreeMap<String, Vec<(f64, f64)>> = BTreeMap::new();
-    for (pin, level) in &description.timing.start {
-        sources.insert(pin.clone(), vec![(0.0, *level as f64 * vdd)]);
+fn input_node(pin: &str, edge: usize) -> String {
+    format!("{}_e{edge}", pin.to_lowercase())
+}
+
+fn instance_name(edge: usize, instance: usize) -> String {
+    format!("xe{edge}_{instance}")
+}
+
+fn output_node(pin: &str, edge: usize, instance: usize) -> String {
+    format!("{}_e{edge}_{instance}", pin.to_lowercase())
+}
+
+/// One edge of the timing sequence started from its held state: the step, the levels before it,
+/// the storage-node levels that `.ic` sets, and the slew of its ramp (ns)
+#[derive(Debug, Clone)]
+pub struct StartedEdge {
+    pub event: Event,
+    pub nodes: BTreeMap<String, bool>,
+    pub slew: f64,
+}
+
+impl StartedEdge {
+    pub fn new(description: &Description, event: &Event, slew: f64) -> Result<StartedEdge> {
+        let stored = *event
+            .before
+            .get(&description.observed)
+            .ok_or_else(|| Error(format!("timing step {} has no level of {}", event.index + 1, description.observed)))?;
+        let inputs: BTreeMap<String, bool> = description.inputs.iter().map(|p| (p.clone(), event.before[p])).collect();
+        let nodes = description
+            .loop_levels(&inputs, stored)
+            .map_err(|e| Error(format!("timing step {} ({}={}): {e}", event.index + 1, event.step.pin, event.step.to)))?;
+        Ok(StartedEdge { event: event.clone(), nodes, slew })
     }
-    let mut steps = Vec::new();
-    for event in events {
-        let rising = event.step.to == 1;
-        let ramp = full_ramp(if event.step.related { slew } else { mid_slew }, header, rising);
-        let points = sources.get_mut(&event.step.pin).expect("validated pin");
-        let from = points.last().expect("start level").1;
-        points.push((t, from));
-        points.push((t + ramp, event.step.to as f64 * vdd));
-        steps.push(Scheduled { event: event.clone(), start: t, ramp });
-        let moves_output = description.outputs.iter().any(|o| event.output_edge(o).is_some());
-        t += ramp + if moves_output { settle(load) } else { QUIET_NS };
-    }
-    Schedule { steps, stop: t, sources }
 }
 
-/// Maximum transient step for a load, in ns: an eighth of a rough output transition, because the
-/// measurements interpolate linearly between time points, and never over 20 ps. At 0.3 pF the
-/// 20 ps cap kept every delay within 0.164 % and every transition within 0.020 % of a 1 ps step,
-/// where 50 ps moved a delay by up to 0.986 % (studies/max-step, run on beedb4f on 2026-12-21 at
-/// slews of 0.0186, 0.3294 and 2.5074 ns). Input ramps need no bound of their own, as ngspice
-/// cuts its step at every ramp corner.
-pub fn max_step(load: f64) -> f64 {
-    let output_estimate = 0.016 + 4.0 * load;
-    (output_estimate / 8.0).clamp(0.001, 0.02)
+/// What a deck measures on its edges
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Measure {
+    /// Delays and transitions of every arc the edges feed
+    Arcs,
+    /// The charge the moving pin draws over its ramp
+    Charge,
 }
 
-fn node(pin: &str) -> String {
-    pin.to_lowercase()
-}
-
-fn output_node(pin: &str, instance: usize) -> String {
-    format!("{}_{instance}", pin.to_lowercase())
-}
-
-/// Build the deck for one slew and load: one instance for each output, loaded alone.
+/// Build a deck of edges, each started from its held state at the operating point: for each edge
+/// a set of input sources at the state's levels with the moving pin ramped, one cell instance for
+/// each output (loaded alone), `.ic` on every storage node, and a check of every output and
+/// storage node before the edge.
 #[allow(clippy::too_many_arguments)]
-pub fn point_deck(
+pub fn edge_deck(
     description: &Description,
     subckt: &Subckt,
     corner: &Corner,
     header: &LibertyHeader,
-    slew: f64,
-    mid_slew: f64,
+    edges: &[StartedEdge],
     load: f64,
-    with_capacitance: bool,
+    measure: Measure,
+    title: String,
+    name: String,
 ) -> Result<(Deck, PointPlan)> {
-    for (name, value, unit) in [("slew", slew, "ns"), ("load", load, "pF")] {
+    for (what, value, unit) in [("load", load, "pF")].into_iter().chain(edges.iter().map(|e| ("slew", e.slew, "ns"))) {
         if !(value.is_finite() && value > 0.0) {
-            fail!("{} at {}: {name} {value} {unit} must be finite and positive", description.name, corner.name);
+            fail!("{} at {}: {what} {value} {unit} must be finite and positive", description.name, corner.name);
         }
     }
-    let events = description.timing_events()?;
+    if edges.is_empty() {
+        fail!("{} at {}: a deck needs an edge", description.name, corner.name);
+    }
     let vdd = corner.vdd;
-    let plan = schedule(description, &events, slew, mid_slew, load, vdd, header);
-
-    // Sources
+    let td = deck::num(HOLD_NS * 1e-9);
+    let in_rise = header.input_threshold_pct_rise / 100.0;
+    let in_fall = header.input_threshold_pct_fall / 100.0;
     let mut sources = String::new();
-    for (pin, points) in &plan.sources {
-        let mut points = points.clone();
-        points.push((plan.stop, points.last().unwrap().1));
-        let seconds: Vec<(f64, f64)> = points.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
-        sources.push_str(&deck::pwl(&node(pin), &node(pin), &seconds));
-        sources.push('\n');
-    }
-
-    // Instances
     let mut instances = String::new();
-    for (i, loaded) in description.outputs.iter().enumerate() {
-        let nodes: Vec<String> = subckt
-            .ports
-            .iter()
-            .map(|p| {
-                if description.outputs.contains(p) {
-                    output_node(p, i)
-                } else if p == &description.power {
-                    "vdd".into()
-                } else if p == &description.ground {
-                    "vss".into()
-                } else {
-                    node(p)
-                }
-            })
-            .collect();
-        instances.push_str(&format!("x{i} {} {}\n", nodes.join(" "), subckt.name));
-        instances.push_str(&format!("cload{i} {} 0 {}p\n", output_node(loaded, i), deck::num(load)));
-    }
-
-    // Measurements
+    let mut ic = Vec::new();
     let mut measures = String::new();
     let mut required = Vec::new();
     let mut plan_items = Vec::new();
-    let in_rise = header.input_threshold_pct_rise / 100.0;
-    let in_fall = header.input_threshold_pct_fall / 100.0;
-    for step in &plan.steps {
-        let k = step.event.index;
-        let pin = &step.event.step.pin;
-        let pin_edge = if step.event.step.to == 1 { "rise" } else { "fall" };
-        let td = deck::num(step.start * 1e-9);
+    let mut longest_ramp: f64 = 0.0;
+    for (m, edge) in edges.iter().enumerate() {
+        let event = &edge.event;
+        let pin = &event.step.pin;
+        let rising = event.step.to == 1;
+        let pin_edge = if rising { "rise" } else { "fall" };
+        let ramp = full_ramp(edge.slew, header, rising);
+        longest_ramp = longest_ramp.max(ramp);
+
+        // Inputs: held levels, the moving pin a straight ramp from its level
+        for input in &description.inputs {
+            let level = event.before[input] as u8 as f64 * vdd;
+            let node = input_node(input, m);
+            if input == pin {
+                let points = [(0.0, level), (HOLD_NS * 1e-9, level), ((HOLD_NS + ramp) * 1e-9, event.step.to as f64 * vdd)];
+                sources.push_str(&deck::pwl(&node, &node, &points));
+            } else {
+                sources.push_str(&format!("v{node} {node} 0 {}", deck::num(level)));
+            }
+            sources.push('\n');
+        }
+
         for (i, loaded) in description.outputs.iter().enumerate() {
-            let out = output_node(loaded, i);
+            let instance = instance_name(m, i);
+            let nodes: Vec<String> = subckt
+                .ports
+                .iter()
+                .map(|p| {
+                    if description.outputs.contains(p) {
+                        output_node(p, m, i)
+                    } else if p == &description.power {
+                        "vdd".into()
+                    } else if p == &description.ground {
+                        "vss".into()
+                    } else {
+                        input_node(p, m)
+                    }
+                })
+                .collect();
+            instances.push_str(&format!("{instance} {} {}\n", nodes.join(" "), subckt.name));
+            instances.push_str(&format!("cload_e{m}_{i} {} 0 {}p\n", output_node(loaded, m, i), deck::num(load)));
+            for (node, high) in &edge.nodes {
+                ic.push(format!("v({instance}.{node})={}", deck::num(*high as u8 as f64 * vdd)));
+            }
 
-            // Check the level before the edge
-            let level_name = format!("lvl_{k}_{i}");
-            measures.push_str(&format!(".meas tran {level_name} find v({out}) at={td}\n"));
-            required.push(level_name.clone());
-            plan_items.push(PlanItem::Level { name: level_name, output: loaded.clone(), expect_high: step.event.before[loaded], step: k });
+            // The state before the edge: every output and storage node at its rail
+            let mut checked: Vec<(String, String, bool)> =
+                description.outputs.iter().map(|o| (output_node(o, m, i), format!("{o} of {instance}"), event.before[o])).collect();
+            checked.extend(edge.nodes.iter().map(|(node, high)| (format!("{instance}.{node}"), format!("{node} of {instance}"), *high)));
+            for (k, (node, label, expect_high)) in checked.into_iter().enumerate() {
+                let level_name = format!("lvl_e{m}_{i}_{k}");
+                measures.push_str(&format!(".meas tran {level_name} find v({node}) at={td}\n"));
+                required.push(level_name.clone());
+                plan_items.push(PlanItem::Level { name: level_name, node: label, expect_high, edge: m });
+            }
 
-            let (Some(arc), Some(edge)) = (&step.event.step.arc, step.event.output_edge(loaded)) else { continue };
-            let threshold_in = if pin_edge == "rise" { in_rise } else { in_fall };
-            let (threshold_out, lower, upper) = if edge == "rise" {
+            if measure != Measure::Arcs {
+                continue;
+            }
+            let (Some(arc), Some(edge_out)) = (&event.step.arc, event.output_edge(loaded)) else { continue };
+            let out = output_node(loaded, m, i);
+            let threshold_in = if rising { in_rise } else { in_fall };
+            let (threshold_out, lower, upper) = if edge_out == "rise" {
                 (header.output_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
             } else {
                 (header.output_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
             };
-            let delay = format!("dly_{k}_{i}");
+            let delay = format!("dly_e{m}_{i}");
             measures.push_str(&deck::wrap(&format!(
-                ".meas tran {delay} trig v({}) val={} {pin_edge}=1 td={td} targ v({out}) val={} {edge}=1 td={td}",
-                node(pin),
+                ".meas tran {delay} trig v({}) val={} {pin_edge}=1 td={td} targ v({out}) val={} {edge_out}=1 td={td}",
+                input_node(pin, m),
                 deck::num(threshold_in * vdd),
                 deck::num(threshold_out / 100.0 * vdd)
             )));
             measures.push('\n');
-            let (first, second) = if edge == "rise" { (lower, upper) } else { (upper, lower) };
-            let transition = format!("slw_{k}_{i}");
+            let (first, second) = if edge_out == "rise" { (lower, upper) } else { (upper, lower) };
+            let transition = format!("slw_e{m}_{i}");
             measures.push_str(&deck::wrap(&format!(
-                ".meas tran {transition} trig v({out}) val={} {edge}=1 td={td} targ v({out}) val={} {edge}=1 td={td}",
+                ".meas tran {transition} trig v({out}) val={} {edge_out}=1 td={td} targ v({out}) val={} {edge_out}=1 td={td}",
                 deck::num(first / 100.0 * vdd),
                 deck::num(second / 100.0 * vdd)
             )));
             measures.push('\n');
             required.push(delay.clone());
             required.push(transition.clone());
-            let keys = arc_keys(description, arc, loaded, edge, &step.event.before)?;
+            let keys = arc_keys(description, arc, loaded, edge_out, &event.before)?;
             if keys.is_empty() {
-                fail!("{}: timing step {} ({arc} to {loaded} {edge}) feeds no arc of the description", description.name, k + 1);
+                fail!(
+                    "{}: timing step {} ({arc} to {loaded} {edge_out}) feeds no arc of the description",
+                    description.name,
+                    event.index + 1
+                );
             }
             plan_items.push(PlanItem::Arc { delay, transition, keys });
         }
 
-        // Charge over one input ramp
-        if with_capacitance && step.event.step.capacitance {
-            let name = format!("chg_{k}");
+        // Charge over the ramp, drawn by every instance of the edge
+        if measure == Measure::Charge {
+            let name = format!("chg_e{m}");
             measures.push_str(&format!(
                 ".meas tran {name} integ i(v{}) from={td} to={}\n",
-                node(pin),
-                deck::num((step.start + step.ramp) * 1e-9)
+                input_node(pin, m),
+                deck::num((HOLD_NS + ramp) * 1e-9)
             ));
             required.push(name.clone());
             plan_items.push(PlanItem::Charge { name, pin: pin.clone(), edge: pin_edge.into() });
         }
     }
 
-    let step_ns = max_step(load);
-    deck::check_transient(plan.stop * 1e-9, step_ns * 1e-9)?;
-    let title = format!("{} timing at {}: slew {slew} ns, load {load} pF", description.name, corner.name);
+    let stop = HOLD_NS + longest_ramp + settle(load);
+    deck::check_transient(stop * 1e-9, MAX_STEP_NS * 1e-9)?;
     let mut values = BTreeMap::new();
-    values.insert("title", title.clone());
+    values.insert("title", title);
     values.insert("section", corner.section.clone());
     values.insert("netlist", "cell.sp".to_string());
     values.insert("temperature", format!("{}", corner.temperature));
     values.insert("vdd", format!("{}", corner.vdd));
     values.insert("sources", sources.trim_end().to_string());
     values.insert("instances", instances.trim_end().to_string());
-    values.insert("step", deck::num(step_ns * 1e-9));
-    values.insert("stop", deck::num(plan.stop * 1e-9));
+    values.insert("ic", deck::wrap(&format!(".ic {}", ic.join(" "))));
+    // End an arc deck once every measurement has its value, so that no load waits out the
+    // settling margin. ngspice refuses autostop beside an integral, which runs to its own end.
+    let autostop = match measure {
+        Measure::Arcs => ".option autostop",
+        Measure::Charge => "* the charge integral ends at the end of the ramp",
+    };
+    values.insert("autostop", autostop.to_string());
+    values.insert("first_step", deck::num(FIRST_STEP_NS * 1e-9));
+    values.insert("max_step", deck::num(MAX_STEP_NS * 1e-9));
+    values.insert("stop", deck::num(stop * 1e-9));
     values.insert("measures", measures.trim_end().to_string());
     let text = deck::render(deck::TIMING_TEMPLATE, &values)?;
-    let name = format!("{}/{}/timing/s{slew}_c{load}", description.name, corner.name);
+    deck::check_windows(&text)?;
     Ok((
         Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required, optional: vec![] },
         PointPlan { items: plan_items, vdd, instances: description.outputs.len() },
     ))
+}
+
+/// Measured edges of the timing sequence, each started from its held state
+pub fn measured_edges(description: &Description, slew: f64) -> Result<Vec<StartedEdge>> {
+    description.timing_events()?.iter().filter(|e| e.step.related).map(|e| StartedEdge::new(description, e, slew)).collect()
+}
+
+/// Edges of the timing sequence marked for capacitance, each started from its held state. Each
+/// input must have exactly one on each edge.
+pub fn capacitance_edges(description: &Description, slew: f64) -> Result<Vec<StartedEdge>> {
+    let edges: Vec<StartedEdge> = description
+        .timing_events()?
+        .iter()
+        .filter(|e| e.step.capacitance)
+        .map(|e| StartedEdge::new(description, e, slew))
+        .collect::<Result<_>>()?;
+    for pin in &description.inputs {
+        for to in [1, 0] {
+            let count = edges.iter().filter(|e| &e.event.step.pin == pin && e.event.step.to == to).count();
+            if count != 1 {
+                fail!("{}: {count} timing steps set {pin}={to} for capacitance, where one is needed", description.name);
+            }
+        }
+    }
+    Ok(edges)
+}
+
+/// Decks for one slew and load: every measured edge from its held state, one instance for each
+/// output. Every instance of a deck is solved at every time point, so only edges that ramp the
+/// same pin the same way, and switch in the same stretch of the run, share a deck. At the nominal
+/// corner the four edges of sg13g2_dfrbp_1 took 6,248 instance-iterations in one deck and 5,028
+/// in two at 0.0186 ns and 1 fF (11,512 and 8,972 at 2.5074 ns and 0.3 pF), where the second
+/// deck's set-up costs about 0.2 s of CPU.
+pub fn point_decks(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    header: &LibertyHeader,
+    slew: f64,
+    load: f64,
+) -> Result<Vec<(Deck, PointPlan)>> {
+    if !(slew.is_finite() && slew > 0.0) {
+        fail!("{} at {}: slew {slew} ns must be finite and positive", description.name, corner.name);
+    }
+    let mut groups: BTreeMap<(String, u8), Vec<StartedEdge>> = BTreeMap::new();
+    for edge in measured_edges(description, slew)? {
+        groups.entry((edge.event.step.pin.clone(), edge.event.step.to)).or_default().push(edge);
+    }
+    let mut out = Vec::new();
+    for ((pin, to), edges) in groups {
+        let direction = if to == 1 { "rise" } else { "fall" };
+        let title = format!("{} timing at {}: slew {slew} ns, load {load} pF, {pin} {direction}", description.name, corner.name);
+        let name = format!("{}/{}/timing/s{slew}_c{load}/{}_{direction}", description.name, corner.name, pin.to_lowercase());
+        out.push(edge_deck(description, subckt, corner, header, &edges, load, Measure::Arcs, title, name)?);
+    }
+    Ok(out)
+}
+
+/// Deck for the capacitance of one pin on one edge, at the middle slew and the first load
+pub fn capacitance_deck(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    header: &LibertyHeader,
+    edge: &StartedEdge,
+    load: f64,
+) -> Result<(Deck, PointPlan)> {
+    let pin = &edge.event.step.pin;
+    let pin_edge = if edge.event.step.to == 1 { "rise" } else { "fall" };
+    let title = format!("{} capacitance at {}: {pin} {pin_edge}, slew {} ns, load {load} pF", description.name, corner.name, edge.slew);
+    let name = format!("{}/{}/capacitance/{}_{pin_edge}", description.name, corner.name, pin.to_lowercase());
+    edge_deck(description, subckt, corner, header, std::slice::from_ref(edge), load, Measure::Charge, title, name)
 }
 
 /// Delay tables that one measured edge feeds: every arc of the related pin and output that holds
@@ -383,9 +476,23 @@ fn arc_keys(description: &Description, related: &str, output: &str, edge: &str, 
 
 #[derive(Debug, Clone)]
 pub enum PlanItem {
-    Level { name: String, output: String, expect_high: bool, step: usize },
-    Arc { delay: String, transition: String, keys: Vec<TableKey> },
-    Charge { name: String, pin: String, edge: String },
+    /// An output or storage node (named for the message) checked before the edge of index `edge`
+    Level {
+        name: String,
+        node: String,
+        expect_high: bool,
+        edge: usize,
+    },
+    Arc {
+        delay: String,
+        transition: String,
+        keys: Vec<TableKey>,
+    },
+    Charge {
+        name: String,
+        pin: String,
+        edge: String,
+    },
 }
 
 #[derive(Debug, Clone)]
@@ -441,8 +548,8 @@ pub fn charge_capacitance(charge: f64, edge: &str, vdd: f64, instances: usize) -
     Ok(drawn / vdd / instances as f64 * 1e12)
 }
 
-/// Turn one deck's measurements into table values. Every output is checked at its rail before
-/// each step. Each measured edge feeds every table key that `arc_keys` gives it. A key carries
+/// Turn one deck's measurements into table values. Every output and storage node is checked at
+/// its rail before its edge. Each measured edge feeds every table key that `arc_keys` gives it. A key carries
 /// its `when` condition, so the clear arc with CLK high and with CLK low fill tables of their own,
 /// each from its own edge. Where several measured edges feed one key, the slowest delay is kept
 /// with its own transition.
@@ -451,13 +558,12 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
     let mut slowest: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
     for item in &plan.items {
         match item {
-            PlanItem::Level { name, output: pin, expect_high, step } => {
+            PlanItem::Level { name, node, expect_high, edge } => {
                 let v = value(output, name, deck)?;
                 let target = if *expect_high { plan.vdd } else { 0.0 };
                 if !((v - target).abs() <= LEVEL_SHARE * plan.vdd) {
                     fail!(
-                        "deck {deck}: {pin} is at {v:.3} V before step {} where the sequence expects {}; the cell is in the wrong state",
-                        step + 1,
+                        "deck {deck}: {node} is at {v:.3} V before edge {edge} where its held state has {}; the cell is in the wrong state",
                         if *expect_high { "1" } else { "0" }
                     );
                 }
@@ -491,6 +597,45 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
     Ok(result)
 }
 
+/// Add one deck's results to those of its point. Where both hold a delay table key, the slower
+/// delay is kept with its own transition, as within one deck.
+pub fn merge(into: &mut PointResult, part: PointResult, deck: &str) -> Result<()> {
+    let mut slowest: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
+    for result in [&*into, &part] {
+        for (key, delay) in result.values.iter().filter(|(k, _)| k.kind == "delay") {
+            let mut transition_key = key.clone();
+            transition_key.kind = "transition".into();
+            let Some(transition) = result.values.get(&transition_key) else {
+                fail!("deck {deck}: {} to {} {} has a delay and no transition", key.related, key.output, key.edge)
+            };
+            keep_slowest(&mut slowest, key, *delay, *transition, deck)?;
+        }
+    }
+    for key in into.values.keys().chain(part.values.keys()) {
+        let mut delay_key = key.clone();
+        delay_key.kind = "delay".into();
+        if key.kind != "transition" && key.kind != "delay"
+            || !(into.values.contains_key(&delay_key) || part.values.contains_key(&delay_key))
+        {
+            fail!("deck {deck}: table key {} to {} {} {} has no delay beside it", key.related, key.output, key.edge, key.kind);
+        }
+    }
+    into.values.clear();
+    for (key, (delay, transition)) in slowest {
+        let mut transition_key = key.clone();
+        transition_key.kind = "transition".into();
+        into.values.insert(key, delay);
+        into.values.insert(transition_key, transition);
+    }
+    for (key, c) in part.charge_capacitance {
+        if into.charge_capacitance.insert(key.clone(), c).is_some() {
+            fail!("deck {deck}: charge of {} {} measured twice for one point", key.0, key.1);
+        }
+    }
+    into.analysis_seconds += part.analysis_seconds;
+    Ok(())
+}
+
 /// Grid and values of all tables of one cell at one corner
 #[derive(Debug, Clone)]
 pub struct Tables {
@@ -503,14 +648,27 @@ pub struct Tables {
     pub points_simulated: usize,
     /// ngspice analysis time of every deck behind the tables, s
     pub analysis_seconds: f64,
+    /// Capacitance decks and their ngspice analysis time, s
+    pub capacitance_decks: usize,
+    pub capacitance_seconds: f64,
     pub centres_checked: usize,
     pub rounds: usize,
 }
 
 fn midpoint(a: f64, b: f64) -> f64 {
-    // Round to 0.1 ps or 0.1 fF so the written index stays readable, unless that lands on an end
-    let rounded = ((a + b) / 2.0 * 1e4).round() / 1e4;
-    if rounded > a && rounded < b { rounded } else { (a + b) / 2.0 }
+    rounded_between(a, b, (a + b) / 2.0)
+}
+
+/// Where a missed interval is split: its geometric midpoint. Both index axes run over two decades
+/// and bend most at their low ends, where the geometric midpoint lies closer.
+fn split_point(a: f64, b: f64) -> f64 {
+    rounded_between(a, b, (a * b).sqrt())
+}
+
+// Round to 0.1 ps or 0.1 fF so the written index stays readable, unless that lands on an end
+fn rounded_between(a: f64, b: f64, x: f64) -> f64 {
+    let rounded = (x * 1e4).round() / 1e4;
+    if rounded > a && rounded < b { rounded } else { x }
 }
 
 pub struct Characteriser<'a> {
@@ -523,17 +681,9 @@ pub struct Characteriser<'a> {
 }
 
 impl Characteriser<'_> {
-    fn simulate(&self, points: &[(f64, f64)], capacitance_at: Option<(f64, f64)>) -> Result<Vec<PointResult>> {
-        let mut decks = Vec::new();
-        let mut plans = Vec::new();
-        for &(slew, load) in points {
-            let with_capacitance = capacitance_at == Some((slew, load));
-            let (deck, plan) =
-                point_deck(self.description, self.subckt, self.corner, self.header, slew, self.mid_slew, load, with_capacitance)?;
-            decks.push(deck);
-            plans.push(plan);
-        }
-        let outputs = self.runner.run_all_read(&decks, |index, _, output| {
+    /// Run decks and read each with its plan; every failure is reported
+    fn run_decks(&self, decks: &[Deck], plans: &[PointPlan], what: &str) -> Result<Vec<PointResult>> {
+        let outputs = self.runner.run_all_read(decks, |index, _, output| {
             let mut result = read_point(&plans[index], output, &decks[index].name)?;
             result.analysis_seconds = output.analysis_seconds;
             Ok(result)
@@ -547,28 +697,45 @@ impl Characteriser<'_> {
             }
         }
         if !errors.is_empty() {
-            fail!("{} of {} timing runs failed:\n{}", errors.len(), decks.len(), errors.join("\n"));
+            fail!("{} of {} {what} runs failed:\n{}", errors.len(), decks.len(), errors.join("\n"));
         }
         Ok(results)
     }
 
-    /// Simulate the index, then refine it where bilinear interpolation misses cell centres.
-    pub fn run(&self, start: &Index) -> Result<Tables> {
-        let capacitance_point = (self.mid_slew, start.loads[0]);
-        let mut simulate = |points: &[(f64, f64)]| {
-            let at = points.contains(&capacitance_point).then_some(capacitance_point);
-            self.simulate(points, at)
-        };
-        let label = format!("{} at {}", self.description.name, self.corner.name);
-        let (grid, worst, rounds, centres_checked) = refine(start, &mut simulate, &label)?;
-
-        // Collect the final tables
-        let keys = grid.keys();
-        let mut values = BTreeMap::new();
-        for key in &keys {
-            values.insert(key.clone(), grid.table(key));
+    fn simulate(&self, points: &[(f64, f64)]) -> Result<Vec<PointResult>> {
+        let mut decks = Vec::new();
+        let mut plans = Vec::new();
+        let mut owner = Vec::new();
+        for (p, &(slew, load)) in points.iter().enumerate() {
+            for (deck, plan) in point_decks(self.description, self.subckt, self.corner, self.header, slew, load)? {
+                decks.push(deck);
+                plans.push(plan);
+                owner.push(p);
+            }
         }
-        let charge = &grid.known[&bits(capacitance_point)].charge_capacitance;
+        let parts = self.run_decks(&decks, &plans, "timing")?;
+        let mut results: Vec<PointResult> = points.iter().map(|_| PointResult::default()).collect();
+        for ((part, p), deck) in parts.into_iter().zip(owner).zip(&decks) {
+            merge(&mut results[p], part, &deck.name)?;
+        }
+        Ok(results)
+    }
+
+    /// Capacitance of every input on both edges (pF), from one deck for each pin and edge at the
+    /// middle slew and the given load, with the ngspice analysis time of those decks
+    fn capacitance(&self, load: f64) -> Result<(BTreeMap<String, (f64, f64)>, f64, usize)> {
+        let mut decks = Vec::new();
+        let mut plans = Vec::new();
+        for edge in capacitance_edges(self.description, self.mid_slew)? {
+            let (deck, plan) = capacitance_deck(self.description, self.subckt, self.corner, self.header, &edge, load)?;
+            decks.push(deck);
+            plans.push(plan);
+        }
+        let results = self.run_decks(&decks, &plans, "capacitance")?;
+        let mut charge = BTreeMap::new();
+        for result in &results {
+            charge.extend(result.charge_capacitance.iter().map(|(k, v)| (k.clone(), *v)));
+        }
         let mut capacitance = BTreeMap::new();
         for pin in &self.description.inputs {
             let rise = charge.get(&(pin.clone(), "rise".to_string()));
@@ -580,6 +747,23 @@ impl Characteriser<'_> {
                 _ => fail!("{}: no charge measured for {pin} on both edges", self.description.name),
             }
         }
+        Ok((capacitance, results.iter().map(|r| r.analysis_seconds).sum(), decks.len()))
+    }
+
+    /// Measure pin capacitance, simulate the index, then refine it where bilinear interpolation
+    /// misses cell centres.
+    pub fn run(&self, start: &Index) -> Result<Tables> {
+        let (capacitance, capacitance_seconds, capacitance_decks) = self.capacitance(start.loads[0])?;
+        let mut simulate = |points: &[(f64, f64)]| self.simulate(points);
+        let label = format!("{} at {}", self.description.name, self.corner.name);
+        let (grid, worst, rounds, centres_checked) = refine(start, &mut simulate, &label)?;
+
+        // Collect the final tables
+        let keys = grid.keys();
+        let mut values = BTreeMap::new();
+        for key in &keys {
+            values.insert(key.clone(), grid.table(key));
+        }
         Ok(Tables {
             slews: grid.slews,
             loads: grid.loads,
@@ -588,6 +772,8 @@ impl Characteriser<'_> {
             capacitance,
             points_simulated: grid.known.len(),
             analysis_seconds: grid.known.values().map(|r| r.analysis_seconds).sum(),
+            capacitance_decks,
+            capacitance_seconds,
             centres_checked,
             rounds,
         })
@@ -633,13 +819,13 @@ pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Gr
             break grid.worst(&missed);
         }
 
-        // Probe only the midpoint of each missed cell's lower load edge. Where linear
+        // Probe only the split point of each missed cell's lower load edge. Where linear
         // interpolation along that edge misses by half the bound or more, the load interval is
-        // split and the probe becomes a grid point. Otherwise the slew interval is split, even
-        // where the bend lies along the upper load edge.
+        // split there and the probe becomes a grid point. Otherwise the slew interval is split,
+        // even where the bend lies along the upper load edge.
         let mut probes = Vec::new();
         for (i, j) in missed.keys() {
-            let p = (grid.slews[*i], grid.centre(*i, *j).1);
+            let p = (grid.slews[*i], split_point(grid.loads[*j], grid.loads[*j + 1]));
             if !grid.known.contains_key(&bits(p)) && !probes.contains(&p) {
                 probes.push(p);
             }
@@ -664,8 +850,8 @@ pub fn refine(start: &Index, simulate: &mut Simulate, label: &str) -> Result<(Gr
         );
 
         // Add midpoints where room is left
-        let new_slews: Vec<f64> = split_slews.iter().map(|&i| midpoint(grid.slews[i], grid.slews[i + 1])).collect();
-        let new_loads: Vec<f64> = split_loads.iter().map(|&j| midpoint(grid.loads[j], grid.loads[j + 1])).collect();
+        let new_slews: Vec<f64> = split_slews.iter().map(|&i| split_point(grid.slews[i], grid.slews[i + 1])).collect();
+        let new_loads: Vec<f64> = split_loads.iter().map(|&j| split_point(grid.loads[j], grid.loads[j + 1])).collect();
         let mut added = false;
         for s in new_slews {
             if grid.slews.len() < MAX_POINTS_AXIS {
@@ -745,11 +931,11 @@ impl Grid {
         missed
     }
 
-    /// Largest miss of linear interpolation at the midpoint of a cell's lower load edge, as a
+    /// Largest miss of linear interpolation at the split point of a cell's lower load edge, as a
     /// share of the refinement bound (1 is just at the bound)
     fn load_edge_error(&self, i: usize, j: usize) -> Result<f64> {
         let (a, b) = ((self.slews[i], self.loads[j]), (self.slews[i], self.loads[j + 1]));
-        let probe = (self.slews[i], self.centre(i, j).1);
+        let probe = (self.slews[i], split_point(self.loads[j], self.loads[j + 1]));
         let u = (probe.1 - a.1) / (b.1 - a.1);
         let mut largest: f64 = 0.0;
         for key in self.keys() {
@@ -883,6 +1069,20 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn split_point_is_the_rounded_geometric_midpoint() {
+        eprintln!("timing: intervals split at their geometric midpoint, rounded to 1e-4 unless that reaches an end");
+        assert_eq!(split_point(0.001, 0.0234), 0.0048);
+        assert_eq!(split_point(0.0186, 0.0966), 0.0424);
+        assert_eq!(split_point(0.01, 0.03), 0.0173);
+        // Rounding lands on the lower end, so the exact midpoint is kept
+        let exact = (0.0011f64 * 0.001).sqrt();
+        assert_eq!(split_point(0.001, 0.0011), exact);
+        assert!(split_point(0.001, 0.0011) > 0.001 && split_point(0.001, 0.0011) < 0.0011);
+        // Centres stay arithmetic
+        assert_eq!(midpoint(0.001, 0.0234), 0.0122);
+    }
+
+    #[test]
     fn refinement_keeps_a_bilinear_table() {
         eprintln!("timing: a bilinear table needs no refinement");
         let mut sim = synthetic(|s, c| 0.2 + 0.1 * s + 3.0 * c + 0.5 * s * c);
@@ -899,7 +1099,7 @@ pub(crate) mod tests {
         let (grid, worst, _, _) = refine(&kit_index(), &mut sim, "test").unwrap();
         assert_eq!(grid.slews.len(), 7, "slews {:?}", grid.slews);
         assert!(grid.loads.len() > 7, "loads {:?}", grid.loads);
-        assert!(grid.loads.contains(&0.0122));
+        assert!(grid.loads.contains(&0.0048), "loads {:?}", grid.loads);
         assert!(worst.is_empty(), "{worst:?}");
     }
 
@@ -910,7 +1110,7 @@ pub(crate) mod tests {
         let (grid, worst, _, _) = refine(&kit_index(), &mut sim, "test").unwrap();
         assert_eq!(grid.loads.len(), 7, "loads {:?}", grid.loads);
         assert!(grid.slews.len() > 7, "slews {:?}", grid.slews);
-        assert!(grid.slews.contains(&0.0576));
+        assert!(grid.slews.contains(&0.0424), "slews {:?}", grid.slews);
         assert!(worst.is_empty(), "{worst:?}");
     }
 
@@ -921,7 +1121,7 @@ pub(crate) mod tests {
         let mut sim = synthetic(|s, c| 0.2 + s + if c > 0.00104 { 0.05 } else { 0.0 });
         let (grid, worst, _, _) = refine(&start, &mut sim, "test").unwrap();
         let near = |v: f64| grid.loads.iter().any(|c| (c - v).abs() < 1e-12);
-        assert!(near(0.0011) && near(0.00105), "loads {:?}", grid.loads);
+        assert!(near(0.0011) && near((0.0011f64 * 0.001).sqrt()), "loads {:?}", grid.loads);
         assert!(grid.loads.windows(2).all(|w| w[1] > w[0]), "loads {:?}", grid.loads);
         assert!(grid.slews.windows(2).all(|w| w[1] > w[0]), "slews {:?}", grid.slews);
         assert!(!worst.is_empty());
@@ -995,7 +1195,7 @@ pub(crate) mod tests {
     fn wrong_state_and_missing_values_fail() {
         eprintln!("timing: an output at the wrong rail before an edge, or a missing measurement, fails");
         let plan = PointPlan {
-            items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high: true, step: 3 }],
+            items: vec![PlanItem::Level { name: "l".into(), node: "Q of xe0_0".into(), expect_high: true, edge: 3 }],
             vdd: 1.2,
             instances: 2,
         };
@@ -1052,7 +1252,7 @@ pub(crate) mod tests {
     fn edge_grid(tables: &[(TableKey, [f64; 3])]) -> Grid {
         let mut known: BTreeMap<(u64, u64), PointResult> = BTreeMap::new();
         for (key, values) in tables {
-            for (load, v) in [0.01, 0.02, 0.03].into_iter().zip(values) {
+            for (load, v) in [0.01, split_point(0.01, 0.03), 0.03].into_iter().zip(values) {
                 known.entry(bits((0.1, load))).or_default().values.insert(key.clone(), *v);
             }
         }
@@ -1065,7 +1265,7 @@ pub(crate) mod tests {
         // 20 ps values, so the bound is 1 ps and 0.49 ps is 0.49 of it
         for (probe, share, load) in [(0.02049, 0.49, false), (0.02051, 0.51, true), (0.01951, 0.49, false), (0.01949, 0.51, true)] {
             let grid = edge_grid(&[(delay_key("rise"), [0.020, probe, 0.020])]);
-            assert_eq!(grid.centre(0, 0).1, 0.02);
+            assert_eq!(split_point(0.01, 0.03), 0.0173);
             let error = grid.load_edge_error(0, 0).unwrap();
             assert!((error - share).abs() < 1e-6, "probe {probe}: share {error}");
             assert_eq!(grid.splits_load(0, 0).unwrap(), load, "probe {probe}");
@@ -1093,7 +1293,11 @@ pub(crate) mod tests {
     }
 
     fn level_plan(expect_high: bool) -> PointPlan {
-        PointPlan { items: vec![PlanItem::Level { name: "l".into(), output: "Q".into(), expect_high, step: 3 }], vdd: 1.2, instances: 2 }
+        PointPlan {
+            items: vec![PlanItem::Level { name: "l".into(), node: "Q of xe0_0".into(), expect_high, edge: 3 }],
+            vdd: 1.2,
+            instances: 2,
+        }
     }
 
     fn outputs(values: &[(&str, f64)]) -> SpiceOutput {
@@ -1215,7 +1419,7 @@ pub(crate) mod tests {
         let subckt = crate::kit::dfrbp_ports_for_tests();
         let corner = crate::corner::nominal_for_tests();
         let header = test_header();
-        let deck = |slew: f64, load: f64| point_deck(&description, &subckt, &corner, &header, slew, 0.3294, load, true);
+        let deck = |slew: f64, load: f64| point_decks(&description, &subckt, &corner, &header, slew, load);
         assert!(deck(0.0001, 0.1).is_ok());
         assert!(deck(0.3294, 0.000001).is_ok());
         for bad in [0.0, -0.0001, -0.3294, f64::NAN, f64::INFINITY] {

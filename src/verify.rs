@@ -191,6 +191,7 @@ pub fn ramp_deck(
     values.insert("max_step", deck::num(max_step * 1e-9));
     values.insert("measures", measures.trim_end().to_string());
     let text = deck::render(TEMPLATE, &values)?;
+    deck::check_windows(&text)?;
     let name = format!(
         "{}/{}/verify-threshold/{}/{}/{}",
         description.name,
