@@ -757,6 +757,40 @@ mod tests {
 mod case_tests {
     use super::*;
 
+    fn levels(text: &str) -> BTreeMap<String, bool> {
+        text.split_whitespace().map(|l| parse_level(l).unwrap()).collect()
+    }
+
+    #[test]
+    fn loop_levels_of_each_measured_edge() {
+        eprintln!("cell: loop levels from the held state that the pins and the stored value make, master pair from D while CLK is low");
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        for (pins, stored, nodes) in [
+            ("CLK=0 D=1 RESET_B=1", false, "net5=0 net2=1 net6=0 net4=1"),
+            ("CLK=1 D=1 RESET_B=1", true, "net5=1 net2=0 net6=0 net4=1"),
+            ("CLK=0 D=0 RESET_B=1", true, "net5=1 net2=0 net6=1 net4=0"),
+            ("CLK=0 D=1 RESET_B=0", false, "net5=0 net2=1 net6=1 net4=0"),
+        ] {
+            assert_eq!(d.loop_levels(&levels(pins), stored).unwrap(), levels(nodes), "{pins} with {} stored", stored as u8);
+        }
+    }
+
+    #[test]
+    fn loop_levels_need_exactly_one_held_state() {
+        eprintln!("cell: no matching held state, or two of them, is an error");
+        let d = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let err = d.loop_levels(&levels("CLK=0 D=1 RESET_B=0"), true).unwrap_err();
+        assert!(err.0.contains("no held state"), "{err}");
+        let err = d.loop_levels(&levels("D=1 RESET_B=1"), true).unwrap_err();
+        assert!(err.0.contains("no held state"), "{err}");
+        let mut twice = d.clone();
+        let mut copy = twice.held_state[1].clone();
+        copy.name = "clk0_q1_again".into();
+        twice.held_state.push(copy);
+        let err = twice.loop_levels(&levels("CLK=0 D=1 RESET_B=1"), true).unwrap_err();
+        assert!(err.0.contains("clk0_q1, clk0_q1_again"), "{err}");
+    }
+
     #[test]
     fn dfrbp_cases_follow_the_case_rule() {
         eprintln!("cell: D in 8 cases, CLK in 4 and RESET_B in 5, data at the complement of Q off the data pin");

@@ -342,6 +342,7 @@ mod tests {
             misses,
             capacitance,
             points_simulated: 4,
+            decks: 8,
             analysis_seconds: 0.0,
             capacitance_decks: 6,
             capacitance_seconds: 3.0,

@@ -78,7 +78,7 @@ enum Command {
         #[arg(long = "level")]
         levels: Vec<String>,
     },
-    /// Print the timing deck of one cell at one corner, slew (ns) and load (pF)
+    /// Print the timing decks of one cell at one corner, slew (ns) and load (pF)
     Deck {
         #[arg(long)]
         slew: f64,

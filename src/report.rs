@@ -179,18 +179,19 @@ pub fn write(
     let _ = writeln!(out, "## Timing\n");
     let _ = writeln!(
         out,
-        "| Cell | Corner | Slews x loads | Decks | Centres checked | Rounds | Tables missing interpolation | ngspice analysis (s) | Wall time (s) |"
+        "| Cell | Corner | Slews x loads | Points | Decks | Centres checked | Rounds | Tables missing interpolation | ngspice analysis (s) | Wall time (s) |"
     );
-    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
     for t in timing {
         let _ = writeln!(
             out,
-            "| {} | {} | {} x {} | {} | {} | {} | {} | {:.0} | {:.0} |",
+            "| {} | {} | {} x {} | {} | {} | {} | {} | {} | {:.0} | {:.0} |",
             t.cell,
             t.corner.name,
             t.tables.slews.len(),
             t.tables.loads.len(),
             t.tables.points_simulated,
+            t.tables.decks,
             t.tables.centres_checked,
             t.tables.rounds,
             t.tables.misses.len(),
@@ -200,7 +201,7 @@ pub fn write(
     }
     let _ = writeln!(
         out,
-        "\nPin capacitance is the charge drawn over one input ramp at the middle slew index, divided by the swing (pF, rise / fall).\n"
+        "\nPin capacitance is the charge drawn over one input ramp at the middle slew index, divided by the swing (pF, rise / fall). Each pin and edge has a deck of its own.\n"
     );
     let _ = writeln!(out, "| Cell | Corner | Pin | Rise | Fall |");
     let _ = writeln!(out, "|---|---|---|---|---|");
@@ -208,6 +209,11 @@ pub fn write(
         for (pin, (rise, fall)) in &t.tables.capacitance {
             let _ = writeln!(out, "| {} | {} | {pin} | {rise:.5} | {fall:.5} |", t.cell, t.corner.name);
         }
+    }
+    let _ = writeln!(out, "\n| Cell | Corner | Capacitance decks | ngspice analysis (s) |");
+    let _ = writeln!(out, "|---|---|---|---|");
+    for t in timing {
+        let _ = writeln!(out, "| {} | {} | {} | {:.1} |", t.cell, t.corner.name, t.tables.capacitance_decks, t.tables.capacitance_seconds);
     }
 
     write_thresholds(&mut out, corners, thresholds, checks);
@@ -327,6 +333,7 @@ mod tests {
             misses: Default::default(),
             capacitance: Default::default(),
             points_simulated: 4,
+            decks: 8,
             analysis_seconds: 12.0,
             capacitance_decks: 6,
             capacitance_seconds: 3.0,

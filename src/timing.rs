@@ -152,6 +152,8 @@ pub const HOLD_NS: f64 = 0.2;
 /// Largest time step, ns. The local truncation error sets the step (see the template); this cap
 /// only bounds the quiet stretches before and after the edge.
 pub const MAX_STEP_NS: f64 = 0.05;
+/// Charge tolerance of the step control: this voltage on the load, V
+pub const CHARGE_TOLERANCE_V: f64 = 0.1;
 /// First time step and print step of the transient, ns
 const FIRST_STEP_NS: f64 = 0.001;
 /// Level check: every output and storage node must sit within this share of the supply from its
@@ -239,6 +241,7 @@ pub fn edge_deck(
     let mut ic = Vec::new();
     let mut measures = String::new();
     let mut required = Vec::new();
+    let mut optional = Vec::new();
     let mut plan_items = Vec::new();
     let mut longest_ramp: f64 = 0.0;
     for (m, edge) in edges.iter().enumerate() {
@@ -323,8 +326,10 @@ pub fn edge_deck(
                 deck::num(second / 100.0 * vdd)
             )));
             measures.push('\n');
-            required.push(delay.clone());
-            required.push(transition.clone());
+            // A cell in the wrong state never crosses, so the crossings are optional to ngspice and
+            // the level checks can name the state; read_point requires every crossing after them
+            optional.push(delay.clone());
+            optional.push(transition.clone());
             let keys = arc_keys(description, arc, loaded, edge_out, &event.before)?;
             if keys.is_empty() {
                 fail!(
@@ -367,6 +372,7 @@ pub fn edge_deck(
         Measure::Charge => "* the charge integral ends at the end of the ramp",
     };
     values.insert("autostop", autostop.to_string());
+    values.insert("chgtol", deck::num(CHARGE_TOLERANCE_V * load * 1e-12));
     values.insert("first_step", deck::num(FIRST_STEP_NS * 1e-9));
     values.insert("max_step", deck::num(MAX_STEP_NS * 1e-9));
     values.insert("stop", deck::num(stop * 1e-9));
@@ -374,7 +380,7 @@ pub fn edge_deck(
     let text = deck::render(deck::TIMING_TEMPLATE, &values)?;
     deck::check_windows(&text)?;
     Ok((
-        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required, optional: vec![] },
+        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required, optional },
         PointPlan { items: plan_items, vdd, instances: description.outputs.len() },
     ))
 }
@@ -504,6 +510,9 @@ pub struct PointPlan {
 }
 
 fn value(output: &SpiceOutput, name: &str, deck: &str) -> Result<f64> {
+    if output.not_reached.contains(name) {
+        fail!("deck {deck}: {name} was not reached");
+    }
     output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}")))
 }
 
@@ -556,7 +565,10 @@ pub fn charge_capacitance(charge: f64, edge: &str, vdd: f64, instances: usize) -
 pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<PointResult> {
     let mut result = PointResult::default();
     let mut slowest: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
-    for item in &plan.items {
+
+    // Check every level before reading any crossing
+    let (levels, others): (Vec<&PlanItem>, Vec<&PlanItem>) = plan.items.iter().partition(|i| matches!(i, PlanItem::Level { .. }));
+    for item in levels.into_iter().chain(others) {
         match item {
             PlanItem::Level { name, node, expect_high, edge } => {
                 let v = value(output, name, deck)?;
@@ -646,7 +658,8 @@ pub struct Tables {
     pub misses: BTreeMap<TableKey, (f64, f64)>,
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub points_simulated: usize,
-    /// ngspice analysis time of every deck behind the tables, s
+    /// Timing decks behind the tables, and their ngspice analysis time, s
+    pub decks: usize,
     pub analysis_seconds: f64,
     /// Capacitance decks and their ngspice analysis time, s
     pub capacitance_decks: usize,
@@ -771,6 +784,8 @@ impl Characteriser<'_> {
             misses: worst,
             capacitance,
             points_simulated: grid.known.len(),
+            decks: grid.known.len()
+                * point_decks(self.description, self.subckt, self.corner, self.header, start.slews[0], start.loads[0])?.len(),
             analysis_seconds: grid.known.values().map(|r| r.analysis_seconds).sum(),
             capacitance_decks,
             capacitance_seconds,
@@ -1309,6 +1324,26 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn wrong_state_is_named_before_a_crossing_that_was_not_reached() {
+        eprintln!("timing: levels are checked before crossings, whatever the plan's order, and a crossing not reached fails");
+        let key = delay_key("rise");
+        let arc = PlanItem::Arc { delay: "dly".into(), transition: "slw".into(), keys: vec![key] };
+        let level = PlanItem::Level { name: "l".into(), node: "Q of xe0_0".into(), expect_high: false, edge: 0 };
+        let mut output = outputs(&[("l", 1.2)]);
+        output.not_reached.insert("dly".into());
+        output.not_reached.insert("slw".into());
+        for items in [vec![arc.clone(), level.clone()], vec![level.clone(), arc.clone()]] {
+            let plan = PointPlan { items, vdd: 1.2, instances: 2 };
+            let err = read_point(&plan, &output, "t").unwrap_err();
+            assert!(err.0.contains("wrong state"), "{err}");
+        }
+        output.values.insert("l".into(), 0.0);
+        let plan = PointPlan { items: vec![arc, level], vdd: 1.2, instances: 2 };
+        let err = read_point(&plan, &output, "t").unwrap_err();
+        assert!(err.0.contains("dly was not reached"), "{err}");
+    }
+
+    #[test]
     fn low_rail_level_check_just_past_the_limit() {
         eprintln!("timing: an output expected low passes at 0.09 of the supply and fails at 0.11");
         let plan = level_plan(false);
@@ -1428,6 +1463,166 @@ pub(crate) mod tests {
             let err = deck(0.3294, bad).unwrap_err();
             assert!(err.0.contains(&format!("load {bad} pF")), "{err}");
         }
+    }
+
+    fn dfrbp() -> (Description, Subckt, Corner, LibertyHeader) {
+        (
+            Description::embedded("sg13g2_dfrbp_1").unwrap(),
+            crate::kit::dfrbp_ports_for_tests(),
+            crate::corner::nominal_for_tests(),
+            test_header(),
+        )
+    }
+
+    fn level_items(plan: &PointPlan) -> Vec<(String, bool)> {
+        plan.items
+            .iter()
+            .filter_map(|item| match item {
+                PlanItem::Level { node, expect_high, .. } => Some((node.clone(), *expect_high)),
+                _ => None,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn point_decks_start_each_edge_from_its_held_state() {
+        eprintln!("timing: two decks a point, each edge with its own sources, .ic on every loop node and a check before the edge");
+        let (description, subckt, corner, header) = dfrbp();
+        let decks = point_decks(&description, &subckt, &corner, &header, 0.0186, 0.001).unwrap();
+        let titles: Vec<&str> = decks.iter().map(|(d, _)| d.text.lines().next().unwrap()).collect();
+        assert_eq!(
+            titles,
+            [
+                "* sg13g2_dfrbp_1 timing at nominal: slew 0.0186 ns, load 0.001 pF, CLK rise",
+                "* sg13g2_dfrbp_1 timing at nominal: slew 0.0186 ns, load 0.001 pF, RESET_B fall"
+            ]
+        );
+
+        // CLK rise: D = 1 from Q = 0, then D = 0 from Q = 1
+        let (clk, plan) = &decks[0];
+        for line in [
+            "vd_e0 d_e0 0 1.200000e0",
+            "vd_e1 d_e1 0 0.000000e0",
+            "vreset_b_e1 reset_b_e1 0 1.200000e0",
+            "vclk_e0 clk_e0 0 pwl(0.000000e0 0.000000e0 2.000000e-10 0.000000e0 2.310000e-10 1.200000e0)",
+            "xe1_1 q_e1_1 q_n_e1_1 clk_e1 d_e1 reset_b_e1 vdd vss sg13g2_dfrbp_1",
+            "cload_e1_1 q_n_e1_1 0 1.000000e-3p",
+            ".option autostop",
+            ".meas tran lvl_e0_0_0 find v(q_e0_0) at=2.000000e-10",
+        ] {
+            assert!(clk.text.lines().any(|l| l == line), "no line {line} in\n{}", clk.text);
+        }
+        let ic: String = clk.text.lines().filter(|l| l.starts_with(".ic") || l.starts_with("+ v(")).collect::<Vec<_>>().join(" ");
+        for (instance, levels) in [("xe0_0", [0.0, 1.2, 0.0, 1.2]), ("xe0_1", [0.0, 1.2, 0.0, 1.2]), ("xe1_0", [1.2, 0.0, 1.2, 0.0])] {
+            for (node, level) in ["net5", "net2", "net6", "net4"].iter().zip(levels) {
+                let set = format!("v({instance}.{node})={}", deck::num(level));
+                assert!(ic.contains(&set), "no {set} in {ic}");
+            }
+        }
+        let levels = level_items(plan);
+        assert_eq!(levels.len(), 4 * 6, "two outputs and four loop nodes for each of four instances");
+        assert!(levels.contains(&("Q of xe1_0".to_string(), true)) && levels.contains(&("Q_N of xe1_0".to_string(), false)));
+        assert!(levels.contains(&("net4 of xe0_1".to_string(), true)) && levels.contains(&("net4 of xe1_1".to_string(), false)));
+
+        // One table key for each instance's loaded output
+        let arcs: Vec<(String, String, String)> = plan
+            .items
+            .iter()
+            .filter_map(|item| match item {
+                PlanItem::Arc { delay, keys, .. } => Some((delay.clone(), keys[0].output.clone(), keys[0].edge.clone())),
+                _ => None,
+            })
+            .collect();
+        let expected = [("dly_e0_0", "Q", "rise"), ("dly_e0_1", "Q_N", "fall"), ("dly_e1_0", "Q", "fall"), ("dly_e1_1", "Q_N", "rise")];
+        assert_eq!(arcs.len(), 4);
+        for ((delay, output, edge), (d, o, e)) in arcs.iter().zip(expected) {
+            assert_eq!((delay.as_str(), output.as_str(), edge.as_str()), (d, o, e));
+        }
+
+        // RESET_B fall: one edge with CLK high, one with CLK low, each for its own when
+        let (_, plan) = &decks[1];
+        let whens: Vec<String> = plan
+            .items
+            .iter()
+            .filter_map(|item| match item {
+                PlanItem::Arc { keys, .. } => Some(keys.iter().map(|k| k.when.clone()).collect::<Vec<_>>().join(",")),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(whens, ["CLK", "CLK", "!CLK", "!CLK"]);
+    }
+
+    #[test]
+    fn capacitance_decks_one_for_each_pin_and_edge() {
+        eprintln!("timing: six capacitance decks, each integrating its own pin's source over the middle-slew ramp");
+        let (description, subckt, corner, header) = dfrbp();
+        let edges = capacitance_edges(&description, 0.3294).unwrap();
+        assert_eq!(edges.len(), 6);
+        for edge in &edges {
+            let (deck, plan) = capacitance_deck(&description, &subckt, &corner, &header, edge, 0.001).unwrap();
+            let pin = edge.event.step.pin.to_lowercase();
+            let integral = format!(".meas tran chg_e0 integ i(v{pin}_e0) from=2.000000e-10 to=7.490000e-10");
+            assert!(deck.text.lines().any(|l| l == integral), "no {integral} in\n{}", deck.text);
+            assert!(!deck.text.contains(".option autostop"));
+            assert_eq!(plan.instances, 2);
+            assert!(plan.items.iter().any(|i| matches!(i, PlanItem::Charge { .. })));
+            assert!(!plan.items.iter().any(|i| matches!(i, PlanItem::Arc { .. })));
+        }
+    }
+
+    #[test]
+    fn capacitance_edges_refuse_a_missing_or_second_edge() {
+        eprintln!("timing: a pin edge with no capacitance step, or with two, fails");
+        let good = include_str!("../cells/sg13g2_dfrbp_1.toml");
+        let none = good.replacen("{ pin = \"D\", to = 0, capacitance = true }", "{ pin = \"D\", to = 0 }", 1);
+        assert_ne!(none, good);
+        let err = capacitance_edges(&Description::parse(&none, "t").unwrap(), 0.3294).unwrap_err();
+        assert!(err.0.contains("0 timing steps set D=0"), "{err}");
+        let two = good.replacen("{ pin = \"CLK\", to = 0 },", "{ pin = \"CLK\", to = 0, capacitance = true },", 1);
+        assert_ne!(two, good);
+        let err = capacitance_edges(&Description::parse(&two, "t").unwrap(), 0.3294).unwrap_err();
+        assert!(err.0.contains("2 timing steps set CLK=0"), "{err}");
+    }
+
+    fn part(delay: f64, transition: f64) -> PointResult {
+        let mut r = PointResult::default();
+        let key = delay_key("fall");
+        let mut transition_key = key.clone();
+        transition_key.kind = "transition".into();
+        r.values.insert(key, delay);
+        r.values.insert(transition_key, transition);
+        r
+    }
+
+    #[test]
+    fn merge_keeps_the_slowest_in_either_order() {
+        eprintln!("timing: two decks feeding one key keep the slower delay with its own transition, in either order");
+        let mut transition_key = delay_key("fall");
+        transition_key.kind = "transition".into();
+        for (first, second) in [((0.24, 0.015), (0.23, 0.020)), ((0.23, 0.020), (0.24, 0.015))] {
+            let mut point = PointResult::default();
+            merge(&mut point, part(first.0, first.1), "a").unwrap();
+            merge(&mut point, part(second.0, second.1), "b").unwrap();
+            assert_eq!(point.values[&delay_key("fall")], 0.24);
+            assert_eq!(point.values[&transition_key], 0.015);
+        }
+    }
+
+    #[test]
+    fn merge_refuses_a_lone_transition_a_nan_or_a_second_charge() {
+        eprintln!("timing: a transition without its delay, a NaN delay or one pin's charge from two decks fails");
+        let mut lone = part(0.24, 0.015);
+        lone.values.remove(&delay_key("fall"));
+        assert!(merge(&mut PointResult::default(), lone, "t").is_err());
+        let mut point = PointResult::default();
+        merge(&mut point, part(0.24, 0.015), "a").unwrap();
+        assert!(merge(&mut point, part(f64::NAN, 0.015), "b").is_err());
+        let mut charged = PointResult::default();
+        charged.charge_capacitance.insert(("D".into(), "rise".into()), 0.002);
+        let mut point = PointResult::default();
+        merge(&mut point, charged.clone(), "a").unwrap();
+        let err = merge(&mut point, charged, "b").unwrap_err();
+        assert!(err.0.contains("measured twice"), "{err}");
     }
 
     pub(crate) fn test_header() -> LibertyHeader {
