@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation.
+The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1 and T2 come from a third review, of the timing cost, that was made from measured runs.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The design review of the architecture found the cases below. Each row gives the 
    * - R7
      - The CI sample was undercounted and could run past an hour.
      - High
-     - One deck for each slew and load runs the whole edge sequence, edges that are not measured use the middle slew, and only the axis that bends is refined. CI prints the time of each stage.
+     - Each measured edge is started from its held state, edges that ramp the same pin the same way share a deck, and only the axis that bends is refined (see T1). CI prints the time of each stage.
      - The benchmark in ``doc/benchmark.rst`` and the stage times in the CI log.
    * - R8
      - The XN0 fault misses the cache for every deck of sg13g2_dfrbp_1 and adds half an hour to CI.
@@ -77,3 +77,13 @@ The design review of the architecture found the cases below. Each row gives the 
      - High
      - When one delay or transition table of an arc misses, the whole arc is left out and listed. For noise data, all of a pin's data of that kind is left out when one state's table misses.
      - ``liberty::tests::one_missing_table_drops_the_whole_arc``. The noise part is not built yet (``case/noise-envelope``).
+   * - T1
+     - CI cannot take every cell at every corner. Refinement still needed 142 to 147 decks a corner, so sg13g2_dfrbp_1 with its noise data alone needs about 32 minutes of two workers, and six cells at five corners came to 61 to 80 minutes before the build, the tests and signoff. The budget also left out the fault builds.
+     - High
+     - Each measured edge of the timing sequence is started from its held state with ``.ic`` on the storage-loop nodes, and edges that ramp the same pin the same way share a deck, two decks for each slew and load of sg13g2_dfrbp_1. A missed interval is split at its geometric midpoint. Pin capacitance has decks of its own. CI prints the time of each stage. CI takes sg13g2_dfrbp_1 at every corner, and the sample of the other cells is budgeted from a measured run when the second cell arrives.
+     - The side-by-side benchmark in ``doc/benchmark.rst`` and the stage times printed by CI.
+   * - T2
+     - At slew 0.0186 ns and 1 fF, reltol 1e-4, trtol 1 and a 50 ps maximum step put every transition 0.5 to 0.8 ps high (3 to 6 %) at the nominal corner and 0.3 to 0.6 ps high at the fast and burn-in corners, because the step settings had been chosen on delays only.
+     - Medium
+     - The settings are chosen on delays and transitions: reltol 1e-3, trtol 0.5, chgtol 1e-16, a 50 ps maximum step, and ``.option autostop`` in the arc decks. Against fixed-step runs at 0.1 ps (1 fF) and 1 ps (0.3 pF) at nominal, every delay and transition came within 0.18 ps at 1 fF and within 0.61 ps (0.07 %) at 0.3 pF. trtol 1 reached 0.45 ps at 1 fF and a 200 ps maximum step moved transitions at 0.3 pF by 0.5 to 1 %, so neither was taken.
+     - ``timing_decks::step_settings_hold_delays_and_transitions``, which holds one light and one heavy point within 0.5 % or 0.5 ps of a reference whose step, halved, moves no figure by more than 0.05 ps, and the measurements in ``templates/timing.sp``.

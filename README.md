@@ -23,7 +23,7 @@ Other subcommands help you look inside:
 |---|---|
 | `occornernoise corners` | the corner table derived from the kit |
 | `occornernoise first-stage` | the first-stage nodes of every input pin |
-| `occornernoise deck --corner nominal --slew 0.3294 --load 0.039` | the timing deck of one slew and load |
+| `occornernoise deck --corner nominal --slew 0.3294 --load 0.039` | the timing decks of one slew and load |
 | `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
 | `occornernoise verify thresholds` | each pin's written thresholds under `build/` against new reference ramps, and fails on any miss |
 
@@ -45,11 +45,15 @@ The lv MOS model card states a maximum drain-source voltage of 1.5 V. The burn-i
 
 ## How the timing is made
 
-Each cell description in `cells/` names the cell's pins, its storage function, its storage-loop nodes, its held states with their set-up sequences, and one edge sequence for timing. For every slew and load, one deck runs that sequence on two instances of the kit's own subcircuit, one with Q loaded and one with Q_N loaded. The measured edges use a straight ramp whose 20 % to 80 % time is the slew index; the other edges use the middle slew index. Delays run between the 50 % points, and transitions between 20 % and 80 %, as the kit's header gives them. An arc with several side-state conditions gets one timing group for each `when` (the clear arc with CLK high and with CLK low), and each group's tables come from the one edge of the sequence that is measured in that state. Where several measured edges would fill the same table, the slowest delay is kept with its own transition. Every edge starts with a check that the loaded output sits at the rail the sequence expects.
+Each cell description in `cells/` names the cell's pins, its storage function, its storage-loop nodes, its held states with their set-up sequences, and one edge sequence for timing. The measured edges of the sequence (the steps marked `related`) are not reached by running the sequence. Each is started from the held state that comes before it. The pin levels before the edge are found by walking the sequence through the cell's function, and the storage-node levels come from the held state with those pin levels and that stored value. `.ic` holds every storage node at its level while ngspice finds the operating point and releases it at time zero. Every edge has its own input sources at those levels. The moving pin stays at its level for 0.2 ns and then follows a straight ramp whose 20 % to 80 % time is the slew index. Each edge drives one instance of the kit's own subcircuit for each output, with only that output loaded. At the start of the ramp, every output and every storage node of every instance must lie within 10 % of the supply from its rail, and a node that does not is an error. The check comes 0.2 ns after `.ic` releases the nodes, so it also catches a state that does not hold on its own. Delays run between the 50 % points, and transitions between 20 % and 80 %, as the kit's header gives them.
 
-The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the midpoint of the cell's lower load edge is simulated. If linear interpolation along that edge misses the probe by half the bound or more, the load axis gains the midpoint; otherwise the slew axis does. Each axis stops at 12 points. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
+Edges that ramp the same pin in the same direction share a deck. sg13g2_dfrbp_1 therefore takes two decks at each slew and load, one for CLK rising with D at 1 and at 0, and one for RESET_B falling with CLK high and low. Every instance of a deck is solved at every time point, and edges driven alike switch in the same stretch of the run. Two such decks therefore cost fewer iterations than one deck of all four edges, and the second deck adds little set-up time. An arc with several side-state conditions gets one timing group for each `when` (the clear arc with CLK high and with CLK low), and each group's tables come from the measured edge that starts in that state. Where several measured edges would fill the same table, the slowest delay is kept with its own transition.
 
-Pin capacitance is the charge drawn over one input ramp at the middle slew index, divided by the swing.
+The time step is set by the local truncation error (`reltol=1e-3`, `trtol=0.5`, `chgtol=1e-16`), with a first step of 1 ps and a maximum step of 50 ps. The charge tolerance is a hundredth of ngspice's default, because the default is coarse for a 1 fF load and left transitions at that load up to 9 % high. Against fine fixed-step runs at the nominal corner, these settings keep every delay and transition within 0.18 ps at 1 fF and within 0.07 % at 0.3 pF. A `trtol` of 1 reached 0.45 ps at 1 fF, close to the bound of 0.5 % or 0.5 ps that the settings are held to, and a 200 ps maximum step moved transitions at 0.3 pF by up to 1 %. Neither is used. `.option autostop` ends a timing deck as soon as every measurement has its value. The stop time is 0.2 ns plus the full ramp plus 0.5 ns plus 10 ns/pF times the load, and the deck generator refuses a `.measure` window that ends after it.
+
+The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the cell's lower load edge is probed at the geometric midpoint of its load interval. If linear interpolation along that edge misses the probe by half the bound or more, the load axis gains the probe's load. Otherwise the slew axis gains the geometric midpoint of the cell's slew interval. Both axes span more than two decades and bend most at their low ends, which is why the split points are geometric. They are rounded to 0.1 ps or 0.1 fF. The centres that are checked remain the arithmetic centres. Each axis stops at 12 points, and refinement stops after 8 rounds. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
+
+Pin capacitance has decks of its own, one for each pin and edge (six for sg13g2_dfrbp_1 at each corner). They take the steps of the sequence that are marked `capacitance`, and each is started from its held state like a timing edge, at the middle slew index and the smallest load of the index. The capacitance is the charge that the pin's source delivers over the ramp, divided by the swing and by the number of instances that the source drives. These decks run to their stop time, because ngspice refuses `autostop` beside the charge integral.
 
 ## How the thresholds are made
 

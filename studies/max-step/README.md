@@ -1,5 +1,7 @@
 # Maximum transient step of the timing decks
 
+This study measured the sequence decks of the first release, whose fixed maximum step came from `max_step` in `src/timing.rs`. That function is gone. The timing decks now start each measured edge from its held state and take their step from the local truncation error, with a 50 ps cap, and `timing_decks::step_settings_hold_delays_and_transitions` holds them to a reference run. `run.sh` edits the decks that the tool prints, so it repeats the study only with the tool built at commit beedb4f. The rest of this page is the record of that study.
+
 Every timing deck takes its `.tran` maximum step from `max_step` in `src/timing.rs`. The step is an eighth of a rough output transition (0.016 ns + 4 ns/pF times the load) and never more than 20 ps, so the 20 ps cap applies to every load from 0.036 pF up. This study measures how far the step moves the delays and transitions at 0.3 pF, the largest load of the kit index, where the outputs are slowest and the cap is furthest below the eighth of a transition.
 
 Each deck is the one that `occornernoise deck --corner nominal --slew S --load 0.3` prints (mos_tt, 1.20 V, 25 C), changed only in the maximum step of its `.tran` line. The slews are the smallest, middle and largest values of the kit index (0.0186, 0.3294 and 2.5074 ns). A 1 ps step is the reference, and a 0.5 ps run at each slew checks the reference itself. The 20 ps step is also what `max_step(0.3)` gives, so those runs are the unchanged decks.
