@@ -198,24 +198,16 @@ fn held_state_not_reached_is_an_error() {
     }
     let mut decks = Vec::new();
     let mut plans = Vec::new();
-    for (edge, what) in [(&good, "as described"), (&wrong, "inverted"), (&wrong, "inverted with optional arcs")] {
+    for (edge, what) in [(&good, "as described"), (&wrong, "inverted")] {
         let title = format!("{CELL} held state at nominal: {}={} {what}", step.pin, step.to);
-        let name = format!("{CELL}/nominal/held_state/{}", what.replace(' ', "_"));
-        let (mut deck, plan) = setup.edge_deck(std::slice::from_ref(edge), load, title, name);
-
-        // The inverted state stores the wrong value, so the output never switches and its delay
-        // measure fails in the runner before the level checks are read. Marking the arc measures
-        // optional lets the output through to read_point.
-        if what.ends_with("optional arcs") {
-            let (arcs, levels) = deck.required.iter().cloned().partition(|n| n.starts_with("dly_") || n.starts_with("slw_"));
-            deck.required = levels;
-            deck.optional = arcs;
-        }
+        let name = format!("{CELL}/nominal/held_state/{what}");
+        let (deck, plan) = setup.edge_deck(std::slice::from_ref(edge), load, title, name);
         decks.push(deck);
         plans.push(plan);
     }
 
-    // Run all three and read each
+    // Run both and read each; the inverted state never switches the output, and the level checks
+    // must name it before the missing crossings
     let mut results = setup
         .runner
         .run_all(&decks)
@@ -225,10 +217,8 @@ fn held_state_not_reached_is_an_error() {
         .map(|((output, plan), deck)| output.and_then(|output| timing::read_point(plan, &output, &deck.name)));
     let reached = results.next().unwrap().unwrap();
     eprintln!("held state: as described, {} figures read", reached.values.len());
-    let generated = results.next().unwrap().unwrap_err();
-    eprintln!("held state: inverted deck as generated refused: {generated}");
     let err = results.next().unwrap().unwrap_err();
-    eprintln!("held state: inverted deck with optional arcs refused by read_point: {err}");
+    eprintln!("held state: inverted deck refused: {err}");
     eprintln!("held state: done in {:.1} s", started.elapsed().as_secs_f64());
     assert!(err.0.contains("wrong state"), "{err}");
 }
