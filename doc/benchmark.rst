@@ -1,7 +1,9 @@
 Benchmark of one corner
 =======================
 
-This benchmark times the timing characterisation of sg13g2_dfrbp_1 at the nominal corner (mos_tt, 1.20 V, 25 C), from an empty cache, so that the project's budget rests on its own figures. It was run as ``occornernoise --corner nominal`` on 2026-12-20 at 19:41 UTC, on the 8-core development machine with two ngspice workers, under ``/usr/bin/time -v``. The binary was built from the tree that was committed as 9875ddd. A second single-corner run of the fast corner ran beside it on other cores.
+This benchmark sets the timing decks of sg13g2_dfrbp_1 that start every measured edge from its held state against the sequence decks of the first release, at the nominal corner (mos_tt, 1.20 V, 25 C). Both tools were run one after the other on the 8-core development machine as ``occornernoise --corner nominal``, each from an empty cache, with two ngspice workers and the same refinement bound (2 % or 1 ps at cell centres, at most 12 points an axis). ngspice was started through a wrapper that logged the user and system CPU time of every process, so that the timing decks are counted apart from the threshold sweeps and ramps, which the first release did not have. The whole run was also timed with ``/usr/bin/time -v``.
+
+The sequence decks are those of commit a2ea7f1. The held-state decks are those of commit 781e7b0. The first pair ran the binary of 5988d2e, whose source differs from 781e7b0 only in documents, so its Liberty header names 5988d2e with uncommitted changes.
 
 Result
 ------
@@ -10,50 +12,85 @@ Result
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Decks (one slew and load each, two cell instances)
+     - a2ea7f1, first pair
+     - 5988d2e, first pair
+     - 781e7b0, second pair
+     - a2ea7f1, second pair
+   * - Run (UTC, 2026-12-21)
+     - 08:11 to 08:20
+     - 08:20 to 08:24
+     - 08:25 to 08:29
+     - 08:29 to 08:36
+   * - Timing decks
      - 142
+     - 246
+     - 246
+     - 142
+   * - Capacitance decks
+     - none (in the timing decks)
+     - 6
+     - 6
+     - none (in the timing decks)
    * - Final grid
-     - 7 slews x 10 loads, after 4 rounds and 72 centre checks
-   * - Wall time
-     - 409 s
-   * - CPU time of the whole run
-     - 758 s user, 7 s system
-   * - Sum of ngspice's own elapsed times
-     - 764 s, 5.4 s a deck on average
+     - 7 x 10, 4 rounds
+     - 7 x 9, 3 rounds
+     - 7 x 9, 3 rounds
+     - 7 x 10, 4 rounds
+   * - Points simulated (grid, centres and probes)
+     - 142
+     - 123
+     - 123
+     - 142
+   * - CPU of the timing and capacitance decks
+     - 1048 s
+     - 336 s
+     - 309 s
+     - 791 s
+   * - CPU a deck
+     - 7.38 s
+     - 1.33 s
+     - 1.22 s
+     - 5.57 s
+   * - CPU a final table point
+     - 15.0 s
+     - 5.3 s
+     - 4.9 s
+     - 11.3 s
+   * - Wall time of the timing
+     - 569 s
+     - 174 s
+     - 159 s
+     - 429 s
+   * - CPU of the whole run (user and system)
+     - 1051 s
+     - 412 s
+     - 379 s
+     - 793 s
 
-The cost of a deck is set by its load, because the maximum step is an eighth of a rough output transition and small loads switch fast. A deck at 1 fF costs about four times one at 39 fF.
+The held-state decks took 32 % of the first release's CPU in the first pair and 39 % in the second. The sequence decks of a2ea7f1 cost 1048 s in one run and 791 s in the other on the same machine within half an hour, so the machine's own speed varied by a third over the session, and the held-state decks' 309 to 336 s varied less. The whole runs of the held-state decks also hold the 17 threshold sweeps and 17 verification ramps (65 to 70 s of CPU).
+
+Where the time goes
+-------------------
+
+Each point takes two decks of four instances (CLK rise with D at 1 and at 0, RESET_B fall with CLK high and low). About half of each deck's CPU is ngspice's set-up, most of it the expansion of the kit's device subcircuits, which cost about 0.15 s for each cell instance on decks of two to eight instances. In the run of 781e7b0 the timing decks took 304 s by ngspice's own clock, 152 s of it in the analysis. The transient itself is set by the local truncation error, and ``.option autostop`` ends it once the last transition has been measured. These changes shaped the cost, measured on 2026-12-21 on decks of the same form before they were built into the tool (the step settings are measured again by ``studies/step-settings``):
 
 .. list-table::
    :header-rows: 1
 
-   * - Load (pF)
-     - Decks
-     - Mean ngspice time (s)
-   * - 0.001
-     - 7
-     - 15.5
-   * - 0.0024 to 0.0066 (added by refinement, with centres and probes)
-     - 38
-     - 7.1
-   * - 0.0094 to 0.0178
-     - 25
-     - 4.4
-   * - 0.0234 to 0.108
-     - 46
-     - 3.5
-   * - 0.144 to 0.3
-     - 26
-     - 4.5
+   * - Change
+     - Measured effect at nominal
+   * - Edges ramped alike share a deck, two decks a point instead of one of eight instances
+     - 5,028 instead of 6,248 instance-iterations at 0.0186 ns and 1 fF, 8,972 instead of 11,512 at 2.5074 ns and 0.3 pF (trtol 0.2, chgtol 1e-16, without autostop)
+   * - ``.option autostop``
+     - 14 % fewer iterations at 1 fF and 20 % at 0.3 pF, every value unchanged
+   * - Charge tolerance of 0.1 V on the load instead of a fixed 1e-16 C
+     - 2,668 instead of 4,796 instance-iterations at 0.3294 ns and 23.4 fF, 3,044 instead of 6,668 at 2.5074 ns and 0.3 pF
+   * - Geometric split point
+     - 123 points in 3 rounds instead of 142 in 4
 
-The fast corner, run at the same time, also ended on a 7 x 10 grid of 142 decks, in 398 s.
+The aim was a third of the first release's CPU. The second pair reached 39 %, and the set-up of the instances, which no step setting reaches, is now half of what is left.
 
 Budget for CI
 -------------
 
-Five corners cost about five times this run, so with two workers the timing of sg13g2_dfrbp_1 takes about 35 minutes. With the thresholds, the build, the tests and signoff, the clean-clone CI run of commit 2b4745b took 3145 s (52 minutes) on the development machine: build 133 s, characterise 2642 s, tests 205 s and signoff 165 s. That leaves 8 minutes of CI's hour, so the timing decks must become cheaper before the immunity tables can join. CI characterises the whole of sg13g2_dfrbp_1 at all five corners and leaves nothing to a fuller run. The CI log prints the time of every stage of each run.
-
-Thresholds
-----------
-
-The unity-slope thresholds add 17 DC sweeps of two instances at each corner for sg13g2_dfrbp_1, and their verification 17 transient ramps of one instance. In the clean-clone CI run of commit 2b4745b on 2026-12-21, from an empty cache, the sweeps took 177 s of ngspice analysis over the five corners and the ramps 155 s. That is under 3 minutes of wall time with two workers, and about 6 % of the characterise stage, which took 2642 s in all. Each corner's figures stand in the threshold section of ``build/report/report.md``. signoff's faults check, which rebuilds the project twice for the two threshold faults, took 126 s of the same run.
+CI characterises sg13g2_dfrbp_1 at all five corners with two workers, so its timing costs about five times the corner above, split over two workers: about 13 minutes at the second pair's figures, and the threshold sweeps and ramps about 3 minutes more. The CI log prints the time of every stage.

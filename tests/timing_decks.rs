@@ -226,13 +226,8 @@ fn held_state_not_reached_is_an_error() {
 #[test]
 fn measure_window_past_the_stop_is_refused() {
     let started = Instant::now();
-    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
-    let kit = Kit::open(&root, "ihp-sg13g2").unwrap();
-    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml").unwrap();
-    let nominal = corners.iter().find(|c| c.name == "nominal").unwrap();
-    let description = Description::embedded(CELL).unwrap();
-    let (subckt, _, _) = kit.cell(CELL).unwrap();
-    let decks = timing::point_decks(&description, &subckt, nominal, &kit.header, 0.0186, 0.001).unwrap();
+    let setup = Setup::open();
+    let decks = timing::point_decks(&setup.description, &setup.subckt, &setup.nominal, &setup.kit.header, 0.0186, 0.001).unwrap();
     let text = &decks[0].0.text;
 
     // Move the first level check to 1 fs past the stop

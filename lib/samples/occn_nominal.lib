@@ -1,6 +1,6 @@
 /* occn_nominal: written by occornernoise from its own ngspice runs of the IHP SG13G2 kit netlists.
    Corner nominal: process section mos_tt, 1.2 V (1 x nominal), 25 C.
-   Regenerate with: occornernoise --corner nominal. Run: commit fb6e992, 2026-12-21 03:46 UTC. Simulator: ngspice-45 : Circuit level simulation program. */
+   Regenerate with: occornernoise --corner nominal. Run: commit 781e7b0, 2026-12-21 08:25 UTC. Simulator: ngspice-45 : Circuit level simulation program. */
 library (occn_nominal) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -47,11 +47,11 @@ library (occn_nominal) {
     vimin : 0;
     vimax : 1.2;
   }
-  lu_table_template (occn_delay_7x10) {
+  lu_table_template (occn_delay_7x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -78,56 +78,56 @@ library (occn_nominal) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (occn_delay_7x10) {
+        cell_rise (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.181141, 0.191061, 0.199494, 0.215445, 0.246984, 0.289957, 0.36106, 0.480001, 0.678153, 1.008371", \
-            "0.214452, 0.224413, 0.232913, 0.24902, 0.280463, 0.32348, 0.394549, 0.513471, 0.711619, 1.041863", \
-            "0.2412, 0.251168, 0.259682, 0.275874, 0.307664, 0.351456, 0.422602, 0.541516, 0.739642, 1.069878", \
-            "0.281215, 0.291175, 0.29968, 0.315765, 0.347118, 0.3905, 0.461563, 0.58051, 0.778653, 1.108888", \
-            "0.338411, 0.348386, 0.356905, 0.373066, 0.404669, 0.448456, 0.519513, 0.638468, 0.836643, 1.166883", \
-            "0.418765, 0.428765, 0.437273, 0.453409, 0.485054, 0.52877, 0.59982, 0.718764, 0.916945, 1.247215", \
-            "0.529716, 0.539865, 0.548391, 0.564463, 0.59607, 0.639484, 0.710713, 0.829661, 1.027844, 1.358078" \
+            "0.180298, 0.193308, 0.210175, 0.246194, 0.289518, 0.360768, 0.479585, 0.677429, 1.007791", \
+            "0.213568, 0.226575, 0.243403, 0.279308, 0.322658, 0.393879, 0.512686, 0.710161, 1.040529", \
+            "0.240412, 0.253432, 0.270265, 0.306277, 0.349482, 0.420476, 0.539456, 0.737144, 1.069167", \
+            "0.280648, 0.293651, 0.310489, 0.346203, 0.389509, 0.460596, 0.579596, 0.777991, 1.109434", \
+            "0.338207, 0.351176, 0.367955, 0.403768, 0.447045, 0.518085, 0.637482, 0.836262, 1.167321", \
+            "0.419022, 0.431997, 0.448747, 0.484706, 0.528026, 0.59926, 0.718482, 0.916851, 1.24744", \
+            "0.53049, 0.543704, 0.56053, 0.596449, 0.639733, 0.711045, 0.829967, 1.028219, 1.358471" \
           );
         }
-        rise_transition (occn_delay_7x10) {
+        rise_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018641, 0.027519, 0.037301, 0.0586, 0.102754, 0.164649, 0.267631, 0.439946, 0.727554, 1.206846", \
-            "0.018664, 0.027466, 0.037336, 0.05866, 0.102815, 0.164972, 0.267494, 0.439945, 0.727504, 1.206804", \
-            "0.018673, 0.027587, 0.037301, 0.058684, 0.102765, 0.164949, 0.267371, 0.439886, 0.727448, 1.206838", \
-            "0.018642, 0.027578, 0.03735, 0.058712, 0.102595, 0.164577, 0.267644, 0.439963, 0.727544, 1.206838", \
-            "0.018721, 0.027629, 0.037515, 0.058716, 0.10279, 0.164657, 0.267608, 0.439947, 0.727565, 1.207046", \
-            "0.018907, 0.027603, 0.037598, 0.05875, 0.10253, 0.164953, 0.267551, 0.439963, 0.727561, 1.207024", \
-            "0.019683, 0.028306, 0.037832, 0.058858, 0.102786, 0.164927, 0.267525, 0.439854, 0.727526, 1.20687" \
+            "0.018567, 0.03079, 0.052289, 0.102593, 0.164591, 0.26751, 0.440041, 0.727796, 1.207403", \
+            "0.018569, 0.030784, 0.052301, 0.102594, 0.1646, 0.267612, 0.44061, 0.727606, 1.207412", \
+            "0.018573, 0.030781, 0.052254, 0.102575, 0.16475, 0.267677, 0.440595, 0.727614, 1.207406", \
+            "0.018601, 0.030874, 0.052326, 0.102601, 0.164661, 0.267651, 0.440762, 0.727677, 1.207195", \
+            "0.018608, 0.030909, 0.052313, 0.102612, 0.164586, 0.267606, 0.440512, 0.727888, 1.207109", \
+            "0.018863, 0.031038, 0.052419, 0.102607, 0.164759, 0.267712, 0.440429, 0.727747, 1.207278", \
+            "0.019714, 0.031558, 0.05275, 0.102677, 0.164752, 0.267819, 0.440395, 0.727685, 1.207079" \
           );
         }
-        cell_fall (occn_delay_7x10) {
+        cell_fall (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.160261, 0.169103, 0.17648, 0.189855, 0.215511, 0.250166, 0.306747, 0.401461, 0.559187, 0.822079", \
-            "0.193777, 0.202664, 0.210108, 0.223657, 0.249291, 0.283802, 0.340422, 0.435082, 0.592789, 0.855697", \
-            "0.220218, 0.229122, 0.236582, 0.250226, 0.276167, 0.311746, 0.368396, 0.463076, 0.620778, 0.88368", \
-            "0.258674, 0.267568, 0.27501, 0.288602, 0.314489, 0.349837, 0.406419, 0.50112, 0.658845, 0.92174", \
-            "0.311586, 0.320476, 0.327923, 0.341498, 0.367292, 0.402572, 0.459156, 0.553845, 0.711574, 0.974472", \
-            "0.381084, 0.389967, 0.397401, 0.410952, 0.436679, 0.471868, 0.528498, 0.623165, 0.780887, 1.043773", \
-            "0.470616, 0.479492, 0.48692, 0.500452, 0.526181, 0.561084, 0.617758, 0.712475, 0.870227, 1.133112" \
+            "0.159516, 0.171071, 0.18538, 0.214477, 0.249078, 0.306028, 0.400802, 0.558184, 0.821174", \
+            "0.192994, 0.204553, 0.218831, 0.247883, 0.282484, 0.339491, 0.43392, 0.591255, 0.854738", \
+            "0.219459, 0.231034, 0.245346, 0.274478, 0.308962, 0.365494, 0.460206, 0.618199, 0.884271", \
+            "0.257957, 0.26951, 0.283796, 0.312709, 0.347299, 0.404257, 0.499248, 0.657525, 0.923716", \
+            "0.31096, 0.322469, 0.336672, 0.365511, 0.400122, 0.457087, 0.552285, 0.712078, 0.977857", \
+            "0.380606, 0.392113, 0.406331, 0.435365, 0.469909, 0.5266, 0.621581, 0.779462, 1.043487", \
+            "0.470384, 0.481946, 0.496264, 0.525206, 0.559224, 0.616078, 0.71088, 0.868833, 1.1324" \
           );
         }
-        fall_transition (occn_delay_7x10) {
+        fall_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015078, 0.022526, 0.03017, 0.045846, 0.078388, 0.12435, 0.200476, 0.328339, 0.541847, 0.897795", \
-            "0.015055, 0.022539, 0.030153, 0.045979, 0.078204, 0.124019, 0.200236, 0.328325, 0.541783, 0.897787", \
-            "0.015083, 0.022501, 0.030176, 0.046028, 0.078356, 0.124286, 0.200326, 0.328395, 0.541783, 0.897783", \
-            "0.015065, 0.022563, 0.03027, 0.04599, 0.078497, 0.124414, 0.200473, 0.328325, 0.541909, 0.897994", \
-            "0.015076, 0.022622, 0.030171, 0.045981, 0.078524, 0.124294, 0.200365, 0.328389, 0.541806, 0.897767", \
-            "0.015025, 0.022615, 0.030122, 0.045979, 0.078479, 0.124131, 0.200195, 0.328352, 0.54184, 0.897955", \
-            "0.015051, 0.022536, 0.030214, 0.045994, 0.078502, 0.12438, 0.200451, 0.328398, 0.541936, 0.897792" \
+            "0.014934, 0.025097, 0.041191, 0.078243, 0.124092, 0.20096, 0.32877, 0.542696, 0.898366", \
+            "0.014926, 0.025087, 0.041149, 0.078232, 0.124036, 0.201075, 0.329801, 0.542609, 0.898428", \
+            "0.014937, 0.025102, 0.041234, 0.078215, 0.124372, 0.20083, 0.329757, 0.542612, 0.898352", \
+            "0.014942, 0.025138, 0.041248, 0.078315, 0.124121, 0.20101, 0.329525, 0.542386, 0.898377", \
+            "0.014929, 0.025095, 0.041172, 0.078213, 0.12426, 0.200574, 0.329768, 0.542117, 0.898415", \
+            "0.014946, 0.025126, 0.041171, 0.078214, 0.124186, 0.200623, 0.329184, 0.542175, 0.898304", \
+            "0.01492, 0.025111, 0.04117, 0.078026, 0.12396, 0.200714, 0.329066, 0.542741, 0.898533" \
           );
         }
       }
@@ -136,30 +136,30 @@ library (occn_nominal) {
         timing_type : clear;
         timing_sense : positive_unate;
         when : "CLK";
-        cell_fall (occn_delay_7x10) {
+        cell_fall (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.228885, 0.237664, 0.244996, 0.258323, 0.283586, 0.317856, 0.374555, 0.469318, 0.627139, 0.890161", \
-            "0.262664, 0.271494, 0.278899, 0.292425, 0.318008, 0.352953, 0.409648, 0.504485, 0.662316, 0.925325", \
-            "0.29626, 0.305087, 0.312505, 0.326029, 0.351746, 0.386854, 0.443543, 0.538297, 0.696123, 0.959142", \
-            "0.35707, 0.365903, 0.373325, 0.386864, 0.412548, 0.4476, 0.504276, 0.599123, 0.756968, 1.019996", \
-            "0.448461, 0.457298, 0.464713, 0.478265, 0.503954, 0.538912, 0.595745, 0.690571, 0.848492, 1.111581", \
-            "0.574163, 0.583006, 0.590431, 0.603922, 0.629592, 0.664638, 0.721356, 0.8162, 0.974193, 1.237353", \
-            "0.741633, 0.750495, 0.757916, 0.77143, 0.796995, 0.831936, 0.888675, 0.983517, 1.141511, 1.404716" \
+            "0.230855, 0.242315, 0.256618, 0.285523, 0.320099, 0.376612, 0.471829, 0.629244, 0.892477", \
+            "0.264523, 0.275957, 0.290185, 0.319185, 0.353881, 0.410484, 0.504069, 0.66235, 0.924993", \
+            "0.298082, 0.30952, 0.323767, 0.352715, 0.386824, 0.443517, 0.538424, 0.696343, 0.95919", \
+            "0.359193, 0.370611, 0.384875, 0.41377, 0.448427, 0.505038, 0.599992, 0.757998, 1.02169", \
+            "0.45151, 0.462885, 0.477093, 0.506072, 0.540598, 0.59756, 0.69219, 0.849988, 1.113182", \
+            "0.578591, 0.59, 0.604342, 0.633391, 0.667967, 0.724743, 0.819563, 0.977171, 1.240275", \
+            "0.747875, 0.759426, 0.77372, 0.802848, 0.837315, 0.894066, 0.989117, 1.146796, 1.409938" \
           );
         }
-        fall_transition (occn_delay_7x10) {
+        fall_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014843, 0.022445, 0.030025, 0.045884, 0.07822, 0.123876, 0.200228, 0.328292, 0.541792, 0.89779", \
-            "0.014868, 0.022446, 0.030007, 0.045786, 0.078067, 0.124296, 0.200427, 0.328365, 0.541855, 0.897791", \
-            "0.014798, 0.022444, 0.029987, 0.045745, 0.078267, 0.123913, 0.200249, 0.328276, 0.541806, 0.897815", \
-            "0.014895, 0.022361, 0.030024, 0.045904, 0.078285, 0.124289, 0.200431, 0.328354, 0.541857, 0.897789", \
-            "0.014955, 0.022477, 0.030052, 0.04592, 0.078169, 0.124008, 0.200169, 0.328367, 0.54185, 0.898009", \
-            "0.015011, 0.022507, 0.030246, 0.045762, 0.078443, 0.124204, 0.200402, 0.328261, 0.541944, 0.898031", \
-            "0.015225, 0.022738, 0.030277, 0.045954, 0.078451, 0.123996, 0.200281, 0.32827, 0.541877, 0.898015" \
+            "0.014775, 0.024962, 0.041186, 0.078207, 0.12402, 0.201062, 0.329349, 0.542754, 0.898294", \
+            "0.014771, 0.024959, 0.041095, 0.078227, 0.124126, 0.201004, 0.329636, 0.54224, 0.898266", \
+            "0.014768, 0.024966, 0.041177, 0.078254, 0.123992, 0.200911, 0.329148, 0.542683, 0.898469", \
+            "0.014782, 0.024958, 0.041174, 0.078206, 0.124245, 0.20051, 0.328722, 0.542747, 0.898524", \
+            "0.014839, 0.025033, 0.041147, 0.07798, 0.123963, 0.200653, 0.329466, 0.542696, 0.898513", \
+            "0.014991, 0.02515, 0.041234, 0.07819, 0.124051, 0.200776, 0.329086, 0.542216, 0.898533", \
+            "0.015205, 0.025289, 0.041313, 0.078347, 0.124018, 0.200634, 0.32941, 0.542457, 0.898496" \
           );
         }
       }
@@ -168,30 +168,30 @@ library (occn_nominal) {
         timing_type : clear;
         timing_sense : positive_unate;
         when : "!CLK";
-        cell_fall (occn_delay_7x10) {
+        cell_fall (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.239268, 0.248616, 0.256203, 0.269746, 0.295348, 0.329604, 0.386252, 0.480924, 0.63868, 0.901575", \
-            "0.272405, 0.281818, 0.289488, 0.303221, 0.328964, 0.363807, 0.420496, 0.515162, 0.672859, 0.935761", \
-            "0.301103, 0.310508, 0.318184, 0.331954, 0.357754, 0.392888, 0.449618, 0.544312, 0.702032, 0.96491", \
-            "0.34389, 0.353291, 0.360959, 0.374704, 0.400528, 0.435713, 0.492391, 0.58705, 0.744788, 1.007689", \
-            "0.404484, 0.413883, 0.42155, 0.435297, 0.461075, 0.495991, 0.55274, 0.647437, 0.805173, 1.068052", \
-            "0.488629, 0.49804, 0.505703, 0.519448, 0.545192, 0.580142, 0.636813, 0.731549, 0.889296, 1.152179", \
-            "0.605441, 0.61487, 0.622539, 0.636251, 0.662025, 0.696933, 0.753655, 0.848344, 1.006081, 1.26897" \
+            "0.241198, 0.253362, 0.268025, 0.297268, 0.331983, 0.388209, 0.483314, 0.641273, 0.904069", \
+            "0.274265, 0.28642, 0.301065, 0.330372, 0.364992, 0.421564, 0.514644, 0.672651, 0.935135", \
+            "0.303114, 0.315271, 0.329889, 0.358975, 0.393207, 0.450702, 0.545614, 0.702659, 0.964825", \
+            "0.346299, 0.358453, 0.37301, 0.401923, 0.436714, 0.493613, 0.588608, 0.749671, 1.013227", \
+            "0.40752, 0.419678, 0.434216, 0.463404, 0.498153, 0.554705, 0.650654, 0.809311, 1.071796", \
+            "0.492508, 0.504754, 0.519388, 0.548396, 0.583248, 0.640216, 0.735382, 0.89355, 1.156654", \
+            "0.610463, 0.622769, 0.637461, 0.666426, 0.701331, 0.758047, 0.852955, 1.010832, 1.273866" \
           );
         }
-        fall_transition (occn_delay_7x10) {
+        fall_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017519, 0.024601, 0.031791, 0.047072, 0.078992, 0.124916, 0.200774, 0.328414, 0.54184, 0.897795", \
-            "0.017527, 0.024584, 0.031777, 0.047095, 0.079167, 0.12458, 0.200523, 0.328446, 0.541767, 0.89779", \
-            "0.017508, 0.024555, 0.03191, 0.04727, 0.079169, 0.124852, 0.200673, 0.328526, 0.541912, 0.897966", \
-            "0.017534, 0.024623, 0.031872, 0.04708, 0.079103, 0.124603, 0.200617, 0.328382, 0.541934, 0.898045", \
-            "0.017523, 0.024656, 0.031898, 0.047268, 0.079299, 0.12439, 0.200569, 0.328417, 0.541924, 0.898023", \
-            "0.017581, 0.024644, 0.032032, 0.047311, 0.079299, 0.124942, 0.200778, 0.328495, 0.541913, 0.897981", \
-            "0.01766, 0.024689, 0.032029, 0.047187, 0.079436, 0.124815, 0.20062, 0.328513, 0.541901, 0.897818" \
+            "0.017413, 0.027024, 0.042627, 0.079047, 0.124833, 0.20111, 0.329913, 0.542765, 0.8985", \
+            "0.017421, 0.027005, 0.042565, 0.079127, 0.124888, 0.201249, 0.329932, 0.542654, 0.898471", \
+            "0.01744, 0.027024, 0.042606, 0.07895, 0.124876, 0.200836, 0.328789, 0.542539, 0.898383", \
+            "0.01745, 0.027046, 0.04261, 0.079006, 0.124651, 0.201431, 0.32945, 0.542609, 0.898438", \
+            "0.017506, 0.027058, 0.042491, 0.078896, 0.124652, 0.201244, 0.329065, 0.542845, 0.898409", \
+            "0.017544, 0.027139, 0.042586, 0.078819, 0.124683, 0.200973, 0.329939, 0.542632, 0.898354", \
+            "0.017649, 0.027169, 0.042711, 0.078879, 0.124419, 0.201199, 0.329809, 0.542854, 0.89826" \
           );
         }
       }
@@ -206,56 +206,56 @@ library (occn_nominal) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (occn_delay_7x10) {
+        cell_rise (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.122657, 0.1373, 0.149231, 0.16938, 0.204681, 0.248879, 0.320354, 0.439482, 0.637725, 0.968079", \
-            "0.156181, 0.170868, 0.182866, 0.203159, 0.238406, 0.282554, 0.353958, 0.47308, 0.671319, 1.001715", \
-            "0.182621, 0.197322, 0.209338, 0.229698, 0.265344, 0.310548, 0.382018, 0.501133, 0.699367, 1.029754", \
-            "0.221061, 0.235766, 0.247777, 0.268113, 0.303529, 0.348561, 0.420019, 0.539154, 0.737431, 1.067789", \
-            "0.273961, 0.28866, 0.300669, 0.320967, 0.356381, 0.401237, 0.472653, 0.591807, 0.790055, 1.120436", \
-            "0.343525, 0.358151, 0.370125, 0.390403, 0.425755, 0.470578, 0.541998, 0.661124, 0.859402, 1.189794", \
-            "0.433163, 0.447708, 0.459602, 0.479749, 0.514947, 0.559563, 0.631099, 0.750211, 0.948528, 1.278877" \
+            "0.122119, 0.141111, 0.163184, 0.203698, 0.248185, 0.319835, 0.439095, 0.636895, 0.967523", \
+            "0.155604, 0.174597, 0.196636, 0.237121, 0.281565, 0.353361, 0.472489, 0.670024, 1.001121", \
+            "0.182064, 0.201079, 0.223154, 0.263669, 0.308038, 0.379527, 0.498775, 0.696974, 1.030422", \
+            "0.220537, 0.239547, 0.2616, 0.301909, 0.346357, 0.417878, 0.53749, 0.736308, 1.069526", \
+            "0.273513, 0.292488, 0.314473, 0.354735, 0.399188, 0.47077, 0.590722, 0.790946, 1.123594", \
+            "0.343208, 0.362114, 0.384091, 0.424541, 0.468935, 0.54066, 0.659886, 0.858175, 1.189305", \
+            "0.433064, 0.451949, 0.473899, 0.514132, 0.557941, 0.629836, 0.748806, 0.947059, 1.278116" \
           );
         }
-        rise_transition (occn_delay_7x10) {
+        rise_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024743, 0.037468, 0.048746, 0.069928, 0.111129, 0.169776, 0.270017, 0.441513, 0.728973, 1.208306", \
-            "0.024726, 0.037462, 0.048738, 0.070011, 0.111136, 0.169983, 0.269938, 0.441497, 0.728907, 1.208271", \
-            "0.024735, 0.037446, 0.048697, 0.070037, 0.11112, 0.169915, 0.269838, 0.441429, 0.728878, 1.208318", \
-            "0.024739, 0.03748, 0.048734, 0.070019, 0.11072, 0.169608, 0.270057, 0.441525, 0.729008, 1.208475", \
-            "0.024731, 0.03751, 0.04877, 0.070065, 0.111022, 0.169706, 0.269842, 0.441375, 0.728917, 1.208416", \
-            "0.024599, 0.037388, 0.048713, 0.070034, 0.111128, 0.170042, 0.269942, 0.441485, 0.728967, 1.208421", \
-            "0.024697, 0.037302, 0.048419, 0.069812, 0.110675, 0.169885, 0.269979, 0.441417, 0.728992, 1.208335" \
+            "0.024495, 0.04119, 0.063644, 0.110626, 0.169727, 0.270425, 0.442275, 0.729572, 1.208772", \
+            "0.024452, 0.041168, 0.063619, 0.110637, 0.169817, 0.270542, 0.442364, 0.729477, 1.208818", \
+            "0.024481, 0.04116, 0.063654, 0.110584, 0.169603, 0.270307, 0.44224, 0.72948, 1.208765", \
+            "0.024516, 0.041199, 0.063682, 0.110611, 0.169731, 0.270487, 0.441829, 0.729259, 1.208686", \
+            "0.024522, 0.041239, 0.063736, 0.110741, 0.169757, 0.270592, 0.442441, 0.729067, 1.208696", \
+            "0.024403, 0.041189, 0.063705, 0.110723, 0.169883, 0.269932, 0.442551, 0.729126, 1.208572", \
+            "0.024559, 0.041099, 0.063518, 0.110438, 0.169657, 0.269891, 0.442481, 0.729574, 1.208868" \
           );
         }
-        cell_fall (occn_delay_7x10) {
+        cell_fall (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.136512, 0.154468, 0.168498, 0.190839, 0.225676, 0.264703, 0.32401, 0.419685, 0.577703, 0.840717", \
-            "0.16979, 0.187798, 0.201889, 0.224372, 0.259203, 0.298383, 0.357719, 0.453352, 0.611375, 0.874405", \
-            "0.196561, 0.214538, 0.228639, 0.251185, 0.286336, 0.32642, 0.385775, 0.481432, 0.639441, 0.902479", \
-            "0.236557, 0.254505, 0.268595, 0.291116, 0.326269, 0.366275, 0.42561, 0.521304, 0.679337, 0.942372", \
-            "0.293739, 0.311634, 0.325675, 0.348187, 0.383322, 0.423296, 0.482703, 0.578408, 0.736492, 0.999526", \
-            "0.373377, 0.391572, 0.405722, 0.42834, 0.463585, 0.50356, 0.563019, 0.658739, 0.816837, 1.079901", \
-            "0.481089, 0.500895, 0.515849, 0.539242, 0.57504, 0.615157, 0.674782, 0.770619, 0.92875, 1.191826" \
+            "0.135779, 0.159053, 0.18425, 0.225051, 0.264666, 0.324231, 0.41987, 0.577397, 0.840625", \
+            "0.16902, 0.192295, 0.217453, 0.258248, 0.297798, 0.357208, 0.45276, 0.61014, 0.873361", \
+            "0.195879, 0.219126, 0.244304, 0.285153, 0.324617, 0.383862, 0.479572, 0.637174, 0.902089", \
+            "0.236078, 0.259279, 0.284431, 0.325122, 0.364743, 0.424202, 0.519924, 0.678196, 0.94256", \
+            "0.293592, 0.316709, 0.341785, 0.382531, 0.422175, 0.481679, 0.577532, 0.736275, 1.000211", \
+            "0.373649, 0.397134, 0.422381, 0.463427, 0.503183, 0.562717, 0.65859, 0.816892, 1.080149", \
+            "0.481854, 0.507373, 0.53376, 0.575586, 0.615565, 0.675351, 0.77126, 0.929259, 1.192251" \
           );
         }
-        fall_transition (occn_delay_7x10) {
+        fall_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031451, 0.044563, 0.055043, 0.072501, 0.101759, 0.142351, 0.211478, 0.334626, 0.545992, 0.901248", \
-            "0.031506, 0.044604, 0.055095, 0.072551, 0.101797, 0.141778, 0.211393, 0.334671, 0.545921, 0.901232", \
-            "0.031498, 0.044641, 0.055129, 0.072465, 0.101818, 0.141933, 0.21149, 0.334731, 0.545912, 0.901198", \
-            "0.031632, 0.044741, 0.055325, 0.072698, 0.101798, 0.142266, 0.211462, 0.334593, 0.545979, 0.901256", \
-            "0.032009, 0.045077, 0.055545, 0.072917, 0.101974, 0.14201, 0.211688, 0.334729, 0.546044, 0.901494", \
-            "0.033896, 0.046587, 0.056755, 0.073812, 0.10263, 0.142445, 0.211649, 0.334724, 0.546051, 0.9015", \
-            "0.039646, 0.051786, 0.061332, 0.077245, 0.104763, 0.143982, 0.212515, 0.335158, 0.546174, 0.901316" \
+            "0.031268, 0.048214, 0.067658, 0.101547, 0.141646, 0.21203, 0.336199, 0.546624, 0.901883", \
+            "0.031299, 0.048269, 0.067702, 0.10151, 0.141588, 0.211655, 0.335264, 0.546742, 0.901803", \
+            "0.031303, 0.048298, 0.067718, 0.101564, 0.141644, 0.212011, 0.334969, 0.546739, 0.901869", \
+            "0.03149, 0.048519, 0.067938, 0.10167, 0.141819, 0.212068, 0.335739, 0.546829, 0.901959", \
+            "0.03191, 0.048805, 0.068178, 0.101696, 0.1419, 0.21196, 0.335011, 0.546863, 0.901952", \
+            "0.033857, 0.050242, 0.069111, 0.10214, 0.142123, 0.212388, 0.33549, 0.546515, 0.901713", \
+            "0.039697, 0.055237, 0.072933, 0.104394, 0.143258, 0.212668, 0.336592, 0.547007, 0.901971" \
           );
         }
       }
@@ -264,30 +264,30 @@ library (occn_nominal) {
         timing_type : preset;
         timing_sense : negative_unate;
         when : "CLK";
-        cell_rise (occn_delay_7x10) {
+        cell_rise (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.191792, 0.20609, 0.21761, 0.237043, 0.271264, 0.314875, 0.386296, 0.505529, 0.703891, 1.034378", \
-            "0.225567, 0.239919, 0.251516, 0.271141, 0.305636, 0.349997, 0.42162, 0.540828, 0.739154, 1.069598", \
-            "0.259158, 0.27351, 0.285114, 0.30477, 0.339323, 0.383829, 0.455237, 0.574488, 0.772858, 1.103334", \
-            "0.319945, 0.334302, 0.345904, 0.365544, 0.400093, 0.444565, 0.516217, 0.635462, 0.833825, 1.164298", \
-            "0.411065, 0.425552, 0.437199, 0.456864, 0.491428, 0.535799, 0.607436, 0.726746, 0.925249, 1.255823", \
-            "0.536191, 0.550963, 0.562738, 0.582504, 0.617051, 0.661417, 0.732978, 0.852312, 1.050827, 1.381483", \
-            "0.702695, 0.717975, 0.729966, 0.749891, 0.784486, 0.828797, 0.900235, 1.019619, 1.218238, 1.548946" \
+            "0.193765, 0.212391, 0.233831, 0.273343, 0.317668, 0.388784, 0.508511, 0.70624, 1.036734", \
+            "0.227432, 0.246027, 0.267406, 0.306982, 0.35141, 0.422721, 0.540839, 0.739639, 1.069342", \
+            "0.260991, 0.279588, 0.300958, 0.340473, 0.384353, 0.456201, 0.57488, 0.77348, 1.103748", \
+            "0.322079, 0.340657, 0.36204, 0.401497, 0.445919, 0.517687, 0.636643, 0.835188, 1.166317", \
+            "0.414119, 0.432804, 0.454192, 0.493742, 0.537892, 0.609511, 0.728721, 0.926909, 1.257608", \
+            "0.540624, 0.559681, 0.58134, 0.621059, 0.665193, 0.736888, 0.856116, 1.054122, 1.384537", \
+            "0.708952, 0.728722, 0.750626, 0.790464, 0.83456, 0.906324, 1.025741, 1.223997, 1.554252" \
           );
         }
-        rise_transition (occn_delay_7x10) {
+        rise_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024816, 0.036822, 0.047505, 0.068236, 0.109551, 0.168848, 0.269621, 0.441455, 0.728926, 1.208254", \
-            "0.024866, 0.036828, 0.047555, 0.068241, 0.109468, 0.168875, 0.269615, 0.441385, 0.728935, 1.208317", \
-            "0.024808, 0.036848, 0.047583, 0.068274, 0.10915, 0.16883, 0.269627, 0.441454, 0.728933, 1.208311", \
-            "0.024994, 0.036949, 0.047664, 0.068289, 0.109141, 0.168865, 0.269624, 0.441391, 0.728932, 1.208298", \
-            "0.025623, 0.037506, 0.048083, 0.068632, 0.109576, 0.168969, 0.269554, 0.441432, 0.728951, 1.208466", \
-            "0.026846, 0.038584, 0.04894, 0.069255, 0.110035, 0.168944, 0.269651, 0.441271, 0.728917, 1.208449", \
-            "0.02886, 0.04023, 0.050384, 0.070326, 0.110669, 0.169337, 0.269734, 0.441412, 0.728891, 1.208294" \
+            "0.024869, 0.040597, 0.062292, 0.109129, 0.168859, 0.270223, 0.442478, 0.729579, 1.208524", \
+            "0.024873, 0.040614, 0.062316, 0.109072, 0.16878, 0.270144, 0.442544, 0.729052, 1.20856", \
+            "0.024859, 0.040594, 0.062354, 0.109121, 0.168909, 0.270141, 0.441664, 0.72961, 1.208837", \
+            "0.024972, 0.040706, 0.062323, 0.109335, 0.168561, 0.26988, 0.442235, 0.72958, 1.208833", \
+            "0.025586, 0.041199, 0.062608, 0.109282, 0.168617, 0.269607, 0.441774, 0.729503, 1.208853", \
+            "0.026912, 0.042186, 0.06344, 0.109632, 0.16889, 0.269923, 0.441862, 0.729174, 1.20879", \
+            "0.028919, 0.043796, 0.064607, 0.110097, 0.169089, 0.270018, 0.441984, 0.729146, 1.208708" \
           );
         }
       }
@@ -296,30 +296,30 @@ library (occn_nominal) {
         timing_type : preset;
         timing_sense : negative_unate;
         when : "!CLK";
-        cell_rise (occn_delay_7x10) {
+        cell_rise (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.192261, 0.211341, 0.226101, 0.249714, 0.28839, 0.334243, 0.406578, 0.525973, 0.724437, 1.054954", \
-            "0.225404, 0.244538, 0.259384, 0.283194, 0.321947, 0.368304, 0.440774, 0.560219, 0.758613, 1.089075", \
-            "0.254099, 0.273229, 0.288066, 0.311893, 0.35078, 0.397523, 0.469959, 0.589421, 0.787879, 1.11833", \
-            "0.296861, 0.316007, 0.330845, 0.354647, 0.393492, 0.440158, 0.51261, 0.63207, 0.83054, 1.161004", \
-            "0.357387, 0.376561, 0.391406, 0.415196, 0.454, 0.500622, 0.573029, 0.692502, 0.890986, 1.221431", \
-            "0.441348, 0.460598, 0.475477, 0.499294, 0.538092, 0.584706, 0.657045, 0.776529, 0.974998, 1.305463", \
-            "0.55776, 0.577212, 0.592153, 0.616017, 0.654795, 0.701291, 0.773775, 0.893257, 1.091754, 1.422201" \
+            "0.194201, 0.218916, 0.245473, 0.290328, 0.336908, 0.409306, 0.528793, 0.727413, 1.057695", \
+            "0.22727, 0.251974, 0.278492, 0.323439, 0.369999, 0.442537, 0.560114, 0.75867, 1.088711", \
+            "0.256117, 0.280818, 0.307315, 0.352158, 0.398149, 0.471614, 0.591011, 0.788743, 1.118424", \
+            "0.299276, 0.323993, 0.350467, 0.395075, 0.441629, 0.51458, 0.633958, 0.835492, 1.166479", \
+            "0.360423, 0.385184, 0.411641, 0.456518, 0.502912, 0.575277, 0.695999, 0.895376, 1.225685", \
+            "0.445234, 0.470174, 0.496753, 0.541498, 0.588056, 0.660854, 0.780861, 0.979689, 1.310052", \
+            "0.562802, 0.588004, 0.614705, 0.659434, 0.706014, 0.778498, 0.898157, 1.096789, 1.427193" \
           );
         }
-        rise_transition (occn_delay_7x10) {
+        rise_transition (occn_delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.035544, 0.049679, 0.061214, 0.08202, 0.12078, 0.177541, 0.274931, 0.444773, 0.731551, 1.210804", \
-            "0.035542, 0.049694, 0.061213, 0.082025, 0.120976, 0.177456, 0.275079, 0.444773, 0.731585, 1.21085", \
-            "0.035554, 0.049723, 0.061203, 0.081885, 0.120948, 0.177162, 0.275121, 0.444841, 0.731685, 1.210956", \
-            "0.035619, 0.049778, 0.06127, 0.082061, 0.120925, 0.177593, 0.275003, 0.444725, 0.731658, 1.211064", \
-            "0.035796, 0.049897, 0.061396, 0.08213, 0.12112, 0.177497, 0.274953, 0.444718, 0.731669, 1.211049", \
-            "0.036227, 0.0503, 0.061756, 0.082268, 0.121295, 0.17758, 0.274959, 0.444746, 0.731576, 1.210956", \
-            "0.037232, 0.051111, 0.062369, 0.082888, 0.121688, 0.177467, 0.275192, 0.44477, 0.73159, 1.210708" \
+            "0.035583, 0.053798, 0.076196, 0.120642, 0.177339, 0.275118, 0.445593, 0.732113, 1.211422", \
+            "0.035586, 0.0538, 0.076123, 0.120732, 0.177278, 0.275148, 0.44536, 0.732296, 1.211418", \
+            "0.035571, 0.053805, 0.076211, 0.120784, 0.177259, 0.275434, 0.445869, 0.73173, 1.211163", \
+            "0.035691, 0.053854, 0.076249, 0.120853, 0.177158, 0.275369, 0.44558, 0.732277, 1.211406", \
+            "0.035811, 0.054049, 0.076266, 0.120687, 0.177288, 0.275152, 0.445797, 0.732276, 1.211189", \
+            "0.03627, 0.054448, 0.076582, 0.120821, 0.176959, 0.275464, 0.445439, 0.732216, 1.211042", \
+            "0.037206, 0.055133, 0.077114, 0.121078, 0.177339, 0.27542, 0.44492, 0.732224, 1.210953" \
           );
         }
       }
@@ -331,7 +331,7 @@ library (occn_nominal) {
       related_ground_pin : VSS;
       input_voltage : sg13g2_dfrbp_1_CLK;
       capacitance : 0.003745;
-      rise_capacitance : 0.00374;
+      rise_capacitance : 0.003741;
       fall_capacitance : 0.003749;
       max_transition : 2.5074;
     }
@@ -341,8 +341,8 @@ library (occn_nominal) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : sg13g2_dfrbp_1_D;
-      capacitance : 0.001648;
-      rise_capacitance : 0.001643;
+      capacitance : 0.001649;
+      rise_capacitance : 0.001645;
       fall_capacitance : 0.001654;
       max_transition : 2.5074;
     }
@@ -351,9 +351,9 @@ library (occn_nominal) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : sg13g2_dfrbp_1_RESET_B;
-      capacitance : 0.004256;
+      capacitance : 0.004257;
       rise_capacitance : 0.004418;
-      fall_capacitance : 0.004093;
+      fall_capacitance : 0.004095;
       max_transition : 2.5074;
     }
   }
