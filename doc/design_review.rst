@@ -85,5 +85,5 @@ The design review of the architecture found the cases below. Each row gives the 
    * - T2
      - At slew 0.0186 ns and 1 fF, reltol 1e-4, trtol 1 and a 50 ps maximum step put every transition 0.5 to 0.8 ps high (3 to 6 %) at the nominal corner and 0.3 to 0.6 ps high at the fast and burn-in corners, because the step settings had been chosen on delays only.
      - Medium
-     - The settings are chosen on delays and transitions: reltol 1e-3, trtol 0.2, a charge tolerance of 0.1 V on the load (1e-16 C at 1 fF), a 50 ps maximum step, and ``.option autostop`` in the arc decks. Against runs of one edge at a fixed step at nominal, every delay and transition came within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF, and 0.58 ps at 2.5074 ns and 0.3 pF, at most 0.78 of the bound. trtol 0.5 with a fixed 1e-16 C missed a transition at 23.4 fF by 0.67 ps (0.86 %), and a 200 ps maximum step moved transitions at 0.3 pF by 0.5 to 1 %, so neither was taken.
-     - ``timing_decks::step_settings_hold_delays_and_transitions``, which holds one light and one heavy point within 0.5 % or 0.5 ps of a reference whose step, halved, moves no figure by more than 0.05 ps, and the measurements in ``templates/timing.sp``.
+     - The settings are chosen on delays and transitions: reltol 1e-3, trtol 0.2, a charge tolerance of 0.1 V on the load (1e-16 C at 1 fF), a 50 ps maximum step, and ``.option autostop`` in the arc decks. Against fixed-step runs at nominal, every delay and transition came within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF, and 0.58 ps at 2.5074 ns and 0.3 pF, at most 0.77 of the bound. trtol 0.5 with a fixed 1e-16 C missed a transition at 23.4 fF by 0.67 ps (0.86 %), and a 200 ps maximum step missed one at 0.3 pF by 5.8 ps (1.29 of the bound), so neither was taken.
+     - ``timing_decks::step_settings_hold_delays_and_transitions``, which holds one light and one heavy point within 0.5 % or 0.5 ps of a reference whose step, halved, moves no figure by more than 0.05 ps, and the study in ``studies/step-settings`` (run with the tool of 781e7b0 on 2026-12-21), which adds a middle point and the settings that were not taken.

@@ -49,7 +49,7 @@ Each cell description in `cells/` names the cell's pins, its storage function, i
 
 Edges that ramp the same pin in the same direction share a deck. sg13g2_dfrbp_1 therefore takes two decks at each slew and load, one for CLK rising with D at 1 and at 0, and one for RESET_B falling with CLK high and low. Every instance of a deck is solved at every time point, and edges driven alike switch in the same stretch of the run. Two such decks therefore cost fewer iterations than one deck of all four edges, and the second deck adds little set-up time. An arc with several side-state conditions gets one timing group for each `when` (the clear arc with CLK high and with CLK low), and each group's tables come from the measured edge that starts in that state. Where several measured edges would fill the same table, the slowest delay is kept with its own transition.
 
-The time step is set by the local truncation error (`reltol=1e-3`, `trtol=0.2`), with a first step of 1 ps and a maximum step of 50 ps. The charge tolerance is 0.1 V on the load (1e-16 C at 1 fF). ngspice's default of 1e-14 C is coarse for a 1 fF load and left transitions there up to 9 % high, while a fixed 1e-16 C took about twice the iterations at the heavier loads. Against runs of one edge at a fine fixed step at the nominal corner, these settings keep every delay and transition within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF and 0.58 ps at 2.5074 ns and 0.3 pF, inside the bound of 0.5 % or 0.5 ps that `timing_decks::step_settings_hold_delays_and_transitions` holds the light and the heavy point to. A 200 ps maximum step moved transitions at 0.3 pF by up to 1 %, so the cap stays at 50 ps. `.option autostop` ends a timing deck as soon as every measurement has its value. The stop time is 0.2 ns plus the full ramp plus 0.5 ns plus 10 ns/pF times the load, and the deck generator refuses a `.measure` window that ends after it. The delay and transition measurements are optional to ngspice, so that a cell in the wrong state is reported by the level checks, and the reader then requires every one of them.
+The time step is set by the local truncation error (`reltol=1e-3`, `trtol=0.2`), with a first step of 1 ps and a maximum step of 50 ps. The charge tolerance is 0.1 V on the load (1e-16 C at 1 fF). ngspice's default of 1e-14 C is coarse for a 1 fF load and left transitions there up to 10.9 % high, while a fixed 1e-16 C took about twice the iterations at the heavier loads. The study in `studies/step-settings` compares the settings with fine fixed-step runs at the nominal corner: every delay and transition lies within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF and 0.58 ps at 2.5074 ns and 0.3 pF, inside the bound of 0.5 % or 0.5 ps that `timing_decks::step_settings_hold_delays_and_transitions` holds the light and the heavy point to. A 200 ps maximum step missed that bound at 0.3 pF, so the cap stays at 50 ps. `.option autostop` ends a timing deck as soon as every measurement has its value. The stop time is 0.2 ns plus the full ramp plus 0.5 ns plus 10 ns/pF times the load, and the deck generator refuses a `.measure` window that ends after it. The delay and transition measurements are optional to ngspice, so that a cell in the wrong state is reported by the level checks, and the reader then requires every one of them.
 
 The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the cell's lower load edge is probed at the geometric midpoint of its load interval. If linear interpolation along that edge misses the probe by half the bound or more, the load axis gains the probe's load. Otherwise the slew axis gains the geometric midpoint of the cell's slew interval. Both axes span more than two decades and bend most at their low ends, which is why the split points are geometric. They are rounded to 0.1 ps or 0.1 fF. The centres that are checked remain the arithmetic centres. Each axis stops at 12 points, and refinement stops after 8 rounds. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
 
