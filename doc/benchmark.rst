@@ -93,4 +93,34 @@ The aim was a third of the first release's CPU. The second pair reached 39 %, an
 Budget for CI
 -------------
 
-CI characterises sg13g2_dfrbp_1 at all five corners with two workers, so its timing costs about five times the corner above, split over two workers: about 13 minutes at the second pair's figures, and the threshold sweeps and ramps about 3 minutes more. The CI log prints the time of every stage.
+CI characterises sg13g2_dfrbp_1 at all five corners with two workers, so its timing costs about five times the corner above, split over two workers: about 13 minutes at the second pair's figures, and the threshold sweeps and ramps about 3 minutes more. The clean-clone CI run of commit c4deed9 on 2026-12-21 took 1024 s (17 minutes) in its characterise stage for 1554 decks, against 2478 to 2711 s for the sequence decks in the clean-clone CI runs of commits 2b4745b, 6a2126c, 07afbe8 and 3ee0e50 earlier that day. Its stages took 150 s to build, 1024 s to characterise, 212 s for the tests and 157 s for signoff, 1543 s in all. The corners ran side by side on the two workers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final grid
+     - Points
+     - Wall time (s)
+   * - fast
+     - 7 x 9
+     - 123
+     - 312
+   * - slow
+     - 7 x 10
+     - 142
+     - 371
+   * - burnin
+     - 8 x 9
+     - 147
+     - 346
+   * - typical
+     - 7 x 10
+     - 142
+     - 347
+   * - nominal
+     - 7 x 9
+     - 123
+     - 178
+
+The CI log prints the time of every stage.
