@@ -44,6 +44,17 @@ pub struct HeldState {
     pub setup: Vec<String>,
 }
 
+impl HeldState {
+    /// Level of every storage node: its own level, or its function of these input levels
+    pub fn node_levels(&self, levels: &BTreeMap<String, bool>) -> Result<BTreeMap<String, bool>> {
+        let mut nodes: BTreeMap<String, bool> = self.nodes.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
+        for (node, function) in &self.follows {
+            nodes.insert(node.clone(), logic::parse(function)?.eval(levels)?);
+        }
+        Ok(nodes)
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Step {
@@ -380,10 +391,7 @@ impl Description {
                     levels.insert(data.clone(), state.stored == 0);
                 }
                 levels.insert(pin.to_string(), held);
-                let mut nodes: BTreeMap<String, bool> = state.nodes.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
-                for (node, function) in &state.follows {
-                    nodes.insert(node.clone(), logic::parse(function)?.eval(&levels)?);
-                }
+                let nodes = state.node_levels(&levels)?;
                 cases.push(Case { pin: pin.to_string(), state: state.name.clone(), stored: state.stored == 1, levels, nodes });
             }
         }
@@ -405,9 +413,7 @@ impl Description {
             }
             case.levels.insert(input.clone(), *level);
         }
-        for (node, function) in &held_state.follows {
-            case.nodes.insert(node.clone(), logic::parse(function)?.eval(&case.levels)?);
-        }
+        case.nodes = held_state.node_levels(&case.levels)?;
         Ok(case)
     }
 
@@ -431,11 +437,7 @@ impl Description {
                 stored as u8
             ),
         };
-        let mut nodes: BTreeMap<String, bool> = state.nodes.iter().map(|(k, v)| (k.clone(), *v == 1)).collect();
-        for (node, function) in &state.follows {
-            nodes.insert(node.clone(), logic::parse(function)?.eval(levels)?);
-        }
-        Ok(nodes)
+        state.node_levels(levels)
     }
 
     /// Pins in the order of the subcircuit's ports, checked against the kit's netlist.

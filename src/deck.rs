@@ -65,36 +65,16 @@ pub fn check_transient(stop: f64, step: f64) -> Result<()> {
     Ok(())
 }
 
-/// A SPICE number with an optional scale suffix (f, p, n, u, m, k, meg, g, t); units after the
-/// suffix are not accepted.
+/// A SPICE number with an optional scale suffix and no unit after it
 pub fn parse_number(text: &str) -> Result<f64> {
-    let lower = text.to_ascii_lowercase();
-    let (digits, scale) =
-        [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)]
-            .iter()
-            .find_map(|(suffix, scale)| lower.strip_suffix(suffix).map(|d| (d.to_string(), *scale)))
-            .unwrap_or((lower.clone(), 1.0));
-    match digits.parse::<f64>() {
-        Ok(v) if v.is_finite() => Ok(v * scale),
-        _ => fail!("\"{text}\" is not a SPICE number"),
-    }
+    crate::kit::spice_number(text).ok_or_else(|| Error(format!("\"{text}\" is not a SPICE number")))
 }
 
 /// Refuse a transient deck with a `.measure` whose window (its `at`, `from`, `to` or `td` time)
 /// lies past the transient's stop time: ngspice then measures up to the stop and prints a
 /// plausible value. The deck must have exactly one `.tran` line, and every window time must parse.
 pub fn check_windows(text: &str) -> Result<()> {
-    // Join continuation lines
-    let mut lines: Vec<String> = Vec::new();
-    for line in text.lines() {
-        match (line.strip_prefix('+'), lines.last_mut()) {
-            (Some(rest), Some(last)) => {
-                last.push(' ');
-                last.push_str(rest);
-            }
-            _ => lines.push(line.to_string()),
-        }
-    }
+    let lines: Vec<String> = crate::kit::logical_lines(text).into_iter().map(|l| l.text).collect();
     let trans: Vec<&String> = lines.iter().filter(|l| l.trim_start().to_ascii_lowercase().starts_with(".tran")).collect();
     let [tran] = trans.as_slice() else { fail!("deck has {} .tran lines, where one is needed", trans.len()) };
     let fields: Vec<&str> = tran.split_whitespace().collect();

@@ -574,13 +574,13 @@ enum View {
     Cdl,
 }
 
-struct LogicalLine {
+pub(crate) struct LogicalLine {
     first: usize,
     last: usize,
-    text: String,
+    pub(crate) text: String,
 }
 
-fn logical_lines(text: &str) -> Vec<LogicalLine> {
+pub(crate) fn logical_lines(text: &str) -> Vec<LogicalLine> {
     let mut joined: Vec<LogicalLine> = Vec::new();
     for (index, line) in text.lines().enumerate() {
         let number = index + 1;
@@ -627,9 +627,8 @@ fn instance_line(line: &str) -> IResult<&str, (&str, Vec<Item<'_>>)> {
     map((space0, spice_word, many0(preceded(space1, item)), space0, eof), |(_, name, items, _, _)| (name, items)).parse(line)
 }
 
-/// Value of a SPICE number with an optional scale suffix (420.00n, 1.12u, 2meg).
-pub fn spice_value(text: &str) -> Option<f64> {
-    let scale = alt((
+fn spice_scale<'a>() -> impl Parser<&'a str, Output = f64, Error = nom::error::Error<&'a str>> {
+    alt((
         value(1e6, tag_no_case("meg")),
         value(25.4e-6, tag_no_case("mil")),
         map(one_of("tTgGkKmMuUnNpPfFaA"), |suffix: char| match suffix.to_ascii_lowercase() {
@@ -643,9 +642,22 @@ pub fn spice_value(text: &str) -> Option<f64> {
             'f' => 1e-15,
             _ => 1e-18,
         }),
-    ));
-    let parsed: IResult<&str, _> = all_consuming((double, opt(scale), alpha0)).parse(text);
+    ))
+}
+
+/// Value of a SPICE number with an optional scale suffix (420.00n, 1.12u, 2meg).
+pub fn spice_value(text: &str) -> Option<f64> {
+    let parsed: IResult<&str, _> = all_consuming((double, opt(spice_scale()), alpha0)).parse(text);
     let (_, (number, factor, _)) = parsed.ok()?;
+    let result = number * factor.unwrap_or(1.0);
+    result.is_finite().then_some(result)
+}
+
+/// Value of a SPICE number with an optional scale suffix and no unit after it, as the project's
+/// own decks write them (2.000000e-10, 20p)
+pub fn spice_number(text: &str) -> Option<f64> {
+    let parsed: IResult<&str, _> = all_consuming((double, opt(spice_scale()))).parse(text);
+    let (_, (number, factor)) = parsed.ok()?;
     let result = number * factor.unwrap_or(1.0);
     result.is_finite().then_some(result)
 }

@@ -139,7 +139,8 @@ impl TableKey {
 pub struct PointResult {
     pub values: BTreeMap<TableKey, f64>,
     pub charge_capacitance: BTreeMap<(String, String), f64>,
-    /// ngspice's analysis time for the deck, s
+    /// Decks behind the results, and ngspice's analysis time for them, s
+    pub decks: usize,
     pub analysis_seconds: f64,
 }
 
@@ -424,9 +425,6 @@ pub fn point_decks(
     slew: f64,
     load: f64,
 ) -> Result<Vec<(Deck, PointPlan)>> {
-    if !(slew.is_finite() && slew > 0.0) {
-        fail!("{} at {}: slew {slew} ns must be finite and positive", description.name, corner.name);
-    }
     let mut groups: BTreeMap<(String, u8), Vec<StartedEdge>> = BTreeMap::new();
     for edge in measured_edges(description, slew)? {
         groups.entry((edge.event.step.pin.clone(), edge.event.step.to)).or_default().push(edge);
@@ -558,9 +556,9 @@ pub fn charge_capacitance(charge: f64, edge: &str, vdd: f64, instances: usize) -
 }
 
 /// Turn one deck's measurements into table values. Every output and storage node is checked at
-/// its rail before its edge. Each measured edge feeds every table key that `arc_keys` gives it. A key carries
-/// its `when` condition, so the clear arc with CLK high and with CLK low fill tables of their own,
-/// each from its own edge. Where several measured edges feed one key, the slowest delay is kept
+/// its rail before its edge. Each measured edge feeds every table key that `arc_keys` gives it.
+/// A key carries its `when` condition, so the clear arc with CLK high and with CLK low fill
+/// tables of their own, each from its own edge. Where several measured edges feed one key, the slowest delay is kept
 /// with its own transition.
 pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<PointResult> {
     let mut result = PointResult::default();
@@ -600,51 +598,64 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
             }
         }
     }
-    for (key, (d, t)) in slowest {
-        let mut transition_key = key.clone();
-        transition_key.kind = "transition".into();
-        result.values.insert(key, d);
-        result.values.insert(transition_key, t);
-    }
+    result.values = table_values(slowest);
     Ok(result)
+}
+
+fn with_kind(key: &TableKey, kind: &str) -> TableKey {
+    TableKey { kind: kind.into(), ..key.clone() }
+}
+
+/// Table values from the kept delay of each key and its own transition
+fn table_values(slowest: BTreeMap<TableKey, (f64, f64)>) -> BTreeMap<TableKey, f64> {
+    let mut values = BTreeMap::new();
+    for (key, (delay, transition)) in slowest {
+        values.insert(with_kind(&key, "transition"), transition);
+        values.insert(key, delay);
+    }
+    values
+}
+
+/// Delay and transition of every delay key, from table values that must hold both of each pair
+fn value_pairs(values: &BTreeMap<TableKey, f64>, deck: &str) -> Result<BTreeMap<TableKey, (f64, f64)>> {
+    let mut pairs = BTreeMap::new();
+    for (key, value) in values {
+        let partner = match key.kind.as_str() {
+            "delay" => with_kind(key, "transition"),
+            "transition" => with_kind(key, "delay"),
+            _ => fail!(
+                "deck {deck}: table key {} to {} {} {} is neither a delay nor a transition",
+                key.related,
+                key.output,
+                key.edge,
+                key.kind
+            ),
+        };
+        let Some(other) = values.get(&partner) else {
+            fail!("deck {deck}: {} to {} {} has a {} and no {}", key.related, key.output, key.edge, key.kind, partner.kind)
+        };
+        if key.kind == "delay" {
+            pairs.insert(key.clone(), (*value, *other));
+        }
+    }
+    Ok(pairs)
 }
 
 /// Add one deck's results to those of its point. Where both hold a delay table key, the slower
 /// delay is kept with its own transition, as within one deck.
 pub fn merge(into: &mut PointResult, part: PointResult, deck: &str) -> Result<()> {
-    let mut slowest: BTreeMap<TableKey, (f64, f64)> = BTreeMap::new();
-    for result in [&*into, &part] {
-        for (key, delay) in result.values.iter().filter(|(k, _)| k.kind == "delay") {
-            let mut transition_key = key.clone();
-            transition_key.kind = "transition".into();
-            let Some(transition) = result.values.get(&transition_key) else {
-                fail!("deck {deck}: {} to {} {} has a delay and no transition", key.related, key.output, key.edge)
-            };
-            keep_slowest(&mut slowest, key, *delay, *transition, deck)?;
-        }
+    let mut slowest = value_pairs(&into.values, deck)?;
+    for (key, (delay, transition)) in value_pairs(&part.values, deck)? {
+        keep_slowest(&mut slowest, &key, delay, transition, deck)?;
     }
-    for key in into.values.keys().chain(part.values.keys()) {
-        let mut delay_key = key.clone();
-        delay_key.kind = "delay".into();
-        if key.kind != "transition" && key.kind != "delay"
-            || !(into.values.contains_key(&delay_key) || part.values.contains_key(&delay_key))
-        {
-            fail!("deck {deck}: table key {} to {} {} {} has no delay beside it", key.related, key.output, key.edge, key.kind);
-        }
-    }
-    into.values.clear();
-    for (key, (delay, transition)) in slowest {
-        let mut transition_key = key.clone();
-        transition_key.kind = "transition".into();
-        into.values.insert(key, delay);
-        into.values.insert(transition_key, transition);
-    }
+    into.values = table_values(slowest);
     for (key, c) in part.charge_capacitance {
         if into.charge_capacitance.insert(key.clone(), c).is_some() {
             fail!("deck {deck}: charge of {} {} measured twice for one point", key.0, key.1);
         }
     }
     into.analysis_seconds += part.analysis_seconds;
+    into.decks += part.decks;
     Ok(())
 }
 
@@ -699,6 +710,7 @@ impl Characteriser<'_> {
         let outputs = self.runner.run_all_read(decks, |index, _, output| {
             let mut result = read_point(&plans[index], output, &decks[index].name)?;
             result.analysis_seconds = output.analysis_seconds;
+            result.decks = 1;
             Ok(result)
         });
         let mut results = Vec::new();
@@ -760,7 +772,7 @@ impl Characteriser<'_> {
                 _ => fail!("{}: no charge measured for {pin} on both edges", self.description.name),
             }
         }
-        Ok((capacitance, results.iter().map(|r| r.analysis_seconds).sum(), decks.len()))
+        Ok((capacitance, results.iter().map(|r| r.analysis_seconds).sum(), results.iter().map(|r| r.decks).sum()))
     }
 
     /// Measure pin capacitance, simulate the index, then refine it where bilinear interpolation
@@ -784,8 +796,7 @@ impl Characteriser<'_> {
             misses: worst,
             capacitance,
             points_simulated: grid.known.len(),
-            decks: grid.known.len()
-                * point_decks(self.description, self.subckt, self.corner, self.header, start.slews[0], start.loads[0])?.len(),
+            decks: grid.known.values().map(|r| r.decks).sum(),
             analysis_seconds: grid.known.values().map(|r| r.analysis_seconds).sum(),
             capacitance_decks,
             capacitance_seconds,
