@@ -4,6 +4,7 @@ pub mod cell;
 pub mod corner;
 pub mod deck;
 pub mod error;
+pub mod immunity;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
