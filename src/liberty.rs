@@ -1,9 +1,10 @@
 // Liberty writer
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 
-use crate::cell::Description;
+use crate::cell::{ArcSpec, Description};
 use crate::corner::Corner;
+use crate::immunity::{WIDTHS_NS, liberty_group};
 use crate::kit::LibertyHeader;
 use crate::timing::{TableKey, Tables};
 
@@ -14,7 +15,20 @@ pub struct CellModel<'a> {
     pub tables: &'a Tables,
     /// VIL and VIH of each input pin to write; a pin left out has no entry
     pub input_voltage: BTreeMap<String, (f64, f64)>,
+    /// Immunity envelopes of input pins to write into the observed output's timing groups
+    pub immunity: Vec<PinImmunity>,
 }
+
+/// Immunity of one input pin held at one level, the envelope over its held states
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinImmunity {
+    pub pin: String,
+    pub held_high: bool,
+    /// Width (ns) and height (V), ascending width
+    pub table: Vec<(f64, f64)>,
+}
+
+pub const NOISE_TEMPLATE: &str = "occn_noise_width";
 
 /// Name of the library-level input_voltage group of one cell pin
 pub fn input_voltage_name(cell: &str, pin: &str) -> String {
@@ -70,10 +84,7 @@ pub fn arcs_to_write(model: &CellModel, corner: &Corner) -> (Vec<WrittenArc>, Ve
                         });
                     }
                 }
-                let mut name = format!("{}->{} {}", arc.related_pin, output, arc.timing_type);
-                if !when.is_empty() {
-                    name.push_str(&format!(" when {when}"));
-                }
+                let name = group_name(arc, output, when);
                 let missing: Vec<String> = keys.iter().filter(|k| !model.tables.values.contains_key(k)).map(|k| k.liberty_name()).collect();
                 let missed: Vec<String> = keys
                     .iter()
@@ -104,6 +115,74 @@ pub fn arcs_to_write(model: &CellModel, corner: &Corner) -> (Vec<WrittenArc>, Ve
                 }
             }
         }
+    }
+    (written, left_out)
+}
+
+fn group_name(arc: &ArcSpec, output: &str, when: &str) -> String {
+    let mut name = format!("{}->{} {}", arc.related_pin, output, arc.timing_type);
+    if !when.is_empty() {
+        name.push_str(&format!(" when {when}"));
+    }
+    name
+}
+
+/// Immunity tables of a cell that can be written, by pin, and the pins left out. A pin's tables go
+/// into every timing group of the observed output related to it, so a pin with no such group, or
+/// with one of them left out, loses all its tables.
+pub fn immunity_to_write<'a>(
+    model: &'a CellModel,
+    corner: &Corner,
+    arcs: &[WrittenArc],
+) -> (BTreeMap<String, Vec<&'a PinImmunity>>, Vec<LeftOut>) {
+    let description = model.description;
+    let observed = &description.observed;
+    let mut written: BTreeMap<String, Vec<&PinImmunity>> = BTreeMap::new();
+    let mut left_out = Vec::new();
+    let pins: BTreeSet<&str> = model.immunity.iter().map(|i| i.pin.as_str()).collect();
+    for pin in pins {
+        let tables: Vec<&PinImmunity> = model.immunity.iter().filter(|i| i.pin == pin).collect();
+        for level in [false, true] {
+            assert!(
+                tables.iter().filter(|t| t.held_high == level).count() <= 1,
+                "{} {pin}: two immunity tables for the pin held {}",
+                description.name,
+                if level { "high" } else { "low" }
+            );
+        }
+        for table in &tables {
+            assert!(
+                !table.table.is_empty() && table.table.windows(2).all(|pair| pair[0].0 < pair[1].0),
+                "{} {pin}: immunity table empty or not in ascending width",
+                description.name
+            );
+        }
+
+        let mut groups: Vec<(usize, String)> = Vec::new();
+        for (index, arc) in description.arc.iter().enumerate() {
+            if arc.related_pin == pin && arc.outputs.contains(observed) {
+                groups.extend(arc.conditions().into_iter().map(|when| (index, when)));
+            }
+        }
+        let missing: Vec<String> = groups
+            .iter()
+            .filter(|(index, when)| !arcs.iter().any(|a| a.spec == *index && &a.output == observed && a.when == *when))
+            .map(|(index, when)| group_name(&description.arc[*index], observed, when))
+            .collect();
+        let reason = if groups.is_empty() {
+            format!("{observed} has no timing group with related_pin {pin} to hold the noise tables")
+        } else if !missing.is_empty() {
+            format!("timing group {} is left out, so no group of {observed} holds the noise tables", missing.join(", "))
+        } else {
+            written.insert(pin.to_string(), tables);
+            continue;
+        };
+        left_out.push(LeftOut {
+            cell: description.name.clone(),
+            corner: corner.name.clone(),
+            arc: format!("{pin} noise immunity"),
+            reason,
+        });
     }
     (written, left_out)
 }
@@ -178,6 +257,16 @@ pub fn write(header: &LibertyHeader, corner: &Corner, cells: &[CellModel], prove
         }
     }
 
+    // Timing groups and noise tables of each cell
+    let mut plans = Vec::new();
+    for model in cells {
+        let (arcs, mut dropped) = arcs_to_write(model, corner);
+        let (immunity, mut unheld) = immunity_to_write(model, corner, &arcs);
+        left_out.append(&mut dropped);
+        left_out.append(&mut unheld);
+        plans.push((arcs, immunity));
+    }
+
     // Templates
     let mut templates: Vec<(String, &Tables)> = Vec::new();
     for model in cells {
@@ -195,22 +284,26 @@ pub fn write(header: &LibertyHeader, corner: &Corner, cells: &[CellModel], prove
         let _ = writeln!(out, "    index_2 (\"{}\");", list(&tables.loads));
         let _ = writeln!(out, "  }}");
     }
+    if plans.iter().any(|(_, immunity)| !immunity.is_empty()) {
+        let _ = writeln!(out, "  noise_lut_template ({NOISE_TEMPLATE}) {{");
+        let _ = writeln!(out, "    variable_1 : input_noise_width;");
+        let _ = writeln!(out, "    index_1 (\"{}\");", list(&WIDTHS_NS));
+        let _ = writeln!(out, "  }}");
+    }
 
-    for model in cells {
+    for (model, (arcs, immunity)) in cells.iter().zip(&plans) {
         let template = templates
             .iter()
             .find(|(_, t)| t.slews == model.tables.slews && t.loads == model.tables.loads)
             .map(|(n, _)| n.clone())
             .expect("template written");
-        let (arcs, mut dropped) = arcs_to_write(model, corner);
-        left_out.append(&mut dropped);
-        write_cell(&mut out, model, &template, &arcs);
+        write_cell(&mut out, model, &template, arcs, immunity);
     }
     let _ = writeln!(out, "}}");
     (out, left_out)
 }
 
-fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[WrittenArc]) {
+fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[WrittenArc], immunity: &BTreeMap<String, Vec<&PinImmunity>>) {
     let d = model.description;
     let tables = model.tables;
     let _ = writeln!(out, "  cell ({}) {{", d.name);
@@ -270,6 +363,17 @@ fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[Writt
                     let _ = writeln!(out, "        }}");
                 }
             }
+            if output == &d.observed {
+                let tables = immunity.get(&spec.related_pin).map_or(&[][..], Vec::as_slice);
+                for held_high in [false, true] {
+                    let Some(noise) = tables.iter().find(|t| t.held_high == held_high) else { continue };
+                    let (widths, heights): (Vec<f64>, Vec<f64>) = noise.table.iter().copied().unzip();
+                    let _ = writeln!(out, "        {} ({NOISE_TEMPLATE}) {{", liberty_group(held_high));
+                    let _ = writeln!(out, "          index_1 (\"{}\");", list(&widths));
+                    let _ = writeln!(out, "          values (\"{}\");", list(&heights));
+                    let _ = writeln!(out, "        }}");
+                }
+            }
             let _ = writeln!(out, "      }}");
         }
         let _ = writeln!(out, "    }}");
@@ -301,7 +405,10 @@ fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[Writt
 
 #[cfg(test)]
 mod tests {
+    use liberty_db::{DefaultCtx, Library, PinId};
+
     use super::*;
+    use crate::immunity::{Flag, Point, Table, envelope};
 
     fn tables(missing: Option<TableKey>) -> Tables {
         let mut values = BTreeMap::new();
@@ -361,7 +468,8 @@ mod tests {
         let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
         let missed = TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: "fall".into(), kind: "delay".into() };
         let tables = tables(Some(missed));
-        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new() };
+        let model =
+            CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new(), immunity: Vec::new() };
         let header = crate::timing::tests::test_header();
         let (text, left_out) = write(&header, &corner(), &[model], "test");
         assert_eq!(left_out.len(), 1);
@@ -381,7 +489,8 @@ mod tests {
         eprintln!("liberty: every arc written, header from the corner");
         let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
         let tables = tables(None);
-        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new() };
+        let model =
+            CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new(), immunity: Vec::new() };
         let header = crate::timing::tests::test_header();
         let (text, left_out) = write(&header, &corner(), &[model], "test");
         assert!(left_out.is_empty());
@@ -392,6 +501,7 @@ mod tests {
         assert!(text.contains("timing_type : clear;"));
         assert!(text.contains("timing_type : preset;"));
         assert!(text.contains("capacitance : 0.0025;"));
+        assert!(!text.contains("noise_"));
         assert_eq!(text.matches('{').count(), text.matches('}').count());
     }
 
@@ -421,7 +531,8 @@ mod tests {
         tables.capacitance.insert("CLK".into(), (0.0037, 0.0039));
         tables.capacitance.insert("D".into(), (0.0017, 0.0016));
         tables.capacitance.insert("RESET_B".into(), (0.0044, 0.0041));
-        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new() };
+        let model =
+            CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new(), immunity: Vec::new() };
         let header = crate::timing::tests::test_header();
         let (text, _) = write(&header, &corner(), &[model], "test");
 
@@ -451,7 +562,7 @@ mod tests {
         let mut input_voltage = BTreeMap::new();
         input_voltage.insert("D".to_string(), (0.514696, 0.658535));
         input_voltage.insert("CLK".to_string(), (0.5, 0.7));
-        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage };
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage, immunity: Vec::new() };
         let header = crate::timing::tests::test_header();
         let (text, _) = write(&header, &corner(), &[model], "test");
         assert!(
@@ -466,6 +577,252 @@ mod tests {
         assert!(!reset.contains("input_voltage"));
         assert!(!text.contains("sg13g2_dfrbp_1_RESET_B"));
         assert_eq!(text.matches("input_voltage (").count(), 2);
+    }
+
+    /// Timing groups of one output pin, each with its related_pin and when
+    fn timing_groups<'a>(text: &'a str, pin: &str) -> Vec<(&'a str, &'a str, &'a str)> {
+        let block = pin_block(text, pin);
+        let mut groups = Vec::new();
+        for (start, _) in block.match_indices("      timing () {\n") {
+            let group = &block[start..];
+            let group = &group[..group.find("\n      }").expect("timing group closed")];
+            let value = |attribute: &str| {
+                group.lines().find_map(|l| l.trim().strip_prefix(&format!("{attribute} : \""))).map_or("", |v| v.trim_end_matches("\";"))
+            };
+            groups.push((value("related_pin"), value("when"), group));
+        }
+        groups
+    }
+
+    fn measured(width_ns: f64, height_v: f64) -> Point {
+        Point { width_ns, height_v, flag: Flag::Measured, runs: 11, run: "0123456789ab".into() }
+    }
+
+    /// RESET_B held high with Q = 1, CLK low and CLK high. The CLK-low table is lower at 0.12 ns
+    /// (1.008 V against 1.102 V) and, interpolated, at 0.5 ns; the CLK-high one is lower at 2 ns.
+    fn reset_tables() -> [Table; 2] {
+        let table = |state: &str, clock: u8, points: Vec<Point>| Table {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "nominal".into(),
+            pin: "RESET_B".into(),
+            state: state.into(),
+            levels: format!("CLK={clock} D=1 RESET_B=1"),
+            held_high: true,
+            stored: true,
+            closed_state: false,
+            vdd: 1.2,
+            points,
+        };
+        [
+            table("clk0_q1", 0, vec![measured(0.06, 1.137), measured(0.12, 1.008), measured(0.25, 0.95), measured(2.0, 0.612)]),
+            table("clk1_q1", 1, vec![measured(0.06, 1.15), measured(0.12, 1.102), measured(0.5, 0.93), measured(2.0, 0.58)]),
+        ]
+    }
+
+    const RESET_INDEX: &str = "index_1 (\"0.06, 0.12, 0.25, 0.5, 2\");";
+    const RESET_VALUES: &str = "values (\"1.137, 1.008, 0.95, 0.901714, 0.58\");";
+
+    fn immunity() -> Vec<PinImmunity> {
+        let [low_clock, high_clock] = reset_tables();
+        vec![
+            PinImmunity { pin: "CLK".into(), held_high: false, table: vec![(0.06, 0.951), (0.5, 0.702)] },
+            PinImmunity { pin: "CLK".into(), held_high: true, table: vec![(0.0412, 1.2), (0.06, 0.8835), (2.0, 0.4)] },
+            PinImmunity { pin: "RESET_B".into(), held_high: true, table: envelope(&[&low_clock, &high_clock]).unwrap() },
+        ]
+    }
+
+    fn write_with(missed: Option<TableKey>, immunity: Vec<PinImmunity>) -> (String, Vec<LeftOut>) {
+        let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
+        let tables = tables(missed);
+        let model = CellModel { description: &description, area: 52.6176, tables: &tables, input_voltage: BTreeMap::new(), immunity };
+        write(&crate::timing::tests::test_header(), &corner(), &[model], "test")
+    }
+
+    fn clear_key(when: &str) -> TableKey {
+        TableKey { related: "RESET_B".into(), output: "Q".into(), when: when.into(), edge: "fall".into(), kind: "delay".into() }
+    }
+
+    #[test]
+    fn immunity_goes_into_the_observed_output_groups_of_its_pin() {
+        eprintln!("liberty: CLK immunity in Q's rising_edge group, RESET_B's in both clear groups, none in Q_N");
+        let (text, left_out) = write_with(None, immunity());
+        assert!(left_out.is_empty(), "{left_out:?}");
+        assert_eq!(text.matches("noise_lut_template (").count(), 1);
+        assert!(text.contains(
+            "  noise_lut_template (occn_noise_width) {\n    variable_1 : input_noise_width;\n    index_1 (\"0.06, 0.12, 0.25, 0.5, 1, 2\");\n  }\n"
+        ));
+
+        let q = timing_groups(&text, "Q");
+        assert_eq!(q.len(), 3);
+        for (related, when, group) in &q {
+            eprintln!("liberty: Q group related_pin {related} when {when:?}");
+            let noise: Vec<&str> = group.lines().filter(|l| l.contains("noise_immunity")).map(str::trim).collect();
+            match *related {
+                "CLK" => {
+                    assert_eq!(noise, ["noise_immunity_low (occn_noise_width) {", "noise_immunity_high (occn_noise_width) {"]);
+                    assert!(group.contains(
+                        "        noise_immunity_low (occn_noise_width) {\n          index_1 (\"0.06, 0.5\");\n          values (\"0.951, 0.702\");\n        }"
+                    ));
+                    assert!(group.contains(
+                        "        noise_immunity_high (occn_noise_width) {\n          index_1 (\"0.0412, 0.06, 2\");\n          values (\"1.2, 0.8835, 0.4\");\n        }"
+                    ));
+                }
+                "RESET_B" => {
+                    assert_eq!(noise, ["noise_immunity_high (occn_noise_width) {"]);
+                    assert!(group.contains(&format!("          {RESET_INDEX}\n          {RESET_VALUES}\n")), "{group}");
+                }
+                other => panic!("Q has a group related to {other}"),
+            }
+
+            // Noise tables follow the delay and transition tables
+            let last_table = group.rfind("_transition (").expect("transition table");
+            assert!(group.find("noise_immunity").unwrap() > last_table);
+        }
+        let whens: Vec<&str> = q.iter().filter(|(r, _, _)| *r == "RESET_B").map(|(_, w, _)| *w).collect();
+        assert_eq!(whens, ["CLK", "!CLK"]);
+
+        for (related, _, group) in timing_groups(&text, "Q_N") {
+            assert!(!group.contains("noise_immunity"), "Q_N group related to {related} holds a noise table");
+        }
+        for pin in ["CLK", "D", "RESET_B"] {
+            assert!(!pin_block(&text, pin).contains("noise_immunity"));
+        }
+        assert_eq!(text.matches("noise_immunity_").count(), 4);
+        assert_eq!(text.matches('{').count(), text.matches('}').count());
+    }
+
+    #[test]
+    fn envelope_is_written_whatever_the_order_of_the_states() {
+        eprintln!("liberty: RESET_B envelope of CLK low and CLK high in both orders, lowest height at each width");
+        let [low_clock, high_clock] = reset_tables();
+        for order in [[&low_clock, &high_clock], [&high_clock, &low_clock]] {
+            eprintln!("liberty: envelope of {} then {}", order[0].state, order[1].state);
+            let table = envelope(&order).unwrap();
+            let (text, left_out) = write_with(None, vec![PinImmunity { pin: "RESET_B".into(), held_high: true, table }]);
+            assert!(left_out.is_empty());
+            let groups: Vec<_> = timing_groups(&text, "Q").into_iter().filter(|(r, _, _)| *r == "RESET_B").collect();
+            assert_eq!(groups.len(), 2);
+            for (_, when, group) in groups {
+                eprintln!("liberty: clear group when {when}: {RESET_VALUES}");
+                assert!(group.contains(RESET_INDEX) && group.contains(RESET_VALUES), "{group}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_left_out_clear_group_takes_out_the_pin_noise_tables() {
+        for (when, other) in [("!CLK", "CLK"), ("CLK", "!CLK")] {
+            eprintln!("liberty: clear group when {when} left out for a timing miss, RESET_B immunity goes with it");
+            let (text, left_out) = write_with(Some(clear_key(when)), immunity());
+            let arcs: Vec<&str> = left_out.iter().map(|l| l.arc.as_str()).collect();
+            assert_eq!(arcs, [format!("RESET_B->Q clear when {when}"), "RESET_B noise immunity".to_string()]);
+            let listed = &left_out[1];
+            eprintln!("liberty: listed: {} ({})", listed.arc, listed.reason);
+            assert_eq!((listed.cell.as_str(), listed.corner.as_str()), ("sg13g2_dfrbp_1", "nominal"));
+            assert!(listed.reason.contains(&format!("timing group RESET_B->Q clear when {when} is left out")), "{}", listed.reason);
+
+            // The other clear group is written, without noise tables
+            let q = timing_groups(&text, "Q");
+            let clear: Vec<_> = q.iter().filter(|(r, _, _)| *r == "RESET_B").collect();
+            assert_eq!(clear.len(), 1);
+            assert_eq!(clear[0].1, other);
+            assert!(!text.contains(RESET_VALUES));
+            for (related, _, group) in q.iter().chain(&timing_groups(&text, "Q_N")) {
+                assert!(*related == "CLK" || !group.contains("noise_immunity"), "{group}");
+            }
+            assert_eq!(text.matches("noise_immunity_high").count(), 1);
+            assert_eq!(text.matches("noise_immunity_low").count(), 1);
+        }
+
+        eprintln!("liberty: with RESET_B the only pin given and its group left out, no noise template is written");
+        let reset_only: Vec<PinImmunity> = immunity().into_iter().filter(|i| i.pin == "RESET_B").collect();
+        let (text, left_out) = write_with(Some(clear_key("!CLK")), reset_only);
+        assert_eq!(left_out.len(), 2);
+        assert!(!text.contains("noise_"));
+    }
+
+    #[test]
+    fn a_left_out_clock_arc_takes_out_clock_noise_tables() {
+        eprintln!("liberty: CLK->Q left out for a timing miss, both CLK tables left out and listed once");
+        let missed =
+            TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: "rise".into(), kind: "transition".into() };
+        let (text, left_out) = write_with(Some(missed), immunity());
+        let arcs: Vec<&str> = left_out.iter().map(|l| l.arc.as_str()).collect();
+        assert_eq!(arcs, ["CLK->Q rising_edge", "CLK noise immunity"]);
+        assert!(left_out[1].reason.contains("timing group CLK->Q rising_edge is left out"));
+        assert!(!text.contains("noise_immunity_low"));
+        assert_eq!(text.matches("noise_immunity_high").count(), 2);
+
+        // Q_N keeps its CLK group, and takes no noise table in Q's place
+        let q_n = timing_groups(&text, "Q_N");
+        assert!(q_n.iter().any(|(r, _, _)| *r == "CLK"));
+        assert!(q_n.iter().all(|(_, _, g)| !g.contains("noise_immunity")));
+    }
+
+    #[test]
+    fn a_pin_without_a_group_of_the_observed_output_is_listed() {
+        eprintln!("liberty: immunity given for D, which relates to no timing group of Q, is left out and listed");
+        let d = PinImmunity { pin: "D".into(), held_high: false, table: vec![(0.06, 1.2), (2.0, 1.2)] };
+        let (text, left_out) = write_with(None, vec![d]);
+        assert_eq!(left_out.len(), 1);
+        assert_eq!(left_out[0].arc, "D noise immunity");
+        assert_eq!(left_out[0].reason, "Q has no timing group with related_pin D to hold the noise tables");
+        assert!(!text.contains("noise_"));
+    }
+
+    #[test]
+    fn written_immunity_reads_back_with_liberty_db() {
+        eprintln!("liberty: library with immunity written to a file and read back with liberty-db");
+        let (text, left_out) = write_with(None, immunity());
+        assert!(left_out.is_empty());
+        let folder = std::env::temp_dir().join("occornernoise-tests");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("occn_immunity.lib");
+        let partial = folder.join(format!("occn_immunity.{}.tmp", std::process::id()));
+        std::fs::write(&partial, &text).unwrap();
+        std::fs::rename(&partial, &path).unwrap();
+        eprintln!("liberty: wrote {}", path.display());
+
+        let read_back = std::fs::read_to_string(&path).unwrap();
+        let library = Library::<DefaultCtx>::parse_lib(&read_back, None).unwrap();
+        let template = library.noise_lut_template.get(NOISE_TEMPLATE).expect("noise_lut_template");
+        assert_eq!(template.index_1.as_deref(), Some(&WIDTHS_NS[..]));
+        let cell = library.cell.get("sg13g2_dfrbp_1").expect("cell");
+
+        let q = cell.pin.get(&PinId::from("Q")).expect("pin Q");
+        let mut seen = Vec::new();
+        for timing in q.timing.iter() {
+            let related = timing.related_pin.to_string();
+            let when = timing.when.as_ref().map_or(String::new(), |w| w.to_string());
+            let table = |t: &Option<liberty_db::table::TableLookUp<DefaultCtx>>| {
+                t.as_ref().map(|t| (t.name.clone(), t.index_1.clone(), t.values.inner.clone()))
+            };
+            let (low, high) = (table(&timing.noise_immunity_low), table(&timing.noise_immunity_high));
+            eprintln!("liberty-db: Q group {related} when {when:?}: low {low:?}, high {high:?}");
+            match related.as_str() {
+                "CLK" => {
+                    assert_eq!(low, Some((NOISE_TEMPLATE.into(), vec![0.06, 0.5], vec![0.951, 0.702])));
+                    assert_eq!(high, Some((NOISE_TEMPLATE.into(), vec![0.0412, 0.06, 2.0], vec![1.2, 0.8835, 0.4])));
+                }
+                "RESET_B" => {
+                    assert_eq!(low, None);
+                    assert_eq!(
+                        high,
+                        Some((NOISE_TEMPLATE.into(), vec![0.06, 0.12, 0.25, 0.5, 2.0], vec![1.137, 1.008, 0.95, 0.901714, 0.58]))
+                    );
+                }
+                other => panic!("Q group related to {other}"),
+            }
+            seen.push((related, when.contains('!')));
+        }
+        seen.sort();
+        assert_eq!(seen, [("CLK".to_string(), false), ("RESET_B".to_string(), false), ("RESET_B".to_string(), true)]);
+
+        let q_n = cell.pin.get(&PinId::from("Q_N")).expect("pin Q_N");
+        assert_eq!(q_n.timing.len(), 3);
+        for timing in q_n.timing.iter() {
+            assert!(timing.noise_immunity_low.is_none() && timing.noise_immunity_high.is_none());
+        }
     }
 
     #[test]

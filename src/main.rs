@@ -1,5 +1,5 @@
 // occornernoise command line
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::Ordering;
@@ -12,8 +12,9 @@ use occornernoise::cell::{self, Description};
 use occornernoise::corner::{self, Corner};
 use occornernoise::error::{Error, Result, at};
 use occornernoise::fail;
+use occornernoise::immunity::{self, Immunity};
 use occornernoise::kit::{Kit, Subckt};
-use occornernoise::liberty::{self, CellModel, LeftOut};
+use occornernoise::liberty::{self, CellModel, LeftOut, PinImmunity};
 use occornernoise::noise_table;
 use occornernoise::pool::Runner;
 use occornernoise::report::{self, CornerThresholds, CornerTiming, Provenance};
@@ -298,6 +299,10 @@ fn noise_path(folder: &Path, corner: &Corner) -> PathBuf {
     folder.join("noise").join(format!("{}.csv", corner.name))
 }
 
+fn manifest_path(folder: &Path, corner: &Corner) -> PathBuf {
+    folder.join("noise").join(format!("{}.widths.csv", corner.name))
+}
+
 fn report_paths(cli: &Cli) -> [PathBuf; 2] {
     let folder = cli.build.join("report");
     [folder.join("report.md"), folder.join("misses.txt")]
@@ -326,7 +331,7 @@ fn remove_files(paths: &[PathBuf]) -> Result<Vec<PathBuf>> {
 }
 
 fn corner_outputs(folder: &Path, corners: &[Corner]) -> Vec<PathBuf> {
-    corners.iter().flat_map(|c| [library_path(folder, c), noise_path(folder, c)]).collect()
+    corners.iter().flat_map(|c| [library_path(folder, c), noise_path(folder, c), manifest_path(folder, c)]).collect()
 }
 
 /// Simulated results of one cell at one corner
@@ -335,11 +340,25 @@ struct CellResult {
     cell: usize,
     tables: Tables,
     thresholds: Thresholds,
+    immunity: Immunity,
     seconds: f64,
 }
 
-/// Write one corner's Liberty file and noise table under `folder` through temporary files,
-/// leaving out the input_voltage groups and noise rows of the pins named in `left_out`.
+/// Liberty immunity of each pin and level: the envelope over its held states. Closed-state tables
+/// of data pins stay out of Liberty.
+fn pin_immunity(tables: &[immunity::Table]) -> Result<Vec<PinImmunity>> {
+    let mut groups: BTreeMap<(&str, bool), Vec<&immunity::Table>> = BTreeMap::new();
+    for t in tables.iter().filter(|t| !t.closed_state) {
+        groups.entry((&t.pin, t.held_high)).or_default().push(t);
+    }
+    groups
+        .into_iter()
+        .map(|((pin, held_high), group)| Ok(PinImmunity { pin: pin.to_string(), held_high, table: immunity::envelope(&group)? }))
+        .collect()
+}
+
+/// Write one corner's Liberty file, noise table and width manifest under `folder` through temporary
+/// files, leaving out the input_voltage groups and threshold rows of the pins named in `left_out`.
 fn write_corner(
     folder: &Path,
     session: &Session,
@@ -351,16 +370,22 @@ fn write_corner(
     let corner = &session.corners[corner_index];
     let mut models = Vec::new();
     let mut rows = Vec::new();
+    let mut tables = Vec::new();
+    let mut manifest = Vec::new();
     for r in results.iter().filter(|r| r.corner == corner_index) {
         let cell = &session.cells[r.cell];
         let kept = |pin: &str| !left_out.contains(&(cell.name.clone(), pin.to_string()));
         let input_voltage = r.thresholds.pins.iter().filter(|(p, _)| kept(p)).map(|(p, v)| (p.clone(), *v)).collect();
         rows.extend(r.thresholds.rows.iter().filter(|row| kept(&row.pin)).cloned());
-        models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage });
+        tables.extend(r.immunity.tables.iter().cloned());
+        manifest.extend(r.immunity.manifest.iter().cloned());
+        let immunity = pin_immunity(&r.immunity.tables)?;
+        models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage, immunity });
     }
     let (text, dropped) = liberty::write(&session.kit.header, corner, &models, &provenance.replace("{corner}", &corner.name));
     write_through_temporary(&library_path(folder, corner), &text)?;
-    write_through_temporary(&noise_path(folder, corner), &noise_table::write(&rows))?;
+    write_through_temporary(&noise_path(folder, corner), &noise_table::write(&rows, &tables))?;
+    write_through_temporary(&manifest_path(folder, corner), &noise_table::write_manifest(&manifest))?;
     Ok(dropped)
 }
 
@@ -434,7 +459,14 @@ fn characterise(cli: &Cli) -> Result<()> {
                         thresholds.sweeps
                     );
                 }
-                Ok(CellResult { corner: c, cell: i, tables, thresholds, seconds: t0.elapsed().as_secs_f64() })
+                Ok(CellResult {
+                    corner: c,
+                    cell: i,
+                    tables,
+                    thresholds,
+                    immunity: Immunity::default(),
+                    seconds: t0.elapsed().as_secs_f64(),
+                })
             })
             .collect()
     });

@@ -469,7 +469,7 @@ pub fn verify(
 ) -> Result<Verified> {
     let text = at(liberty_path, std::fs::read_to_string(liberty_path))?;
     let written = read_liberty(&text, &liberty_path.display().to_string(), description)?;
-    let rows = crate::noise_table::read_file(noise_path)?;
+    let rows = crate::noise_table::read_file(noise_path)?.rows;
 
     let mut decks = Vec::new();
     let mut plans = Vec::new();

@@ -30,7 +30,7 @@ fn every_pin_has_vil_and_vih_at_every_corner() {
     let left_out = left_out();
     for corner in CORNERS {
         eprintln!("thresholds: noise table of {corner}");
-        let rows = noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap();
+        let rows = noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap().rows;
         for (name, _) in cell::EMBEDDED {
             let description = Description::embedded(name).unwrap();
             for pin in &description.inputs {
@@ -59,7 +59,7 @@ fn every_pin_has_vil_and_vih_at_every_corner() {
 fn liberty_figures_are_the_envelope_of_the_rows() {
     for corner in CORNERS {
         eprintln!("thresholds: Liberty input_voltage of {corner} against the lowest VIL and highest VIH of its rows");
-        let rows = noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap();
+        let rows = noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap().rows;
         let path = built(&format!("build/lib/occn_{corner}.lib"));
         let text = fs::read_to_string(&path).unwrap();
         for (name, _) in cell::EMBEDDED {
