@@ -168,8 +168,9 @@ pub struct Table {
     pub levels: String,
     /// Level the pin is held at; the glitch goes toward the other rail
     pub held_high: bool,
-    /// Level stored in the held state
+    /// Level stored in the held state, on the observed output
     pub stored: bool,
+    pub observed: String,
     /// A data pin's table from a closed state: kept in the noise table file, never in Liberty
     pub closed_state: bool,
     pub vdd: f64,
@@ -927,7 +928,7 @@ impl CaseSearch {
     }
 
     /// The finished table and this case's manifest rows
-    fn finish(&self, cell: &str, corner: &str) -> Result<(Table, Vec<ManifestRow>)> {
+    fn finish(&self, cell: &str, corner: &str, observed: &str) -> Result<(Table, Vec<ManifestRow>)> {
         if self.stage != Stage::Done {
             fail!("{}: the search did not finish", self.case.label());
         }
@@ -972,6 +973,7 @@ impl CaseSearch {
             levels: self.case.levels_text(),
             held_high: self.case.held(),
             stored: self.case.stored,
+            observed: observed.to_string(),
             closed_state: self.closed_state,
             vdd: self.vdd,
             points,
@@ -1058,7 +1060,7 @@ pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner,
         }
     }
     for search in &searches {
-        let (table, rows) = search.finish(&description.name, &corner.name)?;
+        let (table, rows) = search.finish(&description.name, &corner.name, &description.observed)?;
         result.tables.push(table);
         result.manifest.extend(rows);
     }
@@ -1133,6 +1135,7 @@ mod tests {
             levels: "CLK=0 D=0 RESET_B=1".into(),
             held_high,
             stored: true,
+            observed: "Q".into(),
             closed_state: false,
             vdd: 1.2,
             points,
@@ -1218,7 +1221,7 @@ mod tests {
         eprintln!("immunity: every narrower width holds, so the knee is 2 ns and the ladder below it is flagged");
         let mut s = search("CLK", "clk0_q0", 1.2);
         drive(&mut s, |w, h| if w >= 2.0 && h > 0.7 { Outcome::Flipped } else { Outcome::Held }).unwrap();
-        let (t, manifest) = s.finish("c", "nominal").unwrap();
+        let (t, manifest) = s.finish("c", "nominal", "Q").unwrap();
         let flags: Vec<(String, Flag)> = t.points.iter().map(|p| (width_text(p.width_ns), p.flag)).collect();
         eprintln!("immunity: {flags:?}");
         assert_eq!(t.knee().unwrap().width_ns, 2.0);
@@ -1242,7 +1245,7 @@ mod tests {
         let mut s = search("RESET_B", "clk0_q0", 1.2);
         let runs = drive(&mut s, |_, _| Outcome::Held).unwrap();
         assert_eq!(runs, 1);
-        let (t, manifest) = s.finish("c", "nominal").unwrap();
+        let (t, manifest) = s.finish("c", "nominal", "Q").unwrap();
         assert_eq!(t.widths(), WIDTHS_NS.to_vec());
         assert!(t.points.iter().all(|p| p.flag == Flag::NoFlip && p.height_v == 1.2));
         assert_eq!(manifest.iter().filter(|r| r.used == Use::Inferred).count(), 5);
@@ -1256,7 +1259,7 @@ mod tests {
         let curve = |w: f64| (0.3 / w).max(0.6).min(1.19);
         let mut s = search("RESET_B", "clk0_q1", 1.2);
         drive(&mut s, |w, h| if w >= 0.1 && h > curve(w) { Outcome::Flipped } else { Outcome::Held }).unwrap();
-        let (t, manifest) = s.finish("c", "nominal").unwrap();
+        let (t, manifest) = s.finish("c", "nominal", "Q").unwrap();
         let widths: Vec<String> = t.points.iter().map(|p| width_text(p.width_ns)).collect();
         eprintln!("immunity: widths {widths:?}");
         assert!(widths.contains(&"0.3536".to_string()), "{widths:?}");

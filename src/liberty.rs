@@ -609,6 +609,7 @@ mod tests {
             levels: format!("CLK={clock} D=1 RESET_B=1"),
             held_high: true,
             stored: true,
+            observed: "Q".into(),
             closed_state: false,
             vdd: 1.2,
             points,

@@ -2,7 +2,6 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::cell::Description;
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::immunity::{Flag, ManifestRow, Point, Table, Use, liberty_group, width_text};
@@ -52,12 +51,6 @@ fn volts_text(volts: f64) -> String {
     format!("{:.6}", volts + 0.0)
 }
 
-/// The output that the immunity runs of a cell watch. The noise table names it in every row, and
-/// the table types do not carry it, so it comes from the cell's embedded description.
-fn observed_output(cell: &str) -> Result<String> {
-    Ok(Description::embedded(cell)?.observed)
-}
-
 /// Text of build/noise/<corner>.csv: the threshold rows, then one row for each point of each
 /// immunity table
 pub fn write(rows: &[Row], tables: &[Table]) -> String {
@@ -81,11 +74,8 @@ pub fn write(rows: &[Row], tables: &[Table]) -> String {
         ));
     }
 
-    let mut observed: BTreeMap<&str, String> = BTreeMap::new();
     for t in tables {
-        let output = observed
-            .entry(&t.cell)
-            .or_insert_with(|| observed_output(&t.cell).unwrap_or_else(|e| panic!("immunity table of {}: {e}", t.label())));
+        let output = &t.observed;
         for p in &t.points {
             out.push_str(&format!(
                 "{},{},{},{},{},{},{},{output}={},{},,{},,{},{},{},{},{}\n",
@@ -187,10 +177,7 @@ fn threshold_row(fields: &[&str]) -> std::result::Result<Row, String> {
 }
 
 /// One immunity row: the table it belongs to (without points) and its point
-fn immunity_row(
-    fields: &[&str],
-    observed: &mut BTreeMap<String, std::result::Result<String, String>>,
-) -> std::result::Result<(Table, Point), String> {
+fn immunity_row(fields: &[&str]) -> std::result::Result<(Table, Point), String> {
     for (index, name) in [(CROSSING, "crossing"), (MIN_GAIN, "min_gain")] {
         if !fields[index].is_empty() {
             return Err(format!("{name} must be empty on an immunity row"));
@@ -213,11 +200,10 @@ fn immunity_row(
             liberty_group(held_high)
         ));
     }
-    let observed = observed.entry(fields[1].to_string()).or_insert_with(|| observed_output(fields[1]).map_err(|e| e.0)).clone()?;
-    let stored = match fields[NODE].rsplit_once('=') {
-        Some((name, "0")) if name == observed => false,
-        Some((name, "1")) if name == observed => true,
-        _ => return Err(format!("node {} is not {observed}=0 or {observed}=1", fields[NODE])),
+    let (observed, stored) = match fields[NODE].rsplit_once('=') {
+        Some((name, "0")) if is_pin_name(name) => (name, false),
+        Some((name, "1")) if is_pin_name(name) => (name, true),
+        _ => return Err(format!("node {} is not an output name with =0 or =1", fields[NODE])),
     };
     let height_v = finite(fields[VOLTS], "volts")?;
     if height_v.is_sign_negative() {
@@ -238,11 +224,17 @@ fn immunity_row(
         levels: fields[5].into(),
         held_high,
         stored,
+        observed: observed.to_string(),
         closed_state: fields[KIND] == "closed_state_immunity",
         vdd,
         points: Vec::new(),
     };
     Ok((table, Point { width_ns, height_v, flag, runs, run: fields[RUN].into() }))
+}
+
+/// A port name as the kit spells it: a letter, then letters, digits and underscores
+fn is_pin_name(name: &str) -> bool {
+    name.chars().next().is_some_and(|c| c.is_ascii_alphabetic()) && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
 /// Read a noise table back. Any line that does not parse is an error naming it, and so is an
@@ -252,7 +244,6 @@ pub fn read(text: &str, source: &str) -> Result<NoiseFile> {
     let mut tables: Vec<Table> = Vec::new();
     let mut first_lines: Vec<usize> = Vec::new();
     let mut found: BTreeMap<(String, [String; 6]), usize> = BTreeMap::new();
-    let mut observed: BTreeMap<String, std::result::Result<String, String>> = BTreeMap::new();
     for (number, line) in body(text, source, HEADER)? {
         let bad = |why: String| Error(format!("{source}:{number}: {why}: `{line}`"));
         let fields: Vec<&str> = line.split(',').collect();
@@ -262,7 +253,7 @@ pub fn read(text: &str, source: &str) -> Result<NoiseFile> {
         match fields[KIND] {
             "threshold" => rows.push(threshold_row(&fields).map_err(&bad)?),
             "immunity" | "closed_state_immunity" => {
-                let (table, point) = immunity_row(&fields, &mut observed).map_err(&bad)?;
+                let (table, point) = immunity_row(&fields).map_err(&bad)?;
                 let key = (fields[KIND].to_string(), [1, 2, 3, 4, 5, DIRECTION].map(|i| fields[i].to_string()));
                 let index = *found.entry(key).or_insert_with(|| {
                     tables.push(Table { points: Vec::new(), ..table.clone() });
@@ -273,7 +264,7 @@ pub fn read(text: &str, source: &str) -> Result<NoiseFile> {
                 if assembled.vdd != table.vdd {
                     return Err(bad(format!("supply differs from {} V on line {} of the same table", assembled.vdd, first_lines[index])));
                 }
-                if assembled.stored != table.stored {
+                if assembled.stored != table.stored || assembled.observed != table.observed {
                     return Err(bad(format!("node differs from line {} of the same table", first_lines[index])));
                 }
                 assembled.points.push(point);
@@ -389,6 +380,7 @@ mod tests {
             levels: "CLK=0 D=1 RESET_B=1".into(),
             held_high: true,
             stored: true,
+            observed: "Q".into(),
             closed_state: false,
             vdd: 1.2,
             points: vec![
@@ -588,8 +580,9 @@ mod tests {
             (NODE, "Q=2", "node Q=2"),
             (NODE, "Q", "node Q is not"),
             (NODE, "=1", "node =1"),
-            (NODE, "Q_N=1", "node Q_N=1"),
-            (NODE, "q=1", "node q=1"),
+            (NODE, "Q_N=1", "node differs from line 2"),
+            (NODE, "q=1", "node differs from line 2"),
+            (NODE, "1Q=1", "node 1Q=1 is not"),
         ] {
             refused_at(&with_field(&good, 4, field, value), 4, part);
         }
@@ -598,9 +591,6 @@ mod tests {
         refused_at(&with_field(&good, 4, FIGURE, "noise_immunity_low"), 4, "does not match a glitch down");
         let clock = write(&[], &[clock_table()]);
         refused_at(&with_field(&clock, 2, FIGURE, "noise_immunity_high"), 2, "does not match a glitch up");
-
-        eprintln!("noise table: a row of a cell without a description has no observed output to check");
-        refused_at(&with_field(&good, 2, 1, "sg13g2_nand2_1"), 2, "no embedded description");
     }
 
     #[test]
