@@ -357,14 +357,22 @@ fn pin_immunity(tables: &[immunity::Table]) -> Result<Vec<PinImmunity>> {
         .collect()
 }
 
+/// Pins (cell, pin) whose thresholds or immunity missed their verification
+#[derive(Default)]
+struct Missed {
+    thresholds: BTreeSet<(String, String)>,
+    immunity: BTreeSet<(String, String)>,
+}
+
 /// Write one corner's Liberty file, noise table and width manifest under `folder` through temporary
-/// files, leaving out the input_voltage groups and threshold rows of the pins named in `left_out`.
+/// files. A pin whose thresholds missed loses its input_voltage group and threshold rows, and one
+/// whose immunity missed loses every immunity table of every held state, in both files.
 fn write_corner(
     folder: &Path,
     session: &Session,
     corner_index: usize,
     results: &[CellResult],
-    left_out: &BTreeSet<(String, String)>,
+    missed: &Missed,
     provenance: &str,
 ) -> Result<Vec<LeftOut>> {
     let corner = &session.corners[corner_index];
@@ -374,12 +382,14 @@ fn write_corner(
     let mut manifest = Vec::new();
     for r in results.iter().filter(|r| r.corner == corner_index) {
         let cell = &session.cells[r.cell];
-        let kept = |pin: &str| !left_out.contains(&(cell.name.clone(), pin.to_string()));
+        let kept = |pin: &str| !missed.thresholds.contains(&(cell.name.clone(), pin.to_string()));
         let input_voltage = r.thresholds.pins.iter().filter(|(p, _)| kept(p)).map(|(p, v)| (p.clone(), *v)).collect();
         rows.extend(r.thresholds.rows.iter().filter(|row| kept(&row.pin)).cloned());
-        tables.extend(r.immunity.tables.iter().cloned());
+        let immune: Vec<immunity::Table> =
+            r.immunity.tables.iter().filter(|t| !missed.immunity.contains(&(cell.name.clone(), t.pin.clone()))).cloned().collect();
+        tables.extend(immune.iter().cloned());
         manifest.extend(r.immunity.manifest.iter().cloned());
-        let immunity = pin_immunity(&r.immunity.tables)?;
+        let immunity = pin_immunity(&immune)?;
         models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage, immunity });
     }
     let (text, dropped) = liberty::write(&session.kit.header, corner, &models, &provenance.replace("{corner}", &corner.name));
@@ -459,14 +469,18 @@ fn characterise(cli: &Cli) -> Result<()> {
                         thresholds.sweeps
                     );
                 }
-                Ok(CellResult {
-                    corner: c,
-                    cell: i,
-                    tables,
-                    thresholds,
-                    immunity: Immunity::default(),
-                    seconds: t0.elapsed().as_secs_f64(),
-                })
+                let t1 = Instant::now();
+                let immunity = immunity::characterise(description, subckt, corner, runner)?;
+                eprintln!(
+                    "occornernoise: {} at {}: immunity of {} held states in {} runs, {} decks, {:.0} s",
+                    description.name,
+                    corner.name,
+                    immunity.tables.len(),
+                    immunity.runs,
+                    immunity.decks,
+                    t1.elapsed().as_secs_f64()
+                );
+                Ok(CellResult { corner: c, cell: i, tables, thresholds, immunity, seconds: t0.elapsed().as_secs_f64() })
             })
             .collect()
     });
@@ -487,7 +501,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     // verification then leaves nothing unverified in build/lib.
     let provenance_line =
         format!("Regenerate with: occornernoise --corner {{corner}}. Run: {label}. Simulator: {}.", runner.ngspice_version);
-    let nothing = BTreeSet::new();
+    let nothing = Missed::default();
     for c in 0..session.corners.len() {
         write_corner(&unverified, &session, c, &results, &nothing, &provenance_line)?;
     }
@@ -504,8 +518,10 @@ fn characterise(cli: &Cli) -> Result<()> {
     let mut left_out: Vec<LeftOut> = Vec::new();
     for c in 0..session.corners.len() {
         let corner = &session.corners[c];
-        let missed: BTreeSet<(String, String)> =
-            checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect();
+        let missed = Missed {
+            thresholds: checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect(),
+            immunity: BTreeSet::new(),
+        };
         left_out.extend(write_corner(&cli.build, &session, c, &results, &missed, &provenance_line)?);
         for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
             left_out.push(LeftOut {
