@@ -180,7 +180,7 @@ pub fn immunity_to_write<'a>(
         left_out.push(LeftOut {
             cell: description.name.clone(),
             corner: corner.name.clone(),
-            arc: format!("{pin} noise immunity"),
+            arc: format!("{pin} noise_immunity"),
             reason,
         });
     }
@@ -716,7 +716,7 @@ mod tests {
             eprintln!("liberty: clear group when {when} left out for a timing miss, RESET_B immunity goes with it");
             let (text, left_out) = write_with(Some(clear_key(when)), immunity());
             let arcs: Vec<&str> = left_out.iter().map(|l| l.arc.as_str()).collect();
-            assert_eq!(arcs, [format!("RESET_B->Q clear when {when}"), "RESET_B noise immunity".to_string()]);
+            assert_eq!(arcs, [format!("RESET_B->Q clear when {when}"), "RESET_B noise_immunity".to_string()]);
             let listed = &left_out[1];
             eprintln!("liberty: listed: {} ({})", listed.arc, listed.reason);
             assert_eq!((listed.cell.as_str(), listed.corner.as_str()), ("sg13g2_dfrbp_1", "nominal"));
@@ -749,7 +749,7 @@ mod tests {
             TableKey { related: "CLK".into(), output: "Q".into(), when: String::new(), edge: "rise".into(), kind: "transition".into() };
         let (text, left_out) = write_with(Some(missed), immunity());
         let arcs: Vec<&str> = left_out.iter().map(|l| l.arc.as_str()).collect();
-        assert_eq!(arcs, ["CLK->Q rising_edge", "CLK noise immunity"]);
+        assert_eq!(arcs, ["CLK->Q rising_edge", "CLK noise_immunity"]);
         assert!(left_out[1].reason.contains("timing group CLK->Q rising_edge is left out"));
         assert!(!text.contains("noise_immunity_low"));
         assert_eq!(text.matches("noise_immunity_high").count(), 2);
@@ -766,7 +766,7 @@ mod tests {
         let d = PinImmunity { pin: "D".into(), held_high: false, table: vec![(0.06, 1.2), (2.0, 1.2)] };
         let (text, left_out) = write_with(None, vec![d]);
         assert_eq!(left_out.len(), 1);
-        assert_eq!(left_out[0].arc, "D noise immunity");
+        assert_eq!(left_out[0].arc, "D noise_immunity");
         assert_eq!(left_out[0].reason, "Q has no timing group with related_pin D to hold the noise tables");
         assert!(!text.contains("noise_"));
     }

@@ -564,7 +564,7 @@ fn characterise(cli: &Cli) -> Result<()> {
         cache_hits: runner.hits.load(Ordering::Relaxed),
     };
     let corner_refs: Vec<&Corner> = session.corners.iter().collect();
-    let text = report::write(&corner_refs, &session.kit.card, &timing_rows, &threshold_rows, &checks, &left_out, &provenance);
+    let text = report::write(&corner_refs, &session.kit.card, &timing_rows, &threshold_rows, &checks, &[], &[], &left_out, &provenance);
     let [report_path, misses_path] = report_paths(cli);
     write_through_temporary(&report_path, &text)?;
     write_through_temporary(&misses_path, &report::misses_list(&left_out))?;

@@ -5,6 +5,7 @@ use std::process::Output;
 use crate::corner::Corner;
 use crate::error::{Error, Result};
 use crate::fail;
+use crate::immunity::{self, Immunity, Table};
 use crate::kit::CardLimits;
 use crate::liberty::LeftOut;
 use crate::threshold::Thresholds;
@@ -25,6 +26,26 @@ pub struct CornerThresholds<'a> {
     /// Reference ramps of the verification and their ngspice analysis time (s)
     pub ramps: usize,
     pub ramp_seconds: f64,
+}
+
+pub struct CornerImmunity<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a str,
+    pub immunity: &'a Immunity,
+    /// Verification runs and decks, and their ngspice analysis time (s)
+    pub check_runs: usize,
+    pub check_decks: usize,
+    pub check_seconds: f64,
+}
+
+/// Verdict of one pin's immunity at one corner: whether it passed and its worst measured figure
+#[derive(Debug, Clone, PartialEq)]
+pub struct ImmunityVerdict {
+    pub cell: String,
+    pub corner: String,
+    pub pin: String,
+    pub passes: bool,
+    pub summary: String,
 }
 
 /// Written VIL and VIH of one pin at one corner
@@ -138,6 +159,8 @@ pub fn write(
     timing: &[CornerTiming],
     thresholds: &[CornerThresholds],
     checks: &[PinCheck],
+    immunity: &[CornerImmunity],
+    verdicts: &[ImmunityVerdict],
     left_out: &[LeftOut],
     provenance: &Provenance,
 ) -> String {
@@ -217,6 +240,7 @@ pub fn write(
     }
 
     write_thresholds(&mut out, corners, thresholds, checks);
+    write_immunity(&mut out, immunity, verdicts);
 
     let _ = writeln!(out, "\n## Left out of the libraries\n");
     if left_out.is_empty() {
@@ -312,6 +336,90 @@ fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerT
     }
 }
 
+/// Height of a table at a width as the report prints it: volts, or the flag where nothing up to
+/// the supply flips there
+fn height_text(table: &Table, width_ns: f64) -> String {
+    let flagged = table.points.iter().all(|p| p.flag.up_to_supply())
+        || table.knee().is_some_and(|k| width_ns < k.width_ns)
+        || table.points.first().is_some_and(|p| width_ns < p.width_ns);
+    if flagged { "no flip".into() } else { format!("{:.3}", table.height_at(width_ns)) }
+}
+
+fn write_immunity(out: &mut String, immunity: &[CornerImmunity], verdicts: &[ImmunityVerdict]) {
+    let _ = writeln!(out, "\n## Noise immunity\n");
+    let _ = writeln!(
+        out,
+        "Each table gives, for one input pin in one held state, the largest glitch height (V) that leaves the stored value unchanged, \
+         against the glitch width at half height. The knee is the narrowest width that flips the state at full height, and narrower \
+         glitches do not flip it up to the supply. Heights between widths are linear in width, as a Liberty reader takes them. \
+         Each table was checked with direct runs of the kit's netlist one third of the way across each interval in log width, \
+         and at 1.05 times and 1/1.05 of the knee (tolerance 5 % or {:.0} mV, whichever is larger). Closed-state tables of data pins \
+         stay out of the Liberty file.\n",
+        immunity::TOLERANCE_V * 1e3
+    );
+    let _ = writeln!(
+        out,
+        "| Cell | Pin | Corner | Held state | Glitch | Knee (ns) | At the knee (V) | 0.12 ns (V) | 0.5 ns (V) | 2 ns (V) | Widths | Runs | Verification |"
+    );
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for c in immunity {
+        for t in &c.immunity.tables {
+            let (knee, at_knee) = match t.knee() {
+                Some(k) => (immunity::width_text(k.width_ns), format!("{:.3}", k.height_v)),
+                None => ("none".into(), "no flip".into()),
+            };
+            let verdict = verdicts
+                .iter()
+                .find(|v| v.cell == c.cell && v.corner == c.corner.name && v.pin == t.pin)
+                .map_or("not verified".to_string(), |v| if v.passes { "pass".into() } else { "miss, left out".into() });
+            let closed = if t.closed_state { ", closed state" } else { "" };
+            let _ = writeln!(
+                out,
+                "| {} | {} | {}{} | {} {}{closed} | {} | {knee} | {at_knee} | {} | {} | {} | {} | {} | {verdict} |",
+                c.cell,
+                t.pin,
+                c.corner.name,
+                corner_mark(c.corner),
+                t.state,
+                t.levels,
+                t.direction(),
+                height_text(t, 0.12),
+                height_text(t, 0.5),
+                height_text(t, 2.0),
+                t.points.len(),
+                t.points.iter().map(|p| p.runs).sum::<usize>()
+            );
+        }
+    }
+
+    let _ = writeln!(out, "\n| Cell | Corner | Pin | Verification |");
+    let _ = writeln!(out, "|---|---|---|---|");
+    for v in verdicts {
+        let _ = writeln!(out, "| {} | {} | {} | {}: {} |", v.cell, v.corner, v.pin, if v.passes { "pass" } else { "miss" }, v.summary);
+    }
+
+    let _ = writeln!(
+        out,
+        "\n| Cell | Corner | Held states | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) |"
+    );
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+    for c in immunity {
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {} | {} | {:.0} | {} | {} | {:.0} |",
+            c.cell,
+            c.corner.name,
+            c.immunity.tables.len(),
+            c.immunity.runs,
+            c.immunity.decks,
+            c.immunity.analysis_seconds,
+            c.check_runs,
+            c.check_decks,
+            c.check_seconds
+        );
+    }
+}
+
 /// One line a left-out arc, keyed as in signoff/pending
 pub fn misses_list(left_out: &[LeftOut]) -> String {
     left_out.iter().map(|l| format!("{}/{}/{}  {}\n", l.cell, l.corner, l.arc.replace(' ', "/"), l.reason)).collect()
@@ -342,7 +450,7 @@ mod tests {
         };
         let rows = [CornerTiming { corner: &corner, cell: "c", tables: &tables, seconds: 7.0 }];
         let provenance = Provenance { run: "r".into(), ngspice: "n".into(), decks_run: 4, cache_hits: 0 };
-        let text = write(&[&corner], &card, &rows, &[], &[], &[], &provenance);
+        let text = write(&[&corner], &card, &rows, &[], &[], &[], &[], &[], &provenance);
         let section = &text[text.find("## Timing").unwrap()..text.find("Pin capacitance").unwrap()];
         let cells: Vec<usize> = section.lines().filter(|l| l.starts_with('|')).map(|l| l.matches('|').count()).collect();
         assert_eq!(cells.len(), 3);
