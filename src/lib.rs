@@ -5,6 +5,7 @@ pub mod corner;
 pub mod deck;
 pub mod error;
 pub mod immunity;
+pub mod immunity_verify;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

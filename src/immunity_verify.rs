@@ -1,0 +1,1801 @@
+// Immunity verification
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use liberty_db::table::Variable;
+use liberty_db::{DefaultCtx, Library, PinId};
+
+use crate::cell::{self, Case, Description};
+use crate::corner::Corner;
+use crate::deck::{self, Deck};
+use crate::error::{Error, Result, at};
+use crate::fail;
+use crate::immunity::{self, ManifestRow, Outcome, Table};
+use crate::kit::Subckt;
+use crate::pool::Runner;
+use crate::spice_output::SpiceOutput;
+
+pub const TEMPLATE: &str = include_str!("../templates/verify_immunity.sp");
+
+/// Template of every immunity table in the Liberty file
+pub const NOISE_TEMPLATE: &str = "occn_noise_width";
+
+/// Liberty heights are printed with six decimals
+pub const LIBERTY_LIMIT_V: f64 = 2e-6;
+
+/// The knee is checked at this factor above and below its width
+pub const KNEE_FACTOR: f64 = 1.05;
+
+/// Instances in one deck, and the widest glitch of a deck over its narrowest
+pub const MAX_INSTANCES: usize = 8;
+pub const WIDTH_SPREAD: f64 = 2.0;
+
+/// Maximum time step as a share of the narrowest glitch of the deck. At 0.12 ns and nominal, three
+/// bisected heights moved by up to 5.3 mV against a share of 0.025 (8.2 mV at 0.2, 1.2 mV at 0.05),
+/// at 0.7 s an instance-run against 0.46 s at 0.2 and 1.3 s at 0.05.
+pub const STEP_SHARE: f64 = 0.1;
+
+/// Edge time and settling of each set-up step, and the wait before the glitch (ns). Every held
+/// state of sg13g2_dfrbp_1 was reached with these at the slow and burn-in corners.
+const EDGE_NS: f64 = 0.05;
+const STEP_NS: f64 = 1.0;
+const WAIT_NS: f64 = 2.0;
+
+/// The run goes on this long past the last measurement, because ngspice refuses a `find ... at`
+/// at the stop time itself as out of interval (ns)
+const STOP_MARGIN_NS: f64 = 0.1;
+
+/// Output at a rail: within this share of the supply
+const RAIL_SHARE: f64 = 0.1;
+
+/// Check width of an interval, one third of the way across in log width
+pub fn check_width(narrow_ns: f64, wide_ns: f64) -> f64 {
+    narrow_ns * (wide_ns / narrow_ns).powf(1.0 / 3.0)
+}
+
+fn net(name: &str) -> String {
+    name.to_lowercase()
+}
+
+fn volts(high: bool, vdd: f64) -> f64 {
+    if high { vdd } else { 0.0 }
+}
+
+/// False for a NaN as well as for a value off by more than the limit
+fn near(value: f64, target: f64, limit: f64) -> bool {
+    (value - target).abs() <= limit
+}
+
+/// Problems as (pin, text)
+type Problems = Vec<(String, String)>;
+
+// Glitch runs
+
+/// One trapezoidal glitch on one case's pin
+#[derive(Debug, Clone, PartialEq)]
+pub struct Glitch {
+    pub case: Case,
+    /// Width at half height (ns); each edge lasts a quarter of it
+    pub width_ns: f64,
+    pub height_v: f64,
+    /// Time from the end of the glitch to the measurement of the observed output (ns)
+    pub settle_ns: f64,
+}
+
+impl Glitch {
+    pub fn new(case: &Case, width_ns: f64, height_v: f64) -> Glitch {
+        Glitch { case: case.clone(), width_ns, height_v, settle_ns: immunity::SETTLE_NS + immunity::SETTLE_WIDTHS * width_ns }
+    }
+
+    pub fn label(&self) -> String {
+        format!(
+            "{} glitch {} of {:.4} ns and {:.4} V",
+            self.case.label(),
+            immunity::direction_name(self.case.held()),
+            self.width_ns,
+            self.height_v
+        )
+    }
+}
+
+/// What the reader of a glitch deck needs
+#[derive(Debug, Clone)]
+pub struct GlitchPlan {
+    /// Index of each instance's glitch in the batch
+    pub members: Vec<usize>,
+    pub labels: Vec<String>,
+    pub states: Vec<String>,
+    pub stored: Vec<bool>,
+    pub vdd: f64,
+}
+
+/// Deck of several glitches, one instance each: the kit's netlist, each held state's set-up
+/// sequence and the case's levels, then one trapezoid on each instance's pin at the same time.
+pub fn glitch_deck(
+    description: &Description,
+    ports: &[String],
+    kit_netlist: &Path,
+    corner: &Corner,
+    glitches: &[Glitch],
+    tag: &str,
+) -> Result<(Deck, GlitchPlan)> {
+    let vdd = corner.vdd;
+    if glitches.is_empty() {
+        fail!("{} at {}: {tag} has no glitch", description.name, corner.name);
+    }
+    for g in glitches {
+        if !(g.width_ns > 0.0 && g.width_ns.is_finite() && g.settle_ns > 0.0 && g.settle_ns.is_finite()) {
+            fail!("{}: width {} ns and settle time {} ns must be finite and positive", g.label(), g.width_ns, g.settle_ns);
+        }
+        if !(g.height_v >= 0.0 && g.height_v <= vdd + 1e-9) {
+            fail!("{}: height {} V lies outside 0 to the supply {vdd} V", g.label(), g.height_v);
+        }
+    }
+
+    // Set-up of every instance: its held state's sequence, then the case's levels
+    let mut waves: Vec<BTreeMap<String, Vec<(f64, f64)>>> = Vec::new();
+    let mut setup_end: f64 = 0.0;
+    for g in glitches {
+        let state = description
+            .held_state
+            .iter()
+            .find(|s| s.name == g.case.state)
+            .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
+        let mut levels: BTreeMap<String, bool> = description.inputs.iter().map(|p| (p.clone(), false)).collect();
+        let mut wave: BTreeMap<String, Vec<(f64, f64)>> = levels.keys().map(|p| (p.clone(), vec![(0.0, 0.0)])).collect();
+        let mut steps: Vec<(String, bool)> = Vec::new();
+        for text in &state.setup {
+            steps.push(cell::parse_level(text)?);
+        }
+        for (pin, level) in &g.case.levels {
+            steps.push((pin.clone(), *level));
+        }
+        let mut t = STEP_NS;
+        for (pin, to) in steps {
+            let from = *levels.get(&pin).ok_or_else(|| Error(format!("{}: set-up names {pin}", description.name)))?;
+            if from == to {
+                continue;
+            }
+            let points = wave.get_mut(&pin).expect("every input");
+            points.push((t, volts(from, vdd)));
+            points.push((t + EDGE_NS, volts(to, vdd)));
+            levels.insert(pin, to);
+            t += EDGE_NS + STEP_NS;
+        }
+        setup_end = setup_end.max(t);
+        waves.push(wave);
+    }
+
+    // Glitches, all starting together, each measured after its own settle time
+    let start = setup_end + WAIT_NS;
+    let mut ends = Vec::new();
+    for (g, wave) in glitches.iter().zip(waves.iter_mut()) {
+        let held = volts(g.case.held(), vdd);
+        let top = if g.case.held() { vdd - g.height_v } else { g.height_v };
+        let w = g.width_ns;
+        let points = wave.get_mut(&g.case.pin).ok_or_else(|| Error(format!("{}: {} is not an input", description.name, g.case.pin)))?;
+        points.push((start, held));
+        points.push((start + w / 4.0, top));
+        points.push((start + w, top));
+        points.push((start + 1.25 * w, held));
+        ends.push(start + 1.25 * w + g.settle_ns);
+    }
+    let stop = ends.iter().copied().fold(0.0, f64::max) + STOP_MARGIN_NS;
+
+    // Sources, instances and measures
+    let mut sources = String::new();
+    let mut instances = String::new();
+    let mut measures = String::new();
+    let mut required = Vec::new();
+    for (k, wave) in waves.iter().enumerate() {
+        for (pin, points) in wave {
+            let mut points = points.clone();
+            points.push((stop, points.last().expect("start level").1));
+            let seconds: Vec<(f64, f64)> = points.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
+            let node = format!("{}_{k}", net(pin));
+            sources.push_str(&deck::pwl(&node, &node, &seconds));
+            sources.push('\n');
+        }
+        let nets: Vec<String> = ports
+            .iter()
+            .map(|p| {
+                if p == &description.power {
+                    "vdd".into()
+                } else if p == &description.ground {
+                    "vss".into()
+                } else {
+                    format!("{}_{k}", net(p))
+                }
+            })
+            .collect();
+        instances.push_str(&deck::wrap(&format!("x{k} {} {}", nets.join(" "), description.name)));
+        instances.push('\n');
+        let observed = format!("{}_{k}", net(&description.observed));
+        measures.push_str(&format!(
+            ".meas tran b{k} find v({observed}) at={}\n.meas tran e{k} find v({observed}) at={}\n",
+            deck::num(start * 1e-9),
+            deck::num(ends[k] * 1e-9)
+        ));
+        required.push(format!("b{k}"));
+        required.push(format!("e{k}"));
+    }
+
+    let narrowest = glitches.iter().map(|g| g.width_ns).fold(f64::INFINITY, f64::min);
+    let widest = glitches.iter().map(|g| g.width_ns).fold(0.0, f64::max);
+    let max_step = narrowest * STEP_SHARE;
+    deck::check_transient(stop * 1e-9, max_step * 1e-9)?;
+    let count = if glitches.len() == 1 { "1 glitch".to_string() } else { format!("{} glitches", glitches.len()) };
+    let mut values = BTreeMap::new();
+    values.insert(
+        "title",
+        format!("{} immunity check at {}: {tag}, {count} of {narrowest:.4} to {widest:.4} ns", description.name, corner.name),
+    );
+    values.insert("section", corner.section.clone());
+    values.insert("kit_netlist", kit_netlist.display().to_string());
+    values.insert("temperature", format!("{}", corner.temperature));
+    values.insert("vdd", format!("{vdd}"));
+    values.insert("sources", sources.trim_end().to_string());
+    values.insert("instances", instances.trim_end().to_string());
+    values.insert("stop", deck::num(stop * 1e-9));
+    values.insert("max_step", deck::num(max_step * 1e-9));
+    values.insert("measures", measures.trim_end().to_string());
+    let text = deck::render(TEMPLATE, &values)?;
+    deck::check_windows(&text)?;
+    let name = format!("{}/{}/verify-immunity/{}", description.name, corner.name, tag.replace(' ', "-"));
+    Ok((
+        Deck { name, text, files: vec![], includes: vec![kit_netlist.to_path_buf()], required, optional: vec![] },
+        GlitchPlan {
+            members: (0..glitches.len()).collect(),
+            labels: glitches.iter().map(Glitch::label).collect(),
+            states: glitches.iter().map(|g| g.case.state.clone()).collect(),
+            stored: glitches.iter().map(|g| g.case.stored).collect(),
+            vdd,
+        },
+    ))
+}
+
+/// Decks of a batch of glitches. Glitches are taken in order of width, and a deck closes when it
+/// is full or when the next glitch is more than WIDTH_SPREAD times its narrowest, so that a
+/// narrow glitch never sets the step of a long run.
+pub fn glitch_decks(
+    description: &Description,
+    ports: &[String],
+    kit_netlist: &Path,
+    corner: &Corner,
+    glitches: &[Glitch],
+    purpose: &str,
+) -> Result<Vec<(Deck, GlitchPlan)>> {
+    let mut order: Vec<usize> = (0..glitches.len()).collect();
+    order.sort_by(|a, b| glitches[*a].width_ns.total_cmp(&glitches[*b].width_ns));
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    for index in order {
+        match groups.last_mut() {
+            Some(group) if group.len() < MAX_INSTANCES && glitches[index].width_ns <= WIDTH_SPREAD * glitches[group[0]].width_ns => {
+                group.push(index)
+            }
+            _ => groups.push(vec![index]),
+        }
+    }
+    let mut decks = Vec::new();
+    for (n, group) in groups.iter().enumerate() {
+        let members: Vec<Glitch> = group.iter().map(|i| glitches[*i].clone()).collect();
+        let (deck, mut plan) = glitch_deck(description, ports, kit_netlist, corner, &members, &format!("{purpose} deck {}", n + 1))?;
+        plan.members = group.clone();
+        decks.push((deck, plan));
+    }
+    Ok(decks)
+}
+
+/// Read one glitch deck: every instance in its held state before the glitch, and the observed
+/// output's level at each instance's end
+pub fn read_glitches(plan: &GlitchPlan, output: &SpiceOutput, deck: &str) -> Result<Vec<f64>> {
+    let get =
+        |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}"))) };
+    let mut ends = Vec::new();
+    for k in 0..plan.labels.len() {
+        let before = get(&format!("b{k}"))?;
+        let rail = volts(plan.stored[k], plan.vdd);
+        if !near(before, rail, RAIL_SHARE * plan.vdd) {
+            fail!(
+                "deck {deck}: the set-up sequence of {} left the output of instance {k} ({}) at {before:.3} V where it stores {}",
+                plan.states[k],
+                plan.labels[k],
+                plan.stored[k] as u8
+            );
+        }
+        ends.push(get(&format!("e{k}"))?);
+    }
+    Ok(ends)
+}
+
+/// Runs a batch of glitches and gives the observed output's level at the end of each
+pub trait Glitcher {
+    fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<f64>>;
+}
+
+/// Glitches simulated with ngspice, with the count of instance-runs, decks and analysis time
+pub struct Simulator<'a> {
+    pub description: &'a Description,
+    pub ports: &'a [String],
+    pub kit_netlist: &'a Path,
+    pub corner: &'a Corner,
+    pub runner: &'a Runner,
+    pub runs: usize,
+    pub decks: usize,
+    pub analysis_seconds: f64,
+}
+
+impl<'a> Simulator<'a> {
+    pub fn new(description: &'a Description, ports: &'a [String], kit_netlist: &'a Path, corner: &'a Corner, runner: &'a Runner) -> Self {
+        Simulator { description, ports, kit_netlist, corner, runner, runs: 0, decks: 0, analysis_seconds: 0.0 }
+    }
+}
+
+impl Glitcher for Simulator<'_> {
+    fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<f64>> {
+        let built = glitch_decks(self.description, self.ports, self.kit_netlist, self.corner, glitches, purpose)?;
+        let (decks, plans): (Vec<Deck>, Vec<GlitchPlan>) = built.into_iter().unzip();
+        let outputs = self.runner.run_all_read(&decks, |index, _, output| {
+            Ok((read_glitches(&plans[index], output, &decks[index].name)?, output.analysis_seconds))
+        });
+        self.runs += glitches.len();
+        self.decks += decks.len();
+        let mut ends = vec![f64::NAN; glitches.len()];
+        let mut errors = Vec::new();
+        for (output, plan) in outputs.into_iter().zip(&plans) {
+            match output {
+                Ok((levels, seconds)) => {
+                    self.analysis_seconds += seconds;
+                    for (member, level) in plan.members.iter().zip(levels) {
+                        ends[*member] = level;
+                    }
+                }
+                Err(e) => errors.push(e.0),
+            }
+        }
+        if !errors.is_empty() {
+            fail!("{} of {} immunity check decks ({purpose}) failed:\n{}", errors.len(), decks.len(), errors.join("\n"));
+        }
+        Ok(ends)
+    }
+}
+
+/// Run a batch and judge each end. An unresolved end is run once more with RETRY_FACTOR times its
+/// settle time, and a second unresolved end is an error.
+pub fn outcomes(glitcher: &mut dyn Glitcher, glitches: &[Glitch], vdd: f64, purpose: &str) -> Result<Vec<Outcome>> {
+    if glitches.is_empty() {
+        return Ok(Vec::new());
+    }
+    let ends = glitcher.run(glitches, purpose)?;
+    if ends.len() != glitches.len() {
+        fail!("{purpose}: {} levels for {} glitches", ends.len(), glitches.len());
+    }
+    let mut found = Vec::new();
+    let mut again = Vec::new();
+    for (index, (g, end)) in glitches.iter().zip(&ends).enumerate() {
+        let outcome = immunity::outcome(*end, g.case.stored, vdd).map_err(|e| Error(format!("{}: {e}", g.label())))?;
+        if outcome == Outcome::Unresolved {
+            again.push(index);
+        }
+        found.push(outcome);
+    }
+    if again.is_empty() {
+        return Ok(found);
+    }
+
+    // Longer settle time for the unresolved ends
+    let retry: Vec<Glitch> =
+        again.iter().map(|i| Glitch { settle_ns: glitches[*i].settle_ns * immunity::RETRY_FACTOR, ..glitches[*i].clone() }).collect();
+    let ends = glitcher.run(&retry, &format!("{purpose} retry"))?;
+    if ends.len() != retry.len() {
+        fail!("{purpose} retry: {} levels for {} glitches", ends.len(), retry.len());
+    }
+    for ((index, g), end) in again.iter().zip(&retry).zip(ends) {
+        let outcome = immunity::outcome(end, g.case.stored, vdd).map_err(|e| Error(format!("{}: {e}", g.label())))?;
+        if outcome == Outcome::Unresolved {
+            fail!(
+                "{}: the output ends at {end:.3} V, between {:.0} % and {:.0} % of the supply, after {:.4} ns and again after {:.4} ns",
+                g.label(),
+                immunity::RESOLVED_SHARE * 100.0,
+                (1.0 - immunity::RESOLVED_SHARE) * 100.0,
+                glitches[*index].settle_ns,
+                g.settle_ns
+            );
+        }
+        found[*index] = outcome;
+    }
+    Ok(found)
+}
+
+// Brackets and misses
+
+/// What a bracket run checks
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    /// Model height less the tolerance: must hold
+    Below,
+    /// Model height plus the tolerance, at most the supply: must flip
+    Above,
+    /// An interval with a flagged end, at the supply: must hold
+    Flagged,
+    /// KNEE_FACTOR times the knee width at the supply: must flip
+    PastKnee,
+    /// The knee width over KNEE_FACTOR at the supply: must hold
+    ShortOfKnee,
+}
+
+impl Kind {
+    pub fn describe(self) -> &'static str {
+        match self {
+            Kind::Below => "the model height less the tolerance",
+            Kind::Above => "the model height plus the tolerance",
+            Kind::Flagged => "the supply in a flagged interval",
+            Kind::PastKnee => "the supply past the knee",
+            Kind::ShortOfKnee => "the supply short of the knee",
+        }
+    }
+}
+
+/// One bracket run of a table, with its expectation and, once run, its outcome
+#[derive(Debug, Clone, PartialEq)]
+pub struct Bracket {
+    pub pin: String,
+    pub table: String,
+    pub kind: Kind,
+    pub width_ns: f64,
+    pub height_v: f64,
+    /// Model height at the width: the supply for a flagged interval and the knee
+    pub model_v: f64,
+    pub expected: Outcome,
+    pub got: Option<Outcome>,
+}
+
+impl Bracket {
+    pub fn passes(&self) -> bool {
+        self.got == Some(self.expected)
+    }
+
+    pub fn describe(&self) -> String {
+        let expected = if self.expected == Outcome::Flipped { "must flip" } else { "must hold" };
+        let got = match self.got {
+            Some(Outcome::Flipped) => "flipped",
+            Some(Outcome::Held) => "held",
+            Some(Outcome::Unresolved) => "did not resolve",
+            None => "was not run",
+        };
+        format!(
+            "{} at {:.4} ns and {:.1} mV ({}) {expected} and {got}",
+            self.table,
+            self.width_ns,
+            self.height_v * 1e3,
+            self.kind.describe()
+        )
+    }
+}
+
+/// Bracket runs of one table: one check width in every interval, and the knee
+pub fn brackets(table: &Table) -> Vec<Bracket> {
+    let vdd = table.vdd;
+    let label = table.label();
+    let bracket = |kind, width_ns, height_v: f64, model_v, expected| Bracket {
+        pin: table.pin.clone(),
+        table: label.clone(),
+        kind,
+        width_ns,
+        height_v,
+        model_v,
+        expected,
+        got: None,
+    };
+    let mut out = Vec::new();
+    for pair in table.points.windows(2) {
+        let (a, b) = (&pair[0], &pair[1]);
+        let w = check_width(a.width_ns, b.width_ns);
+        if a.flag.up_to_supply() || b.flag.up_to_supply() {
+            out.push(bracket(Kind::Flagged, w, vdd, vdd, Outcome::Held));
+            continue;
+        }
+        let h = table.height_at(w);
+        let tol = immunity::tolerance(h);
+        out.push(bracket(Kind::Below, w, (h - tol).max(0.0), h, Outcome::Held));
+        out.push(bracket(Kind::Above, w, (h + tol).min(vdd), h, Outcome::Flipped));
+    }
+    if let Some(knee) = table.knee() {
+        out.push(bracket(Kind::PastKnee, knee.width_ns * KNEE_FACTOR, vdd, vdd, Outcome::Flipped));
+        out.push(bracket(Kind::ShortOfKnee, knee.width_ns / KNEE_FACTOR, vdd, vdd, Outcome::Held));
+    }
+    out
+}
+
+/// A bracket that failed, measured by a fresh bisection at its width
+#[derive(Debug, Clone, PartialEq)]
+pub struct Miss {
+    pub pin: String,
+    pub table: String,
+    pub width_ns: f64,
+    pub model_v: f64,
+    pub reference_v: f64,
+    /// Instance-runs of the bisection
+    pub runs: usize,
+}
+
+impl Miss {
+    pub fn error(&self) -> f64 {
+        self.model_v - self.reference_v
+    }
+
+    pub fn tolerance(&self) -> f64 {
+        immunity::tolerance(self.reference_v)
+    }
+
+    /// Error as a share of the tolerance
+    pub fn share(&self) -> f64 {
+        self.error().abs() / self.tolerance()
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "{} at {:.4} ns is modelled at {:.1} mV where a new bisection gives {:.1} mV, {:+.1} mV off, {:.0} % of its {:.1} mV tolerance",
+            self.table,
+            self.width_ns,
+            self.model_v * 1e3,
+            self.reference_v * 1e3,
+            self.error() * 1e3,
+            self.share() * 100.0,
+            self.tolerance() * 1e3
+        )
+    }
+}
+
+/// Fresh bisection on height at one width of one case
+#[derive(Debug, Clone)]
+struct Search {
+    case: Case,
+    table: String,
+    width_ns: f64,
+    model_v: f64,
+    /// Highest height that held and lowest that flipped
+    held: f64,
+    flipped: f64,
+    supply: Option<Outcome>,
+    runs: usize,
+}
+
+impl Search {
+    fn open(&self) -> bool {
+        match self.supply {
+            None => true,
+            Some(Outcome::Flipped) => self.flipped - self.held > immunity::RESOLUTION_V && self.runs < immunity::MAX_ROUNDS,
+            Some(_) => false,
+        }
+    }
+
+    fn next_height(&self, vdd: f64) -> f64 {
+        if self.supply.is_none() { vdd } else { (self.held + self.flipped) / 2.0 }
+    }
+
+    fn reference(&self, vdd: f64) -> f64 {
+        if self.supply == Some(Outcome::Held) { vdd } else { self.held }
+    }
+}
+
+/// Bisect every search on height, from 0 (taken as held) to the supply, all open searches of a
+/// round in one batch. The supply is run first where no bracket ran it.
+fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], vdd: f64) -> Result<()> {
+    let mut round = 0;
+    loop {
+        let open: Vec<usize> = (0..searches.len()).filter(|i| searches[*i].open()).collect();
+        if open.is_empty() {
+            return Ok(());
+        }
+        round += 1;
+        let heights: Vec<f64> = open.iter().map(|i| searches[*i].next_height(vdd)).collect();
+        let glitches: Vec<Glitch> =
+            open.iter().zip(&heights).map(|(i, h)| Glitch::new(&searches[*i].case, searches[*i].width_ns, *h)).collect();
+        let found = outcomes(glitcher, &glitches, vdd, &format!("bisection round {round}"))?;
+        for ((i, h), outcome) in open.iter().zip(heights).zip(found) {
+            let search = &mut searches[*i];
+            search.runs += 1;
+            if search.supply.is_none() {
+                search.supply = Some(outcome);
+            } else if outcome == Outcome::Flipped {
+                search.flipped = h;
+            } else {
+                search.held = h;
+            }
+        }
+    }
+}
+
+/// Bracket runs of tables with their cases, and a fresh bisection at the width of every bracket
+/// that fails
+pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Glitcher) -> Result<(Vec<Bracket>, Vec<Miss>)> {
+    let mut planned: Vec<(usize, Bracket)> = Vec::new();
+    for (index, (table, _)) in tables.iter().enumerate() {
+        planned.extend(brackets(table).into_iter().map(|b| (index, b)));
+    }
+    let glitches: Vec<Glitch> = planned.iter().map(|(i, b)| Glitch::new(tables[*i].1, b.width_ns, b.height_v)).collect();
+    let found = outcomes(glitcher, &glitches, vdd, "brackets")?;
+    for ((_, bracket), outcome) in planned.iter_mut().zip(found) {
+        bracket.got = Some(outcome);
+    }
+
+    // One search for each table and width with a failed bracket
+    let mut searches: Vec<Search> = Vec::new();
+    for (index, bracket) in planned.iter().filter(|(_, b)| !b.passes()) {
+        if searches.iter().any(|s| s.table == bracket.table && s.width_ns == bracket.width_ns) {
+            continue;
+        }
+        let supply =
+            planned.iter().find(|(i, b)| i == index && b.width_ns == bracket.width_ns && b.height_v == vdd).and_then(|(_, b)| b.got);
+        searches.push(Search {
+            case: tables[*index].1.clone(),
+            table: bracket.table.clone(),
+            width_ns: bracket.width_ns,
+            model_v: bracket.model_v,
+            held: 0.0,
+            flipped: vdd,
+            supply,
+            runs: 0,
+        });
+    }
+    bisect(glitcher, &mut searches, vdd)?;
+
+    let misses = searches
+        .iter()
+        .map(|s| Miss {
+            pin: s.case.pin.clone(),
+            table: s.table.clone(),
+            width_ns: s.width_ns,
+            model_v: s.model_v,
+            reference_v: s.reference(vdd),
+            runs: s.runs,
+        })
+        .collect();
+    Ok((planned.into_iter().map(|(_, b)| b).collect(), misses))
+}
+
+// Results
+
+/// Verdict of one pin's immunity at one corner
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCheck {
+    pub cell: String,
+    pub corner: String,
+    pub pin: String,
+    pub brackets: Vec<Bracket>,
+    pub misses: Vec<Miss>,
+    pub problems: Vec<String>,
+}
+
+impl PinCheck {
+    fn new(cell: &str, corner: &str, pin: &str) -> PinCheck {
+        PinCheck { cell: cell.into(), corner: corner.into(), pin: pin.into(), brackets: vec![], misses: vec![], problems: vec![] }
+    }
+
+    pub fn passes(&self) -> bool {
+        self.problems.is_empty() && self.brackets.iter().all(Bracket::passes)
+    }
+
+    /// The miss with the largest error for its tolerance
+    pub fn worst(&self) -> Option<&Miss> {
+        self.misses.iter().max_by(|a, b| a.share().total_cmp(&b.share()))
+    }
+
+    /// One line: the bracket runs that miss with the worst measured error, and the first problem
+    /// with a count of the others
+    pub fn reason(&self) -> String {
+        let mut parts = Vec::new();
+        let failed: Vec<&Bracket> = self.brackets.iter().filter(|b| !b.passes()).collect();
+        if let Some(first) = failed.first() {
+            let head = format!("{} of {} bracket runs miss", failed.len(), self.brackets.len());
+            parts.push(match self.worst() {
+                Some(worst) => format!("{head}, the worst: {}", worst.describe()),
+                None => format!("{head}, the first: {}", first.describe()),
+            });
+        }
+        match self.problems.as_slice() {
+            [] => {}
+            [one] => parts.push(one.clone()),
+            [first, others @ ..] => parts.push(format!("{first} (and {} more problems)", others.len())),
+        }
+        parts.join("; ")
+    }
+}
+
+/// Pin verdicts of one cell at one corner, with the cost of the runs
+#[derive(Debug, Clone)]
+pub struct VerifiedImmunity {
+    pub cell: String,
+    pub corner: String,
+    pub checks: Vec<PinCheck>,
+    pub runs: usize,
+    pub decks: usize,
+    pub analysis_seconds: f64,
+}
+
+// Liberty groups
+
+/// A timing group of an output pin
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub output: String,
+    pub related_pin: String,
+    /// Timing type with its condition, as "clear when !CLK"
+    pub name: String,
+}
+
+/// One immunity table of a timing group
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibertyTable {
+    pub group: TimingGroup,
+    pub held_high: bool,
+    pub widths: Vec<f64>,
+    pub heights: Vec<f64>,
+}
+
+impl LibertyTable {
+    pub fn label(&self) -> String {
+        format!("{} of {} in {} of {}", immunity::liberty_group(self.held_high), self.group.related_pin, self.group.name, self.group.output)
+    }
+}
+
+/// Timing groups of a cell's outputs and the immunity tables they hold
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct LibertyImmunity {
+    pub groups: Vec<TimingGroup>,
+    pub tables: Vec<LibertyTable>,
+}
+
+fn group_name(timing_type: &str, when: &str) -> String {
+    let when: String = when.chars().filter(|c| !c.is_whitespace()).collect();
+    if when.is_empty() { timing_type.to_string() } else { format!("{timing_type} when {when}") }
+}
+
+/// Immunity tables of every timing group of a cell's outputs, read with liberty-db. A table with
+/// no index_1 or no values, other dimensions, attributes of its own, or another template fails.
+pub fn read_liberty_immunity(text: &str, source: &str, description: &Description) -> Result<LibertyImmunity> {
+    let library = Library::<DefaultCtx>::parse_lib(text, None).map_err(|e| Error(format!("{source}: {e}")))?;
+    let cell = library.cell.get(description.name.as_str()).ok_or_else(|| Error(format!("{source}: no cell {}", description.name)))?;
+    let mut found = LibertyImmunity::default();
+    for output in &description.outputs {
+        let pin = cell
+            .pin
+            .get(&PinId::from(output.as_str()))
+            .ok_or_else(|| Error(format!("{source}: {} has no pin {output}", description.name)))?;
+        for timing in pin.timing.iter() {
+            let timing_type = timing.timing_type.map_or("combinational".to_string(), |t| t.to_string());
+            let when = timing.when.as_ref().map_or(String::new(), |w| w.to_string());
+            let group =
+                TimingGroup { output: output.clone(), related_pin: timing.related_pin.to_string(), name: group_name(&timing_type, &when) };
+            for (held_high, table) in [(false, &timing.noise_immunity_low), (true, &timing.noise_immunity_high)] {
+                let Some(table) = table else { continue };
+                let head =
+                    format!("{source}: {} of {} in {} of {output}", immunity::liberty_group(held_high), group.related_pin, group.name);
+                if table.name != NOISE_TEMPLATE {
+                    fail!("{head} uses template {}, not {NOISE_TEMPLATE}", table.name);
+                }
+                if table.index_1.is_empty() {
+                    fail!("{head} has no index_1");
+                }
+                if !table.index_2.is_empty() || !table.index_3.is_empty() || !table.index_4.is_empty() {
+                    fail!("{head} has more than one index");
+                }
+                if table.values.inner.is_empty() {
+                    fail!("{head} has no values");
+                }
+                if table.values.inner.len() != table.index_1.len() {
+                    fail!("{head} has {} values for {} widths", table.values.inner.len(), table.index_1.len());
+                }
+                if let Some(other) = table.attributes.keys().next() {
+                    fail!("{head} holds `{other}`, which is not a table attribute");
+                }
+                if let Some(w) = table.index_1.windows(2).find(|w| w[0].partial_cmp(&w[1]) != Some(std::cmp::Ordering::Less)) {
+                    fail!("{head}: widths {} and {} ns are not ascending", w[0], w[1]);
+                }
+                found.tables.push(LibertyTable {
+                    group: group.clone(),
+                    held_high,
+                    widths: table.index_1.clone(),
+                    heights: table.values.inner.clone(),
+                });
+            }
+            found.groups.push(group);
+        }
+    }
+    if !found.tables.is_empty() {
+        let template = library
+            .noise_lut_template
+            .get(NOISE_TEMPLATE)
+            .ok_or_else(|| Error(format!("{source}: no noise_lut_template ({NOISE_TEMPLATE})")))?;
+        if template.variable_1 != Some(Variable::INPUT_NOISE_WIDTH) || template.variable_2.is_some() {
+            fail!("{source}: noise_lut_template ({NOISE_TEMPLATE}) must have variable_1 input_noise_width and no other variable");
+        }
+    }
+    Ok(found)
+}
+
+fn same_table(a: &LibertyTable, b: &LibertyTable) -> bool {
+    a.widths.len() == b.widths.len()
+        && a.widths.iter().zip(&b.widths).all(|(x, y)| immunity::width_text(*x) == immunity::width_text(*y))
+        && a.heights.iter().zip(&b.heights).all(|(x, y)| (x - y).abs() <= LIBERTY_LIMIT_V)
+}
+
+/// Compare the Liberty tables of each pin with the envelope of its noise-table tables, and the
+/// timing groups of a pin with each other. Gives (pin, problem) pairs.
+pub fn compare_liberty(description: &Description, liberty: &LibertyImmunity, tables: &[&Table]) -> Problems {
+    let mut problems = Vec::new();
+    for table in liberty.tables.iter().filter(|t| t.group.output != description.observed) {
+        problems.push((
+            table.group.related_pin.clone(),
+            format!("{} stands on {}, not on the observed output", table.label(), table.group.output),
+        ));
+    }
+    for pin in &description.inputs {
+        let ours: Vec<&LibertyTable> =
+            liberty.tables.iter().filter(|t| &t.group.related_pin == pin && t.group.output == description.observed).collect();
+        let groups: Vec<&TimingGroup> =
+            liberty.groups.iter().filter(|g| &g.related_pin == pin && g.output == description.observed).collect();
+        let mut nothing_written = false;
+        for held_high in [false, true] {
+            let kind = immunity::liberty_group(held_high);
+            let states: Vec<&Table> =
+                tables.iter().copied().filter(|t| &t.pin == pin && t.held_high == held_high && !t.closed_state).collect();
+            let written: Vec<&LibertyTable> = ours.iter().copied().filter(|t| t.held_high == held_high).collect();
+            if states.is_empty() {
+                for table in &written {
+                    problems.push((pin.clone(), format!("{} has no noise-table states behind it", table.label())));
+                }
+                continue;
+            }
+            if written.is_empty() {
+                if ours.is_empty() {
+                    if !nothing_written {
+                        problems.push((pin.clone(), "no immunity written in the Liberty file".into()));
+                        nothing_written = true;
+                    }
+                } else {
+                    problems.push((pin.clone(), format!("no {kind} written in the Liberty file for {} held states", states.len())));
+                }
+                continue;
+            }
+
+            // Every timing group of the pin holds the same table
+            for group in &groups {
+                if !written.iter().any(|t| &t.group == *group) {
+                    problems.push((
+                        pin.clone(),
+                        format!("{kind} of {pin} is missing from {} of {}, which another group holds", group.name, group.output),
+                    ));
+                }
+            }
+            for table in &written[1..] {
+                if !same_table(table, written[0]) {
+                    problems.push((pin.clone(), format!("{} differs from {}", table.label(), written[0].label())));
+                }
+            }
+
+            // Every described timing group of the pin is there
+            for arc in description.arc.iter().filter(|a| &a.related_pin == pin && a.outputs.contains(&description.observed)) {
+                for condition in arc.conditions() {
+                    let name = group_name(&arc.timing_type, &condition);
+                    if !groups.iter().any(|g| g.name == name) {
+                        problems.push((
+                            pin.clone(),
+                            format!("timing group {name} of {} is missing, so {kind} of {pin} cannot be written", description.observed),
+                        ));
+                    }
+                }
+            }
+
+            // Each table is the envelope over the pin's held states
+            let envelope = match immunity::envelope(&states) {
+                Ok(envelope) => envelope,
+                Err(e) => {
+                    problems.push((pin.clone(), format!("no envelope of {kind}: {e}")));
+                    continue;
+                }
+            };
+            for table in &written {
+                let expected: Vec<String> = envelope.iter().map(|(w, _)| immunity::width_text(*w)).collect();
+                let got: Vec<String> = table.widths.iter().map(|w| immunity::width_text(*w)).collect();
+                if expected != got {
+                    problems.push((
+                        pin.clone(),
+                        format!(
+                            "{} has widths {} ns where the envelope of {} held states has {} ns",
+                            table.label(),
+                            got.join(", "),
+                            states.len(),
+                            expected.join(", ")
+                        ),
+                    ));
+                    continue;
+                }
+                let off: Vec<(f64, f64, f64)> = envelope
+                    .iter()
+                    .zip(&table.heights)
+                    .filter(|((_, e), h)| !near(**h, *e, LIBERTY_LIMIT_V))
+                    .map(|((w, e), h)| (*w, *h, *e))
+                    .collect();
+                if let Some((w, h, e)) = off.first() {
+                    let more = if off.len() > 1 { format!(" (and {} more widths)", off.len() - 1) } else { String::new() };
+                    problems.push((
+                        pin.clone(),
+                        format!(
+                            "{} at {} ns is {h:.6} V where the envelope of {} held states gives {e:.6} V{more}",
+                            table.label(),
+                            immunity::width_text(*w),
+                            states.len()
+                        ),
+                    ));
+                }
+            }
+        }
+    }
+    problems
+}
+
+// Checks of one cell and corner
+
+/// What the files of one corner hold
+#[derive(Debug, Clone)]
+pub struct Written {
+    pub liberty: LibertyImmunity,
+    pub tables: Vec<Table>,
+    pub manifest: Vec<ManifestRow>,
+}
+
+/// Read the Liberty file, the noise table and the manifest. Any file that is missing or cannot be
+/// read is an error.
+pub fn read_written(description: &Description, liberty_path: &Path, noise_path: &Path, manifest_path: &Path) -> Result<Written> {
+    let text = at(liberty_path, std::fs::read_to_string(liberty_path))?;
+    let liberty = read_liberty_immunity(&text, &liberty_path.display().to_string(), description)?;
+    let noise = stub_files::read_file(noise_path)?;
+    let manifest = stub_files::read_manifest_file(manifest_path)?;
+    Ok(Written { liberty, tables: noise.tables, manifest })
+}
+
+/// Width of a Liberty index in the manifest of some held state of the pin and direction
+fn in_manifest(manifest: &[ManifestRow], cell: &str, corner: &str, pin: &str, direction: &str, width_ns: f64) -> bool {
+    let text = immunity::width_text(width_ns);
+    manifest.iter().any(|r| {
+        r.cell == cell && r.corner == corner && r.pin == pin && r.direction == direction && immunity::width_text(r.width_ns) == text
+    })
+}
+
+/// Case of each table, or None where the table cannot be checked, with the problems found
+fn match_cases(description: &Description, corner: &Corner, tables: &[&Table]) -> Result<(Vec<Option<Case>>, Problems)> {
+    let mut problems = Vec::new();
+    let mut matched: Vec<Option<Case>> = vec![None; tables.len()];
+    for pin in &description.inputs {
+        let ours: Vec<usize> = (0..tables.len()).filter(|i| &tables[*i].pin == pin).collect();
+        if ours.is_empty() {
+            problems.push((pin.clone(), "no immunity tables in the noise table".into()));
+            continue;
+        }
+        let cases = description.cases(pin)?;
+        let key = |state: &str, levels: &str, direction: &str| format!("{state} {levels} {direction}");
+        let mut count: BTreeMap<String, usize> = BTreeMap::new();
+        for i in &ours {
+            let table = tables[*i];
+            let table_key = key(&table.state, &table.levels, table.direction());
+            *count.entry(table_key.clone()).or_default() += 1;
+            let Some(case) = cases.iter().find(|c| key(&c.state, &c.levels_text(), immunity::direction_name(c.held())) == table_key) else {
+                problems.push((pin.clone(), format!("table {} matches no case of the pin", table.label())));
+                continue;
+            };
+            let mut wrong = Vec::new();
+            if let Err(e) = table.check() {
+                wrong.push(e.0);
+            }
+            if table.stored != case.stored {
+                wrong.push(format!(
+                    "table {} stores {} where the held state stores {}",
+                    table.label(),
+                    table.stored as u8,
+                    case.stored as u8
+                ));
+            }
+            if table.closed_state != description.is_data(pin) {
+                wrong.push(format!(
+                    "table {} is {}marked closed-state, but {pin} is {}a data pin",
+                    table.label(),
+                    if table.closed_state { "" } else { "not " },
+                    if description.is_data(pin) { "" } else { "not " }
+                ));
+            }
+            if (table.vdd - corner.vdd).abs() > 1e-9 {
+                wrong.push(format!("table {} is on a {} V supply, not the corner's {} V", table.label(), table.vdd, corner.vdd));
+            }
+            if wrong.is_empty() {
+                matched[*i] = Some(case.clone());
+            }
+            problems.extend(wrong.into_iter().map(|w| (pin.clone(), w)));
+        }
+        for case in &cases {
+            let direction = immunity::direction_name(case.held());
+            match count.get(&key(&case.state, &case.levels_text(), direction)).copied().unwrap_or(0) {
+                1 => {}
+                0 => problems.push((pin.clone(), format!("case {} glitch {direction} has no table in the noise table", case.label()))),
+                n => problems.push((pin.clone(), format!("case {} glitch {direction} has {n} tables in the noise table", case.label()))),
+            }
+        }
+    }
+    Ok((matched, problems))
+}
+
+/// Add problems to their pins' checks. A problem of a pin that the cell does not have, such as
+/// the related pin of a stray Liberty group, goes to every pin.
+fn add(problems: Problems, checks: &mut BTreeMap<String, PinCheck>) {
+    for (pin, problem) in problems {
+        match checks.get_mut(&pin) {
+            Some(check) => check.problems.push(problem),
+            None => checks.values_mut().for_each(|c| c.problems.push(format!("{pin}: {problem}"))),
+        }
+    }
+}
+
+fn in_order(description: &Description, mut checks: BTreeMap<String, PinCheck>) -> Vec<PinCheck> {
+    description.inputs.iter().filter_map(|p| checks.remove(p)).collect()
+}
+
+/// Check the written immunity of one cell at one corner: widths against the manifest before any
+/// run, Liberty against the noise table, completeness, then the bracket runs of every table and a
+/// fresh bisection wherever a bracket fails.
+pub fn check(description: &Description, corner: &Corner, written: &Written, glitcher: &mut dyn Glitcher) -> Result<Vec<PinCheck>> {
+    let mut checks: BTreeMap<String, PinCheck> =
+        description.inputs.iter().map(|p| (p.clone(), PinCheck::new(&description.name, &corner.name, p))).collect();
+    let tables: Vec<&Table> = written.tables.iter().filter(|t| t.cell == description.name && t.corner == corner.name).collect();
+    if let Some(stray) = tables.iter().find(|t| !checks.contains_key(&t.pin)) {
+        fail!("immunity table {} names a pin that {} does not have", stray.label(), description.name);
+    }
+
+    // Widths against the manifest, before any run
+    let mut width_problems = Vec::new();
+    for table in &tables {
+        if let Err(e) = immunity::check_widths(table, &written.manifest) {
+            width_problems.push((table.pin.clone(), e.0));
+        }
+    }
+    for table in &written.liberty.tables {
+        let direction = immunity::direction_name(table.held_high);
+        let unknown: Vec<String> = table
+            .widths
+            .iter()
+            .filter(|w| !in_manifest(&written.manifest, &description.name, &corner.name, &table.group.related_pin, direction, **w))
+            .map(|w| format!("{} ns", immunity::width_text(*w)))
+            .collect();
+        if !unknown.is_empty() {
+            width_problems.push((
+                table.group.related_pin.clone(),
+                format!(
+                    "Liberty {} at {}: width {} is in no search's manifest, so no search used it",
+                    table.label(),
+                    corner.name,
+                    unknown.join(", ")
+                ),
+            ));
+        }
+    }
+    let widths_pass = width_problems.is_empty();
+    add(width_problems, &mut checks);
+
+    // Liberty against the noise table, and one table for every case
+    add(compare_liberty(description, &written.liberty, &tables), &mut checks);
+    let (cases, problems) = match_cases(description, corner, &tables)?;
+    add(problems, &mut checks);
+    if !widths_pass {
+        return Ok(in_order(description, checks));
+    }
+
+    // Bracket runs of every table that has its case
+    let checked: Vec<(&Table, &Case)> =
+        tables.iter().zip(&cases).filter_map(|(table, case)| case.as_ref().map(|case| (*table, case))).collect();
+    let (brackets, misses) = run_brackets(&checked, corner.vdd, glitcher)?;
+    for bracket in brackets {
+        checks.get_mut(&bracket.pin).expect("input pin").brackets.push(bracket);
+    }
+    for miss in misses {
+        checks.get_mut(&miss.pin).expect("input pin").misses.push(miss);
+    }
+    Ok(in_order(description, checks))
+}
+
+/// Verify the written immunity of one cell at one corner.
+#[allow(clippy::too_many_arguments)]
+pub fn verify(
+    description: &Description,
+    subckt: &Subckt,
+    kit_netlist: &Path,
+    corner: &Corner,
+    runner: &Runner,
+    liberty_path: &Path,
+    noise_path: &Path,
+    manifest_path: &Path,
+) -> Result<VerifiedImmunity> {
+    let written = read_written(description, liberty_path, noise_path, manifest_path)?;
+    let mut simulator = Simulator::new(description, &subckt.ports, kit_netlist, corner, runner);
+    let checks = check(description, corner, &written, &mut simulator)?;
+    Ok(VerifiedImmunity {
+        cell: description.name.clone(),
+        corner: corner.name.clone(),
+        checks,
+        runs: simulator.runs,
+        decks: simulator.decks,
+        analysis_seconds: simulator.analysis_seconds,
+    })
+}
+
+// Stand-in for the readers that noise_table is getting
+mod stub_files {
+    use std::path::Path;
+
+    use crate::error::{Result, at};
+    use crate::fail;
+    use crate::immunity::{ManifestRow, Table};
+
+    pub struct NoiseFile {
+        pub tables: Vec<Table>,
+    }
+
+    pub fn read_file(path: &Path) -> Result<NoiseFile> {
+        let _ = at(path, std::fs::read_to_string(path))?;
+        fail!("{}: immunity tables cannot be read before noise_table has its reader", path.display())
+    }
+
+    pub fn read_manifest_file(path: &Path) -> Result<Vec<ManifestRow>> {
+        let _ = at(path, std::fs::read_to_string(path))?;
+        fail!("{}: the manifest cannot be read before noise_table has its reader", path.display())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::PathBuf;
+
+    use super::*;
+    use crate::immunity::{Flag, Point, Use};
+
+    const VDD: f64 = 1.2;
+
+    fn dfrbp() -> Description {
+        Description::embedded("sg13g2_dfrbp_1").unwrap()
+    }
+
+    fn ports() -> Vec<String> {
+        crate::kit::dfrbp_ports_for_tests().ports
+    }
+
+    fn nominal() -> Corner {
+        Corner { name: "nominal".into(), section: "mos_tt".into(), supply_ratio: 1.0, vdd: VDD, temperature: 25.0, extrapolated: false }
+    }
+
+    fn case_of(pin: &str, state: &str, held_high: bool) -> Case {
+        dfrbp().cases(pin).unwrap().into_iter().find(|c| c.state == state && c.held() == held_high).unwrap()
+    }
+
+    fn point(width_ns: f64, height_v: f64, flag: Flag) -> Point {
+        Point { width_ns, height_v, flag, runs: 1, run: "r".into() }
+    }
+
+    /// Table of a case: below the knee, the knee and measured points at the given widths and
+    /// heights, or no flip up to the supply at the search widths
+    fn table_of(case: &Case, points: Option<(&[f64], &[f64])>) -> Table {
+        let points = match points {
+            Some((widths, heights)) => widths
+                .iter()
+                .zip(heights)
+                .enumerate()
+                .map(|(i, (w, h))| point(*w, *h, [Flag::BelowKnee, Flag::Knee].get(i).copied().unwrap_or(Flag::Measured)))
+                .collect(),
+            None => immunity::WIDTHS_NS.iter().map(|w| point(*w, VDD, Flag::NoFlip)).collect(),
+        };
+        Table {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "nominal".into(),
+            pin: case.pin.clone(),
+            state: case.state.clone(),
+            levels: case.levels_text(),
+            held_high: case.held(),
+            stored: case.stored,
+            closed_state: dfrbp().is_data(&case.pin),
+            vdd: VDD,
+            points,
+        }
+    }
+
+    const WIDTHS: [f64; 7] = [0.03, 0.06, 0.12, 0.25, 0.5, 1.0, 2.0];
+
+    /// Heights of the cases that flip
+    fn flipping(pin: &str, state: &str) -> Option<[f64; 7]> {
+        Some(match (pin, state) {
+            ("CLK", "clk0_q0") => [1.2, 1.1, 0.95, 0.8, 0.7, 0.62, 0.58],
+            ("CLK", "clk0_q1") => [1.2, 1.12, 0.9, 0.82, 0.71, 0.6, 0.59],
+            ("CLK", "clk1_q0") => [1.2, 1.05, 0.92, 0.85, 0.75, 0.66, 0.61],
+            ("CLK", "clk1_q1") => [1.2, 1.08, 0.93, 0.84, 0.74, 0.65, 0.6],
+            ("RESET_B", "clk0_q1") => [1.2, 1.0, 0.85, 0.75, 0.66, 0.6, 0.57],
+            ("RESET_B", "clk1_q1") => [1.2, 1.1, 0.95, 0.8, 0.7, 0.64, 0.6],
+            _ => return None,
+        })
+    }
+
+    /// A table for every case of sg13g2_dfrbp_1
+    fn all_tables() -> Vec<Table> {
+        let d = dfrbp();
+        let mut tables = Vec::new();
+        for pin in &d.inputs {
+            for case in d.cases(pin).unwrap() {
+                let heights = flipping(pin, &case.state);
+                tables.push(table_of(&case, heights.as_ref().map(|h| (&WIDTHS[..], &h[..]))));
+            }
+        }
+        tables
+    }
+
+    fn manifest_of(tables: &[Table]) -> Vec<ManifestRow> {
+        let mut rows = Vec::new();
+        for t in tables {
+            for p in &t.points {
+                rows.push(ManifestRow {
+                    cell: t.cell.clone(),
+                    corner: t.corner.clone(),
+                    pin: t.pin.clone(),
+                    state: t.state.clone(),
+                    levels: t.levels.clone(),
+                    direction: t.direction().into(),
+                    width_ns: p.width_ns,
+                    used: if p.flag.up_to_supply() { Use::Inferred } else { Use::Bisection },
+                });
+            }
+        }
+        rows
+    }
+
+    /// True immunity of each table's case: no flip up to the supply below the knee or in a case
+    /// that never flips, the model height elsewhere
+    fn model_truth(tables: &[Table]) -> impl Fn(&Glitch) -> f64 + 'static {
+        let tables = tables.to_vec();
+        move |g: &Glitch| {
+            let t = tables
+                .iter()
+                .find(|t| t.pin == g.case.pin && t.state == g.case.state && t.levels == g.case.levels_text())
+                .expect("a table for every glitch");
+            match t.knee() {
+                Some(knee) if g.width_ns >= knee.width_ns => t.height_at(g.width_ns),
+                _ => f64::INFINITY,
+            }
+        }
+    }
+
+    /// Glitches judged against a true immunity, with the decks that ngspice would run
+    struct Fake {
+        truth: Box<dyn Fn(&Glitch) -> f64>,
+        unresolved: Box<dyn Fn(&Glitch) -> bool>,
+        decks: usize,
+        runs: usize,
+        batches: Vec<String>,
+    }
+
+    impl Fake {
+        fn new(truth: impl Fn(&Glitch) -> f64 + 'static) -> Fake {
+            Fake { truth: Box::new(truth), unresolved: Box::new(|_| false), decks: 0, runs: 0, batches: vec![] }
+        }
+    }
+
+    impl Glitcher for Fake {
+        fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<f64>> {
+            let decks = glitch_decks(&dfrbp(), &ports(), Path::new("cell.sp"), &nominal(), glitches, purpose)?;
+            self.decks += decks.len();
+            self.runs += glitches.len();
+            self.batches.push(purpose.to_string());
+            Ok(glitches
+                .iter()
+                .map(|g| {
+                    if (self.unresolved)(g) {
+                        return 0.5 * VDD;
+                    }
+                    let flips = g.height_v > (self.truth)(g);
+                    if flips != g.case.stored { VDD } else { 0.0 }
+                })
+                .collect())
+        }
+    }
+
+    /// Truth that differs from another at one width
+    fn bumped(base: impl Fn(&Glitch) -> f64 + 'static, width_ns: f64, to: impl Fn(f64) -> f64 + 'static) -> impl Fn(&Glitch) -> f64 {
+        move |g: &Glitch| if (g.width_ns - width_ns).abs() < 1e-12 { to(base(g)) } else { base(g) }
+    }
+
+    #[test]
+    fn check_widths_one_third_across_in_log_width() {
+        eprintln!("immunity verify: check widths of the first, a middle and the last interval, off the search grid");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table =
+            table_of(&case, Some((&[0.03, 0.0412, 0.06, 0.12, 0.25, 0.5, 1.0, 2.0], &[1.2, 1.1, 0.95, 0.8, 0.7, 0.66, 0.62, 0.58])));
+        let found = brackets(&table);
+        let at = |w: f64| found.iter().filter(|b| (b.width_ns - w).abs() < 1e-6).collect::<Vec<_>>();
+
+        // Flagged first interval, 0.03 * (0.0412 / 0.03)^(1/3)
+        let first = at(0.0333462);
+        assert_eq!(first.len(), 1, "{found:#?}");
+        assert_eq!((first[0].kind, first[0].height_v, first[0].expected), (Kind::Flagged, VDD, Outcome::Held));
+
+        // First measured interval, 0.0412 * (0.06 / 0.0412)^(1/3): model 1.0561 V, tolerance 52.8 mV
+        let knee_side = at(0.0466998);
+        assert_eq!(knee_side.len(), 2);
+        assert!((knee_side[0].height_v - 1.0033125).abs() < 1e-6 && knee_side[0].kind == Kind::Below);
+        assert!((knee_side[1].height_v - 1.1089244).abs() < 1e-6 && knee_side[1].kind == Kind::Above);
+
+        // A middle interval, 0.25 * 2^(1/3), and the last, 2^(1/3): model 0.6096 V, tolerance 30.5 mV
+        assert_eq!(at(0.3149803).len(), 2);
+        let last = at(1.2599210);
+        assert_eq!(last.len(), 2);
+        assert!((last[0].height_v - 0.5791230).abs() < 1e-6, "{last:?}");
+        assert!((last[1].height_v - 0.6400833).abs() < 1e-6, "{last:?}");
+        assert!((last[0].model_v - 0.6096032).abs() < 1e-6);
+
+        // The knee at 1.05 times and 1/1.05 of 0.0412 ns
+        assert_eq!(at(0.04326)[0].kind, Kind::PastKnee);
+        assert_eq!(at(0.0392381)[0].kind, Kind::ShortOfKnee);
+        assert_eq!(found.len(), 1 + 2 * 6 + 2);
+        assert!((check_width(0.03, 0.0412) - 0.0333462).abs() < 1e-7);
+    }
+
+    #[test]
+    fn every_bracket_passes_against_the_model() {
+        eprintln!("immunity verify: a CLK table whose every bracket run gives the expected result");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
+        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        assert_eq!(found.len(), 1 + 2 * 5 + 2);
+        assert!(found.iter().all(Bracket::passes), "{found:#?}");
+        assert!(misses.is_empty());
+        assert_eq!(fake.batches, ["brackets"]);
+        eprintln!("immunity verify: {} bracket runs in {} decks", fake.runs, fake.decks);
+    }
+
+    fn pin_check(found: Vec<Bracket>, misses: Vec<Miss>) -> PinCheck {
+        PinCheck { brackets: found, misses, ..PinCheck::new("sg13g2_dfrbp_1", "nominal", "CLK") }
+    }
+
+    #[test]
+    fn upper_run_that_holds_is_a_miss_with_its_error() {
+        eprintln!("immunity verify: the run at the model plus the tolerance holds, and a new bisection finds the height");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let width = check_width(0.25, 0.5);
+        let model = table.height_at(width);
+        let truth = model + 2.0 * immunity::tolerance(model);
+        let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
+        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+
+        let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
+        assert_eq!(failed.len(), 1);
+        assert_eq!((failed[0].kind, failed[0].got), (Kind::Above, Some(Outcome::Held)));
+        let [miss] = misses.as_slice() else { panic!("{misses:?}") };
+        eprintln!("immunity verify: {}", miss.describe());
+        assert!(miss.reference_v <= truth && truth - miss.reference_v <= immunity::RESOLUTION_V, "{miss:?}");
+        assert!((miss.error() + 2.0 * immunity::tolerance(model)).abs() <= immunity::RESOLUTION_V);
+        assert!(miss.runs <= immunity::MAX_ROUNDS && miss.runs >= 10, "{}", miss.runs);
+        assert_eq!(fake.batches[1], "bisection round 1");
+
+        let check = pin_check(found, misses);
+        assert!(!check.passes());
+        assert!(check.reason().starts_with("1 of 13 bracket runs miss, the worst: CLK clk0_q0"), "{}", check.reason());
+        assert!(check.reason().contains("% of its"), "{}", check.reason());
+    }
+
+    #[test]
+    fn lower_run_that_flips_is_a_miss_with_its_error() {
+        eprintln!("immunity verify: the run at the model less the tolerance flips, in the last interval");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let width = check_width(1.0, 2.0);
+        let model = table.height_at(width);
+        let truth = model - 2.0 * immunity::tolerance(model);
+        let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
+        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
+        assert_eq!(failed.len(), 1);
+        assert_eq!((failed[0].kind, failed[0].got), (Kind::Below, Some(Outcome::Flipped)));
+        let [miss] = misses.as_slice() else { panic!("{misses:?}") };
+        eprintln!("immunity verify: {}", miss.describe());
+        assert!((miss.error() - 2.0 * immunity::tolerance(model)).abs() <= immunity::RESOLUTION_V);
+    }
+
+    #[test]
+    fn flagged_interval_that_flips_at_the_supply() {
+        eprintln!("immunity verify: a full-height run below the knee flips; the supply run counts for the bisection");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let width = check_width(0.03, 0.06);
+        let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| 0.9));
+        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
+        assert_eq!(failed.len(), 1);
+        assert_eq!((failed[0].kind, failed[0].got), (Kind::Flagged, Some(Outcome::Flipped)));
+        let [miss] = misses.as_slice() else { panic!("{misses:?}") };
+        eprintln!("immunity verify: {}", miss.describe());
+        assert_eq!(miss.model_v, VDD);
+        assert!((miss.error() - 0.3).abs() <= immunity::RESOLUTION_V, "{miss:?}");
+
+        // No second run at the supply: every bisection run is a midpoint
+        assert_eq!(fake.runs, found.len() + miss.runs);
+        assert!(miss.runs < immunity::MAX_ROUNDS);
+    }
+
+    #[test]
+    fn knee_that_flips_short_of_its_width() {
+        eprintln!("immunity verify: a full-height run at the knee width over 1.05 flips");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let width = 0.06 / KNEE_FACTOR;
+        let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| 1.0));
+        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
+        assert_eq!(failed.len(), 1);
+        assert_eq!((failed[0].kind, failed[0].got), (Kind::ShortOfKnee, Some(Outcome::Flipped)));
+        let [miss] = misses.as_slice() else { panic!("{misses:?}") };
+        eprintln!("immunity verify: {}", miss.describe());
+        assert!((miss.error() - 0.2).abs() <= immunity::RESOLUTION_V, "{miss:?}");
+        assert!(!pin_check(found, misses).passes());
+    }
+
+    #[test]
+    fn unresolved_end_runs_once_more_with_a_longer_settle() {
+        eprintln!("immunity verify: an end between the rails is run again with four times the settle time, and a second fails");
+        let case = case_of("RESET_B", "clk0_q1", true);
+        let glitches = vec![Glitch::new(&case, 0.12, 1.1), Glitch::new(&case, 0.5, 0.3)];
+        let mut fake = Fake::new(|_| 1.0);
+        fake.unresolved = Box::new(|g| g.width_ns == 0.12 && g.settle_ns < 5.0);
+        let found = outcomes(&mut fake, &glitches, VDD, "brackets").unwrap();
+        assert_eq!(found, [Outcome::Flipped, Outcome::Held]);
+        assert_eq!(fake.batches, ["brackets", "brackets retry"]);
+        assert_eq!(fake.runs, 3);
+
+        let mut stuck = Fake::new(|_| 1.0);
+        stuck.unresolved = Box::new(|g| g.width_ns == 0.12);
+        let err = outcomes(&mut stuck, &glitches, VDD, "brackets").unwrap_err();
+        eprintln!("immunity verify: {err}");
+        assert!(err.0.contains("after 2.2400 ns and again after 8.9600 ns"), "{err}");
+    }
+
+    const CLK_GROUP: &str = r#"      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        noise_immunity_low (occn_noise_width) {
+          index_1 ("0.03, 0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1.1, 0.9, 0.8, 0.7, 0.6, 0.58");
+        }
+        noise_immunity_high (occn_noise_width) {
+          index_1 ("0.03, 0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1.05, 0.92, 0.84, 0.74, 0.65, 0.6");
+        }
+      }
+"#;
+
+    const RESET_GROUP: &str = r#"      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        when : "WHEN";
+        noise_immunity_low (occn_noise_width) {
+          index_1 ("0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1.2, 1.2, 1.2, 1.2, 1.2");
+        }
+        noise_immunity_high (occn_noise_width) {
+          index_1 ("0.03, 0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1, 0.85, 0.75, 0.66, 0.6, 0.57");
+        }
+      }
+"#;
+
+    fn library(groups: &[String]) -> String {
+        format!(
+            "library (t) {{
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  noise_lut_template (occn_noise_width) {{
+    variable_1 : input_noise_width;
+  }}
+  cell (sg13g2_dfrbp_1) {{
+    pin (CLK) {{ direction : input; }}
+    pin (D) {{ direction : input; }}
+    pin (RESET_B) {{ direction : input; }}
+    pin (Q) {{
+      direction : output;
+{}    }}
+    pin (Q_N) {{ direction : output; }}
+  }}
+}}
+",
+            groups.concat()
+        )
+    }
+
+    fn good_groups() -> Vec<String> {
+        vec![CLK_GROUP.to_string(), RESET_GROUP.replace("WHEN", "CLK"), RESET_GROUP.replace("WHEN", "!CLK")]
+    }
+
+    fn liberty_problems(groups: &[String]) -> Result<Vec<String>> {
+        let liberty = read_liberty_immunity(&library(groups), "t.lib", &dfrbp())?;
+        let tables = all_tables();
+        let refs: Vec<&Table> = tables.iter().collect();
+        Ok(compare_liberty(&dfrbp(), &liberty, &refs).into_iter().map(|(pin, p)| format!("{pin}: {p}")).collect())
+    }
+
+    #[test]
+    fn liberty_groups_read_back() {
+        eprintln!("immunity verify: CLK in rising_edge and RESET_B in both clear groups read back, equal to the envelopes");
+        let liberty = read_liberty_immunity(&library(&good_groups()), "t.lib", &dfrbp()).unwrap();
+        let names: Vec<&str> = liberty.groups.iter().map(|g| g.name.as_str()).collect();
+        assert_eq!(names.len(), 3);
+        for name in ["rising_edge", "clear when CLK", "clear when !CLK"] {
+            assert!(names.contains(&name), "{names:?}");
+        }
+        assert_eq!(liberty.tables.len(), 6);
+        let clk_low = liberty.tables.iter().find(|t| t.group.related_pin == "CLK" && !t.held_high).unwrap();
+        assert_eq!(clk_low.widths, WIDTHS);
+        assert_eq!(clk_low.heights, [1.2, 1.1, 0.9, 0.8, 0.7, 0.6, 0.58]);
+        assert_eq!(liberty_problems(&good_groups()).unwrap(), Vec::<String>::new());
+
+        // One microvolt off is printing, three are a difference
+        let mut groups = good_groups();
+        groups[0] = groups[0].replace("1.1, 0.9, 0.8", "1.1, 0.900001, 0.8");
+        assert_eq!(liberty_problems(&groups).unwrap(), Vec::<String>::new());
+    }
+
+    #[test]
+    fn liberty_faults_fail_with_a_clear_message() {
+        eprintln!("immunity verify: a missing group, missing values or index, an envelope miss of 3 uV and groups that differ");
+        let good = good_groups();
+        let read_fails: [(Vec<String>, &str); 3] = [
+            (
+                vec![good[0].replacen(r#"          values ("1.2, 1.1, 0.9, 0.8, 0.7, 0.6, 0.58");"#, "", 1), good[1].clone()],
+                "has no values",
+            ),
+            (vec![good[0].replacen(r#"          index_1 ("0.03, 0.06, 0.12, 0.25, 0.5, 1, 2");"#, "", 1)], "has no index_1"),
+            (vec![good[0].replacen("occn_noise_width", "other_template", 1)], "uses template other_template"),
+        ];
+        for (groups, says) in read_fails {
+            let err = liberty_problems(&groups).unwrap_err();
+            eprintln!("immunity verify: {err}");
+            assert!(err.0.contains(says), "{err}");
+            assert!(err.0.contains("noise_immunity_low of CLK in rising_edge of Q"), "{err}");
+        }
+
+        let not_clk_high = good[2].replacen(
+            r#"        noise_immunity_high (occn_noise_width) {
+          index_1 ("0.03, 0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1, 0.85, 0.75, 0.66, 0.6, 0.57");
+        }
+"#,
+            "",
+            1,
+        );
+        assert_ne!(not_clk_high, good[2]);
+        let cases: [(Vec<String>, &str); 5] = [
+            (
+                vec![good[0].clone(), good[1].clone()],
+                "RESET_B: timing group clear when !CLK of Q is missing, so noise_immunity_high of RESET_B cannot be written",
+            ),
+            (
+                vec![good[0].clone(), good[1].clone(), not_clk_high],
+                "RESET_B: noise_immunity_high of RESET_B is missing from clear when !CLK of Q, which another group holds",
+            ),
+            (
+                vec![good[0].replace("1.1, 0.9, 0.8", "1.1, 0.900003, 0.8"), good[1].clone(), good[2].clone()],
+                "CLK: noise_immunity_low of CLK in rising_edge of Q at 0.12 ns is 0.900003 V where the envelope of 2 held states gives 0.900000 V",
+            ),
+            (
+                vec![good[0].clone(), good[1].clone(), good[2].replace("0.85, 0.75", "0.86, 0.75")],
+                "RESET_B: noise_immunity_high of RESET_B in clear when !CLK of Q differs from noise_immunity_high of RESET_B in clear when CLK of Q",
+            ),
+            (vec![good[0].clone()], "RESET_B: no immunity written in the Liberty file"),
+        ];
+        for (groups, says) in cases {
+            let problems = liberty_problems(&groups).unwrap();
+            eprintln!("immunity verify: {}", problems.join(" | "));
+            assert!(problems.iter().any(|p| p == says), "{problems:#?}");
+        }
+
+        // A D table has no states behind it, since D's tables are closed-state
+        let d_group = CLK_GROUP.replace(r#"related_pin : "CLK";"#, r#"related_pin : "D";"#).replace("rising_edge", "setup_rising");
+        let mut groups = good.clone();
+        groups.push(d_group);
+        let problems = liberty_problems(&groups).unwrap();
+        assert!(
+            problems.iter().any(|p| p.contains("noise_immunity_low of D in setup_rising of Q has no noise-table states behind it")),
+            "{problems:#?}"
+        );
+    }
+
+    fn written(groups: &[String], tables: Vec<Table>, manifest: Vec<ManifestRow>) -> Written {
+        Written { liberty: read_liberty_immunity(&library(groups), "t.lib", &dfrbp()).unwrap(), tables, manifest }
+    }
+
+    #[test]
+    fn whole_cell_passes_against_its_model() {
+        eprintln!("immunity verify: every table of sg13g2_dfrbp_1 complete, in Liberty, and every bracket as expected");
+        let tables = all_tables();
+        let manifest = manifest_of(&tables);
+        let mut fake = Fake::new(model_truth(&tables));
+        let checks = check(&dfrbp(), &nominal(), &written(&good_groups(), tables, manifest), &mut fake).unwrap();
+        assert_eq!(checks.iter().map(|c| c.pin.as_str()).collect::<Vec<_>>(), ["CLK", "D", "RESET_B"]);
+        for c in &checks {
+            assert!(c.passes(), "{}: {}", c.pin, c.reason());
+            eprintln!("immunity verify: {} passes with {} bracket runs", c.pin, c.brackets.len());
+        }
+        // 6 flipping tables of 13 runs, 11 that never flip of 5 flagged intervals each
+        assert_eq!(fake.runs, 6 * 13 + 11 * 5);
+        assert_eq!(fake.batches, ["brackets"]);
+    }
+
+    #[test]
+    fn width_outside_the_manifest_fails_before_any_deck() {
+        eprintln!("immunity verify: widths off by 1000 in a table or a Liberty index fail with no deck made");
+        let tables = all_tables();
+        let manifest = manifest_of(&tables);
+
+        // Table widths off by 1000
+        let mut wrong = tables.clone();
+        let index = wrong.iter().position(|t| t.pin == "CLK" && t.state == "clk0_q0").unwrap();
+        for p in &mut wrong[index].points {
+            p.width_ns *= 1000.0;
+        }
+        let mut fake = Fake::new(model_truth(&tables));
+        let checks = check(&dfrbp(), &nominal(), &written(&good_groups(), wrong, manifest.clone()), &mut fake).unwrap();
+        assert_eq!((fake.decks, fake.runs), (0, 0));
+        let clk = checks.iter().find(|c| c.pin == "CLK").unwrap();
+        assert!(!clk.passes());
+        assert!(clk.brackets.is_empty());
+        eprintln!("immunity verify: {}", clk.problems[0]);
+        assert!(
+            clk.problems[0].starts_with(
+                "immunity table of CLK clk0_q0 CLK=0 D=1 RESET_B=1 glitch up at nominal: width 30 ns, 60 ns, 120 ns, 250 ns, 500 ns, 1000 ns, 2000 ns is in no search's manifest"
+            ),
+            "{}",
+            clk.problems[0]
+        );
+        assert!(checks.iter().all(|c| c.brackets.is_empty()));
+
+        // A Liberty index width off by 1000
+        let mut groups = good_groups();
+        groups[1] = groups[1].replacen(r#"index_1 ("0.06, 0.12, 0.25, 0.5, 1, 2");"#, r#"index_1 ("0.06, 0.12, 0.25, 0.5, 1, 2000");"#, 1);
+        let mut fake = Fake::new(model_truth(&tables));
+        let checks = check(&dfrbp(), &nominal(), &written(&groups, tables.clone(), manifest), &mut fake).unwrap();
+        assert_eq!((fake.decks, fake.runs), (0, 0));
+        let reset = checks.iter().find(|c| c.pin == "RESET_B").unwrap();
+        eprintln!("immunity verify: {}", reset.problems[0]);
+        assert_eq!(
+            reset.problems[0],
+            "Liberty noise_immunity_low of RESET_B in clear when CLK of Q at nominal: width 2000 ns is in no search's manifest, so no search used it"
+        );
+    }
+
+    #[test]
+    fn missing_and_incomplete_tables_are_problems() {
+        eprintln!("immunity verify: a pin with no tables, a case with none and a case with two");
+        let tables = all_tables();
+        let manifest = manifest_of(&tables);
+        let mut fewer: Vec<Table> = tables.iter().filter(|t| t.pin != "D").cloned().collect();
+        let index = fewer.iter().position(|t| t.pin == "CLK" && t.state == "clk1_q1").unwrap();
+        fewer.remove(index);
+        let twice = fewer.iter().find(|t| t.pin == "RESET_B" && t.state == "reset").unwrap().clone();
+        fewer.push(twice);
+        let mut fake = Fake::new(model_truth(&tables));
+        let checks = check(&dfrbp(), &nominal(), &written(&good_groups(), fewer, manifest), &mut fake).unwrap();
+        let problems = |pin: &str| checks.iter().find(|c| c.pin == pin).unwrap().problems.clone();
+        assert_eq!(problems("D"), ["no immunity tables in the noise table"]);
+        assert!(problems("CLK").contains(&"case CLK clk1_q1 CLK=1 D=0 RESET_B=1 glitch down has no table in the noise table".to_string()));
+        assert!(
+            problems("RESET_B").contains(&"case RESET_B reset CLK=0 D=1 RESET_B=0 glitch up has 2 tables in the noise table".to_string())
+        );
+    }
+
+    #[test]
+    fn missing_or_garbled_files_fail() {
+        eprintln!("immunity verify: a missing or garbled Liberty file, noise table or manifest is an error");
+        let folder = tempfile::tempdir().unwrap();
+        let path = |name: &str| folder.path().join(name);
+        std::fs::write(path("good.lib"), library(&good_groups())).unwrap();
+        std::fs::write(path("garbled.lib"), "library (t) {").unwrap();
+        std::fs::write(path("garbled.csv"), "cell,corner\nsg13g2_dfrbp_1,nominal,extra\n").unwrap();
+        let d = dfrbp();
+        for (liberty, noise, manifest) in [
+            ("missing.lib", "garbled.csv", "garbled.csv"),
+            ("garbled.lib", "garbled.csv", "garbled.csv"),
+            ("good.lib", "missing.csv", "garbled.csv"),
+            ("good.lib", "garbled.csv", "garbled.csv"),
+            ("good.lib", "garbled.csv", "missing.csv"),
+        ] {
+            let err = read_written(&d, &path(liberty), &path(noise), &path(manifest)).unwrap_err();
+            eprintln!("immunity verify: {err}");
+        }
+    }
+
+    #[test]
+    fn deck_has_the_setup_the_trapezoid_and_the_measures() {
+        eprintln!("immunity verify: set-up steps, glitch corners and measures of a CLK glitch of 0.12 ns and 0.9 V");
+        let case = case_of("CLK", "clk0_q0", false);
+        let (deck, plan) =
+            glitch_deck(&dfrbp(), &ports(), Path::new("/kit/cells.spice"), &nominal(), &[Glitch::new(&case, 0.12, 0.9)], "brackets deck 1")
+                .unwrap();
+        let text = deck.text.replace("\n+ ", " ");
+        assert_eq!(
+            text.lines().next().unwrap(),
+            "* sg13g2_dfrbp_1 immunity check at nominal: brackets deck 1, 1 glitch of 0.1200 to 0.1200 ns"
+        );
+        assert!(text.contains(".include /kit/cells.spice\n"));
+        assert_eq!(deck.includes, [PathBuf::from("/kit/cells.spice")]);
+
+        // Set-up D=1 RESET_B=1 CLK=1 CLK=0 D=0 CLK=1 CLK=0, then D=1, one step a nanosecond; the
+        // glitch starts 2 ns after the last step, rises for 0.03 ns, stays for 0.09 ns, falls for
+        // 0.03 ns, and the output is read 2 + 2 * 0.12 ns later
+        let line = |source: &str| text.lines().find(|l| l.starts_with(source)).unwrap().to_string();
+        assert_eq!(
+            line("vd_0 "),
+            "vd_0 d_0 0 pwl(0.000000e0 0.000000e0 1.000000e-9 0.000000e0 1.050000e-9 1.200000e0 5.200000e-9 1.200000e0 \
+             5.250000e-9 0.000000e0 8.350000e-9 0.000000e0 8.400000e-9 1.200000e0 1.389000e-8 1.200000e0)"
+        );
+        assert_eq!(
+            line("vreset_b_0 "),
+            "vreset_b_0 reset_b_0 0 pwl(0.000000e0 0.000000e0 2.050000e-9 0.000000e0 2.100000e-9 1.200000e0 1.389000e-8 1.200000e0)"
+        );
+        assert_eq!(
+            line("vclk_0 "),
+            "vclk_0 clk_0 0 pwl(0.000000e0 0.000000e0 3.100000e-9 0.000000e0 3.150000e-9 1.200000e0 4.150000e-9 1.200000e0 \
+             4.200000e-9 0.000000e0 6.250000e-9 0.000000e0 6.300000e-9 1.200000e0 7.300000e-9 1.200000e0 7.350000e-9 0.000000e0 \
+             1.140000e-8 0.000000e0 1.143000e-8 9.000000e-1 1.152000e-8 9.000000e-1 1.155000e-8 0.000000e0 1.389000e-8 0.000000e0)"
+        );
+        assert!(text.contains("x0 q_0 q_n_0 clk_0 d_0 reset_b_0 vdd vss sg13g2_dfrbp_1\n"));
+        assert!(text.contains("\n.meas tran b0 find v(q_0) at=1.140000e-8\n.meas tran e0 find v(q_0) at=1.379000e-8\n"));
+        assert!(text.contains("\n.tran 1.200000e-11 1.389000e-8 0 1.200000e-11\n"));
+        assert_eq!(deck.required, ["b0", "e0"]);
+        assert_eq!((plan.stored.as_slice(), plan.vdd), (&[false][..], VDD));
+
+        // A glitch down from a held-high pin, after the four steps of clk1_q1 with D=0
+        let reset = case_of("RESET_B", "clk1_q1", true);
+        let (deck, _) =
+            glitch_deck(&dfrbp(), &ports(), Path::new("k.sp"), &nominal(), &[Glitch::new(&reset, 0.12, 0.9)], "brackets deck 2").unwrap();
+        let text = deck.text.replace("\n+ ", " ");
+        assert!(text.contains("7.200000e-9 1.200000e0 7.230000e-9 3.000000e-1 7.320000e-9 3.000000e-1 7.350000e-9 1.200000e0"), "{text}");
+    }
+
+    #[test]
+    fn decks_group_by_width_and_every_title_differs() {
+        eprintln!("immunity verify: decks grouped by width, their steps set by their narrowest glitch, all titles distinct");
+        let case = case_of("CLK", "clk0_q0", false);
+        let mut glitches: Vec<Glitch> = [2.0, 0.03, 0.05, 0.07, 0.12].iter().map(|w| Glitch::new(&case, *w, 0.5)).collect();
+        glitches.extend((0..9).map(|_| Glitch::new(&case, 0.5, 0.5)));
+        let decks = glitch_decks(&dfrbp(), &ports(), Path::new("k.sp"), &nominal(), &glitches, "brackets").unwrap();
+        let widths: Vec<Vec<f64>> = decks.iter().map(|(_, p)| p.members.iter().map(|i| glitches[*i].width_ns).collect()).collect();
+        assert_eq!(widths, vec![vec![0.03, 0.05], vec![0.07, 0.12], vec![0.5; 8], vec![0.5], vec![2.0]]);
+        assert!(decks[0].0.text.contains("\n.tran 3.000000e-12 "), "{}", decks[0].0.text);
+        assert!(decks[4].0.text.contains("\n.tran 2.000000e-10 "));
+
+        let mut all: Vec<Deck> = decks.into_iter().map(|(d, _)| d).collect();
+        let fast =
+            Corner { name: "fast".into(), section: "mos_ff".into(), supply_ratio: 1.1, vdd: 1.32, temperature: -40.0, extrapolated: false };
+        for corner in [nominal(), fast] {
+            for purpose in ["brackets retry", "bisection round 1", "bisection round 2"] {
+                all.extend(
+                    glitch_decks(&dfrbp(), &ports(), Path::new("k.sp"), &corner, &glitches[1..4], purpose)
+                        .unwrap()
+                        .into_iter()
+                        .map(|(d, _)| d),
+                );
+            }
+        }
+        let mut titles = std::collections::BTreeSet::new();
+        for deck in &all {
+            let title = deck.text.lines().next().unwrap().to_ascii_lowercase();
+            assert!(titles.insert(title.clone()), "{title} repeats");
+        }
+        eprintln!("immunity verify: {} titles, such as `{}`", titles.len(), all[0].text.lines().next().unwrap());
+        crate::pool::check_titles(&all).unwrap();
+    }
+}
