@@ -12,6 +12,7 @@ use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::immunity::{self, ManifestRow, Outcome, Table};
 use crate::kit::Subckt;
+use crate::noise_table;
 use crate::pool::Runner;
 use crate::spice_output::SpiceOutput;
 
@@ -951,8 +952,8 @@ pub struct Written {
 pub fn read_written(description: &Description, liberty_path: &Path, noise_path: &Path, manifest_path: &Path) -> Result<Written> {
     let text = at(liberty_path, std::fs::read_to_string(liberty_path))?;
     let liberty = read_liberty_immunity(&text, &liberty_path.display().to_string(), description)?;
-    let noise = stub_files::read_file(noise_path)?;
-    let manifest = stub_files::read_manifest_file(manifest_path)?;
+    let noise = noise_table::read_file(noise_path)?;
+    let manifest = noise_table::read_manifest_file(manifest_path)?;
     Ok(Written { liberty, tables: noise.tables, manifest })
 }
 
@@ -1125,29 +1126,6 @@ pub fn verify(
         decks: simulator.decks,
         analysis_seconds: simulator.analysis_seconds,
     })
-}
-
-// Stand-in for the readers that noise_table is getting
-mod stub_files {
-    use std::path::Path;
-
-    use crate::error::{Result, at};
-    use crate::fail;
-    use crate::immunity::{ManifestRow, Table};
-
-    pub struct NoiseFile {
-        pub tables: Vec<Table>,
-    }
-
-    pub fn read_file(path: &Path) -> Result<NoiseFile> {
-        let _ = at(path, std::fs::read_to_string(path))?;
-        fail!("{}: immunity tables cannot be read before noise_table has its reader", path.display())
-    }
-
-    pub fn read_manifest_file(path: &Path) -> Result<Vec<ManifestRow>> {
-        let _ = at(path, std::fs::read_to_string(path))?;
-        fail!("{}: the manifest cannot be read before noise_table has its reader", path.display())
-    }
 }
 
 #[cfg(test)]
@@ -1613,6 +1591,71 @@ mod tests {
         );
     }
 
+    /// Timing tables of every arc of sg13g2_dfrbp_1, for the Liberty writer
+    fn timing_tables() -> crate::timing::Tables {
+        let mut values = BTreeMap::new();
+        for (related, outputs, edges, whens) in [
+            ("CLK", vec!["Q", "Q_N"], vec!["rise", "fall"], vec![""]),
+            ("RESET_B", vec!["Q"], vec!["fall"], vec!["CLK", "!CLK"]),
+            ("RESET_B", vec!["Q_N"], vec!["rise"], vec!["CLK", "!CLK"]),
+        ] {
+            for output in outputs {
+                for edge in &edges {
+                    for when in &whens {
+                        for kind in ["delay", "transition"] {
+                            let key = crate::timing::TableKey {
+                                related: related.into(),
+                                output: output.into(),
+                                when: when.to_string(),
+                                edge: edge.to_string(),
+                                kind: kind.into(),
+                            };
+                            values.insert(key, vec![vec![0.1, 0.2], vec![0.3, 0.4]]);
+                        }
+                    }
+                }
+            }
+        }
+        crate::timing::Tables {
+            slews: vec![0.1, 1.0],
+            loads: vec![0.01, 0.1],
+            values,
+            misses: BTreeMap::new(),
+            capacitance: ["CLK", "D", "RESET_B"].iter().map(|p| (p.to_string(), (0.002, 0.003))).collect(),
+            points_simulated: 4,
+            decks: 8,
+            analysis_seconds: 0.0,
+            capacitance_decks: 6,
+            capacitance_seconds: 3.0,
+            centres_checked: 1,
+            rounds: 1,
+        }
+    }
+
+    #[test]
+    fn liberty_writer_output_reads_back() {
+        eprintln!("immunity verify: the Liberty writer's envelopes of every held state read back with no problem");
+        let d = dfrbp();
+        let tables = all_tables();
+        let mut immunity = Vec::new();
+        for pin in ["CLK", "RESET_B"] {
+            for held_high in [false, true] {
+                let states: Vec<&Table> = tables.iter().filter(|t| t.pin == pin && t.held_high == held_high).collect();
+                let table = immunity::envelope(&states).unwrap();
+                immunity.push(crate::liberty::PinImmunity { pin: pin.into(), held_high, table });
+            }
+        }
+        let timing = timing_tables();
+        let model = crate::liberty::CellModel { description: &d, area: 52.6176, tables: &timing, input_voltage: BTreeMap::new(), immunity };
+        let (text, left_out) = crate::liberty::write(&crate::timing::tests::test_header(), &nominal(), &[model], "test");
+        assert!(left_out.is_empty(), "{left_out:?}");
+        let liberty = read_liberty_immunity(&text, "written.lib", &d).unwrap();
+        assert_eq!(liberty.tables.len(), 6);
+        assert_eq!(liberty.groups.iter().filter(|g| g.output == "Q").count(), 3);
+        let refs: Vec<&Table> = tables.iter().collect();
+        assert_eq!(compare_liberty(&d, &liberty, &refs), Vec::<(String, String)>::new());
+    }
+
     fn written(groups: &[String], tables: Vec<Table>, manifest: Vec<ManifestRow>) -> Written {
         Written { liberty: read_liberty_immunity(&library(groups), "t.lib", &dfrbp()).unwrap(), tables, manifest }
     }
@@ -1697,23 +1740,44 @@ mod tests {
     }
 
     #[test]
-    fn missing_or_garbled_files_fail() {
-        eprintln!("immunity verify: a missing or garbled Liberty file, noise table or manifest is an error");
+    fn written_files_read_back_and_bad_files_fail() {
+        eprintln!("immunity verify: files written by the project's writers read back and pass; a missing or garbled file fails");
         let folder = tempfile::tempdir().unwrap();
         let path = |name: &str| folder.path().join(name);
+        let tables = all_tables();
+        let noise = noise_table::write(&[], &tables);
+        let manifest = noise_table::write_manifest(&manifest_of(&tables));
         std::fs::write(path("good.lib"), library(&good_groups())).unwrap();
-        std::fs::write(path("garbled.lib"), "library (t) {").unwrap();
-        std::fs::write(path("garbled.csv"), "cell,corner\nsg13g2_dfrbp_1,nominal,extra\n").unwrap();
+        std::fs::write(path("good.csv"), &noise).unwrap();
+        std::fs::write(path("good.widths.csv"), &manifest).unwrap();
         let d = dfrbp();
-        for (liberty, noise, manifest) in [
-            ("missing.lib", "garbled.csv", "garbled.csv"),
-            ("garbled.lib", "garbled.csv", "garbled.csv"),
-            ("good.lib", "missing.csv", "garbled.csv"),
-            ("good.lib", "garbled.csv", "garbled.csv"),
-            ("good.lib", "garbled.csv", "missing.csv"),
+        let read = read_written(&d, &path("good.lib"), &path("good.csv"), &path("good.widths.csv")).unwrap();
+        assert_eq!(read.tables, tables);
+        let mut fake = Fake::new(model_truth(&tables));
+        assert!(check(&d, &nominal(), &read, &mut fake).unwrap().iter().all(PinCheck::passes));
+
+        // Garbled copies: a cut last line, a wrong header, a height that is not a number
+        let cut = &noise[..noise.len() - 5];
+        std::fs::write(path("cut.csv"), cut).unwrap();
+        std::fs::write(path("header.csv"), noise.replacen("kind,", "sort,", 1)).unwrap();
+        std::fs::write(path("height.csv"), noise.replacen(",0.950000,", ",0.95x,", 1)).unwrap();
+        std::fs::write(path("cut.widths.csv"), &manifest[..manifest.len() - 5]).unwrap();
+        std::fs::write(path("width.widths.csv"), manifest.replacen(",0.12,", ",0.12ns,", 1)).unwrap();
+        std::fs::write(path("garbled.lib"), "library (t) {").unwrap();
+        for (liberty, noise, manifest, says) in [
+            ("missing.lib", "good.csv", "good.widths.csv", "missing.lib: No such file"),
+            ("garbled.lib", "good.csv", "good.widths.csv", "garbled.lib: line 0"),
+            ("good.lib", "missing.csv", "good.widths.csv", "missing.csv: No such file"),
+            ("good.lib", "cut.csv", "good.widths.csv", "cut.csv: last line has no newline"),
+            ("good.lib", "header.csv", "good.widths.csv", "header.csv:1: header is `sort,"),
+            ("good.lib", "height.csv", "good.widths.csv", "height.csv:4: volts `0.95x` is not a finite number"),
+            ("good.lib", "good.csv", "missing.widths.csv", "missing.widths.csv: No such file"),
+            ("good.lib", "good.csv", "cut.widths.csv", "cut.widths.csv: last line has no newline"),
+            ("good.lib", "good.csv", "width.widths.csv", "width.widths.csv:4: width_ns `0.12ns` is not a finite number"),
         ] {
             let err = read_written(&d, &path(liberty), &path(noise), &path(manifest)).unwrap_err();
             eprintln!("immunity verify: {err}");
+            assert!(err.0.contains(says), "{err}");
         }
     }
 
