@@ -1177,6 +1177,7 @@ mod tests {
             levels: case.levels_text(),
             held_high: case.held(),
             stored: case.stored,
+            observed: "Q".into(),
             closed_state: dfrbp().is_data(&case.pin),
             vdd: VDD,
             points,

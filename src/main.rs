@@ -13,11 +13,12 @@ use occornernoise::corner::{self, Corner};
 use occornernoise::error::{Error, Result, at};
 use occornernoise::fail;
 use occornernoise::immunity::{self, Immunity};
+use occornernoise::immunity_verify::{self, VerifiedImmunity};
 use occornernoise::kit::{Kit, Subckt};
 use occornernoise::liberty::{self, CellModel, LeftOut, PinImmunity};
 use occornernoise::noise_table;
 use occornernoise::pool::Runner;
-use occornernoise::report::{self, CornerThresholds, CornerTiming, Provenance};
+use occornernoise::report::{self, CornerImmunity, CornerThresholds, CornerTiming, ImmunityVerdict, Provenance};
 use occornernoise::threshold::{self, Thresholds};
 use occornernoise::timing::{self, Characteriser, Tables};
 use occornernoise::verify::{self, PinCheck, Verified};
@@ -92,6 +93,8 @@ enum Command {
 enum VerifyWhat {
     /// Unity-slope VIL and VIH against a transient ramp of the kit's netlist, within 10 mV
     Thresholds,
+    /// Immunity tables against direct glitch runs of the kit's netlist at widths no search used
+    Immunity,
 }
 
 impl Command {
@@ -101,6 +104,7 @@ impl Command {
             Command::Corners => "corners",
             Command::FirstStage => "first-stage",
             Command::Verify { what: VerifyWhat::Thresholds } => "verify thresholds",
+            Command::Verify { what: VerifyWhat::Immunity } => "verify immunity",
             Command::ThresholdDeck { .. } => "threshold-deck",
             Command::Deck { .. } => "deck",
         }
@@ -288,6 +292,35 @@ impl Session {
             return Err(Error(errors.join("\n")));
         }
         Ok(verified)
+    }
+}
+
+impl Session {
+    /// Verify the immunity tables written under `folder` for every cell at every corner
+    fn verify_immunity(&self, folder: &Path) -> Result<Vec<VerifiedImmunity>> {
+        let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
+        let results: Vec<Result<VerifiedImmunity>> = self.runner.pool.install(|| {
+            jobs.par_iter()
+                .map(|(corner, i)| {
+                    immunity_verify::verify(
+                        &self.cells[*i],
+                        &self.netlists[*i].0,
+                        &self.kit.paths.spice,
+                        corner,
+                        &self.runner,
+                        &library_path(folder, corner),
+                        &noise_path(folder, corner),
+                        &manifest_path(folder, corner),
+                    )
+                    .map_err(|e| Error(format!("immunity verification of {} at {}: {e}", self.cells[*i].name, corner.name)))
+                })
+                .collect()
+        });
+        let (verified, errors): (Vec<_>, Vec<_>) = results.into_iter().partition(|r| r.is_ok());
+        if !errors.is_empty() {
+            return Err(Error(errors.into_iter().filter_map(|e| e.err()).map(|e| e.0).collect::<Vec<_>>().join("\n")));
+        }
+        Ok(verified.into_iter().filter_map(|v| v.ok()).collect())
     }
 }
 
@@ -514,13 +547,27 @@ fn characterise(cli: &Cli) -> Result<()> {
             )));
         }
     };
+    let immune = match session.verify_immunity(&unverified) {
+        Ok(v) => v,
+        Err(e) => {
+            remove_files(&corner_outputs(&unverified, &session.corners))?;
+            return Err(Error(format!(
+                "{e}\nthe libraries and noise tables of this run were removed, as their immunity could not be verified"
+            )));
+        }
+    };
     let checks: Vec<PinCheck> = verified.iter().flat_map(|v| v.checks.iter().cloned()).collect();
+    let immunity_checks: Vec<immunity_verify::PinCheck> = immune.iter().flat_map(|v| v.checks.iter().cloned()).collect();
     let mut left_out: Vec<LeftOut> = Vec::new();
     for c in 0..session.corners.len() {
         let corner = &session.corners[c];
         let missed = Missed {
             thresholds: checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect(),
-            immunity: BTreeSet::new(),
+            immunity: immunity_checks
+                .iter()
+                .filter(|k| k.corner == corner.name && !k.passes())
+                .map(|k| (k.cell.clone(), k.pin.clone()))
+                .collect(),
         };
         left_out.extend(write_corner(&cli.build, &session, c, &results, &missed, &provenance_line)?);
         for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
@@ -531,11 +578,22 @@ fn characterise(cli: &Cli) -> Result<()> {
                 reason: check.reason(),
             });
         }
+        for check in immunity_checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
+            left_out.push(LeftOut {
+                cell: check.cell.clone(),
+                corner: check.corner.clone(),
+                arc: format!("{} noise_immunity", check.pin),
+                reason: check.reason(),
+            });
+        }
         eprintln!("occornernoise: wrote {} and {}", library_path(&cli.build, corner).display(), noise_path(&cli.build, corner).display());
     }
     remove_files(&corner_outputs(&unverified, &session.corners))?;
     for check in &checks {
         print_check(check);
+    }
+    for check in &immunity_checks {
+        print_immunity_check(check);
     }
 
     // Report
@@ -564,7 +622,34 @@ fn characterise(cli: &Cli) -> Result<()> {
         cache_hits: runner.hits.load(Ordering::Relaxed),
     };
     let corner_refs: Vec<&Corner> = session.corners.iter().collect();
-    let text = report::write(&corner_refs, &session.kit.card, &timing_rows, &threshold_rows, &checks, &[], &[], &left_out, &provenance);
+    let mut immunity_rows = Vec::new();
+    for r in &results {
+        let (corner, cell) = (&session.corners[r.corner], &session.cells[r.cell].name);
+        let v = immune
+            .iter()
+            .find(|v| &v.cell == cell && v.corner == corner.name)
+            .ok_or_else(|| Error(format!("{cell} at {}: immunity not verified", corner.name)))?;
+        immunity_rows.push(CornerImmunity {
+            corner,
+            cell,
+            immunity: &r.immunity,
+            check_runs: v.runs,
+            check_decks: v.decks,
+            check_seconds: v.analysis_seconds,
+        });
+    }
+    let verdicts: Vec<ImmunityVerdict> = immunity_checks.iter().map(immunity_verdict).collect();
+    let text = report::write(
+        &corner_refs,
+        &session.kit.card,
+        &timing_rows,
+        &threshold_rows,
+        &checks,
+        &immunity_rows,
+        &verdicts,
+        &left_out,
+        &provenance,
+    );
     let [report_path, misses_path] = report_paths(cli);
     write_through_temporary(&report_path, &text)?;
     write_through_temporary(&misses_path, &report::misses_list(&left_out))?;
@@ -592,6 +677,55 @@ fn print_check(check: &PinCheck) {
         check.compared.len(),
         if check.passes() { "pass".to_string() } else { format!("MISS: {}", check.reason()) }
     );
+}
+
+fn immunity_verdict(check: &immunity_verify::PinCheck) -> ImmunityVerdict {
+    let summary = if check.passes() {
+        let compared = check.brackets.len();
+        if compared == 0 { "no table to check".to_string() } else { format!("{compared} bracket runs as expected") }
+    } else {
+        check.reason()
+    };
+    ImmunityVerdict { cell: check.cell.clone(), corner: check.corner.clone(), pin: check.pin.clone(), passes: check.passes(), summary }
+}
+
+fn print_immunity_check(check: &immunity_verify::PinCheck) {
+    let verdict = immunity_verdict(check);
+    println!(
+        "immunity check {} {} {}: {}: {}",
+        check.cell,
+        check.corner,
+        check.pin,
+        if verdict.passes { "pass" } else { "MISS" },
+        verdict.summary
+    );
+}
+
+/// Verify the immunity already written under --build, and fail on any miss
+fn verify_written_immunity(cli: &Cli) -> Result<()> {
+    prepare_folder(&cli.build)?;
+    let [_, misses_path] = report_paths(cli);
+    let misses = at(&misses_path, fs::read_to_string(&misses_path))?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let corners = selected_corners(&kit, cli)?;
+    let session = Session::open(cli, kit, corners)?;
+    let checks: Vec<immunity_verify::PinCheck> = session.verify_immunity(&cli.build)?.into_iter().flat_map(|v| v.checks).collect();
+    let mut failed = 0;
+    for check in &checks {
+        print_immunity_check(check);
+        if !check.passes() {
+            failed += 1;
+            let key = format!("{}/{}/{}/noise_immunity", check.cell, check.corner, check.pin);
+            if let Some(line) = misses.lines().find(|l| l.split_whitespace().next() == Some(key.as_str())) {
+                println!("  left out by the run that wrote it: {}", line.trim_start_matches(&key).trim());
+            }
+        }
+    }
+    if failed > 0 {
+        fail!("immunity verification failed for {failed} of {} pins", checks.len());
+    }
+    println!("immunity verification passed for {} pins", checks.len());
+    Ok(())
 }
 
 /// Verify the thresholds already written under --build, and fail on any miss
@@ -684,6 +818,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Corners => print_corners(&cli),
         Command::FirstStage => print_first_stage(&cli),
         Command::Verify { what: VerifyWhat::Thresholds } => verify_written(&cli),
+        Command::Verify { what: VerifyWhat::Immunity } => verify_written_immunity(&cli),
         Command::Deck { slew, load } => print_deck(&cli, *slew, *load),
         Command::ThresholdDeck { pin, state, held, levels } => print_threshold_deck(&cli, pin, state, *held, levels),
     }
