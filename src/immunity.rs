@@ -1,5 +1,5 @@
 // Noise immunity
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 
 use crate::cell::{Case, Description};
@@ -264,6 +264,13 @@ pub fn envelope(tables: &[&Table]) -> Result<Vec<(f64, f64)>> {
     widths.sort_by(f64::total_cmp);
     widths.dedup_by(|a, b| (*a - *b).abs() < WIDTH_QUANTUM_NS / 2.0);
     Ok(widths.into_iter().map(|w| (w, tables.iter().map(|t| t.height_at(w)).fold(f64::INFINITY, f64::min))).collect())
+}
+
+/// Tables of the pins (cell, pin) that are not left out. One missed table of a pin takes out the
+/// tables of every held state of that pin, because the envelope over the rest would lie above its
+/// lowest immunity.
+pub fn without_pins(tables: &[Table], left_out: &BTreeSet<(String, String)>) -> Vec<Table> {
+    tables.iter().filter(|t| !left_out.contains(&(t.cell.clone(), t.pin.clone()))).cloned().collect()
 }
 
 /// What a search did at a width, for the manifest
@@ -1322,6 +1329,23 @@ mod tests {
         low.held_high = false;
         assert!(envelope(&[&a, &low]).is_err());
         assert!(envelope(&[]).is_err());
+    }
+
+    #[test]
+    fn one_missed_state_takes_out_every_table_of_its_pin() {
+        eprintln!("immunity: RESET_B misses in clk0_q1 only, and its clk1_q1 and reset tables go too, while CLK stays");
+        let mut reset_low = table(vec![point(2.0, 0.6, Flag::Measured)], true, "clk1_q1");
+        reset_low.points[0].height_v = 0.63;
+        let mut reset_high = table(vec![point(2.0, 1.2, Flag::NoFlip)], false, "reset");
+        reset_high.stored = false;
+        let mut clock = table(vec![point(2.0, 0.61, Flag::Measured)], true, "clk1_q1");
+        clock.pin = "CLK".into();
+        let tables = vec![table(vec![point(2.0, 0.62, Flag::Measured)], true, "clk0_q1"), reset_low, reset_high, clock];
+        let missed: BTreeSet<(String, String)> = [("sg13g2_dfrbp_1".to_string(), "RESET_B".to_string())].into();
+        let kept = without_pins(&tables, &missed);
+        assert_eq!(kept.len(), 1);
+        assert_eq!(kept[0].pin, "CLK");
+        assert_eq!(without_pins(&tables, &BTreeSet::new()).len(), 4);
     }
 
     #[test]

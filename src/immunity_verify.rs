@@ -704,6 +704,12 @@ impl PinCheck {
     }
 }
 
+/// Pins (cell, pin) of one corner whose immunity must be left out: every pin with a check that
+/// does not pass, whichever of its held states missed
+pub fn left_out_pins(checks: &[PinCheck], corner: &str) -> std::collections::BTreeSet<(String, String)> {
+    checks.iter().filter(|k| k.corner == corner && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect()
+}
+
 /// Pin verdicts of one cell at one corner, with the cost of the runs
 #[derive(Debug, Clone)]
 pub struct VerifiedImmunity {
@@ -1284,6 +1290,38 @@ mod tests {
     /// Truth that differs from another at one width
     fn bumped(base: impl Fn(&Glitch) -> f64 + 'static, width_ns: f64, to: impl Fn(f64) -> f64 + 'static) -> impl Fn(&Glitch) -> f64 {
         move |g: &Glitch| if (g.width_ns - width_ns).abs() < 1e-12 { to(base(g)) } else { base(g) }
+    }
+
+    #[test]
+    fn a_pin_with_one_missed_table_is_left_out_whole() {
+        eprintln!("immunity check: one miss in one held state of RESET_B leaves the pin out at its corner only");
+        let mut reset = PinCheck::new("sg13g2_dfrbp_1", "nominal", "RESET_B");
+        reset.misses.push(Miss {
+            pin: "RESET_B".into(),
+            table: "RESET_B clk0_q1 CLK=0 D=0 RESET_B=1 glitch down".into(),
+            width_ns: 0.1533,
+            model_v: 0.6872,
+            reference_v: 0.9012,
+            runs: 14,
+        });
+        reset.brackets.push(Bracket {
+            pin: "RESET_B".into(),
+            table: "RESET_B clk0_q1 CLK=0 D=0 RESET_B=1 glitch down".into(),
+            kind: Kind::Above,
+            width_ns: 0.1533,
+            height_v: 0.7216,
+            model_v: 0.6872,
+            expected: Outcome::Flipped,
+            got: Some(Outcome::Held),
+        });
+        assert!(!reset.passes());
+        let clock = PinCheck::new("sg13g2_dfrbp_1", "nominal", "CLK");
+        let elsewhere = PinCheck { corner: "fast".into(), ..reset.clone() };
+        let checks = vec![clock, reset, elsewhere];
+        let nominal = left_out_pins(&checks, "nominal");
+        assert_eq!(nominal.into_iter().collect::<Vec<_>>(), [("sg13g2_dfrbp_1".to_string(), "RESET_B".to_string())]);
+        assert_eq!(left_out_pins(&checks, "fast").len(), 1);
+        assert!(left_out_pins(&checks, "slow").is_empty());
     }
 
     #[test]

@@ -418,8 +418,7 @@ fn write_corner(
         let kept = |pin: &str| !missed.thresholds.contains(&(cell.name.clone(), pin.to_string()));
         let input_voltage = r.thresholds.pins.iter().filter(|(p, _)| kept(p)).map(|(p, v)| (p.clone(), *v)).collect();
         rows.extend(r.thresholds.rows.iter().filter(|row| kept(&row.pin)).cloned());
-        let immune: Vec<immunity::Table> =
-            r.immunity.tables.iter().filter(|t| !missed.immunity.contains(&(cell.name.clone(), t.pin.clone()))).cloned().collect();
+        let immune = immunity::without_pins(&r.immunity.tables, &missed.immunity);
         tables.extend(immune.iter().cloned());
         manifest.extend(r.immunity.manifest.iter().cloned());
         let immunity = pin_immunity(&immune)?;
@@ -563,11 +562,7 @@ fn characterise(cli: &Cli) -> Result<()> {
         let corner = &session.corners[c];
         let missed = Missed {
             thresholds: checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect(),
-            immunity: immunity_checks
-                .iter()
-                .filter(|k| k.corner == corner.name && !k.passes())
-                .map(|k| (k.cell.clone(), k.pin.clone()))
-                .collect(),
+            immunity: immunity_verify::left_out_pins(&immunity_checks, &corner.name),
         };
         left_out.extend(write_corner(&cli.build, &session, c, &results, &missed, &provenance_line)?);
         for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
