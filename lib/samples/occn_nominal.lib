@@ -1,6 +1,6 @@
 /* occn_nominal: written by occornernoise from its own ngspice runs of the IHP SG13G2 kit netlists.
    Corner nominal: process section mos_tt, 1.2 V (1 x nominal), 25 C.
-   Regenerate with: occornernoise --corner nominal. Run: commit 781e7b0, 2026-12-21 08:25 UTC. Simulator: ngspice-45 : Circuit level simulation program. */
+   Regenerate with: occornernoise --corner nominal. Run: commit b8d40b9, 2026-12-21 12:40 UTC. Simulator: ngspice-45 : Circuit level simulation program. */
 library (occn_nominal) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -52,6 +52,10 @@ library (occn_nominal) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0048, 0.0106, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  noise_lut_template (occn_noise_width) {
+    variable_1 : input_noise_width;
+    index_1 ("0.06, 0.12, 0.25, 0.5, 1, 2");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -130,6 +134,14 @@ library (occn_nominal) {
             "0.01492, 0.025111, 0.04117, 0.078026, 0.12396, 0.200714, 0.329066, 0.542741, 0.898533" \
           );
         }
+        noise_immunity_low (occn_noise_width) {
+          index_1 ("0.06, 0.0655, 0.0887, 0.1088, 0.12, 0.1442, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
+          values ("1.2, 1.194727, 1.000048, 0.927898, 0.887695, 0.843492, 0.790521, 0.723633, 0.694253, 0.652734, 0.62168, 0.609961");
+        }
+        noise_immunity_high (occn_noise_width) {
+          index_1 ("0.06, 0.1088, 0.12, 0.13, 0.1442, 0.1531, 0.1732, 0.1803, 0.25, 0.3536, 0.5, 1, 2");
+          values ("1.2, 1.190625, 1.089258, 1.036363, 0.961252, 0.935113, 0.876081, 0.865996, 0.766992, 0.699985, 0.655664, 0.614648, 0.6");
+        }
       }
       timing () {
         related_pin : "RESET_B";
@@ -162,6 +174,14 @@ library (occn_nominal) {
             "0.015205, 0.025289, 0.041313, 0.078347, 0.124018, 0.200634, 0.32941, 0.542457, 0.898496" \
           );
         }
+        noise_immunity_low (occn_noise_width) {
+          index_1 ("0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1.2, 1.2, 1.2, 1.2, 1.2");
+        }
+        noise_immunity_high (occn_noise_width) {
+          index_1 ("0.06, 0.0896, 0.0977, 0.12, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
+          values ("1.2, 1.198828, 1.147464, 1.006055, 0.865075, 0.778711, 0.719376, 0.679688, 0.636914, 0.61875");
+        }
       }
       timing () {
         related_pin : "RESET_B";
@@ -193,6 +213,14 @@ library (occn_nominal) {
             "0.017544, 0.027139, 0.042586, 0.078819, 0.124683, 0.200973, 0.329939, 0.542632, 0.898354", \
             "0.017649, 0.027169, 0.042711, 0.078879, 0.124419, 0.201199, 0.329809, 0.542854, 0.89826" \
           );
+        }
+        noise_immunity_low (occn_noise_width) {
+          index_1 ("0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1.2, 1.2, 1.2, 1.2, 1.2");
+        }
+        noise_immunity_high (occn_noise_width) {
+          index_1 ("0.06, 0.0896, 0.0977, 0.12, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
+          values ("1.2, 1.198828, 1.147464, 1.006055, 0.865075, 0.778711, 0.719376, 0.679688, 0.636914, 0.61875");
         }
       }
     }
