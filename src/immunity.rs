@@ -905,7 +905,9 @@ impl CaseSearch {
     /// table is full. Returns whether a probe is open.
     fn open_probes(&mut self) -> bool {
         let points: Vec<(f64, f64, f64)> = self.table_bisections().iter().map(|b| (b.width_ns, b.lo, b.hi)).collect();
-        let mut count = points.len();
+        // The flagged widths below the knee count toward the table's size
+        let below = self.knee.map_or(0, |knee| WIDTHS_NS.iter().filter(|w| width_key(**w) < width_key(knee)).count());
+        let mut count = points.len() + below;
         let mut started = false;
         for pair in points.windows(2) {
             let ((wa, lo_a, hi_a), (wb, lo_b, _)) = (pair[0], pair[1]);

@@ -534,8 +534,9 @@ fn characterise(cli: &Cli) -> Result<()> {
     let provenance_line =
         format!("Regenerate with: occornernoise --corner {{corner}}. Run: {label}. Simulator: {}.", runner.ngspice_version);
     let nothing = Missed::default();
+    let mut unverified_left_out = Vec::new();
     for c in 0..session.corners.len() {
-        write_corner(&unverified, &session, c, &results, &nothing, &provenance_line)?;
+        unverified_left_out.extend(write_corner(&unverified, &session, c, &results, &nothing, &provenance_line)?);
     }
     let verified = match session.verify_thresholds(&unverified) {
         Ok(v) => v,
@@ -574,12 +575,15 @@ fn characterise(cli: &Cli) -> Result<()> {
             });
         }
         for check in immunity_checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
-            left_out.push(LeftOut {
-                cell: check.cell.clone(),
-                corner: check.corner.clone(),
-                arc: format!("{} noise_immunity", check.pin),
-                reason: check.reason(),
-            });
+            // A pin whose Liberty immunity the writer left out for a timing miss has no Liberty
+            // groups to verify, so the writer's reason comes first
+            let arc = format!("{} noise_immunity", check.pin);
+            let cause = unverified_left_out.iter().find(|l| l.cell == check.cell && l.corner == check.corner && l.arc == arc);
+            let reason = match cause {
+                Some(cause) => format!("{}; {}", cause.reason, check.reason()),
+                None => check.reason(),
+            };
+            left_out.push(LeftOut { cell: check.cell.clone(), corner: check.corner.clone(), arc, reason });
         }
         eprintln!("occornernoise: wrote {} and {}", library_path(&cli.build, corner).display(), noise_path(&cli.build, corner).display());
     }
