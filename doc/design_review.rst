@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1 and T2 come from a third review, of the timing cost, that was made from measured runs.
+The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - R4
      - The width-times-1000 fault makes verification simulate microseconds at a 20 ps step, and a time-out is no catch.
      - High
-     - The deck generator refuses a transient of more than 200,000 maximum steps. The manifest check of written widths comes with the immunity tables.
-     - ``deck::tests::step_guard_just_past_the_limit``. The manifest check is not built yet (``part/immunity``).
+     - The deck generator refuses a transient of more than 200,000 maximum steps. Before any run, the immunity verification compares every width of every noise-table table with the manifest of its own case (``immunity::check_widths``), and every Liberty width with the manifest of its pin and direction. A width that no search used fails the pin with a message that names the table, and no glitch of that cell and corner is run.
+     - ``deck::tests::step_guard_just_past_the_limit``, ``immunity::tests::widths_outside_the_manifest_fail_naming_the_table``, ``immunity_verify::tests::width_outside_the_manifest_fails_before_any_deck`` (widths off by 1000 in a noise-table table and in a Liberty index fail with no deck made), and the ``width_times_1000`` fault in ``tests/faults/``.
    * - R5
      - The highest VIH named burn-in as the worst high-side corner, although its margin is the largest.
      - Medium
@@ -40,8 +40,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - R6
      - Immunity verification asked for a flip at the supply below the knee, where none can happen, and dropped every table that flips.
      - High
-     - A knee search at full height, and single no-flip runs for intervals with a flagged end.
-     - Not built yet (``part/immunity``).
+     - A search on width at full height finds the knee of every case that flips, and the widths below it are flagged as no flip up to the supply. The verification checks an interval with a flagged end with one run at the supply, which must not flip, and the knee with full-height runs at 1.05 times its width, which must flip, and at its width divided by 1.05, which must not.
+     - ``immunity::tests::knee_of_a_case_that_flips_only_at_the_widest_width``, ``immunity_verify::tests::flagged_interval_that_flips_at_the_supply``, ``knee_that_flips_short_of_its_width`` and ``whole_cell_passes_against_its_model``, and ``immunity_verify::full_height_glitches_on_clk_and_reset_b``, which expects CLK at nominal to hold a full-height glitch of 0.03 ns and to flip at 2 ns. In the run of commit 26e41d3 on 2026-12-21, every CLK and RESET_B table of sg13g2_dfrbp_1 passed at all five corners, with the intervals below the knee and the knee check.
    * - R7
      - The CI sample was undercounted and could run past an hour.
      - High
@@ -65,8 +65,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - S1
      - A latch's D pin is only simulated with the latch closed, so its immunity table holds the supply and Liberty calls D immune, while an open latch passes the glitch and may store it.
      - High
-     - No immunity is written for a data pin from closed states. It is left out of Liberty until it is measured with the latch open and closing on the glitch, or for a flip-flop across the capturing clock edge.
-     - The study in ``studies/latch-d-glitch`` (a 1.0 V, 1 ns glitch on D of sg13g2_dlhq_1 at nominal reaches Q at 1.30 V with the latch open, and moves it by 20 uV with it closed). The rule is not built yet (``case/data-pin-immunity``).
+     - A data pin's tables from closed states go into the noise table only, as ``closed_state_immunity`` rows, and never into Liberty. Its Liberty immunity waits for runs with the latch closing on the glitch, or for a flip-flop across the capturing clock edge.
+     - The study in ``studies/latch-d-glitch`` (a 1.0 V, 1 ns glitch on D of sg13g2_dlhq_1 at nominal reaches Q at 1.30 V with the latch open, and moves it by 20 uV with it closed). ``noise_table::tests::rows_and_tables_round_trip`` writes a closed-state row of D and reads it back, ``immunity_verify::tests::liberty_faults_fail_with_a_clear_message`` refuses a Liberty table of D because no noise-table state stands behind it, and ``liberty::tests::a_pin_without_a_group_of_the_observed_output_is_listed`` leaves out and lists an immunity given for D. ``immunity::every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_groups`` finds no Liberty immunity of D in the written libraries. The Liberty immunity of D stands on ``signoff/pending`` (``case/data-pin-immunity``).
    * - S2
      - CI signs off only the sample cell, so another cell could ship with a failing model.
      - High
@@ -75,8 +75,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - S3
      - Leaving out one state's table raises the immunity that Liberty gives for the pin, and leaving out one delay table leaves an arc with one edge only.
      - High
-     - When one delay or transition table of an arc misses, the whole arc is left out and listed. For noise data, all of a pin's data of that kind is left out when one state's table misses.
-     - ``liberty::tests::one_missing_table_drops_the_whole_arc``. The noise part is not built yet (``case/noise-envelope``).
+     - When one delay or transition table of an arc misses, the whole arc is left out and listed. For noise data, all of a pin's data of that kind is left out when one state's table misses. A pin whose immunity misses in one held state loses every immunity table of every held state, in the Liberty file and in the noise table, and is listed.
+     - ``liberty::tests::one_missing_table_drops_the_whole_arc``, ``immunity::tests::one_missed_state_takes_out_every_table_of_its_pin`` and ``immunity_verify::tests::a_pin_with_one_missed_table_is_left_out_whole``.
    * - T1
      - CI cannot take every cell at every corner. Refinement still needed 142 to 147 decks a corner, so sg13g2_dfrbp_1 with its noise data alone needs about 32 minutes of two workers, and six cells at five corners came to 61 to 80 minutes before the build, the tests and signoff. The budget also left out the fault builds.
      - High
@@ -87,3 +87,8 @@ The design review of the architecture found the cases below. Each row gives the 
      - Medium
      - The settings are chosen on delays and transitions: reltol 1e-3, trtol 0.2, a charge tolerance of 0.1 V on the load (1e-16 C at 1 fF), a 50 ps maximum step, and ``.option autostop`` in the arc decks. Against fixed-step runs at nominal, every delay and transition came within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF, and 0.58 ps at 2.5074 ns and 0.3 pF, at most 0.77 of the bound. trtol 0.5 with a fixed 1e-16 C missed a transition at 23.4 fF by 0.67 ps (0.86 %), and a 200 ps maximum step missed one at 0.3 pF by 5.8 ps (1.29 of the bound), so neither was taken.
      - ``timing_decks::step_settings_hold_delays_and_transitions``, which holds one light and one heavy point within 0.5 % or 0.5 ps of a reference whose step, halved, moves no figure by more than 0.05 ps, and the study in ``studies/step-settings`` (run with the tool of 781e7b0 on 2026-12-21), which adds a middle point and the settings that were not taken.
+   * - T4
+     - RESET_B immunity at nominal with Q = 1 is 1.008 V with CLK low and 1.102 V with CLK high at 0.12 ns. If the ``when !CLK`` clear group were left out for a timing miss, the remaining group would give 94 mV too much, and nothing would be listed.
+     - High
+     - Every timing group that holds a pin's immunity holds the envelope over all held states of the pin, not only those that its ``when`` covers. A group of the pin that is left out for a timing miss takes the pin's Liberty immunity out of every group, and the pin is listed as ``<pin> noise_immunity``.
+     - ``liberty::tests::envelope_is_written_whatever_the_order_of_the_states`` (the two RESET_B tables in both orders) and ``a_left_out_clear_group_takes_out_the_pin_noise_tables`` (either clear group left out), and ``a_left_out_clock_arc_takes_out_clock_noise_tables`` for CLK.

@@ -2,7 +2,7 @@
 
 OcCornerNoise characterises the storage cells of the IHP SG13G2 standard-cell library with ngspice, at the same PVT corners for timing and for static noise analysis. For each corner it writes one Liberty file in which the cells' CK-to-Q timing tables stand next to their noise data, so that a noise analysis never reads its aggressor slews and drive strengths from another PVT than its thresholds. The corners follow Table 1 of the single-PVT static noise analysis paper, with the kit's own typical PVT added.
 
-This release characterises sg13g2_dfrbp_1 at the five corners: its timing, and the unity-slope VIL and VIH of every input, held to a second simulation. The noise-immunity tables and the other storage cells are not built yet. `signoff/pending` lists every part that is still open.
+This release characterises sg13g2_dfrbp_1 at the five corners: its timing, the unity-slope VIL and VIH of every input, and the noise-immunity tables of every input. Every noise figure is held to a second simulation. The other storage cells are not built yet, and `signoff/pending` lists every part that is still open.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv`, `build/report/report.md` and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
+The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv` with its width manifest `build/noise/<corner>.widths.csv`, `build/report/report.md` and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables, manifests and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds and immunity have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
 
 Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and compiled models (`libs.tech/ngspice/osdi`), the ngspice binary and its version line, and the version of the output reader. An output is cached only after its reader accepted it, and it must name its own deck on its `Circuit:` line. A second run therefore only simulates what changed. Each ngspice run has a folder of its own under `build/runs`, and it is stopped with the tool.
 
@@ -26,8 +26,9 @@ Other subcommands help you look inside:
 | `occornernoise deck --corner nominal --slew 0.3294 --load 0.039` | the timing decks of one slew and load |
 | `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
 | `occornernoise verify thresholds` | each pin's written thresholds under `build/` against new reference ramps, and fails on any miss |
+| `occornernoise verify immunity` | each pin's written immunity tables under `build/` against the width manifest and then against direct glitch runs, and fails on any miss |
 
-`--cell`, `--corner`, `--build`, `--workers` (1 or 2) and `--ngspice` narrow or move a run of `characterise` (the default) and of `verify thresholds`. The other subcommands refuse the options that they do not read: `deck` and `threshold-deck` take `--cell` and `--corner`, `first-stage` takes `--cell`, and `corners` takes neither. Every subcommand takes `--kit` and `--pdk-root`, and a repeated `--cell` or `--corner` is refused.
+`--cell`, `--corner`, `--build`, `--workers` (1 or 2) and `--ngspice` narrow or move a run of `characterise` (the default), `verify thresholds` and `verify immunity`. The other subcommands refuse the options that they do not read: `deck` and `threshold-deck` take `--cell` and `--corner`, `first-stage` takes `--cell`, and `corners` takes neither. Every subcommand takes `--kit` and `--pdk-root`, and a repeated `--cell` or `--corner` is refused.
 
 ## Corners
 
@@ -70,12 +71,85 @@ Each case is one DC sweep of the pin from its held level to the other rail in 1 
 
 Every written figure is then verified. The verification reads the written Liberty file and noise table back, builds its own decks that include the kit's SPICE file itself, brings the cell into each held state through the set-up sequence of its description, and ramps the pin across the supply in 200 ns. The gain is taken from differences of the first-stage nodes printed at every 2 mV of the ramp. Each written VIL and VIH must lie within 10 mV of the ramp's figure for the same case and node, and the Liberty figures within 10 mV of the ramps' lowest VIL and highest VIH. A pin that misses is left out of the Liberty file and the noise table at that corner and listed in `build/report/misses.txt` with its measured error. The report gives each pin's worst corner for the low-side margin (VIL) and the high-side margin (the corner's supply less VIH), in volts and as a share of the supply.
 
+## How the immunity is made
+
+The immunity of an input pin in a held state is the highest glitch that leaves the stored value unchanged, as a function of the glitch width. The cases are those of the thresholds, taken by the same rule, and each case has a table of its own. The glitch starts from the pin's held level and goes toward the other rail. sg13g2_dfrbp_1 has 17 cases at each corner. Six of them flip: the four CLK cases, and RESET_B held high with Q = 1 at either clock level. The other 11 (the eight D cases and the other three RESET_B cases) hold at full height and 2 ns, and so at every narrower width.
+
+The glitch is a trapezoid whose width is taken at half height and whose edges each last a quarter of the width. After the glitch the run settles for 2 ns plus twice the width, and then the observed output (Q) is read. The state has flipped when the output has passed half the swing on the other side of its stored value. An output that ends between 10 % and 90 % of the supply is run again with a settle time four times as long, and a second such end is an error.
+
+Each case starts with one run at full height (the supply) and 2 ns. A case that holds there is recorded as no flip up to the supply at 0.06, 0.12, 0.25, 0.5, 1 and 2 ns, flagged `no_flip`, and needs no other run. For a case that flips, a search at full height finds the knee, the narrowest width that flips. It bisects the ladder 0.03, 0.06, 0.12, 0.25, 0.5, 1 and 2 ns, and then splits the interval between the widest width that held and the narrowest that flipped at its geometric midpoint, until the two lie within a ratio of 1.02. A case that already flips at 0.03 ns has its knee there. The height is then bisected between 0 and the supply at the knee and at each of 0.06, 0.12, 0.25, 0.5, 1 and 2 ns above it, to 1 mV. A bisection that is still wider than 1 mV after 12 rounds is an error. Widths of that list below the knee hold the supply, flagged `below_knee`.
+
+The table is then refined where it bends. The tolerance of a height is 5 % of it or 15 mV, whichever is larger. Where two neighbouring heights differ by more than the tolerance, a probe is bisected at the geometric midpoint of their widths, bracketed by the two heights because the curve falls with width. The probe joins the table when linear interpolation between its neighbours misses it by more than half the tolerance, and otherwise the interval passes. Refinement stops when every interval passes or the table holds 16 bisected widths. Every width is rounded to 0.1 ps, so that the files read back exactly what the searches used.
+
+The open searches of every case of a cell and corner run together, one round at a time, and searches that have not finished after 120 rounds are an error. Each glitch drives an instance of the kit's subcircuit of its own, with input sources of its own at the case's levels. `.ic` holds every storage node at its level while ngspice finds the operating point. At 0.2 ns, when the glitch starts, every output and storage node must lie within 10 % of the supply from its rail, and a node that does not is an error that names it. A round's glitches are sorted by the length of their runs, and a deck takes at most 8 of them, with its longest run at most 1.5 times its shortest. The maximum time step is a tenth of the narrowest glitch of the deck and at most 50 ps, with `reltol=1e-3` and `trtol=1`. `tests/immunity.rs` bisects one point again with a maximum step ten times finer and requires the two heights to agree within 1 %.
+
+### Noise table and manifest
+
+Immunity rows share the noise table's header with the threshold rows, and the `kind` column tells them apart: `threshold`, `immunity`, or `closed_state_immunity` for the tables of a data pin (D). Each row holds one width of one table. `crossing` and `min_gain` are empty on an immunity row, and the other columns hold:
+
+| Column | Immunity row |
+|---|---|
+| `direction` | the glitch direction, `up` from a pin held low and `down` from a pin held high |
+| `node` | the observed output and its stored value (`Q=1`) |
+| `figure` | the Liberty group of the held level, `noise_immunity_low` or `noise_immunity_high` |
+| `volts` | the highest glitch that holds (V), or the supply where the flag says that nothing up to it flips |
+| `width_ns` | the glitch width at half height (ns) |
+| `supply` | the corner's supply (V) |
+| `flag` | `measured`, `knee`, `below_knee` or `no_flip` |
+| `runs` | the ngspice instance-runs at that width |
+| `run` | the first 12 characters of the cache key of the run that settled the point |
+
+The manifest `build/noise/<corner>.widths.csv` lists every width that the search of each case used, with the case's state, levels and direction and the width's `use`:
+
+| `use` | Width |
+|---|---|
+| `full_height` | run at the supply, in the first run or the knee search |
+| `bisection` | bisected on height, at the knee or a width of the list above it |
+| `refinement` | a probe, whether it joined the table or not |
+| `inferred` | a width below the knee or of a case that never flips, settled by the full-height runs without a run of its own |
+
+### Liberty
+
+The library declares `noise_lut_template (occn_noise_width)` on `input_noise_width`, and each table carries its own widths. The immunity of a pin held low is written as `noise_immunity_low`, and that of a pin held high as `noise_immunity_high`. The tables go into every timing group of Q whose related pin is the glitched pin, which for sg13g2_dfrbp_1 are the CLK `rising_edge` group and both RESET_B `clear` groups. Q_N holds none. Every such group holds the envelope over all held states of the pin at that level, not only those that its `when` covers. The envelope takes the lowest height at every width of any state's table. Each state's table is linear between its widths, so the envelope lies at or below every state between the widths as well. D gets no immunity in Liberty. Its tables come from closed states only, and a glitch that a closed flip-flop ignores may still be captured at a clock edge, so D appears in the noise table only, as `closed_state_immunity` rows. Its Liberty immunity stands on `signoff/pending` (`case/data-pin-immunity`).
+
+A pin whose immunity misses its verification in one table loses every immunity table of every held state, in both files, because the envelope over the remaining states could lie above its lowest immunity. A timing group of the pin that is left out for a timing miss takes the pin's immunity out of Liberty. The verification in the same run then finds the pin's noise tables with nothing written in Liberty, so the pin is left out of the noise table as well. Each left-out pin is listed in `build/report/misses.txt` under `<cell>/<corner>/<pin>/noise_immunity` with its reason.
+
+### Verification
+
+Every written table is verified from the written Liberty file, noise table and manifest, in the same run and with `occornernoise verify immunity`. The first check needs no simulation. Every width of a noise-table table must stand in the manifest for the same case, and every Liberty width in the manifest for some held state of the pin in the same direction. A width that does not is a miss that names the table, and no glitch of that cell and corner is run. The Liberty tables are then compared with the envelope of the noise tables (heights within 2 uV, as printed with six decimals), every timing group of a pin must hold the same tables, and the noise table must hold exactly one table for each case.
+
+The glitch runs then check each table between its widths and at its knee. The model height at a width is the table's height there, linear in width as a Liberty reader takes it.
+
+| Where | Height | Expected |
+|---|---|---|
+| one third of the way across each interval in log width | the model height less the tolerance | no flip |
+| the same width | the model height plus the tolerance, at most the supply | flip |
+| an interval with a flagged end (`below_knee` or `no_flip`), at the same place | the supply, one run only | no flip |
+| 1.05 times the knee | the supply | flip |
+| the knee divided by 1.05 | the supply | no flip |
+
+Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The decks come from code of their own and include the kit's SPICE file itself. Each instance reaches its held state through the set-up sequence of the cell description and then the case's levels. Its inputs start at 0, each change is a 50 ps edge followed by 1 ns of settling, and the glitch comes 2 ns after the last change. The output must lie within 10 % of its rail when the glitch starts. A deck takes at most 8 glitches, the widest at most twice the narrowest, with a maximum step of a tenth of the narrowest glitch. An unresolved end is run again as in the search.
+
+`occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
+
+A run of commit 26e41d3 on 2026-12-21 gave the figures below. Every pin passed its check at every corner.
+
+| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check analysis (s) |
+|---|---|---|---|---|---|
+| slow | 739 | 119 | 137 | 150 | 68 |
+| typical | 783 | 126 | 120 | 158 | 72 |
+| fast | 853 | 122 | 209 | 163 | 94 |
+| burnin | 921 | 143 | 200 | 171 | 113 |
+| nominal | 838 | 129 | 134 | 162 | 84 |
+
+At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there. The point that `tests/immunity.rs` holds to the finer step, RESET_B with CLK high at 0.25 ns, came to 864.8 mV against 868.9 mV with the finer step (0.47 %).
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `threshold`, `verify`, `liberty`, `noise_table`, `report` |
-| `templates/` | the timing, threshold sweep and threshold verification deck templates |
+| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `threshold`, `verify`, `immunity`, `immunity_verify`, `liberty`, `noise_table`, `report` |
+| `templates/` | the deck templates for timing, the threshold sweep and its verification, and the glitch runs of the immunity search (`immunity.sp`) and its verification (`verify_immunity.sp`) |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |
 | `lib/samples/occn_nominal.lib` | the nominal library, committed as written by the run that its header names |
@@ -94,11 +168,20 @@ signoff run signoff/occn.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason. CI runs `signoff run` whole on what it has just built.
 
-signoff does not simulate the noise data. The project's own threshold verification stands for it, and two planted faults in `tests/faults/` show that it catches what it should: VIL and VIH exchanged in the writers, and XN0 of sg13g2_dfrbp_1 (the D-gated NMOS of its input stage) at twice its length in the netlist extract of the threshold decks. signoff's `faults` check applies each patch to a copy of the project, reruns sg13g2_dfrbp_1 at the nominal corner from the copied cache, and expects `occornernoise verify thresholds` to fail. The study in `studies/xn0-length` shows that the longer XN0 moves both D thresholds by more than 10 mV at every corner.
+signoff does not simulate the noise data. The project's own threshold and immunity verification stand for it, and four planted faults in `tests/faults/` show that they catch what they should:
+
+| Fault | Patched code | Caught by |
+|---|---|---|
+| `vil_vih_swapped` | VIL and VIH exchanged in the writers | `verify thresholds` |
+| `xn0_length_doubled` | XN0 of sg13g2_dfrbp_1 (the D-gated NMOS of its input stage) at twice its length in the netlist extract of the threshold decks | `verify thresholds` |
+| `immunity_state_swap` | the noise-table writer gives a table of a held state with Q = 1 the immunity of the state with Q = 0 at the same pin and clock level where that state never flips, so no flip up to the supply at every width | `verify immunity`, on RESET_B, whose states with Q = 1 flip in the runs at the supply |
+| `width_times_1000` | every glitch width written 1000 times too large, in the noise table and in the Liberty index, with the manifest left as searched | `verify immunity`, at the manifest check before any glitch runs |
+
+signoff's `faults` check applies each patch to a copy of the project and reruns sg13g2_dfrbp_1 at the nominal corner from the copied cache. The verification of that run leaves the pins that miss out of the files and lists them. Each `[[fault]]` entry then expects `occornernoise --corner nominal --cell sg13g2_dfrbp_1 verify thresholds` or `... verify immunity` to fail on those pins. The study in `studies/xn0-length` shows that the longer XN0 moves both D thresholds by more than 10 mV at every corner.
 
 ## CI
 
-`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners, with the threshold verification), runs `cargo test --release`, and then `signoff run signoff/occn.toml`. A threshold miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage and fails unless signoff ends in PASS or OPEN.
+`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners, with the thresholds and immunity tables and their verification), runs `cargo test --release`, and then `signoff run signoff/occn.toml`. A threshold or immunity miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage and fails unless signoff ends in PASS or OPEN.
 
 ## Crates
 
@@ -107,7 +190,7 @@ signoff does not simulate the noise data. The project's own threshold verificati
 | clap | the command line |
 | nom | every parser the project writes: the kit's Liberty header, netlists, LEF, `cornerMOSlv.lib`, ngspice output, Liberty functions |
 | rayon | the job pool, at most two ngspice processes at once |
-| liberty-db | reading the written libraries back, in the threshold verification and in tests |
+| liberty-db | reading the written libraries back, in the threshold and immunity verification and in tests |
 | sha2, serde, toml | the cache key, the cell and corner descriptions |
 
 liberty-db fills missing thresholds such as `slew_lower_threshold_pct_rise` with defaults, so the kit reader reads the header with its own nom parser, which fails on a missing attribute. For the same reason (a missing `vil` reads as 0), the verification takes the figures of each `input_voltage` group from that parser and uses liberty-db only for the structure of the file. The Liberty writer emits its text from its own code.
