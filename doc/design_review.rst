@@ -51,7 +51,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - The XN0 fault misses the cache for every deck of sg13g2_dfrbp_1 and adds half an hour to CI.
      - Medium
      - Each fault's build reruns sg13g2_dfrbp_1 at the nominal corner from the cache that signoff copies with the project, so only the stage the patch touches simulates again.
-     - The ``vil_vih_swapped`` and ``xn0_length_doubled`` entries of ``signoff/occn.toml``. In the clean-clone CI run of commit 2b4745b on 2026-12-21, signoff's faults check caught both in 126 s for the two, the XN0 build simulating 17 sweeps and the swap build none. The immunity faults are not built yet.
+     - The ``[[fault]]`` entries of ``signoff/occn.toml``. In the clean-clone CI run of commit 2b4745b on 2026-12-21, signoff's faults check caught ``vil_vih_swapped`` and ``xn0_length_doubled`` in 126 s for the two, the XN0 build simulating 17 sweeps and the swap build none. The ``immunity_state_swap`` and ``width_times_1000`` entries came after that run, so its figures do not cover them.
    * - R9
      - The whole library runs past one session.
      - Medium
