@@ -79,7 +79,7 @@ The glitch is a trapezoid whose width is taken at half height and whose edges ea
 
 Each case starts with one run at full height (the supply) and 2 ns. A case that holds there is recorded as no flip up to the supply at 0.06, 0.12, 0.25, 0.5, 1 and 2 ns, flagged `no_flip`, and needs no other run. For a case that flips, a search at full height finds the knee, the narrowest width that flips. It bisects the ladder 0.03, 0.06, 0.12, 0.25, 0.5, 1 and 2 ns, and then splits the interval between the widest width that held and the narrowest that flipped at its geometric midpoint, until the two lie within a ratio of 1.02. A case that already flips at 0.03 ns has its knee there. The height is then bisected between 0 and the supply at the knee and at each of 0.06, 0.12, 0.25, 0.5, 1 and 2 ns above it, to 1 mV. A bisection that is still wider than 1 mV after 12 rounds is an error. Widths of that list below the knee hold the supply, flagged `below_knee`.
 
-The table is then refined where it bends. The tolerance of a height is 5 % of it or 15 mV, whichever is larger. Where two neighbouring heights differ by more than the tolerance, a probe is bisected at the geometric midpoint of their widths, bracketed by the two heights because the curve falls with width. The probe joins the table when linear interpolation between its neighbours misses it by more than half the tolerance, and otherwise the interval passes. Refinement stops when every interval passes or the table holds 16 bisected widths. Every width is rounded to 0.1 ps, so that the files read back exactly what the searches used.
+The table is then refined where it bends. The tolerance of a height is 5 % of it or 15 mV, whichever is larger. Where two neighbouring heights differ by more than the tolerance, a probe is bisected at the geometric midpoint of their widths, bracketed by the two heights because the curve falls with width. The probe joins the table when linear interpolation between its neighbours misses it by more than half the tolerance, and otherwise the interval passes. Refinement stops when every interval passes or the table holds 16 widths, the flagged widths below the knee included. Every width is rounded to 0.1 ps, so that the files read back exactly what the searches used.
 
 The open searches of every case of a cell and corner run together, one round at a time, and searches that have not finished after 120 rounds are an error. Each glitch drives an instance of the kit's subcircuit of its own, with input sources of its own at the case's levels. `.ic` holds every storage node at its level while ngspice finds the operating point. At 0.2 ns, when the glitch starts, every output and storage node must lie within 10 % of the supply from its rail, and a node that does not is an error that names it. A round's glitches are sorted by the length of their runs, and a deck takes at most 8 of them, with its longest run at most 1.5 times its shortest. The maximum time step is a tenth of the narrowest glitch of the deck and at most 50 ps, with `reltol=1e-3` and `trtol=1`. `tests/immunity.rs` bisects one point again with a maximum step ten times finer and requires the two heights to agree within 1 %.
 
@@ -112,7 +112,7 @@ The manifest `build/noise/<corner>.widths.csv` lists every width that the search
 
 The library declares `noise_lut_template (occn_noise_width)` on `input_noise_width`, and each table carries its own widths. The immunity of a pin held low is written as `noise_immunity_low`, and that of a pin held high as `noise_immunity_high`. The tables go into every timing group of Q whose related pin is the glitched pin, which for sg13g2_dfrbp_1 are the CLK `rising_edge` group and both RESET_B `clear` groups. Q_N holds none. Every such group holds the envelope over all held states of the pin at that level, not only those that its `when` covers. The envelope takes the lowest height at every width of any state's table. Each state's table is linear between its widths, so the envelope lies at or below every state between the widths as well. D gets no immunity in Liberty. Its tables come from closed states only, and a glitch that a closed flip-flop ignores may still be captured at a clock edge, so D appears in the noise table only, as `closed_state_immunity` rows. Its Liberty immunity stands on `signoff/pending` (`case/data-pin-immunity`).
 
-A pin whose immunity misses its verification in one table loses every immunity table of every held state, in both files, because the envelope over the remaining states could lie above its lowest immunity. A timing group of the pin that is left out for a timing miss takes the pin's immunity out of Liberty. The verification in the same run then finds the pin's noise tables with nothing written in Liberty, so the pin is left out of the noise table as well. Each left-out pin is listed in `build/report/misses.txt` under `<cell>/<corner>/<pin>/noise_immunity` with its reason.
+A pin whose immunity misses its verification in one table loses every immunity table of every held state, in both files, because the envelope over the remaining states could lie above its lowest immunity. A timing group of the pin that is left out for a timing miss takes the pin's immunity out of Liberty. The verification in the same run then finds the pin's noise tables with nothing written in Liberty, so the pin is left out of the noise table as well. Each left-out pin is listed in `build/report/misses.txt` under `<cell>/<corner>/<pin>/noise_immunity` with its reason, and for a timing miss the writer's reason comes first.
 
 ### Verification
 
