@@ -5,7 +5,7 @@ use std::path::Path;
 use liberty_db::table::Variable;
 use liberty_db::{DefaultCtx, Library, PinId};
 
-use crate::cell::{self, Case, Description};
+use crate::cell::{Case, Description};
 use crate::corner::Corner;
 use crate::deck::{self, Deck};
 use crate::error::{Error, Result, at};
@@ -142,27 +142,7 @@ pub fn glitch_deck(
             .iter()
             .find(|s| s.name == g.case.state)
             .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
-        let mut levels: BTreeMap<String, bool> = description.inputs.iter().map(|p| (p.clone(), false)).collect();
-        let mut wave: BTreeMap<String, Vec<(f64, f64)>> = levels.keys().map(|p| (p.clone(), vec![(0.0, 0.0)])).collect();
-        let mut steps: Vec<(String, bool)> = Vec::new();
-        for text in &state.setup {
-            steps.push(cell::parse_level(text)?);
-        }
-        for (pin, level) in &g.case.levels {
-            steps.push((pin.clone(), *level));
-        }
-        let mut t = STEP_NS;
-        for (pin, to) in steps {
-            let from = *levels.get(&pin).ok_or_else(|| Error(format!("{}: set-up names {pin}", description.name)))?;
-            if from == to {
-                continue;
-            }
-            let points = wave.get_mut(&pin).expect("every input");
-            points.push((t, volts(from, vdd)));
-            points.push((t + EDGE_NS, volts(to, vdd)));
-            levels.insert(pin, to);
-            t += EDGE_NS + STEP_NS;
-        }
+        let (wave, t) = crate::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
         setup_end = setup_end.max(t);
         waves.push(wave);
     }

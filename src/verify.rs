@@ -82,6 +82,41 @@ fn net(name: &str) -> String {
     name.to_lowercase()
 }
 
+/// Input waveforms (ns, V) that bring a cell into a held state through its set-up sequence and
+/// then to the case's levels, every input starting at 0, one level change every `step_ns` with
+/// edges of `edge_ns`. Returns the waveforms and the time after the last step.
+pub fn setup_waves(
+    description: &Description,
+    setup: &[String],
+    case: &Case,
+    vdd: f64,
+    step_ns: f64,
+    edge_ns: f64,
+) -> Result<(BTreeMap<String, Vec<(f64, f64)>>, f64)> {
+    let mut levels: BTreeMap<String, bool> = description.inputs.iter().map(|p| (p.clone(), false)).collect();
+    let mut waves: BTreeMap<String, Vec<(f64, f64)>> = levels.keys().map(|p| (p.clone(), vec![(0.0, 0.0)])).collect();
+    let mut t = step_ns;
+    let mut steps: Vec<(String, bool)> = Vec::new();
+    for text in setup {
+        steps.push(cell::parse_level(text)?);
+    }
+    for (pin, level) in &case.levels {
+        steps.push((pin.clone(), *level));
+    }
+    for (pin, to) in steps {
+        let from = *levels.get(&pin).ok_or_else(|| Error(format!("{}: set-up names {pin}", description.name)))?;
+        if from == to {
+            continue;
+        }
+        let wave = waves.get_mut(&pin).expect("every input");
+        wave.push((t, if from { vdd } else { 0.0 }));
+        wave.push((t + edge_ns, if to { vdd } else { 0.0 }));
+        levels.insert(pin, to);
+        t += edge_ns + step_ns;
+    }
+    Ok((waves, t))
+}
+
 /// Ramp deck of one case: the kit's netlist, the set-up sequence of the held state, the case's
 /// levels, then the pin ramped across the supply in RAMP_NS with the first-stage nodes printed
 /// at every SAMPLE_V.
@@ -101,27 +136,7 @@ pub fn ramp_deck(
         .ok_or_else(|| Error(format!("{}: no held state {}", description.name, case.state)))?;
 
     // Input waveforms: set-up steps, then the case's levels one at a time
-    let mut levels: BTreeMap<String, bool> = description.inputs.iter().map(|p| (p.clone(), false)).collect();
-    let mut waves: BTreeMap<String, Vec<(f64, f64)>> = levels.keys().map(|p| (p.clone(), vec![(0.0, 0.0)])).collect();
-    let mut t = STEP_NS;
-    let mut steps: Vec<(String, bool)> = Vec::new();
-    for text in &state.setup {
-        steps.push(cell::parse_level(text)?);
-    }
-    for (pin, level) in &case.levels {
-        steps.push((pin.clone(), *level));
-    }
-    for (pin, to) in steps {
-        let from = *levels.get(&pin).ok_or_else(|| Error(format!("{}: set-up names {pin}", description.name)))?;
-        if from == to {
-            continue;
-        }
-        let wave = waves.get_mut(&pin).expect("every input");
-        wave.push((t, if from { vdd } else { 0.0 }));
-        wave.push((t + EDGE_NS, if to { vdd } else { 0.0 }));
-        levels.insert(pin, to);
-        t += EDGE_NS + STEP_NS;
-    }
+    let (mut waves, t) = setup_waves(description, &state.setup, case, vdd, STEP_NS, EDGE_NS)?;
     let ramp_start = t + WAIT_NS;
     let ramp_end = ramp_start + RAMP_NS;
     let stop = ramp_end + STEP_NS;
