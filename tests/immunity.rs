@@ -56,8 +56,7 @@ fn every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_grou
         for (name, _) in occornernoise::cell::EMBEDDED {
             let description = Description::embedded(name).unwrap();
             let liberty =
-                occornernoise::immunity_verify::read_liberty_immunity(&library, &library_path.display().to_string(), &description)
-                    .unwrap();
+                occornernoise::immunity_verify::read_liberty_immunity(&library, &library_path.display().to_string(), &description).unwrap();
             for pin in &description.inputs {
                 if left_out.contains(&format!("{name}/{corner}/{pin}/noise_immunity")) {
                     eprintln!("immunity: {name} {pin} at {corner} is listed as left out");
