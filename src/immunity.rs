@@ -962,13 +962,16 @@ impl CaseSearch {
                         Some(run) => run,
                         None => {
                             manifest.push((w, Use::Inferred));
-                            key_at(self.hold.expect("a width below the knee held")).expect("the hold was run")
+                            let hold = self.hold.and_then(key_at);
+                            hold.ok_or_else(|| Error(format!("{}: no run held below the knee", self.case.label())))?
                         }
                     };
                     points.push(Point { width_ns: w, height_v: self.vdd, flag: Flag::BelowKnee, runs: runs_at(w), run });
                 }
                 for b in self.table_bisections() {
-                    let run = key_at(b.width_ns).expect("bisected");
+                    let run = key_at(b.width_ns).ok_or_else(|| {
+                        Error(format!("{}: no run settled the point at {} ns", self.case.label(), width_text(b.width_ns)))
+                    })?;
                     points.push(Point { width_ns: b.width_ns, height_v: b.lo, flag: b.flag, runs: runs_at(b.width_ns), run });
                 }
             }
