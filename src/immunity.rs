@@ -1252,6 +1252,30 @@ mod tests {
     }
 
     #[test]
+    fn knee_search_ends_just_inside_the_knee_ratio() {
+        eprintln!("immunity: 1.0199 over 1 ns ends the knee search, 1.0201 over 1 ns asks for one more width");
+        let mut s = search("CLK", "clk0_q0", 1.2);
+        s.stage = Stage::Knee;
+        s.hold = Some(1.0);
+        s.flip = Some(1.0199);
+        assert_eq!(s.knee_width(), None);
+        s.flip = Some(1.0201);
+        let next = s.knee_width().unwrap();
+        assert!(next > 1.0 && next < 1.0201, "{next}");
+    }
+
+    #[test]
+    fn refinement_stops_at_sixteen_widths() {
+        eprintln!("immunity: a curve that bends everywhere fills the table to 16 widths, the flagged ones below the knee counted");
+        let curve = |w: f64| (0.9 + 0.25 * (w * 40.0).sin()).clamp(0.2, 1.19);
+        let mut s = search("RESET_B", "clk0_q1", 1.2);
+        drive(&mut s, |w, h| if w >= 0.1 && h > curve(w) { Outcome::Flipped } else { Outcome::Held }).unwrap();
+        let (t, _) = s.finish("c", "nominal", "Q").unwrap();
+        eprintln!("immunity: {} widths, {} below the knee", t.points.len(), t.points.iter().filter(|p| p.flag == Flag::BelowKnee).count());
+        assert_eq!(t.points.len(), MAX_POINTS);
+    }
+
+    #[test]
     fn case_that_never_flips_holds_the_supply_everywhere() {
         eprintln!("immunity: one run at full height and 2 ns; every width holds the supply, flagged");
         let mut s = search("RESET_B", "clk0_q0", 1.2);
@@ -1449,6 +1473,21 @@ mod tests {
         let total: usize = groups.iter().map(|g| g.len()).sum();
         assert_eq!(total, glitches.len());
         assert!(groups.iter().any(|g| g.contains(&0) && g.len() == 1), "2 ns shares its deck with no shorter run: {groups:?}");
+    }
+
+    #[test]
+    fn deck_length_ratio_just_past_its_limit() {
+        eprintln!("immunity: a run just inside 1.5 times the shortest shares its deck, one just past it starts another");
+        let case = dfrbp().case_with("CLK", "clk0_q0", None, &[]).unwrap();
+        let glitch = |w: f64| Glitch { case: case.clone(), width_ns: w, height_v: 0.6, settle_factor: 1.0 };
+        let short = glitch(0.1);
+        // Ends at 2.2 + 3.25 w ns, so 1.5 times 2.525 ns is reached at w = 0.488462 ns
+        let limit = (DECK_LENGTH_RATIO * short.end_ns() - 2.2) / 3.25;
+        assert_eq!(group(&[short.clone(), glitch(limit - 1e-4)]).len(), 1);
+        assert_eq!(group(&[short.clone(), glitch(limit + 1e-4)]).len(), 2);
+        let full: Vec<Glitch> = (0..DECK_GLITCHES + 1).map(|_| short.clone()).collect();
+        assert_eq!(group(&full[..DECK_GLITCHES]).len(), 1);
+        assert_eq!(group(&full).len(), 2);
     }
 
     #[test]
