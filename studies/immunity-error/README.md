@@ -34,7 +34,7 @@ The script builds the example with `cargo build --release --example immunity_err
 
 ## Run
 
-The figures come from one run of `./run.sh` on 2026-12-21 (12:36 to 12:52 UTC), with the library at commit ecf10d6 and this example, and ngspice-45. The input was the files written by the run of commit 26e41d3 (with uncommitted changes, as its report states) on 2026-12-21 at 12:26 UTC. The sources under `src/` and `templates/` are the same at both commits. Every deck was run afresh, none came from the cache.
+The figures come from one run of `./run.sh` on 2026-12-21 (12:36 to 12:52 UTC), with the library at commit ecf10d6 and this example, and ngspice-45. The input was the files written by the run of commit 26e41d3 on 2026-12-21 at 12:26 UTC. Its report states uncommitted changes, which were one untracked example program outside `src/` and `templates/`. The sources under `src/` and `templates/` are the same at both commits. Every deck was run afresh, none came from the cache.
 
 | Corner | Supply (V) | Tables | Interval points | Knee points | Instance-runs | Decks | ngspice analysis (s) | ngspice CPU (s) | Wall time (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -98,6 +98,8 @@ The largest error in mV at this corner is 27.7 mV (share 0.33), for CLK in clk0_
 | RESET_B | 13.5 | 0.41 | clk1_q1 CLK=1 D=0 RESET_B=1 | down | 0.6300 | 0.5 to 1 |
 
 ## Where the error is largest
+
+Every error is positive because the curve falls with width and bends upward, so the chord between two table widths lies above it. Linear interpolation therefore overstates the immunity between widths. Refinement bounds the overstatement at the geometric midpoint to half the tolerance, and the check width lies a third of the way across, where it is not bounded by refinement.
 
 The curve bends most just past the knee. From the knee to the next table point the height falls by up to 0.31 V (CLK in clk0_q0 at burnin, within 8 ps). For CLK in clk1_q1 at fast, which has the largest share of the study, it falls from 1.304 V at 0.0813 ns to 1.069 V at 0.0988 ns. The first interval above the knee has the largest share in 10 of the 30 tables, with a mean share of 0.31 against 0.21 for the other intervals. The three points above half the tolerance all lie there: CLK in clk1_q1 at fast (0.64) and at slow (0.52), and RESET_B in clk0_q1 at nominal (0.51).
 
