@@ -124,3 +124,60 @@ CI characterises sg13g2_dfrbp_1 at all five corners with two workers, so its tim
      - 178
 
 The CI log prints the time of every stage.
+
+Immunity tables
+---------------
+
+The immunity searches and their verification add the glitch runs below at every corner. Each glitch is one cell instance, and a deck holds up to eight of similar length, so the search of one corner takes 119 to 143 decks in about 40 rounds. The counts come from the clean-clone CI run of commit 38b7f7f on 2026-12-21, from an empty cache, and they were the same in the two earlier runs of that day. The analysis times are ngspice's own, summed over the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Search runs
+     - Search decks
+     - Search analysis (s)
+     - Check runs
+     - Check decks
+     - Check analysis (s)
+   * - slow
+     - 739
+     - 119
+     - 104
+     - 150
+     - 19
+     - 48
+   * - typical
+     - 783
+     - 126
+     - 99
+     - 158
+     - 20
+     - 52
+   * - fast
+     - 853
+     - 122
+     - 162
+     - 163
+     - 21
+     - 68
+   * - burnin
+     - 921
+     - 143
+     - 182
+     - 171
+     - 22
+     - 87
+   * - nominal
+     - 838
+     - 129
+     - 92
+     - 162
+     - 21
+     - 65
+
+At the five corners that is 4,134 search runs in 639 s of analysis and 804 check runs in 320 s, about 0.15 s a search run and 0.4 s a check run, whose set-up sequence makes it longer. The architecture's estimate was about 500 search runs a corner at 0.5 s. The searches take more runs than that, mostly in the knee search and in refinement near the knee, and each run costs less.
+
+The clean-clone CI run of 38b7f7f took 105 s to build, 1197 s to characterise (2296 decks), 122 s for the tests and 210 s for signoff, 1634 s (27 minutes) in all. The characterise stage grew from 997 s in the clean-clone CI run of commit 7a4785a to 1197 s. The tests stage holds two new ngspice tests, the finer-step point in ``tests/immunity.rs`` (about 16 s) and the full-height glitches in ``tests/immunity_verify.rs`` (about 3 s). signoff's faults check took 197 s for the four faults, against 126 s for the two threshold faults before, and the state-swap build simulated 49 decks in 65 s. CI stays 23 minutes under the 50-minute ceiling.
+
+The study in ``studies/immunity-error``, which bisects at every check width, is not part of CI. It took 943 s of wall time and 1759 s of ngspice CPU at the five corners on two workers.

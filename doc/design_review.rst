@@ -41,7 +41,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - Immunity verification asked for a flip at the supply below the knee, where none can happen, and dropped every table that flips.
      - High
      - A search on width at full height finds the knee of every case that flips, and the widths below it are flagged as no flip up to the supply. The verification checks an interval with a flagged end with one run at the supply, which must not flip, and the knee with full-height runs at 1.05 times its width, which must flip, and at its width divided by 1.05, which must not.
-     - ``immunity::tests::knee_of_a_case_that_flips_only_at_the_widest_width``, ``immunity_verify::tests::flagged_interval_that_flips_at_the_supply``, ``knee_that_flips_short_of_its_width`` and ``whole_cell_passes_against_its_model``, and ``immunity_verify::full_height_glitches_on_clk_and_reset_b``, which expects CLK at nominal to hold a full-height glitch of 0.03 ns and to flip at 2 ns. In the run of commit 26e41d3 on 2026-12-21, every CLK and RESET_B table of sg13g2_dfrbp_1 passed at all five corners, with the intervals below the knee and the knee check.
+     - ``immunity::tests::knee_of_a_case_that_flips_only_at_the_widest_width``, ``immunity_verify::tests::flagged_interval_that_flips_at_the_supply``, ``knee_that_flips_short_of_its_width`` and ``whole_cell_passes_against_its_model``, and ``immunity_verify::full_height_glitches_on_clk_and_reset_b``, which expects CLK at nominal to hold a full-height glitch of 0.03 ns and to flip at 2 ns. In the clean-clone CI run of commit 38b7f7f on 2026-12-21, every table of sg13g2_dfrbp_1 passed at all five corners, with the intervals below the knee and the knee checks, and the study in ``studies/immunity-error`` found all 60 knee checks of its run as the tables say.
    * - R7
      - The CI sample was undercounted and could run past an hour.
      - High
@@ -51,7 +51,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - The XN0 fault misses the cache for every deck of sg13g2_dfrbp_1 and adds half an hour to CI.
      - Medium
      - Each fault's build reruns sg13g2_dfrbp_1 at the nominal corner from the cache that signoff copies with the project, so only the stage the patch touches simulates again.
-     - The ``[[fault]]`` entries of ``signoff/occn.toml``. In the clean-clone CI run of commit 2b4745b on 2026-12-21, signoff's faults check caught ``vil_vih_swapped`` and ``xn0_length_doubled`` in 126 s for the two, the XN0 build simulating 17 sweeps and the swap build none. The ``immunity_state_swap`` and ``width_times_1000`` entries came after that run, so its figures do not cover them.
+     - The ``[[fault]]`` entries of ``signoff/occn.toml``. In the clean-clone CI run of commit 2b4745b on 2026-12-21, signoff's faults check caught ``vil_vih_swapped`` and ``xn0_length_doubled`` in 126 s for the two, the XN0 build simulating 17 sweeps and the swap build none. In the clean-clone CI run of commit 38b7f7f on 2026-12-21, the faults check caught all four in 197 s, ``width_times_1000`` at the width check with no glitch run and ``immunity_state_swap`` with 14 of 31 RESET_B bracket runs missing.
    * - R9
      - The whole library runs past one session.
      - Medium

@@ -132,17 +132,19 @@ Where a run does not give the expected result, a fresh bisection at its width, f
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
-A run of commit 26e41d3 on 2026-12-21 gave the figures below. Every pin passed its check at every corner.
+The clean-clone CI run of commit 38b7f7f on 2026-12-21 gave the figures below, from an empty cache. Every pin passed its check at every corner.
 
-| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check analysis (s) |
-|---|---|---|---|---|---|
-| slow | 739 | 119 | 137 | 150 | 68 |
-| typical | 783 | 126 | 120 | 158 | 72 |
-| fast | 853 | 122 | 209 | 163 | 94 |
-| burnin | 921 | 143 | 200 | 171 | 113 |
-| nominal | 838 | 129 | 134 | 162 | 84 |
+| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) |
+|---|---|---|---|---|---|---|
+| slow | 739 | 119 | 104 | 150 | 19 | 48 |
+| typical | 783 | 126 | 99 | 158 | 20 | 52 |
+| fast | 853 | 122 | 162 | 163 | 21 | 68 |
+| burnin | 921 | 143 | 182 | 171 | 22 | 87 |
+| nominal | 838 | 129 | 92 | 162 | 21 | 65 |
 
-At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there. The point that `tests/immunity.rs` holds to the finer step, RESET_B with CLK high at 0.25 ns, came to 864.8 mV against 868.9 mV with the finer step (0.47 %).
+At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there. The point that `tests/immunity.rs` holds to the finer step, RESET_B with CLK high at 0.25 ns, came to 864.8 mV against 868.9 mV with the finer step (0.47 %) when the test was first run, with the code of commit f9ffcd9 on 2026-12-21.
+
+A passing bracket shows only that the error lies within the tolerance. The study in `studies/immunity-error` bisects afresh at every check width of the tables of one run at all five corners: every error was positive (the table claims more immunity than the cell has), the largest was 39.6 mV (0.64 of its tolerance, CLK at the fast corner just above its knee), and 216 of 219 points lay within half the tolerance. The curve falls with width and bends upward, so linear interpolation between widths overstates the immunity, most of all in the first interval above the knee.
 
 ## Files
 
