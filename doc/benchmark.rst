@@ -176,7 +176,7 @@ The immunity searches and their verification add the glitch runs below at every 
      - 21
      - 65
 
-At the five corners that is 4,134 search runs in 639 s of analysis and 804 check runs in 320 s, about 0.15 s a search run and 0.4 s a check run, whose set-up sequence makes it longer. The architecture's estimate was about 500 search runs a corner at 0.5 s. The searches take more runs than that, mostly in the knee search and in refinement near the knee, and each run costs less.
+At the five corners that is 4,134 search runs in 639 s of analysis and 804 check runs in 320 s, about 0.15 s a search run and 0.4 s a check run, whose set-up sequence makes it longer. The architecture's estimate was about 500 search runs a corner at 0.5 s. The searches take more runs than that, in the knee search and in refinement probes that were bisected and then did not join their table, and each run costs less.
 
 The clean-clone CI run of 38b7f7f took 105 s to build, 1197 s to characterise (2296 decks), 122 s for the tests and 210 s for signoff, 1634 s (27 minutes) in all. The characterise stage grew from 997 s in the clean-clone CI run of commit 7a4785a to 1197 s. The tests stage holds two new ngspice tests, the finer-step point in ``tests/immunity.rs`` (about 16 s) and the full-height glitches in ``tests/immunity_verify.rs`` (about 3 s). signoff's faults check took 197 s for the four faults, against 126 s for the two threshold faults before, and the state-swap build simulated 49 decks in 65 s. CI stays 23 minutes under the 50-minute ceiling.
 
