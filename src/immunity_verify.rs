@@ -739,6 +739,47 @@ fn group_name(timing_type: &str, when: &str) -> String {
     if when.is_empty() { timing_type.to_string() } else { format!("{timing_type} when {when}") }
 }
 
+/// Count the noise_immunity groups of one cell in the text, and refuse a group that repeats its
+/// index or values. liberty-db keeps only the last of a repeated group or attribute, so repeats are
+/// found in the text itself.
+fn noise_groups_in_text(text: &str, source: &str, cell: &str) -> Result<usize> {
+    let lines: Vec<&str> = text.lines().collect();
+    let head = |line: &str, word: &str| -> bool {
+        let line = line.trim_start();
+        line.strip_prefix(word).is_some_and(|rest| rest.trim_start().starts_with('('))
+    };
+    let depth_change = |line: &str| line.matches('{').count() as i64 - line.matches('}').count() as i64;
+    let Some(start) = lines.iter().position(|l| head(l, "cell") && l.contains(&format!("({cell})"))) else {
+        fail!("{source}: no cell ({cell}) group in the text")
+    };
+    let mut depth = 0;
+    let mut count = 0;
+    let mut index = start;
+    while index < lines.len() {
+        let line = lines[index];
+        if index > start && (head(line, "noise_immunity_low") || head(line, "noise_immunity_high")) {
+            count += 1;
+            let (mut inner, mut values, mut widths) = (depth_change(line), 0, 0);
+            let mut end = index + 1;
+            while inner > 0 && end < lines.len() {
+                values += head(lines[end], "values") as usize;
+                widths += head(lines[end], "index_1") as usize;
+                inner += depth_change(lines[end]);
+                end += 1;
+            }
+            if values > 1 || widths > 1 {
+                fail!("{source}:{}: {} repeats its index_1 or values", index + 1, line.trim());
+            }
+        }
+        depth += depth_change(line);
+        if depth <= 0 && index > start && line.contains('}') {
+            break;
+        }
+        index += 1;
+    }
+    Ok(count)
+}
+
 /// Immunity tables of every timing group of a cell's outputs, read with liberty-db. A table with
 /// no index_1 or no values, other dimensions, attributes of its own, or another template fails.
 pub fn read_liberty_immunity(text: &str, source: &str, description: &Description) -> Result<LibertyImmunity> {
@@ -789,6 +830,14 @@ pub fn read_liberty_immunity(text: &str, source: &str, description: &Description
             }
             found.groups.push(group);
         }
+    }
+    let in_text = noise_groups_in_text(text, source, &description.name)?;
+    if in_text != found.tables.len() {
+        fail!(
+            "{source}: cell {} holds {in_text} noise_immunity groups, of which {} were read; a timing group repeats one",
+            description.name,
+            found.tables.len()
+        );
     }
     if !found.tables.is_empty() {
         let template = library
@@ -1543,6 +1592,30 @@ mod tests {
         let mut groups = good_groups();
         groups[0] = groups[0].replace("1.1, 0.9, 0.8", "1.1, 0.900001, 0.8");
         assert_eq!(liberty_problems(&groups).unwrap(), Vec::<String>::new());
+    }
+
+    #[test]
+    fn repeated_noise_groups_and_values_fail() {
+        eprintln!("immunity verify: a second noise_immunity_low in one timing group, or a second values line, is refused");
+        let good = good_groups();
+        let low = r#"        noise_immunity_low (occn_noise_width) {
+          index_1 ("0.03, 0.06, 0.12, 0.25, 0.5, 1, 2");
+          values ("1.2, 1.1, 0.9, 0.8, 0.7, 0.6, 0.58");
+        }
+"#;
+        let twice = good[0].replacen(low, &format!("{low}{}", low.replace("0.58", "0.5")), 1);
+        assert_ne!(twice, good[0]);
+        let err = liberty_problems(&[twice, good[1].clone(), good[2].clone()]).unwrap_err();
+        eprintln!("immunity verify: {err}");
+        assert!(err.0.contains("holds 7 noise_immunity groups, of which 6 were read"), "{err}");
+
+        let values = r#"          values ("1.2, 1.1, 0.9, 0.8, 0.7, 0.6, 0.58");
+"#;
+        let again = good[0].replacen(values, &format!("{values}{}", values.replace("0.58", "0.5")), 1);
+        let err = liberty_problems(&[again, good[1].clone(), good[2].clone()]).unwrap_err();
+        eprintln!("immunity verify: {err}");
+        assert!(err.0.contains("noise_immunity_low (occn_noise_width) { repeats its index_1 or values"), "{err}");
+        assert!(liberty_problems(&good).is_ok());
     }
 
     #[test]
