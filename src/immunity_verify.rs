@@ -498,6 +498,8 @@ pub struct Miss {
     pub reference_v: f64,
     /// Instance-runs of the bisection
     pub runs: usize,
+    /// Nothing up to the supply flipped the state at this width
+    pub holds_at_supply: bool,
 }
 
 impl Miss {
@@ -515,6 +517,13 @@ impl Miss {
     }
 
     pub fn describe(&self) -> String {
+        // A knee check past the knee that holds at the supply has no height to bisect
+        if self.holds_at_supply {
+            return format!(
+                "{} at {:.4} ns holds a glitch up to the supply, where the table's knee says that a full-height glitch flips it",
+                self.table, self.width_ns
+            );
+        }
         format!(
             "{} at {:.4} ns is modelled at {:.1} mV where a new bisection gives {:.1} mV, {:+.1} mV off, {:.0} % of its {:.1} mV tolerance",
             self.table,
@@ -631,6 +640,7 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
             model_v: s.model_v,
             reference_v: s.reference(vdd),
             runs: s.runs,
+            holds_at_supply: s.supply == Some(Outcome::Held),
         })
         .collect();
     Ok((planned.into_iter().map(|(_, b)| b).collect(), misses))
@@ -1332,6 +1342,7 @@ mod tests {
             model_v: 0.6872,
             reference_v: 0.9012,
             runs: 14,
+            holds_at_supply: false,
         });
         reset.brackets.push(Bracket {
             pin: "RESET_B".into(),
@@ -1486,6 +1497,23 @@ mod tests {
         let [miss] = misses.as_slice() else { panic!("{misses:?}") };
         eprintln!("immunity verify: {}", miss.describe());
         assert!((miss.error() - 0.2).abs() <= immunity::RESOLUTION_V, "{miss:?}");
+        assert!(!pin_check(found, misses).passes());
+    }
+
+    #[test]
+    fn knee_that_holds_past_its_width_is_named_as_such() {
+        eprintln!("immunity verify: nothing flips at 1.05 times the knee, and the miss says so rather than giving an error of 0 mV");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let width = 0.06 * KNEE_FACTOR;
+        let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| f64::INFINITY));
+        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
+        assert_eq!((failed.len(), failed[0].kind), (1, Kind::PastKnee));
+        let [miss] = misses.as_slice() else { panic!("{misses:?}") };
+        eprintln!("immunity verify: {}", miss.describe());
+        assert!(miss.holds_at_supply);
+        assert!(miss.describe().contains("holds a glitch up to the supply, where the table's knee says"), "{}", miss.describe());
         assert!(!pin_check(found, misses).passes());
     }
 
