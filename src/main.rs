@@ -261,66 +261,60 @@ impl Session {
         Ok(Session { kit, corners, cells, netlists, runner })
     }
 
-    /// Verify the thresholds written under `folder` for every cell at every corner
-    fn verify_thresholds(&self, folder: &Path) -> Result<Vec<Verified>> {
+    /// Run one verification for every cell at every corner on the pool, and collect every
+    /// failure before returning
+    fn each_cell<T: Send>(&self, what: &str, verify: impl Fn(usize, &Corner) -> Result<T> + Sync) -> Result<Vec<T>> {
         let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
-        let results: Vec<Result<Verified>> = self.runner.pool.install(|| {
+        let results: Vec<Result<T>> = self.runner.pool.install(|| {
             jobs.par_iter()
                 .map(|(corner, i)| {
-                    verify::verify(
-                        &self.cells[*i],
-                        &self.netlists[*i].0,
-                        &self.kit.paths.spice,
-                        corner,
-                        &self.runner,
-                        &library_path(folder, corner),
-                        &noise_path(folder, corner),
-                    )
-                    .map_err(|e| Error(format!("threshold verification of {} at {}: {e}", self.cells[*i].name, corner.name)))
+                    verify(*i, corner).map_err(|e| Error(format!("{what} of {} at {}: {e}", self.cells[*i].name, corner.name)))
                 })
                 .collect()
         });
-        let mut verified = Vec::new();
+        let mut done = Vec::new();
         let mut errors = Vec::new();
         for r in results {
             match r {
-                Ok(v) => verified.push(v),
+                Ok(v) => done.push(v),
                 Err(e) => errors.push(e.0),
             }
         }
         if !errors.is_empty() {
             return Err(Error(errors.join("\n")));
         }
-        Ok(verified)
+        Ok(done)
     }
-}
 
-impl Session {
+    /// Verify the thresholds written under `folder` for every cell at every corner
+    fn verify_thresholds(&self, folder: &Path) -> Result<Vec<Verified>> {
+        self.each_cell("threshold verification", |i, corner| {
+            verify::verify(
+                &self.cells[i],
+                &self.netlists[i].0,
+                &self.kit.paths.spice,
+                corner,
+                &self.runner,
+                &library_path(folder, corner),
+                &noise_path(folder, corner),
+            )
+        })
+    }
+
     /// Verify the immunity tables written under `folder` for every cell at every corner
     fn verify_immunity(&self, folder: &Path) -> Result<Vec<VerifiedImmunity>> {
-        let jobs: Vec<(&Corner, usize)> = self.corners.iter().flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
-        let results: Vec<Result<VerifiedImmunity>> = self.runner.pool.install(|| {
-            jobs.par_iter()
-                .map(|(corner, i)| {
-                    immunity_verify::verify(
-                        &self.cells[*i],
-                        &self.netlists[*i].0,
-                        &self.kit.paths.spice,
-                        corner,
-                        &self.runner,
-                        &library_path(folder, corner),
-                        &noise_path(folder, corner),
-                        &manifest_path(folder, corner),
-                    )
-                    .map_err(|e| Error(format!("immunity verification of {} at {}: {e}", self.cells[*i].name, corner.name)))
-                })
-                .collect()
-        });
-        let (verified, errors): (Vec<_>, Vec<_>) = results.into_iter().partition(|r| r.is_ok());
-        if !errors.is_empty() {
-            return Err(Error(errors.into_iter().filter_map(|e| e.err()).map(|e| e.0).collect::<Vec<_>>().join("\n")));
-        }
-        Ok(verified.into_iter().filter_map(|v| v.ok()).collect())
+        self.each_cell("immunity verification", |i, corner| {
+            immunity_verify::verify(
+                &self.cells[i],
+                &self.netlists[i].0,
+                &self.kit.paths.spice,
+                corner,
+                &self.runner,
+                &library_path(folder, corner),
+                &noise_path(folder, corner),
+                &manifest_path(folder, corner),
+            )
+        })
     }
 }
 
@@ -589,10 +583,10 @@ fn characterise(cli: &Cli) -> Result<()> {
     }
     remove_files(&corner_outputs(&unverified, &session.corners))?;
     for check in &checks {
-        print_check(check);
+        println!("{}", check_line(check));
     }
     for check in &immunity_checks {
-        print_immunity_check(check);
+        println!("{}", immunity_check_line(check));
     }
 
     // Report
@@ -664,18 +658,18 @@ fn characterise(cli: &Cli) -> Result<()> {
     Ok(())
 }
 
-fn print_check(check: &PinCheck) {
+fn check_line(check: &PinCheck) -> String {
     let (written_vil, written_vih) =
         check.written.map_or(("none".to_string(), "none".to_string()), |(l, h)| (format!("{:.1}", l * 1e3), format!("{:.1}", h * 1e3)));
     let worst = check.worst().map_or("no figure compared".to_string(), |w| format!("worst error {:+.1} mV ({})", w.error() * 1e3, w.what));
-    println!(
+    format!(
         "threshold check {} {} {}: VIL {written_vil} mV, VIH {written_vih} mV, {} figures, {worst}: {}",
         check.cell,
         check.corner,
         check.pin,
         check.compared.len(),
         if check.passes() { "pass".to_string() } else { format!("MISS: {}", check.reason()) }
-    );
+    )
 }
 
 fn immunity_verdict(check: &immunity_verify::PinCheck) -> ImmunityVerdict {
@@ -688,70 +682,73 @@ fn immunity_verdict(check: &immunity_verify::PinCheck) -> ImmunityVerdict {
     ImmunityVerdict { cell: check.cell.clone(), corner: check.corner.clone(), pin: check.pin.clone(), passes: check.passes(), summary }
 }
 
-fn print_immunity_check(check: &immunity_verify::PinCheck) {
+fn immunity_check_line(check: &immunity_verify::PinCheck) -> String {
     let verdict = immunity_verdict(check);
-    println!(
+    format!(
         "immunity check {} {} {}: {}: {}",
         check.cell,
         check.corner,
         check.pin,
         if verdict.passes { "pass" } else { "MISS" },
         verdict.summary
-    );
+    )
 }
 
-/// Verify the immunity already written under --build, and fail on any miss
+/// One pin's verdict as a verify command prints it
+struct Verdict {
+    line: String,
+    /// Key of the pin in build/report/misses.txt
+    key: String,
+    passes: bool,
+}
+
+/// Verify what an earlier run wrote under --build, print every pin's verdict with the reason that
+/// the run gave for each pin it left out, and fail on any miss
+fn verify_written(cli: &Cli, what: &str, verify: impl FnOnce(&Session) -> Result<Vec<Verdict>>) -> Result<()> {
+    prepare_folder(&cli.build)?;
+    let [_, misses_path] = report_paths(cli);
+    let misses = at(&misses_path, fs::read_to_string(&misses_path))?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let corners = selected_corners(&kit, cli)?;
+    let session = Session::open(cli, kit, corners)?;
+    let verdicts = verify(&session)?;
+    let mut failed = 0;
+    for verdict in &verdicts {
+        println!("{}", verdict.line);
+        if !verdict.passes {
+            failed += 1;
+            if let Some(line) = misses.lines().find(|l| l.split_whitespace().next() == Some(verdict.key.as_str())) {
+                println!("  left out by the run that wrote it: {}", line.trim_start_matches(&verdict.key).trim());
+            }
+        }
+    }
+    if failed > 0 {
+        fail!("{what} verification failed for {failed} of {} pins", verdicts.len());
+    }
+    println!("{what} verification passed for {} pins", verdicts.len());
+    Ok(())
+}
+
+fn verify_written_thresholds(cli: &Cli) -> Result<()> {
+    verify_written(cli, "threshold", |session| {
+        let checks = session.verify_thresholds(&cli.build)?.into_iter().flat_map(|v| v.checks);
+        Ok(checks
+            .map(|k| Verdict { line: check_line(&k), key: format!("{}/{}/{}/input_voltage", k.cell, k.corner, k.pin), passes: k.passes() })
+            .collect())
+    })
+}
+
 fn verify_written_immunity(cli: &Cli) -> Result<()> {
-    prepare_folder(&cli.build)?;
-    let [_, misses_path] = report_paths(cli);
-    let misses = at(&misses_path, fs::read_to_string(&misses_path))?;
-    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
-    let corners = selected_corners(&kit, cli)?;
-    let session = Session::open(cli, kit, corners)?;
-    let checks: Vec<immunity_verify::PinCheck> = session.verify_immunity(&cli.build)?.into_iter().flat_map(|v| v.checks).collect();
-    let mut failed = 0;
-    for check in &checks {
-        print_immunity_check(check);
-        if !check.passes() {
-            failed += 1;
-            let key = format!("{}/{}/{}/noise_immunity", check.cell, check.corner, check.pin);
-            if let Some(line) = misses.lines().find(|l| l.split_whitespace().next() == Some(key.as_str())) {
-                println!("  left out by the run that wrote it: {}", line.trim_start_matches(&key).trim());
-            }
-        }
-    }
-    if failed > 0 {
-        fail!("immunity verification failed for {failed} of {} pins", checks.len());
-    }
-    println!("immunity verification passed for {} pins", checks.len());
-    Ok(())
-}
-
-/// Verify the thresholds already written under --build, and fail on any miss
-fn verify_written(cli: &Cli) -> Result<()> {
-    prepare_folder(&cli.build)?;
-    let [_, misses_path] = report_paths(cli);
-    let misses = at(&misses_path, fs::read_to_string(&misses_path))?;
-    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
-    let corners = selected_corners(&kit, cli)?;
-    let session = Session::open(cli, kit, corners)?;
-    let checks: Vec<PinCheck> = session.verify_thresholds(&cli.build)?.into_iter().flat_map(|v| v.checks).collect();
-    let mut failed = 0;
-    for check in &checks {
-        print_check(check);
-        if !check.passes() {
-            failed += 1;
-            let key = format!("{}/{}/{}/input_voltage", check.cell, check.corner, check.pin);
-            if let Some(line) = misses.lines().find(|l| l.split_whitespace().next() == Some(key.as_str())) {
-                println!("  left out by the run that wrote it: {}", line.trim_start_matches(&key).trim());
-            }
-        }
-    }
-    if failed > 0 {
-        fail!("threshold verification failed for {failed} of {} pins", checks.len());
-    }
-    println!("threshold verification passed for {} pins", checks.len());
-    Ok(())
+    verify_written(cli, "immunity", |session| {
+        let checks = session.verify_immunity(&cli.build)?.into_iter().flat_map(|v| v.checks);
+        Ok(checks
+            .map(|k| Verdict {
+                line: immunity_check_line(&k),
+                key: format!("{}/{}/{}/noise_immunity", k.cell, k.corner, k.pin),
+                passes: k.passes(),
+            })
+            .collect())
+    })
 }
 
 fn print_corners(cli: &Cli) -> Result<()> {
@@ -816,7 +813,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Characterise => characterise(&cli),
         Command::Corners => print_corners(&cli),
         Command::FirstStage => print_first_stage(&cli),
-        Command::Verify { what: VerifyWhat::Thresholds } => verify_written(&cli),
+        Command::Verify { what: VerifyWhat::Thresholds } => verify_written_thresholds(&cli),
         Command::Verify { what: VerifyWhat::Immunity } => verify_written_immunity(&cli),
         Command::Deck { slew, load } => print_deck(&cli, *slew, *load),
         Command::ThresholdDeck { pin, state, held, levels } => print_threshold_deck(&cli, pin, state, *held, levels),
