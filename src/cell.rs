@@ -440,6 +440,23 @@ impl Description {
         state.node_levels(levels)
     }
 
+    /// Nets of one instance in the order of the subcircuit's ports: the supplies on vdd and vss,
+    /// every other port on the net that `signal` names
+    pub fn port_nets(&self, ports: &[String], signal: impl Fn(&str) -> String) -> Vec<String> {
+        ports
+            .iter()
+            .map(|p| {
+                if p == &self.power {
+                    "vdd".to_string()
+                } else if p == &self.ground {
+                    "vss".to_string()
+                } else {
+                    signal(p)
+                }
+            })
+            .collect()
+    }
+
     /// Pins in the order of the subcircuit's ports, checked against the kit's netlist.
     pub fn check_against(&self, subckt: &Subckt) -> Result<()> {
         let mut ours: BTreeSet<&String> = self.inputs.iter().chain(self.outputs.iter()).collect();

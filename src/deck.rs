@@ -114,6 +114,20 @@ pub fn pwl(name: &str, node: &str, points: &[(f64, f64)]) -> String {
     wrap(&line)
 }
 
+/// A PWL source from corners in ns, held at its last level up to the stop time
+pub fn pwl_held(name: &str, node: &str, points_ns: &[(f64, f64)], stop_ns: f64) -> String {
+    let mut seconds: Vec<(f64, f64)> = points_ns.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
+    if let Some(&(_, level)) = points_ns.last() {
+        seconds.push((stop_ns * 1e-9, level));
+    }
+    pwl(name, node, &seconds)
+}
+
+/// SPICE node name of a cell pin
+pub fn node(name: &str) -> String {
+    name.to_lowercase()
+}
+
 /// Break a long line into SPICE continuation lines.
 pub fn wrap(line: &str) -> String {
     let mut out = String::new();

@@ -4,7 +4,7 @@ use std::fmt;
 
 use crate::cell::{Case, Description};
 use crate::corner::Corner;
-use crate::deck::{self, Deck};
+use crate::deck::{self, Deck, node as net};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::Subckt;
@@ -444,10 +444,6 @@ pub struct GlitchPlan {
     pub vdd: f64,
 }
 
-fn net(name: &str) -> String {
-    name.to_lowercase()
-}
-
 /// Levels of every output in a held state with this stored value
 fn output_levels(description: &Description, stored: bool) -> Result<BTreeMap<String, bool>> {
     let ff = description.ff.as_ref().ok_or_else(|| Error(format!("{}: no storage group", description.name)))?;
@@ -517,19 +513,7 @@ pub fn glitch_deck(
 
         // Instance, held state and its checks
         let instance = format!("x{k}");
-        let ports: Vec<String> = subckt
-            .ports
-            .iter()
-            .map(|p| {
-                if p == &description.power {
-                    "vdd".to_string()
-                } else if p == &description.ground {
-                    "vss".to_string()
-                } else {
-                    format!("{}_{k}", net(p))
-                }
-            })
-            .collect();
+        let ports = description.port_nets(&subckt.ports, |p| format!("{}_{k}", net(p)));
         instances.push_str(&format!("{instance} {} {}\n", ports.join(" "), subckt.name));
         for (node, high) in &case.nodes {
             ic.push(format!("v({instance}.{})={}", net(node), deck::num(*high as u8 as f64 * vdd)));

@@ -7,7 +7,7 @@ use liberty_db::{DefaultCtx, Library, PinId};
 
 use crate::cell::{Case, Description};
 use crate::corner::Corner;
-use crate::deck::{self, Deck};
+use crate::deck::{self, Deck, node as net};
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::immunity::{self, ManifestRow, Outcome, Table};
@@ -52,10 +52,6 @@ const RAIL_SHARE: f64 = 0.1;
 /// Check width of an interval, one third of the way across in log width
 pub fn check_width(narrow_ns: f64, wide_ns: f64) -> f64 {
     narrow_ns * (wide_ns / narrow_ns).powf(1.0 / 3.0)
-}
-
-fn net(name: &str) -> String {
-    name.to_lowercase()
 }
 
 fn volts(high: bool, vdd: f64) -> f64 {
@@ -170,25 +166,11 @@ pub fn glitch_deck(
     let mut required = Vec::new();
     for (k, wave) in waves.iter().enumerate() {
         for (pin, points) in wave {
-            let mut points = points.clone();
-            points.push((stop, points.last().expect("start level").1));
-            let seconds: Vec<(f64, f64)> = points.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
             let node = format!("{}_{k}", net(pin));
-            sources.push_str(&deck::pwl(&node, &node, &seconds));
+            sources.push_str(&deck::pwl_held(&node, &node, points, stop));
             sources.push('\n');
         }
-        let nets: Vec<String> = ports
-            .iter()
-            .map(|p| {
-                if p == &description.power {
-                    "vdd".into()
-                } else if p == &description.ground {
-                    "vss".into()
-                } else {
-                    format!("{}_{k}", net(p))
-                }
-            })
-            .collect();
+        let nets = description.port_nets(ports, |p| format!("{}_{k}", net(p)));
         instances.push_str(&deck::wrap(&format!("x{k} {} {}", nets.join(" "), description.name)));
         instances.push('\n');
         let observed = format!("{}_{k}", net(&description.observed));

@@ -6,7 +6,7 @@ use liberty_db::{DefaultCtx, Library, PinId};
 
 use crate::cell::{self, Case, Description};
 use crate::corner::Corner;
-use crate::deck::{self, Deck};
+use crate::deck::{self, Deck, node as net};
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::kit::{self, Subckt};
@@ -78,10 +78,6 @@ impl Reference {
     }
 }
 
-fn net(name: &str) -> String {
-    name.to_lowercase()
-}
-
 /// Input waveforms (ns, V) that bring a cell into a held state through its set-up sequence and
 /// then to the case's levels, every input starting at 0, one level change every `step_ns` with
 /// edges of `edge_ns`. Returns the waveforms and the time after the last step.
@@ -148,26 +144,12 @@ pub fn ramp_deck(
 
     let mut sources = String::new();
     for (pin, points) in &waves {
-        let mut points = points.clone();
-        points.push((stop, points.last().expect("start level").1));
-        let seconds: Vec<(f64, f64)> = points.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
-        sources.push_str(&deck::pwl(&net(pin), &net(pin), &seconds));
+        sources.push_str(&deck::pwl_held(&net(pin), &net(pin), points, stop));
         sources.push('\n');
     }
 
     // Cell ports in the subcircuit's order
-    let port_nets: Vec<String> = ports
-        .iter()
-        .map(|p| {
-            if p == &description.power {
-                "vdd".into()
-            } else if p == &description.ground {
-                "vss".into()
-            } else {
-                net(p)
-            }
-        })
-        .collect();
+    let port_nets = description.port_nets(ports, net);
 
     // Observed output before the ramp and after it, then the samples
     let samples = (vdd / SAMPLE_V).round() as usize;
