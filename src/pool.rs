@@ -308,6 +308,19 @@ mod tests {
         )
         .unwrap();
         fs::set_permissions(&path, fs::Permissions::from_mode(0o755)).unwrap();
+
+        // A child that another test thread forks while the script is being written holds its write
+        // descriptor until it execs, and running the script then fails with "Text file busy". Wait
+        // for that child by running the script until it starts, a bounded number of times.
+        for attempt in 0.. {
+            match Command::new(&path).arg("-v").stdin(Stdio::null()).output() {
+                Err(e) if e.raw_os_error() == Some(libc::ETXTBSY) && attempt < 100 => {
+                    std::thread::sleep(std::time::Duration::from_millis(10))
+                }
+                Err(e) => panic!("{}: {e}", path.display()),
+                Ok(_) => break,
+            }
+        }
         path
     }
 
