@@ -1693,47 +1693,6 @@ mod tests {
         );
     }
 
-    /// Timing tables of every arc of sg13g2_dfrbp_1, for the Liberty writer
-    fn timing_tables() -> crate::timing::Tables {
-        let mut values = BTreeMap::new();
-        for (related, outputs, edges, whens) in [
-            ("CLK", vec!["Q", "Q_N"], vec!["rise", "fall"], vec![""]),
-            ("RESET_B", vec!["Q"], vec!["fall"], vec!["CLK", "!CLK"]),
-            ("RESET_B", vec!["Q_N"], vec!["rise"], vec!["CLK", "!CLK"]),
-        ] {
-            for output in outputs {
-                for edge in &edges {
-                    for when in &whens {
-                        for kind in ["delay", "transition"] {
-                            let key = crate::timing::TableKey {
-                                related: related.into(),
-                                output: output.into(),
-                                when: when.to_string(),
-                                edge: edge.to_string(),
-                                kind: kind.into(),
-                            };
-                            values.insert(key, vec![vec![0.1, 0.2], vec![0.3, 0.4]]);
-                        }
-                    }
-                }
-            }
-        }
-        crate::timing::Tables {
-            slews: vec![0.1, 1.0],
-            loads: vec![0.01, 0.1],
-            values,
-            misses: BTreeMap::new(),
-            capacitance: ["CLK", "D", "RESET_B"].iter().map(|p| (p.to_string(), (0.002, 0.003))).collect(),
-            points_simulated: 4,
-            decks: 8,
-            analysis_seconds: 0.0,
-            capacitance_decks: 6,
-            capacitance_seconds: 3.0,
-            centres_checked: 1,
-            rounds: 1,
-        }
-    }
-
     #[test]
     fn liberty_writer_output_reads_back() {
         eprintln!("immunity verify: the Liberty writer's envelopes of every held state read back with no problem");
@@ -1747,7 +1706,7 @@ mod tests {
                 immunity.push(crate::liberty::PinImmunity { pin: pin.into(), held_high, table });
             }
         }
-        let timing = timing_tables();
+        let timing = crate::liberty::tests::tables(None);
         let model = crate::liberty::CellModel { description: &d, area: 52.6176, tables: &timing, input_voltage: BTreeMap::new(), immunity };
         let (text, left_out) = crate::liberty::write(&crate::timing::tests::test_header(), &nominal(), &[model], "test");
         assert!(left_out.is_empty(), "{left_out:?}");

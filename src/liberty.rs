@@ -404,13 +404,14 @@ fn write_cell(out: &mut String, model: &CellModel, template: &str, arcs: &[Writt
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use liberty_db::{DefaultCtx, Library, PinId};
 
     use super::*;
     use crate::immunity::{Flag, Point, Table, envelope};
 
-    fn tables(missing: Option<TableKey>) -> Tables {
+    /// Timing tables of every arc of sg13g2_dfrbp_1, a 2 x 2 grid each
+    pub(crate) fn tables(missing: Option<TableKey>) -> Tables {
         let mut values = BTreeMap::new();
         for (related, outputs, edges, whens) in [
             ("CLK", vec!["Q", "Q_N"], vec!["rise", "fall"], vec![""]),

@@ -1,24 +1,15 @@
 // Immunity check runs at the nominal corner
-use std::path::PathBuf;
-
-use occornernoise::cell::Description;
-use occornernoise::corner;
 use occornernoise::immunity::Outcome;
 use occornernoise::immunity_verify::{self, Glitch, Simulator};
-use occornernoise::kit::{self, Kit};
-use occornernoise::pool::Runner;
+
+mod common;
+
+use common::Setup;
 
 #[test]
 fn full_height_glitches_on_clk_and_reset_b() {
-    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
-    let kit = Kit::open(&root, "ihp-sg13g2").unwrap();
-    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml").unwrap();
-    let nominal = corners.iter().find(|c| c.name == "nominal").unwrap();
-    let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
-    let (subckt, _, _) = kit.cell("sg13g2_dfrbp_1").unwrap();
-    let build = tempfile::tempdir().unwrap();
-    let models = kit::content_hash(&kit.paths.models_dir).unwrap();
-    let runner = Runner::new(&PathBuf::from("ngspice"), &root, &kit.paths.spiceinit, models, build.path(), 2).unwrap();
+    let setup = Setup::open();
+    let (kit, nominal, description, subckt, runner) = (&setup.kit, &setup.nominal, &setup.description, &setup.subckt, &setup.runner);
 
     // CLK held low with D = 1, and RESET_B held high with Q = 1 at either clock level
     let clk = description.case_with("CLK", "clk0_q0", None, &[]).unwrap();

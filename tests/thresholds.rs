@@ -5,12 +5,13 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use occornernoise::cell::{self, Description};
-use occornernoise::corner;
-use occornernoise::kit::{self, Kit};
 use occornernoise::noise_table;
-use occornernoise::pool::Runner;
 use occornernoise::threshold::{self, Figure};
 use occornernoise::verify;
+
+mod common;
+
+use common::Setup;
 
 const CORNERS: [&str; 5] = ["slow", "typical", "fast", "burnin", "nominal"];
 
@@ -87,15 +88,8 @@ fn liberty_figures_are_the_envelope_of_the_rows() {
 #[test]
 fn nodeset_for_the_other_value_is_an_error() {
     eprintln!("held states: CLK in clk1_q1 at nominal, once as described and once with every loop node inverted");
-    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
-    let kit = Kit::open(&root, "ihp-sg13g2").unwrap();
-    let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml").unwrap();
-    let nominal = corners.iter().find(|c| c.name == "nominal").unwrap();
-    let description = Description::embedded("sg13g2_dfrbp_1").unwrap();
-    let (subckt, _, _) = kit.cell("sg13g2_dfrbp_1").unwrap();
-    let build = tempfile::tempdir().unwrap();
-    let models = kit::content_hash(&kit.paths.models_dir).unwrap();
-    let runner = Runner::new(&PathBuf::from("ngspice"), &root, &kit.paths.spiceinit, models, build.path(), 2).unwrap();
+    let setup = Setup::open();
+    let (nominal, description, subckt, runner) = (&setup.nominal, &setup.description, &setup.subckt, &setup.runner);
 
     let nodes = cell::first_stage_nodes(&subckt, "CLK", "VDD", "VSS").unwrap();
     let good = description.case_with("CLK", "clk1_q1", None, &[]).unwrap();

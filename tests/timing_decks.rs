@@ -1,43 +1,17 @@
 // Held-state timing decks against ngspice
-use std::path::PathBuf;
 use std::time::Instant;
 
-use occornernoise::cell::Description;
-use occornernoise::corner::{self, Corner};
 use occornernoise::deck::{self, Deck};
-use occornernoise::kit::{self, Kit, Subckt};
-use occornernoise::pool::Runner;
 use occornernoise::timing::{self, Measure, PointPlan, PointResult, StartedEdge, TableKey};
 
-const CELL: &str = "sg13g2_dfrbp_1";
+mod common;
 
-struct Setup {
-    kit: Kit,
-    nominal: Corner,
-    description: Description,
-    subckt: Subckt,
-    runner: Runner,
-    _build: tempfile::TempDir,
-}
+use common::{CELL, Setup};
 
-impl Setup {
-    fn open() -> Setup {
-        let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
-        let kit = Kit::open(&root, "ihp-sg13g2").unwrap();
-        let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml").unwrap();
-        let nominal = corners.into_iter().find(|c| c.name == "nominal").unwrap();
-        let description = Description::embedded(CELL).unwrap();
-        let (subckt, _, _) = kit.cell(CELL).unwrap();
-        let build = tempfile::tempdir().unwrap();
-        let models = kit::content_hash(&kit.paths.models_dir).unwrap();
-        let runner = Runner::new(&PathBuf::from("ngspice"), &root, &kit.paths.spiceinit, models, build.path(), 2).unwrap();
-        Setup { kit, nominal, description, subckt, runner, _build: build }
-    }
-
-    fn edge_deck(&self, edges: &[StartedEdge], load: f64, title: String, name: String) -> (Deck, PointPlan) {
-        timing::edge_deck(&self.description, &self.subckt, &self.nominal, &self.kit.header, edges, load, Measure::Arcs, title, name)
-            .unwrap()
-    }
+/// A deck of measured edges of the nominal corner
+fn edge_deck(setup: &Setup, edges: &[StartedEdge], load: f64, title: String, name: String) -> (Deck, PointPlan) {
+    timing::edge_deck(&setup.description, &setup.subckt, &setup.nominal, &setup.kit.header, edges, load, Measure::Arcs, title, name)
+        .unwrap()
 }
 
 fn tran_fields(text: &str) -> Vec<String> {
@@ -104,7 +78,7 @@ fn step_settings_hold_delays_and_transitions() {
                     point.slew, point.load, step.pin, step.to
                 );
                 let name = format!("{CELL}/nominal/reference/s{}_c{}/e{m}_h{step_ps}", point.slew, point.load);
-                let (deck, plan) = setup.edge_deck(std::slice::from_ref(&edge), point.load, title, name);
+                let (deck, plan) = edge_deck(&setup, std::slice::from_ref(&edge), point.load, title, name);
                 decks.push(with_fixed_step(deck, step_ps));
                 plans.push(plan);
                 roles.push(Role::Reference(p, half));
@@ -201,7 +175,7 @@ fn held_state_not_reached_is_an_error() {
     for (edge, what) in [(&good, "as described"), (&wrong, "inverted")] {
         let title = format!("{CELL} held state at nominal: {}={} {what}", step.pin, step.to);
         let name = format!("{CELL}/nominal/held_state/{what}");
-        let (deck, plan) = setup.edge_deck(std::slice::from_ref(edge), load, title, name);
+        let (deck, plan) = edge_deck(&setup, std::slice::from_ref(edge), load, title, name);
         decks.push(deck);
         plans.push(plan);
     }
