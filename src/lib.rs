@@ -10,6 +10,7 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod noise_table;
+pub mod plot;
 pub mod pool;
 pub mod report;
 pub mod spice_output;
