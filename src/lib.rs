@@ -17,3 +17,4 @@ pub mod spice_output;
 pub mod threshold;
 pub mod timing;
 pub mod verify;
+pub mod worst;

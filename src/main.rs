@@ -335,6 +335,19 @@ fn report_paths(cli: &Cli) -> [PathBuf; 2] {
     [folder.join("report.md"), folder.join("misses.txt")]
 }
 
+/// Plots of an earlier run in the report folder
+fn plots_in(folder: &Path) -> Result<Vec<PathBuf>> {
+    let mut found = Vec::new();
+    for entry in at(folder, fs::read_dir(folder))? {
+        let path = at(folder, entry)?.path();
+        if path.extension().is_some_and(|e| e == "svg") {
+            found.push(path);
+        }
+    }
+    found.sort();
+    Ok(found)
+}
+
 /// Create the build folder and confirm that files can be written in it
 fn prepare_folder(folder: &Path) -> Result<()> {
     fs::create_dir_all(folder).map_err(|e| Error(format!("build folder {}: {e}", folder.display())))?;
@@ -448,6 +461,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let mut stale = corner_outputs(&cli.build, &corners);
     stale.extend(corner_outputs(&unverified, &corners));
     stale.extend(report_paths(cli));
+    stale.extend(plots_in(&cli.build.join("report"))?);
     for path in remove_files(&stale)? {
         eprintln!("occornernoise: removed {} of an earlier run", path.display());
     }
@@ -632,18 +646,28 @@ fn characterise(cli: &Cli) -> Result<()> {
         });
     }
     let verdicts: Vec<ImmunityVerdict> = immunity_checks.iter().map(immunity_verdict).collect();
-    let text = report::write(
-        &corner_refs,
-        &session.kit.card,
-        &timing_rows,
-        &threshold_rows,
-        &checks,
-        &immunity_rows,
-        &verdicts,
-        &left_out,
-        &provenance,
-    );
+
+    // Read the written noise tables back for the worst corners and the plots
+    let mut written = Vec::new();
+    for corner in &session.corners {
+        written.push((corner, noise_table::read_file(&noise_path(&cli.build, corner))?));
+    }
+    let inputs = report::Inputs {
+        corners: &corner_refs,
+        card: &session.kit.card,
+        timing: &timing_rows,
+        thresholds: &threshold_rows,
+        checks: &checks,
+        immunity: &immunity_rows,
+        immunity_checks: &immunity_checks,
+        verdicts: &verdicts,
+        written: &written,
+        left_out: &left_out,
+        provenance: &provenance,
+    };
     let [report_path, misses_path] = report_paths(cli);
+    let plots = report::plots(&cli.build.join("report"), &inputs)?;
+    let text = report::write(&inputs, &plots)?;
     write_through_temporary(&report_path, &text)?;
     write_through_temporary(&misses_path, &report::misses_list(&left_out))?;
     for l in &left_out {

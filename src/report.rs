@@ -5,12 +5,18 @@ use std::process::Output;
 use crate::corner::Corner;
 use crate::error::{Error, Result};
 use crate::fail;
+use std::path::Path;
+
 use crate::immunity::{self, Immunity, Table};
+use crate::immunity_verify;
 use crate::kit::CardLimits;
 use crate::liberty::LeftOut;
+use crate::noise_table::NoiseFile;
+use crate::plot::{self, CornerThresholds as PlotThresholds, Curve, CurvePoint, HistogramPlot, ImmunityPlot, ThresholdPlot};
 use crate::threshold::Thresholds;
 use crate::timing::Tables;
 use crate::verify::{LIMIT_V, PinCheck};
+use crate::worst::{self, CornerCurve, Margin};
 
 pub struct CornerTiming<'a> {
     pub corner: &'a Corner,
@@ -46,43 +52,6 @@ pub struct ImmunityVerdict {
     pub pin: String,
     pub passes: bool,
     pub summary: String,
-}
-
-/// Written VIL and VIH of one pin at one corner
-#[derive(Debug, Clone, Copy)]
-pub struct Margin<'a> {
-    pub corner: &'a Corner,
-    pub vil: f64,
-    pub vih: f64,
-}
-
-impl Margin<'_> {
-    /// Low-side margin: VIL above VSS
-    pub fn low(&self) -> f64 {
-        self.vil
-    }
-
-    /// High-side margin: the corner's supply less VIH
-    pub fn high(&self) -> f64 {
-        self.corner.vdd - self.vih
-    }
-}
-
-/// Corner with the smallest low-side margin; the first listed wins a tie
-pub fn worst_low<'a, 'b>(margins: &'b [Margin<'a>]) -> Option<&'b Margin<'a>> {
-    margins.iter().fold(None, |worst: Option<&Margin>, m| match worst {
-        Some(w) if w.low() <= m.low() => Some(w),
-        _ => Some(m),
-    })
-}
-
-/// Corner with the smallest high-side margin, ranked by the supply less VIH because the corners'
-/// supplies differ; the first listed wins a tie
-pub fn worst_high<'a, 'b>(margins: &'b [Margin<'a>]) -> Option<&'b Margin<'a>> {
-    margins.iter().fold(None, |worst: Option<&Margin>, m| match worst {
-        Some(w) if w.high() <= m.high() => Some(w),
-        _ => Some(m),
-    })
 }
 
 fn volts_and_share(volts: f64, corner: &Corner) -> String {
@@ -153,17 +122,24 @@ pub fn extrapolation_note(corner: &Corner, card: &CardLimits) -> Option<String> 
     ))
 }
 
-pub fn write(
-    corners: &[&Corner],
-    card: &CardLimits,
-    timing: &[CornerTiming],
-    thresholds: &[CornerThresholds],
-    checks: &[PinCheck],
-    immunity: &[CornerImmunity],
-    verdicts: &[ImmunityVerdict],
-    left_out: &[LeftOut],
-    provenance: &Provenance,
-) -> String {
+/// Everything the report is made of
+pub struct Inputs<'a> {
+    pub corners: &'a [&'a Corner],
+    pub card: &'a CardLimits,
+    pub timing: &'a [CornerTiming<'a>],
+    pub thresholds: &'a [CornerThresholds<'a>],
+    pub checks: &'a [PinCheck],
+    pub immunity: &'a [CornerImmunity<'a>],
+    pub immunity_checks: &'a [immunity_verify::PinCheck],
+    pub verdicts: &'a [ImmunityVerdict],
+    /// Noise tables as read back from build/noise, one for each corner
+    pub written: &'a [(&'a Corner, NoiseFile)],
+    pub left_out: &'a [LeftOut],
+    pub provenance: &'a Provenance,
+}
+
+pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
+    let Inputs { corners, card, timing, thresholds, checks, immunity, provenance, .. } = *inputs;
     let mut out = String::new();
     let _ = writeln!(out, "# OcCornerNoise report\n");
     let _ = writeln!(
@@ -239,23 +215,15 @@ pub fn write(
         let _ = writeln!(out, "| {} | {} | {} | {:.1} |", t.cell, t.corner.name, t.tables.capacitance_decks, t.tables.capacitance_seconds);
     }
 
-    write_thresholds(&mut out, corners, thresholds, checks);
-    write_immunity(&mut out, immunity, verdicts);
-
-    let _ = writeln!(out, "\n## Left out of the libraries\n");
-    if left_out.is_empty() {
-        let _ = writeln!(out, "Nothing was left out.");
-    } else {
-        let _ = writeln!(out, "| Cell | Corner | Arc | Reason |");
-        let _ = writeln!(out, "|---|---|---|---|");
-        for l in left_out {
-            let _ = writeln!(out, "| {} | {} | {} | {} |", l.cell, l.corner, l.arc, l.reason);
-        }
-    }
-    out
+    write_thresholds(&mut out, thresholds, checks);
+    write_immunity(&mut out, immunity, inputs.verdicts);
+    write_worst(&mut out, inputs)?;
+    write_misses(&mut out, inputs);
+    write_plots(&mut out, plots);
+    Ok(out)
 }
 
-fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerThresholds], checks: &[PinCheck]) {
+fn write_thresholds(out: &mut String, thresholds: &[CornerThresholds], checks: &[PinCheck]) {
     let _ = writeln!(out, "\n## Unity-slope thresholds\n");
     let _ = writeln!(
         out,
@@ -310,30 +278,6 @@ fn write_thresholds(out: &mut String, corners: &[&Corner], thresholds: &[CornerT
         );
     }
 
-    let _ = writeln!(out, "\nWorst corners by margin. The low side is ranked by VIL, the high side by the corner's supply less VIH.\n");
-    let _ = writeln!(out, "| Cell | Pin | Smallest low-side margin | Smallest high-side margin |");
-    let _ = writeln!(out, "|---|---|---|---|");
-    let mut pins: Vec<(&str, &String)> = thresholds.iter().flat_map(|t| t.thresholds.pins.keys().map(move |p| (t.cell, p))).collect();
-    pins.sort();
-    pins.dedup();
-    for (cell, pin) in pins {
-        let margins: Vec<Margin> = corners
-            .iter()
-            .filter_map(|c| {
-                let t = thresholds.iter().find(|t| t.cell == cell && t.corner.name == c.name)?;
-                let passed = checks.iter().any(|k| k.cell == cell && k.corner == c.name && &k.pin == pin && k.passes());
-                let (vil, vih) = t.thresholds.pins.get(pin)?;
-                passed.then_some(Margin { corner: c, vil: *vil, vih: *vih })
-            })
-            .collect();
-        let low = worst_low(&margins).map_or("none written".into(), |m| {
-            format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.low(), m.corner))
-        });
-        let high = worst_high(&margins).map_or("none written".into(), |m| {
-            format!("{}{}: {}", m.corner.name, corner_mark(m.corner), volts_and_share(m.high(), m.corner))
-        });
-        let _ = writeln!(out, "| {cell} | {pin} | {low} | {high} |");
-    }
 }
 
 /// Height of a table at a width as the report prints it: volts, or the flag where nothing up to
@@ -420,6 +364,315 @@ fn write_immunity(out: &mut String, immunity: &[CornerImmunity], verdicts: &[Imm
     }
 }
 
+/// Corner name as the worst-corner tables print it
+fn corner_name(corner: &Corner) -> String {
+    format!("{}{}", corner.name, if corner.extrapolated { " (extrapolated)" } else { "" })
+}
+
+/// Corners of the run that have no figure for a pin
+fn missing_text(corners: &[&Corner], present: &[&str]) -> String {
+    let missing: Vec<&str> = corners.iter().map(|c| c.name.as_str()).filter(|n| !present.contains(n)).collect();
+    if missing.is_empty() { "none".into() } else { missing.join(", ") }
+}
+
+/// Tables of one pin and glitch direction across the corners, keyed by cell, pin, direction and
+/// kind
+type PinKey = (String, String, bool, bool);
+
+fn pin_keys(written: &[(&Corner, NoiseFile)]) -> Vec<PinKey> {
+    let mut keys: Vec<PinKey> = written
+        .iter()
+        .flat_map(|(_, f)| f.tables.iter().map(|t| (t.cell.clone(), t.pin.clone(), t.held_high, t.closed_state)))
+        .collect();
+    keys.sort();
+    keys.dedup();
+    keys
+}
+
+fn write_worst(out: &mut String, inputs: &Inputs) -> Result<()> {
+    let corners = inputs.corners;
+    let run = &inputs.provenance.run;
+    let _ = writeln!(out, "\n## Worst corners\n");
+    let _ = writeln!(
+        out,
+        "No corner is worst for every pin and noise component, so each is ranked on its own. Figures are those of run {run}, \
+         as read back from the written files, in volts and as a share of their corner's supply. \
+         A corner whose figure lies within {:.0} mV (the searches' resolution) of the lowest is named with it. \
+         A corner that has no written figure for a pin (not run, or left out for a miss) is not ranked, and the table names it.\n",
+        worst::TIE_V * 1e3
+    );
+
+    // Threshold margins
+    let _ = writeln!(
+        out,
+        "The low side is ranked by VIL, the high side by the corner's supply less VIH, never by VIH itself, because the supplies differ.\n"
+    );
+    let _ = writeln!(out, "| Cell | Pin | Smallest low-side margin | Smallest high-side margin | Not ranked |");
+    let _ = writeln!(out, "|---|---|---|---|---|");
+    let mut pins: Vec<(&str, &String)> =
+        inputs.thresholds.iter().flat_map(|t| t.thresholds.pins.keys().map(move |p| (t.cell, p))).collect();
+    pins.sort();
+    pins.dedup();
+    for (cell, pin) in pins {
+        let margins: Vec<Margin> = corners
+            .iter()
+            .filter_map(|c| {
+                let t = inputs.thresholds.iter().find(|t| t.cell == cell && t.corner.name == c.name)?;
+                let passed = inputs.checks.iter().any(|k| k.cell == cell && k.corner == c.name && &k.pin == pin && k.passes());
+                let (vil, vih) = t.thresholds.pins.get(pin)?;
+                passed.then_some(Margin { corner: c, vil: *vil, vih: *vih })
+            })
+            .collect();
+        let named = |found: Vec<(&Corner, f64)>| {
+            if found.is_empty() {
+                return "none written".to_string();
+            }
+            found.iter().map(|(c, v)| format!("{}: {}", corner_name(c), volts_and_share(*v, c))).collect::<Vec<_>>().join("; ")
+        };
+        let present: Vec<&str> = margins.iter().map(|m| m.corner.name.as_str()).collect();
+        let _ = writeln!(
+            out,
+            "| {cell} | {pin} | {} | {} | {} |",
+            named(worst::worst_low(&margins)?),
+            named(worst::worst_high(&margins)?),
+            missing_text(corners, &present)
+        );
+    }
+
+    // Immunity ranges
+    let _ = writeln!(
+        out,
+        "\nImmunity is ranked in volts at every width, over the envelope of the held states that the Liberty file holds. \
+         A range ends at a width of some corner's table, at a knee, or where two corners' curves cross. \
+         A corner that does not flip up to its supply over a range is never the worst there. \
+         Closed-state tables of data pins are in the noise table only.\n"
+    );
+    let _ = writeln!(out, "| Cell | Pin | Glitch | Widths (ns) | Lowest immunity | Narrow end | Wide end | Not ranked |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|");
+    for (cell, pin, held_high, closed) in pin_keys(inputs.written) {
+        let mut curves = Vec::new();
+        for (corner, file) in inputs.written {
+            let tables: Vec<&Table> = file
+                .tables
+                .iter()
+                .filter(|t| t.cell == cell && t.pin == pin && t.held_high == held_high && t.closed_state == closed)
+                .collect();
+            if !tables.is_empty() {
+                curves.push(CornerCurve::of(corner, &tables)?);
+            }
+        }
+        let present: Vec<&str> = curves.iter().map(|c| c.corner.name.as_str()).collect();
+        let glitch = format!(
+            "{} ({}{})",
+            immunity::direction_name(held_high),
+            if closed { "closed states, " } else { "" },
+            if closed { "noise table only".to_string() } else { immunity::liberty_group(held_high).to_string() }
+        );
+        for range in worst::worst_ranges(&curves)? {
+            let widths = format!("{} to {}", immunity::width_text(range.from_ns), immunity::width_text(range.to_ns));
+            if range.worst.is_empty() {
+                let _ = writeln!(
+                    out,
+                    "| {cell} | {pin} | {glitch} | {widths} | no flip up to the supply at any corner | | | {} |",
+                    missing_text(corners, &present)
+                );
+                continue;
+            }
+            let names: Vec<String> = range.worst.iter().map(|(c, _, _)| corner_name(c)).collect();
+            let ends = |pick: fn(&(&Corner, f64, f64)) -> f64| {
+                range.worst.iter().map(|w| volts_and_share(pick(w), w.0)).collect::<Vec<_>>().join("; ")
+            };
+            let _ = writeln!(
+                out,
+                "| {cell} | {pin} | {glitch} | {widths} | {} | {} | {} | {} |",
+                names.join(", "),
+                ends(|w| w.1),
+                ends(|w| w.2),
+                missing_text(corners, &present)
+            );
+        }
+    }
+    Ok(())
+}
+
+/// Measured error of a left-out item and its limit, from its verification
+fn measured_error(inputs: &Inputs, left: &LeftOut) -> (String, String) {
+    let pin = left.arc.split(' ').next().unwrap_or("");
+    if left.arc.ends_with("input_voltage") {
+        let check = inputs.checks.iter().find(|k| k.cell == left.cell && k.corner == left.corner && k.pin == pin);
+        if let Some(worst) = check.and_then(|k| k.worst()) {
+            return (format!("{:+.1} mV", worst.error() * 1e3), format!("{:.0} mV", LIMIT_V * 1e3));
+        }
+    }
+    if left.arc.ends_with("noise_immunity") {
+        let check = inputs.immunity_checks.iter().find(|k| k.cell == left.cell && k.corner == left.corner && k.pin == pin);
+        if let Some(worst) = check.and_then(|k| k.worst()) {
+            if worst.holds_at_supply {
+                return ("no flip up to the supply past the knee".into(), "a flip".into());
+            }
+            return (format!("{:+.1} mV", worst.error() * 1e3), format!("{:.1} mV", worst.tolerance() * 1e3));
+        }
+    }
+    ("none measured".into(), "see the reason".into())
+}
+
+fn write_misses(out: &mut String, inputs: &Inputs) {
+    let _ = writeln!(out, "\n## Left out of the libraries\n");
+    if inputs.left_out.is_empty() {
+        let _ = writeln!(out, "Nothing was left out.");
+        return;
+    }
+    let _ = writeln!(out, "| Cell | Corner | Left out | Measured error | Limit | Reason |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    for l in inputs.left_out {
+        let (error, limit) = measured_error(inputs, l);
+        let _ = writeln!(out, "| {} | {} | {} | {error} | {limit} | {} |", l.cell, l.corner, l.arc, l.reason);
+    }
+}
+
+/// A plot written beside the report, with what it shows
+#[derive(Debug, Clone)]
+pub struct Plotted {
+    pub file: String,
+    pub shows: String,
+}
+
+fn write_plots(out: &mut String, plots: &[Plotted]) {
+    let _ = writeln!(out, "\n## Plots\n");
+    let _ = writeln!(out, "| File | Shows |");
+    let _ = writeln!(out, "|---|---|");
+    for p in plots {
+        let _ = writeln!(out, "| [{}]({}) | {} |", p.file, p.file, p.shows);
+    }
+}
+
+/// Name of a plot file: letters, digits and underscores only
+fn plot_file(parts: &[&str]) -> String {
+    let name: String = parts.join("_").chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect();
+    format!("{name}.svg")
+}
+
+/// Verification errors of the immunity tables as a share of their tolerance: every point
+/// measured inside its brackets, and every miss
+pub fn immunity_shares(checks: &[immunity_verify::PinCheck]) -> Vec<f64> {
+    checks
+        .iter()
+        .flat_map(|k| k.misses.iter().filter(|m| !m.holds_at_supply).map(|m| m.error() / m.tolerance()))
+        .collect()
+}
+
+/// Reference errors of the written thresholds (V)
+pub fn threshold_errors(checks: &[PinCheck]) -> Vec<f64> {
+    checks.iter().flat_map(|k| k.compared.iter().map(|c| c.error())).collect()
+}
+
+/// Write every plot of the report into a folder
+pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
+    let run = format!("run {}", inputs.provenance.run);
+    let mut written = Vec::new();
+
+    // Immunity curves of each pin and held state
+    let mut states: Vec<(String, String, String, String, bool, bool)> = inputs
+        .written
+        .iter()
+        .flat_map(|(_, f)| f.tables.iter().map(|t| (t.cell.clone(), t.pin.clone(), t.state.clone(), t.levels.clone(), t.held_high, t.closed_state)))
+        .collect();
+    states.sort();
+    states.dedup();
+    for (cell, pin, state, levels, held_high, closed) in states {
+        let curves: Vec<Curve> = inputs
+            .written
+            .iter()
+            .filter_map(|(corner, f)| {
+                let t = f.tables.iter().find(|t| {
+                    t.cell == cell && t.pin == pin && t.state == state && t.levels == levels && t.held_high == held_high && t.closed_state == closed
+                })?;
+                Some(Curve {
+                    corner: corner.name.clone(),
+                    supply_v: t.vdd,
+                    extrapolated: corner.extrapolated,
+                    points: t
+                        .points
+                        .iter()
+                        .map(|p| CurvePoint { width_ns: p.width_ns, height_v: p.height_v, holds_to_supply: p.flag.up_to_supply() })
+                        .collect(),
+                })
+            })
+            .collect();
+        let direction = immunity::direction_name(held_high);
+        let title = format!("{cell} {pin} {state} ({levels}), glitch {direction}{}", if closed { ", closed state" } else { "" });
+        let file = plot_file(&["immunity", &cell, &pin, &state, direction]);
+        plot::immunity_svg(&folder.join(&file), &ImmunityPlot { title: title.clone(), run: run.clone(), curves })?;
+        written.push(Plotted { file, shows: format!("immunity of {title}, one line for each corner") });
+    }
+
+    // VIL and VIH of each cell's pins
+    let mut cells: Vec<&str> = inputs.thresholds.iter().map(|t| t.cell).collect();
+    cells.sort();
+    cells.dedup();
+    for cell in cells {
+        let mut pins: Vec<(String, Vec<PlotThresholds>)> = Vec::new();
+        for t in inputs.thresholds.iter().filter(|t| t.cell == cell) {
+            for (pin, (vil, vih)) in &t.thresholds.pins {
+                let passed = inputs.checks.iter().any(|k| k.cell == cell && k.corner == t.corner.name && &k.pin == pin && k.passes());
+                if !passed {
+                    continue;
+                }
+                let figure = PlotThresholds {
+                    corner: t.corner.name.clone(),
+                    supply_v: t.corner.vdd,
+                    extrapolated: t.corner.extrapolated,
+                    vil_v: *vil,
+                    vih_v: *vih,
+                };
+                match pins.iter_mut().find(|(p, _)| p == pin) {
+                    Some((_, figures)) => figures.push(figure),
+                    None => pins.push((pin.clone(), vec![figure])),
+                }
+            }
+        }
+        let file = plot_file(&["thresholds", cell]);
+        let title = format!("{cell} unity-slope VIL and VIH");
+        plot::thresholds_svg(&folder.join(&file), &ThresholdPlot { title: title.clone(), run: run.clone(), pins })?;
+        written.push(Plotted { file, shows: format!("{title} of each pin at each corner, with the supply") });
+    }
+
+    // Verification errors
+    let shares = immunity_shares(inputs.immunity_checks);
+    let any_passed = inputs.immunity_checks.iter().any(|k| k.passes() && !k.brackets.is_empty());
+    if !shares.is_empty() || any_passed {
+        let file = "errors_immunity.svg".to_string();
+        plot::histogram_svg(
+            &folder.join(&file),
+            &HistogramPlot {
+                title: "Immunity verification errors".into(),
+                run: run.clone(),
+                x_label: "model less reference, as a share of the tolerance (5 % or 15 mV)".into(),
+                values: shares,
+                bin_width: 0.1,
+                span: (-1.0, 1.0),
+                limits: vec![-1.0, 1.0],
+            },
+        )?;
+        written.push(Plotted { file, shows: "immunity model less a direct run, as a share of its tolerance".into() });
+    }
+    let file = "errors_thresholds.svg".to_string();
+    plot::histogram_svg(
+        &folder.join(&file),
+        &HistogramPlot {
+            title: "Threshold verification errors".into(),
+            run,
+            x_label: "written less reference ramp (mV)".into(),
+            values: threshold_errors(inputs.checks).iter().map(|e| e * 1e3).collect(),
+            bin_width: 0.5,
+            span: (-LIMIT_V * 1e3, LIMIT_V * 1e3),
+            limits: vec![-LIMIT_V * 1e3, LIMIT_V * 1e3],
+        },
+    )?;
+    written.push(Plotted { file, shows: "VIL and VIH less the transient reference ramp, against the 10 mV limit".into() });
+    Ok(written)
+}
+
 /// One line a left-out arc, keyed as in signoff/pending
 pub fn misses_list(left_out: &[LeftOut]) -> String {
     left_out.iter().map(|l| format!("{}/{}/{}  {}\n", l.cell, l.corner, l.arc.replace(' ', "/"), l.reason)).collect()
@@ -450,7 +703,21 @@ mod tests {
         };
         let rows = [CornerTiming { corner: &corner, cell: "c", tables: &tables, seconds: 7.0 }];
         let provenance = Provenance { run: "r".into(), ngspice: "n".into(), decks_run: 4, cache_hits: 0 };
-        let text = write(&[&corner], &card, &rows, &[], &[], &[], &[], &[], &provenance);
+        let corners = [&corner];
+        let inputs = Inputs {
+            corners: &corners,
+            card: &card,
+            timing: &rows,
+            thresholds: &[],
+            checks: &[],
+            immunity: &[],
+            immunity_checks: &[],
+            verdicts: &[],
+            written: &[],
+            left_out: &[],
+            provenance: &provenance,
+        };
+        let text = write(&inputs, &[]).unwrap();
         let section = &text[text.find("## Timing").unwrap()..text.find("Pin capacitance").unwrap()];
         let cells: Vec<usize> = section.lines().filter(|l| l.starts_with('|')).map(|l| l.matches('|').count()).collect();
         assert_eq!(cells.len(), 3);
@@ -461,31 +728,60 @@ mod tests {
         Corner { name: name.into(), section: "mos_tt".into(), supply_ratio: vdd / 1.2, vdd, temperature: 25.0, extrapolated }
     }
 
-    #[test]
-    fn high_side_is_ranked_by_margin_not_by_vih() {
-        eprintln!("report: with unequal supplies the highest VIH is not the smallest high-side margin, in either order");
-        // D pin figures of the design review: burn-in VIH 1039 mV at 1.80 V, typical 604 mV at 1.08 V
-        let burnin = corner("burnin", 1.8, true);
-        let typical = corner("typical", 1.08, false);
-        let mut margins = vec![Margin { corner: &burnin, vil: 0.705, vih: 1.039 }, Margin { corner: &typical, vil: 0.458, vih: 0.604 }];
-        for _ in 0..2 {
-            let high = worst_high(&margins).unwrap();
-            assert_eq!(high.corner.name, "typical");
-            assert!((high.high() - 0.476).abs() < 1e-9, "1.08 V less 604 mV is 476 mV");
-            let low = worst_low(&margins).unwrap();
-            assert_eq!(low.corner.name, "typical");
-            margins.reverse();
+    fn reset_table(corner: &Corner, heights: [f64; 2]) -> Table {
+        use crate::immunity::{Flag, Point};
+        let point = |width_ns: f64, height_v: f64, flag: Flag| Point { width_ns, height_v, flag, runs: 1, run: "r".into() };
+        Table {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: corner.name.clone(),
+            pin: "RESET_B".into(),
+            state: "clk0_q1".into(),
+            levels: "CLK=0 D=0 RESET_B=1".into(),
+            held_high: true,
+            stored: true,
+            observed: "Q".into(),
+            closed_state: false,
+            vdd: corner.vdd,
+            points: vec![
+                point(0.03, corner.vdd, Flag::BelowKnee),
+                point(0.1, heights[0], Flag::Knee),
+                point(1.0, heights[1], Flag::Measured),
+            ],
         }
+    }
 
-        // The low side goes to the corner with the lower VIL even where its supply is higher
-        let nominal = corner("nominal", 1.2, false);
-        let mut margins = vec![Margin { corner: &nominal, vil: 0.450, vih: 0.750 }, Margin { corner: &typical, vil: 0.458, vih: 0.604 }];
-        for _ in 0..2 {
-            assert_eq!(worst_low(&margins).unwrap().corner.name, "nominal");
-            assert_eq!(worst_high(&margins).unwrap().corner.name, "nominal", "1.2 - 0.750 = 0.450 V against 0.476 V");
-            margins.reverse();
-        }
-        assert!(worst_low(&[]).is_none());
+    #[test]
+    fn worst_immunity_rows_name_the_range_the_corner_and_the_missing() {
+        // typical falls from 1.05 V to 0.55 V and nominal from 1.15 V to 0.60 V between 0.1 and
+        // 1 ns, so typical is lowest over the whole range; burn-in has no table
+        eprintln!("report: the worst immunity row names typical from 0.1 to 1 ns and burn-in as not ranked");
+        let (typical, nominal, burnin) = (corner("typical", 1.08, false), corner("nominal", 1.2, false), corner("burnin", 1.8, true));
+        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
+        let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
+        let written = vec![
+            (&nominal, NoiseFile { rows: vec![], tables: vec![reset_table(&nominal, [1.15, 0.60])] }),
+            (&typical, NoiseFile { rows: vec![], tables: vec![reset_table(&typical, [1.05, 0.55])] }),
+        ];
+        let corners = [&nominal, &typical, &burnin];
+        let inputs = Inputs {
+            corners: &corners,
+            card: &card,
+            timing: &[],
+            thresholds: &[],
+            checks: &[],
+            immunity: &[],
+            immunity_checks: &[],
+            verdicts: &[],
+            written: &written,
+            left_out: &[],
+            provenance: &provenance,
+        };
+        let text = write(&inputs, &[]).unwrap();
+        let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| sg13g2_dfrbp_1 | RESET_B | down")).collect();
+        assert_eq!(rows.len(), 2, "{text}");
+        assert!(rows[0].contains("0.03 to 0.1 | no flip up to the supply at any corner"), "{}", rows[0]);
+        assert!(rows[1].contains("0.1 to 1 | typical | 1.050 V (97.2 % of 1.08 V) | 0.550 V (50.9 % of 1.08 V) | burnin |"), "{}", rows[1]);
+        assert!(text.contains("run commit abc1234"));
     }
 
     #[test]
