@@ -602,6 +602,9 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
         let direction = immunity::direction_name(held_high);
         let title = format!("{cell} {pin} {state} ({levels}), glitch {direction}{}", if closed { ", closed state" } else { "" });
         let file = plot_file(&["immunity", &cell, &pin, &state, direction]);
+        if written.iter().any(|p: &Plotted| p.file == file) {
+            fail!("two held states of {cell} {pin} would share the plot {file}");
+        }
         plot::immunity_svg(&folder.join(&file), &ImmunityPlot { title: title.clone(), run: run.clone(), curves })?;
         written.push(Plotted { file, shows: format!("immunity of {title}, one line for each corner") });
     }
