@@ -16,4 +16,5 @@ pub mod report;
 pub mod spice_output;
 pub mod threshold;
 pub mod timing;
+pub mod timing_errors;
 pub mod verify;

@@ -87,6 +87,11 @@ enum Command {
         #[arg(long)]
         load: f64,
     },
+    /// Draw the timing-error histograms from signoff's report.json and fill in their report section
+    TimingErrors {
+        /// signoff's report, such as build/signoff/occn/report.json
+        report: PathBuf,
+    },
 }
 
 #[derive(Subcommand)]
@@ -107,6 +112,7 @@ impl Command {
             Command::Verify { what: VerifyWhat::Immunity } => "verify immunity",
             Command::ThresholdDeck { .. } => "threshold-deck",
             Command::Deck { .. } => "deck",
+            Command::TimingErrors { .. } => "timing-errors",
         }
     }
 
@@ -117,6 +123,7 @@ impl Command {
             Command::Deck { .. } | Command::ThresholdDeck { .. } => &["cell", "corner"],
             Command::FirstStage => &["cell"],
             Command::Corners => &[],
+            Command::TimingErrors { .. } => &["build"],
         }
     }
 }
@@ -817,6 +824,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Verify { what: VerifyWhat::Immunity } => verify_written_immunity(&cli),
         Command::Deck { slew, load } => print_deck(&cli, *slew, *load),
         Command::ThresholdDeck { pin, state, held, levels } => print_threshold_deck(&cli, pin, state, *held, levels),
+        Command::TimingErrors { report } => occornernoise::timing_errors::write(report, &cli.build),
     }
 }
 
