@@ -16,5 +16,6 @@ pub mod report;
 pub mod spice_output;
 pub mod threshold;
 pub mod timing;
+pub mod timing_errors;
 pub mod verify;
 pub mod worst;
