@@ -220,6 +220,8 @@ pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
     write_worst(&mut out, inputs)?;
     write_misses(&mut out, inputs);
     write_plots(&mut out, plots);
+    out.push('\n');
+    out.push_str(&crate::timing_errors::placeholder());
     Ok(out)
 }
 
