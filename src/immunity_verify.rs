@@ -49,6 +49,13 @@ const STOP_MARGIN_NS: f64 = 0.1;
 /// Output at a rail: within this share of the supply
 const RAIL_SHARE: f64 = 0.1;
 
+/// An in-bracket bisection ends when its interval is at most this share of the tolerance
+pub const MEASURE_SHARE: f64 = 1.0 / 16.0;
+
+/// The in-bracket end is widened by this relative slack, because the bracket heights are rounded
+/// and a start at exactly twice the tolerance would otherwise take a sixth round
+const MEASURE_SLACK: f64 = 1e-9;
+
 /// Check width of an interval, one third of the way across in log width
 pub fn check_width(narrow_ns: f64, wide_ns: f64) -> f64 {
     narrow_ns * (wide_ns / narrow_ns).powf(1.0 / 3.0)
@@ -519,6 +526,104 @@ impl Miss {
     }
 }
 
+/// Error of the model at an interval point whose two brackets passed, measured by a bisection on
+/// height between them. Flagged intervals and the knee are outcome checks at the supply and get no
+/// measured error.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measured {
+    pub pin: String,
+    pub table: String,
+    pub width_ns: f64,
+    pub model_v: f64,
+    /// Midpoint of the final interval
+    pub reference_v: f64,
+    /// Highest height that held and lowest that flipped
+    pub held_v: f64,
+    pub flipped_v: f64,
+    /// Instance-runs of the bisection, not counting the brackets
+    pub runs: usize,
+}
+
+impl Measured {
+    pub fn error(&self) -> f64 {
+        self.model_v - self.reference_v
+    }
+
+    /// Tolerance of the reference height, as for a miss
+    pub fn tolerance(&self) -> f64 {
+        immunity::tolerance(self.reference_v)
+    }
+
+    /// Signed error as a share of the tolerance
+    pub fn share(&self) -> f64 {
+        self.error() / self.tolerance()
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "{} at {:.4} ns is modelled at {:.1} mV and flips between {:.1} and {:.1} mV, {:+.1} mV off, {:+.0} % of its {:.1} mV tolerance",
+            self.table,
+            self.width_ns,
+            self.model_v * 1e3,
+            self.held_v * 1e3,
+            self.flipped_v * 1e3,
+            self.error() * 1e3,
+            self.share() * 100.0,
+            self.tolerance() * 1e3
+        )
+    }
+}
+
+/// Bisection on height between the two brackets of an interval point
+#[derive(Debug, Clone)]
+struct Narrowing {
+    case: Case,
+    table: String,
+    width_ns: f64,
+    model_v: f64,
+    held: f64,
+    flipped: f64,
+    /// Widest final interval (V)
+    limit_v: f64,
+    runs: usize,
+}
+
+impl Narrowing {
+    fn new(case: &Case, below: &Bracket, above: &Bracket) -> Narrowing {
+        Narrowing {
+            case: case.clone(),
+            table: below.table.clone(),
+            width_ns: below.width_ns,
+            model_v: below.model_v,
+            held: below.height_v,
+            flipped: above.height_v,
+            limit_v: immunity::tolerance(below.model_v) * MEASURE_SHARE * (1.0 + MEASURE_SLACK),
+            runs: 0,
+        }
+    }
+
+    fn open(&self) -> bool {
+        self.flipped - self.held > self.limit_v
+    }
+
+    fn midpoint(&self) -> f64 {
+        (self.held + self.flipped) / 2.0
+    }
+
+    fn measured(&self) -> Measured {
+        Measured {
+            pin: self.case.pin.clone(),
+            table: self.table.clone(),
+            width_ns: self.width_ns,
+            model_v: self.model_v,
+            reference_v: self.midpoint(),
+            held_v: self.held,
+            flipped_v: self.flipped,
+            runs: self.runs,
+        }
+    }
+}
+
 /// Fresh bisection on height at one width of one case
 #[derive(Debug, Clone)]
 struct Search {
@@ -551,37 +656,71 @@ impl Search {
     }
 }
 
-/// Bisect every search on height, from 0 (taken as held) to the supply, all open searches of a
-/// round in one batch. The supply is run first where no bracket ran it.
-fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], vdd: f64) -> Result<()> {
+/// Bisect every search on height, from 0 (taken as held) to the supply, and every narrowing
+/// between its brackets, all open ones of a round in one batch. The supply is run first where no
+/// bracket ran it. A narrowing still open after MAX_ROUNDS rounds is an error.
+fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], narrowings: &mut [Narrowing], vdd: f64) -> Result<()> {
     let mut round = 0;
     loop {
         let open: Vec<usize> = (0..searches.len()).filter(|i| searches[*i].open()).collect();
-        if open.is_empty() {
+        let narrowing: Vec<usize> = (0..narrowings.len()).filter(|i| narrowings[*i].open()).collect();
+        if let Some(n) = narrowing.iter().map(|i| &narrowings[*i]).find(|n| n.runs >= immunity::MAX_ROUNDS) {
+            fail!(
+                "{} at {:.4} ns: the in-bracket bisection is still {:.3} mV wide after {} rounds, above its end at {:.3} mV",
+                n.table,
+                n.width_ns,
+                (n.flipped - n.held) * 1e3,
+                immunity::MAX_ROUNDS,
+                n.limit_v * 1e3
+            );
+        }
+        if open.is_empty() && narrowing.is_empty() {
             return Ok(());
         }
         round += 1;
-        let heights: Vec<f64> = open.iter().map(|i| searches[*i].next_height(vdd)).collect();
-        let glitches: Vec<Glitch> =
-            open.iter().zip(&heights).map(|(i, h)| Glitch::new(&searches[*i].case, searches[*i].width_ns, *h)).collect();
+
+        // Searches first, then narrowings, in one batch
+        let mut glitches: Vec<Glitch> = open
+            .iter()
+            .map(|i| {
+                let s = &searches[*i];
+                Glitch::new(&s.case, s.width_ns, s.next_height(vdd))
+            })
+            .collect();
+        glitches.extend(narrowing.iter().map(|i| {
+            let n = &narrowings[*i];
+            Glitch::new(&n.case, n.width_ns, n.midpoint())
+        }));
         let found = outcomes(glitcher, &glitches, vdd, &format!("bisection round {round}"))?;
-        for ((i, h), outcome) in open.iter().zip(heights).zip(found) {
+
+        // Move each end
+        let (of_searches, of_narrowings) = found.split_at(open.len());
+        for ((i, g), outcome) in open.iter().zip(&glitches).zip(of_searches) {
             let search = &mut searches[*i];
             search.runs += 1;
             if search.supply.is_none() {
-                search.supply = Some(outcome);
-            } else if outcome == Outcome::Flipped {
-                search.flipped = h;
+                search.supply = Some(*outcome);
+            } else if *outcome == Outcome::Flipped {
+                search.flipped = g.height_v;
             } else {
-                search.held = h;
+                search.held = g.height_v;
+            }
+        }
+        for ((i, g), outcome) in narrowing.iter().zip(&glitches[open.len()..]).zip(of_narrowings) {
+            let narrowing = &mut narrowings[*i];
+            narrowing.runs += 1;
+            if *outcome == Outcome::Flipped {
+                narrowing.flipped = g.height_v;
+            } else {
+                narrowing.held = g.height_v;
             }
         }
     }
 }
 
-/// Bracket runs of tables with their cases, and a fresh bisection at the width of every bracket
-/// that fails
-pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Glitcher) -> Result<(Vec<Bracket>, Vec<Miss>)> {
+/// Bracket runs of tables with their cases, then a fresh bisection at the width of every bracket
+/// that fails and a bisection between the brackets of every interval point whose two brackets pass
+pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Glitcher) -> Result<(Vec<Bracket>, Vec<Miss>, Vec<Measured>)> {
     let mut planned: Vec<(usize, Bracket)> = Vec::new();
     for (index, (table, _)) in tables.iter().enumerate() {
         planned.extend(brackets(table).into_iter().map(|b| (index, b)));
@@ -611,7 +750,16 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
             runs: 0,
         });
     }
-    bisect(glitcher, &mut searches, vdd)?;
+
+    // One narrowing for each interval point whose two brackets pass
+    let mut narrowings: Vec<Narrowing> = Vec::new();
+    for (index, below) in planned.iter().filter(|(_, b)| b.kind == Kind::Below && b.passes()) {
+        let above = planned.iter().find(|(i, b)| i == index && b.kind == Kind::Above && b.width_ns == below.width_ns);
+        if let Some((_, above)) = above.filter(|(_, b)| b.passes()) {
+            narrowings.push(Narrowing::new(tables[*index].1, below, above));
+        }
+    }
+    bisect(glitcher, &mut searches, &mut narrowings, vdd)?;
 
     let misses = searches
         .iter()
@@ -625,7 +773,8 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
             holds_at_supply: s.supply == Some(Outcome::Held),
         })
         .collect();
-    Ok((planned.into_iter().map(|(_, b)| b).collect(), misses))
+    let measured = narrowings.iter().map(Narrowing::measured).collect();
+    Ok((planned.into_iter().map(|(_, b)| b).collect(), misses, measured))
 }
 
 // Results
@@ -638,12 +787,23 @@ pub struct PinCheck {
     pub pin: String,
     pub brackets: Vec<Bracket>,
     pub misses: Vec<Miss>,
+    /// Errors at the interval points whose brackets pass. They are figures for the report and do
+    /// not enter the verdict.
+    pub measured: Vec<Measured>,
     pub problems: Vec<String>,
 }
 
 impl PinCheck {
     fn new(cell: &str, corner: &str, pin: &str) -> PinCheck {
-        PinCheck { cell: cell.into(), corner: corner.into(), pin: pin.into(), brackets: vec![], misses: vec![], problems: vec![] }
+        PinCheck {
+            cell: cell.into(),
+            corner: corner.into(),
+            pin: pin.into(),
+            brackets: vec![],
+            misses: vec![],
+            measured: vec![],
+            problems: vec![],
+        }
     }
 
     pub fn passes(&self) -> bool {
@@ -653,6 +813,11 @@ impl PinCheck {
     /// The miss with the largest error for its tolerance
     pub fn worst(&self) -> Option<&Miss> {
         self.misses.iter().max_by(|a, b| a.share().total_cmp(&b.share()))
+    }
+
+    /// The measured point with the largest error for its tolerance, of either sign
+    pub fn worst_measured(&self) -> Option<&Measured> {
+        self.measured.iter().max_by(|a, b| a.share().abs().total_cmp(&b.share().abs()))
     }
 
     /// One line: the bracket runs that miss with the worst measured error, and the first problem
@@ -682,7 +847,8 @@ pub fn left_out_pins(checks: &[PinCheck], corner: &str) -> std::collections::BTr
     checks.iter().filter(|k| k.corner == corner && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect()
 }
 
-/// Pin verdicts of one cell at one corner, with the cost of the runs
+/// Pin verdicts of one cell at one corner, with the cost of every glitch run, the in-bracket
+/// bisections included
 #[derive(Debug, Clone)]
 pub struct VerifiedImmunity {
     pub cell: String,
@@ -1069,8 +1235,8 @@ fn in_order(description: &Description, mut checks: BTreeMap<String, PinCheck>) -
 }
 
 /// Check the written immunity of one cell at one corner: widths against the manifest before any
-/// run, Liberty against the noise table, completeness, then the bracket runs of every table and a
-/// fresh bisection wherever a bracket fails.
+/// run, Liberty against the noise table, completeness, then the bracket runs of every table, a
+/// fresh bisection wherever a bracket fails and a measured error wherever both brackets pass.
 pub fn check(description: &Description, corner: &Corner, written: &Written, glitcher: &mut dyn Glitcher) -> Result<Vec<PinCheck>> {
     let mut checks: BTreeMap<String, PinCheck> =
         description.inputs.iter().map(|p| (p.clone(), PinCheck::new(&description.name, &corner.name, p))).collect();
@@ -1120,12 +1286,15 @@ pub fn check(description: &Description, corner: &Corner, written: &Written, glit
     // Bracket runs of every table that has its case
     let checked: Vec<(&Table, &Case)> =
         tables.iter().zip(&cases).filter_map(|(table, case)| case.as_ref().map(|case| (*table, case))).collect();
-    let (brackets, misses) = run_brackets(&checked, corner.vdd, glitcher)?;
+    let (brackets, misses, measured) = run_brackets(&checked, corner.vdd, glitcher)?;
     for bracket in brackets {
         checks.get_mut(&bracket.pin).expect("input pin").brackets.push(bracket);
     }
     for miss in misses {
         checks.get_mut(&miss.pin).expect("input pin").misses.push(miss);
+    }
+    for point in measured {
+        checks.get_mut(&point.pin).expect("input pin").measured.push(point);
     }
     Ok(in_order(description, checks))
 }
@@ -1274,10 +1443,15 @@ mod tests {
         }
     }
 
+    /// Reader of the decks of a batch in place of the true immunity
+    type Reader = Box<dyn Fn(&[(Deck, GlitchPlan)], &[Glitch]) -> Result<Vec<f64>>>;
+
     /// Glitches judged against a true immunity, with the decks that ngspice would run
     struct Fake {
         truth: Box<dyn Fn(&Glitch) -> f64>,
         unresolved: Box<dyn Fn(&Glitch) -> bool>,
+        /// Batches whose purpose begins with this text, and their reader
+        broken: Option<(&'static str, Reader)>,
         decks: usize,
         runs: usize,
         batches: Vec<String>,
@@ -1285,7 +1459,7 @@ mod tests {
 
     impl Fake {
         fn new(truth: impl Fn(&Glitch) -> f64 + 'static) -> Fake {
-            Fake { truth: Box::new(truth), unresolved: Box::new(|_| false), decks: 0, runs: 0, batches: vec![] }
+            Fake { truth: Box::new(truth), unresolved: Box::new(|_| false), broken: None, decks: 0, runs: 0, batches: vec![] }
         }
     }
 
@@ -1295,6 +1469,11 @@ mod tests {
             self.decks += decks.len();
             self.runs += glitches.len();
             self.batches.push(purpose.to_string());
+            if let Some((start, reader)) = &self.broken
+                && purpose.starts_with(start)
+            {
+                return reader(&decks, glitches);
+            }
             Ok(glitches
                 .iter()
                 .map(|g| {
@@ -1387,12 +1566,25 @@ mod tests {
         let case = case_of("CLK", "clk0_q0", false);
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
-        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
         assert_eq!(found.len(), 1 + 2 * 5 + 2);
         assert!(found.iter().all(Bracket::passes), "{found:#?}");
         assert!(misses.is_empty());
-        assert_eq!(fake.batches, ["brackets"]);
-        eprintln!("immunity verify: {} bracket runs in {} decks", fake.runs, fake.decks);
+
+        // Five measured points, five rounds each, every error within half the final interval
+        assert_eq!(measured.len(), 5);
+        for m in &measured {
+            eprintln!("immunity verify: {}", m.describe());
+            assert_eq!(m.runs, 5);
+            assert!(m.flipped_v - m.held_v <= immunity::tolerance(m.model_v) / 16.0 + 1e-12, "{m:?}");
+            assert!(m.error().abs() <= immunity::tolerance(m.model_v) / 32.0 + 1e-12, "{m:?}");
+        }
+        assert_eq!(
+            fake.batches,
+            ["brackets", "bisection round 1", "bisection round 2", "bisection round 3", "bisection round 4", "bisection round 5"]
+        );
+        assert_eq!(fake.runs, found.len() + 5 * 5);
+        eprintln!("immunity verify: {} runs in {} decks", fake.runs, fake.decks);
     }
 
     fn pin_check(found: Vec<Bracket>, misses: Vec<Miss>) -> PinCheck {
@@ -1408,7 +1600,7 @@ mod tests {
         let model = table.height_at(width);
         let truth = model + 2.0 * immunity::tolerance(model);
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
-        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
 
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
@@ -1419,6 +1611,12 @@ mod tests {
         assert!((miss.error() + 2.0 * immunity::tolerance(model)).abs() <= immunity::RESOLUTION_V);
         assert!(miss.runs <= immunity::MAX_ROUNDS && miss.runs >= 10, "{}", miss.runs);
         assert_eq!(fake.batches[1], "bisection round 1");
+
+        // The miss runs beside the four narrowings, and has none of its own
+        assert_eq!(measured.len(), 4);
+        assert!(measured.iter().all(|m| m.width_ns != width), "{measured:?}");
+        assert_eq!(fake.batches.len(), 1 + miss.runs);
+        assert_eq!(fake.runs, found.len() + miss.runs + 4 * 5);
 
         let check = pin_check(found, misses);
         assert!(!check.passes());
@@ -1435,13 +1633,15 @@ mod tests {
         let model = table.height_at(width);
         let truth = model - 2.0 * immunity::tolerance(model);
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
-        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
         assert_eq!((failed[0].kind, failed[0].got), (Kind::Below, Some(Outcome::Flipped)));
         let [miss] = misses.as_slice() else { panic!("{misses:?}") };
         eprintln!("immunity verify: {}", miss.describe());
         assert!((miss.error() - 2.0 * immunity::tolerance(model)).abs() <= immunity::RESOLUTION_V);
+        assert_eq!(measured.len(), 4);
+        assert!(measured.iter().all(|m| m.width_ns != width), "{measured:?}");
     }
 
     #[test]
@@ -1451,7 +1651,7 @@ mod tests {
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = check_width(0.03, 0.06);
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| 0.9));
-        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
         assert_eq!((failed[0].kind, failed[0].got), (Kind::Flagged, Some(Outcome::Flipped)));
@@ -1460,8 +1660,11 @@ mod tests {
         assert_eq!(miss.model_v, VDD);
         assert!((miss.error() - 0.3).abs() <= immunity::RESOLUTION_V, "{miss:?}");
 
-        // No second run at the supply: every bisection run is a midpoint
-        assert_eq!(fake.runs, found.len() + miss.runs);
+        // No second run at the supply: every bisection run is a midpoint. The flagged interval
+        // has no narrowing, and the five others run in the miss's rounds.
+        assert_eq!(measured.len(), 5);
+        assert!(measured.iter().all(|m| m.width_ns != width), "{measured:?}");
+        assert_eq!(fake.runs, found.len() + miss.runs + 5 * 5);
         assert!(miss.runs < immunity::MAX_ROUNDS);
     }
 
@@ -1472,10 +1675,11 @@ mod tests {
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = 0.06 / KNEE_FACTOR;
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| 1.0));
-        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
         assert_eq!((failed[0].kind, failed[0].got), (Kind::ShortOfKnee, Some(Outcome::Flipped)));
+        assert_eq!(measured.len(), 5);
         let [miss] = misses.as_slice() else { panic!("{misses:?}") };
         eprintln!("immunity verify: {}", miss.describe());
         assert!((miss.error() - 0.2).abs() <= immunity::RESOLUTION_V, "{miss:?}");
@@ -1489,9 +1693,10 @@ mod tests {
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = 0.06 * KNEE_FACTOR;
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| f64::INFINITY));
-        let (found, misses) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!((failed.len(), failed[0].kind), (1, Kind::PastKnee));
+        assert_eq!(measured.len(), 5);
         let [miss] = misses.as_slice() else { panic!("{misses:?}") };
         eprintln!("immunity verify: {}", miss.describe());
         assert!(miss.holds_at_supply);
@@ -1516,6 +1721,172 @@ mod tests {
         let err = outcomes(&mut stuck, &glitches, VDD, "brackets").unwrap_err();
         eprintln!("immunity verify: {err}");
         assert!(err.0.contains("after 2.2400 ns and again after 8.9600 ns"), "{err}");
+    }
+
+    fn bracket_at(kind: Kind, height_v: f64, model_v: f64) -> Bracket {
+        let expected = if kind == Kind::Above { Outcome::Flipped } else { Outcome::Held };
+        Bracket {
+            pin: "CLK".into(),
+            table: "CLK clk0_q0 CLK=0 D=1 RESET_B=1 glitch up".into(),
+            kind,
+            width_ns: 0.5,
+            height_v,
+            model_v,
+            expected,
+            got: Some(expected),
+        }
+    }
+
+    /// Narrowing at 0.5 ns from a held height over an interval of the given width
+    fn narrowing_over(held_v: f64, interval_v: f64, model_v: f64) -> Narrowing {
+        let case = case_of("CLK", "clk0_q0", false);
+        Narrowing::new(&case, &bracket_at(Kind::Below, held_v, model_v), &bracket_at(Kind::Above, held_v + interval_v, model_v))
+    }
+
+    #[test]
+    fn narrowing_ends_at_a_sixteenth_of_the_tolerance() {
+        eprintln!("immunity verify: an interval just above a sixteenth of the tolerance takes one more round, just below it none");
+        let end = immunity::tolerance(0.6) / 16.0;
+        for (interval, rounds) in [(end * (1.0 + 1e-6), 1), (end * (1.0 - 1e-6), 0)] {
+            let mut fake = Fake::new(|_| 0.6 + 0.5e-3);
+            let mut narrowings = [narrowing_over(0.6, interval, 0.6)];
+            bisect(&mut fake, &mut [], &mut narrowings, VDD).unwrap();
+            let measured = narrowings[0].measured();
+            eprintln!("immunity verify: {:.6} mV takes {rounds} rounds: {}", interval * 1e3, measured.describe());
+            assert_eq!((measured.runs, fake.runs, fake.batches.len()), (rounds, rounds, rounds));
+            assert!(measured.held_v <= 0.6005 && 0.6005 < measured.flipped_v, "{measured:?}");
+        }
+
+        // Twice the tolerance takes exactly five rounds
+        let tolerance = immunity::tolerance(0.6);
+        let mut fake = Fake::new(|_| 0.6123);
+        let mut narrowings = [narrowing_over(0.6 - tolerance, 2.0 * tolerance, 0.6)];
+        bisect(&mut fake, &mut [], &mut narrowings, VDD).unwrap();
+        assert_eq!(narrowings[0].runs, 5);
+    }
+
+    #[test]
+    fn narrowing_open_after_max_rounds_fails() {
+        eprintln!("immunity verify: an in-bracket bisection that needs one round more than MAX_ROUNDS fails, naming its table and width");
+        let exact = 0.2 / 2f64.powi(immunity::MAX_ROUNDS as i32);
+        let mut within = narrowing_over(0.5, 0.2, 0.6);
+        within.limit_v = exact * (1.0 + 1e-6);
+        let mut fake = Fake::new(|_| 0.6123);
+        bisect(&mut fake, &mut [], std::slice::from_mut(&mut within), VDD).unwrap();
+        assert_eq!(within.runs, immunity::MAX_ROUNDS);
+
+        let mut past = narrowing_over(0.5, 0.2, 0.6);
+        past.limit_v = exact * (1.0 - 1e-6);
+        let mut fake = Fake::new(|_| 0.6123);
+        let err = bisect(&mut fake, &mut [], std::slice::from_mut(&mut past), VDD).unwrap_err();
+        eprintln!("immunity verify: {err}");
+        assert_eq!(fake.runs, immunity::MAX_ROUNDS);
+        assert!(err.0.starts_with("CLK clk0_q0 CLK=0 D=1 RESET_B=1 glitch up at 0.5000 ns: the in-bracket bisection is still"), "{err}");
+        assert!(err.0.contains("after 12 rounds"), "{err}");
+    }
+
+    #[test]
+    fn measured_error_against_a_hand_calculation() {
+        eprintln!("immunity verify: true heights of 612.3 and 587.7 mV at a model of 600.0 mV give errors of -12.3 and +12.3 mV");
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &[1.2, 1.1, 0.95, 0.8, 0.7, 0.6, 0.6])));
+        let width = check_width(1.0, 2.0);
+        assert!((table.height_at(width) - 0.6).abs() < 1e-12);
+
+        // Brackets at 570 and 630 mV; the midpoints 600, 615, 607.5, 611.25, 613.125 mV leave
+        // 611.25 to 613.125 mV, and the mirror image for 587.7 mV
+        for (truth, reference, error) in [(0.6123, 0.6121875, -0.0123), (0.5877, 0.5878125, 0.0123)] {
+            let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
+            let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+            assert!(found.iter().all(Bracket::passes) && misses.is_empty(), "{found:#?}");
+            let m = measured.iter().find(|m| m.width_ns == width).unwrap();
+            eprintln!("immunity verify: {}", m.describe());
+            assert_eq!((m.model_v, m.runs), (0.6, 5));
+            assert!(m.held_v <= truth && truth < m.flipped_v, "{m:?}");
+            assert!((m.reference_v - reference).abs() < 1e-9, "{m:?}");
+            assert!((m.error() - error).abs() <= 0.030 / 32.0, "{m:?}");
+            assert_eq!(m.error().signum(), error.signum());
+            assert!((m.share() - m.error() / immunity::tolerance(m.reference_v)).abs() < 1e-12);
+            assert_eq!(m.share().signum(), error.signum());
+        }
+    }
+
+    fn measured_with(error_v: f64) -> Measured {
+        Measured {
+            pin: "CLK".into(),
+            table: "CLK clk0_q0 CLK=0 D=1 RESET_B=1 glitch up".into(),
+            width_ns: 0.63,
+            model_v: 0.6 + error_v,
+            reference_v: 0.6,
+            held_v: 0.599,
+            flipped_v: 0.601,
+            runs: 5,
+        }
+    }
+
+    #[test]
+    fn worst_measured_takes_the_largest_share_of_either_sign() {
+        eprintln!("immunity verify: the worst measured point of +5 and -10 mV is -10 mV, of +10 and -5 mV +10 mV, in either order");
+        assert!(pin_check(vec![], vec![]).worst_measured().is_none());
+        for (first, second, worst) in [(0.005, -0.010, -0.010), (-0.010, 0.005, -0.010), (0.010, -0.005, 0.010), (-0.005, 0.010, 0.010)] {
+            let mut check = pin_check(vec![], vec![]);
+            check.measured = vec![measured_with(first), measured_with(second)];
+            let found = check.worst_measured().unwrap();
+            assert!((found.error() - worst).abs() < 1e-12, "{first} and {second} give {}", found.error());
+        }
+
+        // A measured error past the tolerance is a figure, and the brackets decide the verdict
+        let mut check = pin_check(vec![bracket_at(Kind::Below, 0.57, 0.6), bracket_at(Kind::Above, 0.63, 0.6)], vec![]);
+        check.measured = vec![measured_with(0.05)];
+        assert!(check.worst_measured().unwrap().share() > 1.0);
+        assert!(check.passes());
+    }
+
+    #[test]
+    fn failure_inside_the_narrowing_is_an_error() {
+        eprintln!(
+            "immunity verify: a missing value, garbled output, a level that is no number or an end that never resolves in an in-bracket round fails"
+        );
+        let case = case_of("CLK", "clk0_q0", false);
+        let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
+        let width = check_width(0.25, 0.5);
+        let model = table.height_at(width);
+        let missing: Reader = Box::new(|decks, _| {
+            let (deck, plan) = &decks[0];
+            let values = (0..plan.labels.len()).map(|k| (format!("b{k}"), 0.0)).collect();
+            let output = SpiceOutput { values, not_reached: Default::default(), analysis_seconds: 0.1 };
+            read_glitches(plan, &output, &deck.name)
+        });
+        let garbled: Reader = Box::new(|decks, _| {
+            let (deck, plan) = &decks[0];
+            let expect = crate::spice_output::Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
+            let output = crate::spice_output::parse("b0                  =  1.000000e-03\ne0                  =  1.0", &expect)?;
+            read_glitches(plan, &output, &deck.name)
+        });
+        let no_number: Reader = Box::new(|_, glitches| Ok(vec![f64::NAN; glitches.len()]));
+        for (reader, says) in [(missing, "no value for e0"), (garbled, "output ends inside this line"), (no_number, "cannot be judged")] {
+            let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
+            fake.broken = Some(("bisection round 3", reader));
+            let err = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap_err();
+            eprintln!("immunity verify: {err}");
+            assert!(err.0.contains(says), "{err}");
+            assert_eq!(fake.batches.last().unwrap(), "bisection round 3");
+        }
+
+        // The first midpoint of the point at the model height never resolves
+        let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
+        fake.unresolved = Box::new(move |g| g.width_ns == width && (g.height_v - model).abs() < 1e-12);
+        let err = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap_err();
+        eprintln!("immunity verify: {err}");
+        assert!(err.0.contains("and again after"), "{err}");
+        assert_eq!(fake.batches, ["brackets", "bisection round 1", "bisection round 1 retry"]);
+
+        // The same fault through a whole cell's check
+        let tables = all_tables();
+        let mut fake = Fake::new(model_truth(&tables));
+        fake.broken = Some(("bisection round 1", Box::new(|_, glitches| Ok(vec![f64::NAN; glitches.len()]))));
+        let result = check(&dfrbp(), &nominal(), &written(&good_groups(), tables.clone(), manifest_of(&tables)), &mut fake);
+        assert!(result.unwrap_err().0.contains("cannot be judged"));
     }
 
     const CLK_GROUP: &str = r#"      timing () {
@@ -1733,9 +2104,12 @@ mod tests {
             assert!(c.passes(), "{}: {}", c.pin, c.reason());
             eprintln!("immunity verify: {} passes with {} bracket runs", c.pin, c.brackets.len());
         }
-        // 6 flipping tables of 13 runs, 11 that never flip of 5 flagged intervals each
-        assert_eq!(fake.runs, 6 * 13 + 11 * 5);
-        assert_eq!(fake.batches, ["brackets"]);
+        // 6 flipping tables of 13 bracket runs and 5 narrowings of 5 rounds, 11 that never flip of
+        // 5 flagged intervals each
+        assert_eq!(fake.runs, 6 * 13 + 11 * 5 + 6 * 5 * 5);
+        assert_eq!(fake.batches.len(), 1 + 5);
+        let measured = |pin: &str| checks.iter().find(|c| c.pin == pin).unwrap().measured.len();
+        assert_eq!((measured("CLK"), measured("D"), measured("RESET_B")), (20, 0, 10));
     }
 
     #[test]
