@@ -1,6 +1,9 @@
 // Immunity check runs at the nominal corner
-use occornernoise::immunity::Outcome;
+use std::path::Path;
+
+use occornernoise::immunity::{self, Outcome};
 use occornernoise::immunity_verify::{self, Glitch, Simulator};
+use occornernoise::noise_table;
 
 mod common;
 
@@ -29,7 +32,7 @@ fn full_height_glitches_on_clk_and_reset_b() {
     }
 
     // Run them in decks grouped by width
-    let mut simulator = Simulator::new(&description, &subckt.ports, &kit.paths.spice, nominal, &runner);
+    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner);
     let found = immunity_verify::outcomes(&mut simulator, &glitches, vdd, "full height").unwrap();
     for (g, f) in glitches.iter().zip(&found) {
         eprintln!("immunity check: {} ended {f:?}", g.label());
@@ -40,4 +43,73 @@ fn full_height_glitches_on_clk_and_reset_b() {
     );
     assert_eq!(found, expected);
     assert_eq!(simulator.decks, 3);
+}
+
+#[test]
+fn in_bracket_reference_against_a_full_bisection() {
+    let setup = Setup::open();
+    let (kit, nominal, description, subckt, runner) = (&setup.kit, &setup.nominal, &setup.description, &setup.subckt, &setup.runner);
+    let vdd = nominal.vdd;
+
+    // Interval of the written RESET_B clk0_q1 table that starts at 0.25 ns
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/noise/nominal.csv");
+    let file = noise_table::read_file(&path).unwrap_or_else(|e| panic!("{e} (run `cargo run --release` first)"));
+    let written = file
+        .tables
+        .iter()
+        .find(|t| t.cell == common::CELL && t.corner == "nominal" && t.pin == "RESET_B" && t.state == "clk0_q1")
+        .expect("a RESET_B clk0_q1 table at nominal");
+    let start = written.points.iter().position(|p| immunity::width_text(p.width_ns) == "0.25").expect("a point at 0.25 ns");
+    let mut table = written.clone();
+    table.points = written.points[start..start + 2].to_vec();
+    let case = description.case_with("RESET_B", "clk0_q1", None, &[]).unwrap();
+    assert_eq!(case.levels_text(), table.levels);
+    eprintln!(
+        "immunity check: {} from {:.4} ns at {:.1} mV to {:.4} ns at {:.1} mV",
+        table.label(),
+        table.points[0].width_ns,
+        table.points[0].height_v * 1e3,
+        table.points[1].width_ns,
+        table.points[1].height_v * 1e3
+    );
+
+    // Both brackets and the bisection between them
+    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner);
+    let (brackets, misses, measured) = immunity_verify::run_brackets(&[(&table, &case)], vdd, &mut simulator).unwrap();
+    for b in &brackets {
+        eprintln!("immunity check: {}", b.describe());
+    }
+    assert!(brackets.iter().all(|b| b.passes()) && misses.is_empty(), "{brackets:#?}");
+    let [point] = measured.as_slice() else { panic!("{measured:?}") };
+    eprintln!("immunity check: {} in {} runs", point.describe(), point.runs);
+    assert!(point.runs <= 5);
+
+    // Fresh bisection from 0 to the supply at 1 mV, which the Above bracket showed to flip
+    let (mut held, mut flipped) = (0.0, vdd);
+    let mut round = 0;
+    while flipped - held > immunity::RESOLUTION_V {
+        round += 1;
+        let height = (held + flipped) / 2.0;
+        let glitch = Glitch::new(&case, point.width_ns, height);
+        let found = immunity_verify::outcomes(&mut simulator, &[glitch], vdd, &format!("full bisection round {round}")).unwrap();
+        if found[0] == Outcome::Flipped {
+            flipped = height;
+        } else {
+            held = height;
+        }
+    }
+    let full = (held + flipped) / 2.0;
+    let limit = immunity::tolerance(point.model_v) / 32.0 + 1e-3;
+    eprintln!(
+        "immunity check: full bisection gives {:.2} mV in {round} rounds, {:+.2} mV from the in-bracket {:.2} mV (limit {:.2} mV); \
+         {} runs in {} decks, {:.1} s of ngspice analysis",
+        full * 1e3,
+        (point.reference_v - full) * 1e3,
+        point.reference_v * 1e3,
+        limit * 1e3,
+        simulator.runs,
+        simulator.decks,
+        simulator.analysis_seconds
+    );
+    assert!((point.reference_v - full).abs() <= limit);
 }
