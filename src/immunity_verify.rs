@@ -527,8 +527,9 @@ impl Miss {
 }
 
 /// Error of the model at an interval point whose two brackets passed, measured by a bisection on
-/// height between them. Flagged intervals and the knee are outcome checks at the supply and get no
-/// measured error.
+/// height between them. The final interval is at most MEASURE_SHARE of the model's tolerance wide,
+/// so the error is known to half that. Flagged intervals and the knee are outcome checks at the
+/// supply and get no measured error.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Measured {
     pub pin: String,
@@ -679,7 +680,7 @@ fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], narrowings: &mut
         }
         round += 1;
 
-        // Searches first, then narrowings, in one batch
+        // Run the searches, then the narrowings, in one batch
         let mut glitches: Vec<Glitch> = open
             .iter()
             .map(|i| {
@@ -751,7 +752,7 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
         });
     }
 
-    // One narrowing for each interval point whose two brackets pass
+    // Narrow every interval point whose two brackets pass
     let mut narrowings: Vec<Narrowing> = Vec::new();
     for (index, below) in planned.iter().filter(|(_, b)| b.kind == Kind::Below && b.passes()) {
         let above = planned.iter().find(|(i, b)| i == index && b.kind == Kind::Above && b.width_ns == below.width_ns);
@@ -1571,7 +1572,7 @@ mod tests {
         assert!(found.iter().all(Bracket::passes), "{found:#?}");
         assert!(misses.is_empty());
 
-        // Five measured points, five rounds each, every error within half the final interval
+        // Measure five points in five rounds each, every error within half the final interval
         assert_eq!(measured.len(), 5);
         for m in &measured {
             eprintln!("immunity verify: {}", m.describe());
@@ -1612,7 +1613,7 @@ mod tests {
         assert!(miss.runs <= immunity::MAX_ROUNDS && miss.runs >= 10, "{}", miss.runs);
         assert_eq!(fake.batches[1], "bisection round 1");
 
-        // The miss runs beside the four narrowings, and has none of its own
+        // Run the miss beside the four narrowings, with no narrowing at its own width
         assert_eq!(measured.len(), 4);
         assert!(measured.iter().all(|m| m.width_ns != width), "{measured:?}");
         assert_eq!(fake.batches.len(), 1 + miss.runs);
@@ -1757,7 +1758,7 @@ mod tests {
             assert!(measured.held_v <= 0.6005 && 0.6005 < measured.flipped_v, "{measured:?}");
         }
 
-        // Twice the tolerance takes exactly five rounds
+        // Start at twice the tolerance, which takes five rounds
         let tolerance = immunity::tolerance(0.6);
         let mut fake = Fake::new(|_| 0.6123);
         let mut narrowings = [narrowing_over(0.6 - tolerance, 2.0 * tolerance, 0.6)];
@@ -1793,8 +1794,8 @@ mod tests {
         let width = check_width(1.0, 2.0);
         assert!((table.height_at(width) - 0.6).abs() < 1e-12);
 
-        // Brackets at 570 and 630 mV; the midpoints 600, 615, 607.5, 611.25, 613.125 mV leave
-        // 611.25 to 613.125 mV, and the mirror image for 587.7 mV
+        // Bracket at 570 and 630 mV. The midpoints 600, 615, 607.5, 611.25 and 613.125 mV leave
+        // 611.25 to 613.125 mV, and their mirror image leaves 586.875 to 588.75 mV.
         for (truth, reference, error) in [(0.6123, 0.6121875, -0.0123), (0.5877, 0.5878125, 0.0123)] {
             let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
             let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
@@ -1835,7 +1836,7 @@ mod tests {
             assert!((found.error() - worst).abs() < 1e-12, "{first} and {second} give {}", found.error());
         }
 
-        // A measured error past the tolerance is a figure, and the brackets decide the verdict
+        // Leave the verdict to the brackets when a measured error passes the tolerance
         let mut check = pin_check(vec![bracket_at(Kind::Below, 0.57, 0.6), bracket_at(Kind::Above, 0.63, 0.6)], vec![]);
         check.measured = vec![measured_with(0.05)];
         assert!(check.worst_measured().unwrap().share() > 1.0);
@@ -1873,7 +1874,7 @@ mod tests {
             assert_eq!(fake.batches.last().unwrap(), "bisection round 3");
         }
 
-        // The first midpoint of the point at the model height never resolves
+        // Leave the first midpoint, at the model height, unresolved
         let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
         fake.unresolved = Box::new(move |g| g.width_ns == width && (g.height_v - model).abs() < 1e-12);
         let err = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap_err();
@@ -1881,7 +1882,7 @@ mod tests {
         assert!(err.0.contains("and again after"), "{err}");
         assert_eq!(fake.batches, ["brackets", "bisection round 1", "bisection round 1 retry"]);
 
-        // The same fault through a whole cell's check
+        // Fail a whole cell's check the same way
         let tables = all_tables();
         let mut fake = Fake::new(model_truth(&tables));
         fake.broken = Some(("bisection round 1", Box::new(|_, glitches| Ok(vec![f64::NAN; glitches.len()]))));

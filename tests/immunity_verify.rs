@@ -51,7 +51,7 @@ fn in_bracket_reference_against_a_full_bisection() {
     let (kit, nominal, description, subckt, runner) = (&setup.kit, &setup.nominal, &setup.description, &setup.subckt, &setup.runner);
     let vdd = nominal.vdd;
 
-    // Interval of the written RESET_B clk0_q1 table that starts at 0.25 ns
+    // Cut the written RESET_B clk0_q1 table to its interval from 0.25 ns
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/noise/nominal.csv");
     let file = noise_table::read_file(&path).unwrap_or_else(|e| panic!("{e} (run `cargo run --release` first)"));
     let written = file
@@ -73,7 +73,7 @@ fn in_bracket_reference_against_a_full_bisection() {
         table.points[1].height_v * 1e3
     );
 
-    // Both brackets and the bisection between them
+    // Run both brackets and the bisection between them
     let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner);
     let (brackets, misses, measured) = immunity_verify::run_brackets(&[(&table, &case)], vdd, &mut simulator).unwrap();
     for b in &brackets {
@@ -84,7 +84,8 @@ fn in_bracket_reference_against_a_full_bisection() {
     eprintln!("immunity check: {} in {} runs", point.describe(), point.runs);
     assert!(point.runs <= 5);
 
-    // Fresh bisection from 0 to the supply at 1 mV, which the Above bracket showed to flip
+    // Bisect afresh from 0 to the supply at 1 mV. The supply is taken as flipped, because the
+    // Above bracket below it flipped.
     let (mut held, mut flipped) = (0.0, vdd);
     let mut round = 0;
     while flipped - held > immunity::RESOLUTION_V {
