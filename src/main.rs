@@ -706,7 +706,18 @@ fn check_line(check: &PinCheck) -> String {
 fn immunity_verdict(check: &immunity_verify::PinCheck) -> ImmunityVerdict {
     let summary = if check.passes() {
         let compared = check.brackets.len();
-        if compared == 0 { "no table to check".to_string() } else { format!("{compared} bracket runs as expected") }
+        match (compared, check.worst_measured()) {
+            (0, _) => "no table to check".to_string(),
+            (_, None) => format!("{compared} bracket runs as expected, no height measured"),
+            (_, Some(worst)) => format!(
+                "{compared} bracket runs as expected; {} heights measured, the largest error {:+.1} mV ({:+.0} % of its tolerance) in {} at {:.4} ns",
+                check.measured.len(),
+                worst.error() * 1e3,
+                worst.share() * 100.0,
+                worst.table,
+                worst.width_ns
+            ),
+        }
     } else {
         check.reason()
     };

@@ -299,8 +299,9 @@ fn write_immunity(out: &mut String, immunity: &[CornerImmunity], verdicts: &[Imm
          against the glitch width at half height. The knee is the narrowest width that flips the state at full height, and narrower \
          glitches do not flip it up to the supply. Heights between widths are linear in width, as a Liberty reader takes them. \
          Each table was checked with direct runs of the kit's netlist one third of the way across each interval in log width, \
-         and at 1.05 times and 1/1.05 of the knee (tolerance 5 % or {:.0} mV, whichever is larger). Closed-state tables of data pins \
-         stay out of the Liberty file.\n",
+         and at 1.05 times and 1/1.05 of the knee (tolerance 5 % or {:.0} mV, whichever is larger). Where both runs of a bracket pass, \
+         the height is bisected between them to a sixteenth of the tolerance, and the model less that height is the measured error. \
+         Closed-state tables of data pins stay out of the Liberty file.\n",
         immunity::TOLERANCE_V * 1e3
     );
     let _ = writeln!(
@@ -557,10 +558,9 @@ fn plot_file(parts: &[&str]) -> String {
 /// Verification errors of the immunity tables as a share of their tolerance: every point
 /// measured inside its brackets, and every miss
 pub fn immunity_shares(checks: &[immunity_verify::PinCheck]) -> Vec<f64> {
-    checks
-        .iter()
-        .flat_map(|k| k.misses.iter().filter(|m| !m.holds_at_supply).map(|m| m.error() / m.tolerance()))
-        .collect()
+    let measured = checks.iter().flat_map(|k| k.measured.iter().map(|m| m.share()));
+    let missed = checks.iter().flat_map(|k| k.misses.iter().filter(|m| !m.holds_at_supply).map(|m| m.error() / m.tolerance()));
+    measured.chain(missed).collect()
 }
 
 /// Reference errors of the written thresholds (V)
@@ -654,7 +654,9 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
                 run: run.clone(),
                 x_label: "model less reference, as a share of the tolerance (5 % or 15 mV)".into(),
                 values: shares,
-                bin_width: 0.1,
+                // The in-bracket bisection ends at a sixteenth of the tolerance, so each bin
+                // holds one step of it
+                bin_width: immunity_verify::MEASURE_SHARE,
                 span: (-1.0, 1.0),
                 limits: vec![-1.0, 1.0],
             },
