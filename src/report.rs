@@ -545,7 +545,11 @@ fn write_plots(out: &mut String, plots: &[Plotted]) {
     let _ = writeln!(out, "| File | Shows |");
     let _ = writeln!(out, "|---|---|");
     for p in plots {
-        let _ = writeln!(out, "| [{}]({}) | {} |", p.file, p.file, p.shows);
+        if p.file.is_empty() {
+            let _ = writeln!(out, "| none | {} |", p.shows);
+        } else {
+            let _ = writeln!(out, "| [{}]({}) | {} |", p.file, p.file, p.shows);
+        }
     }
 }
 
@@ -644,8 +648,18 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
 
     // Verification errors
     let shares = immunity_shares(inputs.immunity_checks);
-    let any_passed = inputs.immunity_checks.iter().any(|k| k.passes() && !k.brackets.is_empty());
-    if !shares.is_empty() || any_passed {
+    // A pin that passed with height brackets must have measured heights; only a run in which
+    // every such pin missed before its runs has none to draw
+    let expected = inputs
+        .immunity_checks
+        .iter()
+        .any(|k| k.passes() && k.brackets.iter().any(|b| b.kind == immunity_verify::Kind::Below));
+    if shares.is_empty() && !expected {
+        written.push(Plotted {
+            file: String::new(),
+            shows: "no immunity error histogram: no pin passed a height bracket and no miss measured a height (see Left out of the libraries)".into(),
+        });
+    } else {
         let file = "errors_immunity.svg".to_string();
         plot::histogram_svg(
             &folder.join(&file),

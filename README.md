@@ -13,7 +13,7 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv` with its width manifest `build/noise/<corner>.widths.csv`, `build/report/report.md` and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables, manifests and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds and immunity have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
+The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv` with its width manifest `build/noise/<corner>.widths.csv`, `build/report/report.md` with its SVG plots beside it, and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables, manifests and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds and immunity have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
 
 Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and compiled models (`libs.tech/ngspice/osdi`), the ngspice binary and its version line, and the version of the output reader. An output is cached only after its reader accepted it, and it must name its own deck on its `Circuit:` line. A second run therefore only simulates what changed. Each ngspice run has a folder of its own under `build/runs`, and it is stopped with the tool.
 
@@ -27,6 +27,7 @@ Other subcommands help you look inside:
 | `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
 | `occornernoise verify thresholds` | each pin's written thresholds under `build/` against new reference ramps, and fails on any miss |
 | `occornernoise verify immunity` | each pin's written immunity tables under `build/` against the width manifest and then against direct glitch runs, and fails on any miss |
+| `occornernoise timing-errors build/signoff/occn/report.json` | nothing: it reads signoff's report and writes the timing-error section and histograms of the report (see Report) |
 
 `--cell`, `--corner`, `--build`, `--workers` (1 or 2) and `--ngspice` narrow or move a run of `characterise` (the default), `verify thresholds` and `verify immunity`. The other subcommands refuse the options that they do not read: `deck` and `threshold-deck` take `--cell` and `--corner`, `first-stage` takes `--cell`, and `corners` takes neither. Every subcommand takes `--kit` and `--pdk-root`, and a repeated `--cell` or `--corner` is refused.
 
@@ -128,7 +129,7 @@ The glitch runs then check each table between its widths and at its knee. The mo
 | 1.05 times the knee | the supply | flip |
 | the knee divided by 1.05 | the supply | no flip |
 
-Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The decks come from code of their own and include the kit's SPICE file itself. Each instance reaches its held state through the set-up sequence of the cell description and then the case's levels. Its inputs start at 0, each change is a 50 ps edge followed by 1 ns of settling, and the glitch comes 2 ns after the last change. The output must lie within 10 % of its rail when the glitch starts. A deck takes at most 8 glitches, the widest at most twice the narrowest, with a maximum step of a tenth of the narrowest glitch. An unresolved end is run again as in the search.
+Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each instance reaches its held state through the set-up sequence of the cell description and then the case's levels. Its inputs start at 0, each change is a 50 ps edge followed by 1 ns of settling, and the glitch comes 2 ns after the last change. The output must lie within 10 % of its rail when the glitch starts. A deck takes at most 8 glitches, the widest at most twice the narrowest, with a maximum step of a tenth of the narrowest glitch. An unresolved end is run again as in the search.
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
@@ -144,13 +145,48 @@ The clean-clone CI run of commit 38b7f7f on 2026-12-21 gave the figures below, f
 
 At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there. The point that `tests/immunity.rs` holds to the finer step, RESET_B with CLK high at 0.25 ns, came to 864.8 mV against 868.9 mV with the finer step (0.47 %) when the test was first run, with the code of commit f9ffcd9 on 2026-12-21.
 
-A passing bracket shows only that the error lies within the tolerance. The study in `studies/immunity-error` bisects afresh at every check width of the tables of one run at all five corners: every error was positive (the table claims more immunity than the cell has), the largest was 39.6 mV (0.64 of its tolerance, CLK at the fast corner just above its knee), and 216 of 219 points lay within half the tolerance. The curve falls with width and bends upward, so linear interpolation between widths overstates the immunity, most of all in the first interval above the knee.
+The study in `studies/immunity-error` bisects afresh at every check width of the tables of one run at all five corners: every error was positive (the table claims more immunity than the cell has), the largest was 39.6 mV (0.64 of its tolerance, CLK at the fast corner just above its knee), and 216 of 219 points lay within half the tolerance. The curve falls with width and bends upward, so linear interpolation between widths overstates the immunity, most of all in the first interval above the knee.
+
+## Report
+
+`build/report/report.md` gives, for each corner, the timing, threshold and immunity figures with their verification and cost, then the worst corners, the left-out items with their measured errors, the plots and the timing errors from signoff. Its first line names the run (commit and UTC time), and every section and plot repeats it. The worst corners and the immunity plots are made from the noise tables as read back from `build/noise/`, so a figure that was left out is never ranked, and a noise table that is missing or does not read fails the run.
+
+No corner is worst for every pin and noise component, so each is ranked on its own:
+
+| Component | Ranked by | Worst |
+|---|---|---|
+| Low-side margin | VIL | the lowest |
+| High-side margin | the corner's supply less VIH, never VIH itself, because the supplies differ | the lowest |
+| Immunity of a pin held low or high | the height in volts at every width, over the envelope of the held states that Liberty holds | the lowest, for each width range |
+
+Every figure is printed in volts and as a share of its corner's supply, and burn-in is marked as extrapolated. Corners within 1 mV (the searches' resolution) of the lowest are named together. A corner that has no written figure for a pin is named as not ranked. An immunity range ends at a width of some corner's table, at a knee, or where two corners' curves cross, which is exact because the curves are linear between their widths. A corner that does not flip up to its supply over a range is never the worst there, and a range where no corner flips says so.
+
+The plots are SVG files beside the report:
+
+| File | Shows |
+|---|---|
+| `immunity_<cell>_<pin>_<state>_<glitch>.svg` | the immunity of one held state against width on a log axis, one line for each corner with its supply, and dashed at the supply where nothing up to it flips |
+| `thresholds_<cell>.svg` | VIL and VIH of each pin at each corner, with the supply and both margins |
+| `errors_immunity.svg` | every measured immunity error as a share of its tolerance, in steps of a sixteenth |
+| `errors_thresholds.svg` | every written threshold less its reference ramp (mV), against the 10 mV limit |
+| `timing_arcs.svg` | every delay and transition that signoff simulated, the table less ngspice in percent of ngspice, against signoff's 5 % (or 2 ps, which is the wider bound below 40 ps) |
+| `timing_kit.svg` | every entry that signoff compared with the kit's tables, in percent of the kit, against 25 % |
+
+A plot with no data fails the run. The one exception is the immunity error histogram of a run in which no pin passed a height bracket and no miss measured a height (every table failed the width check, say). The report then says that it has no such histogram, and every pin is listed as left out.
+
+The timing plots and the last section come from signoff. After `signoff run signoff/occn.toml`, run
+
+```sh
+occornernoise timing-errors build/signoff/occn/report.json
+```
+
+It reads the table and ngspice figures of signoff's `arcs` items and the kit comparison of its `reference` check (`models/reference.<corner>.csv` beside `report.json`). A delay is compared with the slowest side state that signoff measured, and a transition with the nearer end of the range of side states. It then draws the two timing histograms and replaces the section "Timing errors from signoff" of the report with the points, medians and worst items of each corner and kind, and the corners that signoff did not compare with the kit. The command fails if any of these files or the report's section is missing or cannot be read.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `threshold`, `verify`, `immunity`, `immunity_verify`, `liberty`, `noise_table`, `report` |
+| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `threshold`, `verify`, `immunity`, `immunity_verify`, `liberty`, `noise_table`, `worst`, `report`, `plot`, `timing_errors` |
 | `templates/` | the deck templates for timing, the threshold sweep and its verification, and the glitch runs of the immunity search (`immunity.sp`) and its verification (`verify_immunity.sp`) |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |
@@ -183,7 +219,7 @@ signoff's `faults` check applies each patch to a copy of the project and reruns 
 
 ## CI
 
-`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners, with the thresholds and immunity tables and their verification), runs `cargo test --release`, and then `signoff run signoff/occn.toml`. A threshold or immunity miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage and fails unless signoff ends in PASS or OPEN.
+`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners, with the thresholds and immunity tables and their verification), runs `cargo test --release`, then `signoff run signoff/occn.toml`, and last `occornernoise timing-errors build/signoff/occn/report.json`, which completes the report. A threshold or immunity miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage, and fails unless signoff ends in PASS or OPEN and the timing-error section is written.
 
 ## Crates
 
@@ -194,5 +230,7 @@ signoff's `faults` check applies each patch to a copy of the project and reruns 
 | rayon | the job pool, at most two ngspice processes at once |
 | liberty-db | reading the written libraries back, in the threshold and immunity verification and in tests |
 | sha2, serde, toml | the cache key, the cell and corner descriptions |
+| plotters | the report's SVG plots, with its SVG back end only, so no font is loaded |
+| serde_json | reading signoff's `report.json` for the timing-error section |
 
 liberty-db fills missing thresholds such as `slew_lower_threshold_pct_rise` with defaults, so the kit reader reads the header with its own nom parser, which fails on a missing attribute. For the same reason (a missing `vil` reads as 0), the verification takes the figures of each `input_voltage` group from that parser and uses liberty-db only for the structure of the file. The Liberty writer emits its text from its own code.
