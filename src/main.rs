@@ -655,10 +655,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let verdicts: Vec<ImmunityVerdict> = immunity_checks.iter().map(immunity_verdict).collect();
 
     // Read the written noise tables back for the worst corners and the plots
-    let mut written = Vec::new();
-    for corner in &session.corners {
-        written.push((corner, noise_table::read_file(&noise_path(&cli.build, corner))?));
-    }
+    let written = report::read_written(&cli.build.join("noise"), &corner_refs)?;
     let inputs = report::Inputs {
         corners: &corner_refs,
         card: &session.kit.card,

@@ -367,6 +367,19 @@ fn write_immunity(out: &mut String, immunity: &[CornerImmunity], verdicts: &[Imm
     }
 }
 
+/// Noise tables of every corner as written into a folder (`<corner>.csv`). A missing or
+/// unreadable table fails, because the worst corners would be ranked without it.
+pub fn read_written<'a>(folder: &Path, corners: &[&'a Corner]) -> Result<Vec<(&'a Corner, NoiseFile)>> {
+    let mut written = Vec::new();
+    for corner in corners {
+        let path = folder.join(format!("{}.csv", corner.name));
+        let file = crate::noise_table::read_file(&path)
+            .map_err(|e| Error(format!("{e}; the report reads every corner's noise table back for its worst corners and plots")))?;
+        written.push((*corner, file));
+    }
+    Ok(written)
+}
+
 /// Corner name as the worst-corner tables print it
 fn corner_name(corner: &Corner) -> String {
     format!("{}{}", corner.name, if corner.extrapolated { " (extrapolated)" } else { "" })
@@ -803,6 +816,23 @@ mod tests {
         assert!(rows[0].contains("0.03 to 0.1 | no flip up to the supply at any corner"), "{}", rows[0]);
         assert!(rows[1].contains("0.1 to 1 | typical | 1.050 V (97.2 % of 1.08 V) | 0.550 V (50.9 % of 1.08 V) | burnin |"), "{}", rows[1]);
         assert!(text.contains("run commit abc1234"));
+    }
+
+    #[test]
+    fn missing_or_garbled_noise_table_fails() {
+        eprintln!("report: a noise table that is missing or does not read fails, naming its path");
+        let folder = tempfile::tempdir().unwrap();
+        let (nominal, fast) = (corner("nominal", 1.2, false), corner("fast", 1.32, false));
+        let text = crate::noise_table::write(&[], &[reset_table(&nominal, [1.15, 0.60])]);
+        std::fs::write(folder.path().join("nominal.csv"), &text).unwrap();
+        let read = read_written(folder.path(), &[&nominal]).unwrap();
+        assert_eq!(read[0].1.tables.len(), 1);
+
+        let err = read_written(folder.path(), &[&nominal, &fast]).unwrap_err();
+        assert!(err.0.contains("fast.csv"), "{err}");
+        std::fs::write(folder.path().join("fast.csv"), text.replace("0.600000", "0.6x")).unwrap();
+        let err = read_written(folder.path(), &[&nominal, &fast]).unwrap_err();
+        assert!(err.0.contains("fast.csv"), "{err}");
     }
 
     #[test]
