@@ -162,6 +162,7 @@ fn read_entry(text: &str) -> Result<Parsed> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::error::expect_error;
 
     fn sample() -> Parsed {
         let mut values = BTreeMap::new();
@@ -173,16 +174,6 @@ mod tests {
         Parsed { circuit: "* sg13g2_dfrbp_1 timing at nominal: slew 0.0183 ns, load 0.0005 pf".into(), output }
     }
 
-    fn expect_error<T: std::fmt::Debug>(result: Result<T>, pieces: &[&str]) {
-        let message = match result {
-            Ok(value) => panic!("accepted: {value:?}"),
-            Err(error) => error.0,
-        };
-        eprintln!("  rejected: {message}");
-        for piece in pieces {
-            assert!(message.contains(piece), "{piece:?} missing from: {message}");
-        }
-    }
 
     #[test]
     fn entry_round_trips() {
@@ -218,11 +209,11 @@ mod tests {
         // An entry without its analysis time, or with two, is refused too
         let without: String = text.lines().filter(|line| !line.starts_with("analysis_seconds ")).map(|line| format!("{line}\n")).collect();
         fs::write(dir.path().join("k/result.txt"), without).unwrap();
-        expect_error(cache.get("k"), &["no analysis time"]);
+        expect_error(&cache.get("k"), &["no analysis time"]);
         let twice = text.replace("analysis_seconds 1.2e0\n", "analysis_seconds 1.2e0\nanalysis_seconds 1.3e0\n");
         assert_ne!(twice, text);
         fs::write(dir.path().join("k/result.txt"), twice).unwrap();
-        expect_error(cache.get("k"), &["unreadable line analysis_seconds 1.3e0"]);
+        expect_error(&cache.get("k"), &["unreadable line analysis_seconds 1.3e0"]);
     }
 
     #[test]
@@ -234,9 +225,9 @@ mod tests {
         let text = write_entry(&sample());
         let without: String = text.lines().filter(|line| !line.starts_with("circuit ")).map(|line| format!("{line}\n")).collect();
         fs::write(dir.path().join("k/result.txt"), without).unwrap();
-        expect_error(cache.get("k"), &["k/result.txt", "no circuit line"]);
+        expect_error(&cache.get("k"), &["k/result.txt", "no circuit line"]);
         fs::write(dir.path().join("k/result.txt"), text.replace(ENTRY_HEADER, "occn-cache 1")).unwrap();
-        expect_error(cache.get("k"), &["not a cache entry"]);
+        expect_error(&cache.get("k"), &["not a cache entry"]);
     }
 
     #[test]
@@ -247,10 +238,10 @@ mod tests {
         for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
             let mut parsed = sample();
             parsed.output.values.insert("q_clk".into(), bad);
-            expect_error(cache.put("k", &parsed), &["q_clk", "not written"]);
+            expect_error(&cache.put("k", &parsed), &["q_clk", "not written"]);
             let mut parsed = sample();
             parsed.output.analysis_seconds = bad;
-            expect_error(cache.put("k", &parsed), &["analysis time"]);
+            expect_error(&cache.put("k", &parsed), &["analysis time"]);
         }
         assert!(cache.get("k").unwrap().is_none());
         assert_eq!(fs::read_dir(dir.path()).unwrap().count(), 0);
@@ -267,11 +258,11 @@ mod tests {
             let edited = text.replace("value q_clk -4.48955e-15", &format!("value q_clk {bad}"));
             assert_ne!(edited, text);
             fs::write(dir.path().join("k/result.txt"), edited).unwrap();
-            expect_error(cache.get("k"), &["q_clk"]);
+            expect_error(&cache.get("k"), &["q_clk"]);
             let edited = text.replace("analysis_seconds 1.2e0", &format!("analysis_seconds {bad}"));
             assert_ne!(edited, text);
             fs::write(dir.path().join("k/result.txt"), edited).unwrap();
-            expect_error(cache.get("k"), &["analysis time"]);
+            expect_error(&cache.get("k"), &["analysis time"]);
         }
     }
 
@@ -282,15 +273,15 @@ mod tests {
         let blocker = dir.path().join("plain-file");
         fs::write(&blocker, "x").unwrap();
         let under = blocker.join("cache");
-        expect_error(Cache::new(&under).map(|_| ()), &[&under.display().to_string()]);
+        expect_error(&Cache::new(&under).map(|_| ()), &[&under.display().to_string()]);
 
         let cache = Cache { dir: blocker.clone() };
-        expect_error(cache.put("k", &sample()), &[&blocker.join(".tmp-k-").display().to_string()]);
+        expect_error(&cache.put("k", &sample()), &[&blocker.join(".tmp-k-").display().to_string()]);
 
         let cache = Cache::new(&dir.path().join("cache")).unwrap();
         let entry = cache.entry("k").join("result.txt");
         fs::create_dir_all(&entry).unwrap();
-        expect_error(cache.get("k"), &[&entry.display().to_string()]);
+        expect_error(&cache.get("k"), &[&entry.display().to_string()]);
     }
 
     #[test]

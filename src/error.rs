@@ -30,3 +30,16 @@ pub fn at<T>(path: &std::path::Path, result: std::io::Result<T>) -> Result<T> {
 macro_rules! fail {
     ($($arg:tt)*) => { return Err($crate::error::Error(format!($($arg)*))) };
 }
+
+/// Check that a result is an error whose message holds every piece
+#[cfg(test)]
+pub(crate) fn expect_error<T: std::fmt::Debug>(result: &Result<T>, pieces: &[&str]) {
+    let message = match result {
+        Ok(value) => panic!("accepted: {value:?}"),
+        Err(error) => &error.0,
+    };
+    eprintln!("  rejected: {message}");
+    for piece in pieces {
+        assert!(message.contains(piece), "{piece:?} missing from: {message}");
+    }
+}

@@ -1059,6 +1059,7 @@ pub(crate) fn dfrbp_ports_for_tests() -> Subckt {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::error::expect_error;
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit").join(name)
@@ -1069,16 +1070,6 @@ mod tests {
         PathBuf::from(root)
     }
 
-    fn expect_error<T: std::fmt::Debug>(result: Result<T>, needles: &[&str]) {
-        let message = match result {
-            Ok(value) => panic!("expected an error, got {value:?}"),
-            Err(error) => error.0,
-        };
-        eprintln!("  error: {message}");
-        for needle in needles {
-            assert!(message.contains(needle), "`{message}` does not mention `{needle}`");
-        }
-    }
 
     #[test]
     fn real_kit_header_sections_and_card() {
@@ -1158,8 +1149,8 @@ mod tests {
         fs::write(folder.path().join("psp103.osdi"), "").unwrap();
         assert_ne!(original, content_hash(folder.path()).unwrap());
         fs::remove_file(folder.path().join("psp103.osdi")).unwrap();
-        expect_error(content_hash(folder.path()), &["no model files"]);
-        expect_error(content_hash(&folder.path().join("missing")), &["missing"]);
+        expect_error(&content_hash(folder.path()), &["no model files"]);
+        expect_error(&content_hash(&folder.path().join("missing")), &["missing"]);
     }
 
     #[test]
@@ -1181,7 +1172,7 @@ mod tests {
     #[test]
     fn unknown_kit_name() {
         eprintln!("locating kit nokit");
-        expect_error(KitPaths::locate(&pdk_root(), "nokit"), &["nokit"]);
+        expect_error(&KitPaths::locate(&pdk_root(), "nokit"), &["nokit"]);
     }
 
     #[test]
@@ -1197,25 +1188,25 @@ mod tests {
     #[test]
     fn liberty_header_truncated() {
         eprintln!("reading header_truncated.lib");
-        expect_error(read_liberty_header(&case("header_truncated.lib")), &["header_truncated.lib:11:", "ends"]);
+        expect_error(&read_liberty_header(&case("header_truncated.lib")), &["header_truncated.lib:11:", "ends"]);
     }
 
     #[test]
     fn liberty_header_without_nom_voltage() {
         eprintln!("reading header_no_nom_voltage.lib");
-        expect_error(read_liberty_header(&case("header_no_nom_voltage.lib")), &["header_no_nom_voltage.lib", "nom_voltage"]);
+        expect_error(&read_liberty_header(&case("header_no_nom_voltage.lib")), &["header_no_nom_voltage.lib", "nom_voltage"]);
     }
 
     #[test]
     fn liberty_header_garbled_line() {
         eprintln!("reading header_garbled.lib");
-        expect_error(read_liberty_header(&case("header_garbled.lib")), &["header_garbled.lib:8:", "garbled"]);
+        expect_error(&read_liberty_header(&case("header_garbled.lib")), &["header_garbled.lib:8:", "garbled"]);
     }
 
     #[test]
     fn liberty_header_load_unit_in_ff() {
         eprintln!("reading header_load_unit_ff.lib");
-        expect_error(
+        expect_error(&
             read_liberty_header(&case("header_load_unit_ff.lib")),
             &["header_load_unit_ff.lib:2:", "capacitive_load_unit", "(1,ff)"],
         );
@@ -1224,7 +1215,7 @@ mod tests {
     #[test]
     fn liberty_header_load_unit_in_1000_ff() {
         eprintln!("reading header_load_unit_1000ff.lib");
-        expect_error(
+        expect_error(&
             read_liberty_header(&case("header_load_unit_1000ff.lib")),
             &["header_load_unit_1000ff.lib:2:", "capacitive_load_unit", "(1000,ff)"],
         );
@@ -1233,7 +1224,7 @@ mod tests {
     #[test]
     fn liberty_header_load_unit_in_10_pf() {
         eprintln!("reading header_load_unit_10pf.lib");
-        expect_error(
+        expect_error(&
             read_liberty_header(&case("header_load_unit_10pf.lib")),
             &["header_load_unit_10pf.lib:2:", "capacitive_load_unit", "(10,pf)"],
         );
@@ -1242,13 +1233,13 @@ mod tests {
     #[test]
     fn liberty_header_time_unit_in_ps() {
         eprintln!("reading header_time_unit_ps.lib");
-        expect_error(read_liberty_header(&case("header_time_unit_ps.lib")), &["header_time_unit_ps.lib:6:", "time_unit", "1ps"]);
+        expect_error(&read_liberty_header(&case("header_time_unit_ps.lib")), &["header_time_unit_ps.lib:6:", "time_unit", "1ps"]);
     }
 
     #[test]
     fn liberty_header_voltage_unit_in_mv() {
         eprintln!("reading header_voltage_unit_mv.lib");
-        expect_error(read_liberty_header(&case("header_voltage_unit_mv.lib")), &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"]);
+        expect_error(&read_liberty_header(&case("header_voltage_unit_mv.lib")), &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"]);
     }
 
     #[test]
@@ -1268,13 +1259,13 @@ mod tests {
         let sections = read_process_sections(&path).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(sections, ["mos_tt", "mos_ss"]);
         require_section(&sections, "mos_tt", &path).unwrap();
-        expect_error(require_section(&sections, "mos_xx", &path), &["corner_sections.lib", "mos_xx"]);
+        expect_error(&require_section(&sections, "mos_xx", &path), &["corner_sections.lib", "mos_xx"]);
     }
 
     #[test]
     fn corner_library_without_endl() {
         eprintln!("reading sections of corner_no_endl.lib");
-        expect_error(read_process_sections(&case("corner_no_endl.lib")), &["corner_no_endl.lib:6:", "mos_ss", ".ENDL"]);
+        expect_error(&read_process_sections(&case("corner_no_endl.lib")), &["corner_no_endl.lib:6:", "mos_ss", ".ENDL"]);
     }
 
     #[test]
@@ -1287,13 +1278,13 @@ mod tests {
     #[test]
     fn card_limits_without_max_vds() {
         eprintln!("reading card limits of card_no_max_vds.lib");
-        expect_error(read_card_limits(&case("card_no_max_vds.lib")), &["card_no_max_vds.lib", "Maximum drain-source voltage"]);
+        expect_error(&read_card_limits(&case("card_no_max_vds.lib")), &["card_no_max_vds.lib", "Maximum drain-source voltage"]);
     }
 
     #[test]
     fn card_limits_garbled_range() {
         eprintln!("reading card limits of card_garbled_range.lib");
-        expect_error(read_card_limits(&case("card_garbled_range.lib")), &["card_garbled_range.lib:5:"]);
+        expect_error(&read_card_limits(&case("card_garbled_range.lib")), &["card_garbled_range.lib:5:"]);
     }
 
     fn views(cell: &str) -> Result<()> {
@@ -1313,32 +1304,32 @@ mod tests {
     #[test]
     fn views_differ_in_port_order() {
         eprintln!("comparing occn_inv_order");
-        expect_error(views("occn_inv_order"), &["views.spice:8", "views.cdl:9", "ports"]);
+        expect_error(&views("occn_inv_order"), &["views.spice:8", "views.cdl:9", "ports"]);
     }
 
     #[test]
     fn views_differ_in_port_name() {
         eprintln!("comparing occn_inv_rename");
-        expect_error(views("occn_inv_rename"), &["views.spice:13", "views.cdl:15", "ports"]);
+        expect_error(&views("occn_inv_rename"), &["views.spice:13", "views.cdl:15", "ports"]);
     }
 
     #[test]
     fn views_differ_in_width() {
         eprintln!("comparing occn_inv_width");
-        expect_error(views("occn_inv_width"), &["views.spice", "views.cdl", "XP0 (spice line 20)", "MP0 (cdl line 24)", "width"]);
+        expect_error(&views("occn_inv_width"), &["views.spice", "views.cdl", "XP0 (spice line 20)", "MP0 (cdl line 24)", "width"]);
     }
 
     #[test]
     fn device_is_not_lv_mos() {
         eprintln!("comparing occn_inv_hv");
-        expect_error(views("occn_inv_hv"), &["views.spice", "views.cdl", "views.spice:24", "sg13_hv_nmos"]);
+        expect_error(&views("occn_inv_hv"), &["views.spice", "views.cdl", "views.spice:24", "sg13_hv_nmos"]);
     }
 
     #[test]
     fn cell_missing_from_netlist() {
         eprintln!("looking for occn_absent in views.spice and views.cdl");
-        expect_error(read_spice_subckt(&case("views.spice"), "occn_absent"), &["views.spice", "occn_absent"]);
-        expect_error(read_cdl_subckt(&case("views.cdl"), "occn_absent"), &["views.cdl", "occn_absent"]);
+        expect_error(&read_spice_subckt(&case("views.spice"), "occn_absent"), &["views.spice", "occn_absent"]);
+        expect_error(&read_cdl_subckt(&case("views.cdl"), "occn_absent"), &["views.cdl", "occn_absent"]);
     }
 
     #[test]
@@ -1348,7 +1339,7 @@ mod tests {
         assert_eq!(read_lef_area(&path, "occn_inv_ok").unwrap(), (1.44, 3.78));
 
         eprintln!("reading a macro that is absent and one without SIZE");
-        expect_error(read_lef_area(&path, "occn_absent"), &["macros.lef", "occn_absent"]);
-        expect_error(read_lef_area(&path, "occn_inv_nosize"), &["macros.lef:10:", "SIZE"]);
+        expect_error(&read_lef_area(&path, "occn_absent"), &["macros.lef", "occn_absent"]);
+        expect_error(&read_lef_area(&path, "occn_inv_nosize"), &["macros.lef:10:", "SIZE"]);
     }
 }

@@ -648,17 +648,8 @@ fn write_through_temporary(path: &Path, text: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::error::expect_error;
 
-    fn expect_error<T: std::fmt::Debug>(result: Result<T>, pieces: &[&str]) {
-        let message = match result {
-            Ok(value) => panic!("accepted: {value:?}"),
-            Err(error) => error.0,
-        };
-        eprintln!("  rejected: {message}");
-        for piece in pieces {
-            assert!(message.contains(piece), "{piece:?} missing from: {message}");
-        }
-    }
 
     /// Count the dashes in one colour, as straight two-point polylines no longer than a dash
     fn dashes(svg: &str, colour: &str) -> usize {
@@ -779,9 +770,9 @@ mod tests {
         eprintln!("binning up to and just past {MAX_BINS} bins");
         assert_eq!(bin(&[5.0], 1.0, (0.0, 10_000.0)).unwrap().counts.len(), MAX_BINS);
         assert_eq!(bin(&[9_999.9], 1.0, (0.0, 10_000.0)).unwrap().counts.len(), MAX_BINS);
-        expect_error(bin(&[10_000.0], 1.0, (0.0, 10_000.0)), &["values from 10000.0 to 10000.0", "more than 10000 bins"]);
-        expect_error(bin(&[-0.5, 3.0], 1.0, (0.0, 10_000.0)), &["values from -0.5 to 3.0", "more than 10000 bins"]);
-        expect_error(bin(&[1e300], 1e-10, (0.0, 1.0)), &["1e300", "more than 10000 bins"]);
+        expect_error(&bin(&[10_000.0], 1.0, (0.0, 10_000.0)), &["values from 10000.0 to 10000.0", "more than 10000 bins"]);
+        expect_error(&bin(&[-0.5, 3.0], 1.0, (0.0, 10_000.0)), &["values from -0.5 to 3.0", "more than 10000 bins"]);
+        expect_error(&bin(&[1e300], 1e-10, (0.0, 1.0)), &["1e300", "more than 10000 bins"]);
     }
 
     #[test]
@@ -796,17 +787,17 @@ mod tests {
     #[test]
     fn bin_refuses_garbled_input() {
         let span = (-1.0, 1.0);
-        expect_error(bin(&[], 0.5, span), &["no values"]);
-        expect_error(bin(&[0.0, f64::NAN], 0.5, span), &["value 2 of 2 is NaN"]);
-        expect_error(bin(&[f64::INFINITY], 0.5, span), &["value 1 of 1 is inf"]);
-        expect_error(bin(&[f64::NEG_INFINITY], 0.5, span), &["is -inf"]);
-        expect_error(bin(&[0.0], 0.0, span), &["bin width 0.0"]);
-        expect_error(bin(&[0.0], -0.5, span), &["bin width -0.5"]);
-        expect_error(bin(&[0.0], f64::NAN, span), &["bin width NaN"]);
-        expect_error(bin(&[0.0], f64::INFINITY, span), &["bin width inf"]);
-        expect_error(bin(&[0.0], 0.5, (1.0, -1.0)), &["span 1.0 to -1.0 is reversed"]);
-        expect_error(bin(&[0.0], 0.5, (f64::NAN, 1.0)), &["span NaN to 1.0 is not finite"]);
-        expect_error(bin(&[0.0], 0.5, (-1.0, f64::INFINITY)), &["not finite"]);
+        expect_error(&bin(&[], 0.5, span), &["no values"]);
+        expect_error(&bin(&[0.0, f64::NAN], 0.5, span), &["value 2 of 2 is NaN"]);
+        expect_error(&bin(&[f64::INFINITY], 0.5, span), &["value 1 of 1 is inf"]);
+        expect_error(&bin(&[f64::NEG_INFINITY], 0.5, span), &["is -inf"]);
+        expect_error(&bin(&[0.0], 0.0, span), &["bin width 0.0"]);
+        expect_error(&bin(&[0.0], -0.5, span), &["bin width -0.5"]);
+        expect_error(&bin(&[0.0], f64::NAN, span), &["bin width NaN"]);
+        expect_error(&bin(&[0.0], f64::INFINITY, span), &["bin width inf"]);
+        expect_error(&bin(&[0.0], 0.5, (1.0, -1.0)), &["span 1.0 to -1.0 is reversed"]);
+        expect_error(&bin(&[0.0], 0.5, (f64::NAN, 1.0)), &["span NaN to 1.0 is not finite"]);
+        expect_error(&bin(&[0.0], 0.5, (-1.0, f64::INFINITY)), &["not finite"]);
     }
 
     #[test]
@@ -864,16 +855,16 @@ mod tests {
         };
         let path_text = path.display().to_string();
 
-        expect_error(
+        expect_error(&
             immunity_svg(&path, &with(&|p| p.curves[1].points.swap(1, 2))),
             &[&plot.title, &path_text, "corner slow", "0.5 ns then 0.12 ns"],
         );
-        expect_error(immunity_svg(&path, &with(&|p| p.curves[0].points[2].width_ns = 0.12)), &["ascending"]);
-        expect_error(immunity_svg(&path, &with(&|p| p.curves.clear())), &["no curves"]);
-        expect_error(immunity_svg(&path, &with(&|p| p.curves[2].points.clear())), &["corner typical has no points"]);
-        expect_error(immunity_svg(&path, &with(&|p| p.curves[0].points[0].width_ns = 0.0)), &["width 0 ns"]);
-        expect_error(immunity_svg(&path, &with(&|p| p.curves[0].points[0].width_ns = f64::NAN)), &["width NaN ns"]);
-        expect_error(
+        expect_error(&immunity_svg(&path, &with(&|p| p.curves[0].points[2].width_ns = 0.12)), &["ascending"]);
+        expect_error(&immunity_svg(&path, &with(&|p| p.curves.clear())), &["no curves"]);
+        expect_error(&immunity_svg(&path, &with(&|p| p.curves[2].points.clear())), &["corner typical has no points"]);
+        expect_error(&immunity_svg(&path, &with(&|p| p.curves[0].points[0].width_ns = 0.0)), &["width 0 ns"]);
+        expect_error(&immunity_svg(&path, &with(&|p| p.curves[0].points[0].width_ns = f64::NAN)), &["width NaN ns"]);
+        expect_error(&
             immunity_svg(&path, &with(&|p| p.curves[3].points[1].height_v = f64::NAN)),
             &["corner fast has height NaN V at 0.12 ns"],
         );
@@ -902,14 +893,14 @@ mod tests {
         let path = folder.path().join("thresholds.svg");
         let mut plot = threshold_plot();
         plot.pins[1].1[4].vih_v = f64::NAN;
-        expect_error(
+        expect_error(&
             thresholds_svg(&path, &plot),
             &[&plot.title, &path.display().to_string(), "pin RESET_B at corner burnin has VIH NaN V"],
         );
         plot.pins[1].1.clear();
-        expect_error(thresholds_svg(&path, &plot), &["pin RESET_B has no corners"]);
+        expect_error(&thresholds_svg(&path, &plot), &["pin RESET_B has no corners"]);
         plot.pins.clear();
-        expect_error(thresholds_svg(&path, &plot), &["no pins"]);
+        expect_error(&thresholds_svg(&path, &plot), &["no pins"]);
         assert!(!path.exists());
     }
 
@@ -950,9 +941,9 @@ mod tests {
         let path = folder.path().join("errors.svg");
         let mut plot = histogram_plot();
         plot.values[3] = f64::NAN;
-        expect_error(histogram_svg(&path, &plot), &[&plot.title, "value 4 of 11 is NaN"]);
+        expect_error(&histogram_svg(&path, &plot), &[&plot.title, "value 4 of 11 is NaN"]);
         plot.values.clear();
-        expect_error(histogram_svg(&path, &plot), &[&plot.title, &path.display().to_string(), "no values"]);
+        expect_error(&histogram_svg(&path, &plot), &[&plot.title, &path.display().to_string(), "no values"]);
         assert!(!path.exists());
     }
 
@@ -961,12 +952,12 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let blocked = folder.path().join("taken.svg");
         fs::create_dir(&blocked).unwrap();
-        expect_error(histogram_svg(&blocked, &histogram_plot()), &[&blocked.display().to_string()]);
+        expect_error(&histogram_svg(&blocked, &histogram_plot()), &[&blocked.display().to_string()]);
         assert!(leftovers(folder.path()).is_empty());
 
         let file = folder.path().join("file");
         fs::write(&file, "").unwrap();
         let below_file = file.join("plot.svg");
-        expect_error(thresholds_svg(&below_file, &threshold_plot()), &[&below_file.display().to_string()]);
+        expect_error(&thresholds_svg(&below_file, &threshold_plot()), &[&below_file.display().to_string()]);
     }
 }

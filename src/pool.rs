@@ -291,6 +291,7 @@ fn die_with_parent(_command: &mut Command) {}
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::error::expect_error;
     use std::os::unix::fs::PermissionsExt;
 
     // Prints an output that the parser accepts, for the circuit named in $title.
@@ -355,16 +356,6 @@ mod tests {
         named("t", "* t")
     }
 
-    fn expect_error<T: std::fmt::Debug>(result: &Result<T>, pieces: &[&str]) {
-        let message = match result {
-            Ok(value) => panic!("accepted: {value:?}"),
-            Err(error) => &error.0,
-        };
-        eprintln!("  rejected: {message}");
-        for piece in pieces {
-            assert!(message.contains(piece), "{piece:?} missing from: {message}");
-        }
-    }
 
     fn runs(count_file: &Path) -> usize {
         fs::read_to_string(count_file).map(|text| text.lines().count()).unwrap_or(0)
