@@ -323,12 +323,27 @@ mod tests {
             ],
         };
         let (low, high) = (table("clk0_q1", 0.09, [0.62, 0.61]), table("clk1_q1", 0.1, [0.63, 0.60]));
-        let c = CornerCurve::of(&nominal, &[&low, &high]).unwrap();
-        assert_eq!(c.knee_ns, Some(0.09));
-        assert!((c.height(2.0) - 0.62).abs() < 1e-12 && (c.height(4.0) - 0.60).abs() < 1e-12);
-        assert!(c.holds(0.08) && !c.holds(0.09));
+        for order in [[&low, &high], [&high, &low]] {
+            let c = CornerCurve::of(&nominal, &order).unwrap();
+            assert_eq!(c.knee_ns, Some(0.09));
+            assert!((c.height(2.0) - 0.62).abs() < 1e-12 && (c.height(4.0) - 0.60).abs() < 1e-12);
+            assert!(c.holds(0.08) && !c.holds(0.09));
+        }
         let other = corner("fast", 1.32);
         assert!(CornerCurve::of(&other, &[&low]).is_err());
+    }
+
+    #[test]
+    fn height_between_and_beyond_the_widths() {
+        // 1.0 V at 0.1 ns, 0.8 V at 0.5 ns, 0.6 V at 2 ns: 0.3 ns lies half way across the
+        // first interval (0.9 V), 1.25 ns half way across the last (0.7 V)
+        eprintln!("worst: curve height off the widths in the first and the last interval, and outside them");
+        let slow = corner("slow", 1.08);
+        let c = curve(&slow, &[(0.1, 1.0), (0.5, 0.8), (2.0, 0.6)], Some(0.1));
+        assert!((c.height(0.3) - 0.9).abs() < 1e-12, "{}", c.height(0.3));
+        assert!((c.height(1.25) - 0.7).abs() < 1e-12, "{}", c.height(1.25));
+        assert_eq!(c.height(0.05), 1.08);
+        assert_eq!(c.height(3.0), 0.6);
     }
 
     #[test]
