@@ -819,6 +819,79 @@ mod tests {
     }
 
     #[test]
+    fn plots_fail_without_data_and_name_a_missing_histogram() {
+        eprintln!("report: the threshold histogram fails with no figure, and an immunity histogram with nothing expected is named");
+        let nominal = corner("nominal", 1.2, false);
+        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
+        let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
+        let written = vec![(&nominal, NoiseFile { rows: vec![], tables: vec![reset_table(&nominal, [1.15, 0.60])] })];
+        let corners = [&nominal];
+        let check = |compared: Vec<crate::verify::Compared>| PinCheck {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "nominal".into(),
+            pin: "D".into(),
+            written: Some((0.515, 0.659)),
+            reference: (Some(0.514), Some(0.658)),
+            compared,
+            problems: vec![],
+        };
+        let folder = tempfile::tempdir().unwrap();
+        for (checks, works) in [
+            (vec![check(vec![])], false),
+            (vec![check(vec![crate::verify::Compared { what: "VIL".into(), written: 0.515, reference: 0.5138 }])], true),
+        ] {
+            let inputs = Inputs {
+                corners: &corners,
+                card: &card,
+                timing: &[],
+                thresholds: &[],
+                checks: &checks,
+                immunity: &[],
+                immunity_checks: &[],
+                verdicts: &[],
+                written: &written,
+                left_out: &[],
+                provenance: &provenance,
+            };
+            let found = plots(folder.path(), &inputs);
+            if !works {
+                assert!(found.is_err(), "a histogram with no figure was drawn");
+                continue;
+            }
+            let found = found.unwrap();
+            let files: Vec<&str> = found.iter().map(|p| p.file.as_str()).collect();
+            assert_eq!(files, ["immunity_sg13g2_dfrbp_1_RESET_B_clk0_q1_down.svg", "", "errors_thresholds.svg"]);
+            assert!(found[1].shows.starts_with("no immunity error histogram"));
+            let text = write(&inputs, &found).unwrap();
+            assert!(text.contains("| none | no immunity error histogram"), "{text}");
+
+            // A pin that passed a height bracket but measured nothing fails the plot
+            let bracket = immunity_verify::Bracket {
+                pin: "RESET_B".into(),
+                table: "RESET_B clk0_q1".into(),
+                kind: immunity_verify::Kind::Below,
+                width_ns: 0.2,
+                height_v: 0.8,
+                model_v: 0.85,
+                expected: immunity::Outcome::Held,
+                got: Some(immunity::Outcome::Held),
+            };
+            let passed = immunity_verify::PinCheck {
+                cell: "sg13g2_dfrbp_1".into(),
+                corner: "nominal".into(),
+                pin: "RESET_B".into(),
+                brackets: vec![bracket],
+                misses: vec![],
+                measured: vec![],
+                problems: vec![],
+            };
+            let immunity_checks = [passed];
+            let inputs = Inputs { immunity_checks: &immunity_checks, ..inputs };
+            assert!(plots(folder.path(), &inputs).is_err(), "an empty immunity histogram was left out where a pin passed");
+        }
+    }
+
+    #[test]
     fn missing_or_garbled_noise_table_fails() {
         eprintln!("report: a noise table that is missing or does not read fails, naming its path");
         let folder = tempfile::tempdir().unwrap();
