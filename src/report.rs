@@ -653,6 +653,14 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
                 }
             }
         }
+        // A cell whose every pin missed its threshold check has nothing written to draw
+        if pins.is_empty() {
+            written.push(Plotted {
+                file: String::new(),
+                shows: format!("no threshold plot of {cell}: no pin's VIL and VIH passed their check (see Left out of the libraries)"),
+            });
+            continue;
+        }
         let file = plot_file(&["thresholds", cell]);
         let title = format!("{cell} unity-slope VIL and VIH");
         plot::thresholds_svg(&folder.join(&file), &ThresholdPlot { title: title.clone(), run: run.clone(), pins })?;
@@ -888,6 +896,52 @@ mod tests {
             let immunity_checks = [passed];
             let inputs = Inputs { immunity_checks: &immunity_checks, ..inputs };
             assert!(plots(folder.path(), &inputs).is_err(), "an empty immunity histogram was left out where a pin passed");
+        }
+    }
+
+    #[test]
+    fn cell_whose_every_pin_missed_gets_no_threshold_plot() {
+        eprintln!("report: a cell with no passed threshold check is named, not drawn; one passed pin is drawn");
+        let nominal = corner("nominal", 1.2, false);
+        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
+        let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
+        let thresholds = Thresholds {
+            rows: vec![],
+            pins: [("D".to_string(), (0.515, 0.659))].into_iter().collect(),
+            sweeps: 8,
+            analysis_seconds: 1.0,
+        };
+        let rows = [CornerThresholds { corner: &nominal, cell: "sg13g2_dfrbp_1", thresholds: &thresholds, ramps: 8, ramp_seconds: 1.0 }];
+        let corners = [&nominal];
+        let folder = tempfile::tempdir().unwrap();
+        // 12 mV off misses the 10 mV limit; 1.2 mV off passes
+        for (reference, drawn) in [(0.503, false), (0.5138, true)] {
+            let checks = [PinCheck {
+                cell: "sg13g2_dfrbp_1".into(),
+                corner: "nominal".into(),
+                pin: "D".into(),
+                written: Some((0.515, 0.659)),
+                reference: (Some(reference), Some(0.658)),
+                compared: vec![crate::verify::Compared { what: "VIL".into(), written: 0.515, reference }],
+                problems: vec![],
+            }];
+            let inputs = Inputs {
+                corners: &corners,
+                card: &card,
+                timing: &[],
+                thresholds: &rows,
+                checks: &checks,
+                immunity: &[],
+                immunity_checks: &[],
+                verdicts: &[],
+                written: &[],
+                left_out: &[],
+                provenance: &provenance,
+            };
+            let found = plots(folder.path(), &inputs).unwrap();
+            let threshold_plot = found.iter().find(|p| p.file == "thresholds_sg13g2_dfrbp_1.svg").is_some();
+            assert_eq!(threshold_plot, drawn, "{found:?}");
+            assert_eq!(found.iter().any(|p| p.shows.starts_with("no threshold plot of sg13g2_dfrbp_1")), !drawn);
         }
     }
 
