@@ -172,7 +172,7 @@ The plots are SVG files beside the report:
 | `timing_arcs.svg` | every delay and transition that signoff simulated, the table less ngspice in percent of ngspice, against signoff's 5 % (or 2 ps, which is the wider bound below 40 ps) |
 | `timing_kit.svg` | every entry that signoff compared with the kit's tables, in percent of the kit, against 25 % |
 
-A plot with no data fails the run. The one exception is the immunity error histogram of a run in which no pin passed a height bracket and no miss measured a height (every table failed the width check, say). The report then says that it has no such histogram, and every pin is listed as left out.
+A plot with no data fails the run, with two exceptions where nothing was written to draw: the threshold plot of a cell whose every pin missed its threshold check, and the immunity error histogram of a run in which no pin passed a height bracket and no miss measured a height (every table failed the width check, say). The report then names the plot that it does not have, and every such pin is listed as left out. The planted faults of signoff's `faults` check produce both cases.
 
 The timing plots and the last section come from signoff. After `signoff run signoff/occn.toml`, run
 
