@@ -181,3 +181,44 @@ At the five corners that is 4,134 search runs in 639 s of analysis and 804 check
 The clean-clone CI run of 38b7f7f took 105 s to build, 1197 s to characterise (2296 decks), 122 s for the tests and 210 s for signoff, 1634 s (27 minutes) in all. The characterise stage grew from 997 s in the clean-clone CI run of commit 7a4785a to 1197 s. The tests stage holds two new ngspice tests, the finer-step point in ``tests/immunity.rs`` (about 16 s) and the full-height glitches in ``tests/immunity_verify.rs`` (about 3 s). signoff's faults check took 197 s for the four faults, against 126 s for the two threshold faults before, and the state-swap build simulated 49 decks in 65 s. CI stays 23 minutes under the 50-minute ceiling.
 
 The study in ``studies/immunity-error``, which bisects at every check width, is not part of CI. It took 943 s of wall time and 1759 s of ngspice CPU at the five corners on two workers.
+
+Measured immunity errors
+------------------------
+
+The verification bisects the height between the two brackets of every interval point that passes, to a sixteenth of the tolerance in five rounds. The clean-clone CI run of commit f59de8c on 2026-12-21 gave the check costs below, from an empty cache. The search columns are unchanged from the run of 38b7f7f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Heights measured
+     - Check runs
+     - Check decks
+     - Check analysis (s)
+   * - slow
+     - 36
+     - 330
+     - 44
+     - 154
+   * - typical
+     - 41
+     - 363
+     - 50
+     - 185
+   * - fast
+     - 46
+     - 393
+     - 51
+     - 261
+   * - burnin
+     - 52
+     - 431
+     - 57
+     - 349
+   * - nominal
+     - 44
+     - 382
+     - 51
+     - 205
+
+At the five corners the checks took 1,899 runs in 1,154 s of analysis, against 804 runs in 320 s before. The measurement adds 1,095 runs and 834 s of ngspice CPU, about 7 minutes of wall time on two workers. The run took 197 s to build, 1857 s to characterise (2446 decks), 213 s for the tests and 412 s for signoff, of which the faults check took 392 s, 2679 s (45 minutes) in all. The characterise stage grew by 331 s against the run of 20b18a8, the tests stage by 41 s (the in-bracket point of ``tests/immunity_verify.rs`` against a full bisection, and the report tests), and the faults check by 117 s. Of its four builds only two simulated: the state-swap build ran 64 decks in 141 s (49 decks in 65 s in the run of 38b7f7f), and the XN0 build 17 threshold decks in 13 s. The timing-error stage after signoff takes under a second. CI ends 5 minutes under the 50-minute ceiling, so the CI sample of the next cells must make room.

@@ -133,15 +133,17 @@ Where both bracket runs of a width pass, the height is bisected between them unt
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
-The clean-clone CI run of commit 38b7f7f on 2026-12-21 gave the figures below, from an empty cache. Every pin passed its check at every corner.
+The clean-clone CI run of commit f59de8c on 2026-12-21 gave the figures below, from an empty cache. Every pin passed its check at every corner. The check runs include the in-bracket measurement, which `doc/benchmark.rst` costs.
 
-| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) |
-|---|---|---|---|---|---|---|
-| slow | 739 | 119 | 104 | 150 | 19 | 48 |
-| typical | 783 | 126 | 99 | 158 | 20 | 52 |
-| fast | 853 | 122 | 162 | 163 | 21 | 68 |
-| burnin | 921 | 143 | 182 | 171 | 22 | 87 |
-| nominal | 838 | 129 | 92 | 162 | 21 | 65 |
+| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) | Heights measured | Largest measured error |
+|---|---|---|---|---|---|---|---|---|
+| slow | 739 | 119 | 111 | 330 | 44 | 154 | 36 | +27.0 mV, 55 % of its tolerance (CLK) |
+| typical | 783 | 126 | 111 | 363 | 50 | 185 | 41 | +23.9 mV, 48 % (CLK) |
+| fast | 853 | 122 | 178 | 393 | 51 | 261 | 46 | +40.4 mV, 68 % (CLK) |
+| burnin | 921 | 143 | 207 | 431 | 57 | 349 | 52 | +21.0 mV, 41 % (CLK) |
+| nominal | 838 | 129 | 129 | 382 | 51 | 205 | 44 | +30.3 mV, 55 % (RESET_B) |
+
+Of the 219 measured errors, 2 lie less than a sixteenth of the tolerance below zero and the others above it, so the tables claim more immunity than the cell has, as the study below found with a bisection from 0 to the supply.
 
 At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there. The point that `tests/immunity.rs` holds to the finer step, RESET_B with CLK high at 0.25 ns, came to 864.8 mV against 868.9 mV with the finer step (0.47 %) when the test was first run, with the code of commit f9ffcd9 on 2026-12-21.
 
