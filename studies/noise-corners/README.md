@@ -2,7 +2,7 @@
 
 The single-PVT static noise analysis paper (section III) simulated a buffer victim and two aggressors at four PVT corners and found a different worst corner for each noise component: burn-in for injected noise, typical for the immunity margin, and slow for propagation. This study sets the worst corners that OcCornerNoise reports for sg13g2_dfrbp_1 beside those findings. Our slow, typical, fast and burn-in corners take the paper's Table 1 supply ratios and temperatures on the kit's 1.2 V nominal supply, and the kit's typical PVT is added as nominal.
 
-All figures below come from the report of run commit 8469969 on 2026-12-21 (16:19 UTC), made by `cargo run --release` from a cache filled by the clean-clone CI run of commit 20b18a8, at all five corners. The run simulated 150 decks (the new in-bracket immunity measurement) and took 2296 from the cache. `worst-corners.md` is the report's worst-corner section of that run, copied by `run.sh`.
+All figures below come from the report of the clean-clone CI run of commit f59de8c on 2026-12-21 (16:46 UTC), which simulated every deck at all five corners from an empty cache. An earlier run of commit 8469969 from a filled cache gave the same worst-corner section. `worst-corners.md` is that section of the CI run's report, copied by `run.sh`.
 
 ## What was compared
 

@@ -1,10 +1,10 @@
 <!-- Written by studies/noise-corners/run.sh from report.md; rerun the script to update it -->
 
-Run: commit 8469969, 2026-12-21 16:19 UTC. Simulator: ngspice-45 : Circuit level simulation program. Decks run: 150, taken from the cache: 2296.
+Run: commit f59de8c, 2026-12-21 16:46 UTC. Simulator: ngspice-45 : Circuit level simulation program. Decks run: 2446, taken from the cache: 0.
 
 ## Worst corners
 
-No corner is worst for every pin and noise component, so each is ranked on its own. Figures are those of run commit 8469969, 2026-12-21 16:19 UTC, as read back from the written files, in volts and as a share of their corner's supply. A corner whose figure lies within 1 mV (the searches' resolution) of the lowest is named with it. A corner that has no written figure for a pin (not run, or left out for a miss) is not ranked, and the table names it.
+No corner is worst for every pin and noise component, so each is ranked on its own. Figures are those of run commit f59de8c, 2026-12-21 16:46 UTC, as read back from the written files, in volts and as a share of their corner's supply. A corner whose figure lies within 1 mV (the searches' resolution) of the lowest is named with it. A corner that has no written figure for a pin (not run, or left out for a miss) is not ranked, and the table names it.
 
 The low side is ranked by VIL, the high side by the corner's supply less VIH, never by VIH itself, because the supplies differ.
 
