@@ -47,7 +47,7 @@ The lv MOS model card states a maximum drain-source voltage of 1.5 V. The burn-i
 
 ## How the timing is made
 
-Each cell description in `cells/` names the cell's pins, its storage function, its storage-loop nodes, its held states with their set-up sequences, and one edge sequence for timing. The measured edges of the sequence (the steps marked `related`) are not reached by running the sequence. Each is started from the held state that comes before it. The pin levels before the edge are found by walking the sequence through the cell's function, and the storage-node levels come from the held state with those pin levels and that stored value. `.ic` holds every storage node at its level while ngspice finds the operating point and releases it at time zero. Every edge has its own input sources at those levels. The moving pin stays at its level for 0.2 ns and then follows a straight ramp whose 20 % to 80 % time is the slew index. Each edge drives one instance of the kit's own subcircuit for each output, with only that output loaded. At the start of the ramp, every output and every storage node of every instance must lie within 10 % of the supply from its rail, and a node that does not is an error. The check comes 0.2 ns after `.ic` releases the nodes, so it also catches a state that does not hold on its own. Delays run between the 50 % points, and transitions between 20 % and 80 %, as the kit's header gives them.
+Each cell description in `cells/` names the cell's pins, its storage function, its storage-loop nodes, its held states with their set-up sequences, and one edge sequence for timing. The measured edges of the sequence (the steps marked `related`) are not reached by running the sequence. Each is started from the held state that comes before it. The pin levels before the edge are found by walking the sequence through the cell's function, and the storage-node levels come from the held state with those pin levels and that stored value. `.ic` holds every storage node at its level while ngspice finds the operating point and releases it at time zero. Every edge has its own input sources at those levels. The moving pin stays at its level for 0.2 ns and then follows a straight ramp whose 20 % to 80 % time is the slew index. Each edge drives one instance of the kit's own subcircuit for each output, with only that output loaded. The other output is left open. A load on Q_N makes Q faster (by up to 3.5 % at 0.0186 ns and 0.039 pF in `studies/output-load`), while a load on Q moves Q_N by 0.1 ps at most, so a check that loads both outputs will find the Q delays below the tables. At the start of the ramp, every output and every storage node of every instance must lie within 10 % of the supply from its rail, and a node that does not is an error. The check comes 0.2 ns after `.ic` releases the nodes, so it also catches a state that does not hold on its own. Delays run between the 50 % points, and transitions between 20 % and 80 %, as the kit's header gives them.
 
 Edges that ramp the same pin in the same direction share a deck. sg13g2_dfrbp_1 therefore takes two decks at each slew and load, one for CLK rising with D at 1 and at 0, and one for RESET_B falling with CLK high and low. Every instance of a deck is solved at every time point, and edges driven alike switch in the same stretch of the run. Two such decks therefore cost fewer iterations than one deck of all four edges, and the second deck adds little set-up time. An arc with several side-state conditions gets one timing group for each `when` (the clear arc with CLK high and with CLK low), and each group's tables come from the measured edge that starts in that state. Where several measured edges would fill the same table, the slowest delay is kept with its own transition.
 
