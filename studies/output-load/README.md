@@ -21,7 +21,7 @@ The project's value comes from `build/lib/occn_nominal.lib`, with the RESET_B ar
 
 ## Results
 
-The run was made on 2026-12-21 with ngspice-45, against the nominal library written by the run of commit 8469969 (2026-12-21 16:19 UTC, five corners from a filled cache). The timing tables of that library are those of the clean-clone CI runs of f59de8c and cb3ce63, whose decks are the same. All values are in ps, and `results.csv` holds the same figures.
+The run was made on 2026-12-21 with ngspice-45, against the nominal library written by the run of commit 8469969 (2026-12-21 16:19 UTC, five corners from a filled cache). That library is identical below its header to the one written by the clean-clone CI run of cb3ce63. All values are in ps, and `results.csv` holds the same figures.
 
 | Arc | Project table | Other output unloaded | Other output loaded | Kit table |
 |---|---|---|---|---|
