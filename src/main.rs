@@ -128,6 +128,8 @@ impl Command {
     }
 }
 
+const DEFAULT_KIT: &str = "ihp-sg13g2";
+
 /// Settled options of one run, with the defaults applied
 struct Cli {
     pdk_root: PathBuf,
@@ -160,7 +162,7 @@ impl Cli {
         // Apply the defaults
         Ok(Cli {
             pdk_root: pdk_root(arguments.pdk_root.as_deref())?,
-            kit: arguments.kit.clone().unwrap_or_else(|| "ihp-sg13g2".into()),
+            kit: arguments.kit.clone().unwrap_or_else(|| DEFAULT_KIT.into()),
             build: arguments.build.clone().unwrap_or_else(|| PathBuf::from("build")),
             cells: arguments.cells.clone(),
             corners: arguments.corners.clone(),
@@ -445,6 +447,19 @@ fn write_corner(
     Ok(dropped)
 }
 
+/// Command that writes one corner's files again as this run wrote them. It names only the
+/// options that change those files: the kit, the cells and the corner. The build folder, the
+/// workers, the ngspice command and the kit root are left to the machine that runs it.
+fn regenerate_command(kit: &str, cells: &[String], corner: &str) -> String {
+    let mut words = vec!["occornernoise".to_string()];
+    if kit != DEFAULT_KIT {
+        words.push(format!("--kit {kit}"));
+    }
+    words.extend(cells.iter().map(|cell| format!("--cell {cell}")));
+    words.push(format!("--corner {corner}"));
+    words.join(" ")
+}
+
 fn write_through_temporary(path: &Path, text: &str) -> Result<()> {
     let folder = path.parent().ok_or_else(|| Error(format!("{}: no folder", path.display())))?;
     at(folder, fs::create_dir_all(folder))?;
@@ -458,23 +473,25 @@ fn characterise(cli: &Cli) -> Result<()> {
     let started = Instant::now();
     let label = run_label()?;
 
-    // Clear this run's outputs before simulating
+    // Check every option and input first, because a refused run must leave the earlier outputs alone
     for folder in ["lib", "noise", "report"] {
         prepare_folder(&cli.build.join(folder))?;
     }
     let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
     let corners = selected_corners(&kit, cli)?;
+    let session = Session::open(cli, kit, corners)?;
+    let (index, mid_slew) = kit_index(&session.kit)?;
+
+    // Clear this run's outputs before simulating
     let unverified = cli.build.join("unverified");
-    let mut stale = corner_outputs(&cli.build, &corners);
-    stale.extend(corner_outputs(&unverified, &corners));
+    let mut stale = corner_outputs(&cli.build, &session.corners);
+    stale.extend(corner_outputs(&unverified, &session.corners));
     stale.extend(report_paths(cli));
     stale.extend(plots_in(&cli.build.join("report"))?);
     for path in remove_files(&stale)? {
         eprintln!("occornernoise: removed {} of an earlier run", path.display());
     }
 
-    let session = Session::open(cli, kit, corners)?;
-    let (index, mid_slew) = kit_index(&session.kit)?;
     let runner = &session.runner;
     eprintln!(
         "occornernoise: {} cells at {} corners, {} ngspice workers ({})",
@@ -546,8 +563,11 @@ fn characterise(cli: &Cli) -> Result<()> {
     // Write every library and noise table under build/unverified, verify what was written there,
     // and write the final files without the pins whose thresholds missed. An interrupted
     // verification then leaves nothing unverified in build/lib.
-    let provenance_line =
-        format!("Regenerate with: occornernoise --corner {{corner}}. Run: {label}. Simulator: {}.", runner.ngspice_version);
+    let provenance_line = format!(
+        "Regenerate with: {}. Run: {label}. Simulator: {}.",
+        regenerate_command(&cli.kit, &cli.cells, "{corner}"),
+        runner.ngspice_version
+    );
     let nothing = Missed::default();
     let mut unverified_left_out = Vec::new();
     for c in 0..session.corners.len() {
@@ -824,8 +844,6 @@ fn print_deck(cli: &Cli, slew: f64, load: f64) -> Result<()> {
 }
 
 fn print_threshold_deck(cli: &Cli, pin: &str, state: &str, held: Option<u8>, levels: &[String]) -> Result<()> {
-    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
-    let selected = selected_corners(&kit, cli)?;
     let held = match held {
         None => None,
         Some(0) => Some(false),
@@ -833,6 +851,10 @@ fn print_threshold_deck(cli: &Cli, pin: &str, state: &str, held: Option<u8>, lev
         Some(other) => fail!("--held {other} is not 0 or 1"),
     };
     let levels: Vec<(String, bool)> = levels.iter().map(|l| cell::parse_level(l)).collect::<Result<_>>()?;
+    let level_pins: Vec<String> = levels.iter().map(|(pin, _)| pin.clone()).collect();
+    refuse_repeats("level", &level_pins)?;
+    let kit = Kit::open(&cli.pdk_root, &cli.kit)?;
+    let selected = selected_corners(&kit, cli)?;
     for d in descriptions(cli)? {
         let (subckt, _, _) = kit.cell(&d.name)?;
         let case = d.case_with(pin, state, held, &levels)?;
@@ -864,5 +886,23 @@ fn main() {
     if let Err(e) = run(Arguments::parse()) {
         eprintln!("occornernoise: error: {e}");
         std::process::exit(1);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn regenerate_command_names_the_options_that_shape_the_files() {
+        assert_eq!(regenerate_command(DEFAULT_KIT, &[], "nominal"), "occornernoise --corner nominal");
+        assert_eq!(
+            regenerate_command(DEFAULT_KIT, &["sg13g2_dfrbp_1".to_string()], "nominal"),
+            "occornernoise --cell sg13g2_dfrbp_1 --corner nominal"
+        );
+        assert_eq!(
+            regenerate_command("other-kit", &["sg13g2_dfrbp_1".to_string(), "sg13g2_dllr_1".to_string()], "slow"),
+            "occornernoise --kit other-kit --cell sg13g2_dfrbp_1 --cell sg13g2_dllr_1 --corner slow"
+        );
     }
 }

@@ -264,3 +264,42 @@ fn verify_without_the_runs_report_is_refused() {
     );
     assert!(!dir.path().join("pdk_root_seen").exists(), "a refused run reached ngspice");
 }
+
+#[test]
+fn repeated_level_pin_is_refused() {
+    let threshold_deck = ["threshold-deck", "--pin", "RESET_B", "--state", "clk1_q0", "--cell", "sg13g2_dfrbp_1", "--corner", "nominal"];
+
+    eprintln!("cli: threshold-deck with --level D=1 once prints its deck");
+    accepted(occornernoise(&[&threshold_deck[..], &["--level", "D=1"]].concat()));
+    eprintln!("cli: threshold-deck with --level D=1 and --level D=0");
+    refused(occornernoise(&[&threshold_deck[..], &["--level", "D=1", "--level", "D=0"]].concat()), "--level D is given twice");
+}
+
+#[test]
+fn refused_run_keeps_the_earlier_outputs() {
+    let dir = tempfile::tempdir().unwrap();
+    let build = dir.path().join("build");
+    let earlier = ["lib/occn_nominal.lib", "noise/nominal.csv", "report/report.md"];
+    for path in earlier {
+        let path = build.join(path);
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(&path, "written by an earlier run\n").unwrap();
+    }
+    let keeps_them = |finished: &Finished| {
+        for path in earlier {
+            assert!(build.join(path).exists(), "{path} was removed:\n{}", finished.stderr);
+        }
+        assert!(!finished.stderr.contains("removed"), "a refused run removed files:\n{}", finished.stderr);
+    };
+
+    let ngspice = failing_ngspice(dir.path());
+    let run = |ngspice: &str, workers: &str| {
+        occornernoise(&["--build", build.to_str().unwrap(), "--ngspice", ngspice, "--workers", workers, "--corner", "nominal"])
+    };
+
+    eprintln!("cli: characterise nominal with --workers 3 over an earlier run's outputs");
+    keeps_them(&refused(run(ngspice.to_str().unwrap(), "3"), "workers must be 1 to 2, not 3"));
+    eprintln!("cli: characterise nominal with --ngspice /nonexistent over the same outputs");
+    keeps_them(&refused(run("/nonexistent", "1"), "/nonexistent: no such file"));
+    assert!(!dir.path().join("pdk_root_seen").exists(), "a refused run reached ngspice");
+}
