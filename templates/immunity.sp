@@ -3,6 +3,8 @@
 .include {{netlist}}
 .temp {{temperature}}
 .option num_threads=1
+* Iteration limits, as in the timing decks
+.option itl1=100 itl2=50 itl4=10
 * Breakpoints closer than 10 fs are merged, as in the timing decks
 .option minbreak=1e-14
 * The glitch corners are breakpoints, and the local truncation error sets the step between them.

@@ -3,6 +3,8 @@
 .include {{netlist}}
 .temp {{temperature}}
 .option num_threads=1
+* Iteration limits, as in the timing decks
+.option itl1=100 itl2=50 itl4=10
 .param vdd={{vdd}}
 
 vdd vdd 0 {{vdd}}

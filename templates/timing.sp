@@ -3,20 +3,17 @@
 .include {{netlist}}
 .temp {{temperature}}
 .option num_threads=1
+* Iteration limits at ngspice's own values, for the operating point, each sweep point and each
+* time point. They are written out so that a deck without a DC solution fails on a count of
+* iterations whatever the defaults of the installed ngspice.
+.option itl1=100 itl2=50 itl4=10
 * Breakpoints closer than 10 fs are merged: ngspice otherwise stalls with a step of 1e-23 s
 * at some ramp corners that sit a rounding error apart from an internal breakpoint.
 .option minbreak=1e-14
-* Step control. Each edge starts from its held state, so nothing else moves in the run, and the
-* local truncation error sets the time step, with a 50 ps cap for the quiet stretches. The
-* settings are chosen on delays and on transitions (studies/step-settings, run with the tool of
-* 781e7b0 on 2026-12-21, against fixed-step runs at 0.0186 ns and 1 fF, 0.3294 ns and 23.4 fF,
-* and 2.5074 ns and 0.3 pF). The charge tolerance is 0.1 V on the load (1e-16 C at 1 fF).
-* ngspice's default of 1e-14 C put transitions at 1 fF up to 10.9 % high, and a fixed 1e-16 C
-* took 1.8 and 2.2 times the iterations at the two heavier points. With trtol 0.2 every delay and
-* transition came within 0.11, 0.55 and 0.58 ps at the three points, at most 0.77 of the bound of
-* 0.5 % or 0.5 ps. trtol 0.5 with a fixed 1e-16 C missed a transition at 23.4 fF by 0.67 ps
-* (0.86 %), and a 200 ps cap missed one at 0.3 pF by 5.8 ps (0.65 %, 1.29 of the bound), as the
-* measures interpolate between time points.
+* Step control: every edge starts from its held state, so the local truncation error sets the
+* step, with a charge tolerance of 0.1 V on the load and a 50 ps cap. These settings keep every
+* delay and transition of studies/step-settings within its bound at fewer iterations than a fixed
+* charge tolerance.
 .option reltol=1e-3 trtol=0.2 chgtol={{chgtol}}
 {{autostop}}
 .param vdd={{vdd}}
