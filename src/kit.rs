@@ -209,6 +209,45 @@ impl HeaderAttributes<'_> {
         Ok((scale, "pf".to_string()))
     }
 
+    fn percentage(&self, name: &str) -> Result<f64> {
+        let number = self.number(name)?;
+        let (text, line) = self.simple(name)?;
+        // Refuse 0 and 100 % as well, because a rail-to-rail ramp never crosses them in finite time.
+        if !(number > 0.0 && number < 100.0) {
+            crate::fail!("{}:{line}: `{name}` is {text}; a threshold must lie strictly between 0 and 100 %", self.file);
+        }
+        Ok(number)
+    }
+
+    fn slew_thresholds(&self, lower: &str, upper: &str) -> Result<(f64, f64)> {
+        let (low, high) = (self.percentage(lower)?, self.percentage(upper)?);
+        if low >= high {
+            let (low_text, line) = self.simple(lower)?;
+            let (high_text, upper_line) = self.simple(upper)?;
+            crate::fail!(
+                "{}:{line}: `{lower}` is {low_text}, not below `{upper}` ({high_text}, line {upper_line})",
+                self.file
+            );
+        }
+        Ok((low, high))
+    }
+
+    fn supply(&self, name: &str, card: &CardLimits) -> Result<f64> {
+        let volts = self.number(name)?;
+        let (text, line) = self.simple(name)?;
+        if volts <= 0.0 {
+            crate::fail!("{}:{line}: `{name}` is {text}; the nominal supply must be positive", self.file);
+        }
+        if volts > card.max_vds {
+            crate::fail!(
+                "{}:{line}: `{name}` is {text} V, above the {} V maximum drain-source voltage of the lv MOS model card",
+                self.file,
+                card.max_vds
+            );
+        }
+        Ok(volts)
+    }
+
     /// A unit the decks and tables assume (1ns, 1V); any other value is refused.
     fn fixed_unit(&self, name: &str, expected: &str) -> Result<String> {
         let (text, line) = self.simple(name)?;
@@ -219,7 +258,8 @@ impl HeaderAttributes<'_> {
     }
 }
 
-pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
+/// The card must be read first, because `nom_voltage` is checked against its max_vds.
+pub fn read_liberty_header(path: &Path, card: &CardLimits) -> Result<LibertyHeader> {
     let text = read_text(path)?;
     let file = path.display().to_string();
 
@@ -265,9 +305,14 @@ pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
     }
 
     let attributes = HeaderAttributes { file, found };
+    let nom_voltage = attributes.supply("nom_voltage", card)?;
+    let (slew_lower_threshold_pct_rise, slew_upper_threshold_pct_rise) =
+        attributes.slew_thresholds("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise")?;
+    let (slew_lower_threshold_pct_fall, slew_upper_threshold_pct_fall) =
+        attributes.slew_thresholds("slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")?;
     Ok(LibertyHeader {
         library_name,
-        nom_voltage: attributes.number("nom_voltage")?,
+        nom_voltage,
         nom_temperature: attributes.number("nom_temperature")?,
         nom_process: attributes.number("nom_process")?,
         time_unit: attributes.fixed_unit("time_unit", "1ns")?,
@@ -276,14 +321,14 @@ pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
         leakage_power_unit: attributes.text("leakage_power_unit")?,
         pulling_resistance_unit: attributes.text("pulling_resistance_unit")?,
         capacitive_load_unit: attributes.load_unit("capacitive_load_unit")?,
-        input_threshold_pct_rise: attributes.number("input_threshold_pct_rise")?,
-        input_threshold_pct_fall: attributes.number("input_threshold_pct_fall")?,
-        output_threshold_pct_rise: attributes.number("output_threshold_pct_rise")?,
-        output_threshold_pct_fall: attributes.number("output_threshold_pct_fall")?,
-        slew_lower_threshold_pct_rise: attributes.number("slew_lower_threshold_pct_rise")?,
-        slew_upper_threshold_pct_rise: attributes.number("slew_upper_threshold_pct_rise")?,
-        slew_lower_threshold_pct_fall: attributes.number("slew_lower_threshold_pct_fall")?,
-        slew_upper_threshold_pct_fall: attributes.number("slew_upper_threshold_pct_fall")?,
+        input_threshold_pct_rise: attributes.percentage("input_threshold_pct_rise")?,
+        input_threshold_pct_fall: attributes.percentage("input_threshold_pct_fall")?,
+        output_threshold_pct_rise: attributes.percentage("output_threshold_pct_rise")?,
+        output_threshold_pct_fall: attributes.percentage("output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise,
+        slew_upper_threshold_pct_rise,
+        slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_fall,
         slew_derate_from_library: attributes.number("slew_derate_from_library")?,
     })
 }
@@ -985,9 +1030,9 @@ pub struct Kit {
 impl Kit {
     pub fn open(pdk_root: &Path, kit: &str) -> Result<Kit> {
         let paths = KitPaths::locate(pdk_root, kit)?;
-        let header = read_liberty_header(&paths.typical_liberty)?;
-        let sections = read_process_sections(&paths.corner_lib)?;
         let card = read_card_limits(&paths.corner_lib)?;
+        let header = read_liberty_header(&paths.typical_liberty, &card)?;
+        let sections = read_process_sections(&paths.corner_lib)?;
         Ok(Kit { paths, header, sections, card })
     }
 
@@ -1070,6 +1115,145 @@ mod tests {
         PathBuf::from(root)
     }
 
+    fn made_up_card() -> CardLimits {
+        CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 }
+    }
+
+    struct EditedHeader {
+        _folder: tempfile::TempDir,
+        path: PathBuf,
+        text: String,
+        card: CardLimits,
+    }
+
+    impl EditedHeader {
+        fn read(&self) -> Result<LibertyHeader> {
+            read_liberty_header(&self.path, &self.card)
+        }
+
+        fn accepted(&self) -> LibertyHeader {
+            self.read().unwrap_or_else(|error| panic!("refused: {error}"))
+        }
+
+        /// Refused with the file, the line and the name of `attribute` in the message
+        fn refused(&self, attribute: &str, pieces: &[&str]) {
+            let line = self.text.lines().position(|line| line.trim_start().starts_with(&format!("{attribute} :"))).unwrap() + 1;
+            let place = format!("{}:{line}:", self.path.display());
+            let named = format!("`{attribute}`");
+            let mut expected = vec![place.as_str(), named.as_str()];
+            expected.extend_from_slice(pieces);
+            expect_error(&self.read(), &expected);
+        }
+    }
+
+    /// The real typical Liberty header up to its first group, with some attributes rewritten in place
+    fn edited_real_header(edits: &[(&str, &str)]) -> EditedHeader {
+        let paths = KitPaths::locate(&pdk_root(), KIT_NAME).unwrap_or_else(|error| panic!("{error}"));
+        let card = read_card_limits(&paths.corner_lib).unwrap_or_else(|error| panic!("{error}"));
+        let original = fs::read_to_string(&paths.typical_liberty).unwrap();
+
+        // cut after the line that opens the first group
+        let mut lines: Vec<String> = Vec::new();
+        for line in original.lines() {
+            lines.push(line.to_string());
+            if line.trim_start().starts_with("operating_conditions") {
+                break;
+            }
+        }
+        lines.push("  }".into());
+        lines.push("}".into());
+
+        // rewrite each attribute on its own line
+        for (attribute, value) in edits {
+            let prefix = format!("{attribute} :");
+            let found: Vec<usize> = (0..lines.len()).filter(|&index| lines[index].trim_start().starts_with(&prefix)).collect();
+            assert_eq!(found.len(), 1, "`{attribute}` appears {} times in the real header", found.len());
+            lines[found[0]] = format!("  {attribute} : {value};");
+        }
+
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join(paths.typical_liberty.file_name().unwrap());
+        let text = lines.join("\n") + "\n";
+        fs::write(&path, &text).unwrap();
+        EditedHeader { _folder: folder, path, text, card }
+    }
+
+    const DELAY_THRESHOLDS: [&str; 4] =
+        ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"];
+    const SLEW_PAIRS: [(&str, &str); 2] = [
+        ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"),
+        ("slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall"),
+    ];
+
+    #[test]
+    fn threshold_at_zero_percent() {
+        for attribute in DELAY_THRESHOLDS.iter().chain(SLEW_PAIRS.iter().map(|(lower, _)| lower)) {
+            eprintln!("{attribute} at 0, -5 and 0.001 %");
+            edited_real_header(&[(attribute, "0")]).refused(attribute, &["is 0;", "strictly between 0 and 100 %"]);
+            edited_real_header(&[(attribute, "-5")]).refused(attribute, &["is -5;"]);
+            edited_real_header(&[(attribute, "0.001")]).accepted();
+        }
+        for (_, upper) in SLEW_PAIRS {
+            eprintln!("{upper} at 0 %");
+            edited_real_header(&[(upper, "0")]).refused(upper, &["is 0;", "strictly between 0 and 100 %"]);
+        }
+    }
+
+    #[test]
+    fn threshold_at_hundred_percent() {
+        for attribute in DELAY_THRESHOLDS.iter().chain(SLEW_PAIRS.iter().map(|(_, upper)| upper)) {
+            eprintln!("{attribute} at 100, 150 and 99.999 %");
+            edited_real_header(&[(attribute, "100")]).refused(attribute, &["is 100;", "strictly between 0 and 100 %"]);
+            edited_real_header(&[(attribute, "150")]).refused(attribute, &["is 150;"]);
+            edited_real_header(&[(attribute, "99.999")]).accepted();
+        }
+        for (lower, _) in SLEW_PAIRS {
+            eprintln!("{lower} at 100 %");
+            edited_real_header(&[(lower, "100")]).refused(lower, &["is 100;", "strictly between 0 and 100 %"]);
+        }
+    }
+
+    #[test]
+    fn slew_lower_threshold_not_below_upper() {
+        for (lower, upper) in SLEW_PAIRS {
+            eprintln!("{lower} against {upper}: 80/20, 50/50 and 49.999/50");
+            edited_real_header(&[(lower, "80"), (upper, "20")]).refused(lower, &["is 80", &format!("`{upper}` (20, line")]);
+            edited_real_header(&[(lower, "50"), (upper, "50")]).refused(lower, &["is 50", "not below"]);
+            let header = edited_real_header(&[(lower, "49.999"), (upper, "50")]).accepted();
+            let pair = if lower.ends_with("rise") {
+                (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+            } else {
+                (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+            };
+            assert_eq!(pair, (49.999, 50.0));
+        }
+    }
+
+    #[test]
+    fn nominal_supply_not_positive() {
+        for volts in ["0", "-0.001", "-1.2"] {
+            eprintln!("nom_voltage at {volts} V");
+            edited_real_header(&[("nom_voltage", volts)]).refused("nom_voltage", &[&format!("is {volts};"), "must be positive"]);
+        }
+        eprintln!("nom_voltage at 0.001 V");
+        assert_eq!(edited_real_header(&[("nom_voltage", "0.001")]).accepted().nom_voltage, 0.001);
+    }
+
+    #[test]
+    fn nominal_supply_above_card_max_vds() {
+        let header = edited_real_header(&[]);
+        eprintln!("card max_vds is {} V, header as found", header.card.max_vds);
+        assert_eq!(header.card.max_vds, 1.5);
+        assert_eq!(header.accepted().nom_voltage, 1.2);
+        for volts in ["1.5001", "12"] {
+            eprintln!("nom_voltage at {volts} V");
+            edited_real_header(&[("nom_voltage", volts)]).refused("nom_voltage", &[&format!("is {volts} V"), "1.5 V maximum drain-source"]);
+        }
+        for (volts, expected) in [("1.4999", 1.4999), ("1.5", 1.5)] {
+            eprintln!("nom_voltage at {volts} V");
+            assert_eq!(edited_real_header(&[("nom_voltage", volts)]).accepted().nom_voltage, expected);
+        }
+    }
 
     #[test]
     fn real_kit_header_sections_and_card() {
@@ -1178,7 +1362,7 @@ mod tests {
     #[test]
     fn liberty_header_with_comments_and_continuation() {
         eprintln!("reading header_good.lib");
-        let header = read_liberty_header(&case("header_good.lib")).unwrap_or_else(|error| panic!("{error}"));
+        let header = read_liberty_header(&case("header_good.lib"), &made_up_card()).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(header.library_name, "occn_header_good");
         assert_eq!(header.nom_voltage, 1.2);
         assert_eq!(header.slew_derate_from_library, 1.0);
@@ -1188,26 +1372,26 @@ mod tests {
     #[test]
     fn liberty_header_truncated() {
         eprintln!("reading header_truncated.lib");
-        expect_error(&read_liberty_header(&case("header_truncated.lib")), &["header_truncated.lib:11:", "ends"]);
+        expect_error(&read_liberty_header(&case("header_truncated.lib"), &made_up_card()), &["header_truncated.lib:11:", "ends"]);
     }
 
     #[test]
     fn liberty_header_without_nom_voltage() {
         eprintln!("reading header_no_nom_voltage.lib");
-        expect_error(&read_liberty_header(&case("header_no_nom_voltage.lib")), &["header_no_nom_voltage.lib", "nom_voltage"]);
+        expect_error(&read_liberty_header(&case("header_no_nom_voltage.lib"), &made_up_card()), &["header_no_nom_voltage.lib", "nom_voltage"]);
     }
 
     #[test]
     fn liberty_header_garbled_line() {
         eprintln!("reading header_garbled.lib");
-        expect_error(&read_liberty_header(&case("header_garbled.lib")), &["header_garbled.lib:8:", "garbled"]);
+        expect_error(&read_liberty_header(&case("header_garbled.lib"), &made_up_card()), &["header_garbled.lib:8:", "garbled"]);
     }
 
     #[test]
     fn liberty_header_load_unit_in_ff() {
         eprintln!("reading header_load_unit_ff.lib");
         expect_error(&
-            read_liberty_header(&case("header_load_unit_ff.lib")),
+            read_liberty_header(&case("header_load_unit_ff.lib"), &made_up_card()),
             &["header_load_unit_ff.lib:2:", "capacitive_load_unit", "(1,ff)"],
         );
     }
@@ -1216,7 +1400,7 @@ mod tests {
     fn liberty_header_load_unit_in_1000_ff() {
         eprintln!("reading header_load_unit_1000ff.lib");
         expect_error(&
-            read_liberty_header(&case("header_load_unit_1000ff.lib")),
+            read_liberty_header(&case("header_load_unit_1000ff.lib"), &made_up_card()),
             &["header_load_unit_1000ff.lib:2:", "capacitive_load_unit", "(1000,ff)"],
         );
     }
@@ -1225,7 +1409,7 @@ mod tests {
     fn liberty_header_load_unit_in_10_pf() {
         eprintln!("reading header_load_unit_10pf.lib");
         expect_error(&
-            read_liberty_header(&case("header_load_unit_10pf.lib")),
+            read_liberty_header(&case("header_load_unit_10pf.lib"), &made_up_card()),
             &["header_load_unit_10pf.lib:2:", "capacitive_load_unit", "(10,pf)"],
         );
     }
@@ -1233,20 +1417,21 @@ mod tests {
     #[test]
     fn liberty_header_time_unit_in_ps() {
         eprintln!("reading header_time_unit_ps.lib");
-        expect_error(&read_liberty_header(&case("header_time_unit_ps.lib")), &["header_time_unit_ps.lib:6:", "time_unit", "1ps"]);
+        expect_error(&read_liberty_header(&case("header_time_unit_ps.lib"), &made_up_card()), &["header_time_unit_ps.lib:6:", "time_unit", "1ps"]);
     }
 
     #[test]
     fn liberty_header_voltage_unit_in_mv() {
         eprintln!("reading header_voltage_unit_mv.lib");
-        expect_error(&read_liberty_header(&case("header_voltage_unit_mv.lib")), &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"]);
+        expect_error(&read_liberty_header(&case("header_voltage_unit_mv.lib"), &made_up_card()), &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"]);
     }
 
     #[test]
     fn real_kit_header_units() {
         let paths = KitPaths::locate(&pdk_root(), KIT_NAME).unwrap_or_else(|error| panic!("{error}"));
         eprintln!("reading the units of {}", paths.typical_liberty.display());
-        let header = read_liberty_header(&paths.typical_liberty).unwrap_or_else(|error| panic!("{error}"));
+        let card = read_card_limits(&paths.corner_lib).unwrap_or_else(|error| panic!("{error}"));
+        let header = read_liberty_header(&paths.typical_liberty, &card).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(header.time_unit, "1ns");
         assert_eq!(header.voltage_unit, "1V");
         assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
