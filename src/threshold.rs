@@ -276,9 +276,41 @@ pub fn read_sweep(plan: &SweepPlan, output: &SpiceOutput, deck: &str, run: &str)
         if !sensitised && (first.is_some() || last.is_some()) {
             fail!("deck {deck}: node {node} crosses a gain of {UNITY_GAIN} although its least gain is {min_gain:.3}");
         }
+        check_crossings(plan, node, first, last, deck)?;
         nodes.push(NodeGain { node: node.clone(), min_gain, first, last });
     }
     Ok(Sweep { case: case.clone(), rising: plan.rising, unchanged, nodes, run: run.to_string() })
+}
+
+/// Refuse a crossing outside the sweep, or a first crossing that comes after the last.
+/// Both ends of the sweep count as inside, and equal crossings are in order.
+fn check_crossings(plan: &SweepPlan, node: &str, first: Option<f64>, last: Option<f64>, deck: &str) -> Result<()> {
+    let sweep = if plan.rising { "rising" } else { "falling" };
+
+    // Check every crossing lies in the sweep
+    for (crossing, volts) in [(Crossing::First, first), (Crossing::Last, last)] {
+        let Some(volts) = volts else { continue };
+        if !(0.0..=plan.vdd).contains(&volts) {
+            fail!(
+                "deck {deck}: node {node} has its {crossing} crossing ({}) at {volts:.6} V, outside the {sweep} sweep from 0 to {} V",
+                figure_of(plan.rising, crossing),
+                plan.vdd
+            );
+        }
+    }
+
+    // Check the first comes before the last
+    let (Some(first), Some(last)) = (first, last) else { return Ok(()) };
+    let reversed = if plan.rising { first > last } else { first < last };
+    if reversed {
+        fail!(
+            "deck {deck}: node {node} has its first crossing ({}) at {first:.6} V {} its last ({}) at {last:.6} V on a {sweep} sweep",
+            figure_of(plan.rising, Crossing::First),
+            if plan.rising { "above" } else { "below" },
+            figure_of(plan.rising, Crossing::Last)
+        );
+    }
+    Ok(())
 }
 
 /// Rows of one sweep: the first crossing of every sensitised node, the last crossing too where
@@ -524,6 +556,77 @@ mod tests {
         let mut no_gain = values.clone();
         no_gain.retain(|(k, _)| *k != "gmin1");
         assert!(read_sweep(&p, &output(&no_gain), "t", "run").is_err());
+    }
+
+    const RISING: &str = "sg13g2_dfrbp_1/nominal/threshold/D/clk1_q0/CLK=1,D=0,RESET_B=1";
+    const FALLING: &str = "sg13g2_dfrbp_1/nominal/threshold/D/clk1_q1/CLK=1,D=1,RESET_B=1";
+
+    fn crossing_sweep(rising: bool, first: f64, last: f64) -> Result<Sweep> {
+        let (p, rail) = if rising {
+            (plan(case("D", "clk1_q0", &[("D", false)]), &["Db"]), 0.0)
+        } else {
+            (plan(case("D", "clk1_q1", &[("D", true)]), &["Db"]), 1.2)
+        };
+        assert_eq!(p.rising, rising);
+        let values =
+            [("start0", rail), ("start1", rail), ("end0", rail), ("end1", rail), ("gmin0", -18.1), ("first0", first), ("last0", last)];
+        read_sweep(&p, &output(&values), if rising { RISING } else { FALLING }, "run")
+    }
+
+    #[test]
+    fn crossing_just_past_the_supply_fails() {
+        eprintln!("threshold: a crossing above the 1.2 V supply fails, one at or just below it passes");
+        let err = crossing_sweep(true, 0.5147, 1.2 + 1e-6).unwrap_err();
+        eprintln!("threshold: {err}");
+        for part in [RISING, "node Db", "last crossing (vih)", "1.200001 V", "rising sweep from 0 to 1.2 V"] {
+            assert!(err.0.contains(part), "{part}: {err}");
+        }
+        let err = crossing_sweep(true, 5.147, 0.6585).unwrap_err();
+        assert!(err.0.contains("first crossing (vil) at 5.147000 V"), "{err}");
+        assert!(crossing_sweep(false, 1.2 + 1e-6, 0.5147).unwrap_err().0.contains("first crossing (vih)"));
+
+        assert!(crossing_sweep(true, 0.5147, 1.2 - 1e-6).is_ok());
+        assert!(crossing_sweep(true, 0.5147, 1.2).is_ok());
+        assert!(crossing_sweep(false, 1.2 - 1e-6, 0.5147).is_ok());
+    }
+
+    #[test]
+    fn crossing_just_below_ground_fails() {
+        eprintln!("threshold: a crossing below 0 V fails, one at or just above it passes");
+        let err = crossing_sweep(true, -1e-6, 0.6585).unwrap_err();
+        eprintln!("threshold: {err}");
+        for part in [RISING, "node Db", "first crossing (vil)", "-0.000001 V", "outside"] {
+            assert!(err.0.contains(part), "{part}: {err}");
+        }
+        assert!(crossing_sweep(false, 0.6585, -1e-6).unwrap_err().0.contains("last crossing (vil)"));
+
+        assert!(crossing_sweep(true, 1e-6, 0.6585).is_ok());
+        assert!(crossing_sweep(true, 0.0, 0.6585).is_ok());
+        assert!(crossing_sweep(false, 0.6585, 0.0).is_ok());
+    }
+
+    #[test]
+    fn rising_sweep_with_first_above_last_fails() {
+        eprintln!("threshold: on a rising sweep the first crossing must not lie above the last");
+        let err = crossing_sweep(true, 0.6585, 0.5147).unwrap_err();
+        eprintln!("threshold: {err}");
+        for part in [RISING, "node Db", "first crossing (vil) at 0.658500 V above its last (vih) at 0.514700 V", "rising sweep"] {
+            assert!(err.0.contains(part), "{part}: {err}");
+        }
+        assert!(crossing_sweep(true, 0.5148, 0.5147).is_err());
+        assert!(crossing_sweep(true, 0.5147, 0.5147).is_ok());
+    }
+
+    #[test]
+    fn falling_sweep_with_first_below_last_fails() {
+        eprintln!("threshold: on a falling sweep the first crossing must not lie below the last");
+        let err = crossing_sweep(false, 0.5147, 0.6585).unwrap_err();
+        eprintln!("threshold: {err}");
+        for part in [FALLING, "node Db", "first crossing (vih) at 0.514700 V below its last (vil) at 0.658500 V", "falling sweep"] {
+            assert!(err.0.contains(part), "{part}: {err}");
+        }
+        assert!(crossing_sweep(false, 0.5146, 0.5147).is_err());
+        assert!(crossing_sweep(false, 0.5147, 0.5147).is_ok());
     }
 
     fn row(pin: &str, figure: Figure, volts: f64) -> Row {
