@@ -10,10 +10,27 @@ use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::spice_output::{Parsed, SpiceOutput};
 
-const ENTRY_HEADER: &str = "occn-cache 2";
+const ENTRY_HEADER: &str = "occn-cache 3";
+const REFUSED: &str = "refused";
 
 pub struct Cache {
     pub dir: PathBuf,
+}
+
+/// What a look-up found under a key
+#[derive(Debug, PartialEq)]
+pub enum Lookup {
+    Hit(Parsed),
+    Miss,
+    /// A damaged entry, moved aside, with the line that tells the user so
+    Refused(String),
+}
+
+// Outcome of reading one entry. A file system error is returned as an error instead.
+enum Read {
+    Found(Parsed),
+    Missing,
+    Damaged(String),
 }
 
 /// Everything a result depends on besides the deck text.
@@ -43,7 +60,11 @@ pub fn key(deck_text: &str, files: &[(String, String)], inputs: &KeyInputs) -> S
     field("ngspice", inputs.ngspice_version.as_bytes());
     field("ngspice binary", inputs.ngspice_hash.as_bytes());
     field("parser", &inputs.parser_version.to_le_bytes());
-    hasher.finalize().iter().map(|b| format!("{b:02x}")).collect()
+    hex(&hasher.finalize())
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
 // Temporary folders of one process are told apart by this count, so that two workers writing
@@ -61,12 +82,67 @@ impl Cache {
     }
 
     pub fn get(&self, key: &str) -> Result<Option<Parsed>> {
-        let path = self.entry(key).join("result.txt");
-        if !path.exists() {
-            return Ok(None);
+        match self.read(key)? {
+            Read::Found(parsed) => Ok(Some(parsed)),
+            Read::Missing => Ok(None),
+            Read::Damaged(reason) => fail!("{}: {reason}", self.entry(key).join("result.txt").display()),
         }
-        let text = at(&path, fs::read_to_string(&path))?;
-        read_entry(&text).map(Some).map_err(|e| Error(format!("{}: {e}", path.display())))
+    }
+
+    /// Read an entry, and move a damaged one aside into `refused/` so that the deck is simulated
+    /// again. File system errors still fail.
+    pub fn lookup(&self, key: &str) -> Result<Lookup> {
+        let reason = match self.read(key)? {
+            Read::Found(parsed) => return Ok(Lookup::Hit(parsed)),
+            Read::Missing => return Ok(Lookup::Miss),
+            Read::Damaged(reason) => reason,
+        };
+        let entry = self.entry(key);
+        let Some(aside) = self.move_aside(key)? else {
+            return Ok(Lookup::Miss);
+        };
+        Ok(Lookup::Refused(format!("cache entry {} refused ({reason}), moved to {}", entry.display(), aside.display())))
+    }
+
+    fn read(&self, key: &str) -> Result<Read> {
+        let entry = self.entry(key);
+        let path = entry.join("result.txt");
+        if !entry.exists() {
+            return Ok(Read::Missing);
+        }
+        if !path.exists() {
+            return Ok(Read::Damaged("no result.txt".into()));
+        }
+        let bytes = at(&path, fs::read(&path))?;
+        let Ok(text) = String::from_utf8(bytes) else {
+            return Ok(Read::Damaged("not UTF-8 text".into()));
+        };
+        Ok(match read_entry(&text) {
+            Ok(parsed) => Read::Found(parsed),
+            Err(e) => Read::Damaged(e.0),
+        })
+    }
+
+    /// Rename the entry to `refused/<key>`, or `refused/<key>-<n>` when an earlier one is there.
+    /// None when another worker moved it first.
+    fn move_aside(&self, key: &str) -> Result<Option<PathBuf>> {
+        let entry = self.entry(key);
+        let refused = self.dir.join(REFUSED);
+        at(&refused, fs::create_dir_all(&refused))?;
+        let mut count = 0;
+        loop {
+            count += 1;
+            let aside = if count == 1 { refused.join(key) } else { refused.join(format!("{key}-{count}")) };
+            if aside.exists() {
+                continue;
+            }
+            match fs::rename(&entry, &aside) {
+                Ok(()) => return Ok(Some(aside)),
+                Err(_) if !entry.exists() => return Ok(None),
+                Err(_) if aside.exists() => continue,
+                Err(e) => fail!("{} to {}: {e}", entry.display(), aside.display()),
+            }
+        }
     }
 
     /// Write the entry into a temporary folder and rename it into place, so that an interrupted
@@ -106,6 +182,10 @@ fn check_finite(output: &SpiceOutput) -> Result<()> {
 }
 
 fn write_entry(parsed: &Parsed) -> String {
+    seal(&body(parsed))
+}
+
+fn body(parsed: &Parsed) -> String {
     let output = &parsed.output;
     let mut text = format!("{ENTRY_HEADER}\ncircuit {}\n", parsed.circuit);
     for (name, value) in &output.values {
@@ -119,11 +199,33 @@ fn write_entry(parsed: &Parsed) -> String {
     text
 }
 
+fn seal(body: &str) -> String {
+    format!("{body}sha256 {}\n", hex(&Sha256::digest(body.as_bytes())))
+}
+
 fn read_entry(text: &str) -> Result<Parsed> {
-    let mut lines = text.lines();
-    if lines.next() != Some(ENTRY_HEADER) {
-        fail!("not a cache entry");
+    // Check the format and the content hash before any value is read
+    let first = text.lines().next().unwrap_or_default();
+    if first != ENTRY_HEADER {
+        fail!("not a cache entry of format `{ENTRY_HEADER}` (first line `{first}`)");
     }
+    let Some((above, last)) = text.strip_suffix('\n').and_then(|text| text.rsplit_once('\n')) else {
+        fail!("entry has no content hash");
+    };
+    let Some(stored) = last.strip_prefix("sha256 ") else {
+        fail!("entry has no content hash");
+    };
+    if stored.len() != 64 || !stored.bytes().all(|b| b.is_ascii_hexdigit()) {
+        fail!("content hash `{stored}` is not a SHA-256");
+    }
+    let body = &text[..above.len() + 1];
+    let actual = hex(&Sha256::digest(body.as_bytes()));
+    if stored != actual {
+        fail!("content does not match its hash (stored {stored}, content {actual})");
+    }
+
+    // Read the body
+    let mut lines = body.lines().skip(1);
     let Some(circuit) = lines.next().and_then(|line| line.strip_prefix("circuit ")) else {
         fail!("entry has no circuit line");
     };
@@ -186,6 +288,76 @@ mod tests {
     }
 
     #[test]
+    fn edited_entry_is_moved_aside() {
+        eprintln!("cache: an entry edited by one digit is refused, named and moved into refused/");
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::new(dir.path()).unwrap();
+        cache.put("k", &sample()).unwrap();
+        assert_eq!(cache.lookup("k").unwrap(), Lookup::Hit(sample()));
+
+        // Edit one digit of a value
+        let result = cache.entry("k").join("result.txt");
+        let text = fs::read_to_string(&result).unwrap();
+        let edited = text.replace("value d_rise 3.904001e-10", "value d_rise 3.904002e-10");
+        assert_ne!(edited, text);
+        fs::write(&result, &edited).unwrap();
+        expect_error(&cache.get("k"), &["k/result.txt", "does not match its hash"]);
+
+        // Look it up, which moves it aside
+        let Lookup::Refused(notice) = cache.lookup("k").unwrap() else { panic!("edited entry accepted") };
+        eprintln!("  {notice}");
+        let aside = dir.path().join("refused/k");
+        for piece in [&cache.entry("k").display().to_string(), "does not match its hash", &aside.display().to_string()] {
+            assert!(notice.contains(piece), "{piece:?} missing from: {notice}");
+        }
+        assert_eq!(fs::read_to_string(aside.join("result.txt")).unwrap(), edited);
+        assert!(!cache.entry("k").exists());
+        assert_eq!(cache.lookup("k").unwrap(), Lookup::Miss);
+
+        // Write it again, and a second refusal goes beside the first
+        cache.put("k", &sample()).unwrap();
+        assert_eq!(cache.lookup("k").unwrap(), Lookup::Hit(sample()));
+        fs::write(&result, &edited).unwrap();
+        assert!(matches!(cache.lookup("k").unwrap(), Lookup::Refused(notice) if notice.contains("refused/k-2")));
+        assert!(aside.join("result.txt").is_file());
+    }
+
+    #[test]
+    fn entry_without_good_hash_is_moved_aside() {
+        eprintln!("cache: entries with no hash, a garbled hash, an earlier format, bytes that are not text or no result are refused");
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::new(dir.path()).unwrap();
+        let text = body(&sample());
+        let sealed = seal(&text);
+        let hash_line = sealed.lines().last().unwrap();
+        let cases: Vec<(&str, Vec<u8>, &str)> = vec![
+            ("no hash", text.clone().into_bytes(), "no content hash"),
+            ("earlier format", text.replace(ENTRY_HEADER, "occn-cache 2").into_bytes(), "not a cache entry of format"),
+            ("garbled hash", sealed.replace(hash_line, "sha256 3f9a").into_bytes(), "`3f9a` is not a SHA-256"),
+            ("hash of other text", sealed.replace(hash_line, &format!("sha256 {}", "0".repeat(64))).into_bytes(), "does not match"),
+            ("hash cut short", sealed[..sealed.len() - 3].as_bytes().to_vec(), "no content hash"),
+            ("not text", [sealed.as_bytes(), &[0xff, 0xfe]].concat(), "not UTF-8"),
+        ];
+        for (count, (label, bytes, reason)) in cases.into_iter().enumerate() {
+            eprintln!("  {label}");
+            fs::create_dir_all(cache.entry("k")).unwrap();
+            fs::write(cache.entry("k").join("result.txt"), &bytes).unwrap();
+            let Lookup::Refused(notice) = cache.lookup("k").unwrap() else { panic!("{label}: accepted") };
+            eprintln!("    {notice}");
+            assert!(notice.contains(reason), "{reason:?} missing from: {notice}");
+            let aside = if count == 0 { "refused/k".to_string() } else { format!("refused/k-{}", count + 1) };
+            assert_eq!(fs::read(dir.path().join(aside).join("result.txt")).unwrap(), bytes, "{label}");
+            assert_eq!(cache.lookup("k").unwrap(), Lookup::Miss);
+        }
+
+        eprintln!("  no result.txt");
+        fs::create_dir_all(cache.entry("k")).unwrap();
+        assert!(matches!(cache.lookup("k").unwrap(), Lookup::Refused(notice) if notice.contains("no result.txt")));
+        cache.put("k", &sample()).unwrap();
+        assert_eq!(cache.lookup("k").unwrap(), Lookup::Hit(sample()));
+    }
+
+    #[test]
     fn partial_entry_is_not_a_hit() {
         eprintln!("cache: a temporary folder left by an interrupted write is never read as an entry");
         let dir = tempfile::tempdir().unwrap();
@@ -207,12 +379,13 @@ mod tests {
         assert!(cache.get("k").is_err());
 
         // An entry without its analysis time, or with two, is refused too
+        let text = body(&sample());
         let without: String = text.lines().filter(|line| !line.starts_with("analysis_seconds ")).map(|line| format!("{line}\n")).collect();
-        fs::write(dir.path().join("k/result.txt"), without).unwrap();
+        fs::write(dir.path().join("k/result.txt"), seal(&without)).unwrap();
         expect_error(&cache.get("k"), &["no analysis time"]);
         let twice = text.replace("analysis_seconds 1.2e0\n", "analysis_seconds 1.2e0\nanalysis_seconds 1.3e0\n");
         assert_ne!(twice, text);
-        fs::write(dir.path().join("k/result.txt"), twice).unwrap();
+        fs::write(dir.path().join("k/result.txt"), seal(&twice)).unwrap();
         expect_error(&cache.get("k"), &["unreadable line analysis_seconds 1.3e0"]);
     }
 
@@ -222,11 +395,11 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::new(dir.path()).unwrap();
         fs::create_dir_all(dir.path().join("k")).unwrap();
-        let text = write_entry(&sample());
+        let text = body(&sample());
         let without: String = text.lines().filter(|line| !line.starts_with("circuit ")).map(|line| format!("{line}\n")).collect();
-        fs::write(dir.path().join("k/result.txt"), without).unwrap();
+        fs::write(dir.path().join("k/result.txt"), seal(&without)).unwrap();
         expect_error(&cache.get("k"), &["k/result.txt", "no circuit line"]);
-        fs::write(dir.path().join("k/result.txt"), text.replace(ENTRY_HEADER, "occn-cache 1")).unwrap();
+        fs::write(dir.path().join("k/result.txt"), seal(&text.replace(ENTRY_HEADER, "occn-cache 1"))).unwrap();
         expect_error(&cache.get("k"), &["not a cache entry"]);
     }
 
@@ -253,15 +426,15 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::new(dir.path()).unwrap();
         fs::create_dir_all(dir.path().join("k")).unwrap();
-        let text = write_entry(&sample());
+        let text = body(&sample());
         for bad in ["NaN", "inf", "-inf", "infinity"] {
             let edited = text.replace("value q_clk -4.48955e-15", &format!("value q_clk {bad}"));
             assert_ne!(edited, text);
-            fs::write(dir.path().join("k/result.txt"), edited).unwrap();
+            fs::write(dir.path().join("k/result.txt"), seal(&edited)).unwrap();
             expect_error(&cache.get("k"), &["q_clk"]);
             let edited = text.replace("analysis_seconds 1.2e0", &format!("analysis_seconds {bad}"));
             assert_ne!(edited, text);
-            fs::write(dir.path().join("k/result.txt"), edited).unwrap();
+            fs::write(dir.path().join("k/result.txt"), seal(&edited)).unwrap();
             expect_error(&cache.get("k"), &["analysis time"]);
         }
     }

@@ -9,7 +9,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
-use crate::cache::{self, Cache, KeyInputs};
+use crate::cache::{self, Cache, KeyInputs, Lookup};
 use crate::deck::Deck;
 use crate::error::{Error, Result, at};
 use crate::fail;
@@ -183,12 +183,16 @@ impl Runner {
 
     fn run_read<T>(&self, deck: &Deck, read: impl Fn(&str, &SpiceOutput) -> Result<T>) -> Result<T> {
         let key = self.key(deck)?;
-        if let Some(hit) = self.cache.get(&key)? {
-            let entry = self.cache.entry(&key);
-            check_circuit(deck, &hit.circuit).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
-            let value = read(&key, &hit.output).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
-            self.hits.fetch_add(1, Ordering::Relaxed);
-            return Ok(value);
+        match self.cache.lookup(&key)? {
+            Lookup::Hit(hit) => {
+                let entry = self.cache.entry(&key);
+                check_circuit(deck, &hit.circuit).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
+                let value = read(&key, &hit.output).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
+                self.hits.fetch_add(1, Ordering::Relaxed);
+                return Ok(value);
+            }
+            Lookup::Refused(notice) => eprintln!("occornernoise: deck {}: {notice}, simulating it again", deck.name),
+            Lookup::Miss => {}
         }
 
         let folder = self.claim_folder(&key)?;
@@ -255,6 +259,11 @@ impl Runner {
                 folder.display(),
                 tail.into_iter().rev().collect::<Vec<_>>().join("\n")
             );
+        }
+
+        // Check the Circuit: line before the measurements, so that another deck's output is named as such
+        if let Some(circuit) = spice_output::circuit_line(&text) {
+            check_circuit(deck, circuit).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
         }
         let expect = Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
         spice_output::parse_run(&text, &expect).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))
@@ -424,6 +433,55 @@ mod tests {
         assert!(outputs[0].is_ok(), "{:?}", outputs[0]);
         expect_error(&outputs[1], &["deck b", "circuit `* deck a`", "`* Deck B`"]);
         assert!(r.cache.get(&r.key(&named("b", "* Deck B")).unwrap()).unwrap().is_none());
+    }
+
+    #[test]
+    fn shared_output_names_its_deck_first() {
+        eprintln!("pool: one output served to a deck that expects other measurements fails on its Circuit: line");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer '* deck a'");
+        let r = runner(dir.path(), &ngspice);
+        let mut b = named("b", "* deck b");
+        b.required = vec!["chg_e0".into()];
+        let outputs = r.run_all(&[named("a", "* deck a"), b]);
+        assert!(outputs[0].is_ok(), "{:?}", outputs[0]);
+        expect_error(&outputs[1], &["deck b", "circuit `* deck a`", "run folder"]);
+        let message = &outputs[1].as_ref().unwrap_err().0;
+        assert!(!message.contains("chg_e0"), "{message}");
+    }
+
+    #[test]
+    fn damaged_entry_is_simulated_again() {
+        eprintln!("pool: an edited entry, one without its hash and one with a garbled hash are moved aside and simulated again");
+        let dir = tempfile::tempdir().unwrap();
+        let count = dir.path().join("count");
+        let ngspice = fake_ngspice(dir.path(), &format!("echo run >> {}\nanswer \"$title\"", count.display()));
+        let r = runner(dir.path(), &ngspice);
+        let key = r.key(&deck()).unwrap();
+        let result = r.cache.entry(&key).join("result.txt");
+        assert_eq!(r.run(&deck()).unwrap().values["d"], 1e-10);
+        let good = fs::read_to_string(&result).unwrap();
+
+        let hash_line = good.lines().last().unwrap();
+        let damaged = [
+            good.replace("value d 1e-10", "value d 2e-10"),
+            good.replace(&format!("{hash_line}\n"), ""),
+            good.replace(hash_line, "sha256 not-a-hash"),
+        ];
+        for (index, text) in damaged.iter().enumerate() {
+            assert_ne!(*text, good);
+            fs::write(&result, text).unwrap();
+            assert_eq!(r.run(&deck()).unwrap().values["d"], 1e-10);
+            assert_eq!(runs(&count), index + 2);
+            let aside = if index == 0 { key.clone() } else { format!("{key}-{}", index + 1) };
+            assert_eq!(fs::read_to_string(r.cache.dir.join("refused").join(aside).join("result.txt")).unwrap(), *text);
+            assert_eq!(fs::read_to_string(&result).unwrap(), good);
+        }
+
+        // The entry written again is a hit
+        assert_eq!(r.run(&deck()).unwrap().values["d"], 1e-10);
+        assert_eq!(runs(&count), 4);
+        assert_eq!(r.hits.load(Ordering::Relaxed), 1);
     }
 
     #[test]

@@ -116,6 +116,11 @@ pub fn parse(text: &str, expect: &Expect) -> Result<SpiceOutput> {
     parse_run(text, expect).map(|parsed| parsed.output)
 }
 
+/// Title on the first `Circuit:` line of an output, before the output is parsed
+pub fn circuit_line(text: &str) -> Option<&str> {
+    text.split_terminator('\n').find_map(|line| line.strip_prefix("Circuit: "))
+}
+
 pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
     let deck = expect.deck;
     if text.trim().is_empty() {
