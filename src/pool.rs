@@ -252,13 +252,7 @@ impl Runner {
         self.ran.fetch_add(1, Ordering::Relaxed);
         let text = fs::read_to_string(&log_path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, log_path.display())))?;
         if !status.success() {
-            let tail: Vec<&str> = text.lines().rev().take(8).collect();
-            fail!(
-                "deck {} ({}): ngspice ended with {status}; last lines:\n{}",
-                deck.name,
-                folder.display(),
-                tail.into_iter().rev().collect::<Vec<_>>().join("\n")
-            );
+            fail!("deck {} ({}): ngspice ended with {status}; {}", deck.name, folder.display(), failure_lines(&text));
         }
 
         // Check the Circuit: line before the measurements, so that another deck's output is named as such
@@ -296,6 +290,25 @@ fn die_with_parent(command: &mut Command) {
 
 #[cfg(not(target_os = "linux"))]
 fn die_with_parent(_command: &mut Command) {}
+
+/// Lines of a failed ngspice log that say why: its error and abort lines, or the last lines
+/// where it has none. ngspice ends a failed run with memory statistics, so the last lines alone
+/// never hold the cause.
+fn failure_lines(text: &str) -> String {
+    let causes: Vec<&str> = text
+        .lines()
+        .filter(|l| {
+            let lower = l.to_ascii_lowercase();
+            lower.contains("error") || lower.contains("doanalyses") || lower.contains("aborted") || lower.contains("failed")
+        })
+        .collect();
+    if causes.is_empty() {
+        let tail: Vec<&str> = text.lines().rev().take(8).collect();
+        format!("last lines:\n{}", tail.into_iter().rev().collect::<Vec<_>>().join("\n"))
+    } else {
+        format!("its errors:\n{}", causes.join("\n"))
+    }
+}
 
 #[cfg(test)]
 mod tests {
@@ -368,6 +381,25 @@ mod tests {
 
     fn runs(count_file: &Path) -> usize {
         fs::read_to_string(count_file).map(|text| text.lines().count()).unwrap_or(0)
+    }
+
+    #[test]
+    fn failed_run_names_its_cause_before_the_statistics() {
+        eprintln!("pool: a failed run's error line is shown, not the memory statistics that follow it");
+        let dir = tempfile::tempdir().unwrap();
+        let statistics = "for i in 1 2 3 4 5 6 7 8 9 10; do echo \"Total DRAM available = $i\"; done";
+        let body = format!(
+            "echo 'Circuit: * t'\necho 'Error: Transient op failed, timestep too small'\n\
+             echo 'doAnalyses: TRAN:  Timestep too small; initial timepoint'\n{statistics}\nexit 1"
+        );
+        let ngspice = fake_ngspice(dir.path(), &body);
+        let r = runner(dir.path(), &ngspice);
+        expect_error(&r.run(&deck()), &["ngspice ended with", "Transient op failed", "doAnalyses: TRAN"]);
+
+        // A log with no error line still shows its last lines
+        let ngspice = fake_ngspice(dir.path(), &format!("echo 'Circuit: * t'\n{statistics}\nexit 1"));
+        let r = runner(dir.path(), &ngspice);
+        expect_error(&r.run(&deck()), &["last lines", "Total DRAM available = 10"]);
     }
 
     #[test]

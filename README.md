@@ -15,7 +15,7 @@ cargo test --release
 
 The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv` with its width manifest `build/noise/<corner>.widths.csv`, `build/report/report.md` with its SVG plots beside it, and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables, manifests and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds and immunity have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
 
-Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and compiled models (`libs.tech/ngspice/osdi`), the ngspice binary and its version line, and the version of the output reader. An output is cached only after its reader accepted it, and it must name its own deck on its `Circuit:` line. A second run therefore only simulates what changed. Each ngspice run has a folder of its own under `build/runs`, and it is stopped with the tool.
+Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and compiled models (`libs.tech/ngspice/osdi`), the ngspice binary and its version line, and the version of the output reader. An output is cached only after its reader accepted it, and it must name its own deck on its `Circuit:` line. Each entry ends with a SHA-256 of its content. An entry whose content no longer matches it, or that is garbled or of an older format, is moved to `build/cache/refused/`, named in a line on the console, and simulated again. A second run therefore only simulates what changed. Each ngspice run has a folder of its own under `build/runs`, and it is stopped with the tool.
 
 Other subcommands help you look inside:
 
