@@ -101,6 +101,43 @@ pub fn num(value: f64) -> String {
     format!("{value:.6e}")
 }
 
+/// A number as the deck prints it, read back, with half a unit of its last printed digit
+pub fn printed(value: f64) -> (f64, f64) {
+    let text = num(value);
+    let back = text.parse::<f64>().unwrap_or(f64::NAN);
+    let exponent = text.rsplit_once('e').and_then(|(_, e)| e.parse::<i32>().ok()).unwrap_or(0);
+    // Parse the half digit rather than use powi, whose reciprocal overflows below 1e-308
+    let half_digit = format!("5e{}", exponent - 7).parse::<f64>().unwrap_or(f64::NAN);
+    (back, half_digit)
+}
+
+/// Refuse a positive value that does not come back from the deck's seven printed digits: one that
+/// prints as zero or as a subnormal number, or comes back further off than half its last digit.
+/// A subnormal number keeps fewer digits than the deck prints, and ngspice would solve with it.
+pub fn check_printed(what: &str, value: f64) -> Result<()> {
+    if !(value.is_finite() && value > 0.0) {
+        fail!("{what} {value:e} must be finite and positive");
+    }
+    let (back, half_digit) = printed(value);
+    if !(value.is_normal() && back.is_normal()) {
+        fail!("{what} {value:e} prints as {}, below the smallest normal number {:e}", num(value), f64::MIN_POSITIVE);
+    }
+    if !((back - value).abs() <= half_digit) {
+        fail!("{what} {value:e} prints as {}, off by more than half its last digit", num(value));
+    }
+    Ok(())
+}
+
+/// Refuse times that are not strictly increasing once printed.
+pub fn check_printed_times(what: &str, times: &[f64]) -> Result<()> {
+    let printed_times: Vec<String> = times.iter().map(|t| num(*t)).collect();
+    let back: Vec<f64> = times.iter().map(|t| printed(*t).0).collect();
+    if back.iter().any(|t| !t.is_finite()) || back.windows(2).any(|w| !(w[1] > w[0])) {
+        fail!("{what} prints its times as {}, which do not strictly increase", printed_times.join(", "));
+    }
+    Ok(())
+}
+
 /// A straight ramp source from a list of (time, level) corners.
 pub fn pwl(name: &str, node: &str, points: &[(f64, f64)]) -> String {
     let mut line = format!("v{name} {node} 0 pwl(");
@@ -194,6 +231,31 @@ mod tests {
         assert!(check_windows(&good.replace("at=1e-9", "at=1ns")).is_err());
         assert_eq!(parse_number("1.5meg").unwrap(), 1.5e6);
         assert!((parse_number("20p").unwrap() - 2e-11).abs() < 1e-24);
+    }
+
+    #[test]
+    fn printed_times_just_past_the_last_digit() {
+        eprintln!("deck: 2e-10 s then 1e-16 s later prints distinct, 4e-17 s later prints equal");
+        assert!(check_printed_times("ramp", &[0.0, 2e-10, 2e-10 + 1e-16]).is_ok());
+        let err = check_printed_times("ramp", &[0.0, 2e-10, 2e-10 + 4e-17]).unwrap_err();
+        assert!(err.0.contains("2.000000e-10, 2.000000e-10"), "{err}");
+        assert!(check_printed_times("ramp", &[0.0, 2e-10, f64::NAN]).is_err());
+        assert!(check_printed_times("ramp", &[0.0, 3e-10, 2e-10]).is_err());
+    }
+
+    #[test]
+    fn printed_value_must_stay_a_normal_number() {
+        eprintln!("deck: the smallest normal number prints and reads back, a subnormal, zero, a negative or infinity fails");
+        assert!(check_printed("chgtol", 2.2250739e-308).is_ok());
+        assert!(check_printed("chgtol", 1e-13).is_ok());
+        for bad in [2.2250738e-308, 1e-313, 0.0, -1e-13, f64::INFINITY, f64::NAN] {
+            let err = check_printed("chgtol", bad).unwrap_err();
+            assert!(err.0.starts_with("chgtol "), "{bad}: {err}");
+        }
+        let (back, half_digit) = printed(1.2345678e-10);
+        assert_eq!(back, 1.234568e-10);
+        assert_eq!(half_digit, 5e-17);
+        assert_eq!(printed(1e-303).1, 5e-310);
     }
 
     #[test]

@@ -233,6 +233,12 @@ pub fn edge_deck(
     if edges.is_empty() {
         fail!("{} at {}: a deck needs an edge", description.name, corner.name);
     }
+
+    // Refuse a load whose capacitor or charge tolerance loses its printed digits
+    for (what, value) in [("capacitance", load * 1e-12), ("charge tolerance", CHARGE_TOLERANCE_V * load * 1e-12)] {
+        deck::check_printed(&format!("load {load:e} pF: its {what}"), value)
+            .map_err(|e| Error(format!("{} at {}: {e}", description.name, corner.name)))?;
+    }
     let vdd = corner.vdd;
     let td = deck::num(HOLD_NS * 1e-9);
     let in_rise = header.input_threshold_pct_rise / 100.0;
@@ -253,13 +259,26 @@ pub fn edge_deck(
         let ramp = full_ramp(edge.slew, header, rising);
         longest_ramp = longest_ramp.max(ramp);
 
+        // Place the ramp corners. A charge deck's ramp has its midpoint as a corner too, so that a
+        // time point ends both halves of the integral, which otherwise missed the whole by up to 0.15 %.
+        let (from_level, to_level) = (event.before[pin] as u8 as f64 * vdd, event.step.to as f64 * vdd);
+        let mut ramp_points = vec![(0.0, from_level), (HOLD_NS * 1e-9, from_level)];
+        if measure == Measure::Charge {
+            ramp_points.push(((HOLD_NS + ramp / 2.0) * 1e-9, (from_level + to_level) / 2.0));
+        }
+        ramp_points.push(((HOLD_NS + ramp) * 1e-9, to_level));
+
+        // Refuse a ramp too short for the printed times
+        let times: Vec<f64> = ramp_points.iter().map(|(t, _)| *t).collect();
+        deck::check_printed_times(&format!("slew {:e} ns: the {ramp:e} ns ramp of {pin}", edge.slew), &times)
+            .map_err(|e| Error(format!("{} at {}: {e}", description.name, corner.name)))?;
+
         // Inputs: held levels, the moving pin a straight ramp from its level
         for input in &description.inputs {
             let level = event.before[input] as u8 as f64 * vdd;
             let node = input_node(input, m);
             if input == pin {
-                let points = [(0.0, level), (HOLD_NS * 1e-9, level), ((HOLD_NS + ramp) * 1e-9, event.step.to as f64 * vdd)];
-                sources.push_str(&deck::pwl(&node, &node, &points));
+                sources.push_str(&deck::pwl(&node, &node, &ramp_points));
             } else {
                 sources.push_str(&format!("v{node} {node} 0 {}", deck::num(level)));
             }
@@ -342,16 +361,17 @@ pub fn edge_deck(
             plan_items.push(PlanItem::Arc { delay, transition, keys });
         }
 
-        // Charge over the ramp, drawn by every instance of the edge
+        // Integrate the charge over the ramp, drawn by every instance of the edge, and over each half
         if measure == Measure::Charge {
+            let source = format!("i(v{})", input_node(pin, m));
+            let [start, middle, end] = [HOLD_NS, HOLD_NS + ramp / 2.0, HOLD_NS + ramp].map(|t| deck::num(t * 1e-9));
             let name = format!("chg_e{m}");
-            measures.push_str(&format!(
-                ".meas tran {name} integ i(v{}) from={td} to={}\n",
-                input_node(pin, m),
-                deck::num((HOLD_NS + ramp) * 1e-9)
-            ));
-            required.push(name.clone());
-            plan_items.push(PlanItem::Charge { name, pin: pin.clone(), edge: pin_edge.into() });
+            let halves = [format!("chg_a{m}"), format!("chg_b{m}")];
+            for (integral, from, to) in [(&name, &start, &end), (&halves[0], &start, &middle), (&halves[1], &middle, &end)] {
+                measures.push_str(&format!(".meas tran {integral} integ {source} from={from} to={to}\n"));
+                required.push(integral.clone());
+            }
+            plan_items.push(PlanItem::Charge { name, halves, pin: pin.clone(), edge: pin_edge.into() });
         }
     }
 
@@ -492,8 +512,10 @@ pub enum PlanItem {
         transition: String,
         keys: Vec<TableKey>,
     },
+    /// A charge over the ramp, with the charges over its first and second half
     Charge {
         name: String,
+        halves: [String; 2],
         pin: String,
         edge: String,
     },
@@ -529,6 +551,24 @@ fn keep_slowest(slowest: &mut BTreeMap<TableKey, (f64, f64)>, key: &TableKey, de
         _ => {
             slowest.insert(key.clone(), (delay, transition));
         }
+    }
+    Ok(())
+}
+
+/// Greatest difference between a ramp's charge and the sum of its two halves, relative to the
+/// larger of the two. With the midpoint a corner of the ramp, the 30 capacitance decks of the five
+/// corners came within 1.21e-4.
+pub const CHARGE_AGREEMENT: f64 = 1e-3;
+
+/// Refuse a ramp's charge that its two halves do not add up to.
+pub fn check_charge_halves(whole: f64, first: f64, second: f64) -> Result<()> {
+    let sum = first + second;
+    let difference = (sum - whole).abs() / whole.abs().max(sum.abs());
+    if !(difference <= CHARGE_AGREEMENT) {
+        fail!(
+            "charge {whole:e} C over the ramp and {sum:.6e} C over its two halves ({first:e} C and {second:e} C) differ by {:.3e} of the larger, over the bound of {CHARGE_AGREEMENT:e}",
+            difference
+        );
     }
     Ok(())
 }
@@ -590,9 +630,11 @@ pub fn read_point(plan: &PointPlan, output: &SpiceOutput, deck: &str) -> Result<
                     keep_slowest(&mut slowest, key, d, t, deck)?;
                 }
             }
-            PlanItem::Charge { name, pin, edge } => {
+            PlanItem::Charge { name, halves, pin, edge } => {
                 let q = value(output, name, deck)?;
+                let (first, second) = (value(output, &halves[0], deck)?, value(output, &halves[1], deck)?);
                 let c = charge_capacitance(q, edge, plan.vdd, plan.instances)
+                    .and_then(|c| check_charge_halves(q, first, second).map(|_| c))
                     .map_err(|e| Error(format!("deck {deck}: {name} of {pin}: {e}")))?;
                 result.charge_capacitance.insert((pin.clone(), edge.clone()), c);
             }
@@ -1209,10 +1251,8 @@ pub(crate) mod tests {
     #[test]
     fn charge_over_swing_counts_every_instance() {
         eprintln!("timing: 4.8 fC drawn by two instances over 1.2 V is 2 fF each");
-        let plan =
-            PointPlan { items: vec![PlanItem::Charge { name: "q".into(), pin: "D".into(), edge: "rise".into() }], vdd: 1.2, instances: 2 };
-        let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 1.0 };
-        output.values.insert("q".into(), -4.8e-15);
+        let plan = PointPlan { items: vec![charge_item("q", "rise")], vdd: 1.2, instances: 2 };
+        let output = outputs(&charged(&[("q", -4.8e-15)]));
         let r = read_point(&plan, &output, "t").unwrap();
         assert!((r.charge_capacitance[&("D".to_string(), "rise".to_string())] - 0.002).abs() < 1e-12);
     }
@@ -1326,10 +1366,10 @@ pub(crate) mod tests {
         }
     }
 
-    fn outputs(values: &[(&str, f64)]) -> SpiceOutput {
+    fn outputs<S: AsRef<str>>(values: &[(S, f64)]) -> SpiceOutput {
         let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 1.0 };
         for (name, v) in values {
-            output.values.insert(name.to_string(), *v);
+            output.values.insert(name.as_ref().to_string(), *v);
         }
         output
     }
@@ -1411,21 +1451,29 @@ pub(crate) mod tests {
         assert_eq!(slowest[&key], (0.2, 0.05));
     }
 
-    fn charge_plan() -> PointPlan {
-        PointPlan {
-            items: vec![
-                PlanItem::Charge { name: "qr".into(), pin: "D".into(), edge: "rise".into() },
-                PlanItem::Charge { name: "qf".into(), pin: "D".into(), edge: "fall".into() },
-            ],
-            vdd: 1.2,
-            instances: 2,
+    fn charge_item(name: &str, edge: &str) -> PlanItem {
+        PlanItem::Charge { name: name.into(), halves: [format!("{name}_a"), format!("{name}_b")], pin: "D".into(), edge: edge.into() }
+    }
+
+    // Each charge with halves of 40 % and 60 % of it
+    fn charged(charges: &[(&str, f64)]) -> Vec<(String, f64)> {
+        let mut values = Vec::new();
+        for (name, q) in charges {
+            values.push((name.to_string(), *q));
+            values.push((format!("{name}_a"), 0.4 * q));
+            values.push((format!("{name}_b"), 0.6 * q));
         }
+        values
+    }
+
+    fn charge_plan() -> PointPlan {
+        PointPlan { items: vec![charge_item("qr", "rise"), charge_item("qf", "fall")], vdd: 1.2, instances: 2 }
     }
 
     #[test]
     fn charge_sign_follows_the_edge() {
         eprintln!("timing: -4.8 fC on a rising ramp is 2 fF and +7.2 fC on a falling ramp is 3 fF, over 1.2 V and two instances");
-        let r = read_point(&charge_plan(), &outputs(&[("qr", -4.8e-15), ("qf", 7.2e-15)]), "t").unwrap();
+        let r = read_point(&charge_plan(), &outputs(&charged(&[("qr", -4.8e-15), ("qf", 7.2e-15)])), "t").unwrap();
         // 4.8 fC / 1.2 V / 2 = 2 fF, 7.2 fC / 1.2 V / 2 = 3 fF
         assert!((r.charge_capacitance[&("D".to_string(), "rise".to_string())] - 0.002).abs() < 1e-12);
         assert!((r.charge_capacitance[&("D".to_string(), "fall".to_string())] - 0.003).abs() < 1e-12);
@@ -1437,10 +1485,51 @@ pub(crate) mod tests {
         for (rise, fall) in
             [(4.8e-15, 7.2e-15), (-4.8e-15, -7.2e-15), (0.0, 7.2e-15), (-4.8e-15, 0.0), (f64::NAN, 7.2e-15), (-4.8e-15, f64::NAN)]
         {
-            let err = read_point(&charge_plan(), &outputs(&[("qr", rise), ("qf", fall)]), "t").unwrap_err();
+            let err = read_point(&charge_plan(), &outputs(&charged(&[("qr", rise), ("qf", fall)])), "t").unwrap_err();
             assert!(err.0.contains("wrong sign"), "rise {rise}, fall {fall}: {err}");
         }
         assert!(charge_capacitance(-4.8e-15, "up", 1.2, 2).is_err());
+    }
+
+    #[test]
+    fn charge_with_lost_exponent_digits_is_refused() {
+        eprintln!("timing: chg_e0 printed as -8.97943e-1 against halves adding to -8.97943e-15 fails and names the deck");
+        let plan = PointPlan {
+            items: vec![PlanItem::Charge {
+                name: "chg_e0".into(),
+                halves: ["chg_a0".into(), "chg_b0".into()],
+                pin: "CLK".into(),
+                edge: "rise".into(),
+            }],
+            vdd: 1.2,
+            instances: 2,
+        };
+        let deck = "sg13g2_dfrbp_1/nominal/capacitance/clk_rise";
+        let read = |whole: f64| read_point(&plan, &outputs(&[("chg_e0", whole), ("chg_a0", -3.43259e-15), ("chg_b0", -5.54684e-15)]), deck);
+        let good = read(-8.97943e-15).unwrap();
+        let clk = good.charge_capacitance[&("CLK".to_string(), "rise".to_string())];
+        assert!((clk - 8.97943e-15 / 1.2 / 2.0 * 1e12).abs() < 1e-12, "{clk} pF");
+        let err = read(-8.97943e-1).unwrap_err();
+        eprintln!("timing: refused: {err}");
+        assert!(err.0.starts_with(&format!("deck {deck}: chg_e0 of CLK: ")), "{err}");
+        assert!(err.0.contains("over the bound"), "{err}");
+    }
+
+    #[test]
+    fn charge_halves_just_past_the_bound() {
+        eprintln!("timing: halves off the whole charge by 0.99 of the bound pass and by 1.01 fail, above and below");
+        let whole = -9.0e-15;
+        for share in [0.99, -0.99] {
+            let sum = whole * (1.0 + share * CHARGE_AGREEMENT);
+            assert!(check_charge_halves(whole, 0.4 * sum, 0.6 * sum).is_ok(), "share {share}");
+        }
+        for share in [1.01, -1.01] {
+            let sum = whole * (1.0 + share * CHARGE_AGREEMENT);
+            let err = check_charge_halves(whole, 0.4 * sum, 0.6 * sum).unwrap_err();
+            assert!(err.0.contains("over the bound"), "share {share}: {err}");
+        }
+        assert!(check_charge_halves(whole, f64::NAN, 0.6 * whole).is_err());
+        assert!(check_charge_halves(whole, 0.0, 0.0).is_err());
     }
 
     #[test]
@@ -1474,6 +1563,71 @@ pub(crate) mod tests {
             let err = deck(0.3294, bad).unwrap_err();
             assert!(err.0.contains(&format!("load {bad} pF")), "{err}");
         }
+    }
+
+    // Smallest value above `low` that is accepted, where `high` is, by bisection over the bits
+    fn smallest_accepted(mut low: f64, mut high: f64, accepted: impl Fn(f64) -> bool) -> f64 {
+        assert!(!accepted(low) && accepted(high));
+        while high.to_bits() - low.to_bits() > 1 {
+            let middle = f64::from_bits((low.to_bits() + high.to_bits()) / 2);
+            if accepted(middle) {
+                high = middle;
+            } else {
+                low = middle;
+            }
+        }
+        high
+    }
+
+    #[test]
+    fn point_deck_slew_just_past_the_printed_digits() {
+        eprintln!("timing: the smallest slew whose ramp prints distinct times passes, the next double below and 1e-300 ns fail");
+        let (description, subckt, corner, header) = dfrbp();
+        let deck = |slew: f64| point_decks(&description, &subckt, &corner, &header, slew, 0.1);
+        let slew = smallest_accepted(1e-9, 1e-7, |s| deck(s).is_ok());
+        eprintln!("timing: smallest slew {slew:e} ns");
+
+        // A ramp of slew / 0.6 must end half a digit (5e-17 s) past 2.000000e-10 s
+        assert!((slew / 3e-8 - 1.0).abs() < 1e-6, "{slew}");
+        let below = slew.next_down();
+        let err = deck(below).unwrap_err();
+        assert!(err.0.contains(&format!("slew {below:e} ns")) && err.0.contains("do not strictly increase"), "{err}");
+        let err = deck(1e-300).unwrap_err();
+        eprintln!("timing: refused: {err}");
+        assert!(err.0.contains("slew 1e-300 ns"), "{err}");
+    }
+
+    #[test]
+    fn capacitance_deck_needs_a_printed_midpoint() {
+        eprintln!("timing: a capacitance ramp must print its midpoint apart from both ends, so 9.1e-8 ns passes and 8.9e-8 ns fails");
+        let (description, subckt, corner, header) = dfrbp();
+        let deck = |slew: f64| {
+            let edge = capacitance_edges(&description, slew).unwrap().remove(0);
+            capacitance_deck(&description, &subckt, &corner, &header, &edge, 0.001)
+        };
+        assert!(deck(9.1e-8).is_ok());
+        let err = deck(8.9e-8).unwrap_err();
+        assert!(err.0.contains("slew 8.9e-8 ns") && err.0.contains("do not strictly increase"), "{err}");
+    }
+
+    #[test]
+    fn point_deck_load_just_past_the_printed_digits() {
+        eprintln!(
+            "timing: the smallest load whose charge tolerance prints as a normal number passes, the next double below and 1e-300 pF fail"
+        );
+        let (description, subckt, corner, header) = dfrbp();
+        let deck = |load: f64| point_decks(&description, &subckt, &corner, &header, 0.3294, load);
+        let load = smallest_accepted(1e-300, 1e-290, |c| deck(c).is_ok());
+        eprintln!("timing: smallest load {load:e} pF");
+
+        // 0.1 V on the load must be at least the smallest normal number of coulombs
+        assert!((load / (f64::MIN_POSITIVE / 1e-13) - 1.0).abs() < 1e-9, "{load}");
+        let below = load.next_down();
+        let err = deck(below).unwrap_err();
+        assert!(err.0.contains(&format!("load {below:e} pF: its charge tolerance")), "{err}");
+        let err = deck(1e-300).unwrap_err();
+        eprintln!("timing: refused: {err}");
+        assert!(err.0.contains("load 1e-300 pF"), "{err}");
     }
 
     fn dfrbp() -> (Description, Subckt, Corner, LibertyHeader) {
@@ -1572,8 +1726,21 @@ pub(crate) mod tests {
         for edge in &edges {
             let (deck, plan) = capacitance_deck(&description, &subckt, &corner, &header, edge, 0.001).unwrap();
             let pin = edge.event.step.pin.to_lowercase();
-            let integral = format!(".meas tran chg_e0 integ i(v{pin}_e0) from=2.000000e-10 to=7.490000e-10");
-            assert!(deck.text.lines().any(|l| l == integral), "no {integral} in\n{}", deck.text);
+            for (name, from, to) in [
+                ("chg_e0", "2.000000e-10", "7.490000e-10"),
+                ("chg_a0", "2.000000e-10", "4.745000e-10"),
+                ("chg_b0", "4.745000e-10", "7.490000e-10"),
+            ] {
+                let integral = format!(".meas tran {name} integ i(v{pin}_e0) from={from} to={to}");
+                assert!(deck.text.lines().any(|l| l == integral), "no {integral} in\n{}", deck.text);
+                assert!(deck.required.contains(&name.to_string()), "{name} is not required");
+            }
+            let corner = if edge.event.step.to == 1 {
+                "4.745000e-10 6.000000e-1 7.490000e-10 1.200000e0)"
+            } else {
+                "4.745000e-10 6.000000e-1 7.490000e-10 0.000000e0)"
+            };
+            assert!(deck.text.replace("\n+ ", " ").contains(corner), "no ramp midpoint {corner} in\n{}", deck.text);
             assert!(!deck.text.contains(".option autostop"));
             assert_eq!(plan.instances, 2);
             assert!(plan.items.iter().any(|i| matches!(i, PlanItem::Charge { .. })));

@@ -1,6 +1,7 @@
 // Held-state timing decks against ngspice
 use std::time::Instant;
 
+use occornernoise::corner;
 use occornernoise::deck::{self, Deck};
 use occornernoise::timing::{self, Measure, PointPlan, PointResult, StartedEdge, TableKey};
 
@@ -234,4 +235,56 @@ fn measure_window_past_the_stop_is_refused() {
     eprintln!("windows: moved deck refused: {err}");
     assert!(err.0.contains(&moved_name), "{err}");
     eprintln!("windows: done in {:.3} s", started.elapsed().as_secs_f64());
+}
+
+#[test]
+fn capacitance_halves_add_up_at_every_corner() {
+    let started = Instant::now();
+    let setup = Setup::open();
+    let corners = corner::load(&setup.kit, corner::EMBEDDED, "corners.toml").unwrap();
+
+    // Build every capacitance deck of every corner at the middle slew and the first load
+    let mut decks = Vec::new();
+    let mut plans = Vec::new();
+    for corner in &corners {
+        for edge in timing::capacitance_edges(&setup.description, 0.3294).unwrap() {
+            let (deck, plan) =
+                timing::capacitance_deck(&setup.description, &setup.subckt, corner, &setup.kit.header, &edge, 0.001).unwrap();
+            decks.push(deck);
+            plans.push(plan);
+        }
+    }
+    eprintln!("capacitance halves: running {} decks of {} corners on two workers", decks.len(), corners.len());
+
+    // Read each deck and compare its charge with the sum of its halves
+    let mut worst: (f64, String) = (0.0, String::new());
+    let mut refused = Vec::new();
+    let mut first = None;
+    for ((output, plan), deck) in setup.runner.run_all(&decks).into_iter().zip(&plans).zip(&decks) {
+        let output = output.unwrap_or_else(|e| panic!("deck {} failed: {e}", deck.name));
+        let (whole, sum) = (output.values["chg_e0"], output.values["chg_a0"] + output.values["chg_b0"]);
+        let difference = (sum - whole).abs() / whole.abs().max(sum.abs());
+        eprintln!("capacitance halves: {}: whole {whole:.5e} C, halves {sum:.5e} C, apart {difference:.2e}", deck.name);
+        if difference > worst.0 {
+            worst = (difference, deck.name.clone());
+        }
+        if let Err(e) = timing::read_point(plan, &output, &deck.name) {
+            refused.push(e.0);
+        }
+        first.get_or_insert((output, plan, deck));
+    }
+    eprintln!("capacitance halves: worst {:.2e} ({}), bound {:e}", worst.0, worst.1, timing::CHARGE_AGREEMENT);
+    assert!(refused.is_empty(), "{}", refused.join("\n"));
+
+    // Drop the exponent's last digits from one real charge
+    let (mut output, plan, deck) = first.unwrap();
+    let whole = output.values["chg_e0"];
+    let text = format!("{whole:.5e}");
+    let truncated = &text[..text.len() - 1];
+    output.values.insert("chg_e0".into(), truncated.parse().unwrap());
+    let err = timing::read_point(plan, &output, &deck.name).unwrap_err();
+    eprintln!("capacitance halves: chg_e0 read as {truncated} refused: {err}");
+    assert!(err.0.starts_with(&format!("deck {}: chg_e0 of ", deck.name)), "{err}");
+    eprintln!("capacitance halves: done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(worst.0 <= timing::CHARGE_AGREEMENT / 2.0, "worst {:.2e} in {} leaves under half the bound as margin", worst.0, worst.1);
 }
