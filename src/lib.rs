@@ -14,6 +14,7 @@ pub mod plot;
 pub mod pool;
 pub mod report;
 pub mod spice_output;
+pub mod stages;
 pub mod threshold;
 pub mod timing;
 pub mod timing_errors;

@@ -188,7 +188,10 @@ It reads the table and ngspice figures of signoff's `arcs` items and the kit com
 
 | Path | Contents |
 |---|---|
-| `src/` | one module for each stage: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `timing`, `threshold`, `verify`, `immunity`, `immunity_verify`, `liberty`, `noise_table`, `worst`, `report`, `plot`, `timing_errors` |
+| `src/main.rs` | the command line |
+| `src/stages/` | the sequence of a run: each cell's timing, thresholds and immunity at each corner, the verification of what was written, the written files and the report |
+| `src/timing/` | the timing stage: its decks (`decks.rs`), the reading of their measurements (`reading.rs`), and the grid and its refinement (`grid.rs`) |
+| `src/` | one module for each other part: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `threshold`, `verify`, `immunity`, `immunity_verify`, `liberty`, `noise_table`, `worst`, `report`, `plot`, `timing_errors` |
 | `templates/` | the deck templates for timing, the threshold sweep and its verification, and the glitch runs of the immunity search (`immunity.sp`) and its verification (`verify_immunity.sp`) |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |
