@@ -29,6 +29,76 @@ impl Deck {
     }
 }
 
+/// Line that ends the runs of a loop deck. ngspice runs the deck once more after its control
+/// section unless the section quits, so the marker shows that the last run was the last.
+pub const END_MARKER: &str = "occn-end";
+
+/// Prefix of the marker line that each run of a loop deck prints before its own output
+pub const POINT_MARKER: &str = "occn-point";
+
+/// One point of a loop deck: its marker and the control lines that set every varied value and
+/// run the analysis
+#[derive(Debug, Clone, PartialEq)]
+pub struct LoopRun {
+    pub marker: String,
+    pub lines: Vec<String>,
+}
+
+/// A deck that runs several points in one ngspice process. Its text is the shared part with a
+/// control section between `head` and `tail`, in which each run prints its marker, sets its
+/// options and values in full, and runs the transient, whose `.measure` lines ngspice evaluates
+/// after every run.
+#[derive(Debug, Clone)]
+pub struct LoopDeck {
+    pub name: String,
+    pub head: String,
+    pub tail: String,
+    pub runs: Vec<LoopRun>,
+    pub files: Vec<(String, String)>,
+    pub required: Vec<String>,
+    pub optional: Vec<String>,
+}
+
+impl LoopDeck {
+    /// Deck text with the given runs, in that order
+    pub fn text(&self, runs: &[usize]) -> String {
+        let mut text = self.head.clone();
+        text.push_str(".control\n");
+        for &r in runs {
+            text.push_str(&run_text(&self.runs[r]));
+        }
+        text.push_str(&format!("echo {END_MARKER}\nquit\n.endc\n"));
+        text.push_str(&self.tail);
+        text
+    }
+
+    /// Text that keys one run's results: the shared text and the run's own lines
+    pub fn run_key_text(&self, run: usize) -> String {
+        format!("{}{}{}", self.head, self.tail, run_text(&self.runs[run]))
+    }
+
+    /// The deck as a plain deck of the given runs, for the pool's run folder and messages
+    pub fn deck(&self, runs: &[usize]) -> Deck {
+        Deck {
+            name: self.name.clone(),
+            text: self.text(runs),
+            files: self.files.clone(),
+            includes: vec![],
+            required: self.required.clone(),
+            optional: self.optional.clone(),
+        }
+    }
+}
+
+fn run_text(run: &LoopRun) -> String {
+    let mut text = format!("echo {POINT_MARKER} {}\n", run.marker);
+    for line in &run.lines {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text
+}
+
 /// Fill {{key}} fields of a template. Every field must be given and every value used.
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut out = String::with_capacity(template.len() * 2);

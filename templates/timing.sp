@@ -32,7 +32,7 @@ vss vss 0 0
 * time zero
 {{ic}}
 
-.tran {{first_step}} {{stop}} 0 {{max_step}}
+{{analysis}}
 
 {{measures}}
 .end

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::cell::{Description, Event};
 use crate::corner::Corner;
-use crate::deck::{self, Deck};
+use crate::deck::{self, Deck, LoopDeck, LoopRun};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::{LibertyHeader, Subckt};
@@ -90,6 +90,68 @@ pub fn edge_deck(
     title: String,
     name: String,
 ) -> Result<(Deck, PointPlan)> {
+    let mut parts = edge_parts(description, subckt, corner, header, edges, load, measure)?;
+    let varied = &parts.varied;
+    let analysis = format!(".tran {} {} 0 {}", deck::num(FIRST_STEP_NS * 1e-9), deck::num(varied.stop), deck::num(MAX_STEP_NS * 1e-9));
+    parts.values.insert("title", title);
+    parts.values.insert("analysis", analysis);
+    let text = deck::render(deck::TIMING_TEMPLATE, &parts.values)?;
+    deck::check_windows(&text)?;
+    Ok((
+        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required: parts.required, optional: parts.optional },
+        parts.plan,
+    ))
+}
+
+/// Values of a timing deck that change with its slew and load
+#[derive(Debug, Clone, PartialEq)]
+pub struct PointValues {
+    /// Charge tolerance, C
+    pub chgtol: f64,
+    /// Load capacitors and their values, F
+    pub loads: Vec<(String, f64)>,
+    /// Ramped sources and their PWL corners (s, V)
+    pub ramps: Vec<(String, Vec<(f64, f64)>)>,
+    /// Stop time of the transient, s
+    pub stop: f64,
+}
+
+impl PointValues {
+    /// Control lines that set every value of the point and run its transient
+    pub fn run_lines(&self) -> Vec<String> {
+        let mut lines = vec![format!("option chgtol={}", deck::num(self.chgtol))];
+        for (capacitor, value) in &self.loads {
+            lines.push(format!("alter {capacitor} = {}", deck::num(*value)));
+        }
+        for (source, points) in &self.ramps {
+            let corners: Vec<String> = points.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect();
+            lines.push(format!("alter @{source}[pwl] = [ {} ]", corners.join(" ")));
+        }
+        lines.push(format!("tran {} {} 0 {}", deck::num(FIRST_STEP_NS * 1e-9), deck::num(self.stop), deck::num(MAX_STEP_NS * 1e-9)));
+        lines.push("destroy all".into());
+        lines
+    }
+}
+
+/// A timing deck before its title and analysis: the template values, the measurements, the plan
+/// and the values that vary with the point
+struct EdgeParts {
+    values: BTreeMap<&'static str, String>,
+    required: Vec<String>,
+    optional: Vec<String>,
+    plan: PointPlan,
+    varied: PointValues,
+}
+
+fn edge_parts(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    header: &LibertyHeader,
+    edges: &[StartedEdge],
+    load: f64,
+    measure: Measure,
+) -> Result<EdgeParts> {
     for (what, value, unit) in [("load", load, "pF")].into_iter().chain(edges.iter().map(|e| ("slew", e.slew, "ns"))) {
         if !(value.is_finite() && value > 0.0) {
             fail!("{} at {}: {what} {value} {unit} must be finite and positive", description.name, corner.name);
@@ -116,6 +178,8 @@ pub fn edge_deck(
     let mut optional = Vec::new();
     let mut plan_items = Vec::new();
     let mut longest_ramp: f64 = 0.0;
+    let mut loads = Vec::new();
+    let mut ramps = Vec::new();
     for (m, edge) in edges.iter().enumerate() {
         let event = &edge.event;
         let pin = &event.step.pin;
@@ -144,6 +208,7 @@ pub fn edge_deck(
             let node = input_node(input, m);
             if input == pin {
                 sources.push_str(&deck::pwl(&node, &node, &ramp_points));
+                ramps.push((format!("v{node}"), ramp_points.clone()));
             } else {
                 sources.push_str(&format!("v{node} {node} 0 {}", deck::num(level)));
             }
@@ -169,6 +234,7 @@ pub fn edge_deck(
                 .collect();
             instances.push_str(&format!("{instance} {} {}\n", nodes.join(" "), subckt.name));
             instances.push_str(&format!("cload_e{m}_{i} {} 0 {}p\n", output_node(loaded, m, i), deck::num(load)));
+            loads.push((format!("cload_e{m}_{i}"), load * 1e-12));
             for (node, high) in &edge.nodes {
                 ic.push(format!("v({instance}.{node})={}", deck::num(*high as u8 as f64 * vdd)));
             }
@@ -243,7 +309,6 @@ pub fn edge_deck(
     let stop = HOLD_NS + longest_ramp + settle(load);
     deck::check_transient(stop * 1e-9, MAX_STEP_NS * 1e-9)?;
     let mut values = BTreeMap::new();
-    values.insert("title", title);
     values.insert("section", corner.section.clone());
     values.insert("netlist", "cell.sp".to_string());
     values.insert("temperature", format!("{}", corner.temperature));
@@ -259,16 +324,15 @@ pub fn edge_deck(
     };
     values.insert("autostop", autostop.to_string());
     values.insert("chgtol", deck::num(CHARGE_TOLERANCE_V * load * 1e-12));
-    values.insert("first_step", deck::num(FIRST_STEP_NS * 1e-9));
-    values.insert("max_step", deck::num(MAX_STEP_NS * 1e-9));
-    values.insert("stop", deck::num(stop * 1e-9));
     values.insert("measures", measures.trim_end().to_string());
-    let text = deck::render(deck::TIMING_TEMPLATE, &values)?;
-    deck::check_windows(&text)?;
-    Ok((
-        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required, optional },
-        PointPlan { items: plan_items, vdd, instances: description.outputs.len() },
-    ))
+    let chgtol = CHARGE_TOLERANCE_V * load * 1e-12;
+    Ok(EdgeParts {
+        values,
+        required,
+        optional,
+        plan: PointPlan { items: plan_items, vdd, instances: description.outputs.len() },
+        varied: PointValues { chgtol, loads, ramps, stop: stop * 1e-9 },
+    })
 }
 
 /// Measured edges of the timing sequence, each started from its held state
@@ -323,6 +387,93 @@ pub fn point_decks(
     }
     Ok(out)
 }
+
+/// Most points that one loop deck runs in turn. A deck of eight shares ngspice's start and the
+/// expansion of its instances over eight transients, and a round still splits into enough decks
+/// to keep both workers busy.
+pub const POINTS_PER_LOOP: usize = 8;
+
+/// Slew (ns) and load (pF) of the values that a loop deck's own text holds. Every run replaces
+/// them, so they only keep the shared text the same however the points are grouped.
+const PLACEHOLDER_POINT: (f64, f64) = (0.1, 0.01);
+
+/// Marker of the run of one point, unique in its deck
+pub fn point_marker(slew: f64, load: f64) -> String {
+    format!("s{slew}_c{load}")
+}
+
+/// Loop decks for a round of points: for each edge group of `point_decks`, the points in turn,
+/// split into decks of at most `POINTS_PER_LOOP` runs. Each deck comes with the index of the point
+/// of each run and the plan that reads every run.
+pub fn loop_decks(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    header: &LibertyHeader,
+    points: &[(f64, f64)],
+) -> Result<Vec<(LoopDeck, Vec<usize>, PointPlan)>> {
+    let groups = |slew: f64| -> Result<BTreeMap<(String, u8), Vec<StartedEdge>>> {
+        let mut groups: BTreeMap<(String, u8), Vec<StartedEdge>> = BTreeMap::new();
+        for edge in measured_edges(description, slew)? {
+            groups.entry((edge.event.step.pin.clone(), edge.event.step.to)).or_default().push(edge);
+        }
+        Ok(groups)
+    };
+    let (placeholder_slew, placeholder_load) = PLACEHOLDER_POINT;
+    let mut out = Vec::new();
+    for ((pin, to), edges) in groups(placeholder_slew)? {
+        let direction = if to == 1 { "rise" } else { "fall" };
+
+        // Shared text at the placeholder point, with the control section cut out
+        let mut shared = edge_parts(description, subckt, corner, header, &edges, placeholder_load, Measure::Arcs)?;
+        shared.values.insert("title", format!("{} timing at {}: {pin} {direction}, points in turn", description.name, corner.name));
+        shared.values.insert("analysis", LOOP_CUT.to_string());
+        let text = deck::render(deck::TIMING_TEMPLATE, &shared.values)?;
+        deck::check_windows(&text)?;
+        let (head, tail) = text.split_once(&format!("{LOOP_CUT}\n")).ok_or_else(|| Error("timing template has no analysis line".into()))?;
+
+        // One run for each point, which must vary exactly the placeholder's values
+        let mut runs = Vec::new();
+        for &(slew, load) in points {
+            let edges = groups(slew)?.remove(&(pin.clone(), to)).unwrap_or_default();
+            let parts = edge_parts(description, subckt, corner, header, &edges, load, Measure::Arcs)?;
+            let names = |v: &PointValues| (v.loads.iter().map(|l| l.0.clone()).collect::<Vec<_>>(), v.ramps.iter().map(|r| r.0.clone()).collect::<Vec<_>>());
+            if names(&parts.varied) != names(&shared.varied) || parts.required != shared.required || parts.optional != shared.optional {
+                fail!("{} at {}: the {pin} {direction} deck at slew {slew} ns and load {load} pF differs from its group in more than its values", description.name, corner.name);
+            }
+            runs.push(LoopRun { marker: point_marker(slew, load), lines: parts.varied.run_lines() });
+        }
+
+        // Split the points into decks of nearly equal size
+        let count = points.len().div_ceil(POINTS_PER_LOOP);
+        for k in 0..count {
+            let range = (k * points.len() / count)..((k + 1) * points.len() / count);
+            let name = format!(
+                "{}/{}/timing/{}_{direction}/points {} to {} of {}",
+                description.name,
+                corner.name,
+                pin.to_lowercase(),
+                range.start + 1,
+                range.end,
+                points.len()
+            );
+            let deck = LoopDeck {
+                name,
+                head: head.to_string(),
+                tail: tail.to_string(),
+                runs: runs[range.clone()].to_vec(),
+                files: vec![("cell.sp".into(), subckt.text.clone())],
+                required: shared.required.clone(),
+                optional: shared.optional.clone(),
+            };
+            out.push((deck, range.collect(), shared.plan.clone()));
+        }
+    }
+    Ok(out)
+}
+
+/// Line of the rendered template at which a loop deck's control section goes
+const LOOP_CUT: &str = "* control section";
 
 /// Deck for the capacitance of one pin on one edge, at the middle slew and the first load
 pub fn capacitance_deck(
