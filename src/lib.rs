@@ -9,6 +9,7 @@ pub mod immunity_verify;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod loop_output;
 pub mod noise_table;
 pub mod plot;
 pub mod pool;

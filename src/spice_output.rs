@@ -44,7 +44,7 @@ pub struct Parsed {
 type Res<'a, T> = IResult<&'a str, T>;
 
 #[derive(Debug, Clone, PartialEq)]
-enum Kind<'a> {
+pub(crate) enum Kind<'a> {
     Blank,
     Plain,
     Circuit(&'a str),
@@ -134,11 +134,34 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
         return Err(line_error(deck, number, "output ends inside this line", lines[number - 1]));
     }
 
-    // classify every line on its own
-    let required = lower_all(expect.required);
-    let optional = lower_all(expect.optional);
+    let numbered: Vec<(usize, &str)> = lines.iter().enumerate().map(|(index, line)| (index + 1, *line)).collect();
     let kinds: Vec<Kind> = lines.iter().map(|line| classify(line)).collect();
+    let walked = walk(deck, &numbered, &kinds, expect)?;
+    let mut output = walked.output;
 
+    // check the run reached its end
+    let Some(circuit) = walked.circuit else {
+        crate::fail!("{deck}: output has no \"Circuit:\" line, so it cannot be tied to its deck");
+    };
+    let Some(analysis_seconds) = walked.analysis_seconds else {
+        crate::fail!("{deck}: output ends before \"Total analysis time\", so the run did not finish");
+    };
+    output.analysis_seconds = analysis_seconds;
+    check_expected(deck, &output, expect)?;
+    Ok(Parsed { circuit: circuit.to_string(), output })
+}
+
+/// What one walk over a run's lines found
+pub(crate) struct Walked<'a> {
+    pub output: SpiceOutput,
+    pub circuit: Option<&'a str>,
+    pub analysis_seconds: Option<f64>,
+}
+
+/// Read numbered lines that were classified one by one. The numbers are those of the whole
+/// output, so that an error names the line where it can be found.
+pub(crate) fn walk<'a>(deck: &str, lines: &[(usize, &'a str)], kinds: &[Kind<'a>], expect: &Expect) -> Result<Walked<'a>> {
+    let optional = lower_all(expect.optional);
     let mut output = SpiceOutput { values: BTreeMap::new(), not_reached: BTreeSet::new(), analysis_seconds: 0.0 };
     let mut analysis_seconds: Option<f64> = None;
     let mut value_lines: BTreeMap<String, usize> = BTreeMap::new();
@@ -150,8 +173,7 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
     // walk the lines in order
     let mut index = 0;
     while index < lines.len() {
-        let number = index + 1;
-        let line = lines[index];
+        let (number, line) = lines[index];
         let unexpected = || unexpected_line(deck, number, line);
 
         // track the operating-point table
@@ -213,7 +235,7 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
                 let mut named = Vec::new();
                 while end < lines.len() && matches!(kinds[end], Kind::Failed(_) | Kind::Detail | Kind::Blank) {
                     if let Kind::Failed(name) = kinds[end] {
-                        named.push((end + 1, name.to_ascii_lowercase()));
+                        named.push((lines[end], name.to_ascii_lowercase()));
                     }
                     end += 1;
                 }
@@ -221,8 +243,7 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
                     let reason = "measurement error names no measurement";
                     return Err(line_error(deck, number, reason, line));
                 }
-                for (failed_number, name) in named {
-                    let failed_line = lines[failed_number - 1];
+                for ((failed_number, failed_line), name) in named {
                     if !optional.contains(&name) {
                         let reason = format!("measurement {name} failed");
                         return Err(line_error(deck, failed_number, &reason, failed_line));
@@ -246,17 +267,14 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
         }
         index += 1;
     }
+    Ok(Walked { output, circuit, analysis_seconds })
+}
 
-    // check the run reached its end
-    let Some(circuit) = circuit else {
-        crate::fail!("{deck}: output has no \"Circuit:\" line, so it cannot be tied to its deck");
-    };
-    let Some(analysis_seconds) = analysis_seconds else {
-        crate::fail!("{deck}: output ends before \"Total analysis time\", so the run did not finish");
-    };
-    output.analysis_seconds = analysis_seconds;
-
-    // check the expected measurements
+/// Check that every required measurement printed a value and every optional one a value or a
+/// failure.
+pub(crate) fn check_expected(deck: &str, output: &SpiceOutput, expect: &Expect) -> Result<()> {
+    let required = lower_all(expect.required);
+    let optional = lower_all(expect.optional);
     let missing: Vec<&str> = required.iter().filter(|name| !output.values.contains_key(*name)).map(String::as_str).collect();
     if !missing.is_empty() {
         crate::fail!("{deck}: required measurement missing from the output: {}", missing.join(", "));
@@ -269,8 +287,7 @@ pub fn parse_run(text: &str, expect: &Expect) -> Result<Parsed> {
     if !silent.is_empty() {
         crate::fail!("{deck}: optional measurement neither printed a value nor failed: {}", silent.join(", "));
     }
-
-    Ok(Parsed { circuit: circuit.to_string(), output })
+    Ok(())
 }
 
 // A delay must equal its own targ less trig, so that a value that lost digits is caught.
@@ -295,16 +312,16 @@ fn finite(token: &str) -> Option<f64> {
     token.parse::<f64>().ok().filter(|value| value.is_finite())
 }
 
-fn reports_failure(line: &str) -> bool {
+pub(crate) fn reports_failure(line: &str) -> bool {
     let lower = line.to_ascii_lowercase();
     FAILURE_WORDS.iter().any(|word| lower.contains(word))
 }
 
-fn line_error(deck: &str, number: usize, reason: &str, line: &str) -> Error {
+pub(crate) fn line_error(deck: &str, number: usize, reason: &str, line: &str) -> Error {
     Error(format!("{deck}, line {number}: {reason}: `{}`", shown(line)))
 }
 
-fn unexpected_line(deck: &str, number: usize, line: &str) -> Error {
+pub(crate) fn unexpected_line(deck: &str, number: usize, line: &str) -> Error {
     line_error(deck, number, "unexpected line in ngspice output", line)
 }
 
@@ -313,7 +330,7 @@ fn shown(line: &str) -> String {
     line.chars().map(|c| if c.is_control() { c.escape_default().to_string() } else { c.to_string() }).collect()
 }
 
-fn classify(line: &str) -> Kind<'_> {
+pub(crate) fn classify(line: &str) -> Kind<'_> {
     let trimmed = line.trim_end_matches(' ');
     if trimmed.is_empty() {
         return Kind::Blank;
