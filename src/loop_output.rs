@@ -433,6 +433,16 @@ mod tests {
     }
 
     #[test]
+    fn failure_without_abort() {
+        eprintln!("a singular matrix warning fails its point only");
+        let bad = "Warning: singular matrix:  check node q_e0_0";
+        let text = replace_line(&case("clean.out"), "occn-point 2", &format!("occn-point 2\n{bad}"));
+        let results = parse_case(&text, "clean", &[], 3).unwrap();
+        expect_error(&results[1], &["clean, point `occn-point 2`", &format!("line {}:", line_of(&text, bad)), "ngspice reports a failure"]);
+        assert!(results[0].is_ok() && results[2].is_ok());
+    }
+
+    #[test]
     fn unknown_line_fails_the_deck() {
         eprintln!("a line that no run prints, inside a point");
         let bad = "Simulation complete, 426 points";
