@@ -29,14 +29,7 @@ impl Deck {
     }
 }
 
-/// Line that ends the runs of a loop deck. ngspice runs the deck once more after its control
-/// section unless the section quits, so the marker shows that the last run was the last.
-pub const END_MARKER: &str = "occn-end";
-
-/// Prefix of the marker line that each run of a loop deck prints before its own output
-pub const POINT_MARKER: &str = "occn-point";
-
-/// One point of a loop deck: its marker and the control lines that set every varied value and
+/// One point of a loop deck: the marker line that it prints first, and the control lines that set every varied value and
 /// run the analysis
 #[derive(Debug, Clone, PartialEq)]
 pub struct LoopRun {
@@ -67,7 +60,9 @@ impl LoopDeck {
         for &r in runs {
             text.push_str(&run_text(&self.runs[r]));
         }
-        text.push_str(&format!("echo {END_MARKER}\nquit\n.endc\n"));
+        // End with a marker and quit, because ngspice otherwise evaluates the measurements once
+        // more after the section
+        text.push_str(&format!("echo {}\nquit\n.endc\n", crate::loop_output::END_MARKER));
         text.push_str(&self.tail);
         text
     }
@@ -91,7 +86,7 @@ impl LoopDeck {
 }
 
 fn run_text(run: &LoopRun) -> String {
-    let mut text = format!("echo {POINT_MARKER} {}\n", run.marker);
+    let mut text = format!("echo {}\n", run.marker);
     for line in &run.lines {
         text.push_str(line);
         text.push('\n');

@@ -10,7 +10,8 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::cache::{self, Cache, KeyInputs, Lookup};
-use crate::deck::Deck;
+use crate::deck::{Deck, LoopDeck};
+use crate::loop_output;
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::kit;
@@ -203,6 +204,118 @@ impl Runner {
         Ok(value)
     }
 
+    /// Run loop decks, at most `workers` at once, and read each run's output with `read`, which
+    /// gets the deck's index and the run's. Each run is cached on its own, under the deck's shared
+    /// text and the run's own lines, so that only the runs without a cached result go back to
+    /// ngspice, together in one deck.
+    pub fn run_loops_read<T, F>(&self, decks: &[LoopDeck], read: F) -> Vec<Vec<Result<T>>>
+    where
+        T: Send,
+        F: Fn(usize, usize, &SpiceOutput) -> Result<T> + Sync,
+    {
+        if let Err(e) = check_loop_titles(decks) {
+            return decks.iter().map(|d| d.runs.iter().map(|_| Err(e.clone())).collect()).collect();
+        }
+        self.pool.install(|| {
+            decks
+                .par_iter()
+                .enumerate()
+                .with_max_len(1)
+                .map(|(index, deck)| self.run_loop(deck, |run, output| read(index, run, output)))
+                .collect()
+        })
+    }
+
+    fn run_loop<T>(&self, deck: &LoopDeck, read: impl Fn(usize, &SpiceOutput) -> Result<T>) -> Vec<Result<T>> {
+        let plain = deck.deck(&[]);
+        let mut results: Vec<Option<Result<T>>> = deck.runs.iter().map(|_| None).collect();
+        let mut keys = Vec::new();
+        let mut missing = Vec::new();
+
+        // Take every run that the cache holds
+        for (run, loop_run) in deck.runs.iter().enumerate() {
+            let key = self.key(&Deck { text: deck.run_key_text(run), ..plain.clone() });
+            let key = match key {
+                Ok(key) => key,
+                Err(e) => {
+                    results[run] = Some(Err(e));
+                    keys.push(String::new());
+                    continue;
+                }
+            };
+            match self.cache.lookup(&key) {
+                Ok(Lookup::Hit(hit)) => {
+                    let entry = self.cache.entry(&key);
+                    let value = check_circuit(&plain, &hit.circuit)
+                        .and_then(|_| read(run, &hit.output))
+                        .map_err(|e| Error(format!("{e} ({}, cache entry {})", loop_run.marker, entry.display())));
+                    if value.is_ok() {
+                        self.hits.fetch_add(1, Ordering::Relaxed);
+                    }
+                    results[run] = Some(value);
+                }
+                Ok(Lookup::Refused(notice)) => {
+                    eprintln!("occornernoise: deck {}, {}: {notice}, simulating it again", deck.name, loop_run.marker);
+                    missing.push(run);
+                }
+                Ok(Lookup::Miss) => missing.push(run),
+                Err(e) => results[run] = Some(Err(e)),
+            }
+            keys.push(key);
+        }
+
+        // Simulate the others in one deck, and cache each run that reads cleanly
+        if !missing.is_empty() {
+            match self.simulate_loop(deck, &missing) {
+                Err(e) => {
+                    for &run in &missing {
+                        results[run] = Some(Err(e.clone()));
+                    }
+                }
+                Ok((outputs, folder)) => {
+                    for (&run, output) in missing.iter().zip(outputs) {
+                        let in_folder = |e: Error| Error(format!("{e} (run folder {})", folder.display()));
+                        let value = output.and_then(|output| {
+                            let value = read(run, &output)?;
+                            self.cache.put(&keys[run], &Parsed { circuit: title(&plain)?.to_string(), output })?;
+                            Ok(value)
+                        });
+                        results[run] = Some(value.map_err(in_folder));
+                    }
+                }
+            }
+        }
+        results.into_iter().map(|r| r.unwrap_or_else(|| Err(Error(format!("deck {}: a run was neither cached nor simulated", deck.name))))).collect()
+    }
+
+    /// Run the given runs of a loop deck in one ngspice process. Each run's output gets an equal
+    /// share of the process's CPU time as its analysis time, because ngspice prints none for a
+    /// run inside a control section.
+    fn simulate_loop(&self, deck: &LoopDeck, runs: &[usize]) -> Result<(Vec<Result<SpiceOutput>>, PathBuf)> {
+        let plain = deck.deck(runs);
+        let key = self.key(&plain)?;
+        let folder = self.claim_folder(&key)?;
+        let in_folder = |e: Error| Error(format!("{e} (run folder {})", folder.display()));
+        let (text, seconds) = self.run_ngspice(&plain, &folder, true)?;
+        if let Some(circuit) = spice_output::circuit_line(&text) {
+            check_circuit(&plain, circuit).map_err(in_folder)?;
+        }
+        let markers: Vec<String> = runs.iter().map(|&r| deck.runs[r].marker.clone()).collect();
+        let expect = Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
+        let outputs = loop_output::parse(&text, &expect, &markers).map_err(in_folder)?;
+        let share = seconds / runs.len() as f64;
+        let outputs = outputs
+            .into_iter()
+            .map(|output| {
+                output.map(|mut output| {
+                    output.analysis_seconds = share;
+                    output
+                })
+            })
+            .collect();
+        Ok((outputs, folder))
+    }
+
     /// A fresh run folder: the key itself, or the key with a count when the same deck runs again
     /// in this process.
     fn claim_folder(&self, key: &str) -> Result<PathBuf> {
@@ -220,8 +333,10 @@ impl Runner {
         Ok(folder)
     }
 
-    fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Parsed> {
-        // Lay out the run folder
+    /// Lay out the run folder, run ngspice on its deck, and return its output and the CPU time of
+    /// the process. A loop deck writes its output through `-o`, which keeps stderr's failure lines
+    /// in order with the markers on stdout, which a shared file would buffer apart.
+    fn run_ngspice(&self, deck: &Deck, folder: &Path, log_option: bool) -> Result<(String, f64)> {
         let write = |name: &str, bytes: &[u8]| {
             let path = folder.join(name);
             at(&path, fs::write(&path, bytes))
@@ -234,26 +349,36 @@ impl Runner {
 
         // Run ngspice with stdout and stderr in one file
         let log_path = folder.join("output.txt");
-        let log = at(&log_path, fs::File::create(&log_path))?;
-        let log_copy = at(&log_path, log.try_clone())?;
+        let console_path = if log_option { folder.join("console.txt") } else { log_path.clone() };
+        let console = at(&console_path, fs::File::create(&console_path))?;
+        let console_copy = at(&console_path, console.try_clone())?;
         let mut command = Command::new(&self.ngspice);
+        command.arg("-b");
+        if log_option {
+            command.arg("-o").arg("output.txt");
+        }
         command
-            .arg("-b")
             .arg("deck.sp")
             .current_dir(folder)
             .env("PDK_ROOT", &self.pdk_root)
             .env("PDK", "ihp-sg13g2")
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
-            .stdout(log_copy)
-            .stderr(log);
+            .stdout(console_copy)
+            .stderr(console);
         die_with_parent(&mut command);
-        let status = command.status().map_err(|e| Error(format!("deck {}: cannot start {}: {e}", deck.name, self.ngspice.display())))?;
+        let child = command.spawn().map_err(|e| Error(format!("deck {}: cannot start {}: {e}", deck.name, self.ngspice.display())))?;
+        let (status, seconds) = wait_with_cpu(child).map_err(|e| Error(format!("deck {}: waiting for ngspice: {e}", deck.name)))?;
         self.ran.fetch_add(1, Ordering::Relaxed);
         let text = fs::read_to_string(&log_path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, log_path.display())))?;
         if !status.success() {
             fail!("deck {} ({}): ngspice ended with {status}; {}", deck.name, folder.display(), failure_lines(&text));
         }
+        Ok((text, seconds))
+    }
+
+    fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Parsed> {
+        let (text, _) = self.run_ngspice(deck, folder, false)?;
 
         // Check the Circuit: line before the measurements, so that another deck's output is named as such
         if let Some(circuit) = spice_output::circuit_line(&text) {
@@ -262,6 +387,50 @@ impl Runner {
         let expect = Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
         spice_output::parse_run(&text, &expect).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))
     }
+}
+
+/// Wait for a child and return its exit status with its user and system CPU time, s
+fn wait_with_cpu(child: std::process::Child) -> std::io::Result<(std::process::ExitStatus, f64)> {
+    use std::os::unix::process::ExitStatusExt;
+
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data that wait4 fills in, and the child is reaped here only, as its
+    // handle is dropped without a wait.
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        let reaped = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if reaped == pid {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+    drop(child);
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    Ok((std::process::ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
+}
+
+/// Refuse a batch of loop decks in which two decks of different shared text share a title. Decks
+/// of one text differ only in their runs, whose markers tie every result to its point.
+fn check_loop_titles(decks: &[LoopDeck]) -> Result<()> {
+    let mut seen: BTreeMap<String, &LoopDeck> = BTreeMap::new();
+    for deck in decks {
+        let plain = deck.deck(&[]);
+        let lower = title(&plain)?.to_ascii_lowercase();
+        match seen.get(&lower) {
+            Some(first) if first.head != deck.head || first.tail != deck.tail => {
+                fail!("decks {} and {} share the title `{}` but differ in their text", first.name, deck.name, title(&plain)?)
+            }
+            Some(_) => {}
+            None => {
+                seen.insert(lower, deck);
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Have the kernel kill the child when the thread that started it ends, so that no ngspice
@@ -682,5 +851,114 @@ mod tests {
         fs::remove_dir_all(&r.cache.dir).unwrap();
         fs::write(&r.cache.dir, "x").unwrap();
         expect_error(&r.run(&deck()), &[&r.cache.dir.display().to_string()]);
+    }
+
+    // Serves a loop deck through -o: each run's marker and a measurement, or an abort where a
+    // file fail-<point> lies in the test folder. Every call appends its markers to `calls`.
+    fn fake_loop_ngspice(dir: &Path, extra: &str) -> PathBuf {
+        let body = format!(
+            "{extra}\nout=$3\nmarkers=$(sed -n 's/^echo //p' deck.sp | tr '\\n' ' ')\necho \"$markers\" >> {calls}\n\
+             {{\n  echo \"Circuit: $title\"\n  for word in $markers; do\n    case $word in\n      occn-point) ;;\n      \
+             occn-end) echo occn-end ;;\n      *) echo \"occn-point $word\"\n         \
+             if [ -f {dir}/fail-$word ]; then echo 'doAnalyses: TRAN:  Timestep too small'; echo 'tran simulation(s) aborted';\n         \
+             else echo '  Measurements for Transient Analysis'; echo 'd                   =  1.000000e-10'; fi ;;\n    \
+             esac\n  done\n}} > \"$out\"",
+            calls = dir.join("calls").display(),
+            dir = dir.display()
+        );
+        fake_ngspice(dir, &body)
+    }
+
+    fn loop_deck(title: &str, points: &[&str]) -> LoopDeck {
+        LoopDeck {
+            name: "loop".into(),
+            head: format!("{title}\n"),
+            tail: ".end\n".into(),
+            runs: points
+                .iter()
+                .map(|p| crate::deck::LoopRun { marker: format!("occn-point {p}"), lines: vec![format!("* run {p}")] })
+                .collect(),
+            files: vec![],
+            required: vec!["d".into()],
+            optional: vec![],
+        }
+    }
+
+    fn calls(dir: &Path) -> Vec<String> {
+        fs::read_to_string(dir.join("calls")).unwrap_or_default().lines().map(|l| l.trim().to_string()).collect()
+    }
+
+    #[test]
+    fn loop_rerun_simulates_only_the_failed_point() {
+        eprintln!("pool: a loop deck with an aborted middle point fails that point alone, and a rerun simulates only it");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_loop_ngspice(dir.path(), "");
+        let r = runner(dir.path(), &ngspice);
+        let decks = [loop_deck("* loop", &["a", "b", "c"])];
+        let read = |_: usize, _: usize, output: &SpiceOutput| Ok(output.values["d"]);
+
+        // First run: b aborts, a and c are read and cached
+        fs::write(dir.path().join("fail-b"), "").unwrap();
+        let first = r.run_loops_read(&decks, read);
+        assert_eq!(first[0][0], Ok(1e-10));
+        expect_error(&first[0][1], &["occn-point b", "aborted", "run folder"]);
+        assert_eq!(first[0][2], Ok(1e-10));
+        assert_eq!(calls(dir.path()), ["occn-point a occn-point b occn-point c occn-end"]);
+
+        // Second run: only b goes to ngspice
+        fs::remove_file(dir.path().join("fail-b")).unwrap();
+        let second = r.run_loops_read(&decks, read);
+        assert!(second[0].iter().all(|v| v == &Ok(1e-10)), "{second:?}");
+        assert_eq!(calls(dir.path())[1], "occn-point b occn-end");
+
+        // Third run: everything from the cache
+        let third = r.run_loops_read(&decks, read);
+        assert!(third[0].iter().all(|v| v == &Ok(1e-10)), "{third:?}");
+        assert_eq!(calls(dir.path()).len(), 2);
+        assert_eq!(r.ran.load(Ordering::Relaxed), 2);
+        assert_eq!(r.hits.load(Ordering::Relaxed), 5);
+    }
+
+    #[test]
+    fn loop_runs_share_the_process_cpu() {
+        eprintln!("pool: each run of a loop deck gets an equal, positive share of the process's CPU time");
+        let dir = tempfile::tempdir().unwrap();
+        let busy = "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done";
+        let ngspice = fake_loop_ngspice(dir.path(), busy);
+        let r = runner(dir.path(), &ngspice);
+        let started = std::time::Instant::now();
+        let seconds = r.run_loops_read(&[loop_deck("* loop", &["a", "b"])], |_, _, output| Ok(output.analysis_seconds));
+        let wall = started.elapsed().as_secs_f64();
+        let (a, b) = (seconds[0][0].clone().unwrap(), seconds[0][1].clone().unwrap());
+        eprintln!("  shares {a} s and {b} s of a run of {wall:.3} s wall time");
+        assert_eq!(a, b);
+        assert!(a > 0.01 && 2.0 * a <= wall * 1.05 + 0.02, "share {a} s against {wall} s of wall time");
+    }
+
+    #[test]
+    fn loop_decks_with_one_title_must_share_their_text() {
+        eprintln!("pool: two loop decks of one title and different shared text are refused, runs alone may differ");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_loop_ngspice(dir.path(), "");
+        let r = runner(dir.path(), &ngspice);
+        let read = |_: usize, _: usize, output: &SpiceOutput| Ok(output.values["d"]);
+        let mut other = loop_deck("* loop", &["c"]);
+        other.tail = "* other\n.end\n".into();
+        let refused = r.run_loops_read(&[loop_deck("* loop", &["a", "b"]), other], read);
+        expect_error(&refused[1][0], &["share the title", "differ in their text"]);
+        let accepted = r.run_loops_read(&[loop_deck("* loop", &["a", "b"]), loop_deck("* loop", &["c"])], read);
+        assert!(accepted.iter().flatten().all(|v| v == &Ok(1e-10)), "{accepted:?}");
+    }
+
+    #[test]
+    fn loop_output_of_another_deck_is_named() {
+        eprintln!("pool: a loop output whose Circuit line names another deck fails every run and says so");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_loop_ngspice(dir.path(), "title='* other'");
+        let r = runner(dir.path(), &ngspice);
+        let results = r.run_loops_read(&[loop_deck("* loop", &["a", "b"])], |_, _, output| Ok(output.values["d"]));
+        for result in &results[0] {
+            expect_error(result, &["of circuit `* other`", "not of this deck"]);
+        }
     }
 }

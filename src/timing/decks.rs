@@ -91,8 +91,7 @@ pub fn edge_deck(
     name: String,
 ) -> Result<(Deck, PointPlan)> {
     let mut parts = edge_parts(description, subckt, corner, header, edges, load, measure)?;
-    let varied = &parts.varied;
-    let analysis = format!(".tran {} {} 0 {}", deck::num(FIRST_STEP_NS * 1e-9), deck::num(varied.stop), deck::num(MAX_STEP_NS * 1e-9));
+    let analysis = point_analysis(&parts.varied);
     parts.values.insert("title", title);
     parts.values.insert("analysis", analysis);
     let text = deck::render(deck::TIMING_TEMPLATE, &parts.values)?;
@@ -101,6 +100,10 @@ pub fn edge_deck(
         Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required: parts.required, optional: parts.optional },
         parts.plan,
     ))
+}
+
+fn point_analysis(varied: &PointValues) -> String {
+    format!(".tran {} {} 0 {}", deck::num(FIRST_STEP_NS * 1e-9), deck::num(varied.stop), deck::num(MAX_STEP_NS * 1e-9))
 }
 
 /// Values of a timing deck that change with its slew and load
@@ -397,9 +400,9 @@ pub const POINTS_PER_LOOP: usize = 8;
 /// them, so they only keep the shared text the same however the points are grouped.
 const PLACEHOLDER_POINT: (f64, f64) = (0.1, 0.01);
 
-/// Marker of the run of one point, unique in its deck
+/// Marker line of the run of one point, unique in its deck
 pub fn point_marker(slew: f64, load: f64) -> String {
-    format!("s{slew}_c{load}")
+    format!("occn-point s{slew}_c{load}")
 }
 
 /// Loop decks for a round of points: for each edge group of `point_decks`, the points in turn,
@@ -429,7 +432,6 @@ pub fn loop_decks(
         shared.values.insert("title", format!("{} timing at {}: {pin} {direction}, points in turn", description.name, corner.name));
         shared.values.insert("analysis", LOOP_CUT.to_string());
         let text = deck::render(deck::TIMING_TEMPLATE, &shared.values)?;
-        deck::check_windows(&text)?;
         let (head, tail) = text.split_once(&format!("{LOOP_CUT}\n")).ok_or_else(|| Error("timing template has no analysis line".into()))?;
 
         // One run for each point, which must vary exactly the placeholder's values
@@ -441,6 +443,12 @@ pub fn loop_decks(
             if names(&parts.varied) != names(&shared.varied) || parts.required != shared.required || parts.optional != shared.optional {
                 fail!("{} at {}: the {pin} {direction} deck at slew {slew} ns and load {load} pF differs from its group in more than its values", description.name, corner.name);
             }
+
+            // Check the measurement windows against the point's own transient
+            let mut values = parts.values.clone();
+            values.insert("title", String::new());
+            values.insert("analysis", point_analysis(&parts.varied));
+            deck::check_windows(&deck::render(deck::TIMING_TEMPLATE, &values)?)?;
             runs.push(LoopRun { marker: point_marker(slew, load), lines: parts.varied.run_lines() });
         }
 

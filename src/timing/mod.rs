@@ -8,7 +8,7 @@ use nom::{IResult, Parser};
 
 use crate::cell::Description;
 use crate::corner::Corner;
-use crate::deck::Deck;
+use crate::deck::{Deck, LoopDeck};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::{LibertyHeader, Subckt};
@@ -200,21 +200,32 @@ impl Characteriser<'_> {
         Ok(results)
     }
 
+    /// Simulate a round of points in loop decks, and merge each point's edge groups
     fn simulate(&self, points: &[(f64, f64)]) -> Result<Vec<PointResult>> {
-        let mut decks = Vec::new();
-        let mut plans = Vec::new();
-        let mut owner = Vec::new();
-        for (p, &(slew, load)) in points.iter().enumerate() {
-            for (deck, plan) in point_decks(self.description, self.subckt, self.corner, self.header, slew, load)? {
-                decks.push(deck);
-                plans.push(plan);
-                owner.push(p);
+        let built = loop_decks(self.description, self.subckt, self.corner, self.header, points)?;
+        let decks: Vec<LoopDeck> = built.iter().map(|(deck, _, _)| deck.clone()).collect();
+        let outputs = self.runner.run_loops_read(&decks, |d, run, output| {
+            let (deck, _, plan) = &built[d];
+            let name = format!("{}, {}", deck.name, deck.runs[run].marker);
+            let mut result = read_point(plan, output, &name)?;
+            result.analysis_seconds = output.analysis_seconds;
+            result.decks = 1;
+            Ok(result)
+        });
+        let mut results: Vec<PointResult> = points.iter().map(|_| PointResult::default()).collect();
+        let mut errors = Vec::new();
+        let mut runs = 0;
+        for ((deck, owners, _), outputs) in built.iter().zip(outputs) {
+            for ((run, point), output) in owners.iter().enumerate().zip(outputs) {
+                runs += 1;
+                match output {
+                    Ok(part) => merge(&mut results[*point], part, &format!("{}, {}", deck.name, deck.runs[run].marker))?,
+                    Err(e) => errors.push(e.0),
+                }
             }
         }
-        let parts = self.run_decks(&decks, &plans, "timing")?;
-        let mut results: Vec<PointResult> = points.iter().map(|_| PointResult::default()).collect();
-        for ((part, p), deck) in parts.into_iter().zip(owner).zip(&decks) {
-            merge(&mut results[p], part, &deck.name)?;
+        if !errors.is_empty() {
+            fail!("{} of {runs} timing runs failed:\n{}", errors.len(), errors.join("\n"));
         }
         Ok(results)
     }
