@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs.
+The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs. Cases V1 to V5 come from a review of the loop decks, which ran about twenty small decks of sg13g2_dfrbp_1 at nominal.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ The design review of the architecture found the cases below. Each row gives the 
      - High
      - Every timing group that holds a pin's immunity holds the envelope over all held states of the pin, not only those that its ``when`` covers. A group of the pin that is left out for a timing miss takes the pin's Liberty immunity out of every group, and the pin is listed as ``<pin> noise_immunity``.
      - ``liberty::tests::envelope_is_written_whatever_the_order_of_the_states`` (the two RESET_B tables in both orders) and ``a_left_out_clear_group_takes_out_the_pin_noise_tables`` (either clear group left out), and ``a_left_out_clock_arc_takes_out_clock_noise_tables`` for CLK.
+   * - V1
+     - After its control section, ``ngspice -b`` evaluates the deck once more. A deck of 8 loads printed 9 result blocks, a deck that kept its ``.tran`` line ran another transient at the last point's values, and over an aborted last run the extra block printed zero for every delay and transition.
+     - High
+     - A loop deck has no ``.tran`` line, and its control section ends with ``echo occn-end`` and ``quit``. The parser requires every point marker in order, exactly one result block between two markers, and the end marker, and it never reads what follows the end marker. With ``quit``, no extra block was seen in any recorded case.
+     - ``loop_output::tests::aborted_last_point_and_the_repeated_block`` and ``kept_tran_line_repeats_the_last_point`` on outputs recorded without ``quit`` (``tests/cases/loop_output``), ``two_runs_between_markers``, ``marker_missing``, ``marker_out_of_order`` and ``marker_twice``, and ``cli::loop_deck_needs_one_load_for_each_slew``, which checks that a printed loop deck has no ``.tran`` line and ends with the marker and ``quit``.
+   * - V2
+     - A run that aborted with "Timestep too small" left the exit code at 0, and its failure lines went to stderr, which a shared output file buffers apart from stdout's markers.
+     - Medium
+     - A loop deck writes its output through ngspice's ``-o`` option, which keeps stderr's lines in order with the markers. The output is split on carriage returns as well as newlines, and an abort or failure line between two markers fails that point alone, naming it.
+     - ``loop_output::tests::aborted_middle_point`` (the recorded output of a deck whose middle run aborts, read as written by ``-o`` and as merged by the shell), ``failure_joined_to_a_progress_line`` (the joined line written into a recorded output, as no run produced one) and ``failure_without_abort``, and ``pool::tests::loop_rerun_simulates_only_the_failed_point``, which fails the aborted point alone through the runner.
+   * - V3
+     - One failing point kept every point of its deck out of the cache, so every rerun repeated the whole deck.
+     - Medium
+     - Each run's result is cached under the hash of the deck's shared text and the run's own lines, and only the runs without a result go back to ngspice, together in one deck. The shared text holds a placeholder point, so that it is the same however a round groups its points.
+     - ``pool::tests::loop_rerun_simulates_only_the_failed_point``: a deck of three runs whose middle run aborts, rerun so that only that run is simulated, and run a third time from the cache alone.
+   * - V4
+     - A run without its own ``option chgtol`` kept its neighbour's value, which moved a transition by 0.48 ps with the order of the runs. A DC ``alter`` on a PWL source was ignored in transient.
+     - Medium
+     - Every run sets its charge tolerance, every load and every ramp in full, and the ramps are changed only as PWL vectors.
+     - ``loop_decks::shuffled_runs_give_identical_blocks_and_match_separate_decks``: three points of both edge groups, run in order and reversed on separate runners, give identical measurements, and the table values that the tool reads from them equal those of the decks of one point.
+   * - V5
+     - ``.ic`` cannot be changed by ``alter``, and a source that inverted the state was seen only on one storage node at the level check, with a negative delay.
+     - Medium
+     - The test inverts the held state with a parameterised ``.ic``, ``alterparam`` and ``reset``. The level check covers every output and storage-loop node of every instance, and a delay or transition that is not positive is an error.
+     - ``loop_decks::inverted_state_in_the_middle_of_a_loop_is_named``: edge 0's state inverted at the second of three points fails that point as a wrong state, and the other two are read. ``loop_output::tests::inverted_held_state_in_the_middle`` reads the recorded output of such a deck.

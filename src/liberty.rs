@@ -450,7 +450,7 @@ pub(crate) mod tests {
             misses,
             capacitance,
             points_simulated: 4,
-            decks: 8,
+            runs: 8,
             analysis_seconds: 0.0,
             capacitance_decks: 6,
             capacitance_seconds: 3.0,

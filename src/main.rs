@@ -72,10 +72,15 @@ enum Command {
     },
     /// Print the timing decks of one cell at one corner, slew (ns) and load (pF)
     Deck {
-        #[arg(long)]
-        slew: f64,
-        #[arg(long)]
-        load: f64,
+        /// Slew of each point, ns (repeat it for each point of a loop deck)
+        #[arg(long = "slew", required = true)]
+        slews: Vec<f64>,
+        /// Load of each point, pF, in the order of the slews
+        #[arg(long = "load", required = true)]
+        loads: Vec<f64>,
+        /// Print the loop decks that run the points in turn, as the tool's rounds do
+        #[arg(long = "loop")]
+        in_turn: bool,
     },
     /// Draw the timing-error histograms from signoff's report.json and fill in their report section
     TimingErrors {
@@ -195,14 +200,28 @@ fn print_first_stage(options: &Options) -> Result<()> {
     Ok(())
 }
 
-fn print_deck(options: &Options, slew: f64, load: f64) -> Result<()> {
+fn print_deck(options: &Options, slews: &[f64], loads: &[f64], in_turn: bool) -> Result<()> {
+    if slews.len() != loads.len() {
+        fail!("{} --slew values and {} --load values are given, where each point needs one of each", slews.len(), loads.len());
+    }
+    if slews.len() > 1 && !in_turn {
+        fail!("{} points are given, and only a loop deck (--loop) holds more than one", slews.len());
+    }
+    let points: Vec<(f64, f64)> = slews.iter().copied().zip(loads.iter().copied()).collect();
     let kit = Kit::open(&options.pdk_root, &options.kit)?;
     let selected = stages::selected_corners(&kit, options)?;
     for d in stages::descriptions(options)? {
         let (subckt, _, _) = kit.cell(&d.name)?;
         for corner in &selected {
-            for (deck, _) in timing::point_decks(&d, &subckt, corner, &kit.header, slew, load)? {
-                print!("{}", deck.text);
+            if in_turn {
+                for (deck, _, _) in timing::loop_decks(&d, &subckt, corner, &kit.header, &points)? {
+                    let runs: Vec<usize> = (0..deck.runs.len()).collect();
+                    print!("{}", deck.text(&runs));
+                }
+            } else {
+                for (deck, _) in timing::point_decks(&d, &subckt, corner, &kit.header, points[0].0, points[0].1)? {
+                    print!("{}", deck.text);
+                }
             }
         }
     }
@@ -242,7 +261,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::FirstStage => print_first_stage(&options),
         Command::Verify { what: VerifyWhat::Thresholds } => stages::verify_written_thresholds(&options),
         Command::Verify { what: VerifyWhat::Immunity } => stages::verify_written_immunity(&options),
-        Command::Deck { slew, load } => print_deck(&options, *slew, *load),
+        Command::Deck { slews, loads, in_turn } => print_deck(&options, slews, loads, *in_turn),
         Command::ThresholdDeck { pin, state, held, levels } => print_threshold_deck(&options, pin, state, *held, levels),
         Command::TimingErrors { report } => occornernoise::timing_errors::write(report, &options.build),
     }

@@ -144,7 +144,7 @@ pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
     let _ = writeln!(out, "# OcCornerNoise report\n");
     let _ = writeln!(
         out,
-        "Run: {}. Simulator: {}. Decks run: {}, taken from the cache: {}.\n",
+        "Run: {}. Simulator: {}. ngspice processes run: {}, results taken from the cache: {} (each run of a loop deck is a result of its own).\n",
         provenance.run, provenance.ngspice, provenance.decks_run, provenance.cache_hits
     );
 
@@ -178,7 +178,12 @@ pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
     let _ = writeln!(out, "## Timing\n");
     let _ = writeln!(
         out,
-        "| Cell | Corner | Slews x loads | Points | Decks | Centres checked | Rounds | Tables missing interpolation | ngspice analysis (s) | Wall time (s) |"
+        "Each point runs once for each edge group, in loop decks of up to {} runs. ngspice prints no analysis time for a run inside a control section, so each run is given an equal share of its process's CPU time.\n",
+        crate::timing::POINTS_PER_LOOP
+    );
+    let _ = writeln!(
+        out,
+        "| Cell | Corner | Slews x loads | Points | Runs | Centres checked | Rounds | Tables missing interpolation | ngspice CPU (s) | Wall time (s) |"
     );
     let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
     for t in timing {
@@ -190,7 +195,7 @@ pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
             t.tables.slews.len(),
             t.tables.loads.len(),
             t.tables.points_simulated,
-            t.tables.decks,
+            t.tables.runs,
             t.tables.centres_checked,
             t.tables.rounds,
             t.tables.misses.len(),
@@ -736,7 +741,7 @@ mod tests {
             misses: Default::default(),
             capacitance: Default::default(),
             points_simulated: 4,
-            decks: 8,
+            runs: 8,
             analysis_seconds: 12.0,
             capacitance_decks: 6,
             capacitance_seconds: 3.0,

@@ -303,3 +303,22 @@ fn refused_run_keeps_the_earlier_outputs() {
     keeps_them(&refused(run("/nonexistent", "1"), "/nonexistent: no such file"));
     assert!(!dir.path().join("pdk_root_seen").exists(), "a refused run reached ngspice");
 }
+
+#[test]
+fn loop_deck_needs_one_load_for_each_slew() {
+    let points = ["deck", "--corner", "nominal", "--slew", "0.3294", "--load", "0.039", "--slew", "0.0186"];
+    eprintln!("cli: deck with two slews and one load");
+    refused(occornernoise(&[&points[..], &["--loop"]].concat()), "2 --slew values and 1 --load values");
+    eprintln!("cli: deck with two points and no --loop");
+    refused(occornernoise(&[&points[..], &["--load", "0.001"]].concat()), "only a loop deck (--loop) holds more than one");
+
+    eprintln!("cli: deck --loop prints one loop deck for each edge group, with a run for each point in order");
+    let printed = accepted(occornernoise(&[&points[..], &["--load", "0.001", "--loop"]].concat()));
+    let text = printed.stdout;
+    assert_eq!(text.matches(".control").count(), 2, "{text}");
+    assert_eq!(text.matches("\necho occn-end\nquit\n.endc\n").count(), 2, "{text}");
+    assert!(!text.contains(".tran "), "a loop deck keeps a .tran line:\n{text}");
+    let first = text.find("echo occn-point s0.3294_c0.039").expect("first point");
+    let second = text.find("echo occn-point s0.0186_c0.001").expect("second point");
+    assert!(first < second, "{text}");
+}

@@ -143,8 +143,8 @@ impl TableKey {
 pub struct PointResult {
     pub values: BTreeMap<TableKey, f64>,
     pub charge_capacitance: BTreeMap<(String, String), f64>,
-    /// Decks behind the results, and ngspice's analysis time for them, s
-    pub decks: usize,
+    /// Runs behind the results (a deck of one point, or one run of a loop deck), and their ngspice time, s
+    pub runs: usize,
     pub analysis_seconds: f64,
 }
 
@@ -158,8 +158,9 @@ pub struct Tables {
     pub misses: BTreeMap<TableKey, (f64, f64)>,
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub points_simulated: usize,
-    /// Timing decks behind the tables, and their ngspice analysis time, s
-    pub decks: usize,
+    /// Runs behind the tables, one for each point and edge group, and their share of ngspice's
+    /// CPU time, s
+    pub runs: usize,
     pub analysis_seconds: f64,
     /// Capacitance decks and their ngspice analysis time, s
     pub capacitance_decks: usize,
@@ -183,7 +184,7 @@ impl Characteriser<'_> {
         let outputs = self.runner.run_all_read(decks, |index, _, output| {
             let mut result = read_point(&plans[index], output, &decks[index].name)?;
             result.analysis_seconds = output.analysis_seconds;
-            result.decks = 1;
+            result.runs = 1;
             Ok(result)
         });
         let mut results = Vec::new();
@@ -209,7 +210,7 @@ impl Characteriser<'_> {
             let name = format!("{}, {}", deck.name, deck.runs[run].marker);
             let mut result = read_point(plan, output, &name)?;
             result.analysis_seconds = output.analysis_seconds;
-            result.decks = 1;
+            result.runs = 1;
             Ok(result)
         });
         let mut results: Vec<PointResult> = points.iter().map(|_| PointResult::default()).collect();
@@ -256,7 +257,7 @@ impl Characteriser<'_> {
                 _ => fail!("{}: no charge measured for {pin} on both edges", self.description.name),
             }
         }
-        Ok((capacitance, results.iter().map(|r| r.analysis_seconds).sum(), results.iter().map(|r| r.decks).sum()))
+        Ok((capacitance, results.iter().map(|r| r.analysis_seconds).sum(), results.iter().map(|r| r.runs).sum()))
     }
 
     /// Measure pin capacitance, simulate the index, then refine it where bilinear interpolation
@@ -280,7 +281,7 @@ impl Characteriser<'_> {
             misses: worst,
             capacitance,
             points_simulated: grid.known.len(),
-            decks: grid.known.values().map(|r| r.decks).sum(),
+            runs: grid.known.values().map(|r| r.runs).sum(),
             analysis_seconds: grid.known.values().map(|r| r.analysis_seconds).sum(),
             capacitance_decks,
             capacitance_seconds,

@@ -180,7 +180,7 @@ pub fn merge(into: &mut PointResult, part: PointResult, deck: &str) -> Result<()
         }
     }
     into.analysis_seconds += part.analysis_seconds;
-    into.decks += part.decks;
+    into.runs += part.runs;
     Ok(())
 }
 
