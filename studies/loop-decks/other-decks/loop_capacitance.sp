@@ -17,6 +17,7 @@
 .option reltol=1e-3 trtol=0.2 chgtol=1.000000e-16
 * the charge integral ends at the end of the ramp
 .param vdd=1.2
+* held state of the running point, changed with alterparam and reset
 .param held_0=1.200000e+00 held_1=1.200000e+00 held_2=0 held_3=0 held_4=1.200000e+00
 + held_5=1.200000e+00 held_6=0 held_7=0
 

@@ -8,9 +8,10 @@
 * Breakpoints closer than 10 fs are merged, as in the timing decks
 .option minbreak=1e-14
 * The glitch corners are breakpoints, and the local truncation error sets the step between them.
-* The cap scales with the narrowest glitch of the deck.
+* The cap scales with the width of each point's glitch.
 .option reltol=1e-3 trtol=1
 .param vdd=1.2
+* held state of the running point, changed with alterparam and reset
 .param held_0=0 held_1=0 held_2=1.200000e+00 held_3=1.200000e+00
 
 vdd vdd 0 1.2
@@ -23,7 +24,7 @@ vd_0 d_0 0 0
 vreset_b_0 reset_b_0 0 pwl(0 1.200000e+00 2.000000e-10 1.200000e+00 2.300000e-10 1.921875e-01
 + 3.200000e-10 1.921875e-01 3.500000e-10 1.200000e+00)
 
-* cell instances, one for each glitch, the observed output unloaded
+* one cell instance that takes every glitch in turn, the observed output unloaded
 x0 q_0 q_n_0 clk_0 d_0 reset_b_0 vdd vss sg13g2_dfrbp_1
 
 * held states: every storage node is held while the operating point is found and released at

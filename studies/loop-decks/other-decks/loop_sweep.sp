@@ -6,6 +6,7 @@
 * Iteration limits, as in the timing decks
 .option itl1=100 itl2=50 itl4=10
 .param vdd=1.2
+* held state of the running point, changed with alterparam and reset
 .param held_0=1.200000e+00 held_1=1.200000e+00 held_2=0 held_3=0 held_4=1.200000e+00
 + held_5=1.200000e+00 held_6=0 held_7=0
 

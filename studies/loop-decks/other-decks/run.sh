@@ -8,14 +8,15 @@ kit=$PDK_ROOT/ihp-sg13g2
 work=${WORK:-$(mktemp -d)}
 repeats=${REPEATS:-2}
 
-# group, loop deck, flow decks in the loop's order
+# list each group's loop deck and its flow decks in the loop's order
 groups="immunity8_rounds loop_immunity8_rounds.sp immunity8_1 immunity8_2 immunity8_3
 immunity1_rounds loop_immunity1_rounds.sp immunity1_1 immunity1_2 immunity1_3
 immunity8_split loop_immunity8_split.sp immunity8_2
 ramp loop_ramp.sp ramp_1 ramp_2 ramp_3
 sweep loop_sweep.sp sweep_1 sweep_2 sweep_3 sweep_4
 capacitance loop_capacitance.sp capacitance_1 capacitance_2 capacitance_3 capacitance_4 capacitance_5 capacitance_6
-ramp_two loop_ramp_two.sp ramp_two_1 ramp_two_2 ramp_two_3"
+ramp_two loop_ramp_two.sp ramp_two_1 ramp_two_2 ramp_two_3
+immunity8_single loop_immunity8_split.sp single/immunity8_2_glitch0 single/immunity8_2_glitch1 single/immunity8_2_glitch2 single/immunity8_2_glitch3 single/immunity8_2_glitch4 single/immunity8_2_glitch5 single/immunity8_2_glitch6 single/immunity8_2_glitch7"
 if [ $# -gt 0 ]; then
   groups=$(echo "$groups" | grep -E "^($(echo "$@" | tr ' ' '|')) ")
 fi
@@ -30,7 +31,7 @@ if [ ! -s "$work/cell.sp" ]; then
   exit 1
 fi
 
-# The ramps again with only their before and after levels, to separate the cost of the samples.
+# derive the ramps with only their before and after levels, to separate the cost of the samples
 mkdir -p "$work/derived"
 for number in 1 2 3; do
   grep -v '^\.meas tran s' "$here/original/ramp_$number.sp" > "$work/derived/ramp_two_$number.sp"
@@ -48,8 +49,10 @@ simulate() {
   mkdir -p "$run"
   cp "$deck" "$run/deck.sp"
   cp "$kit/libs.tech/ngspice/.spiceinit" "$work/cell.sp" "$run/"
-  (cd "$run" && /usr/bin/time -f '%U+%S' -o cpu.txt stdbuf -oL -eL ngspice -b deck.sp > output.txt 2>&1)
-  awk -F+ '{ printf "%.2f", $1 + $2 }' "$run/cpu.txt"
+  if ! (cd "$run" && /usr/bin/time -f '%U+%S' -o cpu.txt stdbuf -oL -eL ngspice -b deck.sp > output.txt 2>&1); then
+    echo "other-decks: ngspice failed on $deck, see $run/output.txt" >&2
+  fi
+  tail -n 1 "$run/cpu.txt" | awk -F+ '{ printf "%.2f", $1 + $2 }'
 }
 
 # print "point name value" for every measured value, the point taken from the loop markers
@@ -76,22 +79,25 @@ done
 # compare every value of the loop with its flow deck, and the flow decks with their recorded outputs
 echo "other-decks: largest difference of each group"
 while read -r group loop decks; do
-  count=$(echo $decks | wc -w)
   point=0
   : > "$work/$group.flow"
   : > "$work/$group.recorded"
   for deck in $decks; do
     point=$((point + 1))
-    [ "$count" -eq 1 ] && key=1 || key=$point
-    values "$work/run1/$deck/output.txt" "$key" >> "$work/$group.flow"
+    values "$work/run1/$deck/output.txt" "$point" >> "$work/$group.flow"
     if [ -f "$here/original/$deck.out" ]; then
-      values "$here/original/$deck.out" "$key" >> "$work/$group.recorded"
+      values "$here/original/$deck.out" "$point" >> "$work/$group.recorded"
     fi
   done
-  if [ "$count" -eq 1 ]; then
-    values "$work/run1/$group/output.txt" | awk '{ print 1, $2, $3 }' > "$work/$group.loop"
-  else
-    values "$work/run1/$group/output.txt" > "$work/$group.loop"
+  values "$work/run1/$group/output.txt" > "$work/$group.loop"
+
+  # Values named once in the group are matched by name alone, because a split loop runs its points
+  # in the order of their held states.
+  if [ -z "$(awk '{ print $2 }' "$work/$group.flow" | sort | uniq -d)" ]; then
+    for file in flow recorded loop; do
+      awk '{ print 1, $2, $3 }' "$work/$group.$file" > "$work/$group.$file.tmp"
+      mv "$work/$group.$file.tmp" "$work/$group.$file"
+    done
   fi
   for pair in "loop flow" "flow recorded"; do
     set -- $pair
@@ -102,10 +108,13 @@ while read -r group loop decks; do
         got[key] = 1
         if ($3 == want[key]) { same++; next }
         d = $3 - want[key]; if (d < 0) d = -d
+        if ($2 ~ /^end[0-9]/ && d > 0.6) flipped++
         if (d > worst) { worst = d; where = key " " want[key] " " $3 } }
       END { for (key in want) if (!(key in got)) missing++
-            printf "  %s, %s: %d values, %d identical, largest difference %.3g (%s), %d missing, %d extra\n",
-              group, pair, length(want), same, worst, where == "" ? "none" : where, missing, extra }' \
+            printf "  %s, %s: %d values, %d identical, largest difference %.3g (%s), %d missing, %d extra",
+              group, pair, length(want), same, worst, where == "" ? "none" : where, missing, extra
+            if (group ~ /^immunity/) printf ", %d glitch outcomes differ", flipped
+            printf "\n" }' \
       "$work/$group.$2" "$work/$group.$1"
   done
 done <<< "$groups"
