@@ -222,3 +222,66 @@ The verification bisects the height between the two brackets of every interval p
      - 205
 
 At the five corners the checks took 1,899 runs in 1,154 s of analysis, against 804 runs in 320 s before. The measurement adds 1,095 runs and 834 s of ngspice CPU, about 7 minutes of wall time on two workers. The run took 197 s to build, 1857 s to characterise (2446 decks), 213 s for the tests and 412 s for signoff, of which the faults check took 392 s, 2679 s (45 minutes) in all. The characterise stage grew by 331 s against the run of 20b18a8, the tests stage by 41 s (the in-bracket point of ``tests/immunity_verify.rs`` against a full bisection, and the report tests), and the faults check by 117 s. Of its four builds only two simulated: the state-swap build ran 64 decks in 141 s (49 decks in 65 s in the run of 38b7f7f), and the XN0 build 17 threshold decks in 13 s. The timing-error stage after signoff takes under a second. CI ends 5 minutes under the 50-minute ceiling, so the CI sample of the next cells must make room.
+
+Loop decks
+----------
+
+The timing rounds now run in loop decks, up to eight points of an edge group in one ngspice process. They were set against the decks of one point in two pairs of runs at the nominal corner on the 8-core development machine on 2026-12-21, each run from an empty build folder with two workers and the same refinement bound (2 % or 1 ps at cell centres, at most 12 points an axis), one run after the other. ngspice was started through ``studies/loop-decks/benchmark/ngspice-wrap``, which logs the user and system CPU of every process, and ``pair.sh`` in the same folder repeats a pair. The loop decks are those of commit edac7db, and the one-point decks those of commit 0830d63 in the first pair and 7a4785a in the second. 7a4785a has no immunity stage yet, so its whole run is shorter. A CI run and other flows shared the machine, at a load average of 8 in the first pair and 4 to 6 in the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0830d63, first pair
+     - edac7db, first pair
+     - 7a4785a, second pair
+     - edac7db, second pair
+   * - Run (UTC)
+     - 20:54 to 21:02
+     - 21:02 to 21:08
+     - 21:08 to 21:10
+     - 21:10 to 21:16
+   * - Timing runs (points times edge groups)
+     - 246
+     - 246
+     - 246
+     - 246
+   * - ngspice processes of the timing
+     - 246
+     - 40
+     - 246
+     - 40
+   * - Final grid
+     - 7 x 9, 3 rounds
+     - 7 x 9, 3 rounds
+     - 7 x 9, 3 rounds
+     - 7 x 9, 3 rounds
+   * - CPU of the timing decks
+     - 204.5 s
+     - 103.8 s
+     - 175.7 s
+     - 98.8 s
+   * - CPU of the capacitance decks
+     - 3.2 s
+     - 2.7 s
+     - 2.9 s
+     - 2.7 s
+   * - CPU a final table point (timing and capacitance over 63 points)
+     - 3.30 s
+     - 1.69 s
+     - 2.83 s
+     - 1.61 s
+   * - Wall time of the timing
+     - 138 s
+     - 55 s
+     - 93 s
+     - 53 s
+   * - Wall time of the whole run
+     - 444 s
+     - 363 s
+     - 115 s
+     - 317 s
+
+A final table point costs 51 % of the one-point decks' CPU in the first pair and 57 % in the second. The Liberty files of 0830d63 and edac7db in the first pair are identical below their headers, and the noise tables are identical too. The remaining CPU is the transients themselves, about 0.4 s a run, and the start of the 40 processes (about 0.14 s and 0.07 s for each of the four instances) is under a fifth of it.
+
+The other deck kinds keep one point to a deck. The study in ``studies/loop-decks/other-decks`` ran decks of a nominal run in both forms, single-threaded, twice each. The threshold sweeps gain 5 to 11 %, because each held state needs its own ``.nodeset`` and so a ``reset`` that expands the instances again. The reference ramps cost 22 to 32 % more as a loop, because their measurement times differ from ramp to ramp and must run as ``meas`` commands. The capacitance decks gain 23 to 27 %, about 0.7 s of CPU a corner, with ``alterparam`` and ``reset`` wherever the held state changes. A round of the immunity search cannot be merged with the next, whose heights depend on it, in a batch deck. Its glitches run 41 to 44 % cheaper as one-instance runs of a loop deck than as one deck of eight instances, because the instances of one transient share its steps and the narrowest glitch caps them. That change also moves two of eight near-threshold outcomes in the study's deck, so it is not taken before the grouping of glitches is settled. Both stand on ``signoff/pending``.
