@@ -226,7 +226,7 @@ At the five corners the checks took 1,899 runs in 1,154 s of analysis, against 8
 Loop decks
 ----------
 
-The timing rounds now run in loop decks, up to eight points of an edge group in one ngspice process. They were set against the decks of one point in two pairs of runs at the nominal corner on the 8-core development machine on 2026-12-21, each run from an empty build folder with two workers and the same refinement bound (2 % or 1 ps at cell centres, at most 12 points an axis), one run after the other. ngspice was started through ``studies/loop-decks/benchmark/ngspice-wrap``, which logs the user and system CPU of every process, and ``pair.sh`` in the same folder repeats a pair. The loop decks are those of commit edac7db, and the one-point decks those of commit 0830d63 in the first pair and 7a4785a in the second. 7a4785a has no immunity stage yet, so its whole run is shorter. A CI run and other flows shared the machine, at a load average of 8 in the first pair and 4 to 6 in the second.
+The timing rounds now run in loop decks, up to eight points of an edge group in one ngspice process. They were set against the decks of one point in two pairs of runs at the nominal corner on the 8-core development machine on 2026-12-21, each run from an empty build folder with two workers and the same refinement bound (2 % or 1 ps at cell centres, at most 12 points an axis), one run after the other. ngspice was started through ``studies/loop-decks/benchmark/ngspice-wrap``, which logs the user and system CPU of every process, and ``pair.sh`` in the same folder repeats a pair. The loop decks are those of commit edac7db. Its binary was built from b1d905d with the report's wording changes that edac7db committed, and the decks of the two are the same. The one-point decks are those of commit 0830d63 in the first pair and 7a4785a in the second. 7a4785a has no immunity stage yet, so its whole run is shorter. A CI run and other flows shared the machine, at a load average of 8 in the first pair and 4 to 6 in the second.
 
 .. list-table::
    :header-rows: 1
