@@ -14,6 +14,7 @@ pub mod noise_table;
 pub mod plot;
 pub mod pool;
 pub mod report;
+pub mod sample;
 pub mod spice_output;
 pub mod stages;
 pub mod threshold;
