@@ -8,7 +8,8 @@ use crate::fail;
 use crate::kit::Subckt;
 use crate::logic;
 
-pub const EMBEDDED: &[(&str, &str)] = &[("sg13g2_dfrbp_1", include_str!("../cells/sg13g2_dfrbp_1.toml"))];
+pub const EMBEDDED: &[(&str, &str)] =
+    &[("sg13g2_dfrbp_1", include_str!("../cells/sg13g2_dfrbp_1.toml")), ("sg13g2_dfrbp_2", include_str!("../cells/sg13g2_dfrbp_2.toml"))];
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -761,6 +762,45 @@ mod tests {
         assert_eq!(first_stage_nodes(&s, "D", "VDD", "VSS").unwrap(), ["Db"]);
         assert_eq!(first_stage_nodes(&s, "CLK", "VDD", "VSS").unwrap(), ["clkneg"]);
         assert_eq!(first_stage_nodes(&s, "RESET_B", "VDD", "VSS").unwrap(), ["Db", "net2", "net6"]);
+    }
+
+    #[test]
+    fn dfrbp_2_matches_the_kit_netlist() {
+        eprintln!("cell: sg13g2_dfrbp_2 pins, directions and loop nodes against the kit's SPICE and CDL views");
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set");
+        let kit = crate::kit::Kit::open(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
+        let (s, _, _) = kit.cell("sg13g2_dfrbp_2").unwrap();
+        let d = Description::embedded("sg13g2_dfrbp_2").unwrap();
+        d.check_against(&s).unwrap();
+        assert_eq!(d.storage_nodes, ["net5", "net2", "net6", "net4"]);
+
+        // Directions come from the CDL view only
+        let cdl = crate::kit::read_cdl_subckt(&kit.paths.cdl, "sg13g2_dfrbp_2").unwrap();
+        for (pin, direction) in cdl.pininfo.unwrap() {
+            let ours = if d.inputs.contains(&pin) {
+                'I'
+            } else if d.outputs.contains(&pin) {
+                'O'
+            } else {
+                'B'
+            };
+            assert_eq!(direction, ours, "{pin}");
+        }
+        assert_eq!(first_stage_nodes(&s, "RESET_B", "VDD", "VSS").unwrap(), ["Db", "net2", "net6"]);
+    }
+
+    #[test]
+    fn storage_node_outside_the_subckt_is_refused() {
+        eprintln!("cell: a description of sg13g2_dfrbp_2 naming a loop node the kit netlist lacks is refused");
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set");
+        let kit = crate::kit::Kit::open(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
+        let (s, _, _) = kit.cell("sg13g2_dfrbp_2").unwrap();
+        let good = include_str!("../cells/sg13g2_dfrbp_2.toml");
+        let text = good.replace("net4", "net44");
+        assert_ne!(text, good);
+        let d = Description::parse(&text, "t").unwrap();
+        let err = d.check_against(&s).unwrap_err();
+        assert!(err.0.contains("storage node net44 is not a net of sg13g2_dfrbp_2"), "{err}");
     }
 
     #[test]
