@@ -8,8 +8,11 @@ use crate::fail;
 use crate::kit::Subckt;
 use crate::logic;
 
-pub const EMBEDDED: &[(&str, &str)] =
-    &[("sg13g2_dfrbp_1", include_str!("../cells/sg13g2_dfrbp_1.toml")), ("sg13g2_dfrbp_2", include_str!("../cells/sg13g2_dfrbp_2.toml"))];
+pub const EMBEDDED: &[(&str, &str)] = &[("sg13g2_dfrbp_1", include_str!("../cells/sg13g2_dfrbp_1.toml"))];
+
+/// Descriptions written and checked against the kit that a run does not take yet, because CI
+/// cannot hold them whole before the CI sample is wired into the run
+pub const WAITING: &[(&str, &str)] = &[("sg13g2_dfrbp_2", include_str!("../cells/sg13g2_dfrbp_2.toml"))];
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -770,7 +773,7 @@ mod tests {
         let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set");
         let kit = crate::kit::Kit::open(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
         let (s, _, _) = kit.cell("sg13g2_dfrbp_2").unwrap();
-        let d = Description::embedded("sg13g2_dfrbp_2").unwrap();
+        let d = Description::parse(WAITING[0].1, "cells/sg13g2_dfrbp_2.toml").unwrap();
         d.check_against(&s).unwrap();
         assert_eq!(d.storage_nodes, ["net5", "net2", "net6", "net4"]);
 
