@@ -128,6 +128,9 @@ pub struct Description {
     pub timing: TimingSequence,
     #[serde(default)]
     pub arc: Vec<ArcSpec>,
+    /// Labels of the immunity cases that a CI sample runs, or None where every case runs
+    #[serde(skip)]
+    pub sampled_immunity: Option<std::collections::BTreeSet<String>>,
 }
 
 /// One level change of the timing sequence with the state it leaves.
@@ -400,6 +403,21 @@ impl Description {
             }
         }
         Ok(cases)
+    }
+
+    /// Immunity cases of a pin that the run takes: every case, or those of its sample
+    pub fn immunity_cases(&self, pin: &str) -> Result<Vec<Case>> {
+        let cases = self.cases(pin)?;
+        Ok(match &self.sampled_immunity {
+            None => cases,
+            Some(labels) => cases.into_iter().filter(|c| labels.contains(&c.label())).collect(),
+        })
+    }
+
+    /// True where every immunity case of the pin runs. Only then may its Liberty immunity be
+    /// written, because an envelope over fewer cases would overstate the pin's margin.
+    pub fn immunity_complete(&self, pin: &str) -> Result<bool> {
+        Ok(self.immunity_cases(pin)?.len() == self.cases(pin)?.len())
     }
 
     /// One case of a pin in a held state, optionally with other inputs moved off the case rule

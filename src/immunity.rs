@@ -998,7 +998,7 @@ impl CaseSearch {
 pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner, runner: &Runner) -> Result<Immunity> {
     let mut searches = Vec::new();
     for pin in &description.inputs {
-        for case in description.cases(pin)? {
+        for case in description.immunity_cases(pin)? {
             searches.push(CaseSearch::new(case, description.is_data(pin), corner.vdd));
         }
     }

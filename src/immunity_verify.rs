@@ -1029,6 +1029,21 @@ pub fn compare_liberty(description: &Description, liberty: &LibertyImmunity, tab
     for pin in &description.inputs {
         let ours: Vec<&LibertyTable> =
             liberty.tables.iter().filter(|t| &t.group.related_pin == pin && t.group.output == description.observed).collect();
+
+        // A sample that ran only some of a pin's cases writes none of its Liberty immunity
+        match description.immunity_complete(pin) {
+            Ok(true) => {}
+            Ok(false) => {
+                for table in &ours {
+                    problems.push((pin.clone(), format!("{} is written, but the sample ran only some cases of {pin}", table.label())));
+                }
+                continue;
+            }
+            Err(e) => {
+                problems.push((pin.clone(), e.0));
+                continue;
+            }
+        }
         let groups: Vec<&TimingGroup> =
             liberty.groups.iter().filter(|g| &g.related_pin == pin && g.output == description.observed).collect();
         let mut nothing_written = false;
@@ -1165,11 +1180,11 @@ fn match_cases(description: &Description, corner: &Corner, tables: &[&Table]) ->
     let mut matched: Vec<Option<Case>> = vec![None; tables.len()];
     for pin in &description.inputs {
         let ours: Vec<usize> = (0..tables.len()).filter(|i| &tables[*i].pin == pin).collect();
-        if ours.is_empty() {
+        let cases = description.immunity_cases(pin)?;
+        if ours.is_empty() && !cases.is_empty() {
             problems.push((pin.clone(), "no immunity tables in the noise table".into()));
             continue;
         }
-        let cases = description.cases(pin)?;
         let key = |state: &str, levels: &str, direction: &str| format!("{state} {levels} {direction}");
         let mut count: BTreeMap<String, usize> = BTreeMap::new();
         for i in &ours {

@@ -40,6 +40,9 @@ struct Arguments {
     /// ngspice command (default: ngspice, found on PATH)
     #[arg(long, global = true)]
     ngspice: Option<PathBuf>,
+    /// CI sample file, such as signoff/ci-sample.toml; the run writes under <build>/sample
+    #[arg(long, global = true)]
+    sample: Option<PathBuf>,
     #[command(subcommand)]
     command: Option<Command>,
 }
@@ -114,7 +117,7 @@ impl Command {
     /// Options besides --kit and --pdk-root that the subcommand reads
     fn options(&self) -> &'static [&'static str] {
         match self {
-            Command::Characterise | Command::Verify { .. } => &["cell", "corner", "build", "workers", "ngspice"],
+            Command::Characterise | Command::Verify { .. } => &["cell", "corner", "build", "workers", "ngspice", "sample"],
             Command::Deck { .. } | Command::ThresholdDeck { .. } => &["cell", "corner"],
             Command::FirstStage => &["cell"],
             Command::Corners => &[],
@@ -135,6 +138,7 @@ fn settle(arguments: &Arguments, command: &Command) -> Result<Options> {
         ("build", arguments.build.is_some()),
         ("workers", arguments.workers.is_some()),
         ("ngspice", arguments.ngspice.is_some()),
+        ("sample", arguments.sample.is_some()),
     ];
     if let Some((option, _)) = given.iter().find(|(option, given)| *given && !command.options().contains(option)) {
         let reads: Vec<String> = ["kit", "pdk-root"].iter().chain(command.options()).map(|o| format!("--{o}")).collect();
@@ -150,8 +154,10 @@ fn settle(arguments: &Arguments, command: &Command) -> Result<Options> {
         corners: arguments.corners.clone(),
         workers: arguments.workers.unwrap_or(2),
         ngspice: arguments.ngspice.clone().unwrap_or_else(|| PathBuf::from("ngspice")),
+        sample: arguments.sample.clone(),
     })
 }
+
 fn refuse_repeats(option: &str, values: &[String]) -> Result<()> {
     let mut seen = BTreeSet::new();
     for value in values {

@@ -3,7 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use serde::Deserialize;
 
-use crate::cell::{Case, Description};
+use crate::cell::Description;
 use crate::error::{Error, Result};
 use crate::fail;
 
@@ -44,20 +44,13 @@ impl CellSample {
         self.whole.contains(corner)
     }
 
-    /// Immunity cases of a pin that the sample runs at this corner
-    pub fn immunity_cases(&self, description: &Description, pin: &str, corner: &str) -> Result<Vec<Case>> {
-        let cases = description.cases(pin)?;
-        if self.is_whole(corner) {
-            return Ok(cases);
+    /// The cell's description as the sample runs it at this corner
+    pub fn apply(&self, description: &Description, corner: &str) -> Description {
+        let mut narrowed = description.clone();
+        if !self.is_whole(corner) {
+            narrowed.sampled_immunity = Some(self.immunity.clone());
         }
-        Ok(cases.into_iter().filter(|case| self.immunity.contains(&case.label())).collect())
-    }
-
-    /// True where a pin's Liberty immunity may be written at this corner: only when every case of
-    /// the pin ran, because an envelope over fewer cases would overstate the pin's margin
-    pub fn pin_immunity_complete(&self, description: &Description, pin: &str, corner: &str) -> Result<bool> {
-        let all = description.cases(pin)?.len();
-        Ok(self.immunity_cases(description, pin, corner)?.len() == all)
+        narrowed
     }
 }
 
@@ -251,19 +244,22 @@ mod tests {
         let sample = parse(FILE, "s", &cells(), &corners()).unwrap();
         let cell = &sample.cells["sg13g2_dfrbp_1"];
         let d = dfrbp();
+        let nominal = cell.apply(&d, "nominal");
         for pin in &d.inputs {
-            assert_eq!(cell.immunity_cases(&d, pin, "nominal").unwrap().len(), d.cases(pin).unwrap().len());
-            assert!(cell.pin_immunity_complete(&d, pin, "nominal").unwrap());
+            assert_eq!(nominal.immunity_cases(pin).unwrap().len(), d.cases(pin).unwrap().len());
+            assert!(nominal.immunity_complete(pin).unwrap());
         }
 
         // One case of CLK listed: that case alone, and CLK's envelope incomplete; every case of RESET_B listed
         let mut one = cell.clone();
         one.immunity = ["CLK clk1_q1 CLK=1 D=0 RESET_B=1".to_string()].into_iter().collect();
         one.immunity.extend(d.cases("RESET_B").unwrap().iter().map(|c| c.label()));
-        let clk = one.immunity_cases(&d, "CLK", "slow").unwrap();
+        let slow = one.apply(&d, "slow");
+        let clk = slow.immunity_cases("CLK").unwrap();
         assert_eq!(clk.iter().map(|c| c.label()).collect::<Vec<_>>(), ["CLK clk1_q1 CLK=1 D=0 RESET_B=1"]);
-        assert!(!one.pin_immunity_complete(&d, "CLK", "slow").unwrap());
-        assert!(one.pin_immunity_complete(&d, "RESET_B", "slow").unwrap());
-        assert!(one.pin_immunity_complete(&d, "CLK", "nominal").unwrap());
+        assert!(!slow.immunity_complete("CLK").unwrap());
+        assert!(slow.immunity_complete("RESET_B").unwrap());
+        assert!(slow.immunity_cases("D").unwrap().is_empty());
+        assert!(one.apply(&d, "nominal").immunity_complete("CLK").unwrap());
     }
 }

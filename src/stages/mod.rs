@@ -16,6 +16,7 @@ use crate::immunity_verify::{self, VerifiedImmunity};
 use crate::kit::{Kit, Subckt};
 use crate::liberty::{LeftOut, PinImmunity};
 use crate::pool::Runner;
+use crate::sample::{self, Sample};
 use crate::report::{self, CornerImmunity, CornerThresholds, CornerTiming, ImmunityVerdict, Provenance};
 use crate::threshold::{self, Thresholds};
 use crate::timing::{self, Characteriser, Tables};
@@ -38,6 +39,16 @@ pub struct Options {
     pub corners: Vec<String>,
     pub workers: usize,
     pub ngspice: PathBuf,
+    /// CI sample file, whose run writes under `<build>/sample`
+    pub sample: Option<PathBuf>,
+}
+
+impl Options {
+    /// Folder of the libraries, noise tables and report of this run. The cache and the run
+    /// folders stay in the build folder, so that a sample and a full run share them.
+    pub fn output(&self) -> PathBuf {
+        if self.sample.is_some() { self.build.join("sample") } else { self.build.clone() }
+    }
 }
 
 pub fn descriptions(options: &Options) -> Result<Vec<Description>> {
@@ -88,6 +99,8 @@ pub struct Session {
     /// Kit netlist and area of each cell
     pub netlists: Vec<(Subckt, f64)>,
     pub runner: Runner,
+    /// CI sample of the run, if it runs one
+    pub sample: Option<Sample>,
 }
 
 impl Session {
@@ -103,10 +116,30 @@ impl Session {
             netlists.push((subckt, area));
         }
 
+        // Read the sample against every embedded cell and every corner of the kit
+        let sample = match &options.sample {
+            None => None,
+            Some(path) => {
+                let text = at(path, fs::read_to_string(path))?;
+                let embedded: Vec<Description> = cell::EMBEDDED.iter().map(|(n, _)| Description::embedded(n)).collect::<Result<_>>()?;
+                let names: Vec<String> = corner::load(&kit, corner::EMBEDDED, "corners.toml")?.into_iter().map(|c| c.name).collect();
+                Some(sample::parse(&text, &path.display().to_string(), &embedded, &names)?)
+            }
+        };
+
         let models_hash = crate::kit::content_hash(&kit.paths.models_dir)?;
         let ngspice = find_ngspice(&options.ngspice)?;
         let runner = Runner::new(&ngspice, &root, &kit.paths.spiceinit, models_hash, &options.build, options.workers)?;
-        Ok(Session { kit, corners, cells, netlists, runner })
+        Ok(Session { kit, corners, cells, netlists, runner, sample })
+    }
+
+    /// A cell's description as the run takes it at a corner: whole, or narrowed to its sample
+    pub fn description(&self, cell: usize, corner: &Corner) -> Description {
+        let description = &self.cells[cell];
+        match self.sample.as_ref().and_then(|s| s.cells.get(&description.name)) {
+            Some(sampled) => sampled.apply(description, &corner.name),
+            None => description.clone(),
+        }
     }
 
     /// Run one verification for every cell at every corner on the pool, and collect every
@@ -153,7 +186,7 @@ impl Session {
     fn verify_immunity(&self, folder: &Path) -> Result<Vec<VerifiedImmunity>> {
         self.each_cell("immunity verification", |i, corner| {
             immunity_verify::verify(
-                &self.cells[i],
+                &self.description(i, corner),
                 &self.netlists[i].0,
                 &self.kit.paths.spice,
                 corner,
@@ -202,7 +235,7 @@ pub fn characterise(options: &Options) -> Result<()> {
 
     // Check every option and input first, because a refused run must leave the earlier outputs alone
     for folder in ["lib", "noise", "report"] {
-        prepare_folder(&options.build.join(folder))?;
+        prepare_folder(&options.output().join(folder))?;
     }
     let kit = Kit::open(&options.pdk_root, &options.kit)?;
     let corners = selected_corners(&kit, options)?;
@@ -210,11 +243,11 @@ pub fn characterise(options: &Options) -> Result<()> {
     let (index, mid_slew) = kit_index(&session.kit)?;
 
     // Clear this run's outputs before simulating
-    let unverified = options.build.join("unverified");
-    let mut stale = corner_outputs(&options.build, &session.corners);
+    let unverified = options.output().join("unverified");
+    let mut stale = corner_outputs(&options.output(), &session.corners);
     stale.extend(corner_outputs(&unverified, &session.corners));
     stale.extend(report_paths(options));
-    stale.extend(plots_in(&options.build.join("report"))?);
+    stale.extend(plots_in(&options.output().join("report"))?);
     for path in remove_files(&stale)? {
         eprintln!("occornernoise: removed {} of an earlier run", path.display());
     }
@@ -230,9 +263,13 @@ pub fn characterise(options: &Options) -> Result<()> {
 
     // Simulate, verify what was written, and report
     let results = session.simulate(&index, mid_slew)?;
+    let sample_note = match &options.sample {
+        Some(path) => format!(" This library holds the CI sample of {}.", path.display()),
+        None => String::new(),
+    };
     let provenance_line = format!(
-        "Regenerate with: {}. Run: {label}. Simulator: {}.",
-        regenerate_command(&options.kit, &options.cells, "{corner}"),
+        "Regenerate with: {}. Run: {label}. Simulator: {}.{sample_note}",
+        regenerate_command(&options.kit, &options.cells, "{corner}", options.sample.as_deref()),
         runner.ngspice_version
     );
     let verification = write_verified(options, &session, &results, &provenance_line)?;
@@ -273,7 +310,7 @@ impl Session {
     fn characterise_cell(&self, c: usize, i: usize, index: &timing::Index, mid_slew: f64) -> Result<CellResult> {
         let t0 = Instant::now();
         let corner = &self.corners[c];
-        let description = &self.cells[i];
+        let description = &self.description(i, corner);
         let subckt = &self.netlists[i].0;
         let runner = &self.runner;
         let characteriser = Characteriser { description, subckt, header: &self.kit.header, corner, runner, mid_slew };
@@ -333,7 +370,7 @@ fn write_verified(options: &Options, session: &Session, results: &[CellResult], 
     // Write every library and noise table under build/unverified, verify what was written there,
     // and write the final files without the pins whose thresholds missed. An interrupted
     // verification then leaves nothing unverified in build/lib.
-    let unverified = options.build.join("unverified");
+    let unverified = options.output().join("unverified");
     let nothing = Missed::default();
     let mut unverified_left_out = Vec::new();
     for c in 0..session.corners.len() {
@@ -366,7 +403,7 @@ fn write_verified(options: &Options, session: &Session, results: &[CellResult], 
             thresholds: checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect(),
             immunity: immunity_verify::left_out_pins(&immunity_checks, &corner.name),
         };
-        left_out.extend(write_corner(&options.build, session, c, results, &missed, provenance_line)?);
+        left_out.extend(write_corner(&options.output(), session, c, results, &missed, provenance_line)?);
         for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {
             left_out.push(LeftOut {
                 cell: check.cell.clone(),
@@ -388,8 +425,8 @@ fn write_verified(options: &Options, session: &Session, results: &[CellResult], 
         }
         eprintln!(
             "occornernoise: wrote {} and {}",
-            library_path(&options.build, corner).display(),
-            noise_path(&options.build, corner).display()
+            library_path(&options.output(), corner).display(),
+            noise_path(&options.output(), corner).display()
         );
     }
     remove_files(&corner_outputs(&unverified, &session.corners))?;
@@ -456,7 +493,7 @@ fn write_report(
     let verdicts: Vec<ImmunityVerdict> = immunity_checks.iter().map(immunity_verdict).collect();
 
     // Read the written noise tables back for the worst corners and the plots
-    let written = report::read_written(&options.build.join("noise"), &corner_refs)?;
+    let written = report::read_written(&options.output().join("noise"), &corner_refs)?;
     let inputs = report::Inputs {
         corners: &corner_refs,
         card: &session.kit.card,
@@ -471,7 +508,7 @@ fn write_report(
         provenance: &provenance,
     };
     let [report_path, misses_path] = report_paths(options);
-    let plots = report::plots(&options.build.join("report"), &inputs)?;
+    let plots = report::plots(&options.output().join("report"), &inputs)?;
     let text = report::write(&inputs, &plots)?;
     write_through_temporary(&report_path, &text)?;
     write_through_temporary(&misses_path, &report::misses_list(left_out))?;

@@ -24,7 +24,7 @@ pub fn manifest_path(folder: &Path, corner: &Corner) -> PathBuf {
 }
 
 pub fn report_paths(options: &Options) -> [PathBuf; 2] {
-    let folder = options.build.join("report");
+    let folder = options.output().join("report");
     [folder.join("report.md"), folder.join("misses.txt")]
 }
 
@@ -91,7 +91,16 @@ pub fn write_corner(
         let immune = immunity::without_pins(&r.immunity.tables, &missed.immunity);
         tables.extend(immune.iter().cloned());
         manifest.extend(r.immunity.manifest.iter().cloned());
-        let immunity = pin_immunity(&immune)?;
+
+        // Keep out of Liberty the pins whose cases a sample ran only in part
+        let sampled = session.description(r.cell, corner);
+        let mut complete = Vec::new();
+        for table in &immune {
+            if sampled.immunity_complete(&table.pin)? {
+                complete.push(table.clone());
+            }
+        }
+        let immunity = pin_immunity(&complete)?;
         models.push(CellModel { description: cell, area: session.netlists[r.cell].1, tables: &r.tables, input_voltage, immunity });
     }
     let (text, dropped) = liberty::write(&session.kit.header, corner, &models, &provenance.replace("{corner}", &corner.name));
@@ -104,10 +113,13 @@ pub fn write_corner(
 /// Command that writes one corner's files again as this run wrote them. It names only the
 /// options that change those files: the kit, the cells and the corner. The build folder, the
 /// workers, the ngspice command and the kit root are left to the machine that runs it.
-pub fn regenerate_command(kit: &str, cells: &[String], corner: &str) -> String {
+pub fn regenerate_command(kit: &str, cells: &[String], corner: &str, sample: Option<&Path>) -> String {
     let mut words = vec!["occornernoise".to_string()];
     if kit != DEFAULT_KIT {
         words.push(format!("--kit {kit}"));
+    }
+    if let Some(sample) = sample {
+        words.push(format!("--sample {}", sample.display()));
     }
     words.extend(cells.iter().map(|cell| format!("--cell {cell}")));
     words.push(format!("--corner {corner}"));
@@ -129,14 +141,18 @@ mod tests {
 
     #[test]
     fn regenerate_command_names_the_options_that_shape_the_files() {
-        assert_eq!(regenerate_command(DEFAULT_KIT, &[], "nominal"), "occornernoise --corner nominal");
+        assert_eq!(regenerate_command(DEFAULT_KIT, &[], "nominal", None), "occornernoise --corner nominal");
         assert_eq!(
-            regenerate_command(DEFAULT_KIT, &["sg13g2_dfrbp_1".to_string()], "nominal"),
+            regenerate_command(DEFAULT_KIT, &["sg13g2_dfrbp_1".to_string()], "nominal", None),
             "occornernoise --cell sg13g2_dfrbp_1 --corner nominal"
         );
         assert_eq!(
-            regenerate_command("other-kit", &["sg13g2_dfrbp_1".to_string(), "sg13g2_dllr_1".to_string()], "slow"),
+            regenerate_command("other-kit", &["sg13g2_dfrbp_1".to_string(), "sg13g2_dllr_1".to_string()], "slow", None),
             "occornernoise --kit other-kit --cell sg13g2_dfrbp_1 --cell sg13g2_dllr_1 --corner slow"
+        );
+        assert_eq!(
+            regenerate_command(DEFAULT_KIT, &[], "slow", Some(Path::new("signoff/ci-sample.toml"))),
+            "occornernoise --sample signoff/ci-sample.toml --corner slow"
         );
     }
 }

@@ -94,7 +94,7 @@ pub fn verify_written(options: &Options, what: &str, verify: impl FnOnce(&Sessio
 
 pub fn verify_written_thresholds(options: &Options) -> Result<()> {
     verify_written(options, "threshold", |session| {
-        let checks = session.verify_thresholds(&options.build)?.into_iter().flat_map(|v| v.checks);
+        let checks = session.verify_thresholds(&options.output())?.into_iter().flat_map(|v| v.checks);
         Ok(checks
             .map(|k| Verdict { line: check_line(&k), key: format!("{}/{}/{}/input_voltage", k.cell, k.corner, k.pin), passes: k.passes() })
             .collect())
@@ -103,7 +103,7 @@ pub fn verify_written_thresholds(options: &Options) -> Result<()> {
 
 pub fn verify_written_immunity(options: &Options) -> Result<()> {
     verify_written(options, "immunity", |session| {
-        let checks = session.verify_immunity(&options.build)?.into_iter().flat_map(|v| v.checks);
+        let checks = session.verify_immunity(&options.output())?.into_iter().flat_map(|v| v.checks);
         Ok(checks
             .map(|k| Verdict {
                 line: immunity_check_line(&k),
