@@ -36,6 +36,55 @@ pub struct Runner {
     pub ran: AtomicUsize,
     pub hits: AtomicUsize,
     folders: Mutex<BTreeMap<String, usize>>,
+    #[cfg(test)]
+    progress_lines: Mutex<Vec<String>>,
+}
+
+/// Cell, corner and kind from a deck name `<cell>/<corner>/<kind>/...`, or the whole name when it
+/// has another form
+fn progress_label(name: &str) -> String {
+    let parts: Vec<&str> = name.splitn(4, '/').collect();
+    match parts[..] {
+        [cell, corner, kind, ..] if !cell.is_empty() && !corner.is_empty() && !kind.is_empty() => format!("{cell} at {corner}, {kind}"),
+        _ => name.to_string(),
+    }
+}
+
+fn progress_line(label: &str, done: usize, planned: usize, cached: usize) -> String {
+    format!("occornernoise: {label}: {done} of {planned} points done, {cached} from the cache")
+}
+
+/// Points between two progress lines of a batch
+const PROGRESS_STEP: usize = 20;
+
+/// Points done in one batch. The counts and the printing share one lock, so that the lines of a
+/// batch never show a count lower than an earlier line's.
+struct Progress<'a> {
+    runner: &'a Runner,
+    label: String,
+    planned: usize,
+    counts: Mutex<(usize, usize)>,
+}
+
+impl<'a> Progress<'a> {
+    fn new(runner: &'a Runner, first_name: &str, planned: usize) -> Progress<'a> {
+        Progress { runner, label: progress_label(first_name), planned, counts: Mutex::new((0, 0)) }
+    }
+
+    fn add(&self, points: usize, cached: usize) {
+        let mut counts = self.counts.lock().unwrap_or_else(|e| e.into_inner());
+        let before = counts.0;
+        counts.0 += points;
+        counts.1 += cached;
+        if counts.0 / PROGRESS_STEP > before / PROGRESS_STEP && counts.0 < self.planned {
+            self.runner.show(progress_line(&self.label, counts.0, self.planned, counts.1));
+        }
+    }
+
+    fn finish(&self) {
+        let counts = self.counts.lock().unwrap_or_else(|e| e.into_inner());
+        self.runner.show(progress_line(&self.label, counts.0, self.planned, counts.1));
+    }
 }
 
 /// The version line that ngspice prints, part of every cache key.
@@ -132,7 +181,15 @@ impl Runner {
             ran: AtomicUsize::new(0),
             hits: AtomicUsize::new(0),
             folders: Mutex::new(BTreeMap::new()),
+            #[cfg(test)]
+            progress_lines: Mutex::new(Vec::new()),
         })
+    }
+
+    fn show(&self, line: String) {
+        eprintln!("{line}");
+        #[cfg(test)]
+        self.progress_lines.lock().unwrap_or_else(|e| e.into_inner()).push(line);
     }
 
     /// Cache key of a deck. A deck that includes a file that cannot be read gets no key.
@@ -168,21 +225,30 @@ impl Runner {
         if let Err(e) = check_titles(decks) {
             return decks.iter().map(|_| Err(e.clone())).collect();
         }
-        self.pool.install(|| {
+        let Some(first) = decks.first() else { return Vec::new() };
+        let progress = Progress::new(self, &first.name, decks.len());
+        let results = self.pool.install(|| {
             decks
                 .par_iter()
                 .enumerate()
                 .with_max_len(1)
-                .map(|(index, deck)| self.run_read(deck, |key, output| read(index, key, output)))
+                .map(|(index, deck)| {
+                    let result = self.run_read(deck, |key, output| read(index, key, output));
+                    progress.add(1, matches!(result, Ok((_, true))) as usize);
+                    result.map(|(value, _)| value)
+                })
                 .collect()
-        })
+        });
+        progress.finish();
+        results
     }
 
     pub fn run(&self, deck: &Deck) -> Result<SpiceOutput> {
-        self.run_read(deck, |_, output| Ok(output.clone()))
+        self.run_read(deck, |_, output| Ok(output.clone())).map(|(output, _)| output)
     }
 
-    fn run_read<T>(&self, deck: &Deck, read: impl Fn(&str, &SpiceOutput) -> Result<T>) -> Result<T> {
+    /// Run one deck and return its value, and whether it came from the cache
+    fn run_read<T>(&self, deck: &Deck, read: impl Fn(&str, &SpiceOutput) -> Result<T>) -> Result<(T, bool)> {
         let key = self.key(deck)?;
         match self.cache.lookup(&key)? {
             Lookup::Hit(hit) => {
@@ -190,7 +256,7 @@ impl Runner {
                 check_circuit(deck, &hit.circuit).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
                 let value = read(&key, &hit.output).map_err(|e| Error(format!("{e} (cache entry {})", entry.display())))?;
                 self.hits.fetch_add(1, Ordering::Relaxed);
-                return Ok(value);
+                return Ok((value, true));
             }
             Lookup::Refused(notice) => eprintln!("occornernoise: deck {}: {notice}, simulating it again", deck.name),
             Lookup::Miss => {}
@@ -201,7 +267,7 @@ impl Runner {
         check_circuit(deck, &parsed.circuit).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
         let value = read(&key, &parsed.output).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
         self.cache.put(&key, &parsed)?;
-        Ok(value)
+        Ok((value, false))
     }
 
     /// Run loop decks, at most `workers` at once, and read each run's output with `read`, which
@@ -216,21 +282,29 @@ impl Runner {
         if let Err(e) = check_loop_titles(decks) {
             return decks.iter().map(|d| d.runs.iter().map(|_| Err(e.clone())).collect()).collect();
         }
-        self.pool.install(|| {
+        let planned = decks.iter().map(|d| d.runs.len()).sum();
+        if planned == 0 {
+            return decks.iter().map(|_| Vec::new()).collect();
+        }
+        let progress = Progress::new(self, &decks[0].name, planned);
+        let results = self.pool.install(|| {
             decks
                 .par_iter()
                 .enumerate()
                 .with_max_len(1)
-                .map(|(index, deck)| self.run_loop(deck, |run, output| read(index, run, output)))
+                .map(|(index, deck)| self.run_loop(deck, &progress, |run, output| read(index, run, output)))
                 .collect()
-        })
+        });
+        progress.finish();
+        results
     }
 
-    fn run_loop<T>(&self, deck: &LoopDeck, read: impl Fn(usize, &SpiceOutput) -> Result<T>) -> Vec<Result<T>> {
+    fn run_loop<T>(&self, deck: &LoopDeck, progress: &Progress, read: impl Fn(usize, &SpiceOutput) -> Result<T>) -> Vec<Result<T>> {
         let plain = deck.deck(&[]);
         let mut results: Vec<Option<Result<T>>> = deck.runs.iter().map(|_| None).collect();
         let mut keys = Vec::new();
         let mut missing = Vec::new();
+        let mut cached = 0;
 
         // Take every run that the cache holds
         for (run, loop_run) in deck.runs.iter().enumerate() {
@@ -251,6 +325,7 @@ impl Runner {
                         .map_err(|e| Error(format!("{e} ({}, cache entry {})", loop_run.marker, entry.display())));
                     if value.is_ok() {
                         self.hits.fetch_add(1, Ordering::Relaxed);
+                        cached += 1;
                     }
                     results[run] = Some(value);
                 }
@@ -285,6 +360,7 @@ impl Runner {
                 }
             }
         }
+        progress.add(deck.runs.len(), cached);
         results.into_iter().map(|r| r.unwrap_or_else(|| Err(Error(format!("deck {}: a run was neither cached nor simulated", deck.name))))).collect()
     }
 
@@ -917,6 +993,81 @@ mod tests {
         assert_eq!(calls(dir.path()).len(), 2);
         assert_eq!(r.ran.load(Ordering::Relaxed), 2);
         assert_eq!(r.hits.load(Ordering::Relaxed), 5);
+    }
+
+    fn progress_counts(r: &Runner) -> Vec<(usize, usize, usize)> {
+        let lines = r.progress_lines.lock().unwrap();
+        lines
+            .iter()
+            .map(|line| {
+                let words: Vec<&str> = line.rsplit(": ").next().unwrap().split_whitespace().collect();
+                assert_eq!((words[1], words[3], words[6]), ("of", "points", "from"), "{line}");
+                (words[0].parse().unwrap(), words[2].parse().unwrap(), words[5].parse().unwrap())
+            })
+            .collect()
+    }
+
+    #[test]
+    fn progress_label_falls_back_to_the_name() {
+        eprintln!("pool: a deck name gives cell, corner and kind, any other name is shown whole");
+        assert_eq!(progress_label("sg13g2_dfrbp_1/nominal/timing/clk_rise/points 1 to 8 of 85"), "sg13g2_dfrbp_1 at nominal, timing");
+        assert_eq!(progress_label("sg13g2_dlhq_1/slow/threshold"), "sg13g2_dlhq_1 at slow, threshold");
+        for name in ["loop", "a/b", "a//c/d", ""] {
+            assert_eq!(progress_label(name), name);
+        }
+        assert_eq!(
+            progress_line("loop", 3, 3, 2),
+            "occornernoise: loop: 3 of 3 points done, 2 from the cache"
+        );
+    }
+
+    #[test]
+    fn progress_lines_of_a_batch() {
+        eprintln!("pool: a batch of 45 decks on two workers reports rising counts by 20 and 40, then its end");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_ngspice(dir.path(), "answer \"$title\"");
+        let r = runner_with(dir.path(), &ngspice, 2).unwrap();
+        let decks: Vec<Deck> = (0..45).map(|i| named(&format!("cell/corner/kind/{i}"), &format!("* deck {i}"))).collect();
+
+        for (pass, cached) in [(1, 0), (2, 45)] {
+            let outputs = r.run_all(&decks);
+            assert!(outputs.iter().all(|o| o.is_ok()));
+            let counts = progress_counts(&r);
+            eprintln!("  pass {pass}: {counts:?}");
+            assert!(r.progress_lines.lock().unwrap().iter().all(|l| l.starts_with("occornernoise: cell at corner, kind: ")));
+            assert!(counts.windows(2).all(|w| w[0].0 <= w[1].0), "{counts:?}");
+            assert!(counts.iter().any(|c| (1..=20).contains(&c.0)), "{counts:?}");
+            assert!(counts.iter().any(|c| (21..=40).contains(&c.0)), "{counts:?}");
+            assert!(counts.iter().all(|c| c.1 == 45));
+            assert_eq!(counts.last(), Some(&(45, 45, cached)));
+            r.progress_lines.lock().unwrap().clear();
+        }
+    }
+
+    #[test]
+    fn short_loop_batch_prints_its_end_only() {
+        eprintln!("pool: a loop batch of three runs prints one end line, counting the cached runs on a rerun");
+        let dir = tempfile::tempdir().unwrap();
+        let ngspice = fake_loop_ngspice(dir.path(), "");
+        let r = runner(dir.path(), &ngspice);
+        let decks = [loop_deck("* loop", &["a", "b", "c"])];
+        let read = |_: usize, _: usize, output: &SpiceOutput| Ok(output.values["d"]);
+
+        fs::write(dir.path().join("fail-b"), "").unwrap();
+        r.run_loops_read(&decks, read);
+        fs::remove_file(dir.path().join("fail-b")).unwrap();
+        r.run_loops_read(&decks, read);
+        r.run_loops_read(&decks, read);
+        let lines = r.progress_lines.lock().unwrap().clone();
+        eprintln!("  {lines:?}");
+        assert_eq!(
+            lines,
+            [
+                "occornernoise: loop: 3 of 3 points done, 0 from the cache",
+                "occornernoise: loop: 3 of 3 points done, 2 from the cache",
+                "occornernoise: loop: 3 of 3 points done, 3 from the cache",
+            ]
+        );
     }
 
     #[test]
