@@ -1015,10 +1015,7 @@ mod tests {
         for name in ["loop", "a/b", "a//c/d", ""] {
             assert_eq!(progress_label(name), name);
         }
-        assert_eq!(
-            progress_line("loop", 3, 3, 2),
-            "occornernoise: loop: 3 of 3 points done, 2 from the cache"
-        );
+        assert_eq!(progress_line("loop", 3, 3, 2), "occornernoise: loop: 3 of 3 points done, 2 from the cache");
     }
 
     #[test]
