@@ -72,10 +72,10 @@ fn run_label() -> Result<String> {
     Ok(format!("commit {commit}, {}", report::utc_minute(now.as_secs())))
 }
 
-/// The kit's starting index and its middle slew, at which capacitance is measured
-fn kit_index(kit: &Kit) -> Result<(timing::Index, f64)> {
-    let text = at(&kit.paths.typical_liberty, fs::read_to_string(&kit.paths.typical_liberty))?;
-    let index = timing::read_template_index(&text, timing::KIT_TEMPLATE, &kit.paths.typical_liberty.display().to_string())?;
+/// Starting index of one cell from the kit's Liberty text, and its middle slew, at which
+/// capacitance is measured
+fn kit_index(text: &str, source: &str, cell: &str) -> Result<(timing::Index, f64)> {
+    let index = timing::read_cell_index(text, cell, timing::KIT_TEMPLATE, source)?;
     let mid_slew = index.slews[index.slews.len() / 2];
     Ok((index, mid_slew))
 }
@@ -207,7 +207,12 @@ pub fn characterise(options: &Options) -> Result<()> {
     let kit = Kit::open(&options.pdk_root, &options.kit)?;
     let corners = selected_corners(&kit, options)?;
     let session = Session::open(options, kit, corners)?;
-    let (index, mid_slew) = kit_index(&session.kit)?;
+
+    // Read each cell's starting index from the kit
+    let liberty = &session.kit.paths.typical_liberty;
+    let text = at(liberty, fs::read_to_string(liberty))?;
+    let source = liberty.display().to_string();
+    let indexes = session.cells.iter().map(|d| kit_index(&text, &source, &d.name)).collect::<Result<Vec<_>>>()?;
 
     // Clear this run's outputs before simulating
     let unverified = options.build.join("unverified");
@@ -229,7 +234,7 @@ pub fn characterise(options: &Options) -> Result<()> {
     );
 
     // Simulate, verify what was written, and report
-    let results = session.simulate(&index, mid_slew)?;
+    let results = session.simulate(&indexes)?;
     let provenance_line = format!(
         "Regenerate with: {}. Run: {label}. Simulator: {}.",
         regenerate_command(&options.kit, &options.cells, "{corner}"),
@@ -250,11 +255,11 @@ pub fn characterise(options: &Options) -> Result<()> {
 }
 
 impl Session {
-    /// Characterise every cell at every corner; corners share the pool
-    fn simulate(&self, index: &timing::Index, mid_slew: f64) -> Result<Vec<CellResult>> {
+    /// Characterise every cell at every corner from its own starting index; corners share the pool
+    fn simulate(&self, indexes: &[(timing::Index, f64)]) -> Result<Vec<CellResult>> {
         let jobs: Vec<(usize, usize)> = (0..self.corners.len()).flat_map(|c| (0..self.cells.len()).map(move |i| (c, i))).collect();
         let outcomes: Vec<Result<CellResult>> =
-            self.runner.pool.install(|| jobs.par_iter().map(|&(c, i)| self.characterise_cell(c, i, index, mid_slew)).collect());
+            self.runner.pool.install(|| jobs.par_iter().map(|&(c, i)| self.characterise_cell(c, i, &indexes[i].0, indexes[i].1)).collect());
         let mut results = Vec::new();
         let mut errors = Vec::new();
         for (outcome, (c, i)) in outcomes.into_iter().zip(&jobs) {

@@ -68,12 +68,154 @@ pub fn read_template_index(text: &str, template: &str, source: &str) -> Result<I
     }
     let (_, slews) = index_line("index_1").parse(body).map_err(|_| Error(format!("{source}:{line}: {head} has no readable index_1")))?;
     let (_, loads) = index_line("index_2").parse(body).map_err(|_| Error(format!("{source}:{line}: {head} has no readable index_2")))?;
-    for axis in [&slews, &loads] {
-        if axis.iter().any(|v| !v.is_finite()) || axis[0] <= 0.0 || axis.windows(2).any(|w| w[1] <= w[0]) {
-            fail!("{source}:{line}: {head} has an index that is not positive and increasing");
-        }
+    if !increasing(&slews) || !increasing(&loads) {
+        fail!("{source}:{line}: {head} has an index that is not positive and increasing");
     }
     Ok(Index { slews, loads })
+}
+
+fn increasing(axis: &[f64]) -> bool {
+    axis.iter().all(|v| v.is_finite()) && axis[0] > 0.0 && axis.windows(2).all(|w| w[1] > w[0])
+}
+
+/// One Liberty group found by `groups`: byte offsets into the scanned text
+struct Group<'a> {
+    name: &'a str,
+    argument: &'a str,
+    start: usize,
+    body: std::ops::Range<usize>,
+}
+
+fn line_at(text: &str, offset: usize) -> usize {
+    text[..offset].matches('\n').count() + 1
+}
+
+/// Groups directly inside `range` of `text`; the error is the offset of an unbalanced brace.
+fn groups(text: &str, range: std::ops::Range<usize>) -> std::result::Result<Vec<Group<'_>>, usize> {
+    let bytes = text.as_bytes();
+    let mut found = Vec::new();
+    let mut depth = 0;
+    let mut statement = range.start;
+    let mut open = (0, 0);
+    let mut i = range.start;
+    while i < range.end {
+        match bytes[i] {
+            // Skip comments and strings, whose braces do not count
+            b'/' if bytes.get(i + 1) == Some(&b'*') => {
+                i = text[i + 2..range.end].find("*/").map_or(range.end, |end| i + 2 + end + 2);
+                if depth == 0 {
+                    statement = i;
+                }
+                continue;
+            }
+            b'"' => {
+                i += 1;
+                while i < range.end && bytes[i] != b'"' {
+                    i += if bytes[i] == b'\\' { 2 } else { 1 };
+                }
+            }
+            b';' if depth == 0 => statement = i + 1,
+            b'{' => {
+                if depth == 0 {
+                    open = (statement, i + 1);
+                }
+                depth += 1;
+            }
+            b'}' => {
+                if depth == 0 {
+                    return Err(i);
+                }
+                depth -= 1;
+                if depth == 0 {
+                    // Take the name from the last word before the parenthesis, in case an
+                    // attribute ahead of the group lacks its semicolon
+                    let (start, body) = open;
+                    let header = text[start..body - 1].trim_end();
+                    let (before, argument) = match header.strip_suffix(')').and_then(|h| h.rsplit_once('(')) {
+                        Some((before, argument)) => (before, argument.trim().trim_matches('"')),
+                        None => (header, ""),
+                    };
+                    let name = before.split_whitespace().last().unwrap_or("");
+                    let start = start + before.trim_end().len() - name.len();
+                    found.push(Group { name, argument, start, body: body..i });
+                    statement = i + 1;
+                }
+            }
+            _ => {}
+        }
+        i += 1;
+    }
+    if depth > 0 {
+        return Err(open.0);
+    }
+    Ok(found)
+}
+
+/// Index of a cell's delay tables of `template` in the kit's Liberty text. A table's own index_1
+/// or index_2 overrides the template's, and every such table of the cell must agree.
+pub fn read_cell_index(text: &str, cell: &str, template: &str, source: &str) -> Result<Index> {
+    let base = read_template_index(text, template, source)?;
+    let unbalanced = |offset: usize| Error(format!("{source}:{}: unbalanced braces while looking for cell {cell}", line_at(text, offset)));
+
+    // Find the cell group, inside the library group
+    let mut found = None;
+    let mut pending = vec![0..text.len()];
+    while let Some(range) = pending.pop() {
+        for group in groups(text, range).map_err(unbalanced)? {
+            if group.name == "cell" && group.argument == cell {
+                if found.is_some() {
+                    fail!("{source}:{}: cell {cell} is defined twice", line_at(text, group.start));
+                }
+                found = Some(group.body);
+            } else if group.name != "cell" {
+                pending.push(group.body);
+            }
+        }
+    }
+    let Some(body) = found else {
+        fail!("{source}: no cell ({cell})");
+    };
+
+    // Read every delay table of the template in the cell
+    let mut tables: Vec<(usize, &str, Index)> = Vec::new();
+    let mut pending = vec![body];
+    while let Some(range) = pending.pop() {
+        for group in groups(text, range).map_err(unbalanced)? {
+            if !matches!(group.name, "cell_rise" | "cell_fall") {
+                pending.push(group.body);
+                continue;
+            }
+            if group.argument != template {
+                continue;
+            }
+            let line = line_at(text, group.start);
+            let table = &text[group.body];
+            let axis = |name: &'static str, default: &[f64]| -> Result<Vec<f64>> {
+                if !table.contains(name) {
+                    return Ok(default.to_vec());
+                }
+                let (_, values) = index_line(name)
+                    .parse(table)
+                    .map_err(|_| Error(format!("{source}:{line}: {} of cell {cell} has no readable {name}", group.name)))?;
+                Ok(values)
+            };
+            let index = Index { slews: axis("index_1", &base.slews)?, loads: axis("index_2", &base.loads)? };
+            if !increasing(&index.slews) || !increasing(&index.loads) {
+                fail!("{source}:{line}: {} of cell {cell} has an index that is not positive and increasing", group.name);
+            }
+            tables.push((line, group.name, index));
+        }
+    }
+
+    // Every table must give the same index
+    tables.sort_by_key(|(line, _, _)| *line);
+    let Some((first_line, first_name, first)) = tables.first() else {
+        fail!("{source}: cell {cell} has no cell_rise or cell_fall table of {template}");
+    };
+    if let Some((line, name, _)) = tables.iter().find(|(_, _, index)| index != first) {
+        fail!("{source}:{line}: {name} of cell {cell} has an index other than the {first_name} at line {first_line}");
+    }
+    Ok(first.clone())
 }
 
 /// Bilinear interpolation on a table indexed by rows (x) and columns (y); extrapolates linearly
@@ -346,6 +488,113 @@ pub(crate) mod tests {
         assert!(read_template_index(&text.replace("0.2\"", "x\""), "T", "t.lib").is_err());
         assert!(read_template_index(&text.replace("0.2\"", "0.05\""), "T", "t.lib").is_err());
         assert!(read_template_index(&text.replace("input_net_transition", "total_output_net_capacitance"), "T", "t.lib").is_err());
+    }
+
+    const CELL_LIBRARY: &str = r#"library (t) {
+  lu_table_template (T) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.001, 0.01, 0.1");
+  }
+  /* cell (hidden) { } */
+  cell (plain) {
+    area : 1;
+    pin (Q) {
+      timing () {
+        related_pin : "CLK";
+        cell_rise (T) {
+          values ("1, 2, 3", "4, 5, 6");
+        }
+        cell_fall (T) {
+          index_1 ("0.1, 0.2");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+      }
+    }
+  }
+  cell ("wide") {
+    pin (Q) {
+      max_capacitance : 0.2;
+      timing () {
+        cell_rise (T) {
+          index_2 ("0.001, 0.02, 0.2");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+        rise_transition (T) {
+          index_2 ("0.001, 0.05, 0.5");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+        cell_fall (T) {
+          index_2 ("0.001, 0.02, 0.2");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn cell_index_takes_the_tables_own_index() {
+        eprintln!("timing: a cell whose delay tables override index_2 gets their index");
+        let index = read_cell_index(CELL_LIBRARY, "wide", "T", "t.lib").unwrap();
+        assert_eq!(index.slews, [0.1, 0.2]);
+        assert_eq!(index.loads, [0.001, 0.02, 0.2]);
+    }
+
+    #[test]
+    fn cell_index_falls_back_to_the_template() {
+        eprintln!("timing: a cell whose delay tables give no index of their own gets the template's");
+        let index = read_cell_index(CELL_LIBRARY, "plain", "T", "t.lib").unwrap();
+        assert_eq!(index, read_template_index(CELL_LIBRARY, "T", "t.lib").unwrap());
+    }
+
+    #[test]
+    fn cell_index_with_a_quoted_name() {
+        eprintln!("timing: cell names are found quoted and unquoted");
+        let quoted = CELL_LIBRARY.replace("cell (plain)", "cell (\"plain\")").replace("cell (\"wide\")", "cell (wide)");
+        assert_eq!(read_cell_index(&quoted, "plain", "T", "t.lib").unwrap().loads, [0.001, 0.01, 0.1]);
+        assert_eq!(read_cell_index(&quoted, "wide", "T", "t.lib").unwrap().loads, [0.001, 0.02, 0.2]);
+    }
+
+    #[test]
+    fn cell_index_tables_must_agree() {
+        eprintln!("timing: two delay tables of one cell with different indexes fail");
+        let text = CELL_LIBRARY.replacen("index_2 (\"0.001, 0.02, 0.2\")", "index_2 (\"0.001, 0.03, 0.3\")", 1);
+        crate::error::expect_error(&read_cell_index(&text, "wide", "T", "t.lib"), &["t.lib:", "cell wide", "index"]);
+        let text = CELL_LIBRARY.replace("index_1 (\"0.1, 0.2\");\n          values", "index_1 (\"0.1, 0.3\");\n          values");
+        crate::error::expect_error(&read_cell_index(&text, "plain", "T", "t.lib"), &["t.lib:", "cell plain"]);
+    }
+
+    #[test]
+    fn cell_index_rejects_missing_cells_and_bad_indexes() {
+        eprintln!("timing: a missing cell, a cell without delay tables and a decreasing index fail");
+        crate::error::expect_error(&read_cell_index(CELL_LIBRARY, "absent", "T", "t.lib"), &["t.lib", "absent"]);
+        crate::error::expect_error(&read_cell_index(CELL_LIBRARY, "hidden", "T", "t.lib"), &["t.lib", "hidden"]);
+        let text = CELL_LIBRARY.replace("cell_rise (T)", "cell_rise (U)").replace("cell_fall (T)", "cell_fall (U)");
+        crate::error::expect_error(&read_cell_index(&text, "wide", "T", "t.lib"), &["t.lib", "cell wide", "no cell_rise"]);
+        let text = CELL_LIBRARY.replace("0.001, 0.02, 0.2", "0.001, 0.2, 0.02");
+        crate::error::expect_error(&read_cell_index(&text, "wide", "T", "t.lib"), &["t.lib:", "cell wide", "increasing"]);
+        crate::error::expect_error(&read_cell_index(&CELL_LIBRARY.replacen("  }\n", "", 1), "wide", "T", "t.lib"), &["t.lib"]);
+    }
+
+    #[test]
+    fn cell_index_of_the_kit_flip_flops() {
+        eprintln!("timing: the kit's sg13g2_dfrbp_1 loads end at 0.3 pF, sg13g2_dfrbp_2's at 0.6 pF");
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set");
+        let paths = crate::kit::KitPaths::locate(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
+        let text = std::fs::read_to_string(&paths.typical_liberty).unwrap();
+        let source = paths.typical_liberty.display().to_string();
+        let template = read_template_index(&text, KIT_TEMPLATE, &source).unwrap();
+        let one = read_cell_index(&text, "sg13g2_dfrbp_1", KIT_TEMPLATE, &source).unwrap();
+        let two = read_cell_index(&text, "sg13g2_dfrbp_2", KIT_TEMPLATE, &source).unwrap();
+        eprintln!("  sg13g2_dfrbp_1 loads {:?}", one.loads);
+        eprintln!("  sg13g2_dfrbp_2 loads {:?}", two.loads);
+        assert_eq!(one, template);
+        assert_eq!(one.loads.last(), Some(&0.3));
+        assert_eq!(two.slews, template.slews);
+        assert_eq!(two.loads.last(), Some(&0.6));
     }
 
     #[test]
