@@ -2104,6 +2104,31 @@ mod tests {
         assert_eq!(compare_liberty(&d, &liberty, &refs), Vec::<(String, String)>::new());
     }
 
+    #[test]
+    fn sample_envelope_over_some_cases_of_a_pin_fails() {
+        eprintln!("immunity verify: a sample that ran one CLK case must write no CLK immunity, and a missing one is then no problem");
+        let mut d = dfrbp();
+        let mut sampled: std::collections::BTreeSet<String> = d.cases("RESET_B").unwrap().iter().map(|c| c.label()).collect();
+        sampled.insert("CLK clk1_q1 CLK=1 D=0 RESET_B=1".into());
+        d.sampled_immunity = Some(sampled);
+        let tables: Vec<Table> =
+            all_tables().into_iter().filter(|t| t.pin == "RESET_B" || (t.pin == "CLK" && t.state == "clk1_q1")).collect();
+        let refs: Vec<&Table> = tables.iter().collect();
+
+        // CLK's envelope written over its one case
+        let liberty = read_liberty_immunity(&library(&good_groups()), "t.lib", &d).unwrap();
+        let problems = compare_liberty(&d, &liberty, &refs);
+        eprintln!("  {problems:?}");
+        assert!(problems.iter().any(|(pin, p)| pin == "CLK" && p.contains("the sample ran only some cases of CLK")), "{problems:?}");
+
+        // CLK written without immunity, RESET_B whole
+        let mut without_clock = good_groups();
+        without_clock[0] = "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n      }\n".into();
+        let liberty = read_liberty_immunity(&library(&without_clock), "t.lib", &d).unwrap();
+        let problems = compare_liberty(&d, &liberty, &refs);
+        assert!(problems.iter().all(|(pin, _)| pin != "CLK"), "{problems:?}");
+    }
+
     fn written(groups: &[String], tables: Vec<Table>, manifest: Vec<ManifestRow>) -> Written {
         Written { liberty: read_liberty_immunity(&library(groups), "t.lib", &dfrbp()).unwrap(), tables, manifest }
     }
