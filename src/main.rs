@@ -187,6 +187,16 @@ fn pdk_root(given: Option<&Path>) -> Result<PathBuf> {
     Ok(absolute)
 }
 
+/// Characterise as asked. The full run of every cell at every corner writes the CI sample of
+/// `signoff/ci-sample.toml` under build/sample first, so that it leaves the same sample as CI.
+fn characterise(options: &Options) -> Result<()> {
+    if options.sample.is_none() && options.cells.is_empty() && options.corners.is_empty() {
+        eprintln!("occornernoise: the CI sample first, then the full library");
+        stages::characterise(&Options { sample: Some(PathBuf::from(stages::SAMPLE_FILE)), ..options.clone() })?;
+    }
+    stages::characterise(options)
+}
+
 fn print_corners(options: &Options) -> Result<()> {
     let kit = Kit::open(&options.pdk_root, &options.kit)?;
     for c in corner::load(&kit, corner::EMBEDDED, "corners.toml")? {
@@ -262,7 +272,7 @@ fn run(arguments: Arguments) -> Result<()> {
     let command = arguments.command.as_ref().unwrap_or(&Command::Characterise);
     let options = settle(&arguments, command)?;
     match command {
-        Command::Characterise => stages::characterise(&options),
+        Command::Characterise => characterise(&options),
         Command::Corners => print_corners(&options),
         Command::FirstStage => print_first_stage(&options),
         Command::Verify { what: VerifyWhat::Thresholds } => stages::verify_written_thresholds(&options),

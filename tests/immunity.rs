@@ -1,7 +1,6 @@
 // Immunity searches against ngspice
 use std::path::PathBuf;
 
-use occornernoise::cell::Description;
 use occornernoise::immunity;
 
 mod common;
@@ -32,23 +31,23 @@ fn built(path: &str) -> PathBuf {
     std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
 }
 
-/// Keys of build/report/misses.txt
+/// Keys of build/sample/report/misses.txt
 fn left_out() -> std::collections::BTreeSet<String> {
-    let path = built("build/report/misses.txt");
+    let path = built("build/sample/report/misses.txt");
     let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (run `cargo run --release` first)", path.display()));
     text.lines().filter_map(|l| l.split_whitespace().next()).map(str::to_string).collect()
 }
 
 #[test]
-fn every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_groups() {
+fn every_sampled_held_state_has_a_table_and_every_complete_clock_and_control_pin_its_liberty_groups() {
     let left_out = left_out();
     for corner in ["slow", "typical", "fast", "burnin", "nominal"] {
         eprintln!("immunity: noise table and Liberty of {corner}");
-        let file = occornernoise::noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap();
-        let library_path = built(&format!("build/lib/occn_{corner}.lib"));
+        let file = occornernoise::noise_table::read_file(&built(&format!("build/sample/noise/{corner}.csv"))).unwrap();
+        let library_path = built(&format!("build/sample/lib/occn_{corner}.lib"));
         let library = std::fs::read_to_string(&library_path).unwrap();
         for (name, _) in occornernoise::cell::EMBEDDED {
-            let description = Description::embedded(name).unwrap();
+            let description = common::sampled(name, corner);
             let liberty =
                 occornernoise::immunity_verify::read_liberty_immunity(&library, &library_path.display().to_string(), &description).unwrap();
             for pin in &description.inputs {
@@ -56,7 +55,7 @@ fn every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_grou
                     eprintln!("immunity: {name} {pin} at {corner} is listed as left out");
                     continue;
                 }
-                for case in description.cases(pin).unwrap() {
+                for case in description.immunity_cases(pin).unwrap() {
                     let found = file
                         .tables
                         .iter()
@@ -67,6 +66,8 @@ fn every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_grou
                 let groups = liberty.tables.iter().filter(|t| &t.group.related_pin == pin).count();
                 if description.is_data(pin) {
                     assert_eq!(groups, 0, "{name} data pin {pin} has Liberty immunity at {corner}");
+                } else if !description.immunity_complete(pin).unwrap() {
+                    assert_eq!(groups, 0, "{name} {pin} at {corner}: Liberty immunity over the sample's part of its cases");
                 } else {
                     let levels: std::collections::BTreeSet<bool> = description.cases(pin).unwrap().iter().map(|c| c.held()).collect();
                     assert!(groups >= levels.len(), "{name} {pin} at {corner}: {groups} Liberty tables for {} held levels", levels.len());

@@ -52,7 +52,7 @@ fn in_bracket_reference_against_a_full_bisection() {
     let vdd = nominal.vdd;
 
     // Cut the written RESET_B clk0_q1 table to its interval from 0.25 ns
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/noise/nominal.csv");
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/sample/noise/nominal.csv");
     let file = noise_table::read_file(&path).unwrap_or_else(|e| panic!("{e} (run `cargo run --release` first)"));
     let written = file
         .tables

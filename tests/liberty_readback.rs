@@ -6,7 +6,7 @@ use liberty_db::{DefaultCtx, Library, PinId};
 const CORNERS: [&str; 5] = ["slow", "typical", "fast", "burnin", "nominal"];
 
 fn built(corner: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(format!("build/lib/occn_{corner}.lib"))
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(format!("build/sample/lib/occn_{corner}.lib"))
 }
 
 #[test]

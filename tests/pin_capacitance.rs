@@ -85,7 +85,7 @@ fn measured(text: &str, name: &str) -> f64 {
 
 /// Rise and fall capacitance of one input pin in the nominal library, pF
 fn written(pin: &str) -> (f64, f64) {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lib/occn_nominal.lib");
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/sample/lib/occn_nominal.lib");
     let text = fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (run `cargo run --release` first)", path.display()));
     let library = Library::<DefaultCtx>::parse_lib(&text, None).unwrap();
     let cell = library.cell.get("sg13g2_dfrbp_1").unwrap();

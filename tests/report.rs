@@ -9,7 +9,7 @@ fn built(path: &str) -> PathBuf {
 }
 
 fn report() -> String {
-    let path = built("build/report/report.md");
+    let path = built("build/sample/report/report.md");
     std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (run `cargo run --release` first)", path.display()))
 }
 
@@ -118,7 +118,7 @@ fn every_plot_is_written() {
         assert!(listed.contains(file), "{file} is not listed among {files:?}");
     }
     for file in &files {
-        let path = built(&format!("build/report/{file}"));
+        let path = built(&format!("build/sample/report/{file}"));
         let svg = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
         assert!(svg.starts_with("<svg") && svg.trim_end().ends_with("</svg>"), "{file} is not a whole SVG");
         assert!(svg.contains("run commit"), "{file} does not name its run");

@@ -19,9 +19,9 @@ fn built(path: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
 }
 
-/// Keys of build/report/misses.txt
+/// Keys of build/sample/report/misses.txt
 fn left_out() -> BTreeSet<String> {
-    let path = built("build/report/misses.txt");
+    let path = built("build/sample/report/misses.txt");
     let text = fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (run `cargo run --release` first)", path.display()));
     text.lines().filter_map(|l| l.split_whitespace().next()).map(str::to_string).collect()
 }
@@ -31,7 +31,7 @@ fn every_pin_has_vil_and_vih_at_every_corner() {
     let left_out = left_out();
     for corner in CORNERS {
         eprintln!("thresholds: noise table of {corner}");
-        let rows = noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap().rows;
+        let rows = noise_table::read_file(&built(&format!("build/sample/noise/{corner}.csv"))).unwrap().rows;
         for (name, _) in cell::EMBEDDED {
             let description = Description::embedded(name).unwrap();
             for pin in &description.inputs {
@@ -60,8 +60,8 @@ fn every_pin_has_vil_and_vih_at_every_corner() {
 fn liberty_figures_are_the_envelope_of_the_rows() {
     for corner in CORNERS {
         eprintln!("thresholds: Liberty input_voltage of {corner} against the lowest VIL and highest VIH of its rows");
-        let rows = noise_table::read_file(&built(&format!("build/noise/{corner}.csv"))).unwrap().rows;
-        let path = built(&format!("build/lib/occn_{corner}.lib"));
+        let rows = noise_table::read_file(&built(&format!("build/sample/noise/{corner}.csv"))).unwrap().rows;
+        let path = built(&format!("build/sample/lib/occn_{corner}.lib"));
         let text = fs::read_to_string(&path).unwrap();
         for (name, _) in cell::EMBEDDED {
             let description = Description::embedded(name).unwrap();

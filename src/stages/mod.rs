@@ -30,7 +30,11 @@ pub use verdicts::*;
 
 pub const DEFAULT_KIT: &str = "ihp-sg13g2";
 
+/// Sample file of the full run, in the project folder
+pub const SAMPLE_FILE: &str = "signoff/ci-sample.toml";
+
 /// Settled options of one run, with the defaults applied
+#[derive(Clone)]
 pub struct Options {
     pub pdk_root: PathBuf,
     pub kit: String,

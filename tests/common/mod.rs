@@ -34,3 +34,14 @@ impl Setup {
         Setup { kit, nominal, description, subckt, runner, _build: build }
     }
 }
+
+/// A cell's description as the CI sample of `signoff/ci-sample.toml` runs it at a corner
+pub fn sampled(name: &str, corner: &str) -> Description {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("signoff/ci-sample.toml")).unwrap();
+    let cells: Vec<Description> = occornernoise::cell::EMBEDDED.iter().map(|(n, _)| Description::embedded(n).unwrap()).collect();
+    let corners: Vec<String> = ["slow", "typical", "fast", "burnin", "nominal"].iter().map(|c| c.to_string()).collect();
+    let sample = occornernoise::sample::parse(&text, "signoff/ci-sample.toml", &cells, &corners).unwrap();
+    let description = Description::embedded(name).unwrap();
+    sample.cells[name].apply(&description, corner)
+}
