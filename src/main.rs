@@ -87,7 +87,7 @@ enum Command {
     },
     /// Draw the timing-error histograms from signoff's report.json and fill in their report section
     TimingErrors {
-        /// signoff's report, such as build/signoff/occn/report.json
+        /// signoff's report, such as build/signoff/occn-full/report.json
         report: PathBuf,
     },
 }

@@ -388,8 +388,9 @@ fn short_hash(hash: &str) -> &str {
 
 pub fn placeholder() -> String {
     format!(
-        "{HEADING}\n\nThis section is filled in when you run `occornernoise timing-errors build/signoff/occn/report.json` \
-         after `signoff run signoff/occn.toml`.\n"
+        "{HEADING}\n\nThis section is filled in when you run `occornernoise timing-errors build/signoff/occn-full/report.json` \
+         after `signoff run signoff/occn.toml`, or, for the CI sample, `occornernoise --build build/sample timing-errors \
+         build/signoff/occn-sample/report.json` after the sample's sign-off.\n"
     )
 }
 

@@ -1,6 +1,6 @@
 /* occn_nominal: written by occornernoise from its own ngspice runs of the IHP SG13G2 kit netlists.
    Corner nominal: process section mos_tt, 1.2 V (1 x nominal), 25 C.
-   Regenerate with: occornernoise --corner nominal. Run: commit b8d40b9, 2026-12-21 12:40 UTC. Simulator: ngspice-45 : Circuit level simulation program. */
+   Regenerate with: occornernoise --sample signoff/ci-sample.toml --corner nominal. Run: commit c460ec5, 2026-12-21 21:54 UTC. Simulator: ngspice-45 : Circuit level simulation program. This library holds the CI sample of signoff/ci-sample.toml. */
 library (occn_nominal) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -13,7 +13,7 @@ cargo run --release
 cargo test --release
 ```
 
-The first command characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv` with its width manifest `build/noise/<corner>.widths.csv`, `build/report/report.md` with its SVG plots beside it, and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read what it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables, manifests and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds and immunity have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
+The first command writes the CI sample of `signoff/ci-sample.toml` into `build/sample/` (see CI sample), and then characterises every embedded cell at every corner and writes `build/lib/occn_<corner>.lib`, the noise table `build/noise/<corner>.csv` with its width manifest `build/noise/<corner>.widths.csv`, `build/report/report.md` with its SVG plots beside it, and `build/report/misses.txt`. The benchmark (`doc/benchmark.rst`) times one corner from an empty cache and estimates the five-corner run from it; the CI log gives the measured time of each whole run. The tests read the sample that it wrote, so run it first. Before it simulates, a run removes the libraries, noise tables, manifests and report of the corners it is about to write, so that a failed or interrupted run leaves none that look current. The libraries are first written under `build/unverified/` and move to `build/lib/` only once their thresholds and immunity have been checked. The run needs the project's git checkout: the report and each Liberty header name the commit and the UTC time of the run that wrote them, with a note when the tree has uncommitted changes.
 
 Results are cached under `build/cache` by the hash of each deck, the files it includes, the kit's models and compiled models (`libs.tech/ngspice/osdi`), the ngspice binary and its version line, and the version of the output reader. An output is cached only after its reader accepted it, and it must name its own deck on its `Circuit:` line. Each entry ends with a SHA-256 of its content. An entry whose content no longer matches it, or that is garbled or of an older format, is moved to `build/cache/refused/`, named in a line on the console, and simulated again. A second run therefore only simulates what changed. Each ngspice run has a folder of its own under `build/runs`, and it is stopped with the tool.
 
@@ -27,9 +27,10 @@ Other subcommands help you look inside:
 | `occornernoise threshold-deck --corner nominal --pin RESET_B --state clk1_q0` | the threshold sweep deck of one pin in one held state (`--held` and `--level D=0` move it off the case rule) |
 | `occornernoise verify thresholds` | each pin's written thresholds under `build/` against new reference ramps, and fails on any miss |
 | `occornernoise verify immunity` | each pin's written immunity tables under `build/` against the width manifest and then against direct glitch runs, and fails on any miss |
-| `occornernoise timing-errors build/signoff/occn/report.json` | nothing: it reads signoff's report and writes the timing-error section and histograms of the report (see Report) |
+| `occornernoise --sample signoff/ci-sample.toml` | nothing: it writes the CI sample under `build/sample/` (see CI sample) |
+| `occornernoise timing-errors build/signoff/occn-full/report.json` | nothing: it reads signoff's report and writes the timing-error section and histograms of the report (see Report) |
 
-`--cell`, `--corner`, `--build`, `--workers` (1 or 2) and `--ngspice` narrow or move a run of `characterise` (the default), `verify thresholds` and `verify immunity`. The other subcommands refuse the options that they do not read: `deck` and `threshold-deck` take `--cell` and `--corner`, `first-stage` takes `--cell`, and `corners` takes neither. Every subcommand takes `--kit` and `--pdk-root`, and a repeated `--cell` or `--corner` is refused.
+`--cell`, `--corner`, `--build`, `--workers` (1 or 2), `--ngspice` and `--sample` narrow or move a run of `characterise` (the default), `verify thresholds` and `verify immunity`. A run narrowed by `--cell` or `--corner` writes only the full library, without the sample. The other subcommands refuse the options that they do not read: `deck` and `threshold-deck` take `--cell` and `--corner`, `first-stage` takes `--cell`, and `corners` takes neither. Every subcommand takes `--kit` and `--pdk-root`, and a repeated `--cell` or `--corner` is refused.
 
 ## Corners
 
@@ -181,7 +182,7 @@ A plot with no data fails the run, with two exceptions where nothing was written
 The timing plots and the last section come from signoff. After `signoff run signoff/occn.toml`, run
 
 ```sh
-occornernoise timing-errors build/signoff/occn/report.json
+occornernoise timing-errors build/signoff/occn-full/report.json
 ```
 
 It reads the table and ngspice figures of signoff's `arcs` items and the kit comparison of its `reference` check (`models/reference.<corner>.csv` beside `report.json`). A delay is compared with the slowest side state that signoff measured, and a transition with the nearer end of the range of side states. It then draws the two timing histograms and replaces the section "Timing errors from signoff" of the report with the points, medians and worst items of each corner and kind, and the corners that signoff did not compare with the kit. The command fails if any of these files or the report's section is missing or cannot be read.
@@ -197,11 +198,18 @@ It reads the table and ngspice figures of signoff's `arcs` items and the kit com
 | `templates/` | the deck templates for timing, the threshold sweep and its verification, and the glitch runs of the immunity search (`immunity.sp`) and its verification (`verify_immunity.sp`) |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |
-| `lib/samples/occn_nominal.lib` | the nominal library, committed as written by the run that its header names |
+| `lib/samples/occn_nominal.lib` | the nominal library of the CI sample, committed as written by the sample run that its header names |
+| `signoff/ci-sample.toml` | the CI sample |
 | `tests/cases/`, `tests/fixtures/` | test inputs written for the project, and files taken from elsewhere |
 | `tests/faults/` | planted faults, applied by signoff's `faults` check to a copy of the project |
 | `studies/` | studies with their decks and short reports |
 | `doc/design_review.rst` | the project's review table |
+
+## CI sample
+
+CI's hour cannot hold the full library, so CI characterises a fixed sample, listed in `signoff/ci-sample.toml`. Each embedded cell stands in it once, with the corners at which it runs whole and, for the other corners, the arcs, threshold pins and immunity cases that it runs there. `occornernoise --sample signoff/ci-sample.toml` writes the sample libraries, noise tables and report under `build/sample/`, and each library's header says that it holds the sample. The cache and the run folders stay in `build/`, so the full run that follows takes the sample's results from the cache. A pin's immunity goes into a sample library only where every case of the pin ran, because an envelope over fewer cases would overstate the pin's margin. The other sampled cases go into the noise table only, and the verification fails a sample library that holds such an envelope. The reader refuses a file that leaves out an embedded cell, or that names an arc, pin, case or corner that the cell does not have.
+
+The sample holds sg13g2_dfrbp_1 whole at every corner for now, so that the sample and the full library are the same. Three parts are not built yet and stand on `signoff/pending`: narrowing the arcs and the threshold pins (the reader refuses a sample that leaves one out), the report's worst-corner ranking of a pin that ran some of its cases, and the cost table that sets the sample.
 
 ## Sign-off
 
@@ -209,9 +217,10 @@ The project is signed off by the machine's `signoff` command, which simulates th
 
 ```sh
 signoff run signoff/occn.toml
+signoff run signoff/occn.toml -D scope=sample -D libdir=build/sample/lib
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason. CI runs `signoff run` whole on what it has just built.
+The configuration is named `occn-$scope`. The first command judges the full library in `build/lib` as `occn-full`, and the second the CI sample as `occn-sample`. Both compare the committed `lib/samples/occn_nominal.lib` with the sample's nominal library in `build/sample/lib`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason. CI runs `signoff run` whole on what it has just built.
 
 signoff does not simulate the noise data. The project's own threshold and immunity verification stand for it, and four planted faults in `tests/faults/` show that they catch what they should:
 
@@ -226,7 +235,7 @@ signoff's `faults` check applies each patch to a copy of the project and reruns 
 
 ## CI
 
-`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release` (sg13g2_dfrbp_1 at all five corners, with the thresholds and immunity tables and their verification), runs `cargo test --release`, then `signoff run signoff/occn.toml`, and last `occornernoise timing-errors build/signoff/occn/report.json`, which completes the report. A threshold or immunity miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage, and fails unless signoff ends in PASS or OPEN and the timing-error section is written.
+`.ci/run` builds the binary, prints `signoff/pending`, runs `cargo run --release -- --sample signoff/ci-sample.toml` (the CI sample, with the thresholds and immunity tables and their verification), runs `cargo test --release`, then `signoff run signoff/occn.toml -D scope=sample -D libdir=build/sample/lib`, and last `occornernoise --build build/sample timing-errors build/signoff/occn-sample/report.json`, which completes the sample's report. A threshold or immunity miss fails the tests unless it stands on `signoff/pending`. It prints the time of each stage, and fails unless signoff ends in PASS or OPEN and the timing-error section is written.
 
 ## Crates
 
