@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs. Cases V1 to V5 come from a review of the loop decks, which ran about twenty small decks of sg13g2_dfrbp_1 at nominal.
+The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs. Cases V1 to V5 come from a review of the loop decks, which ran about twenty small decks of sg13g2_dfrbp_1 at nominal, and cases U1, U2, U4 and U6 from a review of the CI sample.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - S2
      - CI signs off only the sample cell, so another cell could ship with a failing model.
      - High
-     - CI characterises every embedded cell at every corner and signs off all of them. A test fails when ``signoff/occn.toml`` leaves an embedded cell out.
-     - ``signoff_config::signoff_lists_every_embedded_cell``.
+     - CI characterises the sample of ``signoff/ci-sample.toml``, which holds every embedded cell at every corner, each whole at the corners it names and with its listed arcs, threshold pins and immunity cases at the others, and signs off all of them as ``occn-sample``. A test fails when ``signoff/occn.toml`` or the sample file leaves an embedded cell out. The full library is signed off as ``occn-full`` after the README's main command.
+     - ``signoff_config::signoff_lists_every_embedded_cell`` and ``sample::tests::missing_unknown_or_repeated_cell_fails``.
    * - S3
      - Leaving out one state's table raises the immunity that Liberty gives for the pin, and leaving out one delay table leaves an arc with one edge only.
      - High
@@ -117,3 +117,23 @@ The design review of the architecture found the cases below. Each row gives the 
      - Medium
      - The test inverts the held state with a parameterised ``.ic``, ``alterparam`` and ``reset``. The level check covers every output and storage-loop node of every instance, and a delay or transition that is not positive is an error.
      - ``loop_decks::inverted_state_in_the_middle_of_a_loop_is_named``: edge 0's state inverted at the second of three points fails that point as a wrong state, and the other two are read. ``loop_output::tests::inverted_held_state_in_the_middle`` reads the recorded output of such a deck.
+   * - U1
+     - sg13g2_dfrbp_1 whole at five corners costs about 40 minutes of CI with immunity, and the least samples of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 would bring CI to 80 to 90 minutes.
+     - High
+     - CI runs a fixed sample, set from a measured cost table with a 50-minute ceiling. The sample runs today with sg13g2_dfrbp_1 whole, and the cost table and the next cells' samples are not built yet. They stand on ``signoff/pending`` (``part/ci-sample``, ``cell/sg13g2_dfrbp_2``).
+     - Not covered yet: the stage times of each CI run are given in its closing note.
+   * - U2
+     - After the main command, ``build/lib`` holds every arc while the committed libraries come from the sample, so ``[[rebuilt]]`` would fail on a good library.
+     - High
+     - Both the main command and CI write the sample into ``build/sample/``, and ``[[rebuilt]]`` compares ``lib/samples/occn_nominal.lib`` with the sample's nominal library in both runs. The configuration is named ``occn-$scope``, and CI runs it with ``scope = sample``.
+     - signoff's ``rebuilt`` check in the CI run of the sample.
+   * - U4
+     - A sample that runs one of a pin's flipping cases would write that case's immunity as the pin's envelope, which overstates the pin's margin.
+     - Medium
+     - A pin's Liberty immunity is written only where every case of the pin ran, and the other sampled cases go into the noise table only. The verification fails a library that holds such an envelope.
+     - ``immunity_verify::tests::sample_envelope_over_some_cases_of_a_pin_fails``, ``sample::tests::immunity_cases_follow_the_corner``, and a sample run at nominal with one CLK case, whose library held the immunity of RESET_B and none of CLK and passed its verification.
+   * - U6
+     - One arc of every timing type can leave a pin that carries immunity with no timing group to hold it.
+     - Medium
+     - The sample file must hold one arc of every timing type and one of every related pin that carries immunity.
+     - ``sample::tests::arcs_of_every_type_and_immunity_pin_are_needed``.
