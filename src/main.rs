@@ -192,7 +192,7 @@ fn pdk_root(given: Option<&Path>) -> Result<PathBuf> {
 fn characterise(options: &Options) -> Result<()> {
     if options.sample.is_none() && options.cells.is_empty() && options.corners.is_empty() {
         eprintln!("occornernoise: the CI sample first, then the full library");
-        stages::characterise(&Options { sample: Some(PathBuf::from(stages::SAMPLE_FILE)), ..options.clone() })?;
+        stages::characterise_before(&Options { sample: Some(PathBuf::from(stages::SAMPLE_FILE)), ..options.clone() }, Some(options))?;
     }
     stages::characterise(options)
 }

@@ -322,3 +322,23 @@ fn loop_deck_needs_one_load_for_each_slew() {
     let second = text.find("echo occn-point s0.0186_c0.001").expect("second point");
     assert!(first < second, "{text}");
 }
+
+#[test]
+fn failed_full_run_clears_the_sample_and_the_full_library() {
+    let dir = tempfile::tempdir().unwrap();
+    let build = dir.path().join("build");
+    let planted = ["lib/occn_slow.lib", "noise/slow.csv", "sample/lib/occn_slow.lib", "sample/report/report.md"];
+    for path in planted {
+        let path = build.join(path);
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(&path, "written by an earlier run\n").unwrap();
+    }
+
+    eprintln!("cli: the full run, whose sample stage fails, over an earlier run's sample and full library");
+    let finished = refused(characterise(dir.path(), &build, &[]), "ngspice ended with");
+    assert!(finished.stderr.contains("the CI sample first"), "{}", finished.stderr);
+    for path in planted {
+        eprintln!("cli: {path} is removed");
+        assert!(!build.join(path).exists(), "{path} is left");
+    }
+}

@@ -234,12 +234,20 @@ pub struct Missed {
 }
 
 pub fn characterise(options: &Options) -> Result<()> {
+    characterise_before(options, None)
+}
+
+/// Characterise, and clear the outputs of the run `next` too before simulating, so that a run of
+/// several stages that fails in its first leaves no output of the later ones that looks current
+pub fn characterise_before(options: &Options, next: Option<&Options>) -> Result<()> {
     let started = Instant::now();
     let label = run_label()?;
 
     // Check every option and input first, because a refused run must leave the earlier outputs alone
-    for folder in ["lib", "noise", "report"] {
-        prepare_folder(&options.output().join(folder))?;
+    for run in std::iter::once(options).chain(next) {
+        for folder in ["lib", "noise", "report"] {
+            prepare_folder(&run.output().join(folder))?;
+        }
     }
     let kit = Kit::open(&options.pdk_root, &options.kit)?;
     let corners = selected_corners(&kit, options)?;
@@ -252,11 +260,14 @@ pub fn characterise(options: &Options) -> Result<()> {
     let indexes = session.cells.iter().map(|d| kit_index(&text, &source, &d.name)).collect::<Result<Vec<_>>>()?;
 
     // Clear this run's outputs before simulating
-    let unverified = options.output().join("unverified");
-    let mut stale = corner_outputs(&options.output(), &session.corners);
-    stale.extend(corner_outputs(&unverified, &session.corners));
-    stale.extend(report_paths(options));
-    stale.extend(plots_in(&options.output().join("report"))?);
+    let mut stale = Vec::new();
+    for run in std::iter::once(options).chain(next) {
+        let unverified = run.output().join("unverified");
+        stale.extend(corner_outputs(&run.output(), &session.corners));
+        stale.extend(corner_outputs(&unverified, &session.corners));
+        stale.extend(report_paths(run));
+        stale.extend(plots_in(&run.output().join("report"))?);
+    }
     for path in remove_files(&stale)? {
         eprintln!("occornernoise: removed {} of an earlier run", path.display());
     }
