@@ -54,7 +54,7 @@ Edges that ramp the same pin in the same direction share a deck. sg13g2_dfrbp_1 
 
 The time step is set by the local truncation error (`reltol=1e-3`, `trtol=0.2`), with a first step of 1 ps and a maximum step of 50 ps. The charge tolerance is 0.1 V on the load (1e-16 C at 1 fF). ngspice's default of 1e-14 C is coarse for a 1 fF load and left transitions there up to 10.9 % high, while a fixed 1e-16 C took about twice the iterations at the heavier loads. The study in `studies/step-settings` compares the settings with fine fixed-step runs at the nominal corner: every delay and transition lies within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF and 0.58 ps at 2.5074 ns and 0.3 pF, inside the bound of 0.5 % or 0.5 ps that `timing_decks::step_settings_hold_delays_and_transitions` holds the light and the heavy point to. A 200 ps maximum step missed that bound at 0.3 pF, so the cap stays at 50 ps. `.option autostop` ends a timing deck as soon as every measurement has its value. The stop time is 0.2 ns plus the full ramp plus 0.5 ns plus 10 ns/pF times the load, and the deck generator refuses a `.measure` window that ends after it. The delay and transition measurements are optional to ngspice, so that a cell in the wrong state is reported by the level checks, and the reader then requires every one of them.
 
-The points of a refinement round run in loop decks, one process for up to eight points of an edge group. A loop deck holds the shared text of the group's deck, with the values of a placeholder point and no `.tran` line, and a control section. For each point the section prints a marker line (`occn-point s0.3294_c0.039`), sets the charge tolerance, every load and every ramp in full (`option chgtol`, `alter` of the capacitors, `alter` of the PWL sources), runs `tran`, and frees the run's vectors. ngspice evaluates the deck's `.measure` lines after every run. The section ends with `echo occn-end` and `quit`, because ngspice otherwise evaluates the measurements once more after the section, and over an aborted last run it then prints zero for every delay. ngspice's start and the expansion of the kit's device subcircuits are thus paid once for each deck, and the delays and transitions come out bit for bit as in a deck of one point. A run that aborts leaves ngspice's exit code at 0, so the output is written through ngspice's `-o` option, which keeps the failure lines of stderr in order with the markers. It is split into runs at the markers, and each run is read on its own. An abort or failure line between two markers fails that point alone, and markers that are missing, repeated or out of order, or a run with two result blocks, fail the whole deck. Each run's result is cached under the hash of the shared text and that run's own lines, so that a rerun sends only the runs without a result back to ngspice. `occornernoise deck --slew 0.3294 --load 0.039 --slew 0.0186 --load 0.001 --loop` prints the loop decks of two points, which you can run by hand with `ngspice -b`. The capacitance decks, the threshold decks and the immunity decks keep one point to a deck (see `doc/benchmark.rst`).
+The points of a refinement round run in loop decks, one process for up to eight points of an edge group. A loop deck holds the shared text of the group's deck, with the values of a placeholder point and no `.tran` line, and a control section. For each point the section prints a marker line (`occn-point s0.3294_c0.039`), sets the charge tolerance, every load and every ramp in full (`option chgtol`, `alter` of the capacitors, `alter` of the PWL sources), runs `tran`, and frees the run's vectors. ngspice evaluates the deck's `.measure` lines after every run. The section ends with `echo occn-end` and `quit`, because ngspice otherwise evaluates the measurements once more after the section, and over an aborted last run it then prints zero for every delay. ngspice's start and the expansion of the kit's device subcircuits are thus paid once for each deck, and the delays and transitions come out bit for bit as in a deck of one point. A run that aborts leaves ngspice's exit code at 0, so the output is written through ngspice's `-o` option, which keeps the failure lines of stderr in order with the markers. It is split into runs at the markers, and each run is read on its own. An abort or failure line between two markers fails that point alone, and markers that are missing, repeated or out of order, or a run with two result blocks, fail the whole deck. Each run's result is cached under the hash of the shared text and that run's own lines, so that a rerun sends only the runs without a result back to ngspice. `occornernoise deck --slew 0.3294 --load 0.039 --slew 0.0186 --load 0.001 --loop` prints the loop decks of two points, and `ngspice -b` runs each of them as printed. The capacitance decks, the threshold decks and the immunity decks keep one point to a deck (see `doc/benchmark.rst`).
 
 The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the cell's lower load edge is probed at the geometric midpoint of its load interval. If linear interpolation along that edge misses the probe by half the bound or more, the load axis gains the probe's load. Otherwise the slew axis gains the geometric midpoint of the cell's slew interval. Both axes span more than two decades and bend most at their low ends, which is why the split points are geometric. They are rounded to 0.1 ps or 0.1 fF. The centres that are checked remain the arithmetic centres. Each axis stops at 12 points, and refinement stops after 8 rounds. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
 

@@ -23,7 +23,7 @@ the step settings that the flow gives a deck of one glitch.
 | `sweep` | `sweep_1` to `sweep_4`, threshold sweeps of CLK in its four held states | `loop_sweep.sp` | 4 processes of 2 instances, 4 DC sweeps | 1 process of 2 instances, 3 resets, 4 DC sweeps |
 | `capacitance` | `capacitance_1` to `capacitance_6`, rise and fall of CLK, D and RESET_B | `loop_capacitance.sp` | 6 processes of 2 instances, 6 transients | 1 process of 2 instances, 4 resets, 6 transients |
 
-The loop decks were generated from the flow decks by `make.py`, run as `python3 make.py <kind> <title> <loop deck> <flow decks>` (kind `split` for `loop_immunity8_split.sp`, any other word for the rest), and then checked by hand. A loop deck holds the netlist of the first flow deck of its group without the analysis line and
+The loop decks were generated from the flow decks by `make.py`, run as `python3 make.py <kind> <title> <loop deck> <flow decks>` (kind `split` for `loop_immunity8_split.sp`, any other word for the rest). A loop deck holds the netlist of the first flow deck of its group without the analysis line and
 the `.meas` lines. Its `.control` section writes, for every point, the marker, the values that
 differ from one point to the next, the flow deck's own analysis line and that deck's measures as
 `meas` commands under their flow names. In the ramps, the sweeps swept downward and the split
