@@ -136,6 +136,8 @@ pub struct Inputs<'a> {
     pub written: &'a [(&'a Corner, NoiseFile)],
     pub left_out: &'a [LeftOut],
     pub provenance: &'a Provenance,
+    /// Pins, as (cell, corner, pin), at which a sample ran only some of the immunity cases
+    pub sampled_in_part: &'a std::collections::BTreeSet<(String, String, String)>,
 }
 
 pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
@@ -466,6 +468,8 @@ fn write_worst(out: &mut String, inputs: &Inputs) -> Result<()> {
         "\nImmunity is ranked in volts at every width, over the envelope of the held states that the Liberty file holds. \
          A range ends at a width of some corner's table, at a knee, or where two corners' curves cross. \
          A corner that does not flip up to its supply over a range is never the worst there. \
+         A corner at which the CI sample ran only some of a pin's cases is not ranked for that pin, because its envelope \
+         would stand on fewer held states than the others'. \
          Closed-state tables of data pins are in the noise table only.\n"
     );
     let _ = writeln!(out, "| Cell | Pin | Glitch | Widths (ns) | Lowest immunity | Narrow end | Wide end | Not ranked |");
@@ -473,6 +477,9 @@ fn write_worst(out: &mut String, inputs: &Inputs) -> Result<()> {
     for (cell, pin, held_high, closed) in pin_keys(inputs.written) {
         let mut curves = Vec::new();
         for (corner, file) in inputs.written {
+            if inputs.sampled_in_part.contains(&(cell.clone(), corner.name.clone(), pin.clone())) {
+                continue;
+            }
             let tables: Vec<&Table> = file
                 .tables
                 .iter()
@@ -763,6 +770,7 @@ mod tests {
             written: &[],
             left_out: &[],
             provenance: &provenance,
+            sampled_in_part: &std::collections::BTreeSet::new(),
         };
         let text = write(&inputs, &[]).unwrap();
         let section = &text[text.find("## Timing").unwrap()..text.find("Pin capacitance").unwrap()];
@@ -822,6 +830,7 @@ mod tests {
             written: &written,
             left_out: &[],
             provenance: &provenance,
+            sampled_in_part: &std::collections::BTreeSet::new(),
         };
         let text = write(&inputs, &[]).unwrap();
         let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| sg13g2_dfrbp_1 | RESET_B | down")).collect();
@@ -829,6 +838,40 @@ mod tests {
         assert!(rows[0].contains("0.03 to 0.1 | no flip up to the supply at any corner"), "{}", rows[0]);
         assert!(rows[1].contains("0.1 to 1 | typical | 1.050 V (97.2 % of 1.08 V) | 0.550 V (50.9 % of 1.08 V) | burnin |"), "{}", rows[1]);
         assert!(text.contains("run commit abc1234"));
+    }
+
+    #[test]
+    fn corner_sampled_in_part_is_not_ranked() {
+        // typical would be lowest, but the sample ran only some of RESET_B's cases there
+        eprintln!("report: a corner at which the sample ran some of a pin's cases is left out of its ranking and named");
+        let (typical, nominal) = (corner("typical", 1.08, false), corner("nominal", 1.2, false));
+        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
+        let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
+        let written = vec![
+            (&nominal, NoiseFile { rows: vec![], tables: vec![reset_table(&nominal, [1.15, 0.60])] }),
+            (&typical, NoiseFile { rows: vec![], tables: vec![reset_table(&typical, [1.05, 0.55])] }),
+        ];
+        let corners = [&nominal, &typical];
+        let in_part: std::collections::BTreeSet<(String, String, String)> =
+            [("sg13g2_dfrbp_1".to_string(), "typical".to_string(), "RESET_B".to_string())].into_iter().collect();
+        let inputs = Inputs {
+            corners: &corners,
+            card: &card,
+            timing: &[],
+            thresholds: &[],
+            checks: &[],
+            immunity: &[],
+            immunity_checks: &[],
+            verdicts: &[],
+            written: &written,
+            left_out: &[],
+            provenance: &provenance,
+            sampled_in_part: &in_part,
+        };
+        let text = write(&inputs, &[]).unwrap();
+        let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| sg13g2_dfrbp_1 | RESET_B | down")).collect();
+        assert!(rows.iter().any(|r| r.contains("| nominal | 1.150 V") && r.ends_with("| typical |")), "{rows:?}");
+        assert!(rows.iter().all(|r| !r.contains("| typical | 1.050 V")), "{rows:?}");
     }
 
     #[test]
@@ -865,6 +908,7 @@ mod tests {
                 written: &written,
                 left_out: &[],
                 provenance: &provenance,
+                sampled_in_part: &std::collections::BTreeSet::new(),
             };
             let found = plots(folder.path(), &inputs);
             if !works {
@@ -942,6 +986,7 @@ mod tests {
                 written: &[],
                 left_out: &[],
                 provenance: &provenance,
+                sampled_in_part: &std::collections::BTreeSet::new(),
             };
             let found = plots(folder.path(), &inputs).unwrap();
             let threshold_plot = found.iter().find(|p| p.file == "thresholds_sg13g2_dfrbp_1.svg").is_some();

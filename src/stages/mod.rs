@@ -514,6 +514,18 @@ fn write_report(
 
     // Read the written noise tables back for the worst corners and the plots
     let written = report::read_written(&options.output().join("noise"), &corner_refs)?;
+    // Pins at which the sample ran only some of the immunity cases
+    let mut sampled_in_part = BTreeSet::new();
+    for r in results {
+        let corner = &session.corners[r.corner];
+        let description = session.description(r.cell, corner);
+        for pin in &description.inputs {
+            if !description.immunity_complete(pin)? {
+                sampled_in_part.insert((description.name.clone(), corner.name.clone(), pin.clone()));
+            }
+        }
+    }
+
     let inputs = report::Inputs {
         corners: &corner_refs,
         card: &session.kit.card,
@@ -526,6 +538,7 @@ fn write_report(
         written: &written,
         left_out,
         provenance: &provenance,
+        sampled_in_part: &sampled_in_part,
     };
     let [report_path, misses_path] = report_paths(options);
     let plots = report::plots(&options.output().join("report"), &inputs)?;
