@@ -231,7 +231,7 @@ signoff does not simulate the noise data. The project's own threshold and immuni
 | `immunity_state_swap` | the noise-table writer gives a table of a held state with Q = 1 the immunity of the state with Q = 0 at the same pin and clock level where that state never flips, so no flip up to the supply at every width | `verify immunity`, on RESET_B, whose states with Q = 1 flip in the runs at the supply |
 | `width_times_1000` | every glitch width written 1000 times too large, in the noise table and in the Liberty index, with the manifest left as searched | `verify immunity`, at the manifest check before any glitch runs |
 
-signoff's `faults` check applies each patch to a copy of the project and reruns sg13g2_dfrbp_1 at the nominal corner from the copied cache. The verification of that run leaves the pins that miss out of the files and lists them. Each `[[fault]]` entry then expects `occornernoise --corner nominal --cell sg13g2_dfrbp_1 verify thresholds` or `... verify immunity` to fail on those pins. The study in `studies/xn0-length` shows that the longer XN0 moves both D thresholds by more than 10 mV at every corner.
+signoff's `faults` check applies each patch to a copy of the project and reruns the sample of sg13g2_dfrbp_1 at the nominal corner, where the sample holds it whole, from the copied cache. The verification of that run leaves the pins that miss out of the files and lists them. Each `[[fault]]` entry then expects `occornernoise --sample signoff/ci-sample.toml --corner nominal --cell sg13g2_dfrbp_1 verify thresholds` or `... verify immunity` to fail on those pins. The sample stands in `build/sample/` after CI and after the main command alike, so the entries serve both scopes. The study in `studies/xn0-length` shows that the longer XN0 moves both D thresholds by more than 10 mV at every corner.
 
 ## CI
 
