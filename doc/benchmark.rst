@@ -285,3 +285,9 @@ The timing rounds now run in loop decks, up to eight points of an edge group in 
 A final table point costs 51 % of the one-point decks' CPU in the first pair and 57 % in the second. The Liberty files of 0830d63 and edac7db in the first pair are identical below their headers, and the noise tables are identical too. The remaining CPU is the transients themselves, about 0.4 s a run, and the start of the 40 processes (about 0.14 s and 0.07 s for each of the four instances) is under a fifth of it.
 
 The other deck kinds keep one point to a deck. The study in ``studies/loop-decks/other-decks`` ran decks of a nominal run in both forms, single-threaded, twice each. The threshold sweeps gain 5 to 11 %, because each held state needs its own ``.nodeset`` and so a ``reset`` that expands the instances again. The reference ramps cost 22 to 32 % more as a loop, because their measurement times differ from ramp to ramp and must run as ``meas`` commands. The capacitance decks gain 23 to 27 %, about 0.7 s of CPU a corner, with ``alterparam`` and ``reset`` wherever the held state changes. A round of the immunity search cannot be merged with the next, whose heights depend on it, in a batch deck. Its glitches run 41 to 44 % cheaper as one-instance runs of a loop deck than as one deck of eight instances, because the instances of one transient share its steps and the narrowest glitch caps them. That change also moves two of eight near-threshold outcomes in the study's deck, so it is not taken before the grouping of glitches is settled. Both stand on ``signoff/pending``.
+
+CI with the loop decks and the sample
+-------------------------------------
+
+The clean-clone CI run of commit e780a0c on 2026-12-21, on a quiet machine, characterised the CI sample (sg13g2_dfrbp_1 whole at every corner) in 1436 s with 1302 ngspice processes, against 1780 s and 2446 decks in the run of 5be4846 with decks of one point. The timing of each corner took 84 to 151 s of wall time on the two workers that the corners share, and its immunity 141 to 277 s. The stages took 71 s to build, 1436 s to characterise, 124 s for the tests and 273 s for signoff, of which the faults check took 263 s, 1904 s (32 minutes) in all. CI therefore ends 18 minutes under the 50-minute ceiling. The table of each sampled item's cost, from which the sample of the next cells is set, is not written yet.
+

@@ -11,7 +11,7 @@ use crate::logic;
 pub const EMBEDDED: &[(&str, &str)] = &[("sg13g2_dfrbp_1", include_str!("../cells/sg13g2_dfrbp_1.toml"))];
 
 /// Descriptions written and checked against the kit that a run does not take yet, because CI
-/// cannot hold them whole before the CI sample is wired into the run
+/// cannot hold them whole and the CI sample cannot narrow them enough yet
 pub const WAITING: &[(&str, &str)] = &[("sg13g2_dfrbp_2", include_str!("../cells/sg13g2_dfrbp_2.toml"))];
 
 #[derive(Debug, Clone, Deserialize)]
