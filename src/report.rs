@@ -805,11 +805,9 @@ mod tests {
         }
     }
 
-    #[test]
-    fn worst_immunity_rows_name_the_range_the_corner_and_the_missing() {
-        // typical falls from 1.05 V to 0.55 V and nominal from 1.15 V to 0.60 V between 0.1 and
-        // 1 ns, so typical is lowest over the whole range; burn-in has no table
-        eprintln!("report: the worst immunity row names typical from 0.1 to 1 ns and burn-in as not ranked");
+    /// Report of two RESET_B curves between 0.1 and 1 ns, typical falling from 1.05 V to 0.55 V
+    /// and nominal from 1.15 V to 0.60 V, at the given corners and with the given pins sampled in part
+    fn two_curve_report(with_burnin: bool, in_part: &[(&str, &str, &str)]) -> String {
         let (typical, nominal, burnin) = (corner("typical", 1.08, false), corner("nominal", 1.2, false), corner("burnin", 1.8, true));
         let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
         let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
@@ -817,43 +815,9 @@ mod tests {
             (&nominal, NoiseFile { rows: vec![], tables: vec![reset_table(&nominal, [1.15, 0.60])] }),
             (&typical, NoiseFile { rows: vec![], tables: vec![reset_table(&typical, [1.05, 0.55])] }),
         ];
-        let corners = [&nominal, &typical, &burnin];
-        let inputs = Inputs {
-            corners: &corners,
-            card: &card,
-            timing: &[],
-            thresholds: &[],
-            checks: &[],
-            immunity: &[],
-            immunity_checks: &[],
-            verdicts: &[],
-            written: &written,
-            left_out: &[],
-            provenance: &provenance,
-            sampled_in_part: &std::collections::BTreeSet::new(),
-        };
-        let text = write(&inputs, &[]).unwrap();
-        let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| sg13g2_dfrbp_1 | RESET_B | down")).collect();
-        assert_eq!(rows.len(), 2, "{text}");
-        assert!(rows[0].contains("0.03 to 0.1 | no flip up to the supply at any corner"), "{}", rows[0]);
-        assert!(rows[1].contains("0.1 to 1 | typical | 1.050 V (97.2 % of 1.08 V) | 0.550 V (50.9 % of 1.08 V) | burnin |"), "{}", rows[1]);
-        assert!(text.contains("run commit abc1234"));
-    }
-
-    #[test]
-    fn corner_sampled_in_part_is_not_ranked() {
-        // typical would be lowest, but the sample ran only some of RESET_B's cases there
-        eprintln!("report: a corner at which the sample ran some of a pin's cases is left out of its ranking and named");
-        let (typical, nominal) = (corner("typical", 1.08, false), corner("nominal", 1.2, false));
-        let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
-        let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
-        let written = vec![
-            (&nominal, NoiseFile { rows: vec![], tables: vec![reset_table(&nominal, [1.15, 0.60])] }),
-            (&typical, NoiseFile { rows: vec![], tables: vec![reset_table(&typical, [1.05, 0.55])] }),
-        ];
-        let corners = [&nominal, &typical];
+        let corners: Vec<&Corner> = if with_burnin { vec![&nominal, &typical, &burnin] } else { vec![&nominal, &typical] };
         let in_part: std::collections::BTreeSet<(String, String, String)> =
-            [("sg13g2_dfrbp_1".to_string(), "typical".to_string(), "RESET_B".to_string())].into_iter().collect();
+            in_part.iter().map(|(c, k, p)| (c.to_string(), k.to_string(), p.to_string())).collect();
         let inputs = Inputs {
             corners: &corners,
             card: &card,
@@ -868,7 +832,26 @@ mod tests {
             provenance: &provenance,
             sampled_in_part: &in_part,
         };
-        let text = write(&inputs, &[]).unwrap();
+        write(&inputs, &[]).unwrap()
+    }
+
+    #[test]
+    fn worst_immunity_rows_name_the_range_the_corner_and_the_missing() {
+        // typical is lowest over the whole range; burn-in has no table
+        eprintln!("report: the worst immunity row names typical from 0.1 to 1 ns and burn-in as not ranked");
+        let text = two_curve_report(true, &[]);
+        let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| sg13g2_dfrbp_1 | RESET_B | down")).collect();
+        assert_eq!(rows.len(), 2, "{text}");
+        assert!(rows[0].contains("0.03 to 0.1 | no flip up to the supply at any corner"), "{}", rows[0]);
+        assert!(rows[1].contains("0.1 to 1 | typical | 1.050 V (97.2 % of 1.08 V) | 0.550 V (50.9 % of 1.08 V) | burnin |"), "{}", rows[1]);
+        assert!(text.contains("run commit abc1234"));
+    }
+
+    #[test]
+    fn corner_sampled_in_part_is_not_ranked() {
+        // typical would be lowest, but the sample ran only some of RESET_B's cases there
+        eprintln!("report: a corner at which the sample ran some of a pin's cases is left out of its ranking and named");
+        let text = two_curve_report(false, &[("sg13g2_dfrbp_1", "typical", "RESET_B")]);
         let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| sg13g2_dfrbp_1 | RESET_B | down")).collect();
         assert!(rows.iter().any(|r| r.contains("| nominal | 1.150 V") && r.ends_with("| typical |")), "{rows:?}");
         assert!(rows.iter().all(|r| !r.contains("| typical | 1.050 V")), "{rows:?}");
