@@ -21,7 +21,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - RESET_B with Q = 0 and D = 0 sensitises none of Db, net2 and net6, and a failed crossing measurement failed the whole run.
      - High
      - A deck may declare optional measurements. Their failure is recorded as not reached, and any undeclared failure still fails the run.
-     - ``spice_output::tests::optional_crossing_not_reached`` and ``failed_crossing_not_optional``, and ``threshold::tests::reset_b_sweep_with_no_node_sensitised`` on the committed ngspice output of that very deck (``tests/cases/threshold``): the three nodes are recorded as not sensitised with no error, and the same output fails once one crossing is left undeclared.
+     - ``spice::output::tests::optional_crossing_not_reached`` and ``failed_crossing_not_optional``, and ``threshold::tests::reset_b_sweep_with_no_node_sensitised`` on the committed ngspice output of that very deck (``tests/cases/threshold``): the three nodes are recorded as not sensitised with no error, and the same output fails once one crossing is left undeclared.
    * - R3
      - Pins held at one level only, and GATE of sg13g2_lgcp_1, never got both VIL and VIH.
      - High
@@ -31,17 +31,17 @@ The design review of the architecture found the cases below. Each row gives the 
      - The width-times-1000 fault makes verification simulate microseconds at a 20 ps step, and a time-out is no catch.
      - High
      - The deck generator refuses a transient of more than 200,000 maximum steps. Before any run, the immunity verification compares every width of every noise-table table with the manifest of its own case (``immunity::check_widths``), and every Liberty width with the manifest of its pin and direction. A width that no search used fails the pin with a message that names the table, and no glitch of that cell and corner is run.
-     - ``deck::tests::step_guard_just_past_the_limit``, ``immunity::tests::widths_outside_the_manifest_fail_naming_the_table``, ``immunity_verify::tests::width_outside_the_manifest_fails_before_any_deck`` (widths off by 1000 in a noise-table table and in a Liberty index fail with no deck made), and the ``width_times_1000`` fault in ``tests/faults/``.
+     - ``spice::deck::tests::step_guard_just_past_the_limit``, ``immunity::tests::widths_outside_the_manifest_fail_naming_the_table``, ``immunity::verify::tests::width_outside_the_manifest_fails_before_any_deck`` (widths off by 1000 in a noise-table table and in a Liberty index fail with no deck made), and the ``width_times_1000`` fault in ``tests/faults/``.
    * - R5
      - The highest VIH named burn-in as the worst high-side corner, although its margin is the largest.
      - Medium
      - The report ranks the high side by the supply less VIH, in volts and as a fraction of the supply.
-     - ``report::tests::high_side_is_ranked_by_margin_not_by_vih`` (the review's D-pin figures, both orders) and the threshold section of ``build/report/report.md``, which in the clean-clone CI run of commit 2b4745b named typical as the worst corner on both sides for every pin of sg13g2_dfrbp_1.
+     - ``report::worst::tests::high_side_is_ranked_by_margin_not_by_vih`` (the review's D-pin figures, both orders) and the threshold section of ``build/report/report.md``, which in the clean-clone CI run of commit 2b4745b named typical as the worst corner on both sides for every pin of sg13g2_dfrbp_1.
    * - R6
      - Immunity verification asked for a flip at the supply below the knee, where none can happen, and dropped every table that flips.
      - High
      - A search on width at full height finds the knee of every case that flips, and the widths below it are flagged as no flip up to the supply. The verification checks an interval with a flagged end with one run at the supply, which must not flip, and the knee with full-height runs at 1.05 times its width, which must flip, and at its width divided by 1.05, which must not.
-     - ``immunity::tests::knee_of_a_case_that_flips_only_at_the_widest_width``, ``immunity_verify::tests::flagged_interval_that_flips_at_the_supply``, ``knee_that_flips_short_of_its_width`` and ``whole_cell_passes_against_its_model``, and ``immunity_verify::full_height_glitches_on_clk_and_reset_b``, which expects CLK at nominal to hold a full-height glitch of 0.03 ns and to flip at 2 ns. In the clean-clone CI run of commit 38b7f7f on 2026-12-21, every table of sg13g2_dfrbp_1 passed at all five corners, with the intervals below the knee and the knee checks, and the study in ``studies/immunity-error`` found all 60 knee checks of its run as the tables say.
+     - ``immunity::search::tests::knee_of_a_case_that_flips_only_at_the_widest_width``, ``immunity::verify::tests::flagged_interval_that_flips_at_the_supply``, ``knee_that_flips_short_of_its_width`` and ``whole_cell_passes_against_its_model``, and ``immunity_verify::full_height_glitches_on_clk_and_reset_b``, which expects CLK at nominal to hold a full-height glitch of 0.03 ns and to flip at 2 ns. In the clean-clone CI run of commit 38b7f7f on 2026-12-21, every table of sg13g2_dfrbp_1 passed at all five corners, with the intervals below the knee and the knee checks, and the study in ``studies/immunity-error`` found all 60 knee checks of its run as the tables say.
    * - R7
      - The CI sample was undercounted and could run past an hour.
      - High
@@ -66,7 +66,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - A latch's D pin is only simulated with the latch closed, so its immunity table holds the supply and Liberty calls D immune, while an open latch passes the glitch and may store it.
      - High
      - A data pin's tables from closed states go into the noise table only, as ``closed_state_immunity`` rows, and never into Liberty. Its Liberty immunity waits for runs with the latch closing on the glitch, or for a flip-flop across the capturing clock edge.
-     - The study in ``studies/latch-d-glitch`` (a 1.0 V, 1 ns glitch on D of sg13g2_dlhq_1 at nominal reaches Q at 1.30 V with the latch open, and moves it by 20 uV with it closed). ``noise_table::tests::rows_and_tables_round_trip`` writes a closed-state row of D and reads it back, ``immunity_verify::tests::liberty_faults_fail_with_a_clear_message`` refuses a Liberty table of D because no noise-table state stands behind it, and ``liberty::tests::a_pin_without_a_group_of_the_observed_output_is_listed`` leaves out and lists an immunity given for D. ``immunity::every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_groups`` finds no Liberty immunity of D in the written libraries. The Liberty immunity of D stands on ``signoff/pending`` (``case/data-pin-immunity``).
+     - The study in ``studies/latch-d-glitch`` (a 1.0 V, 1 ns glitch on D of sg13g2_dlhq_1 at nominal reaches Q at 1.30 V with the latch open, and moves it by 20 uV with it closed). ``noise_table::tests::rows_and_tables_round_trip`` writes a closed-state row of D and reads it back, ``immunity::verify::tests::liberty_faults_fail_with_a_clear_message`` refuses a Liberty table of D because no noise-table state stands behind it, and ``liberty::tests::a_pin_without_a_group_of_the_observed_output_is_listed`` leaves out and lists an immunity given for D. ``immunity::every_held_state_has_a_table_and_every_clock_and_control_pin_its_liberty_groups`` finds no Liberty immunity of D in the written libraries. The Liberty immunity of D stands on ``signoff/pending`` (``case/data-pin-immunity``).
    * - S2
      - CI signs off only the sample cell, so another cell could ship with a failing model.
      - High
@@ -76,7 +76,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - Leaving out one state's table raises the immunity that Liberty gives for the pin, and leaving out one delay table leaves an arc with one edge only.
      - High
      - When one delay or transition table of an arc misses, the whole arc is left out and listed. For noise data, all of a pin's data of that kind is left out when one state's table misses. A pin whose immunity misses in one held state loses every immunity table of every held state, in the Liberty file and in the noise table, and is listed.
-     - ``liberty::tests::one_missing_table_drops_the_whole_arc``, ``immunity::tests::one_missed_state_takes_out_every_table_of_its_pin`` and ``immunity_verify::tests::a_pin_with_one_missed_table_is_left_out_whole``.
+     - ``liberty::tests::one_missing_table_drops_the_whole_arc``, ``immunity::tests::one_missed_state_takes_out_every_table_of_its_pin`` and ``immunity::verify::tests::a_pin_with_one_missed_table_is_left_out_whole``.
    * - T1
      - CI cannot take every cell at every corner. Refinement still needed 142 to 147 decks a corner, so sg13g2_dfrbp_1 with its noise data alone needs about 32 minutes of two workers, and six cells at five corners came to 61 to 80 minutes before the build, the tests and signoff. The budget also left out the fault builds.
      - High
@@ -96,17 +96,17 @@ The design review of the architecture found the cases below. Each row gives the 
      - After its control section, ``ngspice -b`` evaluates the deck once more. A deck of 8 loads printed 9 result blocks, a deck that kept its ``.tran`` line ran another transient at the last point's values, and over an aborted last run the extra block printed zero for every delay and transition.
      - High
      - A loop deck has no ``.tran`` line, and its control section ends with ``echo occn-end`` and ``quit``. The parser requires every point marker in order, exactly one result block between two markers, and the end marker, and it never reads what follows the end marker. With ``quit``, no extra block was seen in any recorded case.
-     - ``loop_output::tests::aborted_last_point_and_the_repeated_block`` and ``kept_tran_line_repeats_the_last_point`` on outputs recorded without ``quit`` (``tests/cases/loop_output``), ``two_runs_between_markers``, ``marker_missing``, ``marker_out_of_order`` and ``marker_twice``, and ``cli::loop_deck_needs_one_load_for_each_slew``, which checks that a printed loop deck has no ``.tran`` line and ends with the marker and ``quit``.
+     - ``spice::loop_output::tests::aborted_last_point_and_the_repeated_block`` and ``kept_tran_line_repeats_the_last_point`` on outputs recorded without ``quit`` (``tests/cases/loop_output``), ``two_runs_between_markers``, ``marker_missing``, ``marker_out_of_order`` and ``marker_twice``, and ``cli::loop_deck_needs_one_load_for_each_slew``, which checks that a printed loop deck has no ``.tran`` line and ends with the marker and ``quit``.
    * - V2
      - A run that aborted with "Timestep too small" left the exit code at 0, and its failure lines went to stderr, which a shared output file buffers apart from stdout's markers.
      - Medium
      - A loop deck writes its output through ngspice's ``-o`` option, which keeps stderr's lines in order with the markers. The output is split on carriage returns as well as newlines, and an abort or failure line between two markers fails that point alone, naming it.
-     - ``loop_output::tests::aborted_middle_point`` (the recorded output of a deck whose middle run aborts, read as written by ``-o`` and as merged by the shell), ``failure_joined_to_a_progress_line`` (the joined line written into a recorded output, as no run produced one) and ``failure_without_abort``, and ``pool::tests::loop_rerun_simulates_only_the_failed_point``, which fails the aborted point alone through the runner.
+     - ``spice::loop_output::tests::aborted_middle_point`` (the recorded output of a deck whose middle run aborts, read as written by ``-o`` and as merged by the shell), ``failure_joined_to_a_progress_line`` (the joined line written into a recorded output, as no run produced one) and ``failure_without_abort``, and ``spice::pool::tests::loop_rerun_simulates_only_the_failed_point``, which fails the aborted point alone through the runner.
    * - V3
      - One failing point kept every point of its deck out of the cache, so every rerun repeated the whole deck.
      - Medium
      - Each run's result is cached under the hash of the deck's shared text and the run's own lines, and only the runs without a result go back to ngspice, together in one deck. The shared text holds a placeholder point, so that it is the same however a round groups its points.
-     - ``pool::tests::loop_rerun_simulates_only_the_failed_point``: a deck of three runs whose middle run aborts, rerun so that only that run is simulated, and run a third time from the cache alone.
+     - ``spice::pool::tests::loop_rerun_simulates_only_the_failed_point``: a deck of three runs whose middle run aborts, rerun so that only that run is simulated, and run a third time from the cache alone.
    * - V4
      - A run without its own ``option chgtol`` kept its neighbour's value, which moved a transition by 0.48 ps with the order of the runs. A DC ``alter`` on a PWL source was ignored in transient.
      - Medium
@@ -116,7 +116,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - ``.ic`` cannot be changed by ``alter``, and a source that inverted the state was seen only on one storage node at the level check, with a negative delay.
      - Medium
      - The test inverts the held state with a parameterised ``.ic``, ``alterparam`` and ``reset``. The level check covers every output and storage-loop node of every instance, and a delay or transition that is not positive is an error.
-     - ``loop_decks::inverted_state_in_the_middle_of_a_loop_is_named``: edge 0's state inverted at the second of three points fails that point as a wrong state, and the other two are read. ``loop_output::tests::inverted_held_state_in_the_middle`` reads the recorded output of such a deck.
+     - ``loop_decks::inverted_state_in_the_middle_of_a_loop_is_named``: edge 0's state inverted at the second of three points fails that point as a wrong state, and the other two are read. ``spice::loop_output::tests::inverted_held_state_in_the_middle`` reads the recorded output of such a deck.
    * - U1
      - sg13g2_dfrbp_1 whole at five corners costs about 40 minutes of CI with immunity, and the least samples of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 would bring CI to 80 to 90 minutes.
      - High
@@ -131,7 +131,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - A sample that runs one of a pin's flipping cases would write that case's immunity as the pin's envelope, which overstates the pin's margin.
      - Medium
      - A pin's Liberty immunity is written only where every case of the pin ran, and the other sampled cases go into the noise table only. The verification fails a library that holds such an envelope.
-     - ``immunity_verify::tests::sample_envelope_over_some_cases_of_a_pin_fails``, ``sample::tests::immunity_cases_follow_the_corner``, and a sample run at nominal with one CLK case, whose library held the immunity of RESET_B and none of CLK and passed its verification.
+     - ``immunity::verify::tests::sample_envelope_over_some_cases_of_a_pin_fails``, ``sample::tests::immunity_cases_follow_the_corner``, and a sample run at nominal with one CLK case, whose library held the immunity of RESET_B and none of CLK and passed its verification.
    * - U6
      - One arc of every timing type can leave a pin that carries immunity with no timing group to hold it.
      - Medium

@@ -11,11 +11,11 @@ use occornernoise::cell::{Case, Description};
 use occornernoise::corner::{self, Corner};
 use occornernoise::error::{Error, Result, at};
 use occornernoise::fail;
+use occornernoise::immunity::verify::{self as immunity_verify, Glitch, Kind, Simulator};
 use occornernoise::immunity::{self, Outcome, Table};
-use occornernoise::immunity_verify::{self, Glitch, Kind, Simulator};
 use occornernoise::kit::{self, Kit, Subckt};
 use occornernoise::liberty;
-use occornernoise::pool::Runner;
+use occornernoise::spice::pool::Runner;
 
 const CELL: &str = "sg13g2_dfrbp_1";
 const WORKERS: usize = 2;
@@ -350,7 +350,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
     let corners = corner::load(&kit, corner::EMBEDDED, "corners.toml")?;
     let selected = corner::select(&corners, &arguments.corners)?;
     let models_hash = kit::content_hash(&kit.paths.models_dir)?;
-    let ngspice = at(Path::new("ngspice"), std::path::absolute(occornernoise::pool::resolve(Path::new("ngspice"))?))?;
+    let ngspice = at(Path::new("ngspice"), std::path::absolute(occornernoise::spice::pool::resolve(Path::new("ngspice"))?))?;
     let build = at(&arguments.build, std::path::absolute(&arguments.build))?;
     let runner = Runner::new(&ngspice, &pdk_root, &kit.paths.spiceinit, models_hash, &build, WORKERS)?;
     println!("immunity error: {}, {WORKERS} workers, build folder {}", runner.ngspice_version, build.display());

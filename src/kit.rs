@@ -224,10 +224,7 @@ impl HeaderAttributes<'_> {
         if low >= high {
             let (low_text, line) = self.simple(lower)?;
             let (high_text, upper_line) = self.simple(upper)?;
-            crate::fail!(
-                "{}:{line}: `{lower}` is {low_text}, not below `{upper}` ({high_text}, line {upper_line})",
-                self.file
-            );
+            crate::fail!("{}:{line}: `{lower}` is {low_text}, not below `{upper}` ({high_text}, line {upper_line})", self.file);
         }
         Ok((low, high))
     }
@@ -1378,7 +1375,10 @@ mod tests {
     #[test]
     fn liberty_header_without_nom_voltage() {
         eprintln!("reading header_no_nom_voltage.lib");
-        expect_error(&read_liberty_header(&case("header_no_nom_voltage.lib"), &made_up_card()), &["header_no_nom_voltage.lib", "nom_voltage"]);
+        expect_error(
+            &read_liberty_header(&case("header_no_nom_voltage.lib"), &made_up_card()),
+            &["header_no_nom_voltage.lib", "nom_voltage"],
+        );
     }
 
     #[test]
@@ -1390,8 +1390,8 @@ mod tests {
     #[test]
     fn liberty_header_load_unit_in_ff() {
         eprintln!("reading header_load_unit_ff.lib");
-        expect_error(&
-            read_liberty_header(&case("header_load_unit_ff.lib"), &made_up_card()),
+        expect_error(
+            &read_liberty_header(&case("header_load_unit_ff.lib"), &made_up_card()),
             &["header_load_unit_ff.lib:2:", "capacitive_load_unit", "(1,ff)"],
         );
     }
@@ -1399,8 +1399,8 @@ mod tests {
     #[test]
     fn liberty_header_load_unit_in_1000_ff() {
         eprintln!("reading header_load_unit_1000ff.lib");
-        expect_error(&
-            read_liberty_header(&case("header_load_unit_1000ff.lib"), &made_up_card()),
+        expect_error(
+            &read_liberty_header(&case("header_load_unit_1000ff.lib"), &made_up_card()),
             &["header_load_unit_1000ff.lib:2:", "capacitive_load_unit", "(1000,ff)"],
         );
     }
@@ -1408,8 +1408,8 @@ mod tests {
     #[test]
     fn liberty_header_load_unit_in_10_pf() {
         eprintln!("reading header_load_unit_10pf.lib");
-        expect_error(&
-            read_liberty_header(&case("header_load_unit_10pf.lib"), &made_up_card()),
+        expect_error(
+            &read_liberty_header(&case("header_load_unit_10pf.lib"), &made_up_card()),
             &["header_load_unit_10pf.lib:2:", "capacitive_load_unit", "(10,pf)"],
         );
     }
@@ -1417,13 +1417,19 @@ mod tests {
     #[test]
     fn liberty_header_time_unit_in_ps() {
         eprintln!("reading header_time_unit_ps.lib");
-        expect_error(&read_liberty_header(&case("header_time_unit_ps.lib"), &made_up_card()), &["header_time_unit_ps.lib:6:", "time_unit", "1ps"]);
+        expect_error(
+            &read_liberty_header(&case("header_time_unit_ps.lib"), &made_up_card()),
+            &["header_time_unit_ps.lib:6:", "time_unit", "1ps"],
+        );
     }
 
     #[test]
     fn liberty_header_voltage_unit_in_mv() {
         eprintln!("reading header_voltage_unit_mv.lib");
-        expect_error(&read_liberty_header(&case("header_voltage_unit_mv.lib"), &made_up_card()), &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"]);
+        expect_error(
+            &read_liberty_header(&case("header_voltage_unit_mv.lib"), &made_up_card()),
+            &["header_voltage_unit_mv.lib:7:", "voltage_unit", "1mV"],
+        );
     }
 
     #[test]

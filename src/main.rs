@@ -279,7 +279,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Verify { what: VerifyWhat::Immunity } => stages::verify_written_immunity(&options),
         Command::Deck { slews, loads, in_turn } => print_deck(&options, slews, loads, *in_turn),
         Command::ThresholdDeck { pin, state, held, levels } => print_threshold_deck(&options, pin, state, *held, levels),
-        Command::TimingErrors { report } => occornernoise::timing_errors::write(report, &options.build),
+        Command::TimingErrors { report } => occornernoise::report::timing_errors::write(report, &options.build),
     }
 }
 

@@ -119,11 +119,7 @@ fn check_cell(entry: &CellEntry, description: &Description, corners: &[String]) 
     // Every arc runs, because the timing stage does not narrow its edges yet
     for spec in &description.arc {
         if !arcs.contains(&(spec.related_pin.clone(), spec.timing_type.clone())) {
-            fail!(
-                "arc `{} {}` is left out, and a sample that leaves out arcs is not supported yet",
-                spec.related_pin,
-                spec.timing_type
-            );
+            fail!("arc `{} {}` is left out, and a sample that leaves out arcs is not supported yet", spec.related_pin, spec.timing_type);
         }
     }
 
@@ -142,8 +138,15 @@ fn check_cell(entry: &CellEntry, description: &Description, corners: &[String]) 
     }
 
     // Immunity cases by label
-    let labels: BTreeSet<String> =
-        description.inputs.iter().map(|p| description.cases(p)).collect::<Result<Vec<_>>>()?.into_iter().flatten().map(|c| c.label()).collect();
+    let labels: BTreeSet<String> = description
+        .inputs
+        .iter()
+        .map(|p| description.cases(p))
+        .collect::<Result<Vec<_>>>()?
+        .into_iter()
+        .flatten()
+        .map(|c| c.label())
+        .collect();
     let mut immunity = BTreeSet::new();
     for label in &entry.immunity {
         if !labels.contains(label) {
@@ -211,7 +214,11 @@ mod tests {
             ("\"CLK rising_edge\"", "\"CLK\"", "is not `<related pin> <timing type>`"),
             ("thresholds = [\"CLK\"", "thresholds = [\"SCE\"", "threshold pin SCE is not an input"),
             ("whole = [\"nominal\"]", "whole = [\"nocorner\"]", "corner nocorner is not a corner of the run"),
-            ("\"CLK clk1_q1 CLK=1 D=0 RESET_B=1\"", "\"CLK clk1_q1 CLK=1 D=1 RESET_B=1\"", "immunity case `CLK clk1_q1 CLK=1 D=1 RESET_B=1`"),
+            (
+                "\"CLK clk1_q1 CLK=1 D=0 RESET_B=1\"",
+                "\"CLK clk1_q1 CLK=1 D=1 RESET_B=1\"",
+                "immunity case `CLK clk1_q1 CLK=1 D=1 RESET_B=1`",
+            ),
         ];
         for (from, to, says) in cases {
             expect_error(&parse(&edited(from, to), "s", &cells(), &corners()), &[says]);
@@ -240,7 +247,9 @@ mod tests {
 
     #[test]
     fn immunity_cases_follow_the_corner() {
-        eprintln!("sample: every case runs where the cell is whole, the listed cases elsewhere, and a pin is complete only with all of its cases");
+        eprintln!(
+            "sample: every case runs where the cell is whole, the listed cases elsewhere, and a pin is complete only with all of its cases"
+        );
         let sample = parse(FILE, "s", &cells(), &corners()).unwrap();
         let cell = &sample.cells["sg13g2_dfrbp_1"];
         let d = dfrbp();

@@ -14,8 +14,8 @@ fn one_point_against_a_ten_times_finer_step() {
 
     // RESET_B low glitch with Q = 1 and CLK high, 0.25 ns, where the curve still falls steeply
     let case = description.case_with("RESET_B", "clk1_q1", None, &[]).unwrap();
-    let (lo, hi) = immunity::bisect(&description, &subckt, nominal, &runner, &case, 0.25, 1.0).unwrap();
-    let (fine_lo, fine_hi) = immunity::bisect(&description, &subckt, nominal, &runner, &case, 0.25, 10.0).unwrap();
+    let (lo, hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, 1.0).unwrap();
+    let (fine_lo, fine_hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, 10.0).unwrap();
     eprintln!(
         "immunity: RESET_B clk1_q1 at 0.25 ns, nominal: {:.1} mV (flips at {:.1} mV), ten times finer step {:.1} mV (flips at {:.1} mV)",
         lo * 1e3,
@@ -49,7 +49,8 @@ fn every_sampled_held_state_has_a_table_and_every_complete_clock_and_control_pin
         for (name, _) in occornernoise::cell::EMBEDDED {
             let description = common::sampled(name, corner);
             let liberty =
-                occornernoise::immunity_verify::read_liberty_immunity(&library, &library_path.display().to_string(), &description).unwrap();
+                occornernoise::immunity::verify::read_liberty_immunity(&library, &library_path.display().to_string(), &description)
+                    .unwrap();
             for pin in &description.inputs {
                 if left_out.contains(&format!("{name}/{corner}/{pin}/noise_immunity")) {
                     eprintln!("immunity: {name} {pin} at {corner} is listed as left out");

@@ -1,8 +1,8 @@
 // Immunity check runs at the nominal corner
 use std::path::Path;
 
+use occornernoise::immunity::verify::{self as immunity_verify, Glitch, Simulator};
 use occornernoise::immunity::{self, Outcome};
-use occornernoise::immunity_verify::{self, Glitch, Simulator};
 use occornernoise::noise_table;
 
 mod common;

@@ -2,8 +2,8 @@
 use std::fs;
 use std::time::Instant;
 
-use occornernoise::deck::{self, Deck};
-use occornernoise::{cell, immunity, immunity_verify, threshold, timing, verify};
+use occornernoise::spice::deck::{self, Deck};
+use occornernoise::{cell, immunity, threshold, timing};
 
 mod common;
 
@@ -51,9 +51,9 @@ fn every_template_sets_the_limits() {
     let templates = [
         ("timing", deck::TIMING_TEMPLATE),
         ("threshold", threshold::TEMPLATE),
-        ("verify_threshold", verify::TEMPLATE),
-        ("immunity", immunity::TEMPLATE),
-        ("verify_immunity", immunity_verify::TEMPLATE),
+        ("verify_threshold", threshold::verify::TEMPLATE),
+        ("immunity", immunity::decks::TEMPLATE),
+        ("verify_immunity", immunity::verify::TEMPLATE),
     ];
     for (name, text) in templates {
         let count = text.lines().filter(|line| line.trim() == LIMITS).count();

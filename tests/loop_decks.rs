@@ -1,9 +1,9 @@
 // Loop timing decks against ngspice
 use std::collections::BTreeMap;
 
-use occornernoise::deck::LoopDeck;
 use occornernoise::error::Result;
-use occornernoise::spice_output::SpiceOutput;
+use occornernoise::spice::deck::LoopDeck;
+use occornernoise::spice::output::SpiceOutput;
 use occornernoise::timing::{self, PointPlan, PointResult};
 
 mod common;

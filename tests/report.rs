@@ -94,11 +94,7 @@ fn high_side_worst_corner_has_the_smallest_margin_of_the_table() {
 fn every_plot_is_written() {
     let text = report();
     let plots = section(&text, "## Plots");
-    let files: Vec<String> = plots
-        .lines()
-        .filter(|l| l.starts_with("| ["))
-        .map(|l| l[3..l.find(']').unwrap()].to_string())
-        .collect();
+    let files: Vec<String> = plots.lines().filter(|l| l.starts_with("| [")).map(|l| l[3..l.find(']').unwrap()].to_string()).collect();
     eprintln!("report: {} plots listed", files.len());
 
     // One immunity plot for each held state of each pin, and the threshold and error plots

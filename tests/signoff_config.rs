@@ -68,8 +68,8 @@ fn accuracy_rows_are_recognised() {
 #[test]
 fn every_left_out_arc_stands_on_the_pending_list() {
     eprintln!("signoff: arcs left out of the written libraries are listed, and listed arcs are still left out");
-    let misses =
-        fs::read_to_string(root().join("build/sample/report/misses.txt")).expect("build/sample/report/misses.txt (run `cargo run --release` first)");
+    let misses = fs::read_to_string(root().join("build/sample/report/misses.txt"))
+        .expect("build/sample/report/misses.txt (run `cargo run --release` first)");
     let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     let rows: BTreeSet<String> = pending_rows(&pending).into_iter().map(|(k, _)| k).collect();
     let left_out: BTreeSet<String> =

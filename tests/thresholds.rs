@@ -6,8 +6,8 @@ use std::path::{Path, PathBuf};
 
 use occornernoise::cell::{self, Description};
 use occornernoise::noise_table;
+use occornernoise::threshold::verify;
 use occornernoise::threshold::{self, Figure};
-use occornernoise::verify;
 
 mod common;
 

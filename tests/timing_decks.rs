@@ -2,7 +2,7 @@
 use std::time::Instant;
 
 use occornernoise::corner;
-use occornernoise::deck::{self, Deck};
+use occornernoise::spice::deck::{self, Deck};
 use occornernoise::timing::{self, Measure, PointPlan, PointResult, StartedEdge, TableKey};
 
 mod common;

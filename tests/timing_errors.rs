@@ -5,7 +5,7 @@ use std::process::{Command, Output, Stdio};
 
 use serde_json::{Value, json};
 
-use occornernoise::timing_errors::{self, HEADING, Kind, REFERENCE_HEADER};
+use occornernoise::report::timing_errors::{self, HEADING, Kind, REFERENCE_HEADER};
 
 fn fixtures() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/signoff")

@@ -11,16 +11,16 @@ use crate::cell::{self, Description};
 use crate::corner::{self, Corner};
 use crate::error::{Error, Result, at};
 use crate::fail;
+use crate::immunity::verify::VerifiedImmunity;
 use crate::immunity::{self, Immunity};
-use crate::immunity_verify::{self, VerifiedImmunity};
 use crate::kit::{Kit, Subckt};
 use crate::liberty::{LeftOut, PinImmunity};
-use crate::pool::Runner;
-use crate::sample::{self, Sample};
 use crate::report::{self, CornerImmunity, CornerThresholds, CornerTiming, ImmunityVerdict, Provenance};
+use crate::sample::{self, Sample};
+use crate::spice::pool::Runner;
+use crate::threshold::verify::{self, PinCheck, Verified};
 use crate::threshold::{self, Thresholds};
 use crate::timing::{self, Characteriser, Tables};
-use crate::verify::{self, PinCheck, Verified};
 
 mod outputs;
 mod verdicts;
@@ -68,7 +68,7 @@ pub fn selected_corners(kit: &Kit, options: &Options) -> Result<Vec<Corner>> {
 
 /// The ngspice command as an absolute path, because each deck runs in its own folder
 fn find_ngspice(name: &Path) -> Result<PathBuf> {
-    let found = crate::pool::resolve(name)?;
+    let found = crate::spice::pool::resolve(name)?;
     if !found.is_file() {
         fail!("{}: no such file", found.display());
     }
@@ -189,7 +189,7 @@ impl Session {
     /// Verify the immunity tables written under `folder` for every cell at every corner
     fn verify_immunity(&self, folder: &Path) -> Result<Vec<VerifiedImmunity>> {
         self.each_cell("immunity verification", |i, corner| {
-            immunity_verify::verify(
+            immunity::verify::verify(
                 &self.description(i, corner),
                 &self.netlists[i].0,
                 &self.kit.paths.spice,
@@ -363,7 +363,7 @@ impl Session {
 
         // Immunity tables
         let t1 = Instant::now();
-        let immunity = immunity::characterise(description, subckt, corner, runner)?;
+        let immunity = immunity::search::characterise(description, subckt, corner, runner)?;
         eprintln!(
             "occornernoise: {} at {}: immunity of {} held states in {} runs, {} decks, {:.0} s",
             description.name,
@@ -382,7 +382,7 @@ struct Verification {
     verified: Vec<Verified>,
     immune: Vec<VerifiedImmunity>,
     checks: Vec<PinCheck>,
-    immunity_checks: Vec<immunity_verify::PinCheck>,
+    immunity_checks: Vec<immunity::verify::PinCheck>,
     left_out: Vec<LeftOut>,
 }
 
@@ -415,13 +415,13 @@ fn write_verified(options: &Options, session: &Session, results: &[CellResult], 
         }
     };
     let checks: Vec<PinCheck> = verified.iter().flat_map(|v| v.checks.iter().cloned()).collect();
-    let immunity_checks: Vec<immunity_verify::PinCheck> = immune.iter().flat_map(|v| v.checks.iter().cloned()).collect();
+    let immunity_checks: Vec<immunity::verify::PinCheck> = immune.iter().flat_map(|v| v.checks.iter().cloned()).collect();
     let mut left_out: Vec<LeftOut> = Vec::new();
     for c in 0..session.corners.len() {
         let corner = &session.corners[c];
         let missed = Missed {
             thresholds: checks.iter().filter(|k| k.corner == corner.name && !k.passes()).map(|k| (k.cell.clone(), k.pin.clone())).collect(),
-            immunity: immunity_verify::left_out_pins(&immunity_checks, &corner.name),
+            immunity: immunity::verify::left_out_pins(&immunity_checks, &corner.name),
         };
         left_out.extend(write_corner(&options.output(), session, c, results, &missed, provenance_line)?);
         for check in checks.iter().filter(|k| k.corner == corner.name && !k.passes()) {

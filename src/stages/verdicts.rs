@@ -3,10 +3,10 @@ use std::fs;
 
 use crate::error::{Result, at};
 use crate::fail;
-use crate::immunity_verify;
+use crate::immunity;
 use crate::kit::Kit;
 use crate::report::ImmunityVerdict;
-use crate::verify::PinCheck;
+use crate::threshold::verify::PinCheck;
 
 use super::*;
 
@@ -24,7 +24,7 @@ pub fn check_line(check: &PinCheck) -> String {
     )
 }
 
-pub fn immunity_verdict(check: &immunity_verify::PinCheck) -> ImmunityVerdict {
+pub fn immunity_verdict(check: &immunity::verify::PinCheck) -> ImmunityVerdict {
     let summary = if check.passes() {
         let compared = check.brackets.len();
         match (compared, check.worst_measured()) {
@@ -45,7 +45,7 @@ pub fn immunity_verdict(check: &immunity_verify::PinCheck) -> ImmunityVerdict {
     ImmunityVerdict { cell: check.cell.clone(), corner: check.corner.clone(), pin: check.pin.clone(), passes: check.passes(), summary }
 }
 
-pub fn immunity_check_line(check: &immunity_verify::PinCheck) -> String {
+pub fn immunity_check_line(check: &immunity::verify::PinCheck) -> String {
     let verdict = immunity_verdict(check);
     format!(
         "immunity check {} {} {}: {}: {}",

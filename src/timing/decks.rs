@@ -4,11 +4,11 @@ use std::collections::BTreeMap;
 
 use crate::cell::{Description, Event};
 use crate::corner::Corner;
-use crate::deck::{self, Deck, LoopDeck, LoopRun};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::{LibertyHeader, Subckt};
 use crate::logic;
+use crate::spice::deck::{self, Deck, LoopDeck, LoopRun};
 
 use super::{TableKey, full_ramp};
 
@@ -97,7 +97,14 @@ pub fn edge_deck(
     let text = deck::render(deck::TIMING_TEMPLATE, &parts.values)?;
     deck::check_windows(&text)?;
     Ok((
-        Deck { name, text, files: vec![("cell.sp".into(), subckt.text.clone())], includes: vec![], required: parts.required, optional: parts.optional },
+        Deck {
+            name,
+            text,
+            files: vec![("cell.sp".into(), subckt.text.clone())],
+            includes: vec![],
+            required: parts.required,
+            optional: parts.optional,
+        },
         parts.plan,
     ))
 }
@@ -439,9 +446,15 @@ pub fn loop_decks(
         for &(slew, load) in points {
             let edges = groups(slew)?.remove(&(pin.clone(), to)).unwrap_or_default();
             let parts = edge_parts(description, subckt, corner, header, &edges, load, Measure::Arcs)?;
-            let names = |v: &PointValues| (v.loads.iter().map(|l| l.0.clone()).collect::<Vec<_>>(), v.ramps.iter().map(|r| r.0.clone()).collect::<Vec<_>>());
+            let names = |v: &PointValues| {
+                (v.loads.iter().map(|l| l.0.clone()).collect::<Vec<_>>(), v.ramps.iter().map(|r| r.0.clone()).collect::<Vec<_>>())
+            };
             if names(&parts.varied) != names(&shared.varied) || parts.required != shared.required || parts.optional != shared.optional {
-                fail!("{} at {}: the {pin} {direction} deck at slew {slew} ns and load {load} pF differs from its group in more than its values", description.name, corner.name);
+                fail!(
+                    "{} at {}: the {pin} {direction} deck at slew {slew} ns and load {load} pF differs from its group in more than its values",
+                    description.name,
+                    corner.name
+                );
             }
 
             // Check the measurement windows against the point's own transient

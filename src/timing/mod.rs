@@ -8,11 +8,11 @@ use nom::{IResult, Parser};
 
 use crate::cell::Description;
 use crate::corner::Corner;
-use crate::deck::{Deck, LoopDeck};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::{LibertyHeader, Subckt};
-use crate::pool::Runner;
+use crate::spice::deck::{Deck, LoopDeck};
+use crate::spice::pool::Runner;
 
 mod decks;
 mod grid;

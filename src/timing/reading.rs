@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::spice_output::SpiceOutput;
+use crate::spice::output::SpiceOutput;
 
 use super::{PlanItem, PointPlan, PointResult, TableKey};
 

@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use occornernoise::cell::Description;
 use occornernoise::corner::{self, Corner};
 use occornernoise::kit::{self, Kit, Subckt};
-use occornernoise::pool::Runner;
+use occornernoise::spice::pool::Runner;
 
 pub const CELL: &str = "sg13g2_dfrbp_1";
 

@@ -6,16 +6,16 @@ use liberty_db::{DefaultCtx, Library, PinId};
 
 use crate::cell::{self, Case, Description};
 use crate::corner::Corner;
-use crate::deck::{self, Deck, node as net};
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::kit::{self, Subckt};
 use crate::liberty;
-use crate::pool::Runner;
-use crate::spice_output::SpiceOutput;
+use crate::spice::deck::{self, Deck, node as net};
+use crate::spice::output::SpiceOutput;
+use crate::spice::pool::Runner;
 use crate::threshold::{Figure, Row};
 
-pub const TEMPLATE: &str = include_str!("../templates/verify_threshold.sp");
+pub const TEMPLATE: &str = include_str!("../../templates/verify_threshold.sp");
 
 /// The ramp crosses the supply in this time, slow enough for the first stage to follow within
 /// well under a millivolt
@@ -746,6 +746,6 @@ mod tests {
         }
         eprintln!("verify: {} titles, such as `{}`", titles.len(), decks[1].text.lines().next().unwrap());
         assert!(decks.len() > 4);
-        crate::pool::check_titles(&decks).unwrap();
+        crate::spice::pool::check_titles(&decks).unwrap();
     }
 }

@@ -650,7 +650,6 @@ mod tests {
     use super::*;
     use crate::error::expect_error;
 
-
     /// Count the dashes in one colour, as straight two-point polylines no longer than a dash
     fn dashes(svg: &str, colour: &str) -> usize {
         svg.lines()
@@ -855,8 +854,8 @@ mod tests {
         };
         let path_text = path.display().to_string();
 
-        expect_error(&
-            immunity_svg(&path, &with(&|p| p.curves[1].points.swap(1, 2))),
+        expect_error(
+            &immunity_svg(&path, &with(&|p| p.curves[1].points.swap(1, 2))),
             &[&plot.title, &path_text, "corner slow", "0.5 ns then 0.12 ns"],
         );
         expect_error(&immunity_svg(&path, &with(&|p| p.curves[0].points[2].width_ns = 0.12)), &["ascending"]);
@@ -864,8 +863,8 @@ mod tests {
         expect_error(&immunity_svg(&path, &with(&|p| p.curves[2].points.clear())), &["corner typical has no points"]);
         expect_error(&immunity_svg(&path, &with(&|p| p.curves[0].points[0].width_ns = 0.0)), &["width 0 ns"]);
         expect_error(&immunity_svg(&path, &with(&|p| p.curves[0].points[0].width_ns = f64::NAN)), &["width NaN ns"]);
-        expect_error(&
-            immunity_svg(&path, &with(&|p| p.curves[3].points[1].height_v = f64::NAN)),
+        expect_error(
+            &immunity_svg(&path, &with(&|p| p.curves[3].points[1].height_v = f64::NAN)),
             &["corner fast has height NaN V at 0.12 ns"],
         );
         assert!(!path.exists());
@@ -893,8 +892,8 @@ mod tests {
         let path = folder.path().join("thresholds.svg");
         let mut plot = threshold_plot();
         plot.pins[1].1[4].vih_v = f64::NAN;
-        expect_error(&
-            thresholds_svg(&path, &plot),
+        expect_error(
+            &thresholds_svg(&path, &plot),
             &[&plot.title, &path.display().to_string(), "pin RESET_B at corner burnin has VIH NaN V"],
         );
         plot.pins[1].1.clear();

@@ -9,13 +9,13 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
-use crate::cache::{self, Cache, KeyInputs, Lookup};
-use crate::deck::{Deck, LoopDeck};
-use crate::loop_output;
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::kit;
-use crate::spice_output::{self, Expect, Parsed, SpiceOutput};
+use crate::spice::cache::{self, Cache, KeyInputs, Lookup};
+use crate::spice::deck::{Deck, LoopDeck};
+use crate::spice::loop_output;
+use crate::spice::output::{self, Expect, Parsed, SpiceOutput};
 
 /// Most ngspice processes at once
 pub const MAX_WORKERS: usize = 2;
@@ -200,7 +200,7 @@ impl Runner {
             osdi_hash: &self.osdi_hash,
             ngspice_version: &self.ngspice_version,
             ngspice_hash: &self.ngspice_hash,
-            parser_version: spice_output::PARSER_VERSION,
+            parser_version: output::PARSER_VERSION,
         };
         let mut files = deck.files.clone();
         for path in &deck.includes {
@@ -361,7 +361,10 @@ impl Runner {
             }
         }
         progress.add(deck.runs.len(), cached);
-        results.into_iter().map(|r| r.unwrap_or_else(|| Err(Error(format!("deck {}: a run was neither cached nor simulated", deck.name))))).collect()
+        results
+            .into_iter()
+            .map(|r| r.unwrap_or_else(|| Err(Error(format!("deck {}: a run was neither cached nor simulated", deck.name)))))
+            .collect()
     }
 
     /// Run the given runs of a loop deck in one ngspice process. Each run's output gets an equal
@@ -373,7 +376,7 @@ impl Runner {
         let folder = self.claim_folder(&key)?;
         let in_folder = |e: Error| Error(format!("{e} (run folder {})", folder.display()));
         let (text, seconds) = self.run_ngspice(&plain, &folder, true)?;
-        if let Some(circuit) = spice_output::circuit_line(&text) {
+        if let Some(circuit) = output::circuit_line(&text) {
             check_circuit(&plain, circuit).map_err(in_folder)?;
         }
         let markers: Vec<String> = runs.iter().map(|&r| deck.runs[r].marker.clone()).collect();
@@ -457,11 +460,11 @@ impl Runner {
         let (text, _) = self.run_ngspice(deck, folder, false)?;
 
         // Check the Circuit: line before the measurements, so that another deck's output is named as such
-        if let Some(circuit) = spice_output::circuit_line(&text) {
+        if let Some(circuit) = output::circuit_line(&text) {
             check_circuit(deck, circuit).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))?;
         }
         let expect = Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
-        spice_output::parse_run(&text, &expect).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))
+        output::parse_run(&text, &expect).map_err(|e| Error(format!("{e} (run folder {})", folder.display())))
     }
 }
 
@@ -622,7 +625,6 @@ mod tests {
     fn deck() -> Deck {
         named("t", "* t")
     }
-
 
     fn runs(count_file: &Path) -> usize {
         fs::read_to_string(count_file).map(|text| text.lines().count()).unwrap_or(0)
@@ -952,7 +954,7 @@ mod tests {
             tail: ".end\n".into(),
             runs: points
                 .iter()
-                .map(|p| crate::deck::LoopRun { marker: format!("occn-point {p}"), lines: vec![format!("* run {p}")] })
+                .map(|p| crate::spice::deck::LoopRun { marker: format!("occn-point {p}"), lines: vec![format!("* run {p}")] })
                 .collect(),
             files: vec![],
             required: vec!["d".into()],

@@ -8,7 +8,7 @@ use sha2::{Digest, Sha256};
 
 use crate::error::{Error, Result, at};
 use crate::fail;
-use crate::spice_output::{Parsed, SpiceOutput};
+use crate::spice::output::{Parsed, SpiceOutput};
 
 const ENTRY_HEADER: &str = "occn-cache 3";
 const REFUSED: &str = "refused";
@@ -275,7 +275,6 @@ mod tests {
         let output = SpiceOutput { values, not_reached, analysis_seconds: 1.2 };
         Parsed { circuit: "* sg13g2_dfrbp_1 timing at nominal: slew 0.0183 ns, load 0.0005 pf".into(), output }
     }
-
 
     #[test]
     fn entry_round_trips() {

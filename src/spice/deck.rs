@@ -5,7 +5,7 @@ use std::path::PathBuf;
 use crate::error::{Error, Result};
 use crate::fail;
 
-pub const TIMING_TEMPLATE: &str = include_str!("../templates/timing.sp");
+pub const TIMING_TEMPLATE: &str = include_str!("../../templates/timing.sp");
 
 /// Most maximum steps a transient may take, so that a wrong width or slew cannot run for hours.
 pub const MAX_TRANSIENT_STEPS: f64 = 200_000.0;
@@ -62,7 +62,7 @@ impl LoopDeck {
         }
         // End with a marker and quit, because ngspice otherwise evaluates the measurements once
         // more after the section
-        text.push_str(&format!("echo {}\nquit\n.endc\n", crate::loop_output::END_MARKER));
+        text.push_str(&format!("echo {}\nquit\n.endc\n", crate::spice::loop_output::END_MARKER));
         text.push_str(&self.tail);
         text
     }

@@ -2,7 +2,7 @@
 use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
-use crate::spice_output::{self, Expect, Kind, SpiceOutput};
+use crate::spice::output::{self, Expect, Kind, SpiceOutput};
 
 /// Line that a loop deck echoes after its last run, before `quit`
 pub const END_MARKER: &str = "occn-end";
@@ -32,7 +32,7 @@ pub fn parse(text: &str, expect: &Expect, markers: &[String]) -> Result<Vec<Resu
     let pieces = split(text);
     if !text.ends_with('\n') {
         let (number, line) = *pieces.last().unwrap_or(&(1, ""));
-        return Err(spice_output::line_error(deck, number, "output ends inside this line", line));
+        return Err(output::line_error(deck, number, "output ends inside this line", line));
     }
 
     // find the markers
@@ -45,19 +45,19 @@ pub fn parse(text: &str, expect: &Expect, markers: &[String]) -> Result<Vec<Resu
             continue;
         }
         if end.is_some() {
-            return Err(spice_output::line_error(deck, number, "marker after the end marker", piece));
+            return Err(output::line_error(deck, number, "marker after the end marker", piece));
         }
         if word == END_MARKER {
             if let Some(missing) = markers.get(starts.len()) {
                 let reason = format!("end marker before the point marker `{missing}`");
-                return Err(spice_output::line_error(deck, number, &reason, piece));
+                return Err(output::line_error(deck, number, &reason, piece));
             }
             end = Some(index);
             continue;
         }
         if let Some(first) = seen.get(word) {
             let reason = format!("point marker printed again (first on line {first})");
-            return Err(spice_output::line_error(deck, number, &reason, piece));
+            return Err(output::line_error(deck, number, &reason, piece));
         }
         let expected = markers.get(starts.len());
         if expected.map(String::as_str) != Some(word) {
@@ -66,7 +66,7 @@ pub fn parse(text: &str, expect: &Expect, markers: &[String]) -> Result<Vec<Resu
                 (true, None) => "point marker out of order".to_string(),
                 (false, _) => "unknown marker".to_string(),
             };
-            return Err(spice_output::line_error(deck, number, &reason, piece));
+            return Err(output::line_error(deck, number, &reason, piece));
         }
         seen.insert(word, number);
         starts.push(index);
@@ -120,7 +120,7 @@ fn split(text: &str) -> Vec<(usize, &str)> {
 }
 
 fn classify(piece: &str) -> Kind<'_> {
-    if is_progress(piece) { Kind::Plain } else { spice_output::classify(piece) }
+    if is_progress(piece) { Kind::Plain } else { output::classify(piece) }
 }
 
 // One step of the progress line, whose carriage return has been split off
@@ -140,10 +140,10 @@ fn header<'a>(deck: &str, pieces: &[(usize, &'a str)]) -> Result<&'a str> {
         match classify(piece) {
             Kind::Blank | Kind::Plain => {}
             Kind::Circuit(title) if circuit.is_none() => circuit = Some(title),
-            Kind::Unknown if spice_output::reports_failure(piece) => {
-                return Err(spice_output::line_error(deck, number, "ngspice reports a failure before the first point", piece));
+            Kind::Unknown if output::reports_failure(piece) => {
+                return Err(output::line_error(deck, number, "ngspice reports a failure before the first point", piece));
             }
-            _ => return Err(spice_output::unexpected_line(deck, number, piece)),
+            _ => return Err(output::unexpected_line(deck, number, piece)),
         }
     }
     circuit.ok_or_else(|| Error(format!("{deck}: output has no \"Circuit:\" line before the first point marker")))
@@ -171,7 +171,7 @@ fn point(expect: &Expect, marker: &str, circuit: &str, pieces: &[(usize, &str)])
     if pieces.iter().any(|(_, piece)| is_abort(piece)) {
         let failures: Vec<String> = pieces
             .iter()
-            .filter(|(_, piece)| spice_output::reports_failure(piece))
+            .filter(|(_, piece)| output::reports_failure(piece))
             .map(|(number, piece)| format!("line {number}: `{}`", piece.trim_end()))
             .collect();
         return Ok(Err(Error(format!("{label}: ngspice aborted the run: {}", failures.join(", ")))));
@@ -179,14 +179,14 @@ fn point(expect: &Expect, marker: &str, circuit: &str, pieces: &[(usize, &str)])
 
     for (&(number, piece), kind) in pieces.iter().zip(&kinds) {
         match kind {
-            Kind::Unknown if !spice_output::reports_failure(piece) => return Err(spice_output::unexpected_line(deck, number, piece)),
+            Kind::Unknown if !output::reports_failure(piece) => return Err(output::unexpected_line(deck, number, piece)),
             Kind::AnalysisTime(_) => {
                 let reason = "batch run summary between two markers";
-                return Err(spice_output::line_error(deck, number, reason, piece));
+                return Err(output::line_error(deck, number, reason, piece));
             }
             Kind::Circuit(title) if *title != circuit => {
                 let reason = "another circuit between two markers";
-                return Err(spice_output::line_error(deck, number, reason, piece));
+                return Err(output::line_error(deck, number, reason, piece));
             }
             _ => {}
         }
@@ -196,11 +196,11 @@ fn point(expect: &Expect, marker: &str, circuit: &str, pieces: &[(usize, &str)])
     }
 
     // read the measurements as the ordinary parser does
-    let walked = match spice_output::walk(&label, pieces, &kinds, expect) {
+    let walked = match output::walk(&label, pieces, &kinds, expect) {
         Ok(walked) => walked,
         Err(error) => return Ok(Err(error)),
     };
-    if let Err(error) = spice_output::check_expected(&label, &walked.output, expect) {
+    if let Err(error) = output::check_expected(&label, &walked.output, expect) {
         return Ok(Err(error));
     }
     Ok(Ok(walked.output))
@@ -215,7 +215,7 @@ fn tail(deck: &str, pieces: &[(usize, &str)]) -> Result<()> {
             continue;
         }
         if matches!(classify(piece), Kind::Unknown | Kind::Circuit(_)) {
-            return Err(spice_output::line_error(deck, number, "unexpected line after the end marker", piece));
+            return Err(output::line_error(deck, number, "unexpected line after the end marker", piece));
         }
     }
     Ok(())
@@ -258,8 +258,7 @@ mod tests {
     fn separate(load: &str) -> SpiceOutput {
         let deck = format!("separate_c{load}");
         let required = measures(&format!("{deck}.sp"));
-        let mut output =
-            spice_output::parse(&case(&format!("{deck}.out")), &Expect { deck: &deck, required: &required, optional: &[] }).unwrap();
+        let mut output = output::parse(&case(&format!("{deck}.out")), &Expect { deck: &deck, required: &required, optional: &[] }).unwrap();
         output.analysis_seconds = 0.0;
         output
     }

@@ -7,16 +7,16 @@ use liberty_db::{DefaultCtx, Library, PinId};
 
 use crate::cell::{Case, Description};
 use crate::corner::Corner;
-use crate::deck::{self, Deck, node as net};
 use crate::error::{Error, Result, at};
 use crate::fail;
 use crate::immunity::{self, ManifestRow, Outcome, Table};
 use crate::kit::Subckt;
 use crate::noise_table;
-use crate::pool::Runner;
-use crate::spice_output::SpiceOutput;
+use crate::spice::deck::{self, Deck, node as net};
+use crate::spice::output::SpiceOutput;
+use crate::spice::pool::Runner;
 
-pub const TEMPLATE: &str = include_str!("../templates/verify_immunity.sp");
+pub const TEMPLATE: &str = include_str!("../../templates/verify_immunity.sp");
 
 /// Template of every immunity table in the Liberty file
 pub const NOISE_TEMPLATE: &str = "occn_noise_width";
@@ -145,7 +145,7 @@ pub fn glitch_deck(
             .iter()
             .find(|s| s.name == g.case.state)
             .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
-        let (wave, t) = crate::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
+        let (wave, t) = crate::threshold::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
         setup_end = setup_end.max(t);
         waves.push(wave);
     }
@@ -1875,8 +1875,8 @@ mod tests {
         });
         let garbled: Reader = Box::new(|decks, _| {
             let (deck, plan) = &decks[0];
-            let expect = crate::spice_output::Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
-            let output = crate::spice_output::parse("b0                  =  1.000000e-03\ne0                  =  1.0", &expect)?;
+            let expect = crate::spice::output::Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
+            let output = crate::spice::output::parse("b0                  =  1.000000e-03\ne0                  =  1.0", &expect)?;
             read_glitches(plan, &output, &deck.name)
         });
         let no_number: Reader = Box::new(|_, glitches| Ok(vec![f64::NAN; glitches.len()]));
@@ -2336,6 +2336,6 @@ mod tests {
             assert!(titles.insert(title.clone()), "{title} repeats");
         }
         eprintln!("immunity verify: {} titles, such as `{}`", titles.len(), all[0].text.lines().next().unwrap());
-        crate::pool::check_titles(&all).unwrap();
+        crate::spice::pool::check_titles(&all).unwrap();
     }
 }

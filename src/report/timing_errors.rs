@@ -7,7 +7,7 @@ use serde_json::Value;
 
 use crate::error::{Error, Result, at};
 use crate::fail;
-use crate::plot::{self, HistogramPlot};
+use crate::report::plot::{self, HistogramPlot};
 
 pub const HEADING: &str = "## Timing errors from signoff";
 pub const ARCS_PLOT: &str = "timing_arcs.svg";

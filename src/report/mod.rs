@@ -1,4 +1,8 @@
 // Report
+pub mod plot;
+pub mod timing_errors;
+pub mod worst;
+
 use std::fmt::Write as _;
 use std::process::Output;
 
@@ -8,15 +12,14 @@ use crate::fail;
 use std::path::Path;
 
 use crate::immunity::{self, Immunity, Table};
-use crate::immunity_verify;
 use crate::kit::CardLimits;
 use crate::liberty::LeftOut;
 use crate::noise_table::NoiseFile;
-use crate::plot::{self, CornerThresholds as PlotThresholds, Curve, CurvePoint, HistogramPlot, ImmunityPlot, ThresholdPlot};
 use crate::threshold::Thresholds;
+use crate::threshold::verify::{LIMIT_V, PinCheck};
 use crate::timing::Tables;
-use crate::verify::{LIMIT_V, PinCheck};
-use crate::worst::{self, CornerCurve, Margin};
+use plot::{CornerThresholds as PlotThresholds, Curve, CurvePoint, HistogramPlot, ImmunityPlot, ThresholdPlot};
+use worst::{CornerCurve, Margin};
 
 pub struct CornerTiming<'a> {
     pub corner: &'a Corner,
@@ -130,7 +133,7 @@ pub struct Inputs<'a> {
     pub thresholds: &'a [CornerThresholds<'a>],
     pub checks: &'a [PinCheck],
     pub immunity: &'a [CornerImmunity<'a>],
-    pub immunity_checks: &'a [immunity_verify::PinCheck],
+    pub immunity_checks: &'a [immunity::verify::PinCheck],
     pub verdicts: &'a [ImmunityVerdict],
     /// Noise tables as read back from build/noise, one for each corner
     pub written: &'a [(&'a Corner, NoiseFile)],
@@ -228,7 +231,7 @@ pub fn write(inputs: &Inputs, plots: &[Plotted]) -> Result<String> {
     write_misses(&mut out, inputs);
     write_plots(&mut out, plots);
     out.push('\n');
-    out.push_str(&crate::timing_errors::placeholder());
+    out.push_str(&crate::report::timing_errors::placeholder());
     Ok(out)
 }
 
@@ -286,7 +289,6 @@ fn write_thresholds(out: &mut String, thresholds: &[CornerThresholds], checks: &
             t.cell, t.corner.name, t.thresholds.sweeps, t.thresholds.analysis_seconds, t.ramps, t.ramp_seconds
         );
     }
-
 }
 
 /// Height of a table at a width as the report prints it: volts, or the flag where nothing up to
@@ -403,10 +405,8 @@ fn missing_text(corners: &[&Corner], present: &[&str]) -> String {
 type PinKey = (String, String, bool, bool);
 
 fn pin_keys(written: &[(&Corner, NoiseFile)]) -> Vec<PinKey> {
-    let mut keys: Vec<PinKey> = written
-        .iter()
-        .flat_map(|(_, f)| f.tables.iter().map(|t| (t.cell.clone(), t.pin.clone(), t.held_high, t.closed_state)))
-        .collect();
+    let mut keys: Vec<PinKey> =
+        written.iter().flat_map(|(_, f)| f.tables.iter().map(|t| (t.cell.clone(), t.pin.clone(), t.held_high, t.closed_state))).collect();
     keys.sort();
     keys.dedup();
     keys
@@ -586,7 +586,7 @@ fn plot_file(parts: &[&str]) -> String {
 
 /// Verification errors of the immunity tables as a share of their tolerance: every point
 /// measured inside its brackets, and every miss
-pub fn immunity_shares(checks: &[immunity_verify::PinCheck]) -> Vec<f64> {
+pub fn immunity_shares(checks: &[immunity::verify::PinCheck]) -> Vec<f64> {
     let measured = checks.iter().flat_map(|k| k.measured.iter().map(|m| m.share()));
     let missed = checks.iter().flat_map(|k| k.misses.iter().filter(|m| !m.holds_at_supply).map(|m| m.error() / m.tolerance()));
     measured.chain(missed).collect()
@@ -606,7 +606,9 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
     let mut states: Vec<(String, String, String, String, bool, bool)> = inputs
         .written
         .iter()
-        .flat_map(|(_, f)| f.tables.iter().map(|t| (t.cell.clone(), t.pin.clone(), t.state.clone(), t.levels.clone(), t.held_high, t.closed_state)))
+        .flat_map(|(_, f)| {
+            f.tables.iter().map(|t| (t.cell.clone(), t.pin.clone(), t.state.clone(), t.levels.clone(), t.held_high, t.closed_state))
+        })
         .collect();
     states.sort();
     states.dedup();
@@ -616,7 +618,12 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
             .iter()
             .filter_map(|(corner, f)| {
                 let t = f.tables.iter().find(|t| {
-                    t.cell == cell && t.pin == pin && t.state == state && t.levels == levels && t.held_high == held_high && t.closed_state == closed
+                    t.cell == cell
+                        && t.pin == pin
+                        && t.state == state
+                        && t.levels == levels
+                        && t.held_high == held_high
+                        && t.closed_state == closed
                 })?;
                 Some(Curve {
                     corner: corner.name.clone(),
@@ -683,14 +690,13 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
     let shares = immunity_shares(inputs.immunity_checks);
     // A pin that passed with height brackets must have measured heights; only a run in which
     // every such pin missed before its runs has none to draw
-    let expected = inputs
-        .immunity_checks
-        .iter()
-        .any(|k| k.passes() && k.brackets.iter().any(|b| b.kind == immunity_verify::Kind::Below));
+    let expected = inputs.immunity_checks.iter().any(|k| k.passes() && k.brackets.iter().any(|b| b.kind == immunity::verify::Kind::Below));
     if shares.is_empty() && !expected {
         written.push(Plotted {
             file: String::new(),
-            shows: "no immunity error histogram: no pin passed a height bracket and no miss measured a height (see Left out of the libraries)".into(),
+            shows:
+                "no immunity error histogram: no pin passed a height bracket and no miss measured a height (see Left out of the libraries)"
+                    .into(),
         });
     } else {
         let file = "errors_immunity.svg".to_string();
@@ -703,7 +709,7 @@ pub fn plots(folder: &Path, inputs: &Inputs) -> Result<Vec<Plotted>> {
                 values: shares,
                 // The in-bracket bisection ends at a sixteenth of the tolerance, so each bin
                 // holds one step of it
-                bin_width: immunity_verify::MEASURE_SHARE,
+                bin_width: immunity::verify::MEASURE_SHARE,
                 span: (-1.0, 1.0),
                 limits: vec![-1.0, 1.0],
             },
@@ -865,7 +871,7 @@ mod tests {
         let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
         let written = vec![(&nominal, NoiseFile { rows: vec![], tables: vec![reset_table(&nominal, [1.15, 0.60])] })];
         let corners = [&nominal];
-        let check = |compared: Vec<crate::verify::Compared>| PinCheck {
+        let check = |compared: Vec<crate::threshold::verify::Compared>| PinCheck {
             cell: "sg13g2_dfrbp_1".into(),
             corner: "nominal".into(),
             pin: "D".into(),
@@ -877,7 +883,7 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         for (checks, works) in [
             (vec![check(vec![])], false),
-            (vec![check(vec![crate::verify::Compared { what: "VIL".into(), written: 0.515, reference: 0.5138 }])], true),
+            (vec![check(vec![crate::threshold::verify::Compared { what: "VIL".into(), written: 0.515, reference: 0.5138 }])], true),
         ] {
             let inputs = Inputs {
                 corners: &corners,
@@ -906,17 +912,17 @@ mod tests {
             assert!(text.contains("| none | no immunity error histogram"), "{text}");
 
             // A pin that passed a height bracket but measured nothing fails the plot
-            let bracket = immunity_verify::Bracket {
+            let bracket = immunity::verify::Bracket {
                 pin: "RESET_B".into(),
                 table: "RESET_B clk0_q1".into(),
-                kind: immunity_verify::Kind::Below,
+                kind: immunity::verify::Kind::Below,
                 width_ns: 0.2,
                 height_v: 0.8,
                 model_v: 0.85,
                 expected: immunity::Outcome::Held,
                 got: Some(immunity::Outcome::Held),
             };
-            let passed = immunity_verify::PinCheck {
+            let passed = immunity::verify::PinCheck {
                 cell: "sg13g2_dfrbp_1".into(),
                 corner: "nominal".into(),
                 pin: "RESET_B".into(),
@@ -937,12 +943,8 @@ mod tests {
         let nominal = corner("nominal", 1.2, false);
         let card = CardLimits { max_vds: 1.5, l_min_um: 0.13, l_max_um: 10.0, w_min_um: 0.15, w_max_um: 10.0, tnom_c: 27.0 };
         let provenance = Provenance { run: "commit abc1234".into(), ngspice: "n".into(), decks_run: 0, cache_hits: 0 };
-        let thresholds = Thresholds {
-            rows: vec![],
-            pins: [("D".to_string(), (0.515, 0.659))].into_iter().collect(),
-            sweeps: 8,
-            analysis_seconds: 1.0,
-        };
+        let thresholds =
+            Thresholds { rows: vec![], pins: [("D".to_string(), (0.515, 0.659))].into_iter().collect(), sweeps: 8, analysis_seconds: 1.0 };
         let rows = [CornerThresholds { corner: &nominal, cell: "sg13g2_dfrbp_1", thresholds: &thresholds, ramps: 8, ramp_seconds: 1.0 }];
         let corners = [&nominal];
         let folder = tempfile::tempdir().unwrap();
@@ -954,7 +956,7 @@ mod tests {
                 pin: "D".into(),
                 written: Some((0.515, 0.659)),
                 reference: (Some(reference), Some(0.658)),
-                compared: vec![crate::verify::Compared { what: "VIL".into(), written: 0.515, reference }],
+                compared: vec![crate::threshold::verify::Compared { what: "VIL".into(), written: 0.515, reference }],
                 problems: vec![],
             }];
             let inputs = Inputs {

@@ -127,8 +127,7 @@ pub fn worst_ranges<'a>(curves: &[CornerCurve<'a>]) -> Result<Vec<Range<'a>>> {
     }
 
     // Widths of every curve and every knee
-    let mut widths: Vec<f64> =
-        curves.iter().flat_map(|c| c.points.iter().map(|p| p.0).chain(c.knee_ns)).collect();
+    let mut widths: Vec<f64> = curves.iter().flat_map(|c| c.points.iter().map(|p| p.0).chain(c.knee_ns)).collect();
     widths.sort_by(f64::total_cmp);
     widths.dedup_by(|a, b| (*a - *b).abs() < 1e-12);
 
@@ -155,8 +154,7 @@ pub fn worst_ranges<'a>(curves: &[CornerCurve<'a>]) -> Result<Vec<Range<'a>>> {
     let mut ranges: Vec<Range> = Vec::new();
     for (from, to) in pieces {
         let middle = (from + to) / 2.0;
-        let flipping: Vec<(&Corner, f64)> =
-            curves.iter().filter(|c| !c.holds(middle)).map(|c| (c.corner, c.height(middle))).collect();
+        let flipping: Vec<(&Corner, f64)> = curves.iter().filter(|c| !c.holds(middle)).map(|c| (c.corner, c.height(middle))).collect();
         let worst: Vec<(&Corner, f64, f64)> = least(&flipping)?
             .into_iter()
             .map(|(corner, _)| {
@@ -184,14 +182,7 @@ mod tests {
     use crate::immunity::{Flag, Point};
 
     fn corner(name: &str, vdd: f64) -> Corner {
-        Corner {
-            name: name.into(),
-            section: "mos_tt".into(),
-            supply_ratio: vdd / 1.2,
-            vdd,
-            temperature: 25.0,
-            extrapolated: false,
-        }
+        Corner { name: name.into(), section: "mos_tt".into(), supply_ratio: vdd / 1.2, vdd, temperature: 25.0, extrapolated: false }
     }
 
     fn curve<'a>(corner: &'a Corner, points: &[(f64, f64)], knee_ns: Option<f64>) -> CornerCurve<'a> {

@@ -1,17 +1,19 @@
 // Unity-slope thresholds
+pub mod verify;
+
 use std::collections::BTreeMap;
 use std::fmt;
 
 use crate::cell::{self, Case, Description};
 use crate::corner::Corner;
-use crate::deck::{self, Deck};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::Subckt;
-use crate::pool::Runner;
-use crate::spice_output::SpiceOutput;
+use crate::spice::deck::{self, Deck};
+use crate::spice::output::SpiceOutput;
+use crate::spice::pool::Runner;
 
-pub const TEMPLATE: &str = include_str!("../templates/threshold.sp");
+pub const TEMPLATE: &str = include_str!("../../templates/threshold.sp");
 
 /// DC sweep step (V); the two instances sit half a step either side of the sweep value
 pub const SWEEP_STEP: f64 = 1e-3;
@@ -677,8 +679,8 @@ mod tests {
         let nodes = ["Db", "net2", "net6"];
         let required: Vec<String> = ["gmin0", "gmin1", "gmin2", "start0", "start1", "end0", "end1"].iter().map(|s| s.to_string()).collect();
         let optional: Vec<String> = (0..3).flat_map(|k| [format!("first{k}"), format!("last{k}")]).collect();
-        let expect = crate::spice_output::Expect { deck: "reset_b_q0_d0", required: &required, optional: &optional };
-        let output = crate::spice_output::parse(&text, &expect).unwrap();
+        let expect = crate::spice::output::Expect { deck: "reset_b_q0_d0", required: &required, optional: &optional };
+        let output = crate::spice::output::parse(&text, &expect).unwrap();
         assert_eq!(output.not_reached.len(), 6);
 
         let case = dfrbp().case_with("RESET_B", "clk1_q0", None, &[("D".to_string(), false)]).unwrap();
@@ -688,8 +690,8 @@ mod tests {
         assert_eq!(rows.len(), 3);
         assert!(rows.iter().all(|r| r.figure.is_none() && r.min_gain > UNITY_GAIN), "{rows:?}");
 
-        let undeclared = crate::spice_output::Expect { deck: "reset_b_q0_d0", required: &required, optional: &optional[1..] };
-        let err = crate::spice_output::parse(&text, &undeclared).unwrap_err();
+        let undeclared = crate::spice::output::Expect { deck: "reset_b_q0_d0", required: &required, optional: &optional[1..] };
+        let err = crate::spice::output::parse(&text, &undeclared).unwrap_err();
         assert!(err.0.contains("measurement first0 failed"), "{err}");
     }
 
@@ -733,6 +735,6 @@ mod tests {
         eprintln!("threshold: {titles:?}");
         assert!(titles[0].starts_with("* sg13g2_dfrbp_1 threshold at nominal: CLK clk1_q1 CLK=1 D=0 RESET_B=1 swept from 1, loop "));
         assert!(titles[0].contains("net2=0") && titles[1].contains("net2=1"), "{titles:?}");
-        crate::pool::check_titles(&decks).unwrap();
+        crate::spice::pool::check_titles(&decks).unwrap();
     }
 }

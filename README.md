@@ -194,7 +194,11 @@ It reads the table and ngspice figures of signoff's `arcs` items and the kit com
 | `src/main.rs` | the command line |
 | `src/stages/` | the sequence of a run: each cell's timing, thresholds and immunity at each corner, the verification of what was written, the written files and the report |
 | `src/timing/` | the timing stage: its decks (`decks.rs`), the reading of their measurements (`reading.rs`), and the grid and its refinement (`grid.rs`) |
-| `src/` | one module for each other part: `kit`, `corner`, `cell`, `logic`, `deck`, `pool`, `cache`, `spice_output`, `threshold`, `verify`, `immunity`, `immunity_verify`, `liberty`, `noise_table`, `worst`, `report`, `plot`, `timing_errors` |
+| `src/threshold/` | the threshold sweeps and their reading (`mod.rs`), and their verification by reference ramps (`verify.rs`) |
+| `src/immunity/` | the immunity tables, their envelope and the width manifest (`mod.rs`), the glitch decks (`decks.rs`), the searches (`search.rs`) and the verification (`verify.rs`) |
+| `src/spice/` | the deck generator (`deck.rs`), the job pool (`pool.rs`), the cache (`cache.rs`), and the readers of ngspice's output (`output.rs`, and `loop_output.rs` for loop decks) |
+| `src/report/` | the report (`mod.rs`), the worst corners (`worst.rs`), the plots (`plot.rs`) and the timing errors from signoff (`timing_errors.rs`) |
+| `src/` | one module for each other part: `kit`, `corner`, `cell`, `logic`, `sample`, `liberty`, `noise_table` |
 | `templates/` | the deck templates for timing, the threshold sweep and its verification, and the glitch runs of the immunity search (`immunity.sp`) and its verification (`verify_immunity.sp`) |
 | `cells/`, `corners.toml` | cell and corner descriptions, embedded in the binary |
 | `signoff/` | `occn.toml`, the locked `occn.limits.toml`, `pending` |

@@ -1,12 +1,12 @@
 # Measured error of the immunity tables
 
-An immunity table of sg13g2_dfrbp_1 gives, for one input pin in one held state, the largest glitch height that leaves the stored value unchanged, against glitch width. Between its points a Liberty reader takes the height as linear in width. The verification in `src/immunity_verify.rs` runs one check width in each interval at the model height less and plus the tolerance, and it bisects only where such a bracket fails, so a table that passes carries no measured error. This study bisects at every check width of every table that flips and gives the model height less the bisected height.
+An immunity table of sg13g2_dfrbp_1 gives, for one input pin in one held state, the largest glitch height that leaves the stored value unchanged, against glitch width. Between its points a Liberty reader takes the height as linear in width. The verification in `src/immunity/verify.rs` runs one check width in each interval at the model height less and plus the tolerance, and it bisects only where such a bracket fails, so a table that passes carries no measured error. This study bisects at every check width of every table that flips and gives the model height less the bisected height.
 
 ## Method
 
-The tables come from the Liberty files, noise tables and width manifests of one run, read with `immunity_verify::read_written`. Every table with a knee is studied. Tables of D, and tables of RESET_B in states that never flip, hold the supply at every width and are left out.
+The tables come from the Liberty files, noise tables and width manifests of one run, read with `immunity::verify::read_written`. Every table with a knee is studied. Tables of D, and tables of RESET_B in states that never flip, hold the supply at every width and are left out.
 
-The points are the ones that `immunity_verify::brackets` gives for each table:
+The points are the ones that `immunity::verify::brackets` gives for each table:
 
 | Check | Width | Run |
 |---|---|---|
@@ -16,7 +16,7 @@ The points are the ones that `immunity_verify::brackets` gives for each table:
 
 An interval with a flagged end (below the knee) is skipped, because its check is a single run at the supply.
 
-Each interval point is first run at the supply. If it flips there, its height is bisected between 0 (taken as held) and the supply until the bracket is at most 1 mV wide or 12 runs have been made, the same limits as the characterisation (`immunity::RESOLUTION_V`, `immunity::MAX_ROUNDS`). The bisected height is the highest height that held, so the flip lies less than one final bracket above it (the supply over 2048, 0.53 mV at 1.08 V and 0.88 mV at 1.8 V). The glitches of every open point of a corner go through one `immunity_verify::Simulator` in each round, so the decks are the verification's own and are shared by up to eight glitches of similar width. An end that does not resolve would be run again with a longer settle time, as in the verification, but every end of this run resolved at once.
+Each interval point is first run at the supply. If it flips there, its height is bisected between 0 (taken as held) and the supply until the bracket is at most 1 mV wide or 12 runs have been made, the same limits as the characterisation (`immunity::RESOLUTION_V`, `immunity::MAX_ROUNDS`). The bisected height is the highest height that held, so the flip lies less than one final bracket above it (the supply over 2048, 0.53 mV at 1.08 V and 0.88 mV at 1.8 V). The glitches of every open point of a corner go through one `immunity::verify::Simulator` in each round, so the decks are the verification's own and are shared by up to eight glitches of similar width. An end that does not resolve would be run again with a longer settle time, as in the verification, but every end of this run resolved at once.
 
 The error is the model height (`Table::height_at`) less the bisected height, so a positive error means that the table claims more immunity than the cell has. Its share is the error divided by the tolerance of the model height (`immunity::tolerance`, 5 % or 15 mV, whichever is larger), the bound that the verification brackets use. Note that the error also holds any difference between the characterisation decks, which set the table points, and the verification decks used here. This study does not separate the two.
 

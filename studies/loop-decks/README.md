@@ -135,7 +135,7 @@ were printed before `occn-point 2`. Two ways keep the order:
 - `stdbuf -oL -eL ngspice -b deck.sp > output.txt 2>&1`. The progress lines are kept. Each
   progress step ends in a carriage return, so lines must be split on carriage returns as well.
 
-The parser in `src/loop_output.rs` reads both.
+The parser in `src/spice/loop_output.rs` reads both.
 
 ## Recorded outputs
 
