@@ -8,25 +8,29 @@
 * Breakpoints closer than 10 fs are merged, as in the timing decks
 .option minbreak=1e-14
 * The glitch corners are breakpoints, and the local truncation error sets the step between them.
-* The cap scales with the narrowest glitch of the deck.
-.option reltol=1e-3 trtol=1
+* Each run caps the step at a share of its own glitch's width.
+{{options}}
 .param vdd={{vdd}}
+* Levels of the storage nodes, which each run sets with alterparam and a reset where its held
+* state differs from the run before
+{{held}}
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* drivers: every input at the level of its case, the glitched pin a trapezoid from its held level
-* whose width is taken at half height and whose edges each last a quarter of the width
+* drivers: each run sets every input in full, at the levels of its case, and the glitched pin as
+* a trapezoid from its held level whose width is taken at half height and whose edges each last
+* a quarter of the width
 {{sources}}
 
-* cell instances, one for each glitch, the observed output unloaded
-{{instances}}
+* one cell instance, the observed output unloaded
+{{instance}}
 
-* held states: every storage node is held while the operating point is found and released at
+* held state: every storage node is held while the operating point is found and released at
 * time zero
 {{ic}}
 
-.tran {{first_step}} {{stop}} 0 {{max_step}}
-
+* levels before the glitch, which starts at the same time in every run
 {{measures}}
+{{control}}
 .end

@@ -14,8 +14,10 @@ fn one_point_against_a_ten_times_finer_step() {
 
     // RESET_B low glitch with Q = 1 and CLK high, 0.25 ns, where the curve still falls steeply
     let case = description.case_with("RESET_B", "clk1_q1", None, &[]).unwrap();
-    let (lo, hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, 1.0).unwrap();
-    let (fine_lo, fine_hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, 10.0).unwrap();
+    let steps = immunity::decks::SEARCH_STEPS;
+    let finer = immunity::decks::StepSettings { share: steps.share / 10.0, cap_ns: steps.cap_ns / 10.0, ..steps };
+    let (lo, hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, &steps).unwrap();
+    let (fine_lo, fine_hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, &finer).unwrap();
     eprintln!(
         "immunity: RESET_B clk1_q1 at 0.25 ns, nominal: {:.1} mV (flips at {:.1} mV), ten times finer step {:.1} mV (flips at {:.1} mV)",
         lo * 1e3,

@@ -353,12 +353,24 @@ pub fn check_widths(table: &Table, manifest: &[ManifestRow]) -> Result<()> {
     Ok(())
 }
 
+/// A case whose search stopped on a run that failed, such as one that ngspice aborted
+#[derive(Debug, Clone, PartialEq)]
+pub struct Failure {
+    pub pin: String,
+    pub case: String,
+    /// The failure as the run reported it, with its run folder
+    pub reason: String,
+}
+
 /// Immunity of one cell at one corner
 #[derive(Debug, Clone, Default)]
 pub struct Immunity {
+    /// Tables of the pins whose every case finished
     pub tables: Vec<Table>,
     pub manifest: Vec<ManifestRow>,
-    /// Instance-runs, decks and ngspice analysis time of the searches
+    /// Cases that failed. Every table of their pins is left out of `tables`.
+    pub failures: Vec<Failure>,
+    /// Glitch runs, loop decks and ngspice analysis time of the searches
     pub runs: usize,
     pub decks: usize,
     pub analysis_seconds: f64,

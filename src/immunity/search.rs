@@ -1,14 +1,15 @@
 // Immunity searches
 use std::collections::BTreeMap;
 
-use super::decks::{Glitch, glitch_deck, group, read_glitches};
-use super::{Flag, Immunity, ManifestRow, Outcome, Point, Table, Use, quantise, tolerance, width_text};
+use super::decks::{Glitch, SEARCH_STEPS, StepSettings, glitch_loops, read_run};
+use super::{Failure, Flag, Immunity, ManifestRow, Outcome, Point, Table, Use, direction_name, quantise, tolerance, width_text};
 use super::{KNEE_RATIO, MAX_POINTS, MAX_ROUNDS, NARROWEST_NS, RESOLUTION_V, RETRY_FACTOR, WIDTH_QUANTUM_NS, WIDTHS_NS};
 use crate::cell::{Case, Description};
 use crate::corner::Corner;
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::Subckt;
+use crate::spice::deck::LoopDeck;
 use crate::spice::pool::Runner;
 
 /// Search rounds of one cell and corner, knee search, bisection and refinement together
@@ -373,27 +374,46 @@ impl CaseSearch {
             points,
         };
         table.check()?;
+        Ok((table, self.rows(cell, corner, manifest)))
+    }
+
+    /// Manifest rows of the widths that the search has run so far
+    fn manifest_rows(&self, cell: &str, corner: &str) -> Vec<ManifestRow> {
+        self.rows(cell, corner, self.manifest.clone())
+    }
+
+    fn rows(&self, cell: &str, corner: &str, mut manifest: Vec<(f64, Use)>) -> Vec<ManifestRow> {
         manifest.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
-        let rows = manifest
+        manifest
             .into_iter()
             .map(|(w, used)| ManifestRow {
                 cell: cell.to_string(),
                 corner: corner.to_string(),
-                pin: table.pin.clone(),
-                state: table.state.clone(),
-                levels: table.levels.clone(),
-                direction: table.direction().to_string(),
+                pin: self.case.pin.clone(),
+                state: self.case.state.clone(),
+                levels: self.case.levels_text(),
+                direction: direction_name(self.case.held()).to_string(),
                 width_ns: w,
                 used,
             })
-            .collect();
-        Ok((table, rows))
+            .collect()
     }
 }
 
 /// Run the searches of every case of every input pin of one cell at one corner, one round at a
-/// time, each round's glitches in decks of similar length
+/// time, each glitch a run of its own in the round's loop decks. A run that fails stops its own
+/// case, and every table of that case's pin is left out.
 pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner, runner: &Runner) -> Result<Immunity> {
+    characterise_with(description, subckt, corner, runner, &SEARCH_STEPS)
+}
+
+pub fn characterise_with(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    runner: &Runner,
+    steps: &StepSettings,
+) -> Result<Immunity> {
     let mut searches = Vec::new();
     for pin in &description.inputs {
         for case in description.immunity_cases(pin)? {
@@ -401,68 +421,100 @@ pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner,
         }
     }
     let mut result = Immunity::default();
+    let mut failed: Vec<Option<String>> = vec![None; searches.len()];
     for round in 1.. {
         if round > MAX_SEARCH_ROUNDS {
             fail!("{} at {}: the immunity searches did not finish in {MAX_SEARCH_ROUNDS} rounds", description.name, corner.name);
         }
-        for search in searches.iter_mut() {
-            search.advance()?;
+        for (search, failure) in searches.iter_mut().zip(&failed) {
+            if failure.is_none() {
+                search.advance()?;
+            }
         }
-        let requests: Vec<(usize, Request)> =
-            searches.iter().enumerate().flat_map(|(s, search)| search.requests().into_iter().map(move |r| (s, r))).collect();
+        let requests: Vec<(usize, Request)> = searches
+            .iter()
+            .enumerate()
+            .filter(|(s, _)| failed[*s].is_none())
+            .flat_map(|(s, search)| search.requests().into_iter().map(move |r| (s, r)))
+            .collect();
         if requests.is_empty() {
             break;
         }
         let glitches: Vec<Glitch> = requests.iter().map(|(_, r)| r.glitch.clone()).collect();
-        let groups = group(&glitches);
-        let mut decks = Vec::new();
-        let mut plans = Vec::new();
-        for members in &groups {
-            let chosen: Vec<Glitch> = members.iter().map(|i| glitches[*i].clone()).collect();
-            let (deck, plan) = glitch_deck(description, subckt, corner, &chosen, 1.0)?;
-            decks.push(deck);
-            plans.push(plan);
-        }
-        let outputs = runner.run_all_read(&decks, |index, key, output| {
-            Ok((read_glitches(&plans[index], output, &decks[index].name)?, key[..12].to_string(), output.analysis_seconds))
-        });
+        let outcomes = run_glitches(description, subckt, corner, runner, &glitches, steps, &mut result)?;
         let mut errors = Vec::new();
-        for ((members, output), deck) in groups.iter().zip(outputs).zip(&decks) {
-            match output {
-                Ok((outcomes, key, seconds)) => {
-                    result.analysis_seconds += seconds;
-                    result.decks += 1;
-                    result.runs += members.len();
-                    for (member, outcome) in members.iter().zip(outcomes) {
-                        let (s, request) = &requests[*member];
-                        if let Err(e) = searches[*s].feed(request, outcome, &key) {
-                            errors.push(format!("deck {}: {e}", deck.name));
-                        }
+        for ((s, request), outcome) in requests.iter().zip(outcomes) {
+            match outcome {
+                Ok((outcome, key)) => {
+                    if let Err(e) = searches[*s].feed(request, outcome, &key) {
+                        errors.push(e.0);
                     }
                 }
-                Err(e) => errors.push(e.0),
+                Err(e) => {
+                    if failed[*s].is_none() {
+                        failed[*s] = Some(e.0);
+                    }
+                }
             }
         }
         if !errors.is_empty() {
-            fail!(
-                "{} at {}: {} immunity runs failed in round {round}:\n{}",
-                description.name,
-                corner.name,
-                errors.len(),
-                errors.join("\n")
-            );
+            fail!("{} at {}: {} immunity searches failed in round {round}:\n{}", description.name, corner.name, errors.len(), errors.join("\n"));
         }
     }
-    for search in &searches {
+
+    // Tables of every pin whose cases all finished
+    let failed_pins: Vec<&str> = searches.iter().zip(&failed).filter(|(_, f)| f.is_some()).map(|(s, _)| s.case.pin.as_str()).collect();
+    for (search, failure) in searches.iter().zip(&failed) {
+        if let Some(reason) = failure {
+            result.failures.push(Failure { pin: search.case.pin.clone(), case: search.case.label(), reason: reason.clone() });
+            result.manifest.extend(search.manifest_rows(&description.name, &corner.name));
+            continue;
+        }
         let (table, rows) = search.finish(&description.name, &corner.name, &description.observed)?;
-        result.tables.push(table);
+        if !failed_pins.contains(&table.pin.as_str()) {
+            result.tables.push(table);
+        }
         result.manifest.extend(rows);
     }
     Ok(result)
 }
 
-/// Bisect the height of one case at one width on its own, with the maximum step divided by
-/// `step_divider`. Returns the highest height that held and the lowest that flipped.
+/// Run a batch of glitches, each alone in a run of the batch's loop decks, and give each its
+/// outcome and the first 12 characters of its run's cache key, or the failure of its run
+fn run_glitches(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    runner: &Runner,
+    glitches: &[Glitch],
+    steps: &StepSettings,
+    tally: &mut Immunity,
+) -> Result<Vec<Result<(Outcome, String)>>> {
+    let loops = glitch_loops(description, subckt, corner, glitches, steps)?;
+    let decks: Vec<LoopDeck> = loops.iter().map(|l| l.deck.clone()).collect();
+    let results = runner.run_loops_read(&decks, |d, r, output| {
+        let outcome = read_run(&loops[d].checks[r], output)?;
+        Ok((outcome, runner.run_key(&decks[d], r)?[..12].to_string(), output.analysis_seconds))
+    });
+    let mut outcomes: Vec<Option<Result<(Outcome, String)>>> = glitches.iter().map(|_| None).collect();
+    tally.decks += loops.len();
+    for ((l, deck), runs) in loops.iter().zip(&decks).zip(results) {
+        for ((member, result), marker) in l.members.iter().zip(runs).zip(deck.runs.iter().map(|r| &r.marker)) {
+            tally.runs += 1;
+            outcomes[*member] = Some(match result {
+                Ok((outcome, key, seconds)) => {
+                    tally.analysis_seconds += seconds;
+                    Ok((outcome, key))
+                }
+                Err(e) => Err(Error(format!("{}: run {marker} of deck {}: {e}", glitches[*member].label(), deck.name))),
+            });
+        }
+    }
+    outcomes.into_iter().map(|o| o.ok_or_else(|| Error("a glitch of the batch was not run".into()))).collect()
+}
+
+/// Bisect the height of one case at one width on its own, each glitch in a deck of its own, with
+/// the given step settings. Returns the highest height that held and the lowest that flipped.
 pub fn bisect(
     description: &Description,
     subckt: &Subckt,
@@ -470,17 +522,17 @@ pub fn bisect(
     runner: &Runner,
     case: &Case,
     width_ns: f64,
-    step_divider: f64,
+    steps: &StepSettings,
 ) -> Result<(f64, f64)> {
     let mut bisection = Bisection::new(width_ns, 0.0, corner.vdd, Flag::Measured, Use::Bisection, Role::Table);
     let mut search = CaseSearch::new(case.clone(), description.is_data(&case.pin), corner.vdd);
     search.stage = Stage::Heights;
+    let mut tally = Immunity::default();
     while !bisection.done {
         let glitch = search.glitch(width_ns, bisection.height(), bisection.long_settle);
-        let (deck, plan) = glitch_deck(description, subckt, corner, std::slice::from_ref(&glitch), step_divider)?;
-        let outcome = read_glitches(&plan, &runner.run(&deck)?, &deck.name)?[0];
+        let (outcome, key) = run_glitches(description, subckt, corner, runner, std::slice::from_ref(&glitch), steps, &mut tally)?.remove(0)?;
         search.bisections = vec![bisection];
-        search.feed(&Request { glitch, bisection: Some(0) }, outcome, "bisect")?;
+        search.feed(&Request { glitch, bisection: Some(0) }, outcome, &key)?;
         bisection = search.bisections.remove(0);
     }
     Ok((bisection.lo, bisection.hi))

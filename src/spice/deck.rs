@@ -29,11 +29,13 @@ impl Deck {
     }
 }
 
-/// One point of a loop deck: the marker line that it prints first, and the control lines that set every varied value and
-/// run the analysis
+/// One point of a loop deck: the marker line that it prints first, the control lines that set its
+/// held state, and the lines that set every other varied value and run the analysis
 #[derive(Debug, Clone, PartialEq)]
 pub struct LoopRun {
     pub marker: String,
+    /// `alterparam` lines of the held state, which take effect at a `reset`
+    pub state: Vec<String>,
     pub lines: Vec<String>,
 }
 
@@ -46,6 +48,8 @@ pub struct LoopDeck {
     pub name: String,
     pub head: String,
     pub tail: String,
+    /// State lines that the head's own parameters already give
+    pub start: Vec<String>,
     pub runs: Vec<LoopRun>,
     pub files: Vec<(String, String)>,
     pub required: Vec<String>,
@@ -53,12 +57,16 @@ pub struct LoopDeck {
 }
 
 impl LoopDeck {
-    /// Deck text with the given runs, in that order
+    /// Deck text with the given runs, in that order. A run whose state differs from the one
+    /// before it resets the circuit after its `alterparam` lines.
     pub fn text(&self, runs: &[usize]) -> String {
         let mut text = self.head.clone();
         text.push_str(".control\n");
+        let mut state = &self.start;
         for &r in runs {
-            text.push_str(&run_text(&self.runs[r]));
+            let run = &self.runs[r];
+            text.push_str(&run_text(run, run.state != *state));
+            state = &run.state;
         }
         // End with a marker and quit, because ngspice otherwise evaluates the measurements once
         // more after the section
@@ -67,9 +75,10 @@ impl LoopDeck {
         text
     }
 
-    /// Text that keys one run's results: the shared text and the run's own lines
+    /// Text that keys one run's results: the shared text and the run's own lines. A reset gives
+    /// the run the circuit that its state lines describe, so whether it resets is left out.
     pub fn run_key_text(&self, run: usize) -> String {
-        format!("{}{}{}", self.head, self.tail, run_text(&self.runs[run]))
+        format!("{}{}{}", self.head, self.tail, run_text(&self.runs[run], false))
     }
 
     /// The deck as a plain deck of the given runs, for the pool's run folder and messages
@@ -85,8 +94,15 @@ impl LoopDeck {
     }
 }
 
-fn run_text(run: &LoopRun) -> String {
+fn run_text(run: &LoopRun, reset: bool) -> String {
     let mut text = format!("echo {}\n", run.marker);
+    for line in &run.state {
+        text.push_str(line);
+        text.push('\n');
+    }
+    if reset {
+        text.push_str("reset\n");
+    }
     for line in &run.lines {
         text.push_str(line);
         text.push('\n');
@@ -214,6 +230,14 @@ pub fn pwl(name: &str, node: &str, points: &[(f64, f64)]) -> String {
     }
     line.push(')');
     wrap(&line)
+}
+
+/// Control line that sets a PWL source to new corners in full, refusing times that print equal
+pub fn alter_pwl(source: &str, points: &[(f64, f64)]) -> Result<String> {
+    let times: Vec<f64> = points.iter().map(|(t, _)| *t).collect();
+    check_printed_times(&format!("source {source}"), &times)?;
+    let corners: Vec<String> = points.iter().map(|(t, v)| format!("{} {}", num(*t), num(*v))).collect();
+    Ok(format!("alter @{source}[pwl] = [ {} ]", corners.join(" ")))
 }
 
 /// A PWL source from corners in ns, held at its last level up to the stop time

@@ -299,6 +299,11 @@ impl Runner {
         results
     }
 
+    /// Cache key of one run of a loop deck
+    pub fn run_key(&self, deck: &LoopDeck, run: usize) -> Result<String> {
+        self.key(&Deck { text: deck.run_key_text(run), ..deck.deck(&[]) })
+    }
+
     fn run_loop<T>(&self, deck: &LoopDeck, progress: &Progress, read: impl Fn(usize, &SpiceOutput) -> Result<T>) -> Vec<Result<T>> {
         let plain = deck.deck(&[]);
         let mut results: Vec<Option<Result<T>>> = deck.runs.iter().map(|_| None).collect();
@@ -308,7 +313,7 @@ impl Runner {
 
         // Take every run that the cache holds
         for (run, loop_run) in deck.runs.iter().enumerate() {
-            let key = self.key(&Deck { text: deck.run_key_text(run), ..plain.clone() });
+            let key = self.run_key(deck, run);
             let key = match key {
                 Ok(key) => key,
                 Err(e) => {
@@ -952,9 +957,10 @@ mod tests {
             name: "loop".into(),
             head: format!("{title}\n"),
             tail: ".end\n".into(),
+            start: vec![],
             runs: points
                 .iter()
-                .map(|p| crate::spice::deck::LoopRun { marker: format!("occn-point {p}"), lines: vec![format!("* run {p}")] })
+                .map(|p| crate::spice::deck::LoopRun { marker: format!("occn-point {p}"), state: vec![], lines: vec![format!("* run {p}")] })
                 .collect(),
             files: vec![],
             required: vec!["d".into()],

@@ -365,7 +365,7 @@ impl Session {
         let t1 = Instant::now();
         let immunity = immunity::search::characterise(description, subckt, corner, runner)?;
         eprintln!(
-            "occornernoise: {} at {}: immunity of {} held states in {} runs, {} decks, {:.0} s",
+            "occornernoise: {} at {}: immunity of {} held states in {} runs, {} loop decks, {:.0} s",
             description.name,
             corner.name,
             immunity.tables.len(),
@@ -373,6 +373,9 @@ impl Session {
             immunity.decks,
             t1.elapsed().as_secs_f64()
         );
+        for failure in &immunity.failures {
+            eprintln!("occornernoise: {} at {}: the immunity search of {} failed: {}", description.name, corner.name, failure.case, failure.reason);
+        }
         Ok(CellResult { corner: c, cell: i, tables, thresholds, immunity, seconds: t0.elapsed().as_secs_f64() })
     }
 }
@@ -396,6 +399,7 @@ fn write_verified(options: &Options, session: &Session, results: &[CellResult], 
     for c in 0..session.corners.len() {
         unverified_left_out.extend(write_corner(&unverified, session, c, results, &nothing, provenance_line)?);
     }
+    unverified_left_out.extend(search_failures(session, results));
     let verified = match session.verify_thresholds(&unverified) {
         Ok(v) => v,
         Err(e) => {
@@ -457,6 +461,27 @@ fn write_verified(options: &Options, session: &Session, results: &[CellResult], 
         println!("{}", immunity_check_line(check));
     }
     Ok(Verification { verified, immune, checks, immunity_checks, left_out })
+}
+
+/// Pins whose immunity search failed in one of its cases, with the failure of each case. Their
+/// tables are not written, so the verification finds the pin without them and lists it with
+/// this reason first.
+fn search_failures(session: &Session, results: &[CellResult]) -> Vec<LeftOut> {
+    let mut pins: BTreeMap<(usize, String, String), Vec<String>> = BTreeMap::new();
+    for r in results {
+        for failure in &r.immunity.failures {
+            let key = (r.corner, session.cells[r.cell].name.clone(), failure.pin.clone());
+            pins.entry(key).or_default().push(format!("the search of {} failed: {}", failure.case, failure.reason));
+        }
+    }
+    pins.into_iter()
+        .map(|((c, cell, pin), reasons)| LeftOut {
+            cell,
+            corner: session.corners[c].name.clone(),
+            arc: format!("{pin} noise_immunity"),
+            reason: reasons.join("; "),
+        })
+        .collect()
 }
 
 /// Write the report and the list of misses, and return the run's provenance

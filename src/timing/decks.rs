@@ -462,7 +462,7 @@ pub fn loop_decks(
             values.insert("title", String::new());
             values.insert("analysis", point_analysis(&parts.varied));
             deck::check_windows(&deck::render(deck::TIMING_TEMPLATE, &values)?)?;
-            runs.push(LoopRun { marker: point_marker(slew, load), lines: parts.varied.run_lines() });
+            runs.push(LoopRun { marker: point_marker(slew, load), state: vec![], lines: parts.varied.run_lines() });
         }
 
         // Split the points into decks of nearly equal size
@@ -482,6 +482,7 @@ pub fn loop_decks(
                 name,
                 head: head.to_string(),
                 tail: tail.to_string(),
+                start: vec![],
                 runs: runs[range.clone()].to_vec(),
                 files: vec![("cell.sp".into(), subckt.text.clone())],
                 required: shared.required.clone(),
