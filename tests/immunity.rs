@@ -1,7 +1,9 @@
 // Immunity searches against ngspice
 use std::path::PathBuf;
 
-use occornernoise::immunity;
+use occornernoise::cell::Description;
+use occornernoise::immunity::decks::{self, Glitch, StepSettings};
+use occornernoise::immunity::{self, Outcome};
 
 mod common;
 
@@ -77,5 +79,113 @@ fn every_sampled_held_state_has_a_table_and_every_complete_clock_and_control_pin
                 }
             }
         }
+    }
+}
+
+/// Outcomes of a batch on a runner of its own, so that no run comes from another batch's cache
+fn fresh_batch(glitches: &[Glitch], steps: &StepSettings) -> Vec<(Outcome, String)> {
+    let setup = Setup::open();
+    immunity::search::run_batch(&setup.description, &setup.subckt, &setup.nominal, &setup.runner, glitches, steps)
+        .unwrap()
+        .into_iter()
+        .map(|r| r.unwrap())
+        .collect()
+}
+
+/// The text of the target's run in the batch's loop deck, from its marker to its transient
+fn run_in_deck(glitches: &[Glitch], target: &Glitch) -> String {
+    let setup = Setup::open();
+    let loops = decks::glitch_loops(&setup.description, &setup.subckt, &setup.nominal, glitches, &decks::SEARCH_STEPS).unwrap();
+    let marker = target.marker();
+    let text = loops.iter().map(|l| l.deck.text(&(0..l.deck.runs.len()).collect::<Vec<_>>())).find(|t| t.contains(&marker)).unwrap();
+    let from = text.find(&marker).unwrap();
+    let to = from + text[from..].find("\ntran ").unwrap();
+    text[from..to].to_string()
+}
+
+#[test]
+fn a_bisection_gives_the_same_height_alone_and_among_other_cases_in_either_order() {
+    let description = Description::embedded(common::CELL).unwrap();
+    let glitch = |pin: &str, state: &str, width_ns: f64, height_v: f64| Glitch {
+        case: description.case_with(pin, state, None, &[]).unwrap(),
+        width_ns,
+        height_v,
+        settle_factor: 1.0,
+    };
+    let steps = decks::SEARCH_STEPS;
+
+    // RESET_B with Q = 1 and CLK low at 0.25 ns, bisected alone, right after a run of its own held
+    // state with no reset between them, and first in its state after a reset
+    let arrangements: [(&str, Vec<Glitch>, Vec<Glitch>); 3] = [
+        ("alone", vec![], vec![]),
+        ("after its own state", vec![glitch("CLK", "clk1_q0", 0.5, 0.7), glitch("CLK", "clk0_q1", 0.12, 0.9)], vec![]),
+        ("first after a reset", vec![], vec![glitch("CLK", "clk0_q1", 1.0, 0.6), glitch("CLK", "clk1_q0", 0.5, 0.7)]),
+    ];
+    let mut heights = Vec::new();
+    for (name, before, after) in &arrangements {
+        let (mut lo, mut hi) = (0.0, 1.2);
+        let mut keys = Vec::new();
+        let mut resets = Vec::new();
+        while hi - lo > immunity::RESOLUTION_V {
+            let target = glitch("RESET_B", "clk0_q1", 0.25, (lo + hi) / 2.0);
+            let batch: Vec<Glitch> = before.iter().cloned().chain([target.clone()]).chain(after.iter().cloned()).collect();
+            resets.push(run_in_deck(&batch, &target).contains("\nreset"));
+            let position = before.len();
+            let (outcome, key) = fresh_batch(&batch, &steps).remove(position);
+            keys.push(key);
+            match outcome {
+                Outcome::Held => lo = target.height_v,
+                Outcome::Flipped => hi = target.height_v,
+                Outcome::Unresolved => panic!("{name}: {} unresolved", target.label()),
+            }
+        }
+        eprintln!(
+            "immunity: RESET_B clk0_q1 at 0.25 ns, nominal, {name}: {:.1} mV (flips at {:.1} mV), resets {resets:?}",
+            lo * 1e3,
+            hi * 1e3
+        );
+        heights.push((name, lo, hi, keys, resets));
+    }
+
+    // The target resets exactly where its arrangement says, and every key and height agrees
+    assert!(heights[0].4.iter().all(|r| *r), "alone, the target resets from the deck's start");
+    assert!(heights[1].4.iter().all(|r| !r), "after a run of its own state, the target does not reset");
+    assert!(heights[2].4.iter().all(|r| *r), "first in its state, the target resets");
+    for other in &heights[1..] {
+        assert_eq!((other.1, other.2), (heights[0].1, heights[0].2), "{} against alone", other.0);
+        assert_eq!(other.3, heights[0].3, "{}: the run keys differ from those alone", other.0);
+    }
+}
+
+#[test]
+fn the_two_grouping_glitches_of_the_loop_study_give_their_own_outcome_in_a_loop() {
+    let description = Description::embedded(common::CELL).unwrap();
+    let glitch = |pin: &str, state: &str, width_ns: f64, height_v: f64| Glitch {
+        case: description.case_with(pin, state, None, &[]).unwrap(),
+        width_ns,
+        height_v,
+        settle_factor: 1.0,
+    };
+    let steps = decks::SEARCH_STEPS;
+
+    // The two glitches whose outcome moved with their eight-glitch deck, among six others of the
+    // study's held states
+    let pair = [glitch("CLK", "clk1_q1", 0.13, 1.186), glitch("CLK", "clk0_q0", 0.25, 0.773)];
+    let mut batch = vec![
+        glitch("RESET_B", "clk0_q1", 0.12, 1.0078),
+        glitch("CLK", "clk0_q1", 0.25, 0.7266),
+        glitch("RESET_B", "clk1_q1", 0.1, 1.1016),
+        glitch("CLK", "clk1_q1", 0.25, 0.4266),
+        glitch("CLK", "clk1_q0", 0.25, 0.4359),
+        glitch("RESET_B", "clk1_q1", 0.25, 0.6),
+    ];
+    batch.insert(2, pair[0].clone());
+    batch.insert(5, pair[1].clone());
+    let together = fresh_batch(&batch, &steps);
+    for g in &pair {
+        let alone = fresh_batch(std::slice::from_ref(g), &steps).remove(0);
+        let index = batch.iter().position(|b| b == g).unwrap();
+        eprintln!("immunity: {}: {:?} alone, {:?} in a loop of {}", g.label(), alone.0, together[index].0, batch.len());
+        assert_eq!(together[index], alone, "{}", g.label());
     }
 }

@@ -205,13 +205,7 @@ fn shared_text(
     let mut values = BTreeMap::new();
     values.insert(
         "title",
-        format!(
-            "{} immunity at {}: one glitch a run, held {}, {}",
-            description.name,
-            corner.name,
-            nodes.join(" "),
-            steps.text()
-        ),
+        format!("{} immunity at {}: one glitch a run, held {}, {}", description.name, corner.name, nodes.join(" "), steps.text()),
     );
     values.insert("section", corner.section.clone());
     values.insert("netlist", "cell.sp".to_string());
@@ -249,13 +243,17 @@ fn glitch_run(description: &Description, corner: &Corner, glitch: &Glitch, nodes
     let state = nodes
         .iter()
         .enumerate()
-        .map(|(k, node)| Ok(format!("alterparam held_{k}={}", deck::num(volts(*glitch.case.nodes.get(node).ok_or_else(|| Error(format!("{label}: no level for {node}")))?, vdd)))))
+        .map(|(k, node)| {
+            Ok(format!(
+                "alterparam held_{k}={}",
+                deck::num(volts(*glitch.case.nodes.get(node).ok_or_else(|| Error(format!("{label}: no level for {node}")))?, vdd))
+            ))
+        })
         .collect::<Result<Vec<String>>>()?;
     let mut lines = Vec::new();
     for input in &description.inputs {
         let level = *glitch.case.levels.get(input).ok_or_else(|| Error(format!("{label}: no level for {input}")))?;
-        let mut points: Vec<(f64, f64)> =
-            if input == &glitch.case.pin { glitch.corners(vdd) } else { vec![(0.0, volts(level, vdd))] };
+        let mut points: Vec<(f64, f64)> = if input == &glitch.case.pin { glitch.corners(vdd) } else { vec![(0.0, volts(level, vdd))] };
         let last = points.last().expect("a level").1;
         points.push((stop, last));
         let seconds: Vec<(f64, f64)> = points.into_iter().map(|(t, v)| (t * 1e-9, v)).collect();
@@ -295,7 +293,8 @@ pub fn glitch_loops(
         for &index in &members {
             runs.insert(index, glitch_run(description, corner, &glitches[index], &nodes, steps)?);
         }
-        members.sort_by(|a, b| runs[a].state.cmp(&runs[b].state).then(glitches[*a].end_ns().total_cmp(&glitches[*b].end_ns())).then(a.cmp(b)));
+        members
+            .sort_by(|a, b| runs[a].state.cmp(&runs[b].state).then(glitches[*a].end_ns().total_cmp(&glitches[*b].end_ns())).then(a.cmp(b)));
         let mut required: Vec<String> = names.iter().map(|(name, _)| name.clone()).collect();
         required.push(END.to_string());
 
@@ -342,11 +341,15 @@ pub fn glitch_loops(
 /// Outcome of one run, after every level before the glitch was checked
 pub fn read_run(check: &RunCheck, output: &SpiceOutput) -> Result<Outcome> {
     let label = &check.label;
-    let value = |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("{label}: no value for {name}"))) };
+    let value =
+        |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("{label}: no value for {name}"))) };
     for (name, node, high) in &check.levels {
         let v = value(name)?;
         if !((v - volts(*high, check.vdd)).abs() <= LEVEL_SHARE * check.vdd) {
-            fail!("{label}: {node} is at {v:.3} V before the glitch where its held state has {}; the cell is in the wrong state", *high as u8);
+            fail!(
+                "{label}: {node} is at {v:.3} V before the glitch where its held state has {}; the cell is in the wrong state",
+                *high as u8
+            );
         }
     }
     outcome(value(END)?, check.stored, check.vdd).map_err(|e| Error(format!("{label}: {END}: {e}")))
@@ -370,7 +373,9 @@ mod tests {
 
     #[test]
     fn glitch_run_holds_the_trapezoid_its_step_and_the_end() {
-        eprintln!("immunity: one 0.4 ns, 0.5 V glitch down on RESET_B: PWL corners by hand, its own stop and step, the end after the settle");
+        eprintln!(
+            "immunity: one 0.4 ns, 0.5 V glitch down on RESET_B: PWL corners by hand, its own stop and step, the end after the settle"
+        );
         let description = dfrbp();
         let subckt = crate::kit::dfrbp_ports_for_tests();
         let corner = crate::corner::nominal_for_tests();
@@ -452,7 +457,8 @@ mod tests {
         assert_eq!(all, (0..18).collect::<Vec<_>>());
 
         // four states, so at most four resets over the three decks and one or two in each
-        let resets: usize = loops.iter().map(|l| l.deck.text(&(0..l.deck.runs.len()).collect::<Vec<_>>()).matches("\nreset\n").count()).sum();
+        let resets: usize =
+            loops.iter().map(|l| l.deck.text(&(0..l.deck.runs.len()).collect::<Vec<_>>()).matches("\nreset\n").count()).sum();
         assert!(resets <= 4 + 2, "{resets} resets");
         for l in &loops {
             assert_eq!(l.deck.head, loops[0].deck.head, "one shared text for every deck");

@@ -414,17 +414,34 @@ pub fn characterise_with(
     runner: &Runner,
     steps: &StepSettings,
 ) -> Result<Immunity> {
+    let mut tally = Immunity::default();
+    let mut result = search_all(description, &corner.name, corner.vdd, |glitches| {
+        run_glitches(description, subckt, corner, runner, glitches, steps, &mut tally)
+    })?;
+    result.runs = tally.runs;
+    result.decks = tally.decks;
+    result.analysis_seconds = tally.analysis_seconds;
+    Ok(result)
+}
+
+/// The searches of every case of one cell, one round at a time, with `run` giving each glitch of
+/// a round its outcome and run key, or the failure of its run
+fn search_all(
+    description: &Description,
+    corner: &str,
+    vdd: f64,
+    mut run: impl FnMut(&[Glitch]) -> Result<Vec<Result<(Outcome, String)>>>,
+) -> Result<Immunity> {
     let mut searches = Vec::new();
     for pin in &description.inputs {
         for case in description.immunity_cases(pin)? {
-            searches.push(CaseSearch::new(case, description.is_data(pin), corner.vdd));
+            searches.push(CaseSearch::new(case, description.is_data(pin), vdd));
         }
     }
-    let mut result = Immunity::default();
     let mut failed: Vec<Option<String>> = vec![None; searches.len()];
     for round in 1.. {
         if round > MAX_SEARCH_ROUNDS {
-            fail!("{} at {}: the immunity searches did not finish in {MAX_SEARCH_ROUNDS} rounds", description.name, corner.name);
+            fail!("{} at {corner}: the immunity searches did not finish in {MAX_SEARCH_ROUNDS} rounds", description.name);
         }
         for (search, failure) in searches.iter_mut().zip(&failed) {
             if failure.is_none() {
@@ -441,7 +458,10 @@ pub fn characterise_with(
             break;
         }
         let glitches: Vec<Glitch> = requests.iter().map(|(_, r)| r.glitch.clone()).collect();
-        let outcomes = run_glitches(description, subckt, corner, runner, &glitches, steps, &mut result)?;
+        let outcomes = run(&glitches)?;
+        if outcomes.len() != glitches.len() {
+            fail!("{} at {corner}: {} outcomes for {} glitches in round {round}", description.name, outcomes.len(), glitches.len());
+        }
         let mut errors = Vec::new();
         for ((s, request), outcome) in requests.iter().zip(outcomes) {
             match outcome {
@@ -458,19 +478,20 @@ pub fn characterise_with(
             }
         }
         if !errors.is_empty() {
-            fail!("{} at {}: {} immunity searches failed in round {round}:\n{}", description.name, corner.name, errors.len(), errors.join("\n"));
+            fail!("{} at {corner}: {} immunity searches failed in round {round}:\n{}", description.name, errors.len(), errors.join("\n"));
         }
     }
 
-    // Tables of every pin whose cases all finished
+    // Keep the tables of every pin whose cases all finished
+    let mut result = Immunity::default();
     let failed_pins: Vec<&str> = searches.iter().zip(&failed).filter(|(_, f)| f.is_some()).map(|(s, _)| s.case.pin.as_str()).collect();
     for (search, failure) in searches.iter().zip(&failed) {
         if let Some(reason) = failure {
             result.failures.push(Failure { pin: search.case.pin.clone(), case: search.case.label(), reason: reason.clone() });
-            result.manifest.extend(search.manifest_rows(&description.name, &corner.name));
+            result.manifest.extend(search.manifest_rows(&description.name, corner));
             continue;
         }
-        let (table, rows) = search.finish(&description.name, &corner.name, &description.observed)?;
+        let (table, rows) = search.finish(&description.name, corner, &description.observed)?;
         if !failed_pins.contains(&table.pin.as_str()) {
             result.tables.push(table);
         }
@@ -481,6 +502,17 @@ pub fn characterise_with(
 
 /// Run a batch of glitches, each alone in a run of the batch's loop decks, and give each its
 /// outcome and the first 12 characters of its run's cache key, or the failure of its run
+pub fn run_batch(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    runner: &Runner,
+    glitches: &[Glitch],
+    steps: &StepSettings,
+) -> Result<Vec<Result<(Outcome, String)>>> {
+    run_glitches(description, subckt, corner, runner, glitches, steps, &mut Immunity::default())
+}
+
 fn run_glitches(
     description: &Description,
     subckt: &Subckt,
@@ -530,7 +562,8 @@ pub fn bisect(
     let mut tally = Immunity::default();
     while !bisection.done {
         let glitch = search.glitch(width_ns, bisection.height(), bisection.long_settle);
-        let (outcome, key) = run_glitches(description, subckt, corner, runner, std::slice::from_ref(&glitch), steps, &mut tally)?.remove(0)?;
+        let (outcome, key) =
+            run_glitches(description, subckt, corner, runner, std::slice::from_ref(&glitch), steps, &mut tally)?.remove(0)?;
         search.bisections = vec![bisection];
         search.feed(&Request { glitch, bisection: Some(0) }, outcome, &key)?;
         bisection = search.bisections.remove(0);
@@ -566,6 +599,38 @@ mod tests {
             }
         }
         panic!("search did not end");
+    }
+
+    /// A cell model for whole searches: CLK and RESET_B with Q = 1 flip above a height that falls
+    /// with width past a 0.1 ns knee, and nothing else flips
+    fn model(glitch: &Glitch) -> Outcome {
+        let flips = glitch.case.pin == "CLK" || (glitch.case.pin == "RESET_B" && glitch.case.stored && glitch.case.held());
+        let threshold = 0.5 + 0.05 / glitch.width_ns;
+        if flips && glitch.width_ns > 0.1 && glitch.height_v > threshold { Outcome::Flipped } else { Outcome::Held }
+    }
+
+    /// Every search of sg13g2_dfrbp_1 on the model, with every run of the cases that `failing`
+    /// picks failing from round `from` on
+    fn search_with_failures(failing: impl Fn(&Glitch) -> bool, from: usize) -> Immunity {
+        let mut round = 0;
+        search_all(&dfrbp(), "nominal", 1.2, |glitches| {
+            round += 1;
+            Ok(glitches
+                .iter()
+                .map(|g| {
+                    if round >= from && failing(g) {
+                        Err(Error(format!("ngspice aborted the run: line 9: `doAnalyses: TRAN:  Timestep too small` in round {round}")))
+                    } else {
+                        Ok((model(g), "0123456789ab".to_string()))
+                    }
+                })
+                .collect())
+        })
+        .unwrap()
+    }
+
+    fn pins(immunity: &Immunity) -> std::collections::BTreeSet<String> {
+        immunity.tables.iter().map(|t| t.pin.clone()).collect()
     }
 
     #[test]
@@ -702,5 +767,49 @@ mod tests {
             assert!(error.abs() <= tolerance(curve(middle)), "{} ns: {error} V", middle);
         }
         assert!(manifest.iter().any(|r| r.used == Use::Refinement));
+    }
+
+    #[test]
+    fn a_failed_run_stops_its_case_and_leaves_its_pin_out() {
+        eprintln!("immunity: a run of RESET_B clk0_q1 that aborts in round 3 fails that case alone, and every RESET_B table is left out");
+        let clean = search_with_failures(|_| false, 1);
+        assert!(clean.failures.is_empty());
+        assert_eq!(clean.tables.len(), 17);
+
+        let failed = search_with_failures(|g| g.case.pin == "RESET_B" && g.case.state == "clk0_q1", 3);
+        assert_eq!(failed.failures.len(), 1);
+        assert_eq!(failed.failures[0].pin, "RESET_B");
+        assert!(failed.failures[0].case.starts_with("RESET_B clk0_q1"), "{:?}", failed.failures);
+        assert!(failed.failures[0].reason.contains("Timestep too small` in round 3"), "{:?}", failed.failures);
+        assert_eq!(pins(&failed), ["CLK", "D"].iter().map(|p| p.to_string()).collect());
+
+        // The other cases of the rounds that failed are the tables of a clean run
+        for table in &failed.tables {
+            assert!(clean.tables.contains(table), "{} differs from the clean run", table.label());
+        }
+
+        // The widths that the failed case ran stay in the manifest
+        assert!(failed.manifest.iter().any(|row| row.pin == "RESET_B" && row.state == "clk0_q1"));
+    }
+
+    #[test]
+    fn failures_of_either_pin_leave_out_that_pin_only() {
+        eprintln!("immunity: a failing CLK case leaves CLK out and keeps RESET_B, and the other way round");
+        let clk = search_with_failures(|g| g.case.pin == "CLK" && g.case.state == "clk1_q0", 1);
+        assert_eq!(pins(&clk), ["D", "RESET_B"].iter().map(|p| p.to_string()).collect());
+        let reset = search_with_failures(|g| g.case.pin == "RESET_B" && g.case.state == "reset", 1);
+        assert_eq!(pins(&reset), ["CLK", "D"].iter().map(|p| p.to_string()).collect());
+        let both = search_with_failures(|g| g.case.pin != "D" && g.width_ns > 1.5, 1);
+        assert_eq!(both.failures.iter().map(|f| f.pin.as_str()).collect::<std::collections::BTreeSet<_>>().len(), 2);
+        assert_eq!(pins(&both), ["D"].iter().map(|p| p.to_string()).collect());
+    }
+
+    #[test]
+    fn a_batch_that_loses_a_glitch_is_an_error() {
+        eprintln!("immunity: a round answered with fewer outcomes than glitches fails");
+        let error =
+            search_all(&dfrbp(), "nominal", 1.2, |glitches| Ok(glitches[1..].iter().map(|g| Ok((model(g), "k".to_string()))).collect()))
+                .unwrap_err();
+        assert!(error.0.contains("outcomes for"), "{error}");
     }
 }

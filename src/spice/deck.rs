@@ -367,4 +367,55 @@ mod tests {
         assert!(text.lines().skip(1).all(|l| l.starts_with("+ ")));
         assert!(text.lines().all(|l| l.len() <= 130));
     }
+
+    fn state_deck() -> LoopDeck {
+        let run = |marker: &str, state: &str| LoopRun {
+            marker: format!("occn-point {marker}"),
+            state: vec![format!("alterparam p={state}")],
+            lines: vec!["tran 1e-12 1e-9".into()],
+        };
+        LoopDeck {
+            name: "states".into(),
+            head: "* states\n".into(),
+            tail: ".end\n".into(),
+            start: vec!["alterparam p=0".into()],
+            runs: vec![run("a", "1"), run("b", "1"), run("c", "2"), run("d", "0")],
+            files: vec![],
+            required: vec![],
+            optional: vec![],
+        }
+    }
+
+    #[test]
+    fn a_run_resets_only_where_its_state_differs_from_the_run_before() {
+        eprintln!("deck: states 1, 1, 2, 0 after a start of 0 reset before the first, third and fourth run");
+        let deck = state_deck();
+        let text = deck.text(&[0, 1, 2, 3]);
+        let resets: Vec<&str> = text.lines().collect::<Vec<_>>().windows(2).filter(|w| w[1] == "reset").map(|w| w[0]).collect();
+        assert_eq!(resets, ["alterparam p=1", "alterparam p=2", "alterparam p=0"], "{text}");
+        assert!(text.contains("echo occn-point b\nalterparam p=1\ntran"), "{text}");
+        assert!(!deck.text(&[3]).contains("reset"), "a run in the head's own state needs no reset");
+        assert_eq!(deck.text(&[1, 0]).matches("\nreset\n").count(), 1);
+    }
+
+    #[test]
+    fn a_run_key_leaves_out_the_reset() {
+        eprintln!("deck: the key text of a run is the same whether or not it resets");
+        let deck = state_deck();
+        let key = deck.run_key_text(1);
+        assert!(!key.contains("reset") && key.contains("alterparam p=1"), "{key}");
+        assert_ne!(deck.run_key_text(0), deck.run_key_text(1), "markers tell runs apart");
+        let mut moved = deck.clone();
+        moved.runs.swap(1, 3);
+        assert_eq!(moved.run_key_text(3), key);
+    }
+
+    #[test]
+    fn alter_pwl_refuses_times_that_print_equal() {
+        eprintln!("deck: a PWL alter line in full, and one whose times print equal is refused");
+        let line = alter_pwl("vclk", &[(0.0, 0.0), (2e-10, 1.2)]).unwrap();
+        assert_eq!(line, "alter @vclk[pwl] = [ 0.000000e0 0.000000e0 2.000000e-10 1.200000e0 ]");
+        assert!(alter_pwl("vclk", &[(0.0, 0.0), (2e-10, 1.2), (2.0000001e-10, 0.0)]).is_err());
+        assert!(alter_pwl("vclk", &[(0.0, 0.0), (2e-10, 1.2), (2.000001e-10, 0.0)]).is_ok());
+    }
 }

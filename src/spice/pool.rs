@@ -960,7 +960,11 @@ mod tests {
             start: vec![],
             runs: points
                 .iter()
-                .map(|p| crate::spice::deck::LoopRun { marker: format!("occn-point {p}"), state: vec![], lines: vec![format!("* run {p}")] })
+                .map(|p| crate::spice::deck::LoopRun {
+                    marker: format!("occn-point {p}"),
+                    state: vec![],
+                    lines: vec![format!("* run {p}")],
+                })
                 .collect(),
             files: vec![],
             required: vec!["d".into()],

@@ -374,7 +374,10 @@ impl Session {
             t1.elapsed().as_secs_f64()
         );
         for failure in &immunity.failures {
-            eprintln!("occornernoise: {} at {}: the immunity search of {} failed: {}", description.name, corner.name, failure.case, failure.reason);
+            eprintln!(
+                "occornernoise: {} at {}: the immunity search of {} failed: {}",
+                description.name, corner.name, failure.case, failure.reason
+            );
         }
         Ok(CellResult { corner: c, cell: i, tables, thresholds, immunity, seconds: t0.elapsed().as_secs_f64() })
     }
