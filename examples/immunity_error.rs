@@ -219,7 +219,9 @@ fn bisect(corner: &Corner, simulator: &mut Simulator, points: &mut [Point]) -> R
         let heights: Vec<f64> = open.iter().map(|i| points[*i].next_height(corner.vdd)).collect();
         let glitches: Vec<Glitch> =
             open.iter().zip(&heights).map(|(i, h)| Glitch::new(&points[*i].case, points[*i].width_ns, *h)).collect();
-        let found = immunity_verify::outcomes(simulator, &glitches, corner.vdd, &format!("error study round {round}"))?;
+        let found = immunity_verify::outcomes(simulator, &glitches, corner.vdd, &format!("error study round {round}"))?
+            .into_iter()
+            .collect::<Result<Vec<Outcome>>>()?;
         for ((i, h), outcome) in open.iter().zip(heights).zip(found) {
             let point = &mut points[*i];
             point.runs += 1;
@@ -268,7 +270,7 @@ fn study_corner(description: &Description, subckt: &Subckt, kit: &Kit, corner: &
         points.len() - intervals
     );
 
-    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, corner, runner);
+    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, corner, runner)?;
     bisect(corner, &mut simulator, &mut points)?;
     println!(
         "immunity error: {}: {} instance-runs in {} decks, {:.0} s of ngspice analysis",

@@ -7,18 +7,21 @@
 .option minbreak=1e-14
 * ngspice's own iteration limits, written out so that a stuck operating point ends the run
 .option itl1=100 itl2=50 itl4=10
+* Tolerances of the searches. Each run caps its step at half the search's cap for its width.
+{{options}}
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* every input starts at 0 and steps through its held state's set-up sequence and the case's
-* levels; the glitched pin then carries one trapezoid toward the other rail
+* drivers: each run sets every input in full, from 0 through its held state's set-up sequence
+* and the case's levels, then one trapezoid on the glitched pin toward the other rail
 {{sources}}
 
-* one instance for each glitch, with inputs of its own
-{{instances}}
+* one cell instance, the observed output unloaded
+{{instance}}
 
-.tran {{max_step}} {{stop}} 0 {{max_step}}
-
+* ngspice prints the values of the runs' own meas commands only below the header of a .meas
+* block, so the deck keeps one measurement here
 {{measures}}
+{{control}}
 .end

@@ -1,7 +1,7 @@
 // Immunity check runs at the nominal corner
 use std::path::Path;
 
-use occornernoise::immunity::verify::{self as immunity_verify, Glitch, Simulator};
+use occornernoise::immunity::verify::{self as immunity_verify, Glitch, Glitcher, Simulator};
 use occornernoise::immunity::{self, Outcome};
 use occornernoise::noise_table;
 
@@ -31,18 +31,26 @@ fn full_height_glitches_on_clk_and_reset_b() {
         eprintln!("immunity check: {} should end {e:?}", g.label());
     }
 
-    // Run them in decks grouped by width
-    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner);
-    let found = immunity_verify::outcomes(&mut simulator, &glitches, vdd, "full height").unwrap();
-    for (g, f) in glitches.iter().zip(&found) {
-        eprintln!("immunity check: {} ended {f:?}", g.label());
+    // Run each alone, the four in one loop deck
+    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner).unwrap();
+    let ends: Vec<f64> = simulator.run(&glitches, "full height").unwrap().into_iter().map(|end| end.unwrap()).collect();
+    let found: Vec<Outcome> = glitches.iter().zip(&ends).map(|(g, end)| immunity::outcome(*end, g.case.stored, vdd).unwrap()).collect();
+    for ((g, f), end) in glitches.iter().zip(&found).zip(&ends) {
+        eprintln!("immunity check: {} ended {f:?} at {end:.4} V", g.label());
     }
     eprintln!(
-        "immunity check: {} instance-runs in {} decks, {:.2} s of ngspice analysis",
+        "immunity check: {} runs in {} decks, {:.2} s of ngspice analysis",
         simulator.runs, simulator.decks, simulator.analysis_seconds
     );
     assert_eq!(found, expected);
-    assert_eq!(simulator.decks, 3);
+    assert_eq!((simulator.runs, simulator.decks), (4, 1));
+
+    // Run the narrow CLK glitch alone in a deck of its own, with nothing from the cache
+    let other = Setup::open();
+    let mut alone = Simulator::new(&other.description, &other.subckt.ports, &other.kit.paths.spice, &other.nominal, &other.runner).unwrap();
+    let single = alone.run(&glitches[1..2], "alone").unwrap().remove(0).unwrap();
+    eprintln!("immunity check: {} alone ends at {single:.6} V, beside three others at {:.6} V", glitches[1].label(), ends[1]);
+    assert_eq!(single, ends[1]);
 }
 
 #[test]
@@ -74,13 +82,14 @@ fn in_bracket_reference_against_a_full_bisection() {
     );
 
     // Run both brackets and the bisection between them
-    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner);
-    let (brackets, misses, measured) = immunity_verify::run_brackets(&[(&table, &case)], vdd, &mut simulator).unwrap();
-    for b in &brackets {
+    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner).unwrap();
+    let runs = immunity_verify::run_brackets(&[(&table, &case)], vdd, &mut simulator).unwrap();
+    for b in &runs.brackets {
         eprintln!("immunity check: {}", b.describe());
     }
-    assert!(brackets.iter().all(|b| b.passes()) && misses.is_empty(), "{brackets:#?}");
-    let [point] = measured.as_slice() else { panic!("{measured:?}") };
+    assert!(runs.failed.is_empty(), "{:?}", runs.failed);
+    assert!(runs.brackets.iter().all(|b| b.passes()) && runs.misses.is_empty(), "{:#?}", runs.brackets);
+    let [point] = runs.measured.as_slice() else { panic!("{:?}", runs.measured) };
     eprintln!("immunity check: {} in {} runs", point.describe(), point.runs);
     assert!(point.runs <= 5);
 
@@ -93,7 +102,7 @@ fn in_bracket_reference_against_a_full_bisection() {
         let height = (held + flipped) / 2.0;
         let glitch = Glitch::new(&case, point.width_ns, height);
         let found = immunity_verify::outcomes(&mut simulator, &[glitch], vdd, &format!("full bisection round {round}")).unwrap();
-        if found[0] == Outcome::Flipped {
+        if found[0] == Ok(Outcome::Flipped) {
             flipped = height;
         } else {
             held = height;

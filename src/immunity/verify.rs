@@ -9,10 +9,11 @@ use crate::cell::{Case, Description};
 use crate::corner::Corner;
 use crate::error::{Error, Result, at};
 use crate::fail;
+use crate::immunity::decks::{RUNS_PER_LOOP, SEARCH_STEPS, StepSettings};
 use crate::immunity::{self, ManifestRow, Outcome, Table};
 use crate::kit::Subckt;
 use crate::noise_table;
-use crate::spice::deck::{self, Deck, node as net};
+use crate::spice::deck::{self, LoopDeck, LoopRun, node as net};
 use crate::spice::output::SpiceOutput;
 use crate::spice::pool::Runner;
 
@@ -26,15 +27,6 @@ pub const LIBERTY_LIMIT_V: f64 = 2e-6;
 
 /// The knee is checked at this factor above and below its width
 pub const KNEE_FACTOR: f64 = 1.05;
-
-/// Instances in one deck, and the widest glitch of a deck over its narrowest
-pub const MAX_INSTANCES: usize = 8;
-pub const WIDTH_SPREAD: f64 = 2.0;
-
-/// Maximum time step as a share of the narrowest glitch of the deck. At 0.12 ns and nominal, three
-/// bisected heights moved by up to 5.3 mV against a share of 0.025 (8.2 mV at 0.2, 1.2 mV at 0.05),
-/// at 0.7 s an instance-run against 0.46 s at 0.2 and 1.3 s at 0.05.
-pub const STEP_SHARE: f64 = 0.1;
 
 /// Edge time and settling of each set-up step, and the wait before the glitch (ns). Every held
 /// state of sg13g2_dfrbp_1 was reached with these at the slow and burn-in corners.
@@ -55,6 +47,22 @@ pub const MEASURE_SHARE: f64 = 1.0 / 16.0;
 /// The in-bracket end is widened by this relative slack, because the bracket heights are rounded
 /// and a start at exactly twice the tolerance would otherwise take a sixth round
 const MEASURE_SLACK: f64 = 1e-9;
+
+/// Line of the rendered template at which a check deck's control section goes
+const LOOP_CUT: &str = "* control section";
+
+/// Measurements of each run: the supply in the shared text, and the observed output as the
+/// glitch starts and at the end in the run's own lines. A measurement's name must differ from
+/// every node name, because ngspice's `meas` leaves a vector of that name in the plot.
+const SUPPLY: &str = "supply";
+const LEVEL_START: &str = "level_start";
+const LEVEL_END: &str = "level_end";
+
+/// Step settings of the check runs: half the search's maximum step, so that a check never
+/// shares the search's time grid, and the search's tolerances
+pub fn check_steps() -> StepSettings {
+    SEARCH_STEPS.halved()
+}
 
 /// Check width of an interval, one third of the way across in log width
 pub fn check_width(narrow_ns: f64, wide_ns: f64) -> f64 {
@@ -100,255 +108,284 @@ impl Glitch {
             self.height_v
         )
     }
+
+    /// Marker of the glitch's run, from its content alone. Numbers are printed in full, so that
+    /// two glitches share a marker only where they are equal. ngspice's `echo` prints a comma as
+    /// a space, so the parts are joined with `/` and `+`.
+    pub fn marker(&self) -> String {
+        format!(
+            "occn-check {}/{}/{}/{}/w{:e}/h{:e}/s{:e}",
+            self.case.pin,
+            self.case.state,
+            self.case.levels_text().replace(' ', "+"),
+            immunity::direction_name(self.case.held()),
+            self.width_ns,
+            self.height_v,
+            self.settle_ns
+        )
+    }
 }
 
-/// What the reader of a glitch deck needs
-#[derive(Debug, Clone)]
-pub struct GlitchPlan {
-    /// Index of each instance's glitch in the batch
-    pub members: Vec<usize>,
-    pub labels: Vec<String>,
-    pub states: Vec<String>,
-    pub stored: Vec<bool>,
-    pub vdd: f64,
-}
+/// Shared text of every check deck of a cell at a corner, cut at the control section. The kit's
+/// netlist goes beside the deck under its own file name, so that its bytes are part of every
+/// run's key.
+fn shared_text(description: &Description, ports: &[String], netlist: &(String, String), corner: &Corner) -> Result<(String, String)> {
+    let placeholder = [(0.0, 0.0), (1e-9, 0.0)];
+    let sources: Vec<String> = description.inputs.iter().map(|input| deck::pwl(&net(input), &net(input), &placeholder)).collect();
+    let nets = description.port_nets(ports, net);
+    let steps = check_steps();
 
-/// Deck of several glitches, one instance each: the kit's netlist, each held state's set-up
-/// sequence and the case's levels, then one trapezoid on each instance's pin at the same time.
-pub fn glitch_deck(
-    description: &Description,
-    ports: &[String],
-    kit_netlist: &Path,
-    corner: &Corner,
-    glitches: &[Glitch],
-    tag: &str,
-) -> Result<(Deck, GlitchPlan)> {
-    let vdd = corner.vdd;
-    if glitches.is_empty() {
-        fail!("{} at {}: {tag} has no glitch", description.name, corner.name);
-    }
-    for g in glitches {
-        if !(g.width_ns > 0.0 && g.width_ns.is_finite() && g.settle_ns > 0.0 && g.settle_ns.is_finite()) {
-            fail!("{}: width {} ns and settle time {} ns must be finite and positive", g.label(), g.width_ns, g.settle_ns);
-        }
-        if !(g.height_v >= 0.0 && g.height_v <= vdd + 1e-9) {
-            fail!("{}: height {} V lies outside 0 to the supply {vdd} V", g.label(), g.height_v);
-        }
-    }
-
-    // Set-up of every instance: its held state's sequence, then the case's levels
-    let mut waves: Vec<BTreeMap<String, Vec<(f64, f64)>>> = Vec::new();
-    let mut setup_end: f64 = 0.0;
-    for g in glitches {
-        let state = description
-            .held_state
-            .iter()
-            .find(|s| s.name == g.case.state)
-            .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
-        let (wave, t) = crate::threshold::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
-        setup_end = setup_end.max(t);
-        waves.push(wave);
-    }
-
-    // Glitches, all starting together, each measured after its own settle time
-    let start = setup_end + WAIT_NS;
-    let mut ends = Vec::new();
-    for (g, wave) in glitches.iter().zip(waves.iter_mut()) {
-        let held = volts(g.case.held(), vdd);
-        let top = if g.case.held() { vdd - g.height_v } else { g.height_v };
-        let w = g.width_ns;
-        let points = wave.get_mut(&g.case.pin).ok_or_else(|| Error(format!("{}: {} is not an input", description.name, g.case.pin)))?;
-        points.push((start, held));
-        points.push((start + w / 4.0, top));
-        points.push((start + w, top));
-        points.push((start + 1.25 * w, held));
-        ends.push(start + 1.25 * w + g.settle_ns);
-    }
-    let stop = ends.iter().copied().fold(0.0, f64::max) + STOP_MARGIN_NS;
-
-    // Sources, instances and measures
-    let mut sources = String::new();
-    let mut instances = String::new();
-    let mut measures = String::new();
-    let mut required = Vec::new();
-    for (k, wave) in waves.iter().enumerate() {
-        for (pin, points) in wave {
-            let node = format!("{}_{k}", net(pin));
-            sources.push_str(&deck::pwl_held(&node, &node, points, stop));
-            sources.push('\n');
-        }
-        let nets = description.port_nets(ports, |p| format!("{}_{k}", net(p)));
-        instances.push_str(&deck::wrap(&format!("x{k} {} {}", nets.join(" "), description.name)));
-        instances.push('\n');
-        let observed = format!("{}_{k}", net(&description.observed));
-        measures.push_str(&format!(
-            ".meas tran b{k} find v({observed}) at={}\n.meas tran e{k} find v({observed}) at={}\n",
-            deck::num(start * 1e-9),
-            deck::num(ends[k] * 1e-9)
-        ));
-        required.push(format!("b{k}"));
-        required.push(format!("e{k}"));
-    }
-
-    let narrowest = glitches.iter().map(|g| g.width_ns).fold(f64::INFINITY, f64::min);
-    let widest = glitches.iter().map(|g| g.width_ns).fold(0.0, f64::max);
-    let max_step = narrowest * STEP_SHARE;
-    deck::check_transient(stop * 1e-9, max_step * 1e-9)?;
-    let count = if glitches.len() == 1 { "1 glitch".to_string() } else { format!("{} glitches", glitches.len()) };
     let mut values = BTreeMap::new();
     values.insert(
         "title",
-        format!("{} immunity check at {}: {tag}, {count} of {narrowest:.4} to {widest:.4} ns", description.name, corner.name),
+        format!("{} immunity check at {}: one glitch a run from its set-up sequence, {}", description.name, corner.name, steps.text()),
     );
     values.insert("section", corner.section.clone());
-    values.insert("kit_netlist", kit_netlist.display().to_string());
+    values.insert("kit_netlist", netlist.0.clone());
     values.insert("temperature", format!("{}", corner.temperature));
-    values.insert("vdd", format!("{vdd}"));
-    values.insert("sources", sources.trim_end().to_string());
-    values.insert("instances", instances.trim_end().to_string());
-    values.insert("stop", deck::num(stop * 1e-9));
-    values.insert("max_step", deck::num(max_step * 1e-9));
-    values.insert("measures", measures.trim_end().to_string());
+    values.insert("options", steps.options());
+    values.insert("vdd", format!("{}", corner.vdd));
+    values.insert("sources", sources.join("\n"));
+    values.insert("instance", deck::wrap(&format!("x0 {} {}", nets.join(" "), description.name)));
+    values.insert("measures", format!(".meas tran {SUPPLY} find v(vdd) at=0"));
+    values.insert("control", LOOP_CUT.to_string());
     let text = deck::render(TEMPLATE, &values)?;
-    deck::check_windows(&text)?;
-    let name = format!("{}/{}/verify-immunity/{}", description.name, corner.name, tag.replace(' ', "-"));
-    Ok((
-        Deck { name, text, files: vec![], includes: vec![kit_netlist.to_path_buf()], required, optional: vec![] },
-        GlitchPlan {
-            members: (0..glitches.len()).collect(),
-            labels: glitches.iter().map(Glitch::label).collect(),
-            states: glitches.iter().map(|g| g.case.state.clone()).collect(),
-            stored: glitches.iter().map(|g| g.case.stored).collect(),
-            vdd,
-        },
-    ))
+    let (head, tail) =
+        text.split_once(&format!("{LOOP_CUT}\n")).ok_or_else(|| Error("immunity check template has no control line".into()))?;
+    Ok((head.to_string(), tail.to_string()))
 }
 
-/// Decks of a batch of glitches. Glitches are taken in order of width, and a deck closes when it
-/// is full or when the next glitch is more than WIDTH_SPREAD times its narrowest, so that a
-/// narrow glitch never sets the step of a long run.
-pub fn glitch_decks(
+/// Run of one check glitch: every input in full, from 0 through its held state's set-up sequence
+/// and the case's levels to the trapezoid, the transient with the glitch's own stop and maximum
+/// step, and the observed output as the glitch starts and at the end
+pub fn check_run(description: &Description, corner: &Corner, glitch: &Glitch) -> Result<LoopRun> {
+    let vdd = corner.vdd;
+    let g = glitch;
+    if !(g.width_ns > 0.0 && g.width_ns.is_finite() && g.settle_ns > 0.0 && g.settle_ns.is_finite()) {
+        fail!("{}: width {} ns and settle time {} ns must be finite and positive", g.label(), g.width_ns, g.settle_ns);
+    }
+    if !(g.height_v >= 0.0 && g.height_v <= vdd + 1e-9) {
+        fail!("{}: height {} V lies outside 0 to the supply {vdd} V", g.label(), g.height_v);
+    }
+
+    // Set-up sequence of the held state, then the case's levels
+    let state = description
+        .held_state
+        .iter()
+        .find(|s| s.name == g.case.state)
+        .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
+    let (mut waves, setup_end) = crate::threshold::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
+
+    // Glitch after the wait, read after its settle time
+    let start = setup_end + WAIT_NS;
+    let w = g.width_ns;
+    let end = start + 1.25 * w + g.settle_ns;
+    let stop = end + STOP_MARGIN_NS;
+    let max_step = check_steps().max_step_ns(w);
+    deck::check_transient(stop * 1e-9, max_step * 1e-9)?;
+    let held = volts(g.case.held(), vdd);
+    let top = if g.case.held() { vdd - g.height_v } else { g.height_v };
+    let points = waves.get_mut(&g.case.pin).ok_or_else(|| Error(format!("{}: {} is not an input", description.name, g.case.pin)))?;
+    points.extend([(start, held), (start + w / 4.0, top), (start + w, top), (start + 1.25 * w, held)]);
+
+    let mut lines = Vec::new();
+    for input in &description.inputs {
+        let mut points = waves.get(input).cloned().ok_or_else(|| Error(format!("{}: no wave for {input}", g.label())))?;
+        let last = points.last().map_or(0.0, |p| p.1);
+        points.push((stop, last));
+        let seconds: Vec<(f64, f64)> = points.into_iter().map(|(t, v)| (t * 1e-9, v)).collect();
+        lines.push(deck::alter_pwl(&format!("v{}", net(input)), &seconds)?);
+    }
+    lines.push(format!("tran {} {} 0 {}", deck::num(max_step * 1e-9), deck::num(stop * 1e-9), deck::num(max_step * 1e-9)));
+    let observed = net(&description.observed);
+    lines.push(format!("meas tran {LEVEL_START} find v({observed}) at={}", deck::num(start * 1e-9)));
+    lines.push(format!("meas tran {LEVEL_END} find v({observed}) at={}", deck::num(end * 1e-9)));
+    lines.push("destroy all".into());
+    Ok(LoopRun { marker: g.marker(), state: vec![], lines })
+}
+
+/// A check deck, with the batch index of each run's glitch
+#[derive(Debug, Clone)]
+pub struct CheckLoop {
+    pub deck: LoopDeck,
+    pub members: Vec<usize>,
+}
+
+/// Check decks of a batch, and where each glitch's run lies as (deck, run), or why it could not
+/// be built. Identical glitches share one run.
+#[derive(Debug, Clone)]
+pub struct CheckBatch {
+    pub loops: Vec<CheckLoop>,
+    pub places: Vec<Result<(usize, usize)>>,
+}
+
+impl CheckBatch {
+    pub fn runs(&self) -> usize {
+        self.loops.iter().map(|l| l.members.len()).sum()
+    }
+}
+
+/// Check decks of a batch of glitches, every distinct glitch a run of its own on one cell
+/// instance, at most RUNS_PER_LOOP runs to a deck. Runs are dealt out in order of width, so that
+/// the narrow glitches, whose small steps cost most, are spread over the decks.
+pub fn check_loops(
     description: &Description,
     ports: &[String],
-    kit_netlist: &Path,
+    netlist: &(String, String),
     corner: &Corner,
     glitches: &[Glitch],
     purpose: &str,
-) -> Result<Vec<(Deck, GlitchPlan)>> {
-    let mut order: Vec<usize> = (0..glitches.len()).collect();
-    order.sort_by(|a, b| glitches[*a].width_ns.total_cmp(&glitches[*b].width_ns));
-    let mut groups: Vec<Vec<usize>> = Vec::new();
-    for index in order {
-        match groups.last_mut() {
-            Some(group) if group.len() < MAX_INSTANCES && glitches[index].width_ns <= WIDTH_SPREAD * glitches[group[0]].width_ns => {
-                group.push(index)
+) -> Result<CheckBatch> {
+    let (head, tail) = shared_text(description, ports, netlist, corner)?;
+
+    // Build each distinct run once
+    let mut first: BTreeMap<String, usize> = BTreeMap::new();
+    let mut runs: BTreeMap<usize, LoopRun> = BTreeMap::new();
+    let mut built: Vec<Result<usize>> = Vec::new();
+    for (index, glitch) in glitches.iter().enumerate() {
+        let marker = glitch.marker();
+        if let Some(&earlier) = first.get(&marker) {
+            built.push(built[earlier].clone());
+            continue;
+        }
+        first.insert(marker, index);
+        match check_run(description, corner, glitch) {
+            Ok(run) => {
+                runs.insert(index, run);
+                built.push(Ok(index));
             }
-            _ => groups.push(vec![index]),
+            Err(e) => built.push(Err(e)),
         }
     }
-    let mut decks = Vec::new();
-    for (n, group) in groups.iter().enumerate() {
-        let members: Vec<Glitch> = group.iter().map(|i| glitches[*i].clone()).collect();
-        let (deck, mut plan) = glitch_deck(description, ports, kit_netlist, corner, &members, &format!("{purpose} deck {}", n + 1))?;
-        plan.members = group.clone();
-        decks.push((deck, plan));
-    }
-    Ok(decks)
-}
 
-/// Read one glitch deck: every instance in its held state before the glitch, and the observed
-/// output's level at each instance's end
-pub fn read_glitches(plan: &GlitchPlan, output: &SpiceOutput, deck: &str) -> Result<Vec<f64>> {
-    let get =
-        |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("deck {deck}: no value for {name}"))) };
-    let mut ends = Vec::new();
-    for k in 0..plan.labels.len() {
-        let before = get(&format!("b{k}"))?;
-        let rail = volts(plan.stored[k], plan.vdd);
-        if !near(before, rail, RAIL_SHARE * plan.vdd) {
-            fail!(
-                "deck {deck}: the set-up sequence of {} left the output of instance {k} ({}) at {before:.3} V where it stores {}",
-                plan.states[k],
-                plan.labels[k],
-                plan.stored[k] as u8
-            );
+    // Deal the runs out to the decks
+    let mut order: Vec<usize> = runs.keys().copied().collect();
+    order.sort_by(|a, b| glitches[*a].width_ns.total_cmp(&glitches[*b].width_ns).then(a.cmp(b)));
+    let count = order.len().div_ceil(RUNS_PER_LOOP);
+    let mut places: BTreeMap<usize, (usize, usize)> = BTreeMap::new();
+    let mut loops = Vec::new();
+    for k in 0..count {
+        let members: Vec<usize> = order.iter().copied().skip(k).step_by(count).collect();
+        for (r, member) in members.iter().enumerate() {
+            places.insert(*member, (k, r));
         }
-        ends.push(get(&format!("e{k}"))?);
+        let deck = LoopDeck {
+            name: format!("{}/{}/verify-immunity/{purpose} deck {}", description.name, corner.name, k + 1),
+            head: head.clone(),
+            tail: tail.clone(),
+            start: vec![],
+            runs: members.iter().map(|m| runs[m].clone()).collect(),
+            files: vec![netlist.clone()],
+            required: [SUPPLY, LEVEL_START, LEVEL_END].iter().map(|s| s.to_string()).collect(),
+            optional: vec![],
+        };
+        loops.push(CheckLoop { deck, members });
     }
-    Ok(ends)
+    let places = built.into_iter().map(|b| b.map(|index| places[&index])).collect();
+    Ok(CheckBatch { loops, places })
 }
 
-/// Runs a batch of glitches and gives the observed output's level at the end of each
+/// Observed output at the end of one run, once its level as the glitch starts was found at the
+/// stored value
+pub fn read_run(glitch: &Glitch, vdd: f64, output: &SpiceOutput) -> Result<f64> {
+    let get = |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("no value for {name}"))) };
+    let start = get(LEVEL_START)?;
+    let stored = glitch.case.stored;
+    if !near(start, volts(stored, vdd), RAIL_SHARE * vdd) {
+        fail!("the set-up sequence of {} left the output at {start:.3} V where it stores {}", glitch.case.state, stored as u8);
+    }
+    get(LEVEL_END)
+}
+
+/// Result of each glitch of a batch, from the results of the runs of its decks
+pub fn spread(places: &[Result<(usize, usize)>], results: &[Vec<Result<f64>>]) -> Vec<Result<f64>> {
+    places
+        .iter()
+        .map(|place| {
+            let (d, r) = place.clone()?;
+            results.get(d).and_then(|runs| runs.get(r)).cloned().unwrap_or_else(|| Err(Error(format!("run {r} of deck {d} has no result"))))
+        })
+        .collect()
+}
+
+/// Runs a batch of glitches and gives the observed output's level at the end of each, or the
+/// failure of its run. An error of the whole batch is one that no run caused.
 pub trait Glitcher {
-    fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<f64>>;
+    fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<Result<f64>>>;
 }
 
-/// Glitches simulated with ngspice, with the count of instance-runs, decks and analysis time
+/// Glitches simulated with ngspice, with the count of runs, decks and analysis time
 pub struct Simulator<'a> {
     pub description: &'a Description,
     pub ports: &'a [String],
-    pub kit_netlist: &'a Path,
     pub corner: &'a Corner,
     pub runner: &'a Runner,
+    /// File name and text of the kit's netlist
+    netlist: (String, String),
     pub runs: usize,
     pub decks: usize,
     pub analysis_seconds: f64,
 }
 
 impl<'a> Simulator<'a> {
-    pub fn new(description: &'a Description, ports: &'a [String], kit_netlist: &'a Path, corner: &'a Corner, runner: &'a Runner) -> Self {
-        Simulator { description, ports, kit_netlist, corner, runner, runs: 0, decks: 0, analysis_seconds: 0.0 }
+    pub fn new(
+        description: &'a Description,
+        ports: &'a [String],
+        kit_netlist: &Path,
+        corner: &'a Corner,
+        runner: &'a Runner,
+    ) -> Result<Simulator<'a>> {
+        let text = at(kit_netlist, std::fs::read_to_string(kit_netlist))?;
+        let name = kit_netlist
+            .file_name()
+            .map(|n| n.to_string_lossy().to_string())
+            .ok_or_else(|| Error(format!("{}: no file name", kit_netlist.display())))?;
+        Ok(Simulator { description, ports, corner, runner, netlist: (name, text), runs: 0, decks: 0, analysis_seconds: 0.0 })
     }
 }
 
 impl Glitcher for Simulator<'_> {
-    fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<f64>> {
-        let built = glitch_decks(self.description, self.ports, self.kit_netlist, self.corner, glitches, purpose)?;
-        let (decks, plans): (Vec<Deck>, Vec<GlitchPlan>) = built.into_iter().unzip();
-        let outputs = self.runner.run_all_read(&decks, |index, _, output| {
-            Ok((read_glitches(&plans[index], output, &decks[index].name)?, output.analysis_seconds))
+    fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<Result<f64>>> {
+        let batch = check_loops(self.description, self.ports, &self.netlist, self.corner, glitches, purpose)?;
+        let decks: Vec<LoopDeck> = batch.loops.iter().map(|l| l.deck.clone()).collect();
+        let vdd = self.corner.vdd;
+        let results = self.runner.run_loops_read(&decks, |d, r, output| {
+            let level = read_run(&glitches[batch.loops[d].members[r]], vdd, output)?;
+            Ok((level, output.analysis_seconds))
         });
-        self.runs += glitches.len();
+        self.runs += batch.runs();
         self.decks += decks.len();
-        let mut ends = vec![f64::NAN; glitches.len()];
-        let mut errors = Vec::new();
-        for (output, plan) in outputs.into_iter().zip(&plans) {
-            match output {
-                Ok((levels, seconds)) => {
+        let mut levels = Vec::new();
+        for runs in results {
+            let mut deck_levels = Vec::new();
+            for result in runs {
+                deck_levels.push(result.map(|(level, seconds)| {
                     self.analysis_seconds += seconds;
-                    for (member, level) in plan.members.iter().zip(levels) {
-                        ends[*member] = level;
-                    }
-                }
-                Err(e) => errors.push(e.0),
+                    level
+                }));
             }
+            levels.push(deck_levels);
         }
-        if !errors.is_empty() {
-            fail!("{} of {} immunity check decks ({purpose}) failed:\n{}", errors.len(), decks.len(), errors.join("\n"));
-        }
-        Ok(ends)
+        Ok(spread(&batch.places, &levels))
     }
 }
 
 /// Run a batch and judge each end. An unresolved end is run once more with RETRY_FACTOR times its
-/// settle time, and a second unresolved end is an error.
-pub fn outcomes(glitcher: &mut dyn Glitcher, glitches: &[Glitch], vdd: f64, purpose: &str) -> Result<Vec<Outcome>> {
+/// settle time. A run that fails, and a second unresolved end, fail that glitch alone.
+pub fn outcomes(glitcher: &mut dyn Glitcher, glitches: &[Glitch], vdd: f64, purpose: &str) -> Result<Vec<Result<Outcome>>> {
     if glitches.is_empty() {
         return Ok(Vec::new());
     }
+    let judge = |g: &Glitch, end: &Result<f64>| -> Result<Outcome> {
+        end.as_ref().map_err(Error::clone).and_then(|level| immunity::outcome(*level, g.case.stored, vdd))
+    };
     let ends = glitcher.run(glitches, purpose)?;
     if ends.len() != glitches.len() {
         fail!("{purpose}: {} levels for {} glitches", ends.len(), glitches.len());
     }
-    let mut found = Vec::new();
-    let mut again = Vec::new();
-    for (index, (g, end)) in glitches.iter().zip(&ends).enumerate() {
-        let outcome = immunity::outcome(*end, g.case.stored, vdd).map_err(|e| Error(format!("{}: {e}", g.label())))?;
-        if outcome == Outcome::Unresolved {
-            again.push(index);
-        }
-        found.push(outcome);
-    }
+    let mut found: Vec<Result<Outcome>> =
+        glitches.iter().zip(&ends).map(|(g, end)| judge(g, end).map_err(|e| Error(format!("{}: {e}", g.label())))).collect();
+    let again: Vec<usize> = (0..found.len()).filter(|i| found[*i] == Ok(Outcome::Unresolved)).collect();
     if again.is_empty() {
         return Ok(found);
     }
@@ -360,19 +397,18 @@ pub fn outcomes(glitcher: &mut dyn Glitcher, glitches: &[Glitch], vdd: f64, purp
     if ends.len() != retry.len() {
         fail!("{purpose} retry: {} levels for {} glitches", ends.len(), retry.len());
     }
-    for ((index, g), end) in again.iter().zip(&retry).zip(ends) {
-        let outcome = immunity::outcome(end, g.case.stored, vdd).map_err(|e| Error(format!("{}: {e}", g.label())))?;
-        if outcome == Outcome::Unresolved {
-            fail!(
-                "{}: the output ends at {end:.3} V, between {:.0} % and {:.0} % of the supply, after {:.4} ns and again after {:.4} ns",
+    for ((index, g), end) in again.iter().zip(&retry).zip(&ends) {
+        found[*index] = match (judge(g, end), end) {
+            (Ok(Outcome::Unresolved), Ok(level)) => Err(Error(format!(
+                "{}: the output ends at {level:.3} V, between {:.0} % and {:.0} % of the supply, after {:.4} ns and again after {:.4} ns",
                 g.label(),
                 immunity::RESOLVED_SHARE * 100.0,
                 (1.0 - immunity::RESOLVED_SHARE) * 100.0,
                 glitches[*index].settle_ns,
                 g.settle_ns
-            );
-        }
-        found[*index] = outcome;
+            ))),
+            (other, _) => other.map_err(|e| Error(format!("{}: {e}", g.label()))),
+        };
     }
     Ok(found)
 }
@@ -431,7 +467,7 @@ impl Bracket {
             Some(Outcome::Flipped) => "flipped",
             Some(Outcome::Held) => "held",
             Some(Outcome::Unresolved) => "did not resolve",
-            None => "was not run",
+            None => "gave no outcome",
         };
         format!(
             "{} at {:.4} ns and {:.1} mV ({}) {expected} and {got}",
@@ -659,12 +695,20 @@ impl Search {
 
 /// Bisect every search on height, from 0 (taken as held) to the supply, and every narrowing
 /// between its brackets, all open ones of a round in one batch. The supply is run first where no
-/// bracket ran it. A narrowing still open after MAX_ROUNDS rounds is an error.
-fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], narrowings: &mut [Narrowing], vdd: f64) -> Result<()> {
+/// bracket ran it. A run that fails adds its pin to `failed`, and no other run of that pin follows.
+/// A narrowing still open after MAX_ROUNDS rounds is an error.
+fn bisect(
+    glitcher: &mut dyn Glitcher,
+    searches: &mut [Search],
+    narrowings: &mut [Narrowing],
+    vdd: f64,
+    failed: &mut Problems,
+) -> Result<()> {
     let mut round = 0;
     loop {
-        let open: Vec<usize> = (0..searches.len()).filter(|i| searches[*i].open()).collect();
-        let narrowing: Vec<usize> = (0..narrowings.len()).filter(|i| narrowings[*i].open()).collect();
+        let live = |pin: &str| !failed.iter().any(|(p, _)| p == pin);
+        let open: Vec<usize> = (0..searches.len()).filter(|i| searches[*i].open() && live(&searches[*i].case.pin)).collect();
+        let narrowing: Vec<usize> = (0..narrowings.len()).filter(|i| narrowings[*i].open() && live(&narrowings[*i].case.pin)).collect();
         if let Some(n) = narrowing.iter().map(|i| &narrowings[*i]).find(|n| n.runs >= immunity::MAX_ROUNDS) {
             fail!(
                 "{} at {:.4} ns: the in-bracket bisection is still {:.3} mV wide after {} rounds, above its end at {:.3} mV",
@@ -692,16 +736,24 @@ fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], narrowings: &mut
             let n = &narrowings[*i];
             Glitch::new(&n.case, n.width_ns, n.midpoint())
         }));
-        let found = outcomes(glitcher, &glitches, vdd, &format!("bisection round {round}"))?;
+        let purpose = format!("bisection round {round}");
+        let found = outcomes(glitcher, &glitches, vdd, &purpose)?;
 
         // Move each end
         let (of_searches, of_narrowings) = found.split_at(open.len());
         for ((i, g), outcome) in open.iter().zip(&glitches).zip(of_searches) {
             let search = &mut searches[*i];
+            let outcome = match outcome {
+                Ok(outcome) => *outcome,
+                Err(e) => {
+                    failed.push((search.case.pin.clone(), format!("a check run failed ({purpose}): {e}")));
+                    continue;
+                }
+            };
             search.runs += 1;
             if search.supply.is_none() {
-                search.supply = Some(*outcome);
-            } else if *outcome == Outcome::Flipped {
+                search.supply = Some(outcome);
+            } else if outcome == Outcome::Flipped {
                 search.flipped = g.height_v;
             } else {
                 search.held = g.height_v;
@@ -709,8 +761,15 @@ fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], narrowings: &mut
         }
         for ((i, g), outcome) in narrowing.iter().zip(&glitches[open.len()..]).zip(of_narrowings) {
             let narrowing = &mut narrowings[*i];
+            let outcome = match outcome {
+                Ok(outcome) => *outcome,
+                Err(e) => {
+                    failed.push((narrowing.case.pin.clone(), format!("a check run failed ({purpose}): {e}")));
+                    continue;
+                }
+            };
             narrowing.runs += 1;
-            if *outcome == Outcome::Flipped {
+            if outcome == Outcome::Flipped {
                 narrowing.flipped = g.height_v;
             } else {
                 narrowing.held = g.height_v;
@@ -719,22 +778,38 @@ fn bisect(glitcher: &mut dyn Glitcher, searches: &mut [Search], narrowings: &mut
     }
 }
 
+/// Bracket runs with their outcomes, the misses and measured points, and the pins whose runs
+/// failed, each with the failure
+#[derive(Debug, Clone, Default)]
+pub struct BracketRuns {
+    pub brackets: Vec<Bracket>,
+    pub misses: Vec<Miss>,
+    pub measured: Vec<Measured>,
+    pub failed: Vec<(String, String)>,
+}
+
 /// Bracket runs of tables with their cases, then a fresh bisection at the width of every bracket
-/// that fails and a bisection between the brackets of every interval point whose two brackets pass
-pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Glitcher) -> Result<(Vec<Bracket>, Vec<Miss>, Vec<Measured>)> {
+/// that fails and a bisection between the brackets of every interval point whose two brackets
+/// pass. A pin with a run that failed gets neither, and its other pins go on.
+pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Glitcher) -> Result<BracketRuns> {
     let mut planned: Vec<(usize, Bracket)> = Vec::new();
     for (index, (table, _)) in tables.iter().enumerate() {
         planned.extend(brackets(table).into_iter().map(|b| (index, b)));
     }
     let glitches: Vec<Glitch> = planned.iter().map(|(i, b)| Glitch::new(tables[*i].1, b.width_ns, b.height_v)).collect();
     let found = outcomes(glitcher, &glitches, vdd, "brackets")?;
+    let mut failed: Problems = Vec::new();
     for ((_, bracket), outcome) in planned.iter_mut().zip(found) {
-        bracket.got = Some(outcome);
+        match outcome {
+            Ok(outcome) => bracket.got = Some(outcome),
+            Err(e) => failed.push((bracket.pin.clone(), format!("a check run failed (brackets): {e}"))),
+        }
     }
+    let live = |pin: &str| !failed.iter().any(|(p, _)| p == pin);
 
     // One search for each table and width with a failed bracket
     let mut searches: Vec<Search> = Vec::new();
-    for (index, bracket) in planned.iter().filter(|(_, b)| !b.passes()) {
+    for (index, bracket) in planned.iter().filter(|(_, b)| !b.passes() && live(&b.pin)) {
         if searches.iter().any(|s| s.table == bracket.table && s.width_ns == bracket.width_ns) {
             continue;
         }
@@ -754,16 +829,19 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
 
     // Narrow every interval point whose two brackets pass
     let mut narrowings: Vec<Narrowing> = Vec::new();
-    for (index, below) in planned.iter().filter(|(_, b)| b.kind == Kind::Below && b.passes()) {
+    for (index, below) in planned.iter().filter(|(_, b)| b.kind == Kind::Below && b.passes() && live(&b.pin)) {
         let above = planned.iter().find(|(i, b)| i == index && b.kind == Kind::Above && b.width_ns == below.width_ns);
         if let Some((_, above)) = above.filter(|(_, b)| b.passes()) {
             narrowings.push(Narrowing::new(tables[*index].1, below, above));
         }
     }
-    bisect(glitcher, &mut searches, &mut narrowings, vdd)?;
+    bisect(glitcher, &mut searches, &mut narrowings, vdd, &mut failed)?;
 
+    // Figures of the pins whose runs all gave an outcome
+    let live = |pin: &str| !failed.iter().any(|(p, _)| p == pin);
     let misses = searches
         .iter()
+        .filter(|s| live(&s.case.pin))
         .map(|s| Miss {
             pin: s.case.pin.clone(),
             table: s.table.clone(),
@@ -774,8 +852,8 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
             holds_at_supply: s.supply == Some(Outcome::Held),
         })
         .collect();
-    let measured = narrowings.iter().map(Narrowing::measured).collect();
-    Ok((planned.into_iter().map(|(_, b)| b).collect(), misses, measured))
+    let measured = narrowings.iter().filter(|n| live(&n.case.pin)).map(Narrowing::measured).collect();
+    Ok(BracketRuns { brackets: planned.into_iter().map(|(_, b)| b).collect(), misses, measured, failed })
 }
 
 // Results
@@ -1252,7 +1330,8 @@ fn in_order(description: &Description, mut checks: BTreeMap<String, PinCheck>) -
 
 /// Check the written immunity of one cell at one corner: widths against the manifest before any
 /// run, Liberty against the noise table, completeness, then the bracket runs of every table, a
-/// fresh bisection wherever a bracket fails and a measured error wherever both brackets pass.
+/// fresh bisection wherever a bracket fails and a measured error wherever both brackets pass. A
+/// run that fails is a problem of its own pin.
 pub fn check(description: &Description, corner: &Corner, written: &Written, glitcher: &mut dyn Glitcher) -> Result<Vec<PinCheck>> {
     let mut checks: BTreeMap<String, PinCheck> =
         description.inputs.iter().map(|p| (p.clone(), PinCheck::new(&description.name, &corner.name, p))).collect();
@@ -1302,16 +1381,17 @@ pub fn check(description: &Description, corner: &Corner, written: &Written, glit
     // Bracket runs of every table that has its case
     let checked: Vec<(&Table, &Case)> =
         tables.iter().zip(&cases).filter_map(|(table, case)| case.as_ref().map(|case| (*table, case))).collect();
-    let (brackets, misses, measured) = run_brackets(&checked, corner.vdd, glitcher)?;
-    for bracket in brackets {
+    let runs = run_brackets(&checked, corner.vdd, glitcher)?;
+    for bracket in runs.brackets {
         checks.get_mut(&bracket.pin).expect("input pin").brackets.push(bracket);
     }
-    for miss in misses {
+    for miss in runs.misses {
         checks.get_mut(&miss.pin).expect("input pin").misses.push(miss);
     }
-    for point in measured {
+    for point in runs.measured {
         checks.get_mut(&point.pin).expect("input pin").measured.push(point);
     }
+    add(runs.failed, &mut checks);
     Ok(in_order(description, checks))
 }
 
@@ -1328,7 +1408,7 @@ pub fn verify(
     manifest_path: &Path,
 ) -> Result<VerifiedImmunity> {
     let written = read_written(description, liberty_path, noise_path, manifest_path)?;
-    let mut simulator = Simulator::new(description, &subckt.ports, kit_netlist, corner, runner);
+    let mut simulator = Simulator::new(description, &subckt.ports, kit_netlist, corner, runner)?;
     let checks = check(description, corner, &written, &mut simulator)?;
     Ok(VerifiedImmunity {
         cell: description.name.clone(),
@@ -1342,8 +1422,6 @@ pub fn verify(
 
 #[cfg(test)]
 mod tests {
-    use std::path::PathBuf;
-
     use super::*;
     use crate::immunity::{Flag, Point, Use};
 
@@ -1459,15 +1537,19 @@ mod tests {
         }
     }
 
-    /// Reader of the decks of a batch in place of the true immunity
-    type Reader = Box<dyn Fn(&[(Deck, GlitchPlan)], &[Glitch]) -> Result<Vec<f64>>>;
+    fn netlist() -> (String, String) {
+        ("sg13g2_stdcell.spice".into(), "* kit netlist\n".into())
+    }
 
-    /// Glitches judged against a true immunity, with the decks that ngspice would run
+    /// Answer of one glitch in place of its run, or None to judge it against the truth
+    type Answer = Box<dyn Fn(&Glitch) -> Option<Result<f64>>>;
+
+    /// Glitches judged against a true immunity, in the check decks that ngspice would run
     struct Fake {
         truth: Box<dyn Fn(&Glitch) -> f64>,
         unresolved: Box<dyn Fn(&Glitch) -> bool>,
-        /// Batches whose purpose begins with this text, and their reader
-        broken: Option<(&'static str, Reader)>,
+        /// Batches whose purpose begins with this text, and their answer
+        broken: Option<(&'static str, Answer)>,
         decks: usize,
         runs: usize,
         batches: Vec<String>,
@@ -1477,30 +1559,39 @@ mod tests {
         fn new(truth: impl Fn(&Glitch) -> f64 + 'static) -> Fake {
             Fake { truth: Box::new(truth), unresolved: Box::new(|_| false), broken: None, decks: 0, runs: 0, batches: vec![] }
         }
+
+        fn answer(&self, g: &Glitch, purpose: &str) -> Result<f64> {
+            if let Some((start, answer)) = &self.broken
+                && purpose.starts_with(start)
+                && let Some(result) = answer(g)
+            {
+                return result;
+            }
+            if (self.unresolved)(g) {
+                return Ok(0.5 * VDD);
+            }
+            let flips = g.height_v > (self.truth)(g);
+            Ok(if flips != g.case.stored { VDD } else { 0.0 })
+        }
     }
 
     impl Glitcher for Fake {
-        fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<f64>> {
-            let decks = glitch_decks(&dfrbp(), &ports(), Path::new("cell.sp"), &nominal(), glitches, purpose)?;
-            self.decks += decks.len();
-            self.runs += glitches.len();
+        fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<Result<f64>>> {
+            let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), glitches, purpose)?;
+            self.decks += batch.loops.len();
+            self.runs += batch.runs();
             self.batches.push(purpose.to_string());
-            if let Some((start, reader)) = &self.broken
-                && purpose.starts_with(start)
-            {
-                return reader(&decks, glitches);
-            }
-            Ok(glitches
-                .iter()
-                .map(|g| {
-                    if (self.unresolved)(g) {
-                        return 0.5 * VDD;
-                    }
-                    let flips = g.height_v > (self.truth)(g);
-                    if flips != g.case.stored { VDD } else { 0.0 }
-                })
-                .collect())
+            let results: Vec<Vec<Result<f64>>> =
+                batch.loops.iter().map(|l| l.members.iter().map(|m| self.answer(&glitches[*m], purpose)).collect()).collect();
+            Ok(spread(&batch.places, &results))
         }
+    }
+
+    /// Bracket runs of one table, none of which may fail
+    fn bracket_runs(table: &Table, case: &Case, fake: &mut Fake) -> (Vec<Bracket>, Vec<Miss>, Vec<Measured>) {
+        let runs = run_brackets(&[(table, case)], VDD, fake).unwrap();
+        assert!(runs.failed.is_empty(), "{:?}", runs.failed);
+        (runs.brackets, runs.misses, runs.measured)
     }
 
     /// Truth that differs from another at one width
@@ -1582,7 +1673,7 @@ mod tests {
         let case = case_of("CLK", "clk0_q0", false);
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
-        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
         assert_eq!(found.len(), 1 + 2 * 5 + 2);
         assert!(found.iter().all(Bracket::passes), "{found:#?}");
         assert!(misses.is_empty());
@@ -1616,7 +1707,7 @@ mod tests {
         let model = table.height_at(width);
         let truth = model + 2.0 * immunity::tolerance(model);
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
-        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
 
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
@@ -1649,7 +1740,7 @@ mod tests {
         let model = table.height_at(width);
         let truth = model - 2.0 * immunity::tolerance(model);
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
-        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
         assert_eq!((failed[0].kind, failed[0].got), (Kind::Below, Some(Outcome::Flipped)));
@@ -1667,7 +1758,7 @@ mod tests {
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = check_width(0.03, 0.06);
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| 0.9));
-        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
         assert_eq!((failed[0].kind, failed[0].got), (Kind::Flagged, Some(Outcome::Flipped)));
@@ -1691,7 +1782,7 @@ mod tests {
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = 0.06 / KNEE_FACTOR;
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| 1.0));
-        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!(failed.len(), 1);
         assert_eq!((failed[0].kind, failed[0].got), (Kind::ShortOfKnee, Some(Outcome::Flipped)));
@@ -1709,7 +1800,7 @@ mod tests {
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = 0.06 * KNEE_FACTOR;
         let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, |_| f64::INFINITY));
-        let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
         let failed: Vec<&Bracket> = found.iter().filter(|b| !b.passes()).collect();
         assert_eq!((failed.len(), failed[0].kind), (1, Kind::PastKnee));
         assert_eq!(measured.len(), 5);
@@ -1722,21 +1813,23 @@ mod tests {
 
     #[test]
     fn unresolved_end_runs_once_more_with_a_longer_settle() {
-        eprintln!("immunity verify: an end between the rails is run again with four times the settle time, and a second fails");
+        eprintln!("immunity verify: an end between the rails is run again with four times the settle time, and a second fails that glitch");
         let case = case_of("RESET_B", "clk0_q1", true);
         let glitches = vec![Glitch::new(&case, 0.12, 1.1), Glitch::new(&case, 0.5, 0.3)];
         let mut fake = Fake::new(|_| 1.0);
         fake.unresolved = Box::new(|g| g.width_ns == 0.12 && g.settle_ns < 5.0);
         let found = outcomes(&mut fake, &glitches, VDD, "brackets").unwrap();
-        assert_eq!(found, [Outcome::Flipped, Outcome::Held]);
+        assert_eq!(found, [Ok(Outcome::Flipped), Ok(Outcome::Held)]);
         assert_eq!(fake.batches, ["brackets", "brackets retry"]);
         assert_eq!(fake.runs, 3);
 
         let mut stuck = Fake::new(|_| 1.0);
         stuck.unresolved = Box::new(|g| g.width_ns == 0.12);
-        let err = outcomes(&mut stuck, &glitches, VDD, "brackets").unwrap_err();
+        let found = outcomes(&mut stuck, &glitches, VDD, "brackets").unwrap();
+        let err = found[0].clone().unwrap_err();
         eprintln!("immunity verify: {err}");
         assert!(err.0.contains("after 2.2400 ns and again after 8.9600 ns"), "{err}");
+        assert_eq!(found[1], Ok(Outcome::Held));
     }
 
     fn bracket_at(kind: Kind, height_v: f64, model_v: f64) -> Bracket {
@@ -1766,7 +1859,7 @@ mod tests {
         for (interval, rounds) in [(end * (1.0 + 1e-6), 1), (end * (1.0 - 1e-6), 0)] {
             let mut fake = Fake::new(|_| 0.6 + 0.5e-3);
             let mut narrowings = [narrowing_over(0.6, interval, 0.6)];
-            bisect(&mut fake, &mut [], &mut narrowings, VDD).unwrap();
+            bisect(&mut fake, &mut [], &mut narrowings, VDD, &mut Vec::new()).unwrap();
             let measured = narrowings[0].measured();
             eprintln!("immunity verify: {:.6} mV takes {rounds} rounds: {}", interval * 1e3, measured.describe());
             assert_eq!((measured.runs, fake.runs, fake.batches.len()), (rounds, rounds, rounds));
@@ -1777,7 +1870,7 @@ mod tests {
         let tolerance = immunity::tolerance(0.6);
         let mut fake = Fake::new(|_| 0.6123);
         let mut narrowings = [narrowing_over(0.6 - tolerance, 2.0 * tolerance, 0.6)];
-        bisect(&mut fake, &mut [], &mut narrowings, VDD).unwrap();
+        bisect(&mut fake, &mut [], &mut narrowings, VDD, &mut Vec::new()).unwrap();
         assert_eq!(narrowings[0].runs, 5);
     }
 
@@ -1788,13 +1881,13 @@ mod tests {
         let mut within = narrowing_over(0.5, 0.2, 0.6);
         within.limit_v = exact * (1.0 + 1e-6);
         let mut fake = Fake::new(|_| 0.6123);
-        bisect(&mut fake, &mut [], std::slice::from_mut(&mut within), VDD).unwrap();
+        bisect(&mut fake, &mut [], std::slice::from_mut(&mut within), VDD, &mut Vec::new()).unwrap();
         assert_eq!(within.runs, immunity::MAX_ROUNDS);
 
         let mut past = narrowing_over(0.5, 0.2, 0.6);
         past.limit_v = exact * (1.0 - 1e-6);
         let mut fake = Fake::new(|_| 0.6123);
-        let err = bisect(&mut fake, &mut [], std::slice::from_mut(&mut past), VDD).unwrap_err();
+        let err = bisect(&mut fake, &mut [], std::slice::from_mut(&mut past), VDD, &mut Vec::new()).unwrap_err();
         eprintln!("immunity verify: {err}");
         assert_eq!(fake.runs, immunity::MAX_ROUNDS);
         assert!(err.0.starts_with("CLK clk0_q0 CLK=0 D=1 RESET_B=1 glitch up at 0.5000 ns: the in-bracket bisection is still"), "{err}");
@@ -1813,7 +1906,7 @@ mod tests {
         // 611.25 to 613.125 mV, and their mirror image leaves 586.875 to 588.75 mV.
         for (truth, reference, error) in [(0.6123, 0.6121875, -0.0123), (0.5877, 0.5878125, 0.0123)] {
             let mut fake = Fake::new(bumped(model_truth(std::slice::from_ref(&table)), width, move |_| truth));
-            let (found, misses, measured) = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+            let (found, misses, measured) = bracket_runs(&table, &case, &mut fake);
             assert!(found.iter().all(Bracket::passes) && misses.is_empty(), "{found:#?}");
             let m = measured.iter().find(|m| m.width_ns == width).unwrap();
             eprintln!("immunity verify: {}", m.describe());
@@ -1858,51 +1951,137 @@ mod tests {
         assert!(check.passes());
     }
 
+    /// Output of one run as the loop parser reads it
+    fn run_output(text: &str) -> Result<SpiceOutput> {
+        let required: Vec<String> = [SUPPLY, LEVEL_START, LEVEL_END].iter().map(|s| s.to_string()).collect();
+        let expect = crate::spice::output::Expect { deck: "check", required: &required, optional: &[] };
+        let text = format!("Circuit: * check\noccn-check a\n{text}");
+        let mut outputs = crate::spice::loop_output::parse(&text, &expect, &["occn-check a".to_string()])?;
+        outputs.remove(0)
+    }
+
     #[test]
-    fn failure_inside_the_narrowing_is_an_error() {
-        eprintln!(
-            "immunity verify: a missing value, garbled output, a level that is no number or an end that never resolves in an in-bracket round fails"
+    fn missing_or_garbled_measurement_fails() {
+        eprintln!("immunity verify: a run with its end level, a missing one, a failed one, a garbled one and a wrong start level");
+        let case = case_of("CLK", "clk0_q0", false);
+        let g = Glitch::new(&case, 0.5, 0.6);
+        let head = "\n  Measurements for Transient Analysis\n\nsupply              =  1.200000e+00\n\n";
+        let good = format!("{head}level_start         =  1.000000e-03\nlevel_end           =  1.190000e+00\n\noccn-end\n");
+        let level = run_output(&good).and_then(|output| read_run(&g, VDD, &output)).unwrap();
+        assert_eq!(level, 1.19);
+
+        let missing = format!("{head}level_start         =  1.000000e-03\n\noccn-end\n");
+        let failed = format!(
+            "{head}level_start         =  1.000000e-03\nError: measure  level_end  find(AT) : out of interval\n meas tran level_end find v(q) at=1.379000e-08 failed!\n\noccn-end\n"
         );
+        let garbled = format!("{head}level_start         =  1.000000e-03\nlevel_end           =  1.1x\n\noccn-end\n");
+        let wrong = format!("{head}level_start         =  6.000000e-01\nlevel_end           =  1.190000e+00\n\noccn-end\n");
+        for (text, says) in [
+            (missing, "level_end"),
+            (failed, "level_end"),
+            (garbled, "value of level_end is not a number"),
+            (wrong, "the set-up sequence of clk0_q0 left the output at 0.600 V where it stores 0"),
+        ] {
+            let err = run_output(&text).and_then(|output| read_run(&g, VDD, &output)).unwrap_err();
+            eprintln!("immunity verify: {err}");
+            assert!(err.0.contains(says), "{err}");
+        }
+    }
+
+    #[test]
+    fn failure_inside_the_narrowing_fails_its_pin() {
+        eprintln!("immunity verify: a run that fails in an in-bracket round, or never resolves, fails its pin and gives no measured point");
         let case = case_of("CLK", "clk0_q0", false);
         let table = table_of(&case, Some((&WIDTHS, &flipping("CLK", "clk0_q0").unwrap())));
         let width = check_width(0.25, 0.5);
         let model = table.height_at(width);
-        let missing: Reader = Box::new(|decks, _| {
-            let (deck, plan) = &decks[0];
-            let values = (0..plan.labels.len()).map(|k| (format!("b{k}"), 0.0)).collect();
-            let output = SpiceOutput { values, not_reached: Default::default(), analysis_seconds: 0.1 };
-            read_glitches(plan, &output, &deck.name)
-        });
-        let garbled: Reader = Box::new(|decks, _| {
-            let (deck, plan) = &decks[0];
-            let expect = crate::spice::output::Expect { deck: &deck.name, required: &deck.required, optional: &deck.optional };
-            let output = crate::spice::output::parse("b0                  =  1.000000e-03\ne0                  =  1.0", &expect)?;
-            read_glitches(plan, &output, &deck.name)
-        });
-        let no_number: Reader = Box::new(|_, glitches| Ok(vec![f64::NAN; glitches.len()]));
-        for (reader, says) in [(missing, "no value for e0"), (garbled, "output ends inside this line"), (no_number, "cannot be judged")] {
+        let aborted = "check deck 1, point `occn-check`: ngspice aborted the run: line 40: `doAnalyses: TRAN:  Timestep too small` (run folder /runs/k)";
+        let cases: [(Answer, &str); 2] = [
+            (Box::new(move |g| (g.width_ns == width).then(|| Err(Error(aborted.into())))), "Timestep too small"),
+            (Box::new(move |g| (g.width_ns == width).then_some(Ok(f64::NAN))), "cannot be judged"),
+        ];
+        for (answer, says) in cases {
             let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
-            fake.broken = Some(("bisection round 3", reader));
-            let err = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap_err();
-            eprintln!("immunity verify: {err}");
-            assert!(err.0.contains(says), "{err}");
+            fake.broken = Some(("bisection round 3", answer));
+            let runs = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+            let [(pin, problem)] = runs.failed.as_slice() else { panic!("{:?}", runs.failed) };
+            eprintln!("immunity verify: {problem}");
+            assert_eq!(pin, "CLK");
+            assert!(
+                problem.starts_with("a check run failed (bisection round 3): CLK clk0_q0 CLK=0 D=1 RESET_B=1 glitch up of 0.3150 ns"),
+                "{problem}"
+            );
+            assert!(problem.contains(says), "{problem}");
+            assert!(runs.measured.is_empty(), "{:?}", runs.measured);
             assert_eq!(fake.batches.last().unwrap(), "bisection round 3");
         }
 
         // Leave the first midpoint, at the model height, unresolved
         let mut fake = Fake::new(model_truth(std::slice::from_ref(&table)));
         fake.unresolved = Box::new(move |g| g.width_ns == width && (g.height_v - model).abs() < 1e-12);
-        let err = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap_err();
-        eprintln!("immunity verify: {err}");
-        assert!(err.0.contains("and again after"), "{err}");
+        let runs = run_brackets(&[(&table, &case)], VDD, &mut fake).unwrap();
+        assert!(runs.failed[0].1.contains("and again after"), "{:?}", runs.failed);
         assert_eq!(fake.batches, ["brackets", "bisection round 1", "bisection round 1 retry"]);
+    }
 
-        // Fail a whole cell's check the same way
-        let tables = all_tables();
+    /// The cell's check against its model, with the brackets of one CLK table at `width` failing
+    /// their runs and the tables in the given order
+    fn check_with_one_failure(width: f64, reversed: bool) -> (Vec<PinCheck>, Fake) {
+        let mut tables = all_tables();
+        let manifest = manifest_of(&tables);
         let mut fake = Fake::new(model_truth(&tables));
-        fake.broken = Some(("bisection round 1", Box::new(|_, glitches| Ok(vec![f64::NAN; glitches.len()]))));
-        let result = check(&dfrbp(), &nominal(), &written(&good_groups(), tables.clone(), manifest_of(&tables)), &mut fake);
-        assert!(result.unwrap_err().0.contains("cannot be judged"));
+        let aborted = "sg13g2_dfrbp_1/nominal/verify-immunity/brackets deck 3, point `occn-check`: ngspice aborted the run: \
+                       line 57: `doAnalyses: TRAN:  Timestep too small; trouble with node x0.net12` (run folder /build/runs/0123)";
+        fake.broken = Some((
+            "brackets",
+            Box::new(move |g| {
+                (g.case.state == "clk1_q1" && g.case.pin == "CLK" && g.width_ns == width).then(|| Err(Error(aborted.into())))
+            }),
+        ));
+        if reversed {
+            tables.reverse();
+        }
+        let checks = check(&dfrbp(), &nominal(), &written(&good_groups(), tables, manifest), &mut fake).unwrap();
+        (checks, fake)
+    }
+
+    #[test]
+    fn failed_run_fails_its_own_pin_only() {
+        eprintln!(
+            "immunity verify: two aborted CLK bracket runs leave CLK out with the abort line, and D and RESET_B pass, in either order"
+        );
+        let width = check_width(1.0, 2.0);
+        let mut verdicts = Vec::new();
+        for reversed in [false, true] {
+            let (checks, fake) = check_with_one_failure(width, reversed);
+            let clk = checks.iter().find(|c| c.pin == "CLK").unwrap();
+            assert!(!clk.passes());
+            eprintln!("immunity verify: CLK: {}", clk.reason());
+            assert_eq!(clk.problems.len(), 2, "{:?}", clk.problems);
+            for problem in &clk.problems {
+                assert!(
+                    problem.starts_with("a check run failed (brackets): CLK clk1_q1 CLK=1 D=0 RESET_B=1 glitch down of 1.2599 ns"),
+                    "{problem}"
+                );
+                assert!(problem.contains("Timestep too small; trouble with node x0.net12` (run folder /build/runs/0123)"), "{problem}");
+            }
+            assert!(clk.reason().contains("Timestep too small"), "{}", clk.reason());
+            assert!(clk.measured.is_empty() && clk.misses.is_empty());
+            for pin in ["D", "RESET_B"] {
+                let other = checks.iter().find(|c| c.pin == pin).unwrap();
+                assert!(other.passes(), "{pin}: {}", other.reason());
+            }
+            let reset = checks.iter().find(|c| c.pin == "RESET_B").unwrap();
+            assert_eq!(reset.measured.len(), 10);
+
+            // No bisection round runs a CLK glitch
+            assert_eq!(fake.runs, 6 * 13 + 11 * 5 + 2 * 5 * 5);
+            let mut verdict: Vec<(String, bool, Vec<String>)> =
+                checks.iter().map(|c| (c.pin.clone(), c.passes(), c.problems.clone())).collect();
+            verdict.iter_mut().for_each(|v| v.2.sort());
+            verdicts.push(verdict);
+        }
+        assert_eq!(verdicts[0], verdicts[1]);
     }
 
     const CLK_GROUP: &str = r#"      timing () {
@@ -2257,85 +2436,146 @@ mod tests {
         }
     }
 
-    #[test]
-    fn deck_has_the_setup_the_trapezoid_and_the_measures() {
-        eprintln!("immunity verify: set-up steps, glitch corners and measures of a CLK glitch of 0.12 ns and 0.9 V");
-        let case = case_of("CLK", "clk0_q0", false);
-        let (deck, plan) =
-            glitch_deck(&dfrbp(), &ports(), Path::new("/kit/cells.spice"), &nominal(), &[Glitch::new(&case, 0.12, 0.9)], "brackets deck 1")
-                .unwrap();
-        let text = deck.text.replace("\n+ ", " ");
-        assert_eq!(
-            text.lines().next().unwrap(),
-            "* sg13g2_dfrbp_1 immunity check at nominal: brackets deck 1, 1 glitch of 0.1200 to 0.1200 ns"
-        );
-        assert!(text.contains(".include /kit/cells.spice\n"));
-        assert_eq!(deck.includes, [PathBuf::from("/kit/cells.spice")]);
-
-        // Set-up D=1 RESET_B=1 CLK=1 CLK=0 D=0 CLK=1 CLK=0, then D=1, one step a nanosecond; the
-        // glitch starts 2 ns after the last step, rises for 0.03 ns, stays for 0.09 ns, falls for
-        // 0.03 ns, and the output is read 2 + 2 * 0.12 ns later
-        let line = |source: &str| text.lines().find(|l| l.starts_with(source)).unwrap().to_string();
-        assert_eq!(
-            line("vd_0 "),
-            "vd_0 d_0 0 pwl(0.000000e0 0.000000e0 1.000000e-9 0.000000e0 1.050000e-9 1.200000e0 5.200000e-9 1.200000e0 \
-             5.250000e-9 0.000000e0 8.350000e-9 0.000000e0 8.400000e-9 1.200000e0 1.389000e-8 1.200000e0)"
-        );
-        assert_eq!(
-            line("vreset_b_0 "),
-            "vreset_b_0 reset_b_0 0 pwl(0.000000e0 0.000000e0 2.050000e-9 0.000000e0 2.100000e-9 1.200000e0 1.389000e-8 1.200000e0)"
-        );
-        assert_eq!(
-            line("vclk_0 "),
-            "vclk_0 clk_0 0 pwl(0.000000e0 0.000000e0 3.100000e-9 0.000000e0 3.150000e-9 1.200000e0 4.150000e-9 1.200000e0 \
-             4.200000e-9 0.000000e0 6.250000e-9 0.000000e0 6.300000e-9 1.200000e0 7.300000e-9 1.200000e0 7.350000e-9 0.000000e0 \
-             1.140000e-8 0.000000e0 1.143000e-8 9.000000e-1 1.152000e-8 9.000000e-1 1.155000e-8 0.000000e0 1.389000e-8 0.000000e0)"
-        );
-        assert!(text.contains("x0 q_0 q_n_0 clk_0 d_0 reset_b_0 vdd vss sg13g2_dfrbp_1\n"));
-        assert!(text.contains("\n.meas tran b0 find v(q_0) at=1.140000e-8\n.meas tran e0 find v(q_0) at=1.379000e-8\n"));
-        assert!(text.contains("\n.tran 1.200000e-11 1.389000e-8 0 1.200000e-11\n"));
-        assert_eq!(deck.required, ["b0", "e0"]);
-        assert_eq!((plan.stored.as_slice(), plan.vdd), (&[false][..], VDD));
-
-        // A glitch down from a held-high pin, after the four steps of clk1_q1 with D=0
-        let reset = case_of("RESET_B", "clk1_q1", true);
-        let (deck, _) =
-            glitch_deck(&dfrbp(), &ports(), Path::new("k.sp"), &nominal(), &[Glitch::new(&reset, 0.12, 0.9)], "brackets deck 2").unwrap();
-        let text = deck.text.replace("\n+ ", " ");
-        assert!(text.contains("7.200000e-9 1.200000e0 7.230000e-9 3.000000e-1 7.320000e-9 3.000000e-1 7.350000e-9 1.200000e0"), "{text}");
+    fn run_lines(run: &LoopRun) -> String {
+        run.lines.join("\n")
     }
 
     #[test]
-    fn decks_group_by_width_and_every_title_differs() {
-        eprintln!("immunity verify: decks grouped by width, their steps set by their narrowest glitch, all titles distinct");
+    fn run_holds_the_setup_the_trapezoid_and_the_measures() {
+        eprintln!("immunity verify: set-up steps, glitch corners, stop, step and measures of a CLK glitch of 0.12 ns and 0.9 V");
         let case = case_of("CLK", "clk0_q0", false);
-        let mut glitches: Vec<Glitch> = [2.0, 0.03, 0.05, 0.07, 0.12].iter().map(|w| Glitch::new(&case, *w, 0.5)).collect();
-        glitches.extend((0..9).map(|_| Glitch::new(&case, 0.5, 0.5)));
-        let decks = glitch_decks(&dfrbp(), &ports(), Path::new("k.sp"), &nominal(), &glitches, "brackets").unwrap();
-        let widths: Vec<Vec<f64>> = decks.iter().map(|(_, p)| p.members.iter().map(|i| glitches[*i].width_ns).collect()).collect();
-        assert_eq!(widths, vec![vec![0.03, 0.05], vec![0.07, 0.12], vec![0.5; 8], vec![0.5], vec![2.0]]);
-        assert!(decks[0].0.text.contains("\n.tran 3.000000e-12 "), "{}", decks[0].0.text);
-        assert!(decks[4].0.text.contains("\n.tran 2.000000e-10 "));
+        let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 0.9)).unwrap();
+        let lines = run_lines(&run);
+        assert!(run.state.is_empty());
+        assert_eq!(run.marker, "occn-check CLK/clk0_q0/CLK=0+D=1+RESET_B=1/up/w1.2e-1/h9e-1/s2.24e0");
 
-        let mut all: Vec<Deck> = decks.into_iter().map(|(d, _)| d).collect();
-        let fast =
-            Corner { name: "fast".into(), section: "mos_ff".into(), supply_ratio: 1.1, vdd: 1.32, temperature: -40.0, extrapolated: false };
-        for corner in [nominal(), fast] {
-            for purpose in ["brackets retry", "bisection round 1", "bisection round 2"] {
-                all.extend(
-                    glitch_decks(&dfrbp(), &ports(), Path::new("k.sp"), &corner, &glitches[1..4], purpose)
-                        .unwrap()
-                        .into_iter()
-                        .map(|(d, _)| d),
-                );
-            }
+        // Set-up D=1 RESET_B=1 CLK=1 CLK=0 D=0 CLK=1 CLK=0, then D=1, one step a nanosecond; the
+        // glitch starts 2 ns after the last step, rises for 0.03 ns, stays for 0.09 ns, falls for
+        // 0.03 ns, and the output is read 2 + 2 * 0.12 ns later and 0.1 ns before the stop
+        assert_eq!(
+            run.lines[0],
+            "alter @vclk[pwl] = [ 0.000000e0 0.000000e0 3.100000e-9 0.000000e0 3.150000e-9 1.200000e0 4.150000e-9 1.200000e0 \
+             4.200000e-9 0.000000e0 6.250000e-9 0.000000e0 6.300000e-9 1.200000e0 7.300000e-9 1.200000e0 7.350000e-9 0.000000e0 \
+             1.140000e-8 0.000000e0 1.143000e-8 9.000000e-1 1.152000e-8 9.000000e-1 1.155000e-8 0.000000e0 1.389000e-8 0.000000e0 ]"
+        );
+        assert_eq!(
+            run.lines[1],
+            "alter @vd[pwl] = [ 0.000000e0 0.000000e0 1.000000e-9 0.000000e0 1.050000e-9 1.200000e0 5.200000e-9 1.200000e0 \
+             5.250000e-9 0.000000e0 8.350000e-9 0.000000e0 8.400000e-9 1.200000e0 1.389000e-8 1.200000e0 ]"
+        );
+        assert_eq!(
+            run.lines[2],
+            "alter @vreset_b[pwl] = [ 0.000000e0 0.000000e0 2.050000e-9 0.000000e0 2.100000e-9 1.200000e0 1.389000e-8 1.200000e0 ]"
+        );
+
+        // Half the search's step of 12 ps at this width
+        assert_eq!(run.lines[3], "tran 6.000000e-12 1.389000e-8 0 6.000000e-12");
+        assert_eq!(run.lines[4], "meas tran level_start find v(q) at=1.140000e-8");
+        assert_eq!(run.lines[5], "meas tran level_end find v(q) at=1.379000e-8");
+        assert_eq!(run.lines[6], "destroy all");
+        assert_eq!(run.lines.len(), 7, "{lines}");
+
+        // A glitch down from a held-high pin, after the four steps of clk1_q1 with D=0
+        let reset = case_of("RESET_B", "clk1_q1", true);
+        let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&reset, 0.12, 0.9)).unwrap();
+        let lines = run_lines(&run);
+        assert!(lines.contains("7.200000e-9 1.200000e0 7.230000e-9 3.000000e-1 7.320000e-9 3.000000e-1 7.350000e-9 1.200000e0"), "{lines}");
+        assert!(lines.contains("meas tran level_start find v(q) at=7.200000e-9\n"), "{lines}");
+
+        // Refuse a height past the supply and a width of zero
+        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 1.3)).is_err());
+        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.0, 0.6)).is_err());
+    }
+
+    #[test]
+    fn check_step_is_half_the_search_step() {
+        eprintln!("immunity verify: the check's maximum step is half the search's at every width, with the search's tolerances");
+        for width in [0.03, 0.12, 0.3149803, 0.4999, 0.5001, 1.0, 2.0] {
+            let check = check_steps().max_step_ns(width);
+            let search = SEARCH_STEPS.max_step_ns(width);
+            assert!((2.0 * check - search).abs() < 1e-15, "{width} ns: {check} against {search}");
         }
-        let mut titles = std::collections::BTreeSet::new();
-        for deck in &all {
-            let title = deck.text.lines().next().unwrap().to_ascii_lowercase();
-            assert!(titles.insert(title.clone()), "{title} repeats");
+        assert_eq!(check_steps().options(), SEARCH_STEPS.options());
+        let case = case_of("RESET_B", "clk0_q1", true);
+        for (width, step) in [(2.0, "2.500000e-11"), (0.3, "1.500000e-11"), (0.03, "1.500000e-12")] {
+            let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, width, 0.6)).unwrap();
+            let tran = run.lines.iter().find(|l| l.starts_with("tran ")).unwrap();
+            assert!(tran.ends_with(&format!(" 0 {step}")), "{tran}");
         }
-        eprintln!("immunity verify: {} titles, such as `{}`", titles.len(), all[0].text.lines().next().unwrap());
-        crate::spice::pool::check_titles(&all).unwrap();
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &[Glitch::new(&case, 0.3, 0.6)], "brackets").unwrap();
+        let head = &batch.loops[0].deck.head;
+        assert!(head.contains("\n.option reltol=0.001 trtol=1\n"), "{head}");
+        assert!(head.contains("\n.include sg13g2_stdcell.spice\n"), "{head}");
+        assert!(head.contains("\nx0 q q_n clk d reset_b vdd vss sg13g2_dfrbp_1\n"), "{head}");
+        assert!(head.contains("\n.meas tran supply find v(vdd) at=0\n"), "{head}");
+        assert!(!head.contains(".tran") && !head.contains(".ic"), "{head}");
+        assert_eq!(batch.loops[0].deck.files, [netlist()]);
+    }
+
+    #[test]
+    fn markers_have_no_commas_and_follow_the_glitch() {
+        eprintln!("immunity verify: markers carry no comma, and differ where case, width, height or settle time differ");
+        let case = case_of("CLK", "clk1_q1", true);
+        let base = Glitch::new(&case, check_width(1.0, 2.0), 0.6262);
+        let others = [
+            Glitch { case: case_of("CLK", "clk1_q0", true), ..base.clone() },
+            Glitch { case: case_of("RESET_B", "clk1_q1", true), ..base.clone() },
+            Glitch { width_ns: base.width_ns + 1e-12, ..base.clone() },
+            Glitch { height_v: base.height_v + 1e-12, ..base.clone() },
+            Glitch { settle_ns: base.settle_ns * immunity::RETRY_FACTOR, ..base.clone() },
+        ];
+        eprintln!("immunity verify: {}", base.marker());
+        let mut markers = std::collections::BTreeSet::new();
+        for g in std::iter::once(&base).chain(&others) {
+            let marker = g.marker();
+            assert!(!marker.contains(',') && marker.starts_with("occn-check ") && marker.split(' ').count() == 2, "{marker}");
+            assert!(markers.insert(marker.clone()), "{marker} repeats");
+        }
+        assert_eq!(base.marker(), base.clone().marker());
+    }
+
+    #[test]
+    fn run_keeps_its_key_text_in_any_deck_and_order() {
+        eprintln!(
+            "immunity verify: a glitch's run keys the same alone and beside others in either order, and identical glitches share one run"
+        );
+        let a = Glitch::new(&case_of("CLK", "clk1_q1", true), 1.2599, 0.6262);
+        let b = Glitch::new(&case_of("RESET_B", "clk0_q1", true), 0.12, 0.9);
+        let c = Glitch::new(&case_of("D", "clk0_q0", false), 2.0, VDD);
+        let key_of = |glitches: &[Glitch], purpose: &str, index: usize| {
+            let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), glitches, purpose).unwrap();
+            let (d, r) = batch.places[index].clone().unwrap();
+            batch.loops[d].deck.run_key_text(r)
+        };
+        let alone = key_of(std::slice::from_ref(&a), "brackets", 0);
+        assert_eq!(alone, key_of(&[b.clone(), a.clone(), c.clone()], "bisection round 3", 1));
+        assert_eq!(alone, key_of(&[c.clone(), b.clone(), a.clone()], "brackets retry", 2));
+
+        // Twenty glitches fill three decks of seven, seven and six, every one of the same text
+        let mut many: Vec<Glitch> = (0..20).map(|k| Glitch::new(&a.case, 0.1 + 0.05 * k as f64, 0.6)).collect();
+        many.push(a.clone());
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &many, "brackets").unwrap();
+        assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [7, 7, 7]);
+        assert!(batch.loops.iter().all(|l| l.deck.head == batch.loops[0].deck.head && l.deck.tail == ".end\n"));
+        assert_eq!(alone, key_of(&many, "brackets", 20));
+
+        // The same glitch twice in one batch runs once
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &[a.clone(), b.clone(), a.clone()], "brackets").unwrap();
+        assert_eq!(batch.runs(), 2);
+        assert_eq!(batch.places[0], batch.places[2]);
+        assert_ne!(batch.places[0], batch.places[1]);
+        let results: Vec<Vec<Result<f64>>> = batch
+            .loops
+            .iter()
+            .map(|l| l.members.iter().map(|m| if *m == 0 { Ok(0.1) } else { Err(Error("aborted".into())) }).collect())
+            .collect();
+        assert_eq!(spread(&batch.places, &results), [Ok(0.1), Err(Error("aborted".into())), Ok(0.1)]);
+
+        // A glitch whose run cannot be built fails alone
+        let high = Glitch { height_v: 1.5, ..b.clone() };
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &[a.clone(), high], "brackets").unwrap();
+        assert_eq!(batch.runs(), 1);
+        assert!(batch.places[0].is_ok());
+        assert!(batch.places[1].as_ref().unwrap_err().0.contains("lies outside 0 to the supply"));
     }
 }
