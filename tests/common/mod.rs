@@ -45,3 +45,11 @@ pub fn sampled(name: &str, corner: &str) -> Description {
     let description = Description::embedded(name).unwrap();
     sample.cells[name].apply(&description, corner)
 }
+
+impl Setup {
+    /// A corner of corners.toml by name
+    pub fn corner(&self, name: &str) -> Corner {
+        let corners = corner::load(&self.kit, corner::EMBEDDED, "corners.toml").unwrap();
+        corners.into_iter().find(|c| c.name == name).unwrap_or_else(|| panic!("corners.toml has no corner {name}"))
+    }
+}
