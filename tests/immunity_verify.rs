@@ -49,7 +49,7 @@ fn full_height_glitches_on_clk_and_reset_b() {
     let other = Setup::open();
     let mut alone = Simulator::new(&other.description, &other.subckt.ports, &other.kit.paths.spice, &other.nominal, &other.runner).unwrap();
     let single = alone.run(&glitches[1..2], "alone").unwrap().remove(0).unwrap();
-    eprintln!("immunity check: {} alone ends at {single:.6} V, beside three others at {:.6} V", glitches[1].label(), ends[1]);
+    eprintln!("immunity check: {} alone ends at {single:e} V, beside three others at {:e} V", glitches[1].label(), ends[1]);
     assert_eq!(single, ends[1]);
 }
 

@@ -168,7 +168,7 @@ pub fn check_run(description: &Description, corner: &Corner, glitch: &Glitch) ->
         fail!("{}: height {} V lies outside 0 to the supply {vdd} V", g.label(), g.height_v);
     }
 
-    // Set-up sequence of the held state, then the case's levels
+    // Walk the held state's set-up sequence, then the case's levels
     let state = description
         .held_state
         .iter()
@@ -176,7 +176,7 @@ pub fn check_run(description: &Description, corner: &Corner, glitch: &Glitch) ->
         .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
     let (mut waves, setup_end) = crate::threshold::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
 
-    // Glitch after the wait, read after its settle time
+    // Place the glitch after the wait and the reading after its settle time
     let start = setup_end + WAIT_NS;
     let w = g.width_ns;
     let end = start + 1.25 * w + g.settle_ns;
@@ -837,7 +837,7 @@ pub fn run_brackets(tables: &[(&Table, &Case)], vdd: f64, glitcher: &mut dyn Gli
     }
     bisect(glitcher, &mut searches, &mut narrowings, vdd, &mut failed)?;
 
-    // Figures of the pins whose runs all gave an outcome
+    // Keep the figures of the pins whose runs all gave an outcome
     let live = |pin: &str| !failed.iter().any(|(p, _)| p == pin);
     let misses = searches
         .iter()
