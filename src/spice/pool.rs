@@ -344,16 +344,18 @@ impl Runner {
             keys.push(key);
         }
 
-        // Simulate the others in one deck, and cache each run that reads cleanly
+        // Simulate the others in one deck, and cache each run that reads cleanly. A deck that
+        // fails as a whole, as when ngspice crashes, is run again one run to a deck, so that the
+        // failure stays with the run that caused it.
         if !missing.is_empty() {
-            match self.simulate_loop(deck, &missing) {
+            let mut take = |runs: &[usize], simulated: Result<(Vec<Result<SpiceOutput>>, PathBuf)>| match simulated {
                 Err(e) => {
-                    for &run in &missing {
+                    for &run in runs {
                         results[run] = Some(Err(e.clone()));
                     }
                 }
                 Ok((outputs, folder)) => {
-                    for (&run, output) in missing.iter().zip(outputs) {
+                    for (&run, output) in runs.iter().zip(outputs) {
                         let in_folder = |e: Error| Error(format!("{e} (run folder {})", folder.display()));
                         let value = output.and_then(|output| {
                             let value = read(run, &output)?;
@@ -363,6 +365,19 @@ impl Runner {
                         results[run] = Some(value.map_err(in_folder));
                     }
                 }
+            };
+            match self.simulate_loop(deck, &missing) {
+                Err(e) if missing.len() > 1 => {
+                    eprintln!(
+                        "occornernoise: deck {} failed as a whole, so its {} runs go again one to a deck: {e}",
+                        deck.name,
+                        missing.len()
+                    );
+                    for &run in &missing {
+                        take(&[run], self.simulate_loop(deck, &[run]));
+                    }
+                }
+                simulated => take(&missing, simulated),
             }
         }
         progress.add(deck.runs.len(), cached);
@@ -454,10 +469,15 @@ impl Runner {
         let child = command.spawn().map_err(|e| Error(format!("deck {}: cannot start {}: {e}", deck.name, self.ngspice.display())))?;
         let (status, seconds) = wait_with_cpu(child).map_err(|e| Error(format!("deck {}: waiting for ngspice: {e}", deck.name)))?;
         self.ran.fetch_add(1, Ordering::Relaxed);
-        let text = fs::read_to_string(&log_path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, log_path.display())))?;
+        let text = fs::read_to_string(&log_path).map_err(|e| Error(format!("deck {}: {}: {e}", deck.name, log_path.display())));
         if !status.success() {
-            fail!("deck {} ({}): ngspice ended with {status}; {}", deck.name, folder.display(), failure_lines(&text));
+            let lines = match &text {
+                Ok(text) => failure_lines(text),
+                Err(e) => e.0.clone(),
+            };
+            fail!("deck {} ({}): ngspice ended with {status}; {lines}", deck.name, folder.display());
         }
+        let text = text?;
         Ok((text, seconds))
     }
 
@@ -974,6 +994,29 @@ mod tests {
 
     fn calls(dir: &Path) -> Vec<String> {
         fs::read_to_string(dir.join("calls")).unwrap_or_default().lines().map(|l| l.trim().to_string()).collect()
+    }
+
+    #[test]
+    fn a_deck_that_crashes_runs_again_one_run_to_a_deck() {
+        eprintln!("pool: ngspice crashes on a deck that holds run b, so a, b and c go again alone and only b fails");
+        let dir = tempfile::tempdir().unwrap();
+        let crash = format!(
+            "for word in $(sed -n 's/^echo occn-point //p' deck.sp); do [ -f {dir}/crash-$word ] && exit 139; done",
+            dir = dir.path().display()
+        );
+        let ngspice = fake_loop_ngspice(dir.path(), &crash);
+        let r = runner(dir.path(), &ngspice);
+        fs::write(dir.path().join("crash-b"), "").unwrap();
+        let results = r.run_loops_read(&[loop_deck("* loop", &["a", "b", "c"])], |_, _, output| Ok(output.values["d"]));
+        assert_eq!(results[0][0], Ok(1e-10));
+        expect_error(&results[0][1], &["ngspice ended with"]);
+        assert_eq!(results[0][2], Ok(1e-10));
+        assert_eq!(
+            calls(dir.path()),
+            ["occn-point a occn-end", "occn-point c occn-end"],
+            "the deck of three and the deck of b crash before they are logged, and a and c run alone"
+        );
+        assert_eq!(r.ran.load(Ordering::Relaxed), 4);
     }
 
     #[test]
