@@ -9,26 +9,47 @@ mod common;
 
 use common::Setup;
 
-#[test]
-fn one_point_against_a_ten_times_finer_step() {
-    let setup = Setup::open();
-    let (nominal, description, subckt, runner) = (&setup.nominal, &setup.description, &setup.subckt, &setup.runner);
+/// Resolution of the step comparison, fine enough that the 1 mV grid of the searches does not
+/// decide it
+const COMPARISON_V: f64 = 1e-4;
 
-    // RESET_B low glitch with Q = 1 and CLK high, 0.25 ns, where the curve still falls steeply
+/// Limit of the step comparison: the search's settings against a quarter of their maximum step
+/// and reltol 1e-4
+const STEP_LIMIT_V: f64 = 2e-3;
+
+#[test]
+fn glitch_step_settings_hold_at_the_corner_with_the_narrowest_knee() {
+    let setup = Setup::open();
+    let burnin = setup.corner("burnin");
+    let (description, subckt, runner) = (&setup.description, &setup.subckt, &setup.runner);
+    let steps = decks::SEARCH_STEPS;
+    let reference = steps.reference();
+
+    // RESET_B with Q = 1 and CLK high, the narrowest knee of the step study, just above its knee
+    // and at 2 ns
     let case = description.case_with("RESET_B", "clk1_q1", None, &[]).unwrap();
-    let steps = immunity::decks::SEARCH_STEPS;
-    let finer = immunity::decks::StepSettings { share: steps.share / 10.0, cap_ns: steps.cap_ns / 10.0, ..steps };
-    let (lo, hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, &steps).unwrap();
-    let (fine_lo, fine_hi) = immunity::search::bisect(&description, &subckt, nominal, &runner, &case, 0.25, &finer).unwrap();
-    eprintln!(
-        "immunity: RESET_B clk1_q1 at 0.25 ns, nominal: {:.1} mV (flips at {:.1} mV), ten times finer step {:.1} mV (flips at {:.1} mV)",
-        lo * 1e3,
-        hi * 1e3,
-        fine_lo * 1e3,
-        fine_hi * 1e3
-    );
-    assert!(hi - lo <= immunity::RESOLUTION_V && fine_hi - fine_lo <= immunity::RESOLUTION_V);
-    assert!((lo - fine_lo).abs() <= 0.01 * fine_lo, "{lo} V against {fine_lo} V, more than 1 % apart");
+    let knee =
+        immunity::search::knee(description, subckt, &burnin, runner, &case, &steps).unwrap().expect("RESET_B clk1_q1 flips at burnin");
+    let targets = [(case.clone(), immunity::quantise(1.05 * knee)), (case.clone(), 2.0)];
+    eprintln!("immunity: RESET_B clk1_q1 at burnin: knee {knee} ns, comparing at {} and 2 ns", immunity::width_text(targets[0].1));
+    let (chosen, finer) = std::thread::scope(|scope| {
+        let chosen = scope.spawn(|| immunity::search::bisect(description, subckt, &burnin, runner, &targets, &steps, COMPARISON_V));
+        let finer = scope.spawn(|| immunity::search::bisect(description, subckt, &burnin, runner, &targets, &reference, COMPARISON_V));
+        (chosen.join().unwrap().unwrap(), finer.join().unwrap().unwrap())
+    });
+    for ((target, (lo, hi)), (fine_lo, fine_hi)) in targets.iter().zip(&chosen).zip(&finer) {
+        let (height, fine) = ((lo + hi) / 2.0, (fine_lo + fine_hi) / 2.0);
+        eprintln!(
+            "immunity: {} ns: {:.2} mV with {}, {:.2} mV with {}, {:+.2} mV",
+            immunity::width_text(target.1),
+            height * 1e3,
+            steps.text(),
+            fine * 1e3,
+            reference.text(),
+            (height - fine) * 1e3
+        );
+        assert!((height - fine).abs() <= STEP_LIMIT_V, "{} ns: {height} V against {fine} V", target.1);
+    }
 }
 
 fn built(path: &str) -> PathBuf {

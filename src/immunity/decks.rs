@@ -37,7 +37,7 @@ pub struct StepSettings {
 }
 
 /// Step settings of the searches
-pub const SEARCH_STEPS: StepSettings = StepSettings { share: 0.1, cap_ns: 0.05, reltol: 1e-3, trtol: 1.0 };
+pub const SEARCH_STEPS: StepSettings = StepSettings { share: 0.035, cap_ns: 0.05, reltol: 1e-3, trtol: 1.0 };
 
 impl StepSettings {
     pub fn max_step_ns(&self, width_ns: f64) -> f64 {
@@ -393,7 +393,7 @@ mod tests {
         );
         assert!(lines.contains("alter @vclk[pwl] = [ 0.000000e0 1.200000e0 3.501000e-9 1.200000e0 ]"), "{lines}");
         assert!(lines.contains("alter @vd[pwl] = [ 0.000000e0 0.000000e0 3.501000e-9 0.000000e0 ]"), "{lines}");
-        assert!(lines.contains("tran 1.000000e-12 3.501000e-9 0 4.000000e-11"), "{lines}");
+        assert!(lines.contains("tran 1.000000e-12 3.501000e-9 0 1.400000e-11"), "{lines}");
         assert!(lines.contains("meas tran end find v(q) at=3.500000e-9"), "{lines}");
         assert_eq!(run.state.len(), 4, "{:?}", run.state);
         assert!(run.state.iter().all(|l| l.starts_with("alterparam held_")));
@@ -408,7 +408,7 @@ mod tests {
 
         // a finer setting changes the step and the options, never the glitch
         let finer = glitch_loops(&description, &subckt, &corner, std::slice::from_ref(&g), &SEARCH_STEPS.reference()).unwrap();
-        assert!(lines_of(&finer[0].deck.runs[0]).contains("tran 1.000000e-12 3.501000e-9 0 1.000000e-11"));
+        assert!(lines_of(&finer[0].deck.runs[0]).contains("tran 1.000000e-12 3.501000e-9 0 3.500000e-12"));
         assert!(finer[0].deck.head.contains(".option reltol=0.0001 trtol=1"), "{}", finer[0].deck.head);
         assert_ne!(finer[0].deck.head, deck.head);
     }
@@ -430,14 +430,16 @@ mod tests {
 
     #[test]
     fn step_cap_and_share_just_past_each_other() {
-        eprintln!("immunity: a tenth of the width below 0.5 ns, 50 ps above it");
+        eprintln!("immunity: 0.035 of the width below 1.4286 ns, 50 ps above it; the reference a quarter, the check half");
         let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
-        assert!(near(SEARCH_STEPS.max_step_ns(0.4999), 0.04999));
-        assert!(near(SEARCH_STEPS.max_step_ns(0.5001), 0.05));
+        assert!(near(SEARCH_STEPS.max_step_ns(1.4285), 0.0499975));
+        assert!(near(SEARCH_STEPS.max_step_ns(1.4286), 0.05));
+        assert!(near(SEARCH_STEPS.max_step_ns(0.12), 0.0042));
         assert!(near(SEARCH_STEPS.halved().max_step_ns(2.0), 0.025));
-        assert!(near(SEARCH_STEPS.halved().max_step_ns(0.3), 0.015));
-        assert!(near(SEARCH_STEPS.reference().max_step_ns(0.12), 0.003));
+        assert!(near(SEARCH_STEPS.halved().max_step_ns(0.3), 0.00525));
+        assert!(near(SEARCH_STEPS.reference().max_step_ns(0.12), 0.00105));
         assert!(near(SEARCH_STEPS.reference().max_step_ns(2.0), 0.0125));
+        assert_eq!(SEARCH_STEPS.reference().reltol, 1e-4);
     }
 
     #[test]

@@ -545,30 +545,81 @@ fn run_glitches(
     outcomes.into_iter().map(|o| o.ok_or_else(|| Error("a glitch of the batch was not run".into()))).collect()
 }
 
-/// Bisect the height of one case at one width on its own, each glitch in a deck of its own, with
-/// the given step settings. Returns the highest height that held and the lowest that flipped.
+/// Bisect the heights of several cases and widths side by side, each glitch alone in a run, with
+/// the given step settings, until every bracket is at most `resolution_v` wide. An unresolved end
+/// is run again with the long settle, and a second one is an error. Returns the highest height
+/// that held and the lowest that flipped at each point.
 pub fn bisect(
     description: &Description,
     subckt: &Subckt,
     corner: &Corner,
     runner: &Runner,
-    case: &Case,
-    width_ns: f64,
+    targets: &[(Case, f64)],
     steps: &StepSettings,
-) -> Result<(f64, f64)> {
-    let mut bisection = Bisection::new(width_ns, 0.0, corner.vdd, Flag::Measured, Use::Bisection, Role::Table);
-    let mut search = CaseSearch::new(case.clone(), description.is_data(&case.pin), corner.vdd);
-    search.stage = Stage::Heights;
-    let mut tally = Immunity::default();
-    while !bisection.done {
-        let glitch = search.glitch(width_ns, bisection.height(), bisection.long_settle);
-        let (outcome, key) =
-            run_glitches(description, subckt, corner, runner, std::slice::from_ref(&glitch), steps, &mut tally)?.remove(0)?;
-        search.bisections = vec![bisection];
-        search.feed(&Request { glitch, bisection: Some(0) }, outcome, &key)?;
-        bisection = search.bisections.remove(0);
+    resolution_v: f64,
+) -> Result<Vec<(f64, f64)>> {
+    if !(resolution_v > 0.0 && resolution_v.is_finite()) {
+        fail!("bisection resolution {resolution_v} V must be finite and positive");
     }
-    Ok((bisection.lo, bisection.hi))
+    let vdd = corner.vdd;
+    let most = (vdd / resolution_v).log2().ceil() as usize + 1;
+    let mut brackets: Vec<(f64, f64)> = targets.iter().map(|_| (0.0, vdd)).collect();
+    let mut long: Vec<bool> = targets.iter().map(|_| false).collect();
+    let mut rounds = 0;
+    loop {
+        let open: Vec<usize> = (0..targets.len()).filter(|i| brackets[*i].1 - brackets[*i].0 > resolution_v).collect();
+        if open.is_empty() {
+            return Ok(brackets);
+        }
+        rounds += 1;
+        if rounds > 2 * most {
+            fail!("{} at {}: bisections still open after {} rounds", description.name, corner.name, 2 * most);
+        }
+        let glitches: Vec<Glitch> = open
+            .iter()
+            .map(|&i| Glitch {
+                case: targets[i].0.clone(),
+                width_ns: targets[i].1,
+                height_v: (brackets[i].0 + brackets[i].1) / 2.0,
+                settle_factor: if long[i] { RETRY_FACTOR } else { 1.0 },
+            })
+            .collect();
+        let outcomes = run_glitches(description, subckt, corner, runner, &glitches, steps, &mut Immunity::default())?;
+        for ((&i, glitch), outcome) in open.iter().zip(&glitches).zip(outcomes) {
+            match outcome?.0 {
+                Outcome::Unresolved if !long[i] => long[i] = true,
+                Outcome::Unresolved => fail!("{}: the output was unresolved twice", glitch.label()),
+                Outcome::Held => (brackets[i].0, long[i]) = (glitch.height_v, false),
+                Outcome::Flipped => (brackets[i].1, long[i]) = (glitch.height_v, false),
+            }
+        }
+    }
+}
+
+/// Knee of one case on its own, as the search finds it: the narrowest width that flips at full
+/// height, or None where the widest width holds
+pub fn knee(
+    description: &Description,
+    subckt: &Subckt,
+    corner: &Corner,
+    runner: &Runner,
+    case: &Case,
+    steps: &StepSettings,
+) -> Result<Option<f64>> {
+    let mut search = CaseSearch::new(case.clone(), description.is_data(&case.pin), corner.vdd);
+    for _ in 0..MAX_SEARCH_ROUNDS {
+        search.advance()?;
+        if matches!(search.stage, Stage::Heights | Stage::Done) {
+            return Ok(search.knee);
+        }
+        for request in search.requests() {
+            let (outcome, key) =
+                run_glitches(description, subckt, corner, runner, std::slice::from_ref(&request.glitch), steps, &mut Immunity::default())?
+                    .remove(0)?;
+            search.feed(&request, outcome, &key)?;
+        }
+    }
+    fail!("{}: the knee search did not finish in {MAX_SEARCH_ROUNDS} rounds", case.label())
 }
 
 #[cfg(test)]

@@ -2468,8 +2468,8 @@ mod tests {
             "alter @vreset_b[pwl] = [ 0.000000e0 0.000000e0 2.050000e-9 0.000000e0 2.100000e-9 1.200000e0 1.389000e-8 1.200000e0 ]"
         );
 
-        // Half the search's step of 12 ps at this width
-        assert_eq!(run.lines[3], "tran 6.000000e-12 1.389000e-8 0 6.000000e-12");
+        // Half the search's step of 4.2 ps at this width
+        assert_eq!(run.lines[3], "tran 2.100000e-12 1.389000e-8 0 2.100000e-12");
         assert_eq!(run.lines[4], "meas tran level_start find v(q) at=1.140000e-8");
         assert_eq!(run.lines[5], "meas tran level_end find v(q) at=1.379000e-8");
         assert_eq!(run.lines[6], "destroy all");
@@ -2490,14 +2490,14 @@ mod tests {
     #[test]
     fn check_step_is_half_the_search_step() {
         eprintln!("immunity verify: the check's maximum step is half the search's at every width, with the search's tolerances");
-        for width in [0.03, 0.12, 0.3149803, 0.4999, 0.5001, 1.0, 2.0] {
+        for width in [0.03, 0.12, 0.3149803, 1.4285, 1.4286, 2.0] {
             let check = check_steps().max_step_ns(width);
             let search = SEARCH_STEPS.max_step_ns(width);
             assert!((2.0 * check - search).abs() < 1e-15, "{width} ns: {check} against {search}");
         }
         assert_eq!(check_steps().options(), SEARCH_STEPS.options());
         let case = case_of("RESET_B", "clk0_q1", true);
-        for (width, step) in [(2.0, "2.500000e-11"), (0.3, "1.500000e-11"), (0.03, "1.500000e-12")] {
+        for (width, step) in [(2.0, "2.500000e-11"), (0.3, "5.250000e-12"), (0.03, "5.250000e-13")] {
             let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, width, 0.6)).unwrap();
             let tran = run.lines.iter().find(|l| l.starts_with("tran ")).unwrap();
             assert!(tran.ends_with(&format!(" 0 {step}")), "{tran}");
