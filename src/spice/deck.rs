@@ -240,13 +240,15 @@ pub fn alter_pwl(source: &str, points: &[(f64, f64)]) -> Result<String> {
     Ok(format!("alter @{source}[pwl] = [ {} ]", corners.join(" ")))
 }
 
-/// A PWL source from corners in ns, held at its last level up to the stop time
-pub fn pwl_held(name: &str, node: &str, points_ns: &[(f64, f64)], stop_ns: f64) -> String {
+/// A PWL source from corners in ns, held at its last level up to the stop time, refusing times
+/// that print equal
+pub fn pwl_held(name: &str, node: &str, points_ns: &[(f64, f64)], stop_ns: f64) -> Result<String> {
     let mut seconds: Vec<(f64, f64)> = points_ns.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
     if let Some(&(_, level)) = points_ns.last() {
         seconds.push((stop_ns * 1e-9, level));
     }
-    pwl(name, node, &seconds)
+    check_printed_times(&format!("source v{name}"), &seconds.iter().map(|(t, _)| *t).collect::<Vec<f64>>())?;
+    Ok(pwl(name, node, &seconds))
 }
 
 /// SPICE node name of a cell pin
@@ -408,6 +410,15 @@ mod tests {
         let mut moved = deck.clone();
         moved.runs.swap(1, 3);
         assert_eq!(moved.run_key_text(3), key);
+    }
+
+    #[test]
+    fn held_pwl_refuses_times_that_print_equal() {
+        eprintln!("deck: a held PWL source to its stop time, and one whose ramp prints equal times is refused");
+        let line = pwl_held("d", "d", &[(0.0, 0.0), (1.0, 0.0), (1.05, 1.2)], 3.0).unwrap();
+        assert_eq!(line, "vd d 0 pwl(0.000000e0 0.000000e0 1.000000e-9 0.000000e0 1.050000e-9 1.200000e0 3.000000e-9\n+ 1.200000e0)");
+        assert!(pwl_held("d", "d", &[(0.0, 0.0), (1.0, 0.0), (1.0000000001, 1.2)], 3.0).is_err());
+        assert!(pwl_held("d", "d", &[(0.0, 0.0), (1.0, 0.0), (1.000001, 1.2)], 3.0).is_ok());
     }
 
     #[test]

@@ -144,7 +144,7 @@ pub fn ramp_deck(
 
     let mut sources = String::new();
     for (pin, points) in &waves {
-        sources.push_str(&deck::pwl_held(&net(pin), &net(pin), points, stop));
+        sources.push_str(&deck::pwl_held(&net(pin), &net(pin), points, stop)?);
         sources.push('\n');
     }
 

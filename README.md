@@ -54,7 +54,7 @@ Edges that ramp the same pin in the same direction share a deck. sg13g2_dfrbp_1 
 
 The time step is set by the local truncation error (`reltol=1e-3`, `trtol=0.2`), with a first step of 1 ps and a maximum step of 50 ps. The charge tolerance is 0.1 V on the load (1e-16 C at 1 fF). ngspice's default of 1e-14 C is coarse for a 1 fF load and left transitions there up to 10.9 % high, while a fixed 1e-16 C took about twice the iterations at the heavier loads. The study in `studies/step-settings` compares the settings with fine fixed-step runs at the nominal corner: every delay and transition lies within 0.11 ps at 0.0186 ns and 1 fF, 0.55 ps at 0.3294 ns and 23.4 fF and 0.58 ps at 2.5074 ns and 0.3 pF, inside the bound of 0.5 % or 0.5 ps that `timing_decks::step_settings_hold_delays_and_transitions` holds the light and the heavy point to. A 200 ps maximum step missed that bound at 0.3 pF, so the cap stays at 50 ps. `.option autostop` ends a timing deck as soon as every measurement has its value. The stop time is 0.2 ns plus the full ramp plus 0.5 ns plus 10 ns/pF times the load, and the deck generator refuses a `.measure` window that ends after it. The delay and transition measurements are optional to ngspice, so that a cell in the wrong state is reported by the level checks, and the reader then requires every one of them.
 
-The points of a refinement round run in loop decks, one process for up to eight points of an edge group. A loop deck holds the shared text of the group's deck, with the values of a placeholder point and no `.tran` line, and a control section. For each point the section prints a marker line (`occn-point s0.3294_c0.039`), sets the charge tolerance, every load and every ramp in full (`option chgtol`, `alter` of the capacitors, `alter` of the PWL sources), runs `tran`, and frees the run's vectors. ngspice evaluates the deck's `.measure` lines after every run. The section ends with `echo occn-end` and `quit`, because ngspice otherwise evaluates the measurements once more after the section, and over an aborted last run it then prints zero for every delay. ngspice's start and the expansion of the kit's device subcircuits are thus paid once for each deck, and the delays and transitions come out bit for bit as in a deck of one point. A run that aborts leaves ngspice's exit code at 0, so the output is written through ngspice's `-o` option, which keeps the failure lines of stderr in order with the markers. It is split into runs at the markers, and each run is read on its own. An abort or failure line between two markers fails that point alone, and markers that are missing, repeated or out of order, or a run with two result blocks, fail the whole deck. Each run's result is cached under the hash of the shared text and that run's own lines, so that a rerun sends only the runs without a result back to ngspice. `occornernoise deck --slew 0.3294 --load 0.039 --slew 0.0186 --load 0.001 --loop` prints the loop decks of two points, and `ngspice -b` runs each of them as printed. The capacitance decks, the threshold decks and the immunity decks keep one point to a deck (see `doc/benchmark.rst`).
+The points of a refinement round run in loop decks, one process for up to eight points of an edge group. A loop deck holds the shared text of the group's deck, with the values of a placeholder point and no `.tran` line, and a control section. For each point the section prints a marker line (`occn-point s0.3294_c0.039`), sets the charge tolerance, every load and every ramp in full (`option chgtol`, `alter` of the capacitors, `alter` of the PWL sources), runs `tran`, and frees the run's vectors. ngspice evaluates the deck's `.measure` lines after every run. The section ends with `echo occn-end` and `quit`, because ngspice otherwise evaluates the measurements once more after the section, and over an aborted last run it then prints zero for every delay. ngspice's start and the expansion of the kit's device subcircuits are thus paid once for each deck, and the delays and transitions come out bit for bit as in a deck of one point. A run that aborts leaves ngspice's exit code at 0, so the output is written through ngspice's `-o` option, which keeps the failure lines of stderr in order with the markers. It is split into runs at the markers, and each run is read on its own. An abort or failure line between two markers fails that point alone, and markers that are missing, repeated or out of order, or a run with two result blocks, fail the whole deck. Each run's result is cached under the hash of the shared text and that run's own lines, so that a rerun sends only the runs without a result back to ngspice. `occornernoise deck --slew 0.3294 --load 0.039 --slew 0.0186 --load 0.001 --loop` prints the loop decks of two points, and `ngspice -b` runs each of them as printed. The capacitance and threshold decks keep one point to a deck (see `doc/benchmark.rst`), and the immunity glitches run in loop decks of their own (see How the immunity is made).
 
 The grid starts from the kit's 7 x 7 index. The centre of every cell is simulated and compared with bilinear interpolation of its corners. Where it misses by more than 2 % or 1 ps, whichever is larger, the cell's lower load edge is probed at the geometric midpoint of its load interval. If linear interpolation along that edge misses the probe by half the bound or more, the load axis gains the probe's load. Otherwise the slew axis gains the geometric midpoint of the cell's slew interval. Both axes span more than two decades and bend most at their low ends, which is why the split points are geometric. They are rounded to 0.1 ps or 0.1 fF. The centres that are checked remain the arithmetic centres. Each axis stops at 12 points, and refinement stops after 8 rounds. A table that still misses is left out of the Liberty file, and its whole arc with it, and is listed in the report.
 
@@ -85,7 +85,11 @@ Each case starts with one run at full height (the supply) and 2 ns. A case that 
 
 The table is then refined where it bends. The tolerance of a height is 5 % of it or 15 mV, whichever is larger. Where two neighbouring heights differ by more than the tolerance, a probe is bisected at the geometric midpoint of their widths, bracketed by the two heights because the curve falls with width. The probe joins the table when linear interpolation between its neighbours misses it by more than half the tolerance, and otherwise the interval passes. Refinement stops when every interval passes or the table holds 16 widths, the flagged widths below the knee included. Every width is rounded to 0.1 ps, so that the files read back exactly what the searches used.
 
-The open searches of every case of a cell and corner run together, one round at a time, and searches that have not finished after 120 rounds are an error. Each glitch drives an instance of the kit's subcircuit of its own, with input sources of its own at the case's levels. `.ic` holds every storage node at its level while ngspice finds the operating point. At 0.2 ns, when the glitch starts, every output and storage node must lie within 10 % of the supply from its rail, and a node that does not is an error that names it. A round's glitches are sorted by the length of their runs, and a deck takes at most 8 of them, with its longest run at most 1.5 times its shortest. The maximum time step is a tenth of the narrowest glitch of the deck and at most 50 ps, with `reltol=1e-3` and `trtol=1`. `tests/immunity.rs` bisects one point again with a maximum step ten times finer and requires the two heights to agree within 1 %.
+The open searches of every case of a cell and corner run together, one round at a time, and searches that have not finished after 120 rounds are an error. Every glitch runs alone, on one instance of the kit's subcircuit, in a transient of its own. Instances that share a transient share its time steps, and a glitch near its threshold then flips or holds with its neighbours, so no two glitches share one. The glitches of a round run as the runs of loop decks, up to 8 runs to a deck, sorted by held state. The shared text of a deck holds the instance, a PWL source for every input, the `.ic` of every storage node as a parameter, and the level checks at 0.2 ns. Each run sets the storage-node parameters with `alterparam`, sets every input's PWL in full, runs `tran` with the glitch's own stop time and maximum step, and reads the observed output at the end with a `meas` command. A run whose held state differs from the run before it resets the circuit after its `alterparam` lines, so that the new `.ic` takes effect. The reset is left out of the run's cache key, and a run's marker comes from its glitch alone (`occn-point RESET_B/clk1_q1/CLK=1+D=0+RESET_B=1/down/w0.25/h8.648438e-1/s1`), so a glitch keeps its key and its outcome in whatever deck and place it runs. `.ic` holds every storage node at its level while ngspice finds the operating point. At 0.2 ns, when the glitch starts, every output and storage node must lie within 10 % of the supply from its rail, and a node that does not fails the run, naming the node.
+
+The maximum time step of a glitch run is 0.035 of its width and at most 50 ps, with `reltol=1e-3` and `trtol=1`. Running alone makes a glitch's time grid repeatable, not converged, so these settings were chosen by measurement. The study in `studies/glitch-step` bisects every case that flips, at every corner, just above its knee and at 2 ns, with these settings and again with a quarter of the maximum step and `reltol=1e-4`, and the two heights must agree within 2 mV. `tests/immunity.rs` keeps that comparison for RESET_B with Q = 1 and CLK high at burn-in, the corner with the narrowest knee, bisected to 0.1 mV. When the test was first run, the heights came to 1729.99 mV and 1730.92 mV at 0.0496 ns (knee 0.0472 ns), and 939.19 mV and 939.25 mV at 2 ns.
+
+A run that fails fails its own case and no other: ngspice aborted it, it printed a failure line, or the cell was in the wrong state before the glitch. That case's search stops, every table of its pin is left out of the Liberty file and the noise table, and the pin is listed in `build/report/misses.txt` with the run's failure line and run folder. The other cases and pins go on, and the run ends normally. A loop deck that fails as a whole, as when ngspice crashes, runs again one run to a deck, so that the failure stays with the run that caused it.
 
 ### Noise table and manifest
 
@@ -132,7 +136,7 @@ The glitch runs then check each table between its widths and at its knee. The mo
 | 1.05 times the knee | the supply | flip |
 | the knee divided by 1.05 | the supply | no flip |
 
-Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each instance reaches its held state through the set-up sequence of the cell description and then the case's levels. Its inputs start at 0, each change is a 50 ps edge followed by 1 ns of settling, and the glitch comes 2 ns after the last change. The output must lie within 10 % of its rail when the glitch starts. A deck takes at most 8 glitches, the widest at most twice the narrowest, with a maximum step of a tenth of the narrowest glitch. An unresolved end is run again as in the search.
+Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each instance reaches its held state through the set-up sequence of the cell description and then the case's levels. Its inputs start at 0, each change is a 50 ps edge followed by 1 ns of settling, and the glitch comes 2 ns after the last change. The output must lie within 10 % of its rail when the glitch starts. Each check glitch runs alone, as the search glitches do, as a run of a loop deck of one instance that sets every input in full through the set-up sequence and the glitch. Its maximum step is half the search's (0.0175 of the width, at most 25 ps), so that a check never shares the search's time grid, with the search's `reltol` and `trtol`. Identical glitches of a batch run once, and an unresolved end is run again as in the search. A check run that fails fails its own table's pin, which is left out of both files and listed with the run's failure line, and every other pin is checked as usual.
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
@@ -148,7 +152,7 @@ The clean-clone CI run of commit f59de8c on 2026-12-21 gave the figures below, f
 
 Of the 219 measured errors, 2 lie less than a sixteenth of the tolerance below zero and the others above it, so the tables claim more immunity than the cell has, as the study below found with a bisection from 0 to the supply.
 
-At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there. The point that `tests/immunity.rs` holds to the finer step, RESET_B with CLK high at 0.25 ns, came to 864.8 mV against 868.9 mV with the finer step (0.47 %) when the test was first run, with the code of commit f9ffcd9 on 2026-12-21.
+At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there.
 
 The study in `studies/immunity-error` bisects afresh at every check width of the tables of one run at all five corners: every error was positive (the table claims more immunity than the cell has), the largest was 39.6 mV (0.64 of its tolerance, CLK at the fast corner just above its knee), and 216 of 219 points lay within half the tolerance. The curve falls with width and bends upward, so linear interpolation between widths overstates the immunity, most of all in the first interval above the knee.
 
@@ -213,7 +217,7 @@ It reads the table and ngspice figures of signoff's `arcs` items and the kit com
 
 CI's hour cannot hold the full library, so CI characterises a fixed sample, listed in `signoff/ci-sample.toml`. Each embedded cell stands in it once, with the corners at which it runs whole and, for the other corners, the arcs, threshold pins and immunity cases that it runs there. `occornernoise --sample signoff/ci-sample.toml` writes the sample libraries, noise tables and report under `build/sample/`, and each library's header says that it holds the sample. The cache and the run folders stay in `build/`, so the full run that follows takes the sample's results from the cache. A pin's immunity goes into a sample library only where every case of the pin ran, because an envelope over fewer cases would overstate the pin's margin. The other sampled cases go into the noise table only, and the verification fails a sample library that holds such an envelope. The reader refuses a file that leaves out an embedded cell, or that names an arc, pin, case or corner that the cell does not have.
 
-The report does not rank a corner at which a pin ran some of its cases. The sample holds sg13g2_dfrbp_1 whole at every corner for now, so the sample and the full library are the same. A sample with two of the eight D cases away from nominal grouped the check glitches differently, and one check deck at the fast corner then aborted (`repair/check-deck-abort` on `signoff/pending`, with the deck in `tests/cases/aborted_check`). Two more parts are not built yet and stand on `signoff/pending`: narrowing the arcs and the threshold pins (the reader refuses a sample that leaves one out), and the cost table that sets the sample.
+The report does not rank a corner at which a pin ran some of its cases. The sample holds sg13g2_dfrbp_1 whole at every corner for now, so the sample and the full library are the same. A sample with two of the eight D cases away from nominal once grouped the check glitches differently, and one check deck of eight glitches at the fast corner then aborted with a time step too small. The deck is kept in `tests/cases/aborted_check`, and `tests/aborted_check.rs` runs its eight glitches alone, as every check glitch now runs, and requires each to end cleanly. Two more parts are not built yet and stand on `signoff/pending`: narrowing the arcs and the threshold pins (the reader refuses a sample that leaves one out), and the cost table that sets the sample.
 
 ## Sign-off
 
