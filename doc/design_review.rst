@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs. Cases V1 to V5 come from a review of the loop decks, which ran about twenty small decks of sg13g2_dfrbp_1 at nominal, and cases U1, U2, U4 and U6 from a review of the CI sample.
+The design review of the architecture found the cases below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows whose part is not built yet say so, and that part stands on ``signoff/pending``. Cases R1 to R10 come from the first review, and cases S1 to S3 from a second review of the plan that was made by reading it, with no simulation. Cases T1, T2 and T4 come from a third review, of the revised plan, whose findings were confirmed with measured runs. Cases V1 to V5 come from a review of the loop decks, which ran about twenty small decks of sg13g2_dfrbp_1 at nominal, cases U1, U2, U4 and U6 from a review of the CI sample, and case W2 from a review of the glitch runs, made by reading the plan with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The design review of the architecture found the cases below. Each row gives the 
    * - V3
      - One failing point kept every point of its deck out of the cache, so every rerun repeated the whole deck.
      - Medium
-     - Each run's result is cached under the hash of the deck's shared text and the run's own lines, and only the runs without a result go back to ngspice, together in one deck. The shared text holds a placeholder point, so that it is the same however a round groups its points.
-     - ``spice::pool::tests::loop_rerun_simulates_only_the_failed_point``: a deck of three runs whose middle run aborts, rerun so that only that run is simulated, and run a third time from the cache alone.
+     - Each run's result is cached under the hash of the deck's shared text and the run's own lines, and only the runs without a result go back to ngspice, together in one deck. The shared text holds a placeholder point, so that it is the same however a round groups its points. A glitch run's marker comes from its glitch alone, and the reset that a change of held state needs is left out of its key, so a glitch keeps its key in whatever deck and place it runs. A deck that fails as a whole runs again one run to a deck.
+     - ``spice::pool::tests::loop_rerun_simulates_only_the_failed_point``: a deck of three runs whose middle run aborts, rerun so that only that run is simulated, and run a third time from the cache alone. ``spice::pool::tests::a_deck_that_crashes_runs_again_one_run_to_a_deck``, ``spice::deck::tests::a_run_key_leaves_out_the_reset``, ``immunity::decks::tests::a_run_keeps_its_key_text_in_any_deck_and_order`` and ``immunity::verify::tests::run_keeps_its_key_text_in_any_deck_and_order``, and ``immunity::a_bisection_gives_the_same_height_alone_and_among_other_cases_in_either_order``, whose glitch runs have the same keys alone, after a run of their own held state and first after a reset.
    * - V4
      - A run without its own ``option chgtol`` kept its neighbour's value, which moved a transition by 0.48 ps with the order of the runs. A DC ``alter`` on a PWL source was ignored in transient.
      - Medium
@@ -116,7 +116,7 @@ The design review of the architecture found the cases below. Each row gives the 
      - ``.ic`` cannot be changed by ``alter``, and a source that inverted the state was seen only on one storage node at the level check, with a negative delay.
      - Medium
      - The test inverts the held state with a parameterised ``.ic``, ``alterparam`` and ``reset``. The level check covers every output and storage-loop node of every instance, and a delay or transition that is not positive is an error.
-     - ``loop_decks::inverted_state_in_the_middle_of_a_loop_is_named``: edge 0's state inverted at the second of three points fails that point as a wrong state, and the other two are read. ``spice::loop_output::tests::inverted_held_state_in_the_middle`` reads the recorded output of such a deck.
+     - ``loop_decks::inverted_state_in_the_middle_of_a_loop_is_named``: edge 0's state inverted at the second of three points fails that point as a wrong state, and the other two are read. ``spice::loop_output::tests::inverted_held_state_in_the_middle`` reads the recorded output of such a deck. The glitch runs set their held state the same way, with ``alterparam`` of the ``.ic`` parameters and a ``reset`` where the state changes: ``spice::deck::tests::a_run_resets_only_where_its_state_differs_from_the_run_before``, ``immunity::decks::tests::a_wrong_held_state_is_named_before_the_outcome`` (a storage node off its rail before the glitch fails its run, naming the node), and ``immunity::a_bisection_gives_the_same_height_alone_and_among_other_cases_in_either_order``, which bisects RESET_B at nominal to the same height after a reset and without one.
    * - U1
      - sg13g2_dfrbp_1 whole at five corners costs about 40 minutes of CI with immunity, and the least samples of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 would bring CI to 80 to 90 minutes.
      - High
@@ -137,3 +137,8 @@ The design review of the architecture found the cases below. Each row gives the 
      - Medium
      - The sample file must hold one arc of every timing type and one of every related pin that carries immunity.
      - ``sample::tests::arcs_of_every_type_and_immunity_pin_are_needed``.
+   * - W2
+     - Running a glitch alone makes its time grid repeatable, not converged. At nominal, RESET_B held high with CLK low at 0.1076 ns bisected to 1057.6 mV with a maximum step of a tenth of the width and to 1061.1 mV with a hundredth, and the check glitches used the search's step rule, so a step bias would pass its own check.
+     - High
+     - The glitch step settings are chosen by measurement at every corner: a glitch just above the knee and one at 2 ns of every case that flips, bisected with the chosen settings and with a quarter of the maximum step and ``reltol=1e-4``, must agree within 2 mV. The searches take a maximum step of 0.035 of the width, at most 50 ps, and the check glitches half of that, so that the reference never shares the search's time grid.
+     - The study in ``studies/glitch-step`` at all five corners, and ``immunity::glitch_step_settings_hold_at_the_corner_with_the_narrowest_knee``, which keeps the comparison for RESET_B with Q = 1 and CLK high at burn-in, bisected to 0.1 mV. ``immunity::decks::tests::step_cap_and_share_just_past_each_other`` and ``immunity::verify::tests::check_step_is_half_the_search_step`` hold the rule.

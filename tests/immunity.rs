@@ -25,8 +25,8 @@ fn glitch_step_settings_hold_at_the_corner_with_the_narrowest_knee() {
     let steps = decks::SEARCH_STEPS;
     let reference = steps.reference();
 
-    // RESET_B with Q = 1 and CLK high, the narrowest knee of the step study, just above its knee
-    // and at 2 ns
+    // RESET_B with Q = 1 and CLK high, whose step error was the largest of the step study at every
+    // corner, just above its knee and at 2 ns, at burn-in, the corner with the narrowest knees
     let case = description.case_with("RESET_B", "clk1_q1", None, &[]).unwrap();
     let knee =
         immunity::search::knee(description, subckt, &burnin, runner, &case, &steps).unwrap().expect("RESET_B clk1_q1 flips at burnin");
