@@ -270,7 +270,7 @@ fn study_corner(description: &Description, subckt: &Subckt, kit: &Kit, corner: &
         points.len() - intervals
     );
 
-    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, corner, runner)?;
+    let mut simulator = Simulator::new(description, subckt, &kit.paths.spice, corner, runner)?;
     bisect(corner, &mut simulator, &mut points)?;
     println!(
         "immunity error: {}: {} instance-runs in {} decks, {:.0} s of ngspice analysis",

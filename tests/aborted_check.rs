@@ -5,7 +5,7 @@ use std::path::Path;
 
 use occornernoise::cell::Description;
 use occornernoise::corner::Corner;
-use occornernoise::immunity::verify::{Glitch, Glitcher, Simulator, check_run};
+use occornernoise::immunity::verify::{Glitch, Glitcher, Simulator, setup_run};
 use occornernoise::immunity::{self, Outcome};
 
 mod common;
@@ -27,9 +27,9 @@ fn sources(text: &str) -> BTreeMap<String, Vec<(String, String)>> {
     found
 }
 
-/// PWL corners that a check run gives each source, by source name
+/// PWL corners that the set-up run of a glitch's case gives each source, by source name
 fn run_sources(description: &Description, corner: &Corner, glitch: &Glitch) -> BTreeMap<String, Vec<(String, String)>> {
-    let run = check_run(description, corner, glitch).unwrap();
+    let run = setup_run(description, corner, &glitch.case, &[]).unwrap();
     let mut found = BTreeMap::new();
     for line in run.lines.iter().filter(|l| l.starts_with("alter @")) {
         let (name, rest) = line["alter @".len()..].split_once("[pwl] = [ ").unwrap();
@@ -64,7 +64,7 @@ fn recorded_glitches(text: &str, description: &Description, corner: &Corner) -> 
 
         // Find the one case of the pin with the same set-up corners on every source
         let glitched = format!("v{}", pin.to_lowercase());
-        let setup = |name: &str, points: &[(String, String)]| {
+        let recorded_setup = |name: &str, points: &[(String, String)]| {
             let trapezoid = if name == glitched { 4 } else { 0 };
             points[..points.len() - 1 - trapezoid].to_vec()
         };
@@ -75,7 +75,7 @@ fn recorded_glitches(text: &str, description: &Description, corner: &Corner) -> 
             .map(|case| Glitch::new(case, width_ns, height_v))
             .filter(|g| {
                 run_sources(description, corner, g).iter().all(|(name, points)| {
-                    recorded.get(&format!("{name}_{instance}")).is_some_and(|r| setup(name, r) == setup(name, points))
+                    recorded.get(&format!("{name}_{instance}")).is_some_and(|r| recorded_setup(name, r) == points[..points.len() - 1])
                 })
             })
             .collect();
@@ -97,7 +97,7 @@ fn recorded_fast_check_glitches_run_alone() {
     assert_eq!(glitches.len(), 8);
 
     // Run them in one loop deck, one instance each
-    let mut simulator = Simulator::new(&setup.description, &setup.subckt.ports, &setup.kit.paths.spice, &fast, &setup.runner).unwrap();
+    let mut simulator = Simulator::new(&setup.description, &setup.subckt, &setup.kit.paths.spice, &fast, &setup.runner).unwrap();
     let ends = simulator.run(&glitches, "recorded brackets").unwrap();
     let mut failures = Vec::new();
     for (g, end) in glitches.iter().zip(&ends) {

@@ -32,7 +32,7 @@ fn full_height_glitches_on_clk_and_reset_b() {
     }
 
     // Run each alone, the four in one loop deck
-    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner).unwrap();
+    let mut simulator = Simulator::new(description, subckt, &kit.paths.spice, nominal, runner).unwrap();
     let ends: Vec<f64> = simulator.run(&glitches, "full height").unwrap().into_iter().map(|end| end.unwrap()).collect();
     let found: Vec<Outcome> = glitches.iter().zip(&ends).map(|(g, end)| immunity::outcome(*end, g.case.stored, vdd).unwrap()).collect();
     for ((g, f), end) in glitches.iter().zip(&found).zip(&ends) {
@@ -43,11 +43,13 @@ fn full_height_glitches_on_clk_and_reset_b() {
         simulator.runs, simulator.decks, simulator.analysis_seconds
     );
     assert_eq!(found, expected);
-    assert_eq!((simulator.runs, simulator.decks), (4, 1));
+    // Three set-up runs, CLK's two glitches sharing one, in a deck of their own, then the four
+    // glitch runs in one deck
+    assert_eq!((simulator.runs, simulator.decks), (7, 2));
 
     // Run the narrow CLK glitch alone in a deck of its own, with nothing from the cache
     let other = Setup::open();
-    let mut alone = Simulator::new(&other.description, &other.subckt.ports, &other.kit.paths.spice, &other.nominal, &other.runner).unwrap();
+    let mut alone = Simulator::new(&other.description, &other.subckt, &other.kit.paths.spice, &other.nominal, &other.runner).unwrap();
     let single = alone.run(&glitches[1..2], "alone").unwrap().remove(0).unwrap();
     eprintln!("immunity check: {} alone ends at {single:e} V, beside three others at {:e} V", glitches[1].label(), ends[1]);
     assert_eq!(single, ends[1]);
@@ -82,7 +84,7 @@ fn in_bracket_reference_against_a_full_bisection() {
     );
 
     // Run both brackets and the bisection between them
-    let mut simulator = Simulator::new(description, &subckt.ports, &kit.paths.spice, nominal, runner).unwrap();
+    let mut simulator = Simulator::new(description, subckt, &kit.paths.spice, nominal, runner).unwrap();
     let runs = immunity_verify::run_brackets(&[(&table, &case)], vdd, &mut simulator).unwrap();
     for b in &runs.brackets {
         eprintln!("immunity check: {}", b.describe());

@@ -51,12 +51,25 @@ const MEASURE_SLACK: f64 = 1e-9;
 /// Line of the rendered template at which a check deck's control section goes
 const LOOP_CUT: &str = "* control section";
 
-/// Measurements of each run: the supply in the shared text, and the observed output as the
-/// glitch starts and at the end in the run's own lines. A measurement's name must differ from
-/// every node name, because ngspice's `meas` leaves a vector of that name in the plot.
+/// Measurements: the supply in the set-up decks' shared text, the observed output and the held
+/// nets at the end of a set-up run, and the output as the glitch starts and at the end of a glitch
+/// run. A measurement's name must differ from every node name, because ngspice's `meas` leaves a
+/// vector of that name in the plot.
 const SUPPLY: &str = "supply";
 const LEVEL_START: &str = "level_start";
 const LEVEL_END: &str = "level_end";
+const NODE: &str = "held_level_";
+
+/// Parameters of the held nets' `.ic` in the glitch decks
+const HELD: &str = "held_";
+
+/// Time from the start of a glitch run to its glitch (ns)
+const GLITCH_AT_NS: f64 = 0.2;
+
+/// Largest and first step of a set-up run (ns). It only has to bring the cell to its held state,
+/// whose levels the glitch runs then start from.
+const SETUP_STEP_NS: f64 = 0.025;
+const FIRST_STEP_NS: f64 = 0.001;
 
 /// Step settings of the check runs: half the search's maximum step, so that a check never
 /// shares the search's time grid, and the search's tolerances
@@ -126,28 +139,46 @@ impl Glitch {
     }
 }
 
-/// Shared text of every check deck of a cell at a corner, cut at the control section. The kit's
-/// netlist goes beside the deck under its own file name, so that its bytes are part of every
-/// run's key.
-fn shared_text(description: &Description, ports: &[String], netlist: &(String, String), corner: &Corner) -> Result<(String, String)> {
+/// Nets of the cell instance whose levels a set-up run hands to its glitch runs, as (node, label):
+/// every internal net of the kit's subcircuit and every output
+pub fn held_nets(description: &Description, subckt: &Subckt) -> Vec<(String, String)> {
+    let mut internal = std::collections::BTreeSet::new();
+    for device in &subckt.devices {
+        for terminal in [&device.drain, &device.gate, &device.source, &device.bulk] {
+            if !subckt.ports.iter().any(|p| p.eq_ignore_ascii_case(terminal)) {
+                internal.insert(net(terminal));
+            }
+        }
+    }
+    let mut nets: Vec<(String, String)> = description.outputs.iter().map(|o| (net(o), o.clone())).collect();
+    nets.extend(internal.into_iter().map(|n| (format!("x0.{n}"), n)));
+    nets
+}
+
+/// Shared text of the check decks of a cell at a corner, cut at the control section
+fn shared_text(
+    description: &Description,
+    ports: &[String],
+    netlist: &(String, String),
+    corner: &Corner,
+    title: &str,
+    held: &str,
+    measures: &str,
+) -> Result<(String, String)> {
     let placeholder = [(0.0, 0.0), (1e-9, 0.0)];
     let sources: Vec<String> = description.inputs.iter().map(|input| deck::pwl(&net(input), &net(input), &placeholder)).collect();
     let nets = description.port_nets(ports, net);
-    let steps = check_steps();
-
     let mut values = BTreeMap::new();
-    values.insert(
-        "title",
-        format!("{} immunity check at {}: one glitch a run from its set-up sequence, {}", description.name, corner.name, steps.text()),
-    );
+    values.insert("title", format!("{} immunity check at {}: {title}", description.name, corner.name));
     values.insert("section", corner.section.clone());
     values.insert("kit_netlist", netlist.0.clone());
     values.insert("temperature", format!("{}", corner.temperature));
-    values.insert("options", steps.options());
+    values.insert("options", check_steps().options());
     values.insert("vdd", format!("{}", corner.vdd));
     values.insert("sources", sources.join("\n"));
     values.insert("instance", deck::wrap(&format!("x0 {} {}", nets.join(" "), description.name)));
-    values.insert("measures", format!(".meas tran {SUPPLY} find v(vdd) at=0"));
+    values.insert("held", held.to_string());
+    values.insert("measures", measures.to_string());
     values.insert("control", LOOP_CUT.to_string());
     let text = deck::render(TEMPLATE, &values)?;
     let (head, tail) =
@@ -155,10 +186,58 @@ fn shared_text(description: &Description, ports: &[String], netlist: &(String, S
     Ok((head.to_string(), tail.to_string()))
 }
 
-/// Run of one check glitch: every input in full, from 0 through its held state's set-up sequence
-/// and the case's levels to the trapezoid, the transient with the glitch's own stop and maximum
-/// step, and the observed output as the glitch starts and at the end
-pub fn check_run(description: &Description, corner: &Corner, glitch: &Glitch) -> Result<LoopRun> {
+/// Key of a case's set-up run: its held state and input levels
+fn setup_key(case: &Case) -> String {
+    format!("{}/{}", case.state, case.levels_text().replace(' ', "+"))
+}
+
+/// Run of one case's set-up: every input from 0 through its held state's set-up sequence and the
+/// case's levels, with the output and every held net read when the glitch would start
+pub fn setup_run(description: &Description, corner: &Corner, case: &Case, nets: &[(String, String)]) -> Result<LoopRun> {
+    let vdd = corner.vdd;
+    let state = description
+        .held_state
+        .iter()
+        .find(|s| s.name == case.state)
+        .ok_or_else(|| Error(format!("{}: no held state {}", description.name, case.state)))?;
+    let (waves, setup_end) = crate::threshold::verify::setup_waves(description, &state.setup, case, vdd, STEP_NS, EDGE_NS)?;
+    let start = setup_end + WAIT_NS;
+    let stop = start + STOP_MARGIN_NS;
+    deck::check_transient(stop * 1e-9, SETUP_STEP_NS * 1e-9)?;
+
+    let mut lines = Vec::new();
+    for input in &description.inputs {
+        let mut points = waves.get(input).cloned().ok_or_else(|| Error(format!("{}: no wave for {input}", case.label())))?;
+        let last = points.last().map_or(0.0, |p| p.1);
+        points.push((stop, last));
+        let seconds: Vec<(f64, f64)> = points.into_iter().map(|(t, v)| (t * 1e-9, v)).collect();
+        lines.push(deck::alter_pwl(&format!("v{}", net(input)), &seconds)?);
+    }
+    lines.push(format!("tran {} {} 0 {}", deck::num(FIRST_STEP_NS * 1e-9), deck::num(stop * 1e-9), deck::num(SETUP_STEP_NS * 1e-9)));
+    let at = deck::num(start * 1e-9);
+    lines.push(format!("meas tran {LEVEL_START} find v({}) at={at}", net(&description.observed)));
+    for (k, (node, _)) in nets.iter().enumerate() {
+        lines.push(format!("meas tran {NODE}{k} find v({node}) at={at}"));
+    }
+    lines.push("destroy all".into());
+    Ok(LoopRun { marker: format!("occn-setup {}", setup_key(case)), state: vec![], lines })
+}
+
+/// Levels of every held net at the end of a set-up run, once the output was found at the stored
+/// value
+pub fn read_setup(case: &Case, vdd: f64, nets: &[(String, String)], output: &SpiceOutput) -> Result<Vec<f64>> {
+    let get = |name: &str| -> Result<f64> { output.values.get(name).copied().ok_or_else(|| Error(format!("no value for {name}"))) };
+    let start = get(LEVEL_START)?;
+    if !near(start, volts(case.stored, vdd), RAIL_SHARE * vdd) {
+        fail!("the set-up sequence of {} left the output at {start:.3} V where it stores {}", case.state, case.stored as u8);
+    }
+    (0..nets.len()).map(|k| get(&format!("{NODE}{k}"))).collect()
+}
+
+/// Run of one check glitch: every held net of the instance at the level its case's set-up run
+/// reached, every input at the case's level, the trapezoid on the glitched pin, the transient with
+/// the glitch's own stop and maximum step, and the observed output at the end
+pub fn check_run(description: &Description, corner: &Corner, glitch: &Glitch, held: &[f64]) -> Result<LoopRun> {
     let vdd = corner.vdd;
     let g = glitch;
     if !(g.width_ns > 0.0 && g.width_ns.is_finite() && g.settle_ns > 0.0 && g.settle_ns.is_finite()) {
@@ -167,44 +246,41 @@ pub fn check_run(description: &Description, corner: &Corner, glitch: &Glitch) ->
     if !(g.height_v >= 0.0 && g.height_v <= vdd + 1e-9) {
         fail!("{}: height {} V lies outside 0 to the supply {vdd} V", g.label(), g.height_v);
     }
+    if let Some(bad) = held.iter().find(|v| !v.is_finite()) {
+        fail!("{}: held net level {bad} V", g.label());
+    }
 
-    // Walk the held state's set-up sequence, then the case's levels
-    let state = description
-        .held_state
-        .iter()
-        .find(|s| s.name == g.case.state)
-        .ok_or_else(|| Error(format!("{}: no held state {}", description.name, g.case.state)))?;
-    let (mut waves, setup_end) = crate::threshold::verify::setup_waves(description, &state.setup, &g.case, vdd, STEP_NS, EDGE_NS)?;
-
-    // Place the glitch after the wait and the reading after its settle time
-    let start = setup_end + WAIT_NS;
     let w = g.width_ns;
-    let end = start + 1.25 * w + g.settle_ns;
+    let end = GLITCH_AT_NS + 1.25 * w + g.settle_ns;
     let stop = end + STOP_MARGIN_NS;
     let max_step = check_steps().max_step_ns(w);
     deck::check_transient(stop * 1e-9, max_step * 1e-9)?;
-    let held = volts(g.case.held(), vdd);
-    let top = if g.case.held() { vdd - g.height_v } else { g.height_v };
-    let points = waves.get_mut(&g.case.pin).ok_or_else(|| Error(format!("{}: {} is not an input", description.name, g.case.pin)))?;
-    points.extend([(start, held), (start + w / 4.0, top), (start + w, top), (start + 1.25 * w, held)]);
 
+    let state = held.iter().enumerate().map(|(k, v)| format!("alterparam {HELD}{k}={}", deck::num(*v))).collect();
     let mut lines = Vec::new();
     for input in &description.inputs {
-        let mut points = waves.get(input).cloned().ok_or_else(|| Error(format!("{}: no wave for {input}", g.label())))?;
-        let last = points.last().map_or(0.0, |p| p.1);
-        points.push((stop, last));
+        let level = volts(*g.case.levels.get(input).ok_or_else(|| Error(format!("{}: no level for {input}", g.label())))?, vdd);
+        let mut points = vec![(0.0, level)];
+        if input == &g.case.pin {
+            let top = if g.case.held() { vdd - g.height_v } else { g.height_v };
+            points.extend([
+                (GLITCH_AT_NS, level),
+                (GLITCH_AT_NS + w / 4.0, top),
+                (GLITCH_AT_NS + w, top),
+                (GLITCH_AT_NS + 1.25 * w, level),
+            ]);
+        }
+        points.push((stop, level));
         let seconds: Vec<(f64, f64)> = points.into_iter().map(|(t, v)| (t * 1e-9, v)).collect();
         lines.push(deck::alter_pwl(&format!("v{}", net(input)), &seconds)?);
     }
     lines.push(format!("tran {} {} 0 {}", deck::num(max_step * 1e-9), deck::num(stop * 1e-9), deck::num(max_step * 1e-9)));
-    let observed = net(&description.observed);
-    lines.push(format!("meas tran {LEVEL_START} find v({observed}) at={}", deck::num(start * 1e-9)));
-    lines.push(format!("meas tran {LEVEL_END} find v({observed}) at={}", deck::num(end * 1e-9)));
+    lines.push(format!("meas tran {LEVEL_END} find v({}) at={}", net(&description.observed), deck::num(end * 1e-9)));
     lines.push("destroy all".into());
-    Ok(LoopRun { marker: g.marker(), state: vec![], lines })
+    Ok(LoopRun { marker: g.marker(), state, lines })
 }
 
-/// A check deck, with the batch index of each run's glitch
+/// Check decks of a batch, with the batch index of each run's glitch
 #[derive(Debug, Clone)]
 pub struct CheckLoop {
     pub deck: LoopDeck,
@@ -225,18 +301,73 @@ impl CheckBatch {
     }
 }
 
+/// Deal runs out to decks of at most RUNS_PER_LOOP, in the given order, so that neighbours in the
+/// order land in different decks
+fn deal(order: &[usize]) -> Vec<Vec<usize>> {
+    let count = order.len().div_ceil(RUNS_PER_LOOP);
+    (0..count).map(|k| order.iter().copied().skip(k).step_by(count).collect()).collect()
+}
+
+/// Set-up decks of the distinct cases of a list, with the index of each run's case
+pub fn setup_loops(
+    description: &Description,
+    ports: &[String],
+    netlist: &(String, String),
+    corner: &Corner,
+    nets: &[(String, String)],
+    cases: &[Case],
+) -> Result<Vec<CheckLoop>> {
+    let measures = format!(".meas tran {SUPPLY} find v(vdd) at=0");
+    let title = format!("set-up sequences of the held states, step {} ps", SETUP_STEP_NS * 1e3);
+    let (head, tail) = shared_text(description, ports, netlist, corner, &title, "", &measures)?;
+    let mut required = vec![SUPPLY.to_string(), LEVEL_START.to_string()];
+    required.extend((0..nets.len()).map(|k| format!("{NODE}{k}")));
+    let mut runs = Vec::new();
+    for case in cases {
+        runs.push(setup_run(description, corner, case, nets)?);
+    }
+    let order: Vec<usize> = (0..cases.len()).collect();
+    Ok(deal(&order)
+        .into_iter()
+        .enumerate()
+        .map(|(k, members)| CheckLoop {
+            deck: LoopDeck {
+                name: format!("{}/{}/verify-immunity/set-up deck {}", description.name, corner.name, k + 1),
+                head: head.clone(),
+                tail: tail.clone(),
+                start: vec![],
+                runs: members.iter().map(|m| runs[*m].clone()).collect(),
+                files: vec![netlist.clone()],
+                required: required.clone(),
+                optional: vec![],
+            },
+            members,
+        })
+        .collect())
+}
+
 /// Check decks of a batch of glitches, every distinct glitch a run of its own on one cell
-/// instance, at most RUNS_PER_LOOP runs to a deck. Runs are dealt out in order of width, so that
-/// the narrow glitches, whose small steps cost most, are spread over the decks.
+/// instance started from its case's set-up levels, at most RUNS_PER_LOOP runs to a deck. Runs are
+/// dealt out in order of width, so that the narrow glitches, whose small steps cost most, are
+/// spread over the decks.
+#[allow(clippy::too_many_arguments)]
 pub fn check_loops(
     description: &Description,
     ports: &[String],
     netlist: &(String, String),
     corner: &Corner,
+    nets: &[(String, String)],
     glitches: &[Glitch],
+    held: &dyn Fn(&Case) -> Result<Vec<f64>>,
     purpose: &str,
 ) -> Result<CheckBatch> {
-    let (head, tail) = shared_text(description, ports, netlist, corner)?;
+    let params: Vec<String> = (0..nets.len()).map(|k| format!("{HELD}{k}=0")).collect();
+    let ic: Vec<String> = nets.iter().enumerate().map(|(k, (node, _))| format!("v({node})={{{HELD}{k}}}")).collect();
+    let held_text = format!("{}\n{}", deck::wrap(&format!(".param {}", params.join(" "))), deck::wrap(&format!(".ic {}", ic.join(" "))));
+    let measures = format!(".meas tran {LEVEL_START} find v({}) at={}", net(&description.observed), deck::num(GLITCH_AT_NS * 1e-9));
+    let title = format!("one glitch a run from the levels its set-up sequence reached, {}", check_steps().text());
+    let (head, tail) = shared_text(description, ports, netlist, corner, &title, &held_text, &measures)?;
+    let start: Vec<String> = (0..nets.len()).map(|k| format!("alterparam {HELD}{k}={}", deck::num(0.0))).collect();
 
     // Build each distinct run once
     let mut first: BTreeMap<String, usize> = BTreeMap::new();
@@ -249,23 +380,21 @@ pub fn check_loops(
             continue;
         }
         first.insert(marker, index);
-        match check_run(description, corner, glitch) {
+        match held(&glitch.case).and_then(|levels| check_run(description, corner, glitch, &levels)) {
             Ok(run) => {
                 runs.insert(index, run);
                 built.push(Ok(index));
             }
-            Err(e) => built.push(Err(e)),
+            Err(e) => built.push(Err(Error(format!("{}: {e}", glitch.label())))),
         }
     }
 
     // Deal the runs out to the decks
     let mut order: Vec<usize> = runs.keys().copied().collect();
     order.sort_by(|a, b| glitches[*a].width_ns.total_cmp(&glitches[*b].width_ns).then(a.cmp(b)));
-    let count = order.len().div_ceil(RUNS_PER_LOOP);
     let mut places: BTreeMap<usize, (usize, usize)> = BTreeMap::new();
     let mut loops = Vec::new();
-    for k in 0..count {
-        let members: Vec<usize> = order.iter().copied().skip(k).step_by(count).collect();
+    for (k, members) in deal(&order).into_iter().enumerate() {
         for (r, member) in members.iter().enumerate() {
             places.insert(*member, (k, r));
         }
@@ -273,10 +402,10 @@ pub fn check_loops(
             name: format!("{}/{}/verify-immunity/{purpose} deck {}", description.name, corner.name, k + 1),
             head: head.clone(),
             tail: tail.clone(),
-            start: vec![],
+            start: start.clone(),
             runs: members.iter().map(|m| runs[m].clone()).collect(),
             files: vec![netlist.clone()],
-            required: [SUPPLY, LEVEL_START, LEVEL_END].iter().map(|s| s.to_string()).collect(),
+            required: [LEVEL_START, LEVEL_END].iter().map(|s| s.to_string()).collect(),
             optional: vec![],
         };
         loops.push(CheckLoop { deck, members });
@@ -292,7 +421,11 @@ pub fn read_run(glitch: &Glitch, vdd: f64, output: &SpiceOutput) -> Result<f64> 
     let start = get(LEVEL_START)?;
     let stored = glitch.case.stored;
     if !near(start, volts(stored, vdd), RAIL_SHARE * vdd) {
-        fail!("the set-up sequence of {} left the output at {start:.3} V where it stores {}", glitch.case.state, stored as u8);
+        fail!(
+            "the levels that the set-up sequence of {} reached did not hold: the output was at {start:.3} V as the glitch started, where it stores {}",
+            glitch.case.state,
+            stored as u8
+        );
     }
     get(LEVEL_END)
 }
@@ -314,7 +447,8 @@ pub trait Glitcher {
     fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<Result<f64>>>;
 }
 
-/// Glitches simulated with ngspice, with the count of runs, decks and analysis time
+/// Glitches simulated with ngspice, with the count of runs, decks and analysis time, set-up runs
+/// included
 pub struct Simulator<'a> {
     pub description: &'a Description,
     pub ports: &'a [String],
@@ -322,6 +456,9 @@ pub struct Simulator<'a> {
     pub runner: &'a Runner,
     /// File name and text of the kit's netlist
     netlist: (String, String),
+    nets: Vec<(String, String)>,
+    /// Held net levels that each case's set-up run reached, or its failure, by set-up key
+    setups: BTreeMap<String, Result<Vec<f64>>>,
     pub runs: usize,
     pub decks: usize,
     pub analysis_seconds: f64,
@@ -330,7 +467,7 @@ pub struct Simulator<'a> {
 impl<'a> Simulator<'a> {
     pub fn new(
         description: &'a Description,
-        ports: &'a [String],
+        subckt: &'a Subckt,
         kit_netlist: &Path,
         corner: &'a Corner,
         runner: &'a Runner,
@@ -340,13 +477,62 @@ impl<'a> Simulator<'a> {
             .file_name()
             .map(|n| n.to_string_lossy().to_string())
             .ok_or_else(|| Error(format!("{}: no file name", kit_netlist.display())))?;
-        Ok(Simulator { description, ports, corner, runner, netlist: (name, text), runs: 0, decks: 0, analysis_seconds: 0.0 })
+        Ok(Simulator {
+            description,
+            ports: &subckt.ports,
+            corner,
+            runner,
+            netlist: (name, text),
+            nets: held_nets(description, subckt),
+            setups: BTreeMap::new(),
+            runs: 0,
+            decks: 0,
+            analysis_seconds: 0.0,
+        })
+    }
+
+    /// Run the set-up of every case of the batch that has not run yet
+    fn set_up(&mut self, glitches: &[Glitch]) -> Result<()> {
+        let mut cases: Vec<Case> = Vec::new();
+        for g in glitches {
+            let key = setup_key(&g.case);
+            if !self.setups.contains_key(&key) && !cases.iter().any(|c| setup_key(c) == key) {
+                cases.push(g.case.clone());
+            }
+        }
+        if cases.is_empty() {
+            return Ok(());
+        }
+        let loops = setup_loops(self.description, self.ports, &self.netlist, self.corner, &self.nets, &cases)?;
+        let decks: Vec<LoopDeck> = loops.iter().map(|l| l.deck.clone()).collect();
+        let (vdd, nets) = (self.corner.vdd, &self.nets);
+        let results = self.runner.run_loops_read(&decks, |d, r, output| {
+            Ok((read_setup(&cases[loops[d].members[r]], vdd, nets, output)?, output.analysis_seconds))
+        });
+        self.decks += decks.len();
+        for (l, runs) in loops.iter().zip(results) {
+            for (member, result) in l.members.iter().zip(runs) {
+                self.runs += 1;
+                let levels = result.map(|(levels, seconds)| {
+                    self.analysis_seconds += seconds;
+                    levels
+                });
+                let case = &cases[*member];
+                self.setups.insert(setup_key(case), levels.map_err(|e| Error(format!("set-up run of {}: {e}", case.label()))));
+            }
+        }
+        Ok(())
     }
 }
 
 impl Glitcher for Simulator<'_> {
     fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<Result<f64>>> {
-        let batch = check_loops(self.description, self.ports, &self.netlist, self.corner, glitches, purpose)?;
+        self.set_up(glitches)?;
+        let setups = &self.setups;
+        let held = |case: &Case| -> Result<Vec<f64>> {
+            setups.get(&setup_key(case)).cloned().unwrap_or_else(|| Err(Error(format!("no set-up run of {}", case.label()))))
+        };
+        let batch = check_loops(self.description, self.ports, &self.netlist, self.corner, &self.nets, glitches, &held, purpose)?;
         let decks: Vec<LoopDeck> = batch.loops.iter().map(|l| l.deck.clone()).collect();
         let vdd = self.corner.vdd;
         let results = self.runner.run_loops_read(&decks, |d, r, output| {
@@ -1408,7 +1594,7 @@ pub fn verify(
     manifest_path: &Path,
 ) -> Result<VerifiedImmunity> {
     let written = read_written(description, liberty_path, noise_path, manifest_path)?;
-    let mut simulator = Simulator::new(description, &subckt.ports, kit_netlist, corner, runner)?;
+    let mut simulator = Simulator::new(description, subckt, kit_netlist, corner, runner)?;
     let checks = check(description, corner, &written, &mut simulator)?;
     Ok(VerifiedImmunity {
         cell: description.name.clone(),
@@ -1577,7 +1763,7 @@ mod tests {
 
     impl Glitcher for Fake {
         fn run(&mut self, glitches: &[Glitch], purpose: &str) -> Result<Vec<Result<f64>>> {
-            let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), glitches, purpose)?;
+            let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), glitches, &flat, purpose)?;
             self.decks += batch.loops.len();
             self.runs += batch.runs();
             self.batches.push(purpose.to_string());
@@ -1980,7 +2166,7 @@ mod tests {
             (missing, "level_end"),
             (failed, "level_end"),
             (garbled, "value of level_end is not a number"),
-            (wrong, "the set-up sequence of clk0_q0 left the output at 0.600 V where it stores 0"),
+            (wrong, "the levels that the set-up sequence of clk0_q0 reached did not hold: the output was at 0.600 V"),
         ] {
             let err = run_output(&text).and_then(|output| read_run(&g, VDD, &output)).unwrap_err();
             eprintln!("immunity verify: {err}");
@@ -2440,51 +2626,145 @@ mod tests {
         run.lines.join("\n")
     }
 
-    #[test]
-    fn run_holds_the_setup_the_trapezoid_and_the_measures() {
-        eprintln!("immunity verify: set-up steps, glitch corners, stop, step and measures of a CLK glitch of 0.12 ns and 0.9 V");
-        let case = case_of("CLK", "clk0_q0", false);
-        let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 0.9)).unwrap();
-        let lines = run_lines(&run);
-        assert!(run.state.is_empty());
-        assert_eq!(run.marker, "occn-check CLK/clk0_q0/CLK=0+D=1+RESET_B=1/up/w1.2e-1/h9e-1/s2.24e0");
+    /// Held nets of the kit's sg13g2_dfrbp_1 as the tests give them: the outputs and five
+    /// internal nets
+    fn nets() -> Vec<(String, String)> {
+        let mut nets: Vec<(String, String)> = ["q", "q_n"].iter().map(|n| (n.to_string(), n.to_uppercase())).collect();
+        nets.extend(["net2", "net4", "net5", "net6", "net12"].iter().map(|n| (format!("x0.{n}"), n.to_string())));
+        nets
+    }
 
-        // Set-up D=1 RESET_B=1 CLK=1 CLK=0 D=0 CLK=1 CLK=0, then D=1, one step a nanosecond; the
-        // glitch starts 2 ns after the last step, rises for 0.03 ns, stays for 0.09 ns, falls for
-        // 0.03 ns, and the output is read 2 + 2 * 0.12 ns later and 0.1 ns before the stop
+    /// Set-up levels of every case: 0.6 V on every net
+    fn flat(_: &Case) -> Result<Vec<f64>> {
+        Ok(vec![0.6; nets().len()])
+    }
+
+    #[test]
+    fn held_nets_are_the_outputs_and_every_internal_net() {
+        eprintln!("immunity verify: the held nets of a subcircuit are its outputs and the nets of its devices that are no port");
+        let mut subckt = crate::kit::dfrbp_ports_for_tests();
+        let device = |name: &str, d: &str, g: &str, s: &str, b: &str| crate::kit::Device {
+            name: name.into(),
+            drain: d.into(),
+            gate: g.into(),
+            source: s.into(),
+            bulk: b.into(),
+            model: "sg13_lv_nmos".into(),
+            w_um: 0.42,
+            l_um: 0.13,
+            multiplier: None,
+            fingers: None,
+            line: 1,
+        };
+        subckt.devices = vec![
+            device("XN0", "Db", "D", "net10", "VSS"),
+            device("XN1", "net10", "RESET_B", "VSS", "VSS"),
+            device("XN2", "Q", "net1", "VSS", "VSS"),
+        ];
+        let held = held_nets(&dfrbp(), &subckt);
+        let names: Vec<&str> = held.iter().map(|(node, _)| node.as_str()).collect();
+        assert_eq!(names, ["q", "q_n", "x0.db", "x0.net1", "x0.net10"]);
+    }
+
+    #[test]
+    fn setup_run_steps_through_the_sequence_and_reads_every_held_net() {
+        eprintln!("immunity verify: the set-up of CLK clk0_q0 with D=1, one step a nanosecond, read 2 ns after its last step");
+        let case = case_of("CLK", "clk0_q0", false);
+        let run = setup_run(&dfrbp(), &nominal(), &case, &nets()).unwrap();
+        assert_eq!(run.marker, "occn-setup clk0_q0/CLK=0+D=1+RESET_B=1");
+        assert!(run.state.is_empty());
+
+        // D=1 RESET_B=1 CLK=1 CLK=0 D=0 CLK=1 CLK=0, then D=1; the glitch would start at 11.4 ns
         assert_eq!(
             run.lines[0],
             "alter @vclk[pwl] = [ 0.000000e0 0.000000e0 3.100000e-9 0.000000e0 3.150000e-9 1.200000e0 4.150000e-9 1.200000e0 \
              4.200000e-9 0.000000e0 6.250000e-9 0.000000e0 6.300000e-9 1.200000e0 7.300000e-9 1.200000e0 7.350000e-9 0.000000e0 \
-             1.140000e-8 0.000000e0 1.143000e-8 9.000000e-1 1.152000e-8 9.000000e-1 1.155000e-8 0.000000e0 1.389000e-8 0.000000e0 ]"
+             1.150000e-8 0.000000e0 ]"
         );
         assert_eq!(
             run.lines[1],
             "alter @vd[pwl] = [ 0.000000e0 0.000000e0 1.000000e-9 0.000000e0 1.050000e-9 1.200000e0 5.200000e-9 1.200000e0 \
-             5.250000e-9 0.000000e0 8.350000e-9 0.000000e0 8.400000e-9 1.200000e0 1.389000e-8 1.200000e0 ]"
+             5.250000e-9 0.000000e0 8.350000e-9 0.000000e0 8.400000e-9 1.200000e0 1.150000e-8 1.200000e0 ]"
         );
         assert_eq!(
             run.lines[2],
-            "alter @vreset_b[pwl] = [ 0.000000e0 0.000000e0 2.050000e-9 0.000000e0 2.100000e-9 1.200000e0 1.389000e-8 1.200000e0 ]"
+            "alter @vreset_b[pwl] = [ 0.000000e0 0.000000e0 2.050000e-9 0.000000e0 2.100000e-9 1.200000e0 1.150000e-8 1.200000e0 ]"
         );
+        assert_eq!(run.lines[3], "tran 1.000000e-12 1.150000e-8 0 2.500000e-11");
+        assert_eq!(run.lines[4], "meas tran level_start find v(q) at=1.140000e-8");
+        assert_eq!(run.lines[5], "meas tran held_level_0 find v(q) at=1.140000e-8");
+        assert_eq!(run.lines[6], "meas tran held_level_1 find v(q_n) at=1.140000e-8");
+        assert_eq!(run.lines[11], "meas tran held_level_6 find v(x0.net12) at=1.140000e-8");
+        assert_eq!(run.lines[12], "destroy all");
+        assert_eq!(run.lines.len(), 13);
+
+        // Cases of one state and levels share their set-up, others do not
+        let reset = case_of("RESET_B", "clk0_q1", true);
+        let clk = case_of("CLK", "clk0_q1", false);
+        assert_eq!(setup_run(&dfrbp(), &nominal(), &reset, &nets()).unwrap(), setup_run(&dfrbp(), &nominal(), &clk, &nets()).unwrap());
+        assert_ne!(setup_run(&dfrbp(), &nominal(), &reset, &nets()).unwrap(), run);
+    }
+
+    #[test]
+    fn set_up_levels_are_read_once_the_output_holds_its_value() {
+        eprintln!(
+            "immunity verify: a set-up run gives every held net's level, and fails with the output off its stored value or a level missing"
+        );
+        let case = case_of("CLK", "clk0_q0", false);
+        let output = |values: &[(&str, f64)]| SpiceOutput {
+            values: values.iter().map(|(k, v)| (k.to_string(), *v)).collect(),
+            not_reached: Default::default(),
+            analysis_seconds: 0.1,
+        };
+        let two = [("q".to_string(), "Q".to_string()), ("x0.net12".to_string(), "net12".to_string())];
+        let good = output(&[("level_start", 0.001), ("held_level_0", 0.001), ("held_level_1", -0.1739)]);
+        assert_eq!(read_setup(&case, VDD, &two, &good).unwrap(), [0.001, -0.1739]);
+        let wrong = output(&[("level_start", 0.6), ("held_level_0", 0.6), ("held_level_1", 0.0)]);
+        assert!(read_setup(&case, VDD, &two, &wrong).unwrap_err().0.contains("left the output at 0.600 V where it stores 0"));
+        let missing = output(&[("level_start", 0.001), ("held_level_0", 0.001)]);
+        assert!(read_setup(&case, VDD, &two, &missing).unwrap_err().0.contains("held_level_1"));
+    }
+
+    #[test]
+    fn run_starts_from_the_set_up_levels_with_the_trapezoid_and_the_measures() {
+        eprintln!(
+            "immunity verify: a CLK glitch of 0.12 ns and 0.9 V from the levels its set-up reached, at 0.2 ns, read 2.24 ns after it"
+        );
+        let case = case_of("CLK", "clk0_q0", false);
+        let held = [0.001, 1.199, 0.0, 1.2, 0.0, 1.2, -0.1739];
+        let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 0.9), &held).unwrap();
+        let lines = run_lines(&run);
+        assert_eq!(run.marker, "occn-check CLK/clk0_q0/CLK=0+D=1+RESET_B=1/up/w1.2e-1/h9e-1/s2.24e0");
+        assert_eq!(run.state.len(), 7);
+        assert_eq!(run.state[0], "alterparam held_0=1.000000e-3");
+        assert_eq!(run.state[6], "alterparam held_6=-1.739000e-1");
+
+        // Inputs at the case's levels to the stop, the trapezoid from 0.2 ns, read 0.1 ns before the stop
+        assert_eq!(
+            run.lines[0],
+            "alter @vclk[pwl] = [ 0.000000e0 0.000000e0 2.000000e-10 0.000000e0 2.300000e-10 9.000000e-1 3.200000e-10 9.000000e-1 \
+             3.500000e-10 0.000000e0 2.690000e-9 0.000000e0 ]"
+        );
+        assert_eq!(run.lines[1], "alter @vd[pwl] = [ 0.000000e0 1.200000e0 2.690000e-9 1.200000e0 ]");
+        assert_eq!(run.lines[2], "alter @vreset_b[pwl] = [ 0.000000e0 1.200000e0 2.690000e-9 1.200000e0 ]");
 
         // Half the search's step of 4.2 ps at this width
-        assert_eq!(run.lines[3], "tran 2.100000e-12 1.389000e-8 0 2.100000e-12");
-        assert_eq!(run.lines[4], "meas tran level_start find v(q) at=1.140000e-8");
-        assert_eq!(run.lines[5], "meas tran level_end find v(q) at=1.379000e-8");
-        assert_eq!(run.lines[6], "destroy all");
-        assert_eq!(run.lines.len(), 7, "{lines}");
+        assert_eq!(run.lines[3], "tran 2.100000e-12 2.690000e-9 0 2.100000e-12");
+        assert_eq!(run.lines[4], "meas tran level_end find v(q) at=2.590000e-9");
+        assert_eq!(run.lines[5], "destroy all");
+        assert_eq!(run.lines.len(), 6, "{lines}");
 
-        // A glitch down from a held-high pin, after the four steps of clk1_q1 with D=0
+        // A glitch down from a held-high pin
         let reset = case_of("RESET_B", "clk1_q1", true);
-        let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&reset, 0.12, 0.9)).unwrap();
-        let lines = run_lines(&run);
-        assert!(lines.contains("7.200000e-9 1.200000e0 7.230000e-9 3.000000e-1 7.320000e-9 3.000000e-1 7.350000e-9 1.200000e0"), "{lines}");
-        assert!(lines.contains("meas tran level_start find v(q) at=7.200000e-9\n"), "{lines}");
+        let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&reset, 0.12, 0.9), &held).unwrap();
+        assert!(
+            run_lines(&run).contains("2.000000e-10 1.200000e0 2.300000e-10 3.000000e-1 3.200000e-10 3.000000e-1 3.500000e-10 1.200000e0")
+        );
 
-        // Refuse a height past the supply and a width of zero
-        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 1.3)).is_err());
-        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.0, 0.6)).is_err());
+        // Refuse a height past the supply, a width of zero and a level that is not a number
+        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 1.3), &held).is_err());
+        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.0, 0.6), &held).is_err());
+        assert!(check_run(&dfrbp(), &nominal(), &Glitch::new(&case, 0.12, 0.6), &[0.0, f64::NAN]).is_err());
     }
 
     #[test]
@@ -2498,18 +2778,28 @@ mod tests {
         assert_eq!(check_steps().options(), SEARCH_STEPS.options());
         let case = case_of("RESET_B", "clk0_q1", true);
         for (width, step) in [(2.0, "2.500000e-11"), (0.3, "5.250000e-12"), (0.03, "5.250000e-13")] {
-            let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, width, 0.6)).unwrap();
+            let run = check_run(&dfrbp(), &nominal(), &Glitch::new(&case, width, 0.6), &[0.0; 7]).unwrap();
             let tran = run.lines.iter().find(|l| l.starts_with("tran ")).unwrap();
             assert!(tran.ends_with(&format!(" 0 {step}")), "{tran}");
         }
-        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &[Glitch::new(&case, 0.3, 0.6)], "brackets").unwrap();
+        let batch =
+            check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &[Glitch::new(&case, 0.3, 0.6)], &flat, "brackets").unwrap();
         let head = &batch.loops[0].deck.head;
         assert!(head.contains("\n.option reltol=0.001 trtol=1\n"), "{head}");
         assert!(head.contains("\n.include sg13g2_stdcell.spice\n"), "{head}");
         assert!(head.contains("\nx0 q q_n clk d reset_b vdd vss sg13g2_dfrbp_1\n"), "{head}");
-        assert!(head.contains("\n.meas tran supply find v(vdd) at=0\n"), "{head}");
-        assert!(!head.contains(".tran") && !head.contains(".ic"), "{head}");
+        assert!(head.contains("\n.param held_0=0 held_1=0"), "{head}");
+        assert!(head.contains("\n.ic v(q)={held_0} v(q_n)={held_1} v(x0.net2)={held_2}"), "{head}");
+        assert!(head.contains("\n.meas tran level_start find v(q) at=2.000000e-10\n"), "{head}");
+        assert!(!head.contains(".tran"), "{head}");
         assert_eq!(batch.loops[0].deck.files, [netlist()]);
+        assert_eq!(batch.loops[0].deck.start.len(), 7);
+
+        // The set-up decks read every held net and have no .ic
+        let setups = setup_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &[case.clone()]).unwrap();
+        let head = &setups[0].deck.head;
+        assert!(head.contains("\n.meas tran supply find v(vdd) at=0\n") && !head.contains(".ic"), "{head}");
+        assert_eq!(setups[0].deck.required.len(), 2 + nets().len());
     }
 
     #[test]
@@ -2543,7 +2833,7 @@ mod tests {
         let b = Glitch::new(&case_of("RESET_B", "clk0_q1", true), 0.12, 0.9);
         let c = Glitch::new(&case_of("D", "clk0_q0", false), 2.0, VDD);
         let key_of = |glitches: &[Glitch], purpose: &str, index: usize| {
-            let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), glitches, purpose).unwrap();
+            let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), glitches, &flat, purpose).unwrap();
             let (d, r) = batch.places[index].clone().unwrap();
             batch.loops[d].deck.run_key_text(r)
         };
@@ -2554,13 +2844,14 @@ mod tests {
         // Twenty glitches fill three decks of seven, seven and six, every one of the same text
         let mut many: Vec<Glitch> = (0..20).map(|k| Glitch::new(&a.case, 0.1 + 0.05 * k as f64, 0.6)).collect();
         many.push(a.clone());
-        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &many, "brackets").unwrap();
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &many, &flat, "brackets").unwrap();
         assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [7, 7, 7]);
         assert!(batch.loops.iter().all(|l| l.deck.head == batch.loops[0].deck.head && l.deck.tail == ".end\n"));
         assert_eq!(alone, key_of(&many, "brackets", 20));
 
         // The same glitch twice in one batch runs once
-        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &[a.clone(), b.clone(), a.clone()], "brackets").unwrap();
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &[a.clone(), b.clone(), a.clone()], &flat, "brackets")
+            .unwrap();
         assert_eq!(batch.runs(), 2);
         assert_eq!(batch.places[0], batch.places[2]);
         assert_ne!(batch.places[0], batch.places[1]);
@@ -2573,9 +2864,17 @@ mod tests {
 
         // A glitch whose run cannot be built fails alone
         let high = Glitch { height_v: 1.5, ..b.clone() };
-        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &[a.clone(), high], "brackets").unwrap();
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &[a.clone(), high], &flat, "brackets").unwrap();
         assert_eq!(batch.runs(), 1);
         assert!(batch.places[0].is_ok());
         assert!(batch.places[1].as_ref().unwrap_err().0.contains("lies outside 0 to the supply"));
+
+        // A glitch whose case has no set-up levels fails alone, naming the set-up's failure
+        let no_setup = |case: &Case| if case.pin == "RESET_B" { Err(Error("set-up run aborted".into())) } else { flat(case) };
+        let batch =
+            check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &[b.clone(), a.clone()], &no_setup, "brackets").unwrap();
+        assert_eq!(batch.runs(), 1);
+        assert!(batch.places[0].as_ref().unwrap_err().0.contains("set-up run aborted"));
+        assert!(batch.places[1].is_ok());
     }
 }
