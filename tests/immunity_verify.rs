@@ -125,3 +125,97 @@ fn in_bracket_reference_against_a_full_bisection() {
     );
     assert!((point.reference_v - full).abs() <= limit);
 }
+
+/// Resolution of the comparison of the two ways of reaching a held state (V)
+const TRANSFER_RESOLUTION_V: f64 = 1e-4;
+
+/// Limit of that comparison: two steps of its bisection grid, far below the check's tolerance of
+/// 15 mV or more
+const TRANSFER_LIMIT_V: f64 = 3e-4;
+
+#[test]
+fn glitch_runs_from_the_set_up_levels_against_one_transient_through_the_set_up() {
+    let setup = Setup::open();
+    let (kit, nominal, description, subckt, runner) = (&setup.kit, &setup.nominal, &setup.description, &setup.subckt, &setup.runner);
+    let vdd = nominal.vdd;
+
+    // RESET_B held high with Q = 1 and CLK high, at a width where the curve still falls steeply
+    let case = description.case_with("RESET_B", "clk1_q1", None, &[]).unwrap();
+    let width_ns = 0.1356;
+    let nets = immunity_verify::held_nets(description, subckt);
+    let text = std::fs::read_to_string(&kit.paths.spice).unwrap();
+    let netlist = (kit.paths.spice.file_name().unwrap().to_string_lossy().to_string(), text);
+
+    // One transient: the set-up run's own waves with the trapezoid where the glitch run would
+    // start, at the check's step
+    let setups = immunity_verify::setup_loops(description, &subckt.ports, &netlist, nominal, &nets, std::slice::from_ref(&case)).unwrap();
+    let mut deck = setups[0].deck.clone();
+    let setup_lines = deck.runs[0].lines.clone();
+    let start_ns = setup_lines
+        .iter()
+        .find_map(|l| l.strip_prefix("meas tran level_start find v(q) at="))
+        .map(|at| at.parse::<f64>().unwrap() * 1e9)
+        .unwrap();
+    let mut direct = |height_v: f64| -> Result<f64, String> {
+        let glitch = Glitch::new(&case, width_ns, height_v);
+        let end_ns = start_ns + 1.25 * width_ns + glitch.settle_ns;
+        let stop_ns = end_ns + 0.1;
+        let step = immunity_verify::check_steps().max_step_ns(width_ns);
+        let mut lines = Vec::new();
+        for line in setup_lines.iter().filter(|l| l.starts_with("alter @")) {
+            let (name, rest) = line["alter @".len()..].split_once("[pwl] = [ ").unwrap();
+            let words: Vec<f64> = rest.trim_end_matches(" ]").split_whitespace().map(|w| w.parse().unwrap()).collect();
+            let mut points: Vec<(f64, f64)> = words.chunks(2).map(|c| (c[0] * 1e9, c[1])).collect();
+            points.pop();
+            let level = points.last().unwrap().1;
+            if name == "vreset_b" {
+                let top = level - height_v;
+                points.extend([
+                    (start_ns, level),
+                    (start_ns + width_ns / 4.0, top),
+                    (start_ns + width_ns, top),
+                    (start_ns + 1.25 * width_ns, level),
+                ]);
+            }
+            points.push((stop_ns, level));
+            let corners: Vec<String> = points.iter().map(|(t, v)| format!("{:.6e} {:.6e}", t * 1e-9, v)).collect();
+            lines.push(format!("alter @{name}[pwl] = [ {} ]", corners.join(" ")));
+        }
+        lines.push(format!("tran {:.6e} {:.6e} 0 {:.6e}", step * 1e-9, stop_ns * 1e-9, step * 1e-9));
+        lines.push(format!("meas tran level_end find v(q) at={:.6e}", end_ns * 1e-9));
+        lines.push("destroy all".into());
+        deck.runs[0].lines = lines;
+        deck.runs[0].marker = format!("occn-point direct {height_v:e}");
+        deck.required = vec!["supply".into(), "level_end".into()];
+        runner
+            .run_loops_read(std::slice::from_ref(&deck), |_, _, output| Ok(output.values["level_end"]))
+            .remove(0)
+            .remove(0)
+            .map_err(|e| e.0)
+    };
+
+    // Bisect with the check's glitch runs and with the one transient side by side
+    let mut simulator = Simulator::new(description, subckt, &kit.paths.spice, nominal, runner).unwrap();
+    let mut brackets = [(0.0, vdd), (0.0, vdd)];
+    while brackets.iter().any(|(held, flipped)| flipped - held > TRANSFER_RESOLUTION_V) {
+        let heights = brackets.map(|(held, flipped)| (held + flipped) / 2.0);
+        let from_levels = simulator.run(&[Glitch::new(&case, width_ns, heights[0])], "transfer").unwrap().remove(0).unwrap();
+        let through_setup = direct(heights[1]).unwrap();
+        for (bracket, (height, end)) in brackets.iter_mut().zip(heights.iter().zip([from_levels, through_setup])) {
+            if immunity::outcome(end, case.stored, vdd).unwrap() == Outcome::Flipped {
+                bracket.1 = *height;
+            } else {
+                bracket.0 = *height;
+            }
+        }
+    }
+    let [from_levels, through_setup] = brackets.map(|(held, flipped)| (held + flipped) / 2.0);
+    eprintln!(
+        "immunity check: {} at {width_ns} ns, from the set-up levels {:.2} mV, through the set-up in one transient {:.2} mV, {:+.2} mV",
+        case.label(),
+        from_levels * 1e3,
+        through_setup * 1e3,
+        (from_levels - through_setup) * 1e3
+    );
+    assert!((from_levels - through_setup).abs() <= TRANSFER_LIMIT_V, "{from_levels} V against {through_setup} V");
+}
