@@ -136,7 +136,7 @@ The glitch runs then check each table between its widths and at its knee. The mo
 | 1.05 times the knee | the supply | flip |
 | the knee divided by 1.05 | the supply | no flip |
 
-Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each instance reaches its held state through the set-up sequence of the cell description and then the case's levels. Its inputs start at 0, each change is a 50 ps edge followed by 1 ns of settling, and the glitch comes 2 ns after the last change. The output must lie within 10 % of its rail when the glitch starts. Each check glitch runs alone, as the search glitches do, as a run of a loop deck of one instance that sets every input in full through the set-up sequence and the glitch. Its maximum step is half the search's (0.0175 of the width, at most 25 ps), so that a check never shares the search's time grid, with the search's `reltol` and `trtol`. Identical glitches of a batch run once, and an unresolved end is run again as in the search. A check run that fails fails its own table's pin, which is left out of both files and listed with the run's failure line, and every other pin is checked as usual.
+Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each case first reaches its held state in a set-up run of its own: its inputs start at 0 and step through the set-up sequence of the cell description and then the case's levels, each change a 50 ps edge followed by 1 ns of settling, with a maximum step of 25 ps. 2 ns after the last change, the output must lie within 10 % of its rail, and the run reads the level of every net of the instance (its outputs and every internal net of the kit's subcircuit). Each check glitch then runs alone, as the search glitches do, as a run of a loop deck of one instance: `.ic` holds every one of those nets at the level that its case's set-up run reached while ngspice finds the operating point, the inputs stay at the case's levels, and the glitch starts at 0.2 ns, where the output must still lie within 10 % of its rail. The glitch runs take half the search's maximum step (0.0175 of the width, at most 25 ps), so that a check never shares the search's time grid, with the search's `reltol` and `trtol`. The set-up run is paid once for each case, not at the glitch's fine step for every glitch, which cut the checks' CPU at nominal from 430 s to 133 s in the runs that `doc/benchmark.rst` gives. `tests/immunity_verify.rs` bisects RESET_B with Q = 1 and CLK high at 0.1356 ns both ways, from the set-up levels and in one transient through the set-up sequence, and the heights agree to 0.1 mV (1048.13 mV both, when the test was first run). Identical glitches of a batch run once, and an unresolved end is run again as in the search. A check run or set-up run that fails fails the pins of its glitches, which are left out of both files and listed with the run's failure line, and every other pin is checked as usual.
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
