@@ -308,7 +308,8 @@ fn write_immunity(out: &mut String, immunity: &[CornerImmunity], verdicts: &[Imm
          against the glitch width at half height. The knee is the narrowest width that flips the state at full height, and narrower \
          glitches do not flip it up to the supply. Heights between widths are linear in width, as a Liberty reader takes them. \
          Each table was checked with direct runs of the kit's netlist one third of the way across each interval in log width, \
-         and at 1.05 times and 1/1.05 of the knee (tolerance 5 % or {:.0} mV, whichever is larger). Where both runs of a bracket pass, \
+         and at 1.05 times and 1/1.05 of the knee, each glitch alone in its transient and started from the levels of every net \
+         that its case's set-up sequence reached in a run of its own (tolerance 5 % or {:.0} mV, whichever is larger). Where both runs of a bracket pass, \
          the height is bisected between them to a sixteenth of the tolerance, and the model less that height is the measured error. \
          Closed-state tables of data pins stay out of the Liberty file.\n",
         immunity::TOLERANCE_V * 1e3
@@ -356,7 +357,8 @@ fn write_immunity(out: &mut String, immunity: &[CornerImmunity], verdicts: &[Imm
 
     let _ = writeln!(
         out,
-        "\n| Cell | Corner | Held states | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) |"
+        "\nEvery glitch is a run of its own in a loop deck, and the check runs and decks include the set-up runs of the cases.\n\n\
+         | Cell | Corner | Held states | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) |"
     );
     let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
     for c in immunity {
