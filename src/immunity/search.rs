@@ -404,19 +404,9 @@ impl CaseSearch {
 /// time, each glitch a run of its own in the round's loop decks. A run that fails stops its own
 /// case, and every table of that case's pin is left out.
 pub fn characterise(description: &Description, subckt: &Subckt, corner: &Corner, runner: &Runner) -> Result<Immunity> {
-    characterise_with(description, subckt, corner, runner, &SEARCH_STEPS)
-}
-
-pub fn characterise_with(
-    description: &Description,
-    subckt: &Subckt,
-    corner: &Corner,
-    runner: &Runner,
-    steps: &StepSettings,
-) -> Result<Immunity> {
     let mut tally = Immunity::default();
     let mut result = search_all(description, &corner.name, corner.vdd, |glitches| {
-        run_glitches(description, subckt, corner, runner, glitches, steps, &mut tally)
+        run_glitches(description, subckt, corner, runner, glitches, &SEARCH_STEPS, &mut tally)
     })?;
     result.runs = tally.runs;
     result.decks = tally.decks;
