@@ -291,3 +291,56 @@ CI with the loop decks and the sample
 
 The clean-clone CI run of commit e780a0c on 2026-12-21, on a quiet machine, characterised the CI sample (sg13g2_dfrbp_1 whole at every corner) in 1436 s with 1302 ngspice processes, against 1780 s and 2446 decks in the run of 5be4846 with decks of one point. The timing of each corner took 84 to 151 s of wall time on the two workers that the corners share, and its immunity 141 to 277 s. The stages took 71 s to build, 1436 s to characterise, 124 s for the tests and 273 s for signoff, of which the faults check took 263 s, 1904 s (32 minutes) in all. CI therefore ends 18 minutes under the 50-minute ceiling. The table of each sampled item's cost, from which the sample of the next cells is set, is not written yet.
 
+
+Glitch runs
+-----------
+
+Every immunity glitch now runs alone, on one cell instance, as a run of a loop deck with its own stop time and maximum step, in the searches and in the checks. The step settings were then chosen by the study in ``studies/glitch-step``: the searches take a maximum step of 0.035 of the glitch width, at most 50 ps, where a tenth of the width missed its finer reference by up to 8.8 mV just above the knee at burnin, and the checks take half of that. At that step, a check glitch that ran its held state's whole set-up sequence in its own transient paid the fine step over about 10 ns of set-up for every glitch, three quarters of its CPU in one deck that was timed on its own. Each case's set-up sequence therefore runs once, in a set-up run of its own at a 25 ps step, and every glitch run of the case starts from the levels of every net that it reached (see the README, How the immunity is made). ``tests/immunity_verify.rs`` bisects one point both ways, and the heights agree to 0.1 mV.
+
+The four forms below ran one after the other at the nominal corner on the 8-core development machine on 2026-12-22, from 04:43 to 05:02 UTC, each from an empty build folder with two workers, through ``pair.sh`` and ``ngspice-wrap`` in ``studies/loop-decks/benchmark``. Nothing else ran on the machine, whose load average stayed between 1.8 and 4.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - b49d8d6, decks of up to eight glitches
+     - a5df863 with a tenth of the width
+     - b7457d2, checks through the set-up
+     - a5df863
+   * - Search step, check step
+     - a tenth of the deck's narrowest width, the same
+     - 0.1, 0.05 of the width
+     - 0.035, 0.0175 of the width
+     - 0.035, 0.0175 of the width
+   * - Search runs, ngspice processes
+     - 838, 129
+     - 837, 122
+     - 839, 122
+     - 839, 122
+   * - CPU of the searches
+     - 149.5 s
+     - 107.5 s
+     - 153.2 s
+     - 181.4 s
+   * - Check runs (set-up runs included), ngspice processes
+     - 382, 51
+     - 391, 53
+     - 382, 51
+     - 391, 53
+   * - CPU of the checks
+     - 179.1 s
+     - 77.8 s
+     - 515.7 s
+     - 145.6 s
+   * - CPU of the immunity
+     - 328.6 s
+     - 185.3 s (56 %)
+     - 668.9 s (204 %)
+     - 327.0 s (100 %)
+   * - Wall time and CPU of the whole run
+     - 264 s, 464 s
+     - 176 s, 311 s
+     - 437 s, 785 s
+     - 265 s, 464 s
+
+The one-glitch form takes 56 % of the CPU of the decks of up to eight glitches at the step of the old form, inside the 60 % that was set for it. The converged step settings cost all of that saving back: with them the form takes 100 % of the old CPU, 40 points over the 60 %. The step settings win, because the old form's heights sat up to 8.8 mV from a converged grid just above the knee. The set-up runs cut the checks from 515.7 s to 145.6 s. The CPU of one form varies from run to run by about a fifth on this machine: the searches at 0.035 of the width took 147.3 s and 181.4 s in two runs of the same decks, and at a tenth 83.0 s and 107.5 s. Every Liberty table of the three new forms passed its check, and the largest measured errors at nominal were the same in all three, +30.1 mV for CLK (clk1_q1 at 0.1373 ns) and +26.6 mV for RESET_B (clk0_q1 at 0.0995 ns), within 0.1 mV.

@@ -40,6 +40,16 @@ struct Arguments {
     /// Kit root (default: $PDK_ROOT)
     #[arg(long)]
     pdk_root: Option<PathBuf>,
+    /// Maximum step as a share of the glitch width, in place of the search's own
+    #[arg(long)]
+    share: Option<f64>,
+}
+
+/// Settings under study: the search's own, or with the share of `--share`
+static CHOSEN: std::sync::OnceLock<StepSettings> = std::sync::OnceLock::new();
+
+fn chosen() -> StepSettings {
+    *CHOSEN.get().unwrap_or(&SEARCH_STEPS)
 }
 
 /// Bisection of one width with both settings, or why it has no height
@@ -196,7 +206,7 @@ impl Phase {
         if let Some(path) = cpu_log {
             let lines = cpu_log_lines(path)?;
             let new = &lines[self.logged.min(lines.len())..];
-            for (label, steps) in [("chosen", SEARCH_STEPS), ("reference", SEARCH_STEPS.reference())] {
+            for (label, steps) in [("chosen", chosen()), ("reference", chosen().reference())] {
                 let (seconds, processes) = logged_cpu(new, corner, &steps)?;
                 if processes > 0 {
                     println!("glitch step: {corner} {name}: {label} settings, logged CPU {seconds:.1} s in {processes} ngspice processes");
@@ -215,7 +225,7 @@ fn knees(description: &Description, subckt: &Subckt, corner: &Corner, runner: &R
     }
     Ok(std::thread::scope(|scope| {
         let searches: Vec<_> =
-            cases.iter().map(|case| scope.spawn(move || search::knee(description, subckt, corner, runner, case, &SEARCH_STEPS))).collect();
+            cases.iter().map(|case| scope.spawn(move || search::knee(description, subckt, corner, runner, case, &chosen()))).collect();
         cases
             .iter()
             .cloned()
@@ -268,10 +278,10 @@ fn study_corner(description: &Description, subckt: &Subckt, corner: &Corner, run
     // Bisect every target with both settings side by side
     println!("glitch step: {}: bisecting {} widths with both settings to {} mV", corner.name, targets.len(), RESOLUTION_V * 1e3);
     let phase = Phase::start(runner, cpu_log)?;
-    let reference = SEARCH_STEPS.reference();
+    let (settings, reference) = (chosen(), chosen().reference());
     let (chosen, finer) = std::thread::scope(|scope| {
         let targets = &targets;
-        let chosen = scope.spawn(move || search::bisect(description, subckt, corner, runner, targets, &SEARCH_STEPS, RESOLUTION_V));
+        let chosen = scope.spawn(move || search::bisect(description, subckt, corner, runner, targets, &settings, RESOLUTION_V));
         let finer = scope.spawn(move || search::bisect(description, subckt, corner, runner, targets, &reference, RESOLUTION_V));
         let join = |h: std::thread::ScopedJoinHandle<'_, Result<Vec<(f64, f64)>>>| {
             h.join().unwrap_or_else(|_| Err(Error("the bisection panicked".into())))
@@ -347,8 +357,13 @@ fn run(arguments: &Arguments) -> Result<bool> {
     let runner = Runner::new(&ngspice, &pdk_root, &kit.paths.spiceinit, models_hash, &build, WORKERS)?;
     let cpu_log = std::env::var_os("OCCN_CPU_LOG").map(PathBuf::from);
     println!("glitch step: {}, {WORKERS} workers, ngspice {}, build folder {}", runner.ngspice_version, ngspice.display(), build.display());
-    println!("glitch step: chosen settings: {}", SEARCH_STEPS.text());
-    println!("glitch step: reference settings: {}", SEARCH_STEPS.reference().text());
+    if let Some(share) = arguments.share {
+        let settings = StepSettings { share, ..SEARCH_STEPS };
+        settings.check()?;
+        CHOSEN.set(settings).map_err(|_| Error("step settings set twice".into()))?;
+    }
+    println!("glitch step: chosen settings: {}", chosen().text());
+    println!("glitch step: reference settings: {}", chosen().reference().text());
     println!(
         "glitch step: bisection to {} mV at {ABOVE_KNEE} times the knee and at {WIDE_NS} ns, limit {} mV",
         RESOLUTION_V * 1e3,
@@ -395,7 +410,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
     }
     if let Some(path) = &cpu_log {
         let lines = cpu_log_lines(path)?;
-        for (label, steps) in [("chosen", SEARCH_STEPS), ("reference", SEARCH_STEPS.reference())] {
+        for (label, steps) in [("chosen", chosen()), ("reference", chosen().reference())] {
             let mut total = (0.0, 0);
             for corner in &corners {
                 let (seconds, processes) = logged_cpu(&lines, &corner.name, &steps)?;

@@ -1,6 +1,6 @@
 /* occn_nominal: written by occornernoise from its own ngspice runs of the IHP SG13G2 kit netlists.
    Corner nominal: process section mos_tt, 1.2 V (1 x nominal), 25 C.
-   Regenerate with: occornernoise --sample signoff/ci-sample.toml --corner nominal. Run: commit c460ec5, 2026-12-21 21:54 UTC. Simulator: ngspice-45 : Circuit level simulation program. This library holds the CI sample of signoff/ci-sample.toml. */
+   Regenerate with: occornernoise --sample signoff/ci-sample.toml --corner nominal. Run: commit 1a8e88d, 2026-12-22 05:02 UTC. Simulator: ngspice-45 : Circuit level simulation program. This library holds the CI sample of signoff/ci-sample.toml. */
 library (occn_nominal) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -136,11 +136,11 @@ library (occn_nominal) {
         }
         noise_immunity_low (occn_noise_width) {
           index_1 ("0.06, 0.0655, 0.0887, 0.1088, 0.12, 0.1442, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
-          values ("1.2, 1.194727, 1.000048, 0.927898, 0.887695, 0.843492, 0.790521, 0.723633, 0.694253, 0.652734, 0.62168, 0.609961");
+          values ("1.2, 1.193555, 1.002846, 0.928523, 0.887109, 0.843064, 0.790283, 0.723633, 0.694253, 0.652734, 0.62168, 0.609961");
         }
         noise_immunity_high (occn_noise_width) {
           index_1 ("0.06, 0.1088, 0.12, 0.13, 0.1442, 0.1531, 0.1732, 0.1803, 0.25, 0.3536, 0.5, 1, 2");
-          values ("1.2, 1.190625, 1.089258, 1.036363, 0.961252, 0.935113, 0.876081, 0.865996, 0.766992, 0.699985, 0.655664, 0.614648, 0.6");
+          values ("1.2, 1.190625, 1.089258, 1.036018, 0.960417, 0.934534, 0.876081, 0.865996, 0.766992, 0.699042, 0.655664, 0.614648, 0.6");
         }
       }
       timing () {
@@ -179,8 +179,8 @@ library (occn_nominal) {
           values ("1.2, 1.2, 1.2, 1.2, 1.2, 1.2");
         }
         noise_immunity_high (occn_noise_width) {
-          index_1 ("0.06, 0.0896, 0.0977, 0.12, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
-          values ("1.2, 1.198828, 1.147464, 1.006055, 0.865075, 0.778711, 0.719376, 0.679688, 0.636914, 0.61875");
+          index_1 ("0.06, 0.0906, 0.0988, 0.12, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
+          values ("1.2, 1.191211, 1.140876, 1.010742, 0.870486, 0.778711, 0.719728, 0.680273, 0.636914, 0.61875");
         }
       }
       timing () {
@@ -219,8 +219,8 @@ library (occn_nominal) {
           values ("1.2, 1.2, 1.2, 1.2, 1.2, 1.2");
         }
         noise_immunity_high (occn_noise_width) {
-          index_1 ("0.06, 0.0896, 0.0977, 0.12, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
-          values ("1.2, 1.198828, 1.147464, 1.006055, 0.865075, 0.778711, 0.719376, 0.679688, 0.636914, 0.61875");
+          index_1 ("0.06, 0.0906, 0.0988, 0.12, 0.1732, 0.25, 0.3536, 0.5, 1, 2");
+          values ("1.2, 1.191211, 1.140876, 1.010742, 0.870486, 0.778711, 0.719728, 0.680273, 0.636914, 0.61875");
         }
       }
     }

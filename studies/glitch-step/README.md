@@ -141,4 +141,22 @@ The CPU below is the user and system time of the ngspice processes, as logged by
 
 A bisection run took 0.215 s of CPU on average with the chosen settings and 0.700 s with the reference. The machine was shared during the run, so these times can differ from a run on an idle machine.
 
-The burnin comparison of RESET_B clk1_q1, the largest difference of this study, is also kept by the test `glitch_step_settings_hold_at_the_corner_with_the_narrowest_knee` in `tests/immunity.rs`. An earlier exploration, which is not part of this study and cannot be repeated from this repository, found that a maximum step of a tenth of the width differed from the same kind of reference by up to 8.8 mV near the knee.
+The burnin comparison of RESET_B clk1_q1, the largest difference of this study, is also kept by the test `glitch_step_settings_hold_at_the_corner_with_the_narrowest_knee` in `tests/immunity.rs`.
+
+## A tenth of the width
+
+`--share` replaces the share of the width in the chosen settings, and the reference follows it at a quarter. The searches took a maximum step of a tenth of the width before this study, and one run at burnin with that share shows why it was left:
+
+```sh
+PDK_ROOT=/opt/pdk target/release/examples/glitch_step --build /tmp/tenth --csv studies/glitch-step/tenth.csv \
+  --ngspice studies/loop-decks/benchmark/ngspice-wrap --corner burnin --share 0.1
+```
+
+The run at commit 1a8e88d with that option on 2026-12-22 at 05:03 UTC, beside a sample run on the same machine, took 80 s of wall time and 156 s of ngspice CPU. Four of its twelve rows miss the 2 mV limit, every one just above its knee, and every width of 2 ns agrees within 0.05 mV (`tenth.csv`).
+
+| Case | Width (ns) | A tenth (mV) | Reference (mV) | Difference (mV) |
+|---|---|---|---|---|
+| CLK clk1_q0 | 0.0552 | 1648.77 | 1652.73 | -3.96 |
+| CLK clk1_q1 | 0.0565 | 1646.63 | 1640.81 | +5.82 |
+| RESET_B clk0_q1 | 0.0485 | 1684.15 | 1690.91 | -6.76 |
+| RESET_B clk1_q1 | 0.049 | 1735.84 | 1744.63 | -8.79 |
