@@ -301,11 +301,10 @@ impl CheckBatch {
     }
 }
 
-/// Deal runs out to decks of at most RUNS_PER_LOOP, in the given order, so that neighbours in the
-/// order land in different decks
-fn deal(order: &[usize]) -> Vec<Vec<usize>> {
+/// Split runs, in the given order, into decks of at most RUNS_PER_LOOP and of nearly equal count
+fn split(order: &[usize]) -> Vec<Vec<usize>> {
     let count = order.len().div_ceil(RUNS_PER_LOOP);
-    (0..count).map(|k| order.iter().copied().skip(k).step_by(count).collect()).collect()
+    (0..count).map(|k| order[k * order.len() / count..(k + 1) * order.len() / count].to_vec()).collect()
 }
 
 /// Set-up decks of the distinct cases of a list, with the index of each run's case
@@ -327,7 +326,7 @@ pub fn setup_loops(
         runs.push(setup_run(description, corner, case, nets)?);
     }
     let order: Vec<usize> = (0..cases.len()).collect();
-    Ok(deal(&order)
+    Ok(split(&order)
         .into_iter()
         .enumerate()
         .map(|(k, members)| CheckLoop {
@@ -348,8 +347,7 @@ pub fn setup_loops(
 
 /// Check decks of a batch of glitches, every distinct glitch a run of its own on one cell
 /// instance started from its case's set-up levels, at most RUNS_PER_LOOP runs to a deck. Runs are
-/// dealt out in order of width, so that the narrow glitches, whose small steps cost most, are
-/// spread over the decks.
+/// sorted by case and then by width, so that few of them reset the circuit for new levels.
 #[allow(clippy::too_many_arguments)]
 pub fn check_loops(
     description: &Description,
@@ -389,12 +387,12 @@ pub fn check_loops(
         }
     }
 
-    // Deal the runs out to the decks
+    // Split the runs into decks, each case's runs together
     let mut order: Vec<usize> = runs.keys().copied().collect();
-    order.sort_by(|a, b| glitches[*a].width_ns.total_cmp(&glitches[*b].width_ns).then(a.cmp(b)));
+    order.sort_by(|a, b| (runs[a].state.cmp(&runs[b].state)).then(glitches[*a].width_ns.total_cmp(&glitches[*b].width_ns)).then(a.cmp(b)));
     let mut places: BTreeMap<usize, (usize, usize)> = BTreeMap::new();
     let mut loops = Vec::new();
-    for (k, members) in deal(&order).into_iter().enumerate() {
+    for (k, members) in split(&order).into_iter().enumerate() {
         for (r, member) in members.iter().enumerate() {
             places.insert(*member, (k, r));
         }
@@ -2800,6 +2798,34 @@ mod tests {
         let head = &setups[0].deck.head;
         assert!(head.contains("\n.meas tran supply find v(vdd) at=0\n") && !head.contains(".ic"), "{head}");
         assert_eq!(setups[0].deck.required.len(), 2 + nets().len());
+    }
+
+    #[test]
+    fn each_case_keeps_its_runs_together_so_few_runs_reset() {
+        eprintln!("immunity verify: 18 glitches of three cases, given interleaved, reset the circuit about once a case");
+        let cases = [case_of("CLK", "clk0_q0", false), case_of("CLK", "clk1_q1", true), case_of("RESET_B", "clk0_q1", true)];
+        let levels = |case: &Case| -> Result<Vec<f64>> {
+            Ok(vec![
+                if case.state == "clk0_q0" {
+                    0.1
+                } else if case.state == "clk1_q1" {
+                    0.2
+                } else {
+                    0.3
+                };
+                nets().len()
+            ])
+        };
+        let glitches: Vec<Glitch> = (0..18).map(|k| Glitch::new(&cases[k % 3], 0.1 + 0.05 * k as f64, 0.6)).collect();
+        let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &glitches, &levels, "brackets").unwrap();
+        assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [6, 6, 6]);
+        let resets: usize =
+            batch.loops.iter().map(|l| l.deck.text(&(0..l.deck.runs.len()).collect::<Vec<_>>()).matches("\nreset\n").count()).sum();
+        assert_eq!(resets, 3, "one reset at the start of each deck, whose six runs are one case's");
+        for l in &batch.loops {
+            let states: std::collections::BTreeSet<&str> = l.members.iter().map(|m| glitches[*m].case.state.as_str()).collect();
+            assert_eq!(states.len(), 1, "{states:?}");
+        }
     }
 
     #[test]
