@@ -140,19 +140,17 @@ Where both bracket runs of a width pass, the height is bisected between them unt
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
-The clean-clone CI run of commit f59de8c on 2026-12-21 gave the figures below, from an empty cache. Every pin passed its check at every corner. The check runs include the in-bracket measurement, which `doc/benchmark.rst` costs.
+The clean-clone CI run of commit cd96ce9 on 2026-12-22 gave the figures below, from an empty cache, with every glitch alone in its run. The check runs include the set-up runs and the in-bracket measurement, and `doc/benchmark.rst` costs both. Every pin passed its check at every corner but one: at typical, RESET_B missed at one flagged interval and was left out of that library, and it stands on `signoff/pending` with its measured error. Its check point at 0.1205 ns lies a third of the way from 0.12 ns, below the knee, to the knee at 0.1214 ns. The rule for an interval with a flagged end runs it at the supply with no tolerance, although the knee's own check allows it 5 %, and the cell flips there at 1075.3 mV, 4.7 mV under the supply.
 
-| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) | Heights measured | Largest measured error |
+| Corner | Search runs | Search decks | Search analysis (s) | Check runs | Check decks | Check analysis (s) | Largest measured error, CLK | Largest measured error, RESET_B |
 |---|---|---|---|---|---|---|---|---|
-| slow | 739 | 119 | 111 | 330 | 44 | 154 | 36 | +27.0 mV, 55 % of its tolerance (CLK) |
-| typical | 783 | 126 | 111 | 363 | 50 | 185 | 41 | +23.9 mV, 48 % (CLK) |
-| fast | 853 | 122 | 178 | 393 | 51 | 261 | 46 | +40.4 mV, 68 % (CLK) |
-| burnin | 921 | 143 | 207 | 431 | 57 | 349 | 52 | +21.0 mV, 41 % (CLK) |
-| nominal | 838 | 129 | 129 | 382 | 51 | 205 | 44 | +30.3 mV, 55 % (RESET_B) |
+| slow | 739 | 101 | 153 | 339 | 46 | 134 | +30.5 mV, 61 % of its tolerance | +22.8 mV, 45 % |
+| typical | 794 | 109 | 178 | 391 | 59 | 167 | +20.7 mV, 41 % | left out (see above) |
+| fast | 853 | 122 | 270 | 402 | 53 | 199 | +36.5 mV, 61 % | +16.3 mV, 41 % |
+| burnin | 913 | 142 | 369 | 433 | 59 | 298 | +21.0 mV, 41 % | +25.2 mV, 35 % |
+| nominal | 839 | 122 | 215 | 391 | 53 | 171 | +30.1 mV, 55 % | +26.6 mV, 48 % |
 
-Of the 219 measured errors, 2 lie less than a sixteenth of the tolerance below zero and the others above it, so the tables claim more immunity than the cell has, as the study below found with a bisection from 0 to the supply.
-
-At the nominal corner, RESET_B held high with Q = 1 holds up to 1.006 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.100 V and 0.630 V with CLK high. The knees of CLK lie at 0.066 to 0.13 ns there.
+In the same run, at the nominal corner, RESET_B held high with Q = 1 holds up to 1.011 V at 0.12 ns and 0.619 V at 2 ns with CLK low, and up to 1.103 V and 0.630 V with CLK high. The knees of CLK lie at 0.0655 to 0.13 ns there.
 
 The study in `studies/immunity-error` bisects afresh at every check width of the tables of one run at all five corners: every error was positive (the table claims more immunity than the cell has), the largest was 39.6 mV (0.64 of its tolerance, CLK at the fast corner just above its knee), and 216 of 219 points lay within half the tolerance. The curve falls with width and bends upward, so linear interpolation between widths overstates the immunity, most of all in the first interval above the knee.
 
