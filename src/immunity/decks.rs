@@ -374,7 +374,7 @@ mod tests {
     #[test]
     fn glitch_run_holds_the_trapezoid_its_step_and_the_end() {
         eprintln!(
-            "immunity: one 0.4 ns, 0.5 V glitch down on RESET_B: PWL corners by hand, its own stop and step, the end after the settle"
+            "immunity: one 0.4 ns, 0.5 V glitch down on RESET_B: PWL corners written out, its own stop and step, the end after the settle"
         );
         let description = dfrbp();
         let subckt = crate::kit::dfrbp_ports_for_tests();

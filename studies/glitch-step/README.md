@@ -26,7 +26,7 @@ The height of a width is the highest height that held. The difference is the cho
 Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`, have ngspice on your `PATH`, and run the script from any folder:
 
 ```sh
-PDK_ROOT=/opt/pdk OCCN_STUDY_BUILD=/tmp/glitch-step studies/glitch-step/run.sh
+PDK_ROOT=/opt/pdk studies/glitch-step/run.sh
 ```
 
 The script prints the commit, the date and the machine load, builds the example with `cargo build --release --example glitch_step`, and runs it with two ngspice workers. The corners run in the order nominal, burnin, fast, slow, typical, and `OCCN_CORNERS` can name fewer. The run cache, the run folders and the CPU log go to `OCCN_STUDY_BUILD`, or to a new temporary folder when it is unset. ngspice is started through `studies/loop-decks/benchmark/ngspice-wrap`, which appends the user and system CPU of every ngspice process and its deck title to `$OCCN_CPU_LOG`. The title names the corner and the step settings, so the example can split the CPU by settings.
@@ -148,7 +148,7 @@ The burnin comparison of RESET_B clk1_q1, the largest difference of this study, 
 `--share` replaces the share of the width in the chosen settings, and the reference follows it at a quarter. The searches took a maximum step of a tenth of the width before this study, and one run at burnin with that share shows why it was left:
 
 ```sh
-PDK_ROOT=/opt/pdk target/release/examples/glitch_step --build /tmp/tenth --csv studies/glitch-step/tenth.csv \
+PDK_ROOT=/opt/pdk target/release/examples/glitch_step --build "$(mktemp -d)" --csv studies/glitch-step/tenth.csv \
   --ngspice studies/loop-decks/benchmark/ngspice-wrap --corner burnin --share 0.1
 ```
 
