@@ -345,4 +345,6 @@ The four forms below ran one after the other at the nominal corner on the 8-core
 
 The one-glitch form takes 56 % of the CPU of the decks of up to eight glitches at the step of the old form, inside the 60 % that was set for it. The converged step settings cost all of that saving back: with them the form takes 100 % of the old CPU, 40 points over the 60 %. The step settings win, because the old form's heights sat up to 8.8 mV from a converged grid just above the knee. The set-up runs cut the checks from 515.7 s to 145.6 s. The CPU of one form varies from run to run by about a fifth on this machine: the searches at 0.035 of the width took 147.3 s and 181.4 s in two runs of the same decks, and at a tenth 83.0 s and 107.5 s. Every Liberty table of the three new forms passed its check, and the largest measured errors at nominal were the same in all three, +30.1 mV for CLK (clk1_q1 at 0.1373 ns) and +26.6 mV for RESET_B (clk0_q1 at 0.0995 ns), within 0.1 mV.
 
+A loop deck of glitch runs first took up to 8 runs, and each check deck dealt its runs out by width. The decks now take up to 16 runs, and each case's check runs sit together, so that fewer of them reset. The binaries of a5df863 and of the change ran side by side at nominal on 2026-12-22 from 06:26 UTC: the immunity took 316.1 s of CPU in 175 processes with up to 8 runs and 290.1 s in 110 processes with up to 16, 8 % less, and both runs took the same wall time, 279 s and 276 s.
+
 In CI, the sample (sg13g2_dfrbp_1 whole at every corner) took 1439 s to characterise in the clean-clone run of cd96ce9 on 2026-12-22 on a quiet machine, with 1276 ngspice processes, against 1436 s and 1302 processes in the run of e780a0c with decks of up to eight glitches. Its immunity took 153 to 369 s of search analysis and 134 to 298 s of check analysis a corner. That run stopped in its tests, because the pin that the typical check left out did not yet stand on ``signoff/pending``, so its other stages are not counted here.

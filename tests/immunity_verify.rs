@@ -195,20 +195,26 @@ fn glitch_runs_from_the_set_up_levels_against_one_transient_through_the_set_up()
     };
 
     // Bisect with the check's glitch runs and with the one transient side by side
-    let mut simulator = Simulator::new(description, subckt, &kit.paths.spice, nominal, runner).unwrap();
-    let mut brackets = [(0.0, vdd), (0.0, vdd)];
-    while brackets.iter().any(|(held, flipped)| flipped - held > TRANSFER_RESOLUTION_V) {
-        let heights = brackets.map(|(held, flipped)| (held + flipped) / 2.0);
-        let from_levels = simulator.run(&[Glitch::new(&case, width_ns, heights[0])], "transfer").unwrap().remove(0).unwrap();
-        let through_setup = direct(heights[1]).unwrap();
-        for (bracket, (height, end)) in brackets.iter_mut().zip(heights.iter().zip([from_levels, through_setup])) {
-            if immunity::outcome(end, case.stored, vdd).unwrap() == Outcome::Flipped {
-                bracket.1 = *height;
+    let bisect = |mut end_at: Box<dyn FnMut(f64) -> f64 + '_>| {
+        let (mut held, mut flipped) = (0.0, vdd);
+        while flipped - held > TRANSFER_RESOLUTION_V {
+            let height = (held + flipped) / 2.0;
+            if immunity::outcome(end_at(height), case.stored, vdd).unwrap() == Outcome::Flipped {
+                flipped = height;
             } else {
-                bracket.0 = *height;
+                held = height;
             }
         }
-    }
+        (held, flipped)
+    };
+    let mut simulator = Simulator::new(description, subckt, &kit.paths.spice, nominal, runner).unwrap();
+    let brackets = std::thread::scope(|scope| {
+        let from_levels = scope.spawn(|| {
+            bisect(Box::new(|height| simulator.run(&[Glitch::new(&case, width_ns, height)], "transfer").unwrap().remove(0).unwrap()))
+        });
+        let through_setup = scope.spawn(move || bisect(Box::new(move |height| direct(height).unwrap())));
+        [from_levels.join().unwrap(), through_setup.join().unwrap()]
+    });
     let [from_levels, through_setup] = brackets.map(|(held, flipped)| (held + flipped) / 2.0);
     eprintln!(
         "immunity check: {} at {width_ns} ns, from the set-up levels {:.2} mV, through the set-up in one transient {:.2} mV, {:+.2} mV",

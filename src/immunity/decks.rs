@@ -20,7 +20,7 @@ const FIRST_STEP_NS: f64 = 0.001;
 /// the glitch
 const LEVEL_SHARE: f64 = 0.1;
 /// Most runs that one loop deck takes in turn
-pub const RUNS_PER_LOOP: usize = 8;
+pub const RUNS_PER_LOOP: usize = 16;
 /// Line of the rendered template at which a loop deck's control section goes
 const LOOP_CUT: &str = "* control section";
 /// Measurement of the observed output at the end of each run
@@ -444,19 +444,19 @@ mod tests {
 
     #[test]
     fn runs_are_sorted_by_state_and_split_evenly() {
-        eprintln!("immunity: 18 glitches of four held states in three decks of six, each state's runs together");
+        eprintln!("immunity: 36 glitches of four held states in three decks of twelve, each state's runs together");
         let description = dfrbp();
         let subckt = crate::kit::dfrbp_ports_for_tests();
         let corner = crate::corner::nominal_for_tests();
         let mut glitches = Vec::new();
-        for (k, state) in ["clk0_q0", "clk1_q1", "clk0_q1", "clk1_q0"].iter().cycle().take(18).enumerate() {
+        for (k, state) in ["clk0_q0", "clk1_q1", "clk0_q1", "clk1_q0"].iter().cycle().take(36).enumerate() {
             glitches.push(glitch("CLK", state, 0.06 + 0.01 * k as f64, 0.6));
         }
         let loops = glitch_loops(&description, &subckt, &corner, &glitches, &SEARCH_STEPS).unwrap();
-        assert_eq!(loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [6, 6, 6]);
+        assert_eq!(loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [12, 12, 12]);
         let mut all: Vec<usize> = loops.iter().flat_map(|l| l.members.clone()).collect();
         all.sort();
-        assert_eq!(all, (0..18).collect::<Vec<_>>());
+        assert_eq!(all, (0..36).collect::<Vec<_>>());
 
         // four states, so at most four resets over the three decks and one or two in each
         let resets: usize =

@@ -2802,7 +2802,7 @@ mod tests {
 
     #[test]
     fn each_case_keeps_its_runs_together_so_few_runs_reset() {
-        eprintln!("immunity verify: 18 glitches of three cases, given interleaved, reset the circuit about once a case");
+        eprintln!("immunity verify: 36 glitches of three cases, given interleaved, reset the circuit once a case");
         let cases = [case_of("CLK", "clk0_q0", false), case_of("CLK", "clk1_q1", true), case_of("RESET_B", "clk0_q1", true)];
         let levels = |case: &Case| -> Result<Vec<f64>> {
             Ok(vec![
@@ -2816,12 +2816,12 @@ mod tests {
                 nets().len()
             ])
         };
-        let glitches: Vec<Glitch> = (0..18).map(|k| Glitch::new(&cases[k % 3], 0.1 + 0.05 * k as f64, 0.6)).collect();
+        let glitches: Vec<Glitch> = (0..36).map(|k| Glitch::new(&cases[k % 3], 0.1 + 0.05 * k as f64, 0.6)).collect();
         let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &glitches, &levels, "brackets").unwrap();
-        assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [6, 6, 6]);
+        assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [12, 12, 12]);
         let resets: usize =
             batch.loops.iter().map(|l| l.deck.text(&(0..l.deck.runs.len()).collect::<Vec<_>>()).matches("\nreset\n").count()).sum();
-        assert_eq!(resets, 3, "one reset at the start of each deck, whose six runs are one case's");
+        assert_eq!(resets, 3, "one reset at the start of each deck, whose twelve runs are one case's");
         for l in &batch.loops {
             let states: std::collections::BTreeSet<&str> = l.members.iter().map(|m| glitches[*m].case.state.as_str()).collect();
             assert_eq!(states.len(), 1, "{states:?}");
@@ -2867,13 +2867,13 @@ mod tests {
         assert_eq!(alone, key_of(&[b.clone(), a.clone(), c.clone()], "bisection round 3", 1));
         assert_eq!(alone, key_of(&[c.clone(), b.clone(), a.clone()], "brackets retry", 2));
 
-        // Twenty glitches fill three decks of seven, seven and six, every one of the same text
-        let mut many: Vec<Glitch> = (0..20).map(|k| Glitch::new(&a.case, 0.1 + 0.05 * k as f64, 0.6)).collect();
+        // Forty-one glitches fill three decks of thirteen, fourteen and fourteen, every one of the same text
+        let mut many: Vec<Glitch> = (0..40).map(|k| Glitch::new(&a.case, 0.1 + 0.05 * k as f64, 0.6)).collect();
         many.push(a.clone());
         let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &many, &flat, "brackets").unwrap();
-        assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [7, 7, 7]);
+        assert_eq!(batch.loops.iter().map(|l| l.members.len()).collect::<Vec<_>>(), [13, 14, 14]);
         assert!(batch.loops.iter().all(|l| l.deck.head == batch.loops[0].deck.head && l.deck.tail == ".end\n"));
-        assert_eq!(alone, key_of(&many, "brackets", 20));
+        assert_eq!(alone, key_of(&many, "brackets", 40));
 
         // The same glitch twice in one batch runs once
         let batch = check_loops(&dfrbp(), &ports(), &netlist(), &nominal(), &nets(), &[a.clone(), b.clone(), a.clone()], &flat, "brackets")

@@ -85,7 +85,7 @@ Each case starts with one run at full height (the supply) and 2 ns. A case that 
 
 The table is then refined where it bends. The tolerance of a height is 5 % of it or 15 mV, whichever is larger. Where two neighbouring heights differ by more than the tolerance, a probe is bisected at the geometric midpoint of their widths, bracketed by the two heights because the curve falls with width. The probe joins the table when linear interpolation between its neighbours misses it by more than half the tolerance, and otherwise the interval passes. Refinement stops when every interval passes or the table holds 16 widths, the flagged widths below the knee included. Every width is rounded to 0.1 ps, so that the files read back exactly what the searches used.
 
-The open searches of every case of a cell and corner run together, one round at a time, and searches that have not finished after 120 rounds are an error. Every glitch runs alone, on one instance of the kit's subcircuit, in a transient of its own. Instances that share a transient share its time steps, and a glitch near its threshold then flips or holds with its neighbours, so no two glitches share one. The glitches of a round run as the runs of loop decks, up to 8 runs to a deck, sorted by held state. The shared text of a deck holds the instance, a PWL source for every input, the `.ic` of every storage node as a parameter, and the level checks at 0.2 ns. Each run sets the storage-node parameters with `alterparam`, sets every input's PWL in full, runs `tran` with the glitch's own stop time and maximum step, and reads the observed output at the end with a `meas` command. A run whose held state differs from the run before it resets the circuit after its `alterparam` lines, so that the new `.ic` takes effect. The reset is left out of the run's cache key, and a run's marker comes from its glitch alone (`occn-point RESET_B/clk1_q1/CLK=1+D=0+RESET_B=1/down/w0.25/h8.648438e-1/s1`), so a glitch keeps its key and its outcome in whatever deck and place it runs. `.ic` holds every storage node at its level while ngspice finds the operating point. At 0.2 ns, when the glitch starts, every output and storage node must lie within 10 % of the supply from its rail, and a node that does not fails the run, naming the node.
+The open searches of every case of a cell and corner run together, one round at a time, and searches that have not finished after 120 rounds are an error. Every glitch runs alone, on one instance of the kit's subcircuit, in a transient of its own. Instances that share a transient share its time steps, and a glitch near its threshold then flips or holds with its neighbours, so no two glitches share one. The glitches of a round run as the runs of loop decks, up to 16 runs to a deck, sorted by held state. The shared text of a deck holds the instance, a PWL source for every input, the `.ic` of every storage node as a parameter, and the level checks at 0.2 ns. Each run sets the storage-node parameters with `alterparam`, sets every input's PWL in full, runs `tran` with the glitch's own stop time and maximum step, and reads the observed output at the end with a `meas` command. A run whose held state differs from the run before it resets the circuit after its `alterparam` lines, so that the new `.ic` takes effect. The reset is left out of the run's cache key, and a run's marker comes from its glitch alone (`occn-point RESET_B/clk1_q1/CLK=1+D=0+RESET_B=1/down/w0.25/h8.648438e-1/s1`), so a glitch keeps its key and its outcome in whatever deck and place it runs. `.ic` holds every storage node at its level while ngspice finds the operating point. At 0.2 ns, when the glitch starts, every output and storage node must lie within 10 % of the supply from its rail, and a node that does not fails the run, naming the node.
 
 The maximum time step of a glitch run is 0.035 of its width and at most 50 ps, with `reltol=1e-3` and `trtol=1`. Running alone makes a glitch's time grid repeatable, not converged, so these settings were chosen by measurement. The study in `studies/glitch-step` bisects every case that flips, at every corner, just above its knee and at 2 ns, with these settings and again with a quarter of the maximum step and `reltol=1e-4`, and the two heights must agree within 2 mV. `tests/immunity.rs` keeps that comparison for RESET_B with Q = 1 and CLK high at burn-in, the corner with the narrowest knee, bisected to 0.1 mV. When the test was first run, the heights came to 1729.99 mV and 1730.92 mV at 0.0496 ns (knee 0.0472 ns), and 939.19 mV and 939.25 mV at 2 ns.
 
@@ -136,7 +136,7 @@ The glitch runs then check each table between its widths and at its knee. The mo
 | 1.05 times the knee | the supply | flip |
 | the knee divided by 1.05 | the supply | no flip |
 
-Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each case first reaches its held state in a set-up run of its own: its inputs start at 0 and step through the set-up sequence of the cell description and then the case's levels, each change a 50 ps edge followed by 1 ns of settling, with a maximum step of 25 ps. 2 ns after the last change, the output must lie within 10 % of its rail, and the run reads the level of every net of the instance (its outputs and every internal net of the kit's subcircuit). Each check glitch then runs alone, as the search glitches do, as a run of a loop deck of one instance: `.ic` holds every one of those nets at the level that its case's set-up run reached while ngspice finds the operating point, the inputs stay at the case's levels, and the glitch starts at 0.2 ns, where the output must still lie within 10 % of its rail. The glitch runs take half the search's maximum step (0.0175 of the width, at most 25 ps), so that a check never shares the search's time grid, with the search's `reltol` and `trtol`. The set-up run is paid once for each case, not at the glitch's fine step for every glitch, which cut the checks' CPU at nominal from 430 s to 133 s in the runs that `doc/benchmark.rst` gives. `tests/immunity_verify.rs` bisects RESET_B with Q = 1 and CLK high at 0.1356 ns both ways, from the set-up levels and in one transient through the set-up sequence, and the heights agree to 0.1 mV (1048.13 mV both, when the test was first run). Identical glitches of a batch run once, and an unresolved end is run again as in the search. A check run or set-up run that fails fails the pins of its glitches, which are left out of both files and listed with the run's failure line, and every other pin is checked as usual.
+Where both bracket runs of a width pass, the height is bisected between them until the interval is a sixteenth of the tolerance (five rounds from the full bracket), and the model height less the midpoint is the measured error at that width. The brackets alone decide the verdict, and the measured errors go into the report and its histogram. Where a run does not give the expected result, a fresh bisection at its width, from 0 to the supply to 1 mV, gives the measured error that the miss lists. The knee and flagged-interval runs are outcome checks and measure no height. The decks come from code of their own and include the kit's SPICE file itself. Each case first reaches its held state in a set-up run of its own: its inputs start at 0 and step through the set-up sequence of the cell description and then the case's levels, each change a 50 ps edge followed by 1 ns of settling, with a maximum step of 25 ps. 2 ns after the last change, the output must lie within 10 % of its rail, and the run reads the level of every net of the instance (its outputs and every internal net of the kit's subcircuit). Each check glitch then runs alone, as the search glitches do, as a run of a loop deck of one instance, each case's runs together: `.ic` holds every one of those nets at the level that its case's set-up run reached while ngspice finds the operating point, the inputs stay at the case's levels, and the glitch starts at 0.2 ns, where the output must still lie within 10 % of its rail. The glitch runs take half the search's maximum step (0.0175 of the width, at most 25 ps), so that a check never shares the search's time grid, with the search's `reltol` and `trtol`. The set-up run is paid once for each case, not at the glitch's fine step for every glitch, which cut the checks' CPU at nominal from 430 s to 133 s in the runs that `doc/benchmark.rst` gives. `tests/immunity_verify.rs` bisects RESET_B with Q = 1 and CLK high at 0.1356 ns both ways, from the set-up levels and in one transient through the set-up sequence, and the heights agree to 0.1 mV (1048.13 mV both, when the test was first run). Identical glitches of a batch run once, and an unresolved end is run again as in the search. A check run or set-up run that fails fails the pins of its glitches, which are left out of both files and listed with the run's failure line, and every other pin is checked as usual.
 
 `occornernoise verify immunity` fails on every pin that misses, including a pin that the run left out of the files, and for such a pin it prints the reason that `build/report/misses.txt` gives. The report lists every table with its knee and its heights at 0.12, 0.5 and 2 ns, each pin's verdict, and the runs of the searches and checks at each corner.
 
