@@ -215,7 +215,7 @@ It reads the table and ngspice figures of signoff's `arcs` items and the kit com
 
 CI's hour cannot hold the full library, so CI characterises a fixed sample, listed in `signoff/ci-sample.toml`. Each embedded cell stands in it once, with the corners at which it runs whole and, for the other corners, the arcs, threshold pins and immunity cases that it runs there. `occornernoise --sample signoff/ci-sample.toml` writes the sample libraries, noise tables and report under `build/sample/`, and each library's header says that it holds the sample. The cache and the run folders stay in `build/`, so the full run that follows takes the sample's results from the cache. A pin's immunity goes into a sample library only where every case of the pin ran, because an envelope over fewer cases would overstate the pin's margin. The other sampled cases go into the noise table only, and the verification fails a sample library that holds such an envelope. The reader refuses a file that leaves out an embedded cell, or that names an arc, pin, case or corner that the cell does not have.
 
-The report does not rank a corner at which a pin ran some of its cases. The sample holds sg13g2_dfrbp_1 whole at every corner for now, so the sample and the full library are the same. A sample with two of the eight D cases away from nominal once grouped the check glitches differently, and one check deck of eight glitches at the fast corner then aborted with a time step too small. The deck is kept in `tests/cases/aborted_check`, and `tests/aborted_check.rs` runs its eight glitches alone, as every check glitch now runs, and requires each to end cleanly. Two more parts are not built yet and stand on `signoff/pending`: narrowing the arcs and the threshold pins (the reader refuses a sample that leaves one out), and the cost table that sets the sample.
+The report does not rank a corner at which a pin ran some of its cases. The sample holds sg13g2_dfrbp_1 whole at nominal, and at the other corners every case of CLK and RESET_B, whose immunity Liberty holds, and one D case of each glitch direction (D has no immunity in Liberty). The sample libraries therefore equal the full library, and the noise tables differ only in the D rows away from nominal. When such a sample was first tried, its check glitches were grouped differently from the full run, and one check deck of eight glitches at the fast corner aborted with a time step too small. The deck is kept in `tests/cases/aborted_check`, and `tests/aborted_check.rs` runs its eight glitches alone, as every check glitch now runs, and requires each to end cleanly. Two more parts are not built yet and stand on `signoff/pending`: narrowing the arcs and the threshold pins (the reader refuses a sample that leaves one out), and the cost table that sets the sample.
 
 ## Sign-off
 
