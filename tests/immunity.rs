@@ -124,15 +124,15 @@ fn run_in_deck(glitches: &[Glitch], target: &Glitch) -> String {
     text[from..to].to_string()
 }
 
+/// A search glitch of sg13g2_dfrbp_1 at its first settle time
+fn search_glitch(pin: &str, state: &str, width_ns: f64, height_v: f64) -> Glitch {
+    let description = Description::embedded(common::CELL).unwrap();
+    Glitch { case: description.case_with(pin, state, None, &[]).unwrap(), width_ns, height_v, settle_factor: 1.0 }
+}
+
 #[test]
 fn a_bisection_gives_the_same_height_alone_and_among_other_cases_in_either_order() {
-    let description = Description::embedded(common::CELL).unwrap();
-    let glitch = |pin: &str, state: &str, width_ns: f64, height_v: f64| Glitch {
-        case: description.case_with(pin, state, None, &[]).unwrap(),
-        width_ns,
-        height_v,
-        settle_factor: 1.0,
-    };
+    let glitch = search_glitch;
     let steps = decks::SEARCH_STEPS;
 
     // RESET_B with Q = 1 and CLK low at 0.25 ns, bisected alone, right after a run of its own held
@@ -180,13 +180,7 @@ fn a_bisection_gives_the_same_height_alone_and_among_other_cases_in_either_order
 
 #[test]
 fn the_two_grouping_glitches_of_the_loop_study_give_their_own_outcome_in_a_loop() {
-    let description = Description::embedded(common::CELL).unwrap();
-    let glitch = |pin: &str, state: &str, width_ns: f64, height_v: f64| Glitch {
-        case: description.case_with(pin, state, None, &[]).unwrap(),
-        width_ns,
-        height_v,
-        settle_factor: 1.0,
-    };
+    let glitch = search_glitch;
     let steps = decks::SEARCH_STEPS;
 
     // The two glitches whose outcome moved with their eight-glitch deck, among six others of the

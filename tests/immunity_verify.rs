@@ -4,6 +4,7 @@ use std::path::Path;
 use occornernoise::immunity::verify::{self as immunity_verify, Glitch, Glitcher, Simulator};
 use occornernoise::immunity::{self, Outcome};
 use occornernoise::noise_table;
+use occornernoise::spice::deck;
 
 mod common;
 
@@ -178,8 +179,8 @@ fn glitch_runs_from_the_set_up_levels_against_one_transient_through_the_set_up()
                 ]);
             }
             points.push((stop_ns, level));
-            let corners: Vec<String> = points.iter().map(|(t, v)| format!("{:.6e} {:.6e}", t * 1e-9, v)).collect();
-            lines.push(format!("alter @{name}[pwl] = [ {} ]", corners.join(" ")));
+            let seconds: Vec<(f64, f64)> = points.iter().map(|(t, v)| (t * 1e-9, *v)).collect();
+            lines.push(deck::alter_pwl(name, &seconds).unwrap());
         }
         lines.push(format!("tran {:.6e} {:.6e} 0 {:.6e}", step * 1e-9, stop_ns * 1e-9, step * 1e-9));
         lines.push(format!("meas tran level_end find v(q) at={:.6e}", end_ns * 1e-9));
